@@ -1,0 +1,133 @@
+"""Bench helpers shared by the melclk benches."""
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+COMBINED = PDK_ROOT / "sky130A/libs.tech/combined"
+STDCELLS = PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+CORNERS = {
+    "tt": dict(process="tt", vdd=1.8, temp=27, res="typical", cap="typical", coil_scale=1.0),
+    "ss": dict(process="ss", vdd=1.71, temp=125, res="high", cap="high", coil_scale=1.03),
+    "ff": dict(process="ff", vdd=1.89, temp=-40, res="low", cap="low", coil_scale=0.97),
+}
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)")
+
+
+class BenchError(RuntimeError):
+    """A simulation or measurement that could not produce its figure."""
+
+
+def corner():
+    """Return the corner that this run simulates, from signoff's environment or tt."""
+    name = os.environ.get("SIGNOFF_CORNER", os.environ.get("MELCLK_CORNER", "tt"))
+    if "SIGNOFF_VDD" in os.environ:
+        return dict(
+            name=name,
+            process=os.environ["SIGNOFF_PROCESS"],
+            vdd=float(os.environ["SIGNOFF_VDD"]),
+            temp=float(os.environ["SIGNOFF_TEMP"]),
+            coil_scale=float(os.environ["SIGNOFF_COIL_SCALE"]),
+        )
+    values = dict(CORNERS[name])
+    values["name"] = name
+    return values
+
+
+def work_dir(name):
+    """Return the folder for this run: signoff's own, or build/runs/NAME."""
+    folder = Path(os.environ["SIGNOFF_DIR"]) if "SIGNOFF_DIR" in os.environ else ROOT / "build/runs" / name
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+def header(folder):
+    """Return the corner's model header, written like signoff's when run outside it."""
+    if "SIGNOFF_HEADER" in os.environ:
+        return Path(os.environ["SIGNOFF_HEADER"])
+    values = corner()
+    process = values["process"]
+    res = {"typical": "nom"}.get(values["res"], values["res"])
+    cap = {"typical": "nom"}.get(values["cap"], values["cap"])
+    rescap = f"res_{values['res']}__cap_{values['cap']}"
+    lines = [f"* {values['name']}"]
+    lines += [f".param {key}=0" for key in ("MC_MM_SWITCH", "MC_PR_SWITCH")]
+    lines += [f".param {key}=1" for key in ("corner_factor", "process_mc_factor", "mismatch_factor")]
+    parts = [f"continuous/parameters_fet_{process}.spice", f"continuous/parameters_res_{res}.spice",
+             f"continuous/parameters_cap_{cap}.spice"]
+    parts += [f"continuous/models_{kind}.spice" for kind in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
+    parts += [f"corners/{process}.spice", f"corners/{process}/specialized_cells.spice",
+              f"rescap/{rescap}.spice", f"rescap/{rescap}__lin.spice"]
+    lines += [f".include {COMBINED / part}" for part in parts]
+    lines += [".option seed=1", f".temp {values['temp']}", f".param vdd={values['vdd']}",
+              f".param coil_scale={values['coil_scale']}"]
+    path = folder / "header.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def netlist(folder):
+    """Return the leaf-cell netlist: signoff's own, or every netlist under build/xschem."""
+    if "SIGNOFF_NETLIST" in os.environ:
+        return Path(os.environ["SIGNOFF_NETLIST"])
+    sources = sorted((ROOT / "build/xschem").glob("*.spice"))
+    if not sources:
+        raise BenchError("no leaf netlists under build/xschem: run make netlist")
+    path = folder / "cells.spice"
+    path.write_text("".join(source.read_text() for source in sources))
+    return path
+
+
+def preamble(folder, title):
+    """Return a deck's first lines: title, corner header, leaf cells and the levels above."""
+    lines = [f"* {title}", f".include {header(folder)}", f".include {netlist(folder)}"]
+    lines += [f".include {path}" for path in sorted((ROOT / "spice").glob("*.spice"))]
+    lines += [f".include {ROOT / 'models/coil.spice'}"]
+    return "\n".join(lines) + "\n"
+
+
+def run(deck, folder, name, timeout=3600):
+    """Run one ngspice deck in batch mode and return the figures it printed."""
+    folder = Path(folder)
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    log = folder / f"{name}.log"
+    try:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
+                                text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as error:
+        raise BenchError(f"{name}: ngspice timed out after {timeout} s") from error
+    text = result.stdout + result.stderr
+    log.write_text(text)
+    failed = [line for line in text.splitlines()
+              if re.search(r"(?i)\berror\b|failed|singular matrix|timestep too small|no such", line)
+              and "Warning" not in line]
+    if result.returncode != 0 or failed:
+        raise BenchError(f"{name}: ngspice failed ({result.returncode}): {' | '.join(failed[:5])}")
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1).lower()] = float(match.group(2))
+    return figures
+
+
+def read_table(path, columns):
+    """Read an ngspice wrdata file into a dict of arrays, first column time."""
+    path = Path(path)
+    if not path.exists():
+        raise BenchError(f"missing simulation output {path}")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 2 * len(columns):
+        raise BenchError(f"{path}: expected {2 * len(columns)} columns, found {data.shape[1]}")
+    table = {"time": data[:, 0]}
+    for index, column in enumerate(columns):
+        table[column] = data[:, 2 * index + 1]
+    return table
