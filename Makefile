@@ -4,12 +4,24 @@ PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
+MODELS := $(patsubst model/%.va,build/model/%.osdi,$(wildcard model/*.va))
 
-.PHONY: all netlist test clean
+.PHONY: all netlist models test clean
 
-all: netlist
+all: netlist models
 
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) build/kitcells.spice
+
+# Copy the kit cells that the benches instantiate
+build/kitcells.spice: benches/kitcells.py
+	$(PYTHON) benches/kitcells.py $@
+
+models: $(MODELS)
+
+# Compile one Verilog-A model for ngspice
+build/model/%.osdi: model/%.va
+	@mkdir -p build/model
+	openvaf $< -o $@
 
 # Netlist one leaf cell as a subcircuit
 build/xschem/%.spice: xschem/%.sch

@@ -89,6 +89,10 @@ def preamble(folder, title):
     lines = [f"* {title}", f".include {header(folder)}", f".include {netlist(folder)}"]
     lines += [f".include {path}" for path in sorted((ROOT / "spice").glob("*.spice"))]
     lines += [f".include {ROOT / 'models/coil.spice'}"]
+    kit = ROOT / "build/kitcells.spice"
+    if not kit.exists():
+        raise BenchError("no build/kitcells.spice: run make")
+    lines += [f".include {kit}"]
     return "\n".join(lines) + "\n"
 
 

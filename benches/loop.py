@@ -1,0 +1,272 @@
+"""melclk transistor loop bench"""
+import resource
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+import melbench  # noqa: E402
+import measure  # noqa: E402
+from model import loop as model_loop  # noqa: E402
+
+FREF = 125e6
+N = 25
+PUMP_SELECT = 2
+HOLD_OFF = 0.1e-6
+STEP_AT = 0.5e-6
+STEP = 0.5e-9
+STOP = 2.5e-6
+WINDOW = 20
+SETTLE_TOLERANCE = 5e-12
+MAX_STEP = 6e-12
+DWELL = 20e-9
+TUNE_LEVELS = (0.3, 0.6, 0.9, 1.2, 1.5)
+OUTPUT_LOAD = "xload clk_out vss vss vdd vdd clk_out_load sky130_fd_sc_hd__clkbuf_16\ncload clk_out vss 100f\n"
+
+
+def bits(value, width):
+    """Return the bits of value, least significant first."""
+    return [(value >> index) & 1 for index in range(width)]
+
+
+def static_inputs(levels, vdd):
+    """Return sources that drive static pins through kit buffers from clean levels."""
+    lines = []
+    for pin, level in levels.items():
+        lines.append(f"vset_{pin} set_{pin} vss {vdd if level else 0}")
+        lines.append(f"xdrv_{pin} set_{pin} vss vss vdd vdd {pin} sky130_fd_sc_hd__buf_2")
+    return "\n".join(lines) + "\n"
+
+
+def pwl_bits(pin, codes, dwell, start, vdd, edge=50e-12):
+    """Return a buffered PWL source that steps one band bit through a list of codes."""
+    points = [(0.0, codes[0])]
+    for index, code in enumerate(codes[1:], start=1):
+        moment = start + index * dwell
+        points += [(moment, points[-1][1]), (moment + edge, code)]
+    text = " ".join(f"{moment:.4e} {vdd * level}" for moment, level in points)
+    return (f"vset_{pin} set_{pin} vss pwl({text})\n"
+            f"xdrv_{pin} set_{pin} vss vss vdd vdd {pin} sky130_fd_sc_hd__buf_2\n")
+
+
+def oscillator_deck(folder, vdd, band_codes, vctrl_levels, start):
+    """Return a deck of the oscillator with its real loads, stepping band or vctrl."""
+    steps = max(len(band_codes), len(vctrl_levels))
+    stop = start + steps * DWELL
+    deck = melbench.preamble(folder, "melclk loop bench: oscillator with its loads")
+    deck += f"vdd vdd vss {vdd}\nvss vss 0 0\n"
+    deck += static_inputs({"en": 1, "p0": 1, "p1": 0, "p2": 0, "p3": 1}, vdd)
+    for bit in range(4):
+        deck += pwl_bits(f"b{bit}", [(code >> bit) & 1 for code in band_codes], DWELL, start, vdd)
+    points = [(0.0, vctrl_levels[0])]
+    for index, level in enumerate(vctrl_levels[1:], start=1):
+        moment = start + index * DWELL
+        points += [(moment, points[-1][1]), (moment + 0.5e-9, level)]
+    deck += "vctrl vctrl vss pwl(" + " ".join(f"{t:.4e} {v}" for t, v in points) + ")\n"
+    deck += "xbias en itail icp vdd vss bias\n"
+    deck += "xvco gp gn vctrl b0 b1 b2 b3 itail vdd vss vco\n"
+    deck += "xbuf gp gn clk_out clkd vdd vss cml2cmos\n"
+    deck += "xdiv clkd p0 p1 p2 p3 fb fb_div2 vdd vss divider\n"
+    deck += "cw_gp gp vss 8f\ncw_gn gn vss 8f\ncw_clkd clkd vss 10f\n"
+    deck += OUTPUT_LOAD
+    deck += "ikick vss gp pwl(0 0 1n 0 1.1n 1m 1.3n 1m 1.4n 0)\n"
+    deck += "ricp icp vss 10k\n"
+    deck += f".option method=trap\n.tran 2p {stop:.4e} 0 {MAX_STEP:.1e}\n"
+    deck += ".control\nrun\nwrdata osc.txt v(gp)-v(gn)\n.endc\n.end\n"
+    return deck, stop
+
+
+def window_frequencies(folder, count, start):
+    """Return the oscillator frequency in each dwell window of an oscillator run."""
+    table = melbench.read_table(folder / "osc.txt", ["vd"])
+    result = []
+    for index in range(count):
+        begin = start + index * DWELL + 5e-9
+        end = start + (index + 1) * DWELL
+        inside = (table["time"] >= begin) & (table["time"] <= end)
+        result.append(measure.frequency(table["time"][inside], table["vd"][inside], 0.0, minimum_cycles=20))
+    return np.array(result)
+
+
+def measure_oscillator(folder, vdd, target):
+    """Pick the band nearest the target at mid-rail and return its tuning curve."""
+    start = 100e-9
+    codes = list(range(16))
+    mid = vdd / 2
+    deck, _ = oscillator_deck(folder, vdd, codes, [mid], start)
+    melbench.run(deck, folder, "osc_bands")
+    band_map = window_frequencies(folder, len(codes), start)
+    for code, value in enumerate(band_map):
+        print(f"loop: band {code:2d} at mid-rail {value / 1e9:.4f} GHz", flush=True)
+    band = int(np.argmin(np.abs(band_map - target)))
+
+    levels = list(TUNE_LEVELS)
+    deck, _ = oscillator_deck(folder, vdd, [band], levels, start)
+    melbench.run(deck, folder, "osc_tune")
+    curve = window_frequencies(folder, len(levels), start)
+    for level, value in zip(levels, curve):
+        print(f"loop: band {band} vctrl {level:.2f} V {value / 1e9:.4f} GHz", flush=True)
+    if not (curve.min() <= target <= curve.max()):
+        raise melbench.BenchError(f"band {band} does not reach {target / 1e9:.4f} GHz")
+    if np.any(np.diff(curve) <= 0):
+        raise melbench.BenchError(f"band {band} tuning curve is not monotonic")
+    vlock = float(np.interp(target, curve, levels))
+    return band, np.array(levels), curve, vlock
+
+
+def pump_currents(folder, vdd, vlock):
+    """Return the up and dn pump currents at the lock voltage, from bias and pump on transistors."""
+    deck = melbench.preamble(folder, "melclk loop bench: pump currents")
+    deck += f"vdd vdd vss {vdd}\nvss vss 0 0\n"
+    deck += static_inputs({"en": 1, "sel0": PUMP_SELECT & 1, "sel1": PUMP_SELECT >> 1, "hold": 0}, vdd)
+    deck += "xbias en itail icp vdd vss bias\nritail itail vss 5k\n"
+    deck += f"vup up vss 0\nvupb upb vss {vdd}\nvdn dn vss 0\nvdnb dnb vss {vdd}\n"
+    deck += "xcp up upb dn dnb vcp hold sel0 sel1 icp vdd vss cp\n"
+    deck += f"vcp vcp vss {vlock}\n"
+    deck += ".control\n"
+    deck += f"alter vup dc={vdd}\nalter vupb dc=0\nop\nlet iup = i(vcp)\nprint iup\n"
+    deck += f"alter vup dc=0\nalter vupb dc={vdd}\nalter vdn dc={vdd}\nalter vdnb dc=0\n"
+    deck += "op\nlet idn = -i(vcp)\nprint idn\n.endc\n.end\n"
+    figures = melbench.run(deck, folder, "pump")
+    if "iup" not in figures or "idn" not in figures:
+        raise melbench.BenchError("pump current run printed no current")
+    return figures["iup"], figures["idn"]
+
+
+def filter_values(folder, vdd):
+    """Return the loop filter's element values fitted to its transistor-level transimpedance."""
+    deck = melbench.preamble(folder, "melclk loop bench: filter transimpedance")
+    deck += f"vdd vdd vss {vdd}\nvss vss 0 0\n"
+    deck += static_inputs({"park": 0}, vdd)
+    deck += "xlpf vcp vctrl park vdd vss lpf\n"
+    deck += f"iin vss vcp dc 0 ac 1\nrdc vcp vss 1e12\n.nodeset v(vcp)={vdd / 2}\n"
+    deck += ".control\nac dec 20 10k 500meg\nwrdata filter.txt v(vctrl) v(vcp)\n.endc\n.end\n"
+    melbench.run(deck, folder, "filter")
+    data = np.loadtxt(folder / "filter.txt", ndmin=2)
+    if data.shape[1] != 6:
+        raise melbench.BenchError("filter run wrote no complex transimpedance")
+    freq = data[:, 0]
+    return measure.fit_filter(freq, data[:, 1] + 1j * data[:, 2], vcp_impedance=data[:, 4] + 1j * data[:, 5])
+
+
+def reference_edges(first_edge, step_at, step, stop):
+    """Return the reference rising-edge times, delayed by step from step_at on."""
+    period = 1 / FREF
+    start_index = -int(np.floor(first_edge / period)) + 1
+    edges = first_edge + period * np.arange(start_index, int(stop / period) + 2)
+    edges = edges[(edges > 0.2e-9) & (edges < stop)]
+    return np.where(edges >= step_at, edges + step, edges)
+
+
+def reference_source(edges, vdd, edge=100e-12):
+    """Return a PWL reference with real edges, high for half a period after each rising edge."""
+    half = 0.5 / FREF
+    points = [(0.0, 0.0)]
+    for rise in edges:
+        points += [(rise - edge / 2, 0.0), (rise + edge / 2, vdd), (rise + half - edge / 2, vdd),
+                   (rise + half + edge / 2, 0.0)]
+    text = "\n+ ".join(f"{t:.6e} {v}" for t, v in points)
+    return f"vrefsrc refsrc vss pwl(\n+ {text})\nrref refsrc ref_in 50\n"
+
+
+def loop_deck(folder, vdd, band, vlock, edges, stop, save_power):
+    """Return the whole transistor loop deck with presets."""
+    hold_levels = f"pwl(0 {vdd} {HOLD_OFF:.4e} {vdd} {HOLD_OFF + 50e-12:.4e} 0)"
+    deck = melbench.preamble(folder, "melclk loop bench: transistor loop")
+    deck += f"vdd vdd vss {vdd}\nvss vss 0 0\n"
+    pins = {"en": 1, "park": 0, "win_clr": 0, "sel0": PUMP_SELECT & 1, "sel1": PUMP_SELECT >> 1}
+    pins.update({f"b{index}": bit for index, bit in enumerate(bits(band, 4))})
+    pins.update({f"p{index}": bit for index, bit in enumerate(bits(N - 16, 4))})
+    deck += static_inputs(pins, vdd)
+    deck += f"vset_hold set_hold vss {hold_levels}\n"
+    deck += "xdrv_hold set_hold vss vss vdd vdd hold sky130_fd_sc_hd__buf_2\n"
+    deck += reference_source(edges, vdd)
+    deck += ("xana vdd vss ref_in clk_out clk_ctrl fb_div2 phase_wide b0 b1 b2 b3 p0 p1 p2 p3"
+             " hold park sel0 sel1 en win_clr melclk_analog\n")
+    deck += OUTPUT_LOAD
+    deck += "ikick vss xana.gp pwl(0 0 1n 0 1.1n 1m 1.3n 1m 1.4n 0)\n"
+    deck += f".ic v(xana.vctrl)={vlock:.5f} v(xana.vcp)={vlock:.5f} v(xana.xlpf.c1top)={vlock:.5f}\n"
+    deck += f".option method=trap\n.tran 2p {stop:.4e} 0 {MAX_STEP:.1e}\n"
+    vectors = "v(xana.refb) v(xana.fb)" + (" i(vdd)" if save_power else "")
+    deck += f".control\nsave {vectors}\nrun\nwrdata loop.txt {vectors}\n.endc\n.end\n"
+    return deck
+
+
+def main():
+    started = time.time()
+    corner = melbench.corner()
+    vdd = corner["vdd"]
+    folder = melbench.work_dir("loop")
+    target = N * FREF
+    print(f"loop: corner {corner['name']}, N = {N}, target {target / 1e9:.4f} GHz", flush=True)
+
+    # Measure the oscillator, pump and filter at this corner
+    band, levels, curve, vlock = measure_oscillator(folder, vdd, target)
+    kvco = float(np.interp(vlock, levels[:-1] + np.diff(levels) / 2, np.diff(curve) / np.diff(levels)))
+    print(f"loop: band {band}, vctrl preset {vlock:.4f} V, Kvco {kvco / 1e6:.1f} MHz/V", flush=True)
+    icp_up, icp_dn = pump_currents(folder, vdd, vlock)
+    print(f"loop: pump up {icp_up * 1e6:.1f} uA, dn {icp_dn * 1e6:.1f} uA", flush=True)
+    elements = filter_values(folder, vdd)
+    print("loop: filter " + ", ".join(f"{key} {value:.4g}" for key, value in elements.items()), flush=True)
+
+    # Align the reference with the divider's first edges while the pump is held off
+    trial = reference_edges(0.5 / FREF, STOP, 0.0, HOLD_OFF + 20e-9)
+    melbench.run(loop_deck(folder, vdd, band, vlock, trial, HOLD_OFF + 20e-9, False), folder, "align")
+    table = melbench.read_table(folder / "loop.txt", ["ref", "fb"])
+    fb_edges = measure.crossings(table["time"], table["fb"], vdd / 2)
+    fb_edges = fb_edges[fb_edges < HOLD_OFF]
+    if fb_edges.size < 2:
+        raise melbench.BenchError("the divider gave fewer than two edges while the pump was held off")
+    buffer_delay = 0.0
+    ref_edges_seen = measure.crossings(table["time"], table["ref"], vdd / 2)
+    if ref_edges_seen.size:
+        buffer_delay = float(np.median(ref_edges_seen - trial[np.searchsorted(trial, ref_edges_seen) - 1]))
+    edges = reference_edges(fb_edges[-1] - buffer_delay, STEP_AT, STEP, STOP)
+
+    # Run the whole loop with the phase step
+    melbench.run(loop_deck(folder, vdd, band, vlock, edges, STOP, True), folder, "loop")
+    table = melbench.read_table(folder / "loop.txt", ["ref", "fb", "ivdd"])
+    ref_seen = measure.crossings(table["time"], table["ref"], vdd / 2)
+    fb_seen = measure.crossings(table["time"], table["fb"], vdd / 2)
+    ref_seen = ref_seen[ref_seen > HOLD_OFF]
+    errors = measure.phase_errors(ref_seen, fb_seen)
+    step_index = int(np.searchsorted(ref_seen, STEP_AT))
+    np.savetxt(folder / "errors.txt", np.column_stack([ref_seen, errors]), header="t_ref error")
+    residual = measure.residual(errors, WINDOW)
+    settled = measure.settled(errors, WINDOW, SETTLE_TOLERANCE)
+    power = measure.mean_power(table["time"], -table["ivdd"], vdd, STOP - 1e-6, STOP)
+
+    # Compare with the behavioural loop fitted to the measured blocks
+    model_ref, model_errors = model_loop.run_loop(dict(
+        fref=FREF, n=N, tuning=(list(levels), list(curve)), icp_up=icp_up, icp_dn=icp_dn,
+        preset=vlock, v0=vlock, vdd=vdd, hold_until=HOLD_OFF, step_at=STEP_AT, step=STEP, stop=STOP,
+        reference_delay=edges[0], **elements), folder / "model")
+    model_index = int(np.searchsorted(model_ref, STEP_AT))
+    agreement = measure.step_error_pct(errors, model_errors, STEP, step_index, model_index)
+
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu_minutes = (cpu.ru_utime + cpu.ru_stime) / 60
+    print(f"loop: cpu {cpu_minutes:.1f} min, wall {(time.time() - started) / 60:.1f} min", flush=True)
+    print(f"band = {band}")
+    print(f"vctrl_preset_v = {vlock:.4f}")
+    print(f"kvco_mhz_v = {kvco / 1e6:.2f}")
+    print(f"icp_ua = {(icp_up + icp_dn) / 2e-6:.2f}")
+    print(f"cpu_minutes = {cpu_minutes:.2f}")
+    print(f"residual_error_ps = {residual * 1e12:.2f}")
+    print(f"power_mw = {power:.3f}")
+    print(f"step_error_pct = {agreement:.2f}")
+    if not settled:
+        print("loop: the phase error is still moving over the last two windows", flush=True)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (melbench.BenchError, measure.MeasureError) as error:
+        print(f"loop: {error}", flush=True)
+        sys.exit(1)

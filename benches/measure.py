@@ -1,0 +1,203 @@
+"""Waveform measurements used by the melclk benches."""
+import numpy as np
+
+
+class MeasureError(ValueError):
+    """A waveform from which the figure cannot be taken."""
+
+
+def crossings(time, value, level, rising=True):
+    """Return the interpolated times at which value crosses level in one direction."""
+    time = series(time, "time", 2)
+    value = series(value, "value", 2)
+    if time.shape != value.shape:
+        raise MeasureError("time and value differ in length")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time must increase")
+    above = value >= level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    v0, v1 = value[index], value[index + 1]
+    t0, t1 = time[index], time[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def frequency(time, value, level, settle=0.0, minimum_cycles=10):
+    """Return the mean frequency of the rising crossings after settle."""
+    edges = crossings(time, value, level)
+    edges = edges[edges >= settle]
+    if edges.size < minimum_cycles + 1:
+        raise MeasureError(f"only {edges.size} rising crossings after {settle:g} s")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def series(values, name, minimum=1):
+    """Return values as a finite 1-D float array of at least minimum points."""
+    if values is None:
+        raise MeasureError(f"{name} is missing")
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"{name} is not numeric") from error
+    if array.ndim != 1:
+        raise MeasureError(f"{name} must be one-dimensional")
+    if array.size < minimum:
+        raise MeasureError(f"{name} has {array.size} points, needs {minimum}")
+    if not np.all(np.isfinite(array)):
+        raise MeasureError(f"{name} holds a non-finite value")
+    return array
+
+
+def scalar(value, name):
+    """Return value as a finite float."""
+    try:
+        number = float(value)
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"{name} is not a number") from error
+    if not np.isfinite(number):
+        raise MeasureError(f"{name} is not finite")
+    return number
+
+
+def edge_times(values, name):
+    """Return edge times that must strictly increase."""
+    edges = series(values, name)
+    if np.any(np.diff(edges) <= 0):
+        raise MeasureError(f"{name} must increase")
+    return edges
+
+
+def phase_errors(ref_edges, fb_edges):
+    """Return t_fb - t_ref for each reference edge, paired with the nearest feedback edge."""
+    ref = edge_times(ref_edges, "reference edges")
+    fb = edge_times(fb_edges, "feedback edges")
+    after = np.clip(np.searchsorted(fb, ref), 1, max(fb.size - 1, 1))
+    before = after - 1
+    if fb.size == 1:
+        nearest = np.zeros(ref.size, dtype=int)
+    else:
+        nearest = np.where(np.abs(fb[after] - ref) < np.abs(fb[before] - ref), after, before)
+    return fb[nearest] - ref
+
+
+def residual(errors, window=20):
+    """Return the largest error magnitude over the last window of cycles."""
+    values = series(errors, "errors", window)
+    return float(np.max(np.abs(values[-window:])))
+
+
+def settled(errors, window=20, tolerance=5e-12):
+    """Return False while the mean error of the last window still moves from the window before."""
+    values = series(errors, "errors", 2 * window)
+    last = np.mean(values[-window:])
+    before = np.mean(values[-2 * window:-window])
+    return bool(abs(last - before) <= tolerance)
+
+
+def step_error_pct(errors_a, errors_b, step, index_a, index_b=None, window=20):
+    """Return the largest difference of two step responses in percent of the step.
+
+    Each error record is indexed by reference cycle, with index_a and index_b the first
+    cycle after the step in each (index_b defaults to index_a). Each response is taken
+    relative to its own mean over the window of cycles before its step.
+    """
+    if index_b is None:
+        index_b = index_a
+    if min(index_a, index_b) < window:
+        raise MeasureError(f"a step index leaves fewer than {window} cycles before the step")
+    a = series(errors_a, "errors_a", index_a + 2)
+    b = series(errors_b, "errors_b", index_b + 2)
+    if scalar(step, "step") == 0:
+        raise MeasureError("step must be non-zero")
+    length = min(a.size - index_a, b.size - index_b)
+    response_a = a[index_a:index_a + length] - np.mean(a[index_a - window:index_a])
+    response_b = b[index_b:index_b + length] - np.mean(b[index_b - window:index_b])
+    return float(100 * np.max(np.abs(response_a - response_b)) / abs(step))
+
+
+def mean_power(time, current, vdd, start, stop):
+    """Return the supply power in mW from the trapezoidal mean of the current over start..stop.
+
+    The sign of the current is dropped, so ngspice's source current can be passed as it is.
+    """
+    t = series(time, "time", 2)
+    i = series(current, "current", 2)
+    if t.size != i.size:
+        raise MeasureError("time and current differ in length")
+    if np.any(np.diff(t) <= 0):
+        raise MeasureError("time must increase")
+    if scalar(vdd, "vdd") <= 0:
+        raise MeasureError("vdd must be positive")
+    if not (t[0] <= scalar(start, "start") < scalar(stop, "stop") <= t[-1]):
+        raise MeasureError(f"window {start:g}..{stop:g} s is not inside the waveform")
+    inside = (t > start) & (t < stop)
+    grid = np.concatenate(([start], t[inside], [stop]))
+    samples = np.interp(grid, t, i)
+    average = np.sum(0.5 * (samples[1:] + samples[:-1]) * np.diff(grid)) / (stop - start)
+    return float(1e3 * vdd * abs(average))
+
+
+FILTER_GUESS = dict(r1=11e3, c1=45e-12, c2=1.1e-12, r3=5e3, c3=1e-12)
+
+
+def filter_transimpedance(freq, r1, c1, c2, r3, c3, node="vctrl"):
+    """Return vctrl/icp (or vcp/icp with node="vcp") of the third-order filter."""
+    s = 2j * np.pi * np.asarray(freq, dtype=float)
+    vcp = 1 / (s * c2 + 1 / (r1 + 1 / (s * c1)) + 1 / (r3 + 1 / (s * c3)))
+    return vcp if node == "vcp" else vcp / (1 + s * r3 * c3)
+
+
+def complex_series(values, name, shape):
+    """Return values as a finite, non-zero complex array of the given shape."""
+    if values is None:
+        raise MeasureError(f"{name} is missing")
+    try:
+        array = np.asarray(values, dtype=complex)
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"{name} is not numeric") from error
+    if array.shape != shape:
+        raise MeasureError(f"{name} does not match the frequencies in shape")
+    if not np.all(np.isfinite(array)) or np.any(array == 0):
+        raise MeasureError(f"{name} holds a zero or non-finite value")
+    return array
+
+
+def fit_filter(freq, impedance, guess=None, vcp_impedance=None):
+    """Fit R1, C1, C2, R3 and C3 to a measured complex transimpedance vctrl/icp.
+
+    vctrl/icp alone fixes only four combinations of the five elements (R1*C1, the total
+    capacitance and two more), so every member of a one-parameter family gives the same
+    loop. The fit then returns the member nearest the hand values. Pass vcp/icp as well
+    to pin all five.
+    """
+    from scipy.optimize import least_squares
+
+    f = series(freq, "frequency", 6)
+    if np.any(f <= 0):
+        raise MeasureError("frequency must be positive")
+    targets = [("vctrl", complex_series(impedance, "impedance", f.shape))]
+    if vcp_impedance is not None:
+        targets.append(("vcp", complex_series(vcp_impedance, "vcp impedance", f.shape)))
+
+    # Fit log values against the relative complex error, weakly held to the hand values
+    names = list(FILTER_GUESS)
+    start = np.log([dict(FILTER_GUESS, **(guess or {}))[name] for name in names])
+
+    def misfit(logs):
+        parts = []
+        for node, z in targets:
+            relative = (filter_transimpedance(f, *np.exp(logs), node=node) - z) / np.abs(z)
+            parts += [relative.real, relative.imag]
+        return np.concatenate(parts)
+
+    def objective(logs):
+        return np.concatenate((misfit(logs), 1e-3 * (logs - start)))
+
+    result = least_squares(objective, start, bounds=(start - 3, start + 3), method="trf",
+                           xtol=1e-12, ftol=1e-12, gtol=1e-12, max_nfev=5000)
+    worst = np.max(np.abs(misfit(result.x)))
+    if not result.success or worst > 0.05:
+        raise MeasureError(f"filter fit failed, worst relative misfit {worst:.3g}")
+    return dict(zip(names, (float(value) for value in np.exp(result.x))))

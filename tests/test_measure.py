@@ -1,0 +1,294 @@
+"""Tests of the waveform measurements."""
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+PERIOD = 8e-9
+STEP = 0.5e-9
+
+
+def reference(count=100):
+    return 2e-9 + PERIOD * np.arange(count)
+
+
+# Edges and frequency
+
+def test_crossings_find_rising_and_falling_edges():
+    time = np.linspace(0, 1e-6, 20001)
+    value = np.sin(2 * np.pi * 10e6 * time)
+    rising = measure.crossings(time, value, 0.0)
+    falling = measure.crossings(time, value, 0.0, rising=False)
+    assert np.allclose(rising[:3], [100e-9, 200e-9, 300e-9], atol=1e-12)
+    assert np.allclose(falling[:3], [50e-9, 150e-9, 250e-9], atol=1e-12)
+
+
+def test_frequency_of_a_known_sine():
+    time = np.linspace(0, 2e-6, 40001)
+    value = np.sin(2 * np.pi * 25e6 * time + 0.3)
+    print("frequency", measure.frequency(time, value, 0.0))
+    assert measure.frequency(time, value, 0.0) == pytest.approx(25e6, rel=1e-5)
+
+
+def test_frequency_refuses_too_few_cycles():
+    time = np.linspace(0, 100e-9, 1001)
+    with pytest.raises(MeasureError):
+        measure.frequency(time, np.sin(2 * np.pi * 25e6 * time), 0.0)
+
+
+@pytest.mark.parametrize("time, value", [
+    (None, [0.0, 1.0]),
+    ([0.0, 1.0], None),
+    ([0.0, 1.0], ["low", "high"]),
+    ([0.0, 1.0, 2.0], [0.0, 1.0]),
+    ([0.0, 1.0], [0.0, np.nan]),
+    ([1.0, 0.0], [0.0, 1.0]),
+])
+def test_crossings_refuse_bad_waveforms(time, value):
+    with pytest.raises(MeasureError):
+        measure.crossings(time, value, 0.5)
+
+
+# Phase errors
+
+def test_phase_errors_give_lag_positive():
+    ref = reference(6)
+    offsets = np.array([10e-12, -20e-12, 0.0, 35e-12, -400e-12, 3e-9])
+    errors = measure.phase_errors(ref, ref + offsets)
+    assert np.allclose(errors, offsets, atol=1e-18)
+
+
+def test_phase_errors_flip_sign_when_swapped():
+    ref = reference(5)
+    fb = ref + 30e-12
+    assert np.all(measure.phase_errors(ref, fb) > 0)
+    assert np.all(measure.phase_errors(fb, ref) < 0)
+
+
+def test_phase_errors_take_the_nearest_feedback_edge():
+    ref = reference(4)
+    fb = np.sort(np.concatenate((ref + 50e-12, ref + PERIOD / 2 + 1e-9)))
+    assert np.allclose(measure.phase_errors(ref, fb), 50e-12, atol=1e-18)
+    early = np.sort(np.concatenate((ref - 70e-12, ref - PERIOD / 2 - 1e-9)))
+    assert np.allclose(measure.phase_errors(ref, early), -70e-12, atol=1e-18)
+
+
+@pytest.mark.parametrize("ref, fb", [
+    (None, [1e-9]),
+    ([1e-9, 9e-9], None),
+    ([], [1e-9]),
+    ([1e-9, 9e-9], []),
+    (["edge", "edge"], [1e-9]),
+    ([1e-9, np.nan], [1e-9]),
+    ([9e-9, 1e-9], [1e-9]),
+    ([[1e-9, 2e-9]], [1e-9]),
+])
+def test_phase_errors_refuse_bad_edges(ref, fb):
+    with pytest.raises(MeasureError):
+        measure.phase_errors(ref, fb)
+
+
+# Residual
+
+@pytest.mark.parametrize("last", [(3e-12, -5e-12), (-5e-12, 3e-12), (5e-12, -3e-12), (-3e-12, 5e-12)])
+def test_residual_picks_the_largest_magnitude(last):
+    errors = np.concatenate(([80e-12] * 30, [1e-12] * 18, last))
+    assert measure.residual(errors) == pytest.approx(5e-12)
+
+
+def test_residual_ignores_cycles_before_the_window():
+    errors = np.concatenate(([-90e-12], [2e-12] * 20))
+    assert measure.residual(errors) == pytest.approx(2e-12)
+    assert measure.residual(errors, window=21) == pytest.approx(90e-12)
+
+
+@pytest.mark.parametrize("errors", [None, [1e-12] * 19, ["x"] * 30, [np.inf] + [0.0] * 30])
+def test_residual_refuses_bad_input(errors):
+    with pytest.raises(MeasureError):
+        measure.residual(errors)
+
+
+# Settled check
+
+def test_settled_passes_a_flat_error():
+    errors = 12e-12 + 1e-12 * np.sin(np.arange(60))
+    assert measure.settled(errors)
+
+
+def test_settled_fails_a_decaying_error():
+    cycles = np.arange(120)
+    errors = 300e-12 * np.exp(-cycles / 40)
+    shift = np.mean(errors[-40:-20]) - np.mean(errors[-20:])
+    print(f"window shift {shift * 1e12:.2f} ps")
+    assert shift > 5e-12
+    assert not measure.settled(errors)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_settled_holds_the_tolerance(sign):
+    before = np.zeros(20)
+    assert measure.settled(np.concatenate((before, np.full(20, sign * 4e-12))))
+    assert not measure.settled(np.concatenate((before, np.full(20, sign * 6e-12))))
+    assert not measure.settled(np.concatenate((before, np.full(20, sign * 6e-12))), tolerance=5e-12)
+    assert measure.settled(np.concatenate((before, np.full(20, sign * 6e-12))), tolerance=10e-12)
+
+
+@pytest.mark.parametrize("errors", [None, [0.0] * 39, "garbled", [0.0] * 39 + [np.nan]])
+def test_settled_refuses_bad_input(errors):
+    with pytest.raises(MeasureError):
+        measure.settled(errors)
+
+
+# Step comparison
+
+def step_record(offset, index, count=120, shift=None):
+    cycles = np.arange(count) - index
+    response = np.where(cycles >= 0, -STEP * np.exp(-np.clip(cycles, 0, None) / 15.0), 0.0)
+    record = offset + response
+    if shift is not None:
+        record[index + shift[0]] += shift[1]
+    return record
+
+
+def test_step_error_removes_each_offset():
+    a = step_record(10e-12, 40)
+    b = step_record(-25e-12, 40)
+    assert measure.step_error_pct(a, b, STEP, 40) == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_step_error_picks_the_worst_difference(order):
+    a = step_record(10e-12, 40)
+    b = step_record(-5e-12, 40, shift=(3, 25e-12))
+    b[40 + 30] -= 10e-12
+    first, second = (a, b) if order == 0 else (b, a)
+    assert measure.step_error_pct(first, second, STEP, 40) == pytest.approx(5.0, rel=1e-9)
+
+
+def test_step_error_aligns_each_record_at_its_own_step():
+    a = step_record(0.0, 40)
+    b = step_record(3e-12, 47, shift=(5, -50e-12))
+    assert measure.step_error_pct(a, b, STEP, 40, 47) == pytest.approx(10.0, rel=1e-9)
+    assert measure.step_error_pct(b, a, STEP, 47, 40) == pytest.approx(10.0, rel=1e-9)
+    assert measure.step_error_pct(a, b, -STEP, 40, 47) == pytest.approx(10.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("a, b, step, index", [
+    (None, np.zeros(100), STEP, 40),
+    (np.zeros(100), "garbled", STEP, 40),
+    (np.zeros(100), np.zeros(100), 0.0, 40),
+    (np.zeros(100), np.zeros(100), np.nan, 40),
+    (np.zeros(100), np.zeros(100), "half", 40),
+    (np.zeros(100), np.zeros(100), STEP, 10),
+    (np.zeros(30), np.zeros(100), STEP, 40),
+    (np.r_[np.zeros(99), np.nan], np.zeros(100), STEP, 40),
+])
+def test_step_error_refuses_bad_input(a, b, step, index):
+    with pytest.raises(MeasureError):
+        measure.step_error_pct(a, b, step, index)
+
+
+# Supply power
+
+def test_mean_power_of_a_constant_current():
+    time = np.linspace(0, 1e-6, 11)
+    assert measure.mean_power(time, np.full(11, 5e-3), 1.8, 0.0, 1e-6) == pytest.approx(9.0)
+    assert measure.mean_power(time, np.full(11, -5e-3), 1.8, 0.0, 1e-6) == pytest.approx(9.0)
+
+
+def test_mean_power_integrates_a_ramp_over_a_window():
+    time = np.array([0.0, 0.1e-6, 0.7e-6, 1e-6])
+    current = 10e-3 * time / 1e-6
+    # Mean of the ramp from 0.25 us to 0.85 us is 5.5 mA
+    assert measure.mean_power(time, current, 2.0, 0.25e-6, 0.85e-6) == pytest.approx(11.0)
+
+
+def test_mean_power_weights_unequal_steps():
+    time = np.array([0.0, 0.9e-6, 1e-6])
+    current = np.array([1e-3, 1e-3, 11e-3])
+    assert measure.mean_power(time, current, 1.0, 0.0, 1e-6) == pytest.approx(1.5)
+
+
+@pytest.mark.parametrize("time, current, vdd, start, stop", [
+    (None, [1e-3, 1e-3], 1.8, 0.0, 1e-6),
+    ([0.0, 1e-6], None, 1.8, 0.0, 1e-6),
+    ([0.0, 1e-6], [1e-3], 1.8, 0.0, 1e-6),
+    ([0.0, 1e-6], ["a", "b"], 1.8, 0.0, 1e-6),
+    ([0.0, 1e-6], [1e-3, np.nan], 1.8, 0.0, 1e-6),
+    ([1e-6, 0.0], [1e-3, 1e-3], 1.8, 0.0, 1e-6),
+    ([0.0, 1e-6], [1e-3, 1e-3], 1.8, 0.0, 2e-6),
+    ([0.0, 1e-6], [1e-3, 1e-3], 1.8, 0.5e-6, 0.5e-6),
+    ([0.0, 1e-6], [1e-3, 1e-3], 0.0, 0.0, 1e-6),
+    ([0.0, 1e-6], [1e-3, 1e-3], None, 0.0, 1e-6),
+    ([0.0, 1e-6], [1e-3, 1e-3], 1.8, "start", 1e-6),
+])
+def test_mean_power_refuses_bad_input(time, current, vdd, start, stop):
+    with pytest.raises(MeasureError):
+        measure.mean_power(time, current, vdd, start, stop)
+
+
+# Filter fit
+
+FILTER = dict(r1=12.5e3, c1=38e-12, c2=0.9e-12, r3=4.2e3, c3=0.75e-12)
+
+
+def test_filter_transimpedance_limits():
+    low, high = 1e3, 50e9
+    z = measure.filter_transimpedance([low, high], **FILTER)
+    total = FILTER["c1"] + FILTER["c2"] + FILTER["c3"]
+    assert abs(z[0]) == pytest.approx(1 / (2 * np.pi * low * total), rel=1e-3)
+    assert np.angle(z[0], deg=True) == pytest.approx(-90, abs=1)
+    assert np.angle(z[1], deg=True) == pytest.approx(-180, abs=3)
+
+
+def test_fit_filter_recovers_the_elements_from_both_nodes():
+    freq = np.logspace(4, 8.7, 95)
+    fitted = measure.fit_filter(freq, measure.filter_transimpedance(freq, **FILTER),
+                                vcp_impedance=measure.filter_transimpedance(freq, **FILTER, node="vcp"))
+    for name, value in FILTER.items():
+        print(f"{name} {value:.4g} fitted {fitted[name]:.4g}")
+        assert fitted[name] == pytest.approx(value, rel=1e-3)
+
+
+def test_fit_filter_reproduces_the_transimpedance_from_vctrl_alone():
+    freq = np.logspace(4, 8.7, 95)
+    z = measure.filter_transimpedance(freq, **FILTER)
+    fitted = measure.fit_filter(freq, z)
+    print("fitted", fitted)
+    assert np.max(np.abs(measure.filter_transimpedance(freq, **fitted) / z - 1)) < 1e-3
+    assert fitted["r1"] * fitted["c1"] == pytest.approx(FILTER["r1"] * FILTER["c1"], rel=1e-3)
+    total = sum(fitted[name] for name in ("c1", "c2", "c3"))
+    assert total == pytest.approx(FILTER["c1"] + FILTER["c2"] + FILTER["c3"], rel=1e-3)
+
+
+def test_fit_filter_tolerates_small_noise():
+    freq = np.logspace(4, 8.7, 95)
+    generator = np.random.default_rng(7)
+    z = measure.filter_transimpedance(freq, **FILTER)
+    vcp = measure.filter_transimpedance(freq, **FILTER, node="vcp")
+    z *= 1 + 0.002 * generator.standard_normal(freq.size)
+    fitted = measure.fit_filter(freq, z, vcp_impedance=vcp)
+    assert fitted["r1"] == pytest.approx(FILTER["r1"], rel=0.02)
+    assert fitted["c1"] == pytest.approx(FILTER["c1"], rel=0.02)
+
+
+@pytest.mark.parametrize("freq, impedance, vcp", [
+    (None, np.ones(10), None),
+    (np.logspace(4, 8, 10), None, None),
+    (np.logspace(4, 8, 5), np.ones(5), None),
+    (np.logspace(4, 8, 10), np.ones(9), None),
+    (np.logspace(4, 8, 10), ["z"] * 10, None),
+    (-np.logspace(4, 8, 10), np.ones(10), None),
+    (np.logspace(4, 8, 10), np.r_[np.ones(9), np.nan], None),
+    (np.logspace(4, 8, 10), 1e3 * np.ones(10), None),
+    (np.logspace(4, 8, 10), np.ones(10), np.ones(9)),
+])
+def test_fit_filter_refuses_bad_input(freq, impedance, vcp):
+    with pytest.raises(MeasureError):
+        measure.fit_filter(freq, impedance, vcp_impedance=vcp)
