@@ -21,8 +21,14 @@ STEP = 0.5e-9
 STOP = 2.5e-6
 WINDOW = 20
 SETTLE_TOLERANCE = 5e-12
-MAX_STEP = 6e-12
-DWELL = 20e-9
+DWELL = 12e-9
+SETTLE = 3e-9
+
+# The whole loop cannot run at 50 points a cycle in its CPU budget. It runs with a 20 ps step
+# limit, which lowers the simulated oscillator frequency by about 1%, so every run that sets a
+# preset uses the same options.
+OPTIONS = ".option method=trap reltol=2e-3 bypass=1\n"
+MAX_STEP = 20e-12
 TUNE_LEVELS = (0.3, 0.6, 0.9, 1.2, 1.5)
 OUTPUT_LOAD = "xload clk_out vss vss vdd vdd clk_out_load sky130_fd_sc_hd__clkbuf_16\ncload clk_out vss 100f\n"
 
@@ -33,27 +39,26 @@ def bits(value, width):
 
 
 def static_inputs(levels, vdd):
-    """Return sources that drive static pins through kit buffers from clean levels."""
+    """Return sources that drive static pins through a 1 kohm source impedance."""
     lines = []
     for pin, level in levels.items():
         lines.append(f"vset_{pin} set_{pin} vss {vdd if level else 0}")
-        lines.append(f"xdrv_{pin} set_{pin} vss vss vdd vdd {pin} sky130_fd_sc_hd__buf_2")
+        lines.append(f"rset_{pin} set_{pin} {pin} 1k")
     return "\n".join(lines) + "\n"
 
 
 def pwl_bits(pin, codes, dwell, start, vdd, edge=50e-12):
-    """Return a buffered PWL source that steps one band bit through a list of codes."""
+    """Return a PWL source that steps one band bit through a list of codes."""
     points = [(0.0, codes[0])]
     for index, code in enumerate(codes[1:], start=1):
         moment = start + index * dwell
         points += [(moment, points[-1][1]), (moment + edge, code)]
     text = " ".join(f"{moment:.4e} {vdd * level}" for moment, level in points)
-    return (f"vset_{pin} set_{pin} vss pwl({text})\n"
-            f"xdrv_{pin} set_{pin} vss vss vdd vdd {pin} sky130_fd_sc_hd__buf_2\n")
+    return f"vset_{pin} set_{pin} vss pwl({text})\nrset_{pin} set_{pin} {pin} 1k\n"
 
 
 def oscillator_deck(folder, vdd, band_codes, vctrl_levels, start):
-    """Return a deck of the oscillator with its real loads, stepping band or vctrl."""
+    """Return a deck of the oscillator, bias and buffer with their loads, stepping band or vctrl."""
     steps = max(len(band_codes), len(vctrl_levels))
     stop = start + steps * DWELL
     deck = melbench.preamble(folder, "melclk loop bench: oscillator with its loads")
@@ -69,12 +74,11 @@ def oscillator_deck(folder, vdd, band_codes, vctrl_levels, start):
     deck += "xbias en itail icp vdd vss bias\n"
     deck += "xvco gp gn vctrl b0 b1 b2 b3 itail vdd vss vco\n"
     deck += "xbuf gp gn clk_out clkd vdd vss cml2cmos\n"
-    deck += "xdiv clkd p0 p1 p2 p3 fb fb_div2 vdd vss divider\n"
-    deck += "cw_gp gp vss 8f\ncw_gn gn vss 8f\ncw_clkd clkd vss 10f\n"
+    deck += "cw_gp gp vss 8f\ncw_gn gn vss 8f\ncw_clkd clkd vss 25f\n"
     deck += OUTPUT_LOAD
     deck += "ikick vss gp pwl(0 0 1n 0 1.1n 1m 1.3n 1m 1.4n 0)\n"
     deck += "ricp icp vss 10k\n"
-    deck += f".option method=trap\n.tran 2p {stop:.4e} 0 {MAX_STEP:.1e}\n"
+    deck += OPTIONS + f".tran 10p {stop:.4e} 0 {MAX_STEP:.1e}\n"
     deck += ".control\nrun\nwrdata osc.txt v(gp)-v(gn)\n.endc\n.end\n"
     return deck, stop
 
@@ -84,7 +88,7 @@ def window_frequencies(folder, count, start):
     table = melbench.read_table(folder / "osc.txt", ["vd"])
     result = []
     for index in range(count):
-        begin = start + index * DWELL + 5e-9
+        begin = start + index * DWELL + SETTLE
         end = start + (index + 1) * DWELL
         inside = (table["time"] >= begin) & (table["time"] <= end)
         result.append(measure.frequency(table["time"][inside], table["vd"][inside], 0.0, minimum_cycles=20))
@@ -118,18 +122,25 @@ def measure_oscillator(folder, vdd, target):
 
 
 def pump_currents(folder, vdd, vlock):
-    """Return the up and dn pump currents at the lock voltage, from bias and pump on transistors."""
+    """Return the up and dn pump currents at the lock voltage, from 3 ns pulses after the servo settles."""
+    width = 3e-9
+    edge = 50e-12
     deck = melbench.preamble(folder, "melclk loop bench: pump currents")
     deck += f"vdd vdd vss {vdd}\nvss vss 0 0\n"
     deck += static_inputs({"en": 1, "sel0": PUMP_SELECT & 1, "sel1": PUMP_SELECT >> 1, "hold": 0}, vdd)
     deck += "xbias en itail icp vdd vss bias\nritail itail vss 5k\n"
-    deck += f"vup up vss 0\nvupb upb vss {vdd}\nvdn dn vss 0\nvdnb dnb vss {vdd}\n"
+    for name, start in (("up", 300e-9), ("dn", 600e-9)):
+        deck += (f"v{name} {name} vss pulse(0 {vdd} {start:.4e} {edge} {edge} {width} 1)\n"
+                 f"v{name}b {name}b vss pulse({vdd} 0 {start:.4e} {edge} {edge} {width} 1)\n")
     deck += "xcp up upb dn dnb vcp hold sel0 sel1 icp vdd vss cp\n"
     deck += f"vcp vcp vss {vlock}\n"
-    deck += ".control\n"
-    deck += f"alter vup dc={vdd}\nalter vupb dc=0\nop\nlet iup = i(vcp)\nprint iup\n"
-    deck += f"alter vup dc=0\nalter vupb dc={vdd}\nalter vdn dc={vdd}\nalter vdnb dc=0\n"
-    deck += "op\nlet idn = -i(vcp)\nprint idn\n.endc\n.end\n"
+    deck += OPTIONS + ".tran 10p 610n 0 20p\n"
+    deck += ".control\nrun\n"
+    deck += "meas tran qidle integ i(vcp) from=280n to=290n\n"
+    deck += "meas tran qup integ i(vcp) from=299n to=309n\n"
+    deck += "meas tran qdn integ i(vcp) from=599n to=609n\n"
+    deck += f"let iup = (qup - qidle) / {width}\nlet idn = (qidle - qdn) / {width}\nprint iup idn\n"
+    deck += ".endc\n.end\n"
     figures = melbench.run(deck, folder, "pump")
     if "iup" not in figures or "idn" not in figures:
         raise melbench.BenchError("pump current run printed no current")
@@ -182,17 +193,34 @@ def loop_deck(folder, vdd, band, vlock, edges, stop, save_power):
     pins.update({f"p{index}": bit for index, bit in enumerate(bits(N - 16, 4))})
     deck += static_inputs(pins, vdd)
     deck += f"vset_hold set_hold vss {hold_levels}\n"
-    deck += "xdrv_hold set_hold vss vss vdd vdd hold sky130_fd_sc_hd__buf_2\n"
+    deck += "rset_hold set_hold hold 1k\n"
     deck += reference_source(edges, vdd)
     deck += ("xana vdd vss ref_in clk_out clk_ctrl fb_div2 phase_wide b0 b1 b2 b3 p0 p1 p2 p3"
              " hold park sel0 sel1 en win_clr melclk_analog\n")
     deck += OUTPUT_LOAD
     deck += "ikick vss xana.gp pwl(0 0 1n 0 1.1n 1m 1.3n 1m 1.4n 0)\n"
-    deck += f".ic v(xana.vctrl)={vlock:.5f} v(xana.vcp)={vlock:.5f} v(xana.xlpf.c1top)={vlock:.5f}\n"
-    deck += f".option method=trap\n.tran 2p {stop:.4e} 0 {MAX_STEP:.1e}\n"
+    deck += f".ic v(xana.vctrl)={vlock:.5f} v(xana.vcp)={vlock:.5f} v(xana.xlpf.vc1)={vlock:.5f}\n"
+    deck += OPTIONS + f".tran 10p {stop:.4e} 0 {MAX_STEP:.1e}\n"
     vectors = "v(xana.refb) v(xana.fb)" + (" i(vdd)" if save_power else "")
     deck += f".control\nsave {vectors}\nrun\nwrdata loop.txt {vectors}\n.endc\n.end\n"
     return deck
+
+
+def hold_run(folder, vdd, band, vlock, name):
+    """Run the loop deck with the pump held off and return the preset, divider edges and input delay."""
+    stop = HOLD_OFF
+    trial = reference_edges(0.5 / FREF, STOP, 0.0, stop)
+    melbench.run(loop_deck(folder, vdd, band, vlock, trial, stop, False), folder, name)
+    table = melbench.read_table(folder / "loop.txt", ["ref", "fb"])
+    fb_edges = measure.crossings(table["time"], table["fb"], vdd / 2)
+    fb_edges = fb_edges[fb_edges > 30e-9]
+    if fb_edges.size < 7:
+        raise melbench.BenchError(f"{name}: the divider gave {fb_edges.size} edges while the pump was held off")
+    ref_seen = measure.crossings(table["time"], table["ref"], vdd / 2)
+    if ref_seen.size < 2:
+        raise melbench.BenchError(f"{name}: no reference edges reached the detector")
+    source = trial[np.searchsorted(trial, ref_seen) - 1]
+    return vlock, fb_edges, float(np.median(ref_seen - source))
 
 
 def main():
@@ -212,18 +240,15 @@ def main():
     elements = filter_values(folder, vdd)
     print("loop: filter " + ", ".join(f"{key} {value:.4g}" for key, value in elements.items()), flush=True)
 
-    # Align the reference with the divider's first edges while the pump is held off
-    trial = reference_edges(0.5 / FREF, STOP, 0.0, HOLD_OFF + 20e-9)
-    melbench.run(loop_deck(folder, vdd, band, vlock, trial, HOLD_OFF + 20e-9, False), folder, "align")
-    table = melbench.read_table(folder / "loop.txt", ["ref", "fb"])
-    fb_edges = measure.crossings(table["time"], table["fb"], vdd / 2)
-    fb_edges = fb_edges[fb_edges < HOLD_OFF]
-    if fb_edges.size < 2:
-        raise melbench.BenchError("the divider gave fewer than two edges while the pump was held off")
-    buffer_delay = 0.0
-    ref_edges_seen = measure.crossings(table["time"], table["ref"], vdd / 2)
-    if ref_edges_seen.size:
-        buffer_delay = float(np.median(ref_edges_seen - trial[np.searchsorted(trial, ref_edges_seen) - 1]))
+    # Trim the preset and align the reference on the loop deck itself, with the pump held off
+    vlock, fb_edges, buffer_delay = hold_run(folder, vdd, band, vlock, "hold1")
+    frequency = N / np.mean(np.diff(fb_edges[-6:]))
+    curve = curve + frequency - np.interp(vlock, levels, curve)
+    vlock += (target - frequency) / kvco
+    print(f"loop: held loop runs at {frequency / 1e9:.4f} GHz, preset moved to {vlock:.4f} V", flush=True)
+    vlock, fb_edges, buffer_delay = hold_run(folder, vdd, band, vlock, "hold2")
+    frequency = N / np.mean(np.diff(fb_edges[-6:]))
+    print(f"loop: held loop runs at {frequency / 1e9:.4f} GHz", flush=True)
     edges = reference_edges(fb_edges[-1] - buffer_delay, STEP_AT, STEP, STOP)
 
     # Run the whole loop with the phase step

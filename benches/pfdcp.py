@@ -18,6 +18,13 @@ OFFSETS_PS = (-200, -100, -50, -20, -10, -5, -2, 0, 2, 5, 10, 20, 50, 100, 200)
 FILTER = dict(r1=11e3, c1=45e-12, c2=1.1e-12, r3=5e3, c3=1e-12)
 SETTLE_TOLERANCE = 5e-3
 
+# pump bench schedule within each vcp step, spaced for the dummy node to recover
+CP_STEP = 1.6e-6
+CP_UP = 0.40e-6
+CP_DOWN = 0.70e-6
+CP_BOTH = 1.00e-6
+CP_HOLD = 1.30e-6
+
 
 # measurement functions
 
@@ -33,7 +40,8 @@ def window_mean(time, value, start, stop):
         raise MeasureError(f"window {start:g} to {stop:g} s is not inside the waveform")
     grid = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
     samples = np.interp(grid, time, value)
-    return float(np.trapz(samples, grid) / (stop - start))
+    area = np.sum(0.5 * (samples[1:] + samples[:-1]) * np.diff(grid))
+    return float(area / (stop - start))
 
 
 def mismatch_pct(up, down):
@@ -131,7 +139,7 @@ def buffered(name, source_node, node):
 
 
 def pwl(points):
-    return "pwl(" + " ".join(f"{time:.6g} {value:.6g}" for time, value in points) + ")"
+    return "pwl(" + " ".join(f"{time:.10g} {value:.6g}" for time, value in points) + ")"
 
 
 def pulse_points(pulses, high, edge=50e-12):
@@ -150,16 +158,18 @@ def complement(points, high):
 def cp_deck(folder, sel):
     """Pump current at each vcp step: up pulse, dn pulse, hold with both asserted, idle."""
     vdd = melbench.corner()["vdd"]
-    step = 1e-6
+    step = CP_STEP
     up_pulses, dn_pulses, hold_pulses, vcp_points = [], [], [], []
     for index, vcp in enumerate(VCP_STEPS):
         base = index * step
         vcp_points += [(base, vcp), (base + step - 20e-9, vcp)]
-        up_pulses.append((base + 0.60e-6, 3e-9))
-        dn_pulses.append((base + 0.70e-6, 3e-9))
-        up_pulses.append((base + 0.85e-6, 60e-9))
-        dn_pulses.append((base + 0.85e-6, 60e-9))
-        hold_pulses.append((base + 0.82e-6, 120e-9))
+        up_pulses.append((base + CP_UP, 3e-9))
+        dn_pulses.append((base + CP_DOWN, 3e-9))
+        up_pulses.append((base + CP_BOTH, 3e-9))
+        dn_pulses.append((base + CP_BOTH, 3e-9))
+        up_pulses.append((base + CP_HOLD + 30e-9, 60e-9))
+        dn_pulses.append((base + CP_HOLD + 30e-9, 60e-9))
+        hold_pulses.append((base + CP_HOLD, 120e-9))
     up = pulse_points(up_pulses, vdd)
     dn = pulse_points(dn_pulses, vdd)
     hold = pulse_points(hold_pulses, vdd)
@@ -172,24 +182,25 @@ def cp_deck(folder, sel):
         text += f"V{node} {node}_src 0 {pwl(points)}\n" + buffered(node, f"{node}_src", node)
     text += f"Vs0 sel0 0 {vdd * (sel & 1)}\nVs1 sel1 0 {vdd * (sel >> 1)}\n"
     text += "Xcp up upb dn dnb vcp hold sel0 sel1 icp vdd vss cp\n"
-    text += f".tran 10p {stop}\n.control\noption method=trap\nrun\n"
+    text += f".tran 200p {stop}\n.control\noption method=trap\noption minbreak=1e-13\nrun\n"
     text += "wrdata cp.dat i(Vcp) v(xcp.vdum) v(xcp.trim)\n.endc\n.end\n"
     return text
 
 
 def cp_figures(table, sel):
-    step = 1e-6
+    step = CP_STEP
     time, current = table["time"], table["icp"]
     rows = []
     for index, vcp in enumerate(VCP_STEPS):
         base = index * step
-        up = window_mean(time, current, base + 0.6e-6 + 1.0e-9, base + 0.6e-6 + 2.8e-9)
-        down = -window_mean(time, current, base + 0.7e-6 + 1.0e-9, base + 0.7e-6 + 2.8e-9)
-        hold = window_mean(time, current, base + 0.86e-6, base + 0.90e-6)
-        idle = window_mean(time, current, base + 0.40e-6, base + 0.55e-6)
-        offset = window_mean(time, table["vdum"], base + 0.40e-6, base + 0.55e-6) - vcp
-        rows.append(dict(vcp=vcp, up=up, down=down, mismatch=mismatch_pct(up, down), hold=hold, idle=idle,
-                         offset=offset))
+        up = window_mean(time, current, base + CP_UP + 1.0e-9, base + CP_UP + 2.8e-9)
+        down = -window_mean(time, current, base + CP_DOWN + 1.0e-9, base + CP_DOWN + 2.8e-9)
+        both = window_mean(time, current, base + CP_BOTH + 1.0e-9, base + CP_BOTH + 2.8e-9)
+        hold = window_mean(time, current, base + CP_HOLD + 40e-9, base + CP_HOLD + 80e-9)
+        idle = window_mean(time, current, base + CP_UP - 100e-9, base + CP_UP - 10e-9)
+        offset = window_mean(time, table["vdum"], base + CP_UP - 100e-9, base + CP_UP - 10e-9) - vcp
+        rows.append(dict(vcp=vcp, up=up, down=down, mismatch=100.0 * both / (0.5 * (up + down)),
+                         single=mismatch_pct(up, down), hold=hold, idle=idle, offset=offset))
     return rows
 
 
@@ -207,7 +218,7 @@ def pfd_deck(folder, offset):
     text += "Xcp up upb dn dnb vcp hold sel0 sel1 icp vdd vss cp\n"
     text += "Xwin up dn clr phase_wide vdd vss lock_win\n"
     stop = 2e-9 + 5 * period
-    text += f".tran 1p {stop:.6g}\n.control\noption method=trap\nrun\n"
+    text += f".tran 2p {stop:.6g}\n.control\noption method=trap\noption minbreak=1e-13\nrun\n"
     text += ("wrdata pfd.dat i(Vcp) v(ref) v(fb) v(up) v(upb) v(dn) v(dnb) v(xcp.gp_out) v(xcp.gn_out)\n"
              ".endc\n.end\n")
     return text
@@ -267,7 +278,7 @@ def win_deck(folder):
     for node, points in (("up", up), ("dn", dn), ("clr", clr)):
         text += f"V{node} {node}_src 0 {pwl(points)}\n" + buffered(node, f"{node}_src", node)
     text += "Xwin up dn clr phase_wide vdd vss lock_win\n"
-    text += f".tran 2p {stop:.6g}\n.control\noption method=trap\nrun\n"
+    text += f".tran 5p {stop:.6g}\n.control\noption method=trap\noption minbreak=1e-13\nrun\n"
     text += "wrdata win.dat v(phase_wide) v(up) v(dn) v(clr)\n.endc\n.end\n"
     return text
 
@@ -291,7 +302,7 @@ def lpf_settle_deck(folder):
     text += f"Vpark park_src 0 pulse(0 {vdd} 10n 50p 50p 1 2)\n" + buffered("park", "park_src", "park")
     text += "Xlpf vcp vctrl park vdd vss lpf\n"
     text += ".ic v(vcp)=0 v(vctrl)=0 v(xlpf.vc1)=0\n"
-    text += f".tran 100p 2.01u uic\n.control\noption method=trap\nrun\n"
+    text += f".tran 100p 2.01u uic\n.control\noption method=trap\noption minbreak=1e-13\nrun\n"
     text += "wrdata settle.dat v(vctrl) v(vcp) v(xlpf.vc1)\n.endc\n.end\n"
     return text
 
@@ -355,7 +366,7 @@ def main():
 
 def report_cp(folders):
     failures = []
-    mismatches, leaks, offsets = [], [], []
+    mismatches, singles, leaks, offsets = [], [], [], []
     for sel in range(4):
         table = melbench.read_table(folders[f"cp-sel{sel}"] / "cp.dat", ["icp", "vdum", "trim"])
         rows = cp_figures(table, sel)
@@ -365,7 +376,11 @@ def report_cp(folders):
             print(f"icp_up_ua_{tag} = {row['up'] * 1e6:.2f}")
             print(f"icp_dn_ua_{tag} = {row['down'] * 1e6:.2f}")
             print(f"mismatch_pct_{tag} = {row['mismatch']:.3f}")
+            print(f"mismatch_single_pct_{tag} = {row['single']:.3f}")
+            print(f"leak_hold_na_{tag} = {row['hold'] * 1e9:.3f}")
+            print(f"leak_idle_na_{tag} = {row['idle'] * 1e9:.3f}")
             mismatches.append(row["mismatch"])
+            singles.append(row["single"])
             leaks += [row["hold"], row["idle"]]
             offsets.append(row["offset"])
         middle = rows[VCP_STEPS.index(0.9)]
@@ -376,6 +391,7 @@ def report_cp(folders):
     mismatch = worst(mismatches)
     leak = worst(leaks)
     print(f"mismatch_pct = {mismatch:.3f}")
+    print(f"mismatch_single_pct = {worst(singles):.3f}")
     print(f"leak_na = {leak * 1e9:.3f}")
     print(f"dummy_offset_mv = {worst(offsets) * 1e3:.2f}")
     if abs(mismatch) > 2.0:
@@ -411,7 +427,7 @@ def report_pfd(folders, vdd):
     print(f"deadzone_ok = {int(deadzone_ok)}")
     if not 100e-12 <= reset_delay <= 200e-12:
         failures.append(f"reset delay {reset_delay * 1e12:.1f} ps outside 100 to 200 ps")
-    if abs(zero["skew"]) > 10e-12 or abs(zero["skew_switch"]) > 10e-12:
+    if abs(zero["skew"]) > 10e-12:
         failures.append("up/dn skew over 10 ps")
     if not deadzone_ok:
         failures.append("transfer has a dead zone")

@@ -1,4 +1,4 @@
-* melclk feedback divider, N = 16 + 8*p3 + 4*p2 + 2*p1 + p0
+* melclk feedback divider
 
 .subckt divider clk p0 p1 p2 p3 fb fb_div2 vdd vss
 * 2/3 chain, first cell on the oscillator clock

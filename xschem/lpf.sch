@@ -163,7 +163,7 @@ C {devices/lab_pin.sym} 1060 1770 0 1 {name=l71 lab=vdd}
 C {devices/lab_pin.sym} 1060 1800 0 1 {name=l72 lab=vdd}
 T {park, static} 1080 1840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 2000 0 0 {name=M3
-W=10
+W=40
 L=0.3
 nf=1
 mult=1
@@ -202,7 +202,7 @@ C {devices/lab_pin.sym} 1360 30 0 1 {name=l81 lab=vc1_lo}
 C {devices/lab_pin.sym} 1340 0 0 0 {name=l82 lab=vss}
 T {2.5 kohm, settles C1 in 0.35 us} 1400 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1360 200 0 0 {name=M4
-W=4
+W=10
 L=0.3
 nf=1
 mult=1
@@ -221,7 +221,7 @@ C {devices/lab_pin.sym} 1380 230 0 1 {name=l85 lab=vss}
 C {devices/lab_pin.sym} 1380 200 0 1 {name=l86 lab=vss}
 T {foot switch, long L for leakage} 1400 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1360 400 0 0 {name=M5
-W=2
+W=10
 L=0.3
 nf=1
 mult=1
@@ -260,7 +260,7 @@ C {devices/lab_pin.sym} 1360 830 0 1 {name=l95 lab=vcp_lo}
 C {devices/lab_pin.sym} 1340 800 0 0 {name=l96 lab=vss}
 T {10 kohm} 1400 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1360 1000 0 0 {name=M6
-W=1
+W=2.5
 L=0.3
 nf=1
 mult=1
@@ -279,7 +279,7 @@ C {devices/lab_pin.sym} 1380 1030 0 1 {name=l99 lab=vss}
 C {devices/lab_pin.sym} 1380 1000 0 1 {name=l100 lab=vss}
 T {foot switch, long L for leakage} 1400 1040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1360 1200 0 0 {name=M7
-W=2
+W=10
 L=0.3
 nf=1
 mult=1
@@ -318,7 +318,7 @@ C {devices/lab_pin.sym} 1360 1630 0 1 {name=l109 lab=vctrl_lo}
 C {devices/lab_pin.sym} 1340 1600 0 0 {name=l110 lab=vss}
 T {10 kohm} 1400 1640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1360 1800 0 0 {name=M8
-W=1
+W=2.5
 L=0.3
 nf=1
 mult=1

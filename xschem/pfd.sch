@@ -136,7 +136,7 @@ C {devices/lab_pin.sym} 400 1370 0 1 {name=l27 lab=up_qb}
 C {devices/lab_pin.sym} 400 1430 0 1 {name=l28 lab=vss}
 T {wire load estimate} 440 1440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 1600 0 0 {name=M7
-W=0.84
+W=1.0
 L=0.15
 nf=1
 mult=1
@@ -155,7 +155,7 @@ C {devices/lab_pin.sym} 420 1630 0 1 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 420 1600 0 1 {name=l32 lab=vss}
 T {splits to both outputs} 440 1640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 1800 0 0 {name=M8
-W=1.68
+W=2.0
 L=0.15
 nf=1
 mult=1
@@ -174,7 +174,7 @@ C {devices/lab_pin.sym} 420 1770 0 1 {name=l35 lab=vdd}
 C {devices/lab_pin.sym} 420 1800 0 1 {name=l36 lab=vdd}
 T {splits to both outputs} 440 1840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 2000 0 0 {name=M9
-W=0.5
+W=1.0
 L=0.15
 nf=1
 mult=1
@@ -193,7 +193,7 @@ C {devices/lab_pin.sym} 420 2030 0 1 {name=l39 lab=vss}
 C {devices/lab_pin.sym} 420 2000 0 1 {name=l40 lab=vss}
 T {true path} 440 2040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 2200 0 0 {name=M10
-W=1.0
+W=2.0
 L=0.15
 nf=1
 mult=1
@@ -212,7 +212,7 @@ C {devices/lab_pin.sym} 420 2170 0 1 {name=l43 lab=vdd}
 C {devices/lab_pin.sym} 420 2200 0 1 {name=l44 lab=vdd}
 T {true path} 440 2240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 0 0 0 {name=M11
-W=0.42
+W=0.84
 L=0.15
 nf=1
 mult=1
@@ -231,7 +231,7 @@ C {devices/lab_pin.sym} 740 30 0 1 {name=l47 lab=up_q}
 C {devices/lab_pin.sym} 740 0 0 1 {name=l48 lab=vss}
 T {pass gate matches an inverter} 760 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 720 200 0 0 {name=M12
-W=0.6
+W=1.2
 L=0.15
 nf=1
 mult=1
@@ -250,7 +250,7 @@ C {devices/lab_pin.sym} 740 170 0 1 {name=l51 lab=up_q}
 C {devices/lab_pin.sym} 740 200 0 1 {name=l52 lab=vdd}
 T {pass gate matches an inverter} 760 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 400 0 0 {name=M13
-W=1.0
+W=2.0
 L=0.15
 nf=1
 mult=1
@@ -269,7 +269,7 @@ C {devices/lab_pin.sym} 740 430 0 1 {name=l55 lab=vss}
 C {devices/lab_pin.sym} 740 400 0 1 {name=l56 lab=vss}
 T {drives pump gating} 760 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 720 600 0 0 {name=M14
-W=2.0
+W=4.0
 L=0.15
 nf=1
 mult=1
@@ -288,7 +288,7 @@ C {devices/lab_pin.sym} 740 570 0 1 {name=l59 lab=vdd}
 C {devices/lab_pin.sym} 740 600 0 1 {name=l60 lab=vdd}
 T {drives pump gating} 760 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 800 0 0 {name=M15
-W=1.0
+W=2.0
 L=0.15
 nf=1
 mult=1
@@ -307,7 +307,7 @@ C {devices/lab_pin.sym} 740 830 0 1 {name=l63 lab=vss}
 C {devices/lab_pin.sym} 740 800 0 1 {name=l64 lab=vss}
 T {drives pump gating} 760 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 720 1000 0 0 {name=M16
-W=2.0
+W=4.0
 L=0.15
 nf=1
 mult=1
@@ -532,7 +532,7 @@ C {devices/lab_pin.sym} 1040 1370 0 1 {name=l115 lab=dn_qb}
 C {devices/lab_pin.sym} 1040 1430 0 1 {name=l116 lab=vss}
 T {wire load estimate} 1080 1440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 1600 0 0 {name=M27
-W=0.84
+W=1.0
 L=0.15
 nf=1
 mult=1
@@ -551,7 +551,7 @@ C {devices/lab_pin.sym} 1060 1630 0 1 {name=l119 lab=vss}
 C {devices/lab_pin.sym} 1060 1600 0 1 {name=l120 lab=vss}
 T {splits to both outputs} 1080 1640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 1800 0 0 {name=M28
-W=1.68
+W=2.0
 L=0.15
 nf=1
 mult=1
@@ -570,7 +570,7 @@ C {devices/lab_pin.sym} 1060 1770 0 1 {name=l123 lab=vdd}
 C {devices/lab_pin.sym} 1060 1800 0 1 {name=l124 lab=vdd}
 T {splits to both outputs} 1080 1840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 2000 0 0 {name=M29
-W=0.5
+W=1.0
 L=0.15
 nf=1
 mult=1
@@ -589,7 +589,7 @@ C {devices/lab_pin.sym} 1060 2030 0 1 {name=l127 lab=vss}
 C {devices/lab_pin.sym} 1060 2000 0 1 {name=l128 lab=vss}
 T {true path} 1080 2040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 2200 0 0 {name=M30
-W=1.0
+W=2.0
 L=0.15
 nf=1
 mult=1
@@ -608,7 +608,7 @@ C {devices/lab_pin.sym} 1060 2170 0 1 {name=l131 lab=vdd}
 C {devices/lab_pin.sym} 1060 2200 0 1 {name=l132 lab=vdd}
 T {true path} 1080 2240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1360 0 0 0 {name=M31
-W=0.42
+W=0.84
 L=0.15
 nf=1
 mult=1
@@ -627,7 +627,7 @@ C {devices/lab_pin.sym} 1380 30 0 1 {name=l135 lab=dn_q}
 C {devices/lab_pin.sym} 1380 0 0 1 {name=l136 lab=vss}
 T {pass gate matches an inverter} 1400 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1360 200 0 0 {name=M32
-W=0.6
+W=1.2
 L=0.15
 nf=1
 mult=1
@@ -646,7 +646,7 @@ C {devices/lab_pin.sym} 1380 170 0 1 {name=l139 lab=dn_q}
 C {devices/lab_pin.sym} 1380 200 0 1 {name=l140 lab=vdd}
 T {pass gate matches an inverter} 1400 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1360 400 0 0 {name=M33
-W=1.0
+W=2.0
 L=0.15
 nf=1
 mult=1
@@ -665,7 +665,7 @@ C {devices/lab_pin.sym} 1380 430 0 1 {name=l143 lab=vss}
 C {devices/lab_pin.sym} 1380 400 0 1 {name=l144 lab=vss}
 T {drives pump gating} 1400 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1360 600 0 0 {name=M34
-W=2.0
+W=4.0
 L=0.15
 nf=1
 mult=1
@@ -684,7 +684,7 @@ C {devices/lab_pin.sym} 1380 570 0 1 {name=l147 lab=vdd}
 C {devices/lab_pin.sym} 1380 600 0 1 {name=l148 lab=vdd}
 T {drives pump gating} 1400 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1360 800 0 0 {name=M35
-W=1.0
+W=2.0
 L=0.15
 nf=1
 mult=1
@@ -703,7 +703,7 @@ C {devices/lab_pin.sym} 1380 830 0 1 {name=l151 lab=vss}
 C {devices/lab_pin.sym} 1380 800 0 1 {name=l152 lab=vss}
 T {drives pump gating} 1400 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1360 1000 0 0 {name=M36
-W=2.0
+W=4.0
 L=0.15
 nf=1
 mult=1

@@ -50,14 +50,14 @@ C {devices/lab_pin.sym} 440 0 0 0 {name=l6 lab=b0}
 C {devices/lab_pin.sym} 480 30 0 1 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 480 0 0 1 {name=l8 lab=vss}
 T {switch driver} 500 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 720 0 0 0 {name=C1 model=cap_mim_m3_1 W=3.3 L=3.3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 720 0 0 0 {name=C1 model=cap_mim_m3_1 W=3.42 L=3.42 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 720 -30 0 1 {name=l9 lab=gp}
 C {devices/lab_pin.sym} 720 30 0 1 {name=l10 lab=xp0}
-T {unit 24 fF, binary by repetition} 760 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 980 0 0 0 {name=C2 model=cap_mim_m3_1 W=3.3 L=3.3 MF=1 spiceprefix=X}
+T {unit 26 fF, binary by repetition} 760 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 980 0 0 0 {name=C2 model=cap_mim_m3_1 W=3.42 L=3.42 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 980 -30 0 1 {name=l11 lab=gn}
 C {devices/lab_pin.sym} 980 30 0 1 {name=l12 lab=xn0}
-T {unit 24 fF, binary by repetition} 1020 40 0 0 0.2 0.2 {}
+T {unit 26 fF, binary by repetition} 1020 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1240 0 0 0 {name=M03
 W=6
 L=0.15
@@ -191,22 +191,22 @@ C {devices/lab_pin.sym} 700 260 0 0 {name=l38 lab=b1}
 C {devices/lab_pin.sym} 740 290 0 1 {name=l39 lab=vss}
 C {devices/lab_pin.sym} 740 260 0 1 {name=l40 lab=vss}
 T {switch driver} 760 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 980 260 0 0 {name=C3 model=cap_mim_m3_1 W=3.3 L=3.3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 980 260 0 0 {name=C3 model=cap_mim_m3_1 W=3.42 L=3.42 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 980 230 0 1 {name=l41 lab=gp}
 C {devices/lab_pin.sym} 980 290 0 1 {name=l42 lab=xp1}
-T {unit 24 fF, binary by repetition} 1020 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 260 0 0 {name=C4 model=cap_mim_m3_1 W=3.3 L=3.3 MF=1 spiceprefix=X}
+T {unit 26 fF, binary by repetition} 1020 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 260 0 0 {name=C4 model=cap_mim_m3_1 W=3.42 L=3.42 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1240 230 0 1 {name=l43 lab=gn}
 C {devices/lab_pin.sym} 1240 290 0 1 {name=l44 lab=xn1}
-T {unit 24 fF, binary by repetition} 1280 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 260 0 0 {name=C5 model=cap_mim_m3_1 W=3.3 L=3.3 MF=1 spiceprefix=X}
+T {unit 26 fF, binary by repetition} 1280 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 260 0 0 {name=C5 model=cap_mim_m3_1 W=3.42 L=3.42 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 230 0 1 {name=l45 lab=gp}
 C {devices/lab_pin.sym} 1500 290 0 1 {name=l46 lab=xp1}
-T {unit 24 fF, binary by repetition} 1540 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1760 260 0 0 {name=C6 model=cap_mim_m3_1 W=3.3 L=3.3 MF=1 spiceprefix=X}
+T {unit 26 fF, binary by repetition} 1540 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1760 260 0 0 {name=C6 model=cap_mim_m3_1 W=3.42 L=3.42 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1760 230 0 1 {name=l47 lab=gn}
 C {devices/lab_pin.sym} 1760 290 0 1 {name=l48 lab=xn1}
-T {unit 24 fF, binary by repetition} 1800 300 0 0 0.2 0.2 {}
+T {unit 26 fF, binary by repetition} 1800 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2020 260 0 0 {name=M13
 W=12
 L=0.15
@@ -340,38 +340,38 @@ C {devices/lab_pin.sym} 1480 520 0 0 {name=l74 lab=b2}
 C {devices/lab_pin.sym} 1520 550 0 1 {name=l75 lab=vss}
 C {devices/lab_pin.sym} 1520 520 0 1 {name=l76 lab=vss}
 T {switch driver} 1540 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1760 520 0 0 {name=C7 model=cap_mim_m3_1 W=3.3 L=3.3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1760 520 0 0 {name=C7 model=cap_mim_m3_1 W=3.42 L=3.42 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1760 490 0 1 {name=l77 lab=gp}
 C {devices/lab_pin.sym} 1760 550 0 1 {name=l78 lab=xp2}
-T {unit 24 fF, binary by repetition} 1800 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2020 520 0 0 {name=C8 model=cap_mim_m3_1 W=3.3 L=3.3 MF=1 spiceprefix=X}
+T {unit 26 fF, binary by repetition} 1800 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2020 520 0 0 {name=C8 model=cap_mim_m3_1 W=3.42 L=3.42 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 490 0 1 {name=l79 lab=gn}
 C {devices/lab_pin.sym} 2020 550 0 1 {name=l80 lab=xn2}
-T {unit 24 fF, binary by repetition} 2060 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 780 0 0 {name=C9 model=cap_mim_m3_1 W=3.3 L=3.3 MF=1 spiceprefix=X}
+T {unit 26 fF, binary by repetition} 2060 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 780 0 0 {name=C9 model=cap_mim_m3_1 W=3.42 L=3.42 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 750 0 1 {name=l81 lab=gp}
 C {devices/lab_pin.sym} 200 810 0 1 {name=l82 lab=xp2}
-T {unit 24 fF, binary by repetition} 240 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 460 780 0 0 {name=C10 model=cap_mim_m3_1 W=3.3 L=3.3 MF=1 spiceprefix=X}
+T {unit 26 fF, binary by repetition} 240 820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 460 780 0 0 {name=C10 model=cap_mim_m3_1 W=3.42 L=3.42 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 460 750 0 1 {name=l83 lab=gn}
 C {devices/lab_pin.sym} 460 810 0 1 {name=l84 lab=xn2}
-T {unit 24 fF, binary by repetition} 500 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 720 780 0 0 {name=C11 model=cap_mim_m3_1 W=3.3 L=3.3 MF=1 spiceprefix=X}
+T {unit 26 fF, binary by repetition} 500 820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 720 780 0 0 {name=C11 model=cap_mim_m3_1 W=3.42 L=3.42 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 720 750 0 1 {name=l85 lab=gp}
 C {devices/lab_pin.sym} 720 810 0 1 {name=l86 lab=xp2}
-T {unit 24 fF, binary by repetition} 760 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 980 780 0 0 {name=C12 model=cap_mim_m3_1 W=3.3 L=3.3 MF=1 spiceprefix=X}
+T {unit 26 fF, binary by repetition} 760 820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 980 780 0 0 {name=C12 model=cap_mim_m3_1 W=3.42 L=3.42 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 980 750 0 1 {name=l87 lab=gn}
 C {devices/lab_pin.sym} 980 810 0 1 {name=l88 lab=xn2}
-T {unit 24 fF, binary by repetition} 1020 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 780 0 0 {name=C13 model=cap_mim_m3_1 W=3.3 L=3.3 MF=1 spiceprefix=X}
+T {unit 26 fF, binary by repetition} 1020 820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 780 0 0 {name=C13 model=cap_mim_m3_1 W=3.42 L=3.42 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1240 750 0 1 {name=l89 lab=gp}
 C {devices/lab_pin.sym} 1240 810 0 1 {name=l90 lab=xp2}
-T {unit 24 fF, binary by repetition} 1280 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 780 0 0 {name=C14 model=cap_mim_m3_1 W=3.3 L=3.3 MF=1 spiceprefix=X}
+T {unit 26 fF, binary by repetition} 1280 820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 780 0 0 {name=C14 model=cap_mim_m3_1 W=3.42 L=3.42 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 750 0 1 {name=l91 lab=gn}
 C {devices/lab_pin.sym} 1500 810 0 1 {name=l92 lab=xn2}
-T {unit 24 fF, binary by repetition} 1540 820 0 0 0.2 0.2 {}
+T {unit 26 fF, binary by repetition} 1540 820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1760 780 0 0 {name=M23
 W=24
 L=0.15
@@ -505,70 +505,70 @@ C {devices/lab_pin.sym} 1220 1040 0 0 {name=l118 lab=b3}
 C {devices/lab_pin.sym} 1260 1070 0 1 {name=l119 lab=vss}
 C {devices/lab_pin.sym} 1260 1040 0 1 {name=l120 lab=vss}
 T {switch driver} 1280 1080 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 1040 0 0 {name=C15 model=cap_mim_m3_1 W=3.3 L=3.3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 1040 0 0 {name=C15 model=cap_mim_m3_1 W=3.42 L=3.42 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 1010 0 1 {name=l121 lab=gp}
 C {devices/lab_pin.sym} 1500 1070 0 1 {name=l122 lab=xp3}
-T {unit 24 fF, binary by repetition} 1540 1080 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1760 1040 0 0 {name=C16 model=cap_mim_m3_1 W=3.3 L=3.3 MF=1 spiceprefix=X}
+T {unit 26 fF, binary by repetition} 1540 1080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1760 1040 0 0 {name=C16 model=cap_mim_m3_1 W=3.42 L=3.42 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1760 1010 0 1 {name=l123 lab=gn}
 C {devices/lab_pin.sym} 1760 1070 0 1 {name=l124 lab=xn3}
-T {unit 24 fF, binary by repetition} 1800 1080 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2020 1040 0 0 {name=C17 model=cap_mim_m3_1 W=3.3 L=3.3 MF=1 spiceprefix=X}
+T {unit 26 fF, binary by repetition} 1800 1080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2020 1040 0 0 {name=C17 model=cap_mim_m3_1 W=3.42 L=3.42 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 1010 0 1 {name=l125 lab=gp}
 C {devices/lab_pin.sym} 2020 1070 0 1 {name=l126 lab=xp3}
-T {unit 24 fF, binary by repetition} 2060 1080 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1300 0 0 {name=C18 model=cap_mim_m3_1 W=3.3 L=3.3 MF=1 spiceprefix=X}
+T {unit 26 fF, binary by repetition} 2060 1080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1300 0 0 {name=C18 model=cap_mim_m3_1 W=3.42 L=3.42 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 1270 0 1 {name=l127 lab=gn}
 C {devices/lab_pin.sym} 200 1330 0 1 {name=l128 lab=xn3}
-T {unit 24 fF, binary by repetition} 240 1340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 460 1300 0 0 {name=C19 model=cap_mim_m3_1 W=3.3 L=3.3 MF=1 spiceprefix=X}
+T {unit 26 fF, binary by repetition} 240 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 460 1300 0 0 {name=C19 model=cap_mim_m3_1 W=3.42 L=3.42 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 460 1270 0 1 {name=l129 lab=gp}
 C {devices/lab_pin.sym} 460 1330 0 1 {name=l130 lab=xp3}
-T {unit 24 fF, binary by repetition} 500 1340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 720 1300 0 0 {name=C20 model=cap_mim_m3_1 W=3.3 L=3.3 MF=1 spiceprefix=X}
+T {unit 26 fF, binary by repetition} 500 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 720 1300 0 0 {name=C20 model=cap_mim_m3_1 W=3.42 L=3.42 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 720 1270 0 1 {name=l131 lab=gn}
 C {devices/lab_pin.sym} 720 1330 0 1 {name=l132 lab=xn3}
-T {unit 24 fF, binary by repetition} 760 1340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 980 1300 0 0 {name=C21 model=cap_mim_m3_1 W=3.3 L=3.3 MF=1 spiceprefix=X}
+T {unit 26 fF, binary by repetition} 760 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 980 1300 0 0 {name=C21 model=cap_mim_m3_1 W=3.42 L=3.42 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 980 1270 0 1 {name=l133 lab=gp}
 C {devices/lab_pin.sym} 980 1330 0 1 {name=l134 lab=xp3}
-T {unit 24 fF, binary by repetition} 1020 1340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 1300 0 0 {name=C22 model=cap_mim_m3_1 W=3.3 L=3.3 MF=1 spiceprefix=X}
+T {unit 26 fF, binary by repetition} 1020 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 1300 0 0 {name=C22 model=cap_mim_m3_1 W=3.42 L=3.42 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1240 1270 0 1 {name=l135 lab=gn}
 C {devices/lab_pin.sym} 1240 1330 0 1 {name=l136 lab=xn3}
-T {unit 24 fF, binary by repetition} 1280 1340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 1300 0 0 {name=C23 model=cap_mim_m3_1 W=3.3 L=3.3 MF=1 spiceprefix=X}
+T {unit 26 fF, binary by repetition} 1280 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 1300 0 0 {name=C23 model=cap_mim_m3_1 W=3.42 L=3.42 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 1270 0 1 {name=l137 lab=gp}
 C {devices/lab_pin.sym} 1500 1330 0 1 {name=l138 lab=xp3}
-T {unit 24 fF, binary by repetition} 1540 1340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1760 1300 0 0 {name=C24 model=cap_mim_m3_1 W=3.3 L=3.3 MF=1 spiceprefix=X}
+T {unit 26 fF, binary by repetition} 1540 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1760 1300 0 0 {name=C24 model=cap_mim_m3_1 W=3.42 L=3.42 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1760 1270 0 1 {name=l139 lab=gn}
 C {devices/lab_pin.sym} 1760 1330 0 1 {name=l140 lab=xn3}
-T {unit 24 fF, binary by repetition} 1800 1340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2020 1300 0 0 {name=C25 model=cap_mim_m3_1 W=3.3 L=3.3 MF=1 spiceprefix=X}
+T {unit 26 fF, binary by repetition} 1800 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2020 1300 0 0 {name=C25 model=cap_mim_m3_1 W=3.42 L=3.42 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 1270 0 1 {name=l141 lab=gp}
 C {devices/lab_pin.sym} 2020 1330 0 1 {name=l142 lab=xp3}
-T {unit 24 fF, binary by repetition} 2060 1340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1560 0 0 {name=C26 model=cap_mim_m3_1 W=3.3 L=3.3 MF=1 spiceprefix=X}
+T {unit 26 fF, binary by repetition} 2060 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1560 0 0 {name=C26 model=cap_mim_m3_1 W=3.42 L=3.42 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 1530 0 1 {name=l143 lab=gn}
 C {devices/lab_pin.sym} 200 1590 0 1 {name=l144 lab=xn3}
-T {unit 24 fF, binary by repetition} 240 1600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 460 1560 0 0 {name=C27 model=cap_mim_m3_1 W=3.3 L=3.3 MF=1 spiceprefix=X}
+T {unit 26 fF, binary by repetition} 240 1600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 460 1560 0 0 {name=C27 model=cap_mim_m3_1 W=3.42 L=3.42 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 460 1530 0 1 {name=l145 lab=gp}
 C {devices/lab_pin.sym} 460 1590 0 1 {name=l146 lab=xp3}
-T {unit 24 fF, binary by repetition} 500 1600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 720 1560 0 0 {name=C28 model=cap_mim_m3_1 W=3.3 L=3.3 MF=1 spiceprefix=X}
+T {unit 26 fF, binary by repetition} 500 1600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 720 1560 0 0 {name=C28 model=cap_mim_m3_1 W=3.42 L=3.42 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 720 1530 0 1 {name=l147 lab=gn}
 C {devices/lab_pin.sym} 720 1590 0 1 {name=l148 lab=xn3}
-T {unit 24 fF, binary by repetition} 760 1600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 980 1560 0 0 {name=C29 model=cap_mim_m3_1 W=3.3 L=3.3 MF=1 spiceprefix=X}
+T {unit 26 fF, binary by repetition} 760 1600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 980 1560 0 0 {name=C29 model=cap_mim_m3_1 W=3.42 L=3.42 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 980 1530 0 1 {name=l149 lab=gp}
 C {devices/lab_pin.sym} 980 1590 0 1 {name=l150 lab=xp3}
-T {unit 24 fF, binary by repetition} 1020 1600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 1560 0 0 {name=C30 model=cap_mim_m3_1 W=3.3 L=3.3 MF=1 spiceprefix=X}
+T {unit 26 fF, binary by repetition} 1020 1600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 1560 0 0 {name=C30 model=cap_mim_m3_1 W=3.42 L=3.42 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1240 1530 0 1 {name=l151 lab=gn}
 C {devices/lab_pin.sym} 1240 1590 0 1 {name=l152 lab=xn3}
-T {unit 24 fF, binary by repetition} 1280 1600 0 0 0.2 0.2 {}
+T {unit 26 fF, binary by repetition} 1280 1600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 1560 0 0 {name=M33
 W=48
 L=0.15

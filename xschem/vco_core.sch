@@ -49,18 +49,18 @@ C {devices/lab_pin.sym} 440 0 0 0 {name=l6 lab=gn}
 C {devices/lab_pin.sym} 480 30 0 1 {name=l7 lab=sn}
 C {devices/lab_pin.sym} 480 0 0 1 {name=l8 lab=vss}
 T {follower, gm for 2x start-up margin} 500 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 720 0 0 0 {name=C1 model=cap_mim_m3_1 W=25.31 L=25.31 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 720 0 0 0 {name=C1 model=cap_mim_m3_1 W=24.81 L=24.81 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 720 -30 0 1 {name=l9 lab=gp}
 C {devices/lab_pin.sym} 720 30 0 1 {name=l10 lab=sp}
-T {C1 1300 fF, about 4x Cgs} 760 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 980 0 0 0 {name=C2 model=cap_mim_m3_1 W=25.31 L=25.31 MF=1 spiceprefix=X}
+T {C1 1250 fF, 10x Cgs} 760 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 980 0 0 0 {name=C2 model=cap_mim_m3_1 W=24.81 L=24.81 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 980 -30 0 1 {name=l11 lab=gn}
 C {devices/lab_pin.sym} 980 30 0 1 {name=l12 lab=sn}
-T {C1 1300 fF, about 4x Cgs} 1020 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 0 0 0 {name=C3 model=cap_mim_m3_1 W=17.84 L=17.84 MF=1 spiceprefix=X}
+T {C1 1250 fF, 10x Cgs} 1020 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 0 0 0 {name=C3 model=cap_mim_m3_1 W=17.49 L=17.49 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1240 -30 0 1 {name=l13 lab=sp}
 C {devices/lab_pin.sym} 1240 30 0 1 {name=l14 lab=sn}
-T {C2 650 fF, 2 C2 = C1 for n = 0.5} 1280 40 0 0 0.2 0.2 {}
+T {C2 625 fF, 2 C2 = C1 for n = 0.5} 1280 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=M3
 W=8
 L=0.5
@@ -177,7 +177,7 @@ C {devices/lab_pin.sym} 740 260 0 1 {name=l38 lab=vdd}
 T {150 uA into string, vdd-immune} 760 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 980 260 0 0 {name=R1
 W=1
-L=4.07
+L=5.54
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -187,7 +187,7 @@ C {devices/lab_pin.sym} 960 260 0 0 {name=l41 lab=vss}
 T {varactor B bias step} 1020 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1240 260 0 0 {name=R2
 W=1
-L=0.91
+L=-0.56
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -213,7 +213,7 @@ C {devices/lab_pin.sym} 1520 230 0 1 {name=l45 lab=vctb}
 C {devices/lab_pin.sym} 1480 260 0 0 {name=l46 lab=vctb}
 C {devices/lab_pin.sym} 1520 290 0 1 {name=l47 lab=vrep}
 C {devices/lab_pin.sym} 1520 260 0 1 {name=l48 lab=vss}
-T {replica of M1 at equal density} 1540 300 0 0 0.2 0.2 {}
+T {replica of M1, sets the gate level} 1540 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1760 260 0 0 {name=R3
 W=1
 L=7.22
@@ -289,7 +289,7 @@ C {devices/lab_pin.sym} 200 810 0 1 {name=l74 lab=vba}
 C {devices/lab_pin.sym} 180 780 0 0 {name=l75 lab=vss}
 T {staggered gate bias} 240 820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 460 780 0 0 {name=M10
-W=8
+W=5.2
 L=0.5
 nf=2
 mult=1
@@ -322,7 +322,7 @@ C {devices/lab_pin.sym} 980 810 0 1 {name=l83 lab=vba}
 C {devices/lab_pin.sym} 960 780 0 0 {name=l84 lab=vss}
 T {staggered gate bias} 1020 820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1240 780 0 0 {name=M11
-W=8
+W=5.2
 L=0.5
 nf=2
 mult=1
@@ -355,7 +355,7 @@ C {devices/lab_pin.sym} 1760 810 0 1 {name=l92 lab=vbb}
 C {devices/lab_pin.sym} 1740 780 0 0 {name=l93 lab=vss}
 T {staggered gate bias} 1800 820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2020 780 0 0 {name=M12
-W=8
+W=5.2
 L=0.5
 nf=2
 mult=1
@@ -388,7 +388,7 @@ C {devices/lab_pin.sym} 460 1070 0 1 {name=l101 lab=vbb}
 C {devices/lab_pin.sym} 440 1040 0 0 {name=l102 lab=vss}
 T {staggered gate bias} 500 1080 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 1040 0 0 {name=M13
-W=8
+W=5.2
 L=0.5
 nf=2
 mult=1

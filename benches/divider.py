@@ -1,0 +1,227 @@
+"""Divider bench: buffer and divider chain from a tank-like source."""
+import resource
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import melbench  # noqa: E402
+from measure import MeasureError, crossings, mean_power  # noqa: E402
+
+TANK_LEVEL = 1.1
+SWING = 1.0
+SEEDS = (11, 12)
+MODULI = ((24, 3.0e9, 0), (25, 3.125e9, 1))
+SWEEP_GHZ = (3.5, 4.0, 4.25, 4.5, 4.75, 5.0, 5.5)
+
+# Dynamic nodes of the TSPC cells, set at random before each run
+CELL_NODES = ("qx", "yq", "q", "qb", "sx", "ys", "s", "ex", "yeb", "eb")
+HALVER_NODES = ("x", "yq", "q", "qb")
+
+
+def edges_per_period(input_edges, output_edges):
+    """Return the number of input edges inside each output period (a, b]."""
+    input_edges = np.asarray(input_edges, dtype=float)
+    output_edges = np.asarray(output_edges, dtype=float)
+    if input_edges.ndim != 1 or output_edges.ndim != 1:
+        raise MeasureError("edge lists must be 1-D")
+    if output_edges.size < 2:
+        raise MeasureError(f"only {output_edges.size} output edges, need two or more")
+    if input_edges.size == 0:
+        raise MeasureError("no input edges")
+    if not (np.all(np.isfinite(input_edges)) and np.all(np.isfinite(output_edges))):
+        raise MeasureError("edge list holds a non-finite time")
+    if np.any(np.diff(input_edges) <= 0) or np.any(np.diff(output_edges) <= 0):
+        raise MeasureError("edge times must increase")
+    if input_edges[0] > output_edges[0] or input_edges[-1] < output_edges[-1]:
+        raise MeasureError("input edges do not cover the output periods")
+    counts = np.searchsorted(input_edges, output_edges[1:], side="right")
+    counts -= np.searchsorted(input_edges, output_edges[:-1], side="right")
+    return counts
+
+
+def settle_period(counts, expected, minimum_settled=3):
+    """Return the index of the first period from which every count equals expected."""
+    counts = np.asarray(counts)
+    if counts.ndim != 1 or counts.size == 0:
+        raise MeasureError("no periods to check")
+    wrong = np.nonzero(counts != expected)[0]
+    first = 0 if wrong.size == 0 else int(wrong[-1]) + 1
+    if counts.size - first < minimum_settled:
+        raise MeasureError(f"division by {expected} not settled: counts {counts.tolist()}")
+    return first
+
+
+def duty_cycle(time, value, level, settle=0.0):
+    """Return the mean high fraction over whole periods after settle."""
+    rises = crossings(time, value, level)
+    falls = crossings(time, value, level, rising=False)
+    rises = rises[rises >= settle]
+    if rises.size < 3:
+        raise MeasureError(f"only {rises.size} rising crossings after {settle:g} s")
+    highs = []
+    for start, stop in zip(rises[:-1], rises[1:]):
+        inside = falls[(falls > start) & (falls < stop)]
+        if inside.size != 1:
+            raise MeasureError("waveform does not fall exactly once per period")
+        highs.append((inside[0] - start) / (stop - start))
+    return float(np.mean(highs))
+
+
+def highest_passing(results):
+    """Return the highest frequency below the first failure of an ascending sweep."""
+    results = sorted(results)
+    if not results:
+        raise MeasureError("empty sweep")
+    best = None
+    for frequency, passed in results:
+        if not passed:
+            break
+        best = frequency
+    if best is None:
+        raise MeasureError(f"fails already at the lowest frequency {results[0][0]:g}")
+    return best
+
+
+def random_state(seed, vdd):
+    """Return .ic lines that put every dynamic divider node at a random rail."""
+    generator = np.random.default_rng(seed)
+    lines = []
+    for cell in ("x1", "x2", "x3", "x4"):
+        for node in CELL_NODES:
+            lines.append(f".ic v(xdiv.{cell}.{node})={vdd * generator.integers(0, 2):g}")
+    for node in HALVER_NODES:
+        lines.append(f".ic v(xdiv.x5.{node})={vdd * generator.integers(0, 2):g}")
+    return "\n".join(lines)
+
+
+def chain_deck(folder, title, frequency, p0, seed, periods):
+    """Return a deck of the divider clocked through the buffer from a tank-like source."""
+    vdd = melbench.corner()["vdd"]
+    step = 1 / (50 * frequency)
+    stop = periods * 25 / frequency
+    deck = melbench.preamble(folder, title)
+    deck += f"""
+vbuf vdd_buf 0 {{vdd}}
+vdiv vdd_div 0 {{vdd}}
+vload vdd_load 0 {{vdd}}
+
+* tank-like differential source, {SWING:g} V peak to peak differential
+vsp sp 0 sin({TANK_LEVEL} {SWING / 4:g} {frequency:g} 0 0 0)
+vsn sn 0 sin({TANK_LEVEL} {SWING / 4:g} {frequency:g} 0 0 180)
+rsp sp gp 50
+rsn sn gn 50
+xbuf gp gn clk clkd vdd_buf 0 cml2cmos
+xout clk 0 0 vdd_load vdd_load clk_out sky130_fd_sc_hd__clkbuf_16
+cwire clk 0 100f
+cclkd clkd 0 10f
+rp0 p0 {'vdd_load' if p0 else '0'} 1k
+rp1 p1 0 1k
+rp2 p2 0 1k
+rp3 p3 vdd_load 1k
+xdiv clkd p0 p1 p2 p3 fb fb_div2 vdd_div 0 divider
+cfb fb 0 15f
+xfbload fb 0 0 vdd_load vdd_load fb_pfd sky130_fd_sc_hd__inv_2
+xhalfload fb_div2 0 0 vdd_load vdd_load fb_logic sky130_fd_sc_hd__clkbuf_2
+{random_state(seed, vdd)}
+
+.option method=trap klu
+.tran {step:.4g} {stop:.4g} 0 {step:.4g}
+.control
+run
+wrdata chain.txt v(gp,gn) v(fb) v(fb_div2) v(clk) i(vbuf) i(vdiv)
+.endc
+.end
+"""
+    return deck
+
+
+def simulate(name, frequency, p0, seed, periods):
+    """Run one chain deck and return its waveforms."""
+    folder = melbench.work_dir(name)
+    (folder / "chain.txt").unlink(missing_ok=True)
+    title = f"divider chain at {frequency / 1e9:.3f} GHz, p0 = {p0}, state seed {seed}"
+    print(f"running {title}", flush=True)
+    melbench.run(chain_deck(folder, title, frequency, p0, seed, periods), folder, "chain")
+    table = melbench.read_table(folder / "chain.txt", ["input", "fb", "fb_div2", "clk", "i_buf", "i_div"])
+
+    # Drop repeated time points, which ngspice writes at some source breakpoints
+    keep = np.concatenate(([True], np.diff(table["time"]) > 0))
+    return {key: values[keep] for key, values in table.items()}
+
+
+def ratio_check(table, expected, vdd):
+    """Return the settled counts, the settling period and the fb_div2 check of one run."""
+    time = table["time"]
+    inputs = crossings(time, table["input"], 0.0)
+    fb = crossings(time, table["fb"], vdd / 2)
+    counts = edges_per_period(inputs, fb)
+    first = settle_period(counts, expected)
+    half = crossings(time, table["fb_div2"], vdd / 2)
+    half = half[(half > fb[first]) & (half < fb[-1])]
+    if half.size < 2:
+        raise MeasureError("fb_div2 has fewer than two rising edges after settling")
+    halves = edges_per_period(fb, half)
+    if np.any(halves != 2):
+        raise MeasureError(f"fb_div2 is not fb/2: fb edges per period {halves.tolist()}")
+    return counts, first, fb
+
+
+def main():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    vdd = melbench.corner()["vdd"]
+    figures = {}
+
+    # Run both moduli from random start states
+    jobs = [(f"b-div-n{n}-s{seed}", n, frequency, p0, seed)
+            for n, frequency, p0 in MODULI for seed in SEEDS]
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        tables = list(pool.map(lambda job: simulate(job[0], job[2], job[3], job[4], 11), jobs))
+
+    settle = 0
+    for (name, n, frequency, p0, seed), table in zip(jobs, tables):
+        counts, first, fb = ratio_check(table, n, vdd)
+        settle = max(settle, first)
+        print(f"{name}: first fb edge at {fb[0] * 1e9:.2f} ns, input edges per fb period {counts.tolist()}, "
+              f"settled from period {first}", flush=True)
+        if seed != SEEDS[0]:
+            continue
+        time = table["time"]
+        start, stop = fb[first], fb[-1]
+        figures[f"n{n}"] = (stop - start) * frequency / (fb.size - 1 - first)
+        if n == 25:
+            continue
+        figures["fb_duty"] = duty_cycle(time, table["fb_div2"], vdd / 2, settle=start)
+        figures["clk_duty"] = duty_cycle(time, table["clk"], vdd / 2, settle=start)
+        figures["div_power_mw"] = mean_power(time, table["i_div"], vdd, start, stop)
+        figures["buf_power_mw"] = mean_power(time, table["i_buf"], vdd, start, stop)
+    figures["settle_periods_max"] = settle
+
+    # Sweep the first cell upward until one modulus fails
+    results = []
+    for ghz in SWEEP_GHZ:
+        sweep = [(f"b-div-sweep-{ghz:g}-p{p0}", n, ghz * 1e9, p0, SEEDS[0]) for n, _, p0 in MODULI]
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            tables = list(pool.map(lambda job: simulate(job[0], job[2], job[3], job[4], 7), sweep))
+        passed = True
+        for (name, n, _, _, _), table in zip(sweep, tables):
+            try:
+                ratio_check(table, n, vdd)
+            except MeasureError as error:
+                print(f"{name}: {error}", flush=True)
+                passed = False
+        results.append((ghz, passed))
+        if not passed:
+            break
+    figures["fmax_first_ghz"] = highest_passing(results)
+
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["cpu_s"] = (after.ru_utime + after.ru_stime) - (usage.ru_utime + usage.ru_stime)
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

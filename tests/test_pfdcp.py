@@ -1,0 +1,176 @@
+"""Measurement functions of the detector and pump benches."""
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import pfdcp  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+
+# window_mean
+
+def test_window_mean_of_a_ramp():
+    time = np.linspace(0, 10e-9, 101)
+    assert pfdcp.window_mean(time, 2 * time / 1e-9, 2e-9, 4e-9) == pytest.approx(6.0)
+
+
+def test_window_mean_keeps_the_sign_of_a_pulse():
+    time = np.linspace(0, 10e-9, 1001)
+    current = np.where((time > 2e-9) & (time < 5e-9), -200e-6, 0.0)
+    assert pfdcp.window_mean(time, current, 3e-9, 4e-9) == pytest.approx(-200e-6)
+
+
+def test_window_mean_rejects_a_window_outside_the_data():
+    time = np.linspace(0, 10e-9, 11)
+    with pytest.raises(MeasureError):
+        pfdcp.window_mean(time, time, 5e-9, 12e-9)
+
+
+def test_window_mean_rejects_nan():
+    time = np.linspace(0, 10e-9, 11)
+    value = np.ones(11)
+    value[4] = math.nan
+    with pytest.raises(MeasureError):
+        pfdcp.window_mean(time, value, 1e-9, 8e-9)
+
+
+# mismatch and worst case
+
+def test_mismatch_known_answer_and_sign():
+    assert pfdcp.mismatch_pct(202e-6, 198e-6) == pytest.approx(2.0)
+    assert pfdcp.mismatch_pct(198e-6, 202e-6) == pytest.approx(-2.0)
+
+
+def test_mismatch_uses_magnitudes():
+    assert pfdcp.mismatch_pct(-202e-6, 198e-6) == pytest.approx(2.0)
+
+
+def test_mismatch_rejects_garbage():
+    with pytest.raises(MeasureError):
+        pfdcp.mismatch_pct(0.0, 0.0)
+    with pytest.raises(MeasureError):
+        pfdcp.mismatch_pct(math.nan, 1e-6)
+
+
+def test_worst_picks_largest_magnitude_in_both_orders():
+    assert pfdcp.worst([0.5, -1.5]) == -1.5
+    assert pfdcp.worst([-1.5, 0.5]) == -1.5
+    assert pfdcp.worst([1.2, -0.3]) == 1.2
+    assert pfdcp.worst([-0.3, 1.2]) == 1.2
+
+
+def test_worst_rejects_empty_and_nan():
+    with pytest.raises(MeasureError):
+        pfdcp.worst([])
+    with pytest.raises(MeasureError):
+        pfdcp.worst([1.0, math.nan])
+
+
+# pulse width and edges
+
+def pulse(time, start, width):
+    return np.where((time >= start) & (time < start + width), 1.8, 0.0)
+
+
+def test_pulse_width_known_answer():
+    time = np.linspace(0, 10e-9, 10001)
+    value = pulse(time, 2e-9, 150e-12)
+    assert pfdcp.pulse_width(time, value, 0.9) == pytest.approx(150e-12, abs=2e-12)
+
+
+def test_pulse_width_takes_the_pulse_after_the_time():
+    time = np.linspace(0, 10e-9, 10001)
+    value = pulse(time, 1e-9, 100e-12) + pulse(time, 5e-9, 300e-12)
+    assert pfdcp.pulse_width(time, value, 0.9, after=3e-9) == pytest.approx(300e-12, abs=2e-12)
+
+
+def test_pulse_width_fails_without_an_end():
+    time = np.linspace(0, 10e-9, 1001)
+    with pytest.raises(MeasureError):
+        pfdcp.pulse_width(time, np.where(time > 5e-9, 1.8, 0.0), 0.9)
+
+
+def test_edge_after_direction():
+    time = np.linspace(0, 10e-9, 10001)
+    value = pulse(time, 2e-9, 3e-9)
+    assert pfdcp.edge_after(time, value, 0.9, 0.0) == pytest.approx(2e-9, abs=2e-12)
+    assert pfdcp.edge_after(time, value, 0.9, 0.0, rising=False) == pytest.approx(5e-9, abs=2e-12)
+    with pytest.raises(MeasureError):
+        pfdcp.edge_after(time, value, 0.9, 6e-9)
+
+
+# settling
+
+def test_settle_time_of_an_exponential():
+    time = np.linspace(0, 1e-6, 100001)
+    value = 0.9 * (1 - np.exp(-time / 50e-9))
+    expected = 50e-9 * math.log(0.9 / 5e-3)
+    assert pfdcp.settle_time(time, value, 0.9, 5e-3) == pytest.approx(expected, rel=1e-3)
+
+
+def test_settle_time_from_above_and_with_start():
+    time = np.linspace(0, 1e-6, 100001)
+    value = 0.9 + 0.9 * np.exp(-time / 50e-9)
+    expected = 50e-9 * math.log(0.9 / 5e-3)
+    assert pfdcp.settle_time(time, value, 0.9, 5e-3, start=10e-9) == pytest.approx(expected - 10e-9, rel=1e-3)
+
+
+def test_settle_time_fails_when_never_settled():
+    time = np.linspace(0, 1e-6, 1001)
+    with pytest.raises(MeasureError):
+        pfdcp.settle_time(time, 0.5 * time / 1e-6, 0.9, 5e-3)
+
+
+# dead zone
+
+def test_linear_transfer_has_no_dead_zone():
+    offsets = np.array([-200, -20, -5, 0, 5, 20, 200]) * 1e-12
+    assert pfdcp.deadzone_free(offsets, 200e-6 * offsets, 200e-6)
+
+
+def test_dead_zone_is_found_in_either_order():
+    offsets = np.array([-200, -20, -5, 0, 5, 20, 200]) * 1e-12
+    charges = 200e-6 * np.sign(offsets) * np.maximum(np.abs(offsets) - 30e-12, 0)
+    assert not pfdcp.deadzone_free(offsets, charges, 200e-6)
+    assert not pfdcp.deadzone_free(offsets[::-1], charges[::-1], 200e-6)
+
+
+def test_swapped_sign_transfer_fails():
+    offsets = np.array([-200, -20, 0, 20, 200]) * 1e-12
+    assert not pfdcp.deadzone_free(offsets, -200e-6 * offsets, 200e-6)
+
+
+def test_half_gain_transfer_fails_at_a_tighter_fraction():
+    offsets = np.array([-200, -20, 0, 20, 200]) * 1e-12
+    assert not pfdcp.deadzone_free(offsets, 100e-6 * offsets, 200e-6, fraction=0.75)
+
+
+def test_dead_zone_rejects_garbled_input():
+    with pytest.raises(MeasureError):
+        pfdcp.deadzone_free([0, 1e-12], [0, 1e-16], 200e-6)
+    with pytest.raises(MeasureError):
+        pfdcp.deadzone_free([0, 1e-12, 1e-12], [0, 1e-16, 2e-16], 200e-6)
+    with pytest.raises(MeasureError):
+        pfdcp.deadzone_free([0, 1e-12, 2e-12], [0, math.nan, 2e-16], 200e-6)
+
+
+# filter hand values
+
+def test_filter_impedance_limits():
+    values = pfdcp.FILTER
+    z_vcp, z_vctrl = pfdcp.filter_impedance([1.0, 1e9], **values)
+    total = values["c1"] + values["c2"] + values["c3"]
+    assert abs(z_vcp[0]) == pytest.approx(1 / (2 * math.pi * total), rel=1e-3)
+    assert abs(z_vctrl[0]) == pytest.approx(abs(z_vcp[0]), rel=1e-3)
+    assert abs(z_vcp[1]) == pytest.approx(1 / (2 * math.pi * 1e9 * values["c2"]), rel=0.05)
+
+
+def test_filter_impedance_plateau_is_r1():
+    # between the zero and the C2 pole the impedance is close to R1
+    values = dict(r1=11e3, c1=45e-12, c2=1e-15, r3=1.0, c3=1e-15)
+    z_vcp, _ = pfdcp.filter_impedance([3e6], **values)
+    assert abs(z_vcp[0]) == pytest.approx(11e3, rel=0.02)
