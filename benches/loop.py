@@ -29,6 +29,9 @@ SETTLE = 3e-9
 # preset uses the same options.
 OPTIONS = ".option method=trap reltol=2e-3 bypass=1\n"
 MAX_STEP = 20e-12
+TRIMS = 4
+FREQUENCY_TOLERANCE = 0.5e6
+ALIGN_TOLERANCE = 20e-12
 TUNE_LEVELS = (0.3, 0.6, 0.9, 1.2, 1.5)
 OUTPUT_LOAD = "xload clk_out vss vss vdd vdd clk_out_load sky130_fd_sc_hd__clkbuf_16\ncload clk_out vss 100f\n"
 
@@ -122,7 +125,7 @@ def measure_oscillator(folder, vdd, target):
 
 
 def pump_currents(folder, vdd, vlock):
-    """Return the up and dn pump currents at the lock voltage, from 3 ns pulses after the servo settles."""
+    """Return the pump currents at the lock voltage from 3 ns pulses, and the servo's settled nodes."""
     width = 3e-9
     edge = 50e-12
     deck = melbench.preamble(folder, "melclk loop bench: pump currents")
@@ -140,11 +143,14 @@ def pump_currents(folder, vdd, vlock):
     deck += "meas tran qup integ i(vcp) from=299n to=309n\n"
     deck += "meas tran qdn integ i(vcp) from=599n to=609n\n"
     deck += f"let iup = (qup - qidle) / {width}\nlet idn = (qidle - qdn) / {width}\nprint iup idn\n"
+    deck += "let servo_trim = v(xcp.trim)[0]\nlet servo_dummy = v(xcp.vdum)[0]\nprint servo_trim servo_dummy\n"
     deck += ".endc\n.end\n"
     figures = melbench.run(deck, folder, "pump")
-    if "iup" not in figures or "idn" not in figures:
-        raise melbench.BenchError("pump current run printed no current")
-    return figures["iup"], figures["idn"]
+    missing = {"iup", "idn", "servo_trim", "servo_dummy"} - figures.keys()
+    if missing:
+        raise melbench.BenchError(f"pump run printed no {', '.join(sorted(missing))}")
+    servo = {"xcp.trim": figures["servo_trim"], "xcp.vdum": figures["servo_dummy"]}
+    return figures["iup"], figures["idn"], servo
 
 
 def filter_values(folder, vdd):
@@ -183,7 +189,7 @@ def reference_source(edges, vdd, edge=100e-12):
     return f"vrefsrc refsrc vss pwl(\n+ {text})\nrref refsrc ref_in 50\n"
 
 
-def loop_deck(folder, vdd, band, vlock, edges, stop, save_power):
+def loop_deck(folder, vdd, band, vlock, servo, edges, stop, save_power):
     """Return the whole transistor loop deck with presets."""
     hold_levels = f"pwl(0 {vdd} {HOLD_OFF:.4e} {vdd} {HOLD_OFF + 50e-12:.4e} 0)"
     deck = melbench.preamble(folder, "melclk loop bench: transistor loop")
@@ -199,28 +205,28 @@ def loop_deck(folder, vdd, band, vlock, edges, stop, save_power):
              " hold park sel0 sel1 en win_clr melclk_analog\n")
     deck += OUTPUT_LOAD
     deck += "ikick vss xana.gp pwl(0 0 1n 0 1.1n 1m 1.3n 1m 1.4n 0)\n"
-    deck += f".ic v(xana.vctrl)={vlock:.5f} v(xana.vcp)={vlock:.5f} v(xana.xlpf.vc1)={vlock:.5f}\n"
+    # Preset the filter at the lock voltage and the pump's servo at its settled state, because the
+    # operating point can otherwise start the servo far from balance.
+    deck += f".ic v(xana.vctrl)={vlock:.5f} v(xana.vcp)={vlock:.5f} v(xana.xlpf.vc1)={vlock:.5f}"
+    deck += "".join(f" v(xana.{node})={value:.5f}" for node, value in servo.items()) + "\n"
     deck += OPTIONS + f".tran 10p {stop:.4e} 0 {MAX_STEP:.1e}\n"
     vectors = "v(xana.refb) v(xana.fb)" + (" i(vdd)" if save_power else "")
     deck += f".control\nsave {vectors}\nrun\nwrdata loop.txt {vectors}\n.endc\n.end\n"
     return deck
 
 
-def hold_run(folder, vdd, band, vlock, name):
-    """Run the loop deck with the pump held off and return the preset, divider edges and input delay."""
-    stop = HOLD_OFF
-    trial = reference_edges(0.5 / FREF, STOP, 0.0, stop)
-    melbench.run(loop_deck(folder, vdd, band, vlock, trial, stop, False), folder, name)
+def hold_run(folder, vdd, band, vlock, servo, edges, name):
+    """Run the loop deck up to the end of the pump hold and return the divider and detector edges."""
+    melbench.run(loop_deck(folder, vdd, band, vlock, servo, edges, HOLD_OFF, False), folder, name)
     table = melbench.read_table(folder / "loop.txt", ["ref", "fb"])
     fb_edges = measure.crossings(table["time"], table["fb"], vdd / 2)
     fb_edges = fb_edges[fb_edges > 30e-9]
     if fb_edges.size < 7:
         raise melbench.BenchError(f"{name}: the divider gave {fb_edges.size} edges while the pump was held off")
-    ref_seen = measure.crossings(table["time"], table["ref"], vdd / 2)
-    if ref_seen.size < 2:
+    ref_edges = measure.crossings(table["time"], table["ref"], vdd / 2)
+    if ref_edges.size < 2:
         raise melbench.BenchError(f"{name}: no reference edges reached the detector")
-    source = trial[np.searchsorted(trial, ref_seen) - 1]
-    return vlock, fb_edges, float(np.median(ref_seen - source))
+    return fb_edges, ref_edges
 
 
 def main():
@@ -235,24 +241,34 @@ def main():
     band, levels, curve, vlock = measure_oscillator(folder, vdd, target)
     kvco = float(np.interp(vlock, levels[:-1] + np.diff(levels) / 2, np.diff(curve) / np.diff(levels)))
     print(f"loop: band {band}, vctrl preset {vlock:.4f} V, Kvco {kvco / 1e6:.1f} MHz/V", flush=True)
-    icp_up, icp_dn = pump_currents(folder, vdd, vlock)
+    icp_up, icp_dn, servo = pump_currents(folder, vdd, vlock)
     print(f"loop: pump up {icp_up * 1e6:.1f} uA, dn {icp_dn * 1e6:.1f} uA", flush=True)
     elements = filter_values(folder, vdd)
     print("loop: filter " + ", ".join(f"{key} {value:.4g}" for key, value in elements.items()), flush=True)
 
-    # Trim the preset and align the reference on the loop deck itself, with the pump held off
-    vlock, fb_edges, buffer_delay = hold_run(folder, vdd, band, vlock, "hold1")
-    frequency = N / np.mean(np.diff(fb_edges[-6:]))
-    curve = curve + frequency - np.interp(vlock, levels, curve)
-    vlock += (target - frequency) / kvco
-    print(f"loop: held loop runs at {frequency / 1e9:.4f} GHz, preset moved to {vlock:.4f} V", flush=True)
-    vlock, fb_edges, buffer_delay = hold_run(folder, vdd, band, vlock, "hold2")
-    frequency = N / np.mean(np.diff(fb_edges[-6:]))
-    print(f"loop: held loop runs at {frequency / 1e9:.4f} GHz", flush=True)
-    edges = reference_edges(fb_edges[-1] - buffer_delay, STEP_AT, STEP, STOP)
+    # Trim the preset and align the reference on the loop deck itself, with the pump held off.
+    # The coarse step makes each run's oscillator phase depend on its stimulus, so every trial
+    # uses the very reference of the final run.
+    first_edge = 0.5 / FREF
+    for attempt in range(1, TRIMS + 1):
+        edges = reference_edges(first_edge, STEP_AT, STEP, STOP)
+        fb_edges, ref_seen = hold_run(folder, vdd, band, vlock, servo, edges, f"hold{attempt}")
+        frequency = N / np.mean(np.diff(fb_edges[-6:]))
+        offset = (fb_edges[-1] - ref_seen[-1] + 0.5 / FREF) % (1 / FREF) - 0.5 / FREF
+        print(f"loop: trial {attempt}: held loop at {frequency / 1e9:.5f} GHz, divider edge "
+              f"{offset * 1e12:+.1f} ps from the reference", flush=True)
+        if attempt == 1:
+            curve = curve + frequency - np.interp(vlock, levels, curve)
+        if abs(frequency - target) < FREQUENCY_TOLERANCE and abs(offset) < ALIGN_TOLERANCE:
+            break
+        vlock += (target - frequency) / kvco
+        first_edge += fb_edges[-1] * frequency / target - fb_edges[-1] + offset
+    else:
+        print(f"loop: preset not within tolerance after {TRIMS} trials", flush=True)
+    print(f"loop: preset {vlock:.4f} V", flush=True)
 
     # Run the whole loop with the phase step
-    melbench.run(loop_deck(folder, vdd, band, vlock, edges, STOP, True), folder, "loop")
+    melbench.run(loop_deck(folder, vdd, band, vlock, servo, edges, STOP, True), folder, "loop")
     table = melbench.read_table(folder / "loop.txt", ["ref", "fb", "ivdd"])
     ref_seen = measure.crossings(table["time"], table["ref"], vdd / 2)
     fb_seen = measure.crossings(table["time"], table["fb"], vdd / 2)
@@ -269,6 +285,7 @@ def main():
         fref=FREF, n=N, tuning=(list(levels), list(curve)), icp_up=icp_up, icp_dn=icp_dn,
         preset=vlock, v0=vlock, vdd=vdd, hold_until=HOLD_OFF, step_at=STEP_AT, step=STEP, stop=STOP,
         reference_delay=edges[0], **elements), folder / "model")
+    np.savetxt(folder / "model_errors.txt", np.column_stack([model_ref, model_errors]), header="t_ref error")
     model_index = int(np.searchsorted(model_ref, STEP_AT))
     agreement = measure.step_error_pct(errors, model_errors, STEP, step_index, model_index)
 
