@@ -6,7 +6,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 MODELS := $(patsubst model/%.va,build/model/%.osdi,$(wildcard model/*.va))
 
-.PHONY: all build netlist models lock test unit signoff clean osc bias lockwin pfdcp divider buffer
+.PHONY: all build netlist models lock test unit signoff clean osc bias lockwin pfdcp divider buffer plots
 
 all: build lock
 
@@ -53,6 +53,10 @@ osc bias divider buffer pfdcp: build
 lockwin: build
 	@mkdir -p runs
 	set -o pipefail; $(PYTHON) benches/pfdcp.py win 2>&1 | tee runs/lockwin-tt.txt
+
+# Redraw the plots from the recorded osc output and the last loop run
+plots:
+	$(PYTHON) benches/plots.py
 
 clean:
 	rm -rf build

@@ -96,7 +96,7 @@ def figure():
 def finish(pyplot, fig, path):
     fig.text(0.99, 0.01, SOURCE, ha="right", va="bottom", fontsize=7, color="gray")
     fig.tight_layout(rect=(0, 0.03, 1, 1))
-    fig.savefig(path, dpi=100)
+    fig.savefig(path, dpi=100, pil_kwargs={"optimize": True})
     pyplot.close(fig)
     print(f"wrote {path} ({path.stat().st_size / 1024:.1f} KB)", flush=True)
 
