@@ -250,21 +250,32 @@ def main():
     # The coarse step makes each run's oscillator phase depend on its stimulus, so every trial
     # uses the very reference of the final run.
     first_edge = 0.5 / FREF
+    trials = []
     for attempt in range(1, TRIMS + 1):
         edges = reference_edges(first_edge, STEP_AT, STEP, STOP)
         fb_edges, ref_seen = hold_run(folder, vdd, band, vlock, servo, edges, f"hold{attempt}")
         frequency = N / np.mean(np.diff(fb_edges[-6:]))
         offset = (fb_edges[-1] - ref_seen[-1] + 0.5 / FREF) % (1 / FREF) - 0.5 / FREF
+        trials.append((vlock, frequency))
         print(f"loop: trial {attempt}: held loop at {frequency / 1e9:.5f} GHz, divider edge "
               f"{offset * 1e12:+.1f} ps from the reference", flush=True)
-        if attempt == 1:
-            curve = curve + frequency - np.interp(vlock, levels, curve)
         if abs(frequency - target) < FREQUENCY_TOLERANCE and abs(offset) < ALIGN_TOLERANCE:
             break
         vlock += (target - frequency) / kvco
         first_edge += fb_edges[-1] * frequency / target - fb_edges[-1] + offset
     else:
         print(f"loop: preset not within tolerance after {TRIMS} trials", flush=True)
+
+    # Fit the model's tuning to the held loop: its frequency at the preset, and its gain
+    # across the trials where they moved the preset far enough to measure it
+    held_vlock, held_frequency = trials[-1]
+    spread = max(trials, key=lambda trial: abs(trial[0] - held_vlock))
+    loop_kvco = kvco
+    if abs(spread[0] - held_vlock) > 0.02:
+        loop_kvco = (spread[1] - held_frequency) / (spread[0] - held_vlock)
+    shape = (curve - np.interp(held_vlock, levels, curve)) * loop_kvco / kvco
+    model_curve = held_frequency + shape
+    print(f"loop: gain on the held loop {loop_kvco / 1e6:.1f} MHz/V", flush=True)
     print(f"loop: preset {vlock:.4f} V", flush=True)
 
     # Run the whole loop with the phase step
@@ -282,9 +293,9 @@ def main():
 
     # Compare with the behavioural loop fitted to the measured blocks
     model_ref, model_errors = model_loop.run_loop(dict(
-        fref=FREF, n=N, tuning=(list(levels), list(curve)), icp_up=icp_up, icp_dn=icp_dn,
-        preset=vlock, v0=vlock, vdd=vdd, hold_until=HOLD_OFF, step_at=STEP_AT, step=STEP, stop=STOP,
-        reference_delay=edges[0], **elements), folder / "model")
+        fref=FREF, n=N, tuning=(list(levels), list(model_curve)), icp_up=icp_up, icp_dn=icp_dn,
+        v0=vlock, vdd=vdd, hold_until=HOLD_OFF, step_at=STEP_AT, step=STEP, stop=STOP,
+        reference_delay=edges[0], initial_error=0.0, **elements), folder / "model")
     np.savetxt(folder / "model_errors.txt", np.column_stack([model_ref, model_errors]), header="t_ref error")
     model_index = int(np.searchsorted(model_ref, STEP_AT))
     agreement = measure.step_error_pct(errors, model_errors, STEP, step_index, model_index)
@@ -294,7 +305,7 @@ def main():
     print(f"loop: cpu {cpu_minutes:.1f} min, wall {(time.time() - started) / 60:.1f} min", flush=True)
     print(f"band = {band}")
     print(f"vctrl_preset_v = {vlock:.4f}")
-    print(f"kvco_mhz_v = {kvco / 1e6:.2f}")
+    print(f"kvco_mhz_v = {loop_kvco / 1e6:.2f}")
     print(f"icp_ua = {(icp_up + icp_dn) / 2e-6:.2f}")
     print(f"cpu_minutes = {cpu_minutes:.2f}")
     print(f"residual_error_ps = {residual * 1e12:.2f}")
