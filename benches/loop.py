@@ -27,9 +27,7 @@ SETTLE = 3e-9
 # The whole loop cannot run at 50 points a cycle in its CPU budget. It runs with a 20 ps step
 # limit, which lowers the simulated oscillator frequency by about 1%, so every run that sets a
 # preset uses the same options.
-# The whole loop's operating point failed every stepping method at ff, and the pseudo-transient
-# that followed ran for over 20 minutes, so the iteration limits are raised.
-OPTIONS = ".option method=trap reltol=2e-3 bypass=1 itl1=2000 itl6=500 gminsteps=50\n"
+OPTIONS = ".option method=trap reltol=2e-3 bypass=1\n"
 MAX_STEP = 20e-12
 TRIMS = 4
 FREQUENCY_TOLERANCE = 0.5e6
