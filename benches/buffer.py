@@ -65,18 +65,7 @@ def buffer_deck(folder, title, supply, swing):
 vbuf vdd_buf 0 {{supply}}
 vrest vdd_rest 0 {{supply}}
 
-* tank-like differential source, {swing:g} V peak to peak differential
-vsp sp 0 sin({divider.TANK_LEVEL} {swing / 4:g} {FREQUENCY:g} 0 0 0)
-vsn sn 0 sin({divider.TANK_LEVEL} {swing / 4:g} {FREQUENCY:g} 0 0 180)
-rsp sp gp 50
-rsn sn gn 50
-xbuf gp gn clk clkd vdd_buf 0 cml2cmos
-
-* clk_out and divider loads
-xout clk 0 0 vdd_rest vdd_rest clk_out sky130_fd_sc_hd__clkbuf_16
-cwire clk 0 100f
-cclkd clkd 0 10f
-xdiv clkd vdd_rest 0 0 vdd_rest fb fb_div2 vdd_rest 0 divider
+{divider.buffer_front(swing, FREQUENCY, "vdd_buf", "vdd_rest")}xdiv clkd vdd_rest 0 0 vdd_rest fb fb_div2 vdd_rest 0 divider
 
 .option method=trap klu
 .tran {step:.4g} {SETTLE + CYCLES / FREQUENCY:.4g} 0 {step:.4g}

@@ -97,6 +97,22 @@ def random_state(seed, vdd):
     return "\n".join(lines)
 
 
+def buffer_front(swing, frequency, buffer_supply, load_supply):
+    """Return a tank-like differential source driving the buffer, with the clk_out load."""
+    return f"""* tank-like differential source, {swing:g} V peak to peak differential
+vsp sp 0 sin({TANK_LEVEL} {swing / 4:g} {frequency:g} 0 0 0)
+vsn sn 0 sin({TANK_LEVEL} {swing / 4:g} {frequency:g} 0 0 180)
+rsp sp gp 50
+rsn sn gn 50
+xbuf gp gn clk clkd {buffer_supply} 0 cml2cmos
+
+* clk_out and divider loads
+xout clk 0 0 {load_supply} {load_supply} clk_out sky130_fd_sc_hd__clkbuf_16
+cwire clk 0 100f
+cclkd clkd 0 10f
+"""
+
+
 def chain_deck(folder, title, frequency, p0, seed, periods):
     """Return a deck of the divider clocked through the buffer from a tank-like source."""
     vdd = melbench.corner()["vdd"]
@@ -108,16 +124,7 @@ vbuf vdd_buf 0 {{vdd}}
 vdiv vdd_div 0 {{vdd}}
 vload vdd_load 0 {{vdd}}
 
-* tank-like differential source, {SWING:g} V peak to peak differential
-vsp sp 0 sin({TANK_LEVEL} {SWING / 4:g} {frequency:g} 0 0 0)
-vsn sn 0 sin({TANK_LEVEL} {SWING / 4:g} {frequency:g} 0 0 180)
-rsp sp gp 50
-rsn sn gn 50
-xbuf gp gn clk clkd vdd_buf 0 cml2cmos
-xout clk 0 0 vdd_load vdd_load clk_out sky130_fd_sc_hd__clkbuf_16
-cwire clk 0 100f
-cclkd clkd 0 10f
-rp0 p0 {'vdd_load' if p0 else '0'} 1k
+{buffer_front(SWING, frequency, "vdd_buf", "vdd_load")}rp0 p0 {'vdd_load' if p0 else '0'} 1k
 rp1 p1 0 1k
 rp2 p2 0 1k
 rp3 p3 vdd_load 1k
