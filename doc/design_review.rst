@@ -97,7 +97,8 @@ Second review
      - Bandwidth follows the pump current, so the 100 µA setting gives about 0.85 MHz at tt, below the
        1.0 MHz floor, while the row is judged only at the reset setting.
      - serious
-     - The four settings are 150, 175, 200 and 225 µA, which keep the bandwidth inside 1.0 to 3.0 MHz
-       with the gain spread of the pump window.
+     - The four settings are 150, 175, 200 and 225 µA. At tt the linear model gives 1.01 to 2.19 MHz
+       over them for gains of 100 to 146 MHz/V, but 150 µA at the window-end gain of 83 MHz/V gives
+       0.88 MHz, so the case is still open.
      - The model bench must report the worst bandwidth and phase margin over every setting, pending
        (model issue).
