@@ -8,12 +8,7 @@ class MeasureError(ValueError):
 
 def crossings(time, value, level, rising=True):
     """Return the interpolated times at which value crosses level in one direction."""
-    time = series(time, "time", 2)
-    value = series(value, "value", 2)
-    if time.shape != value.shape:
-        raise MeasureError("time and value differ in length")
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError("time must increase")
+    time, value = waveform(time, value, "value")
     above = value >= level
     if rising:
         index = np.nonzero(~above[:-1] & above[1:])[0]
@@ -59,6 +54,17 @@ def scalar(value, name):
     if not np.isfinite(number):
         raise MeasureError(f"{name} is not finite")
     return number
+
+
+def waveform(time, value, name):
+    """Return a checked waveform: equal arrays with time increasing."""
+    time = series(time, "time", 2)
+    value = series(value, name, 2)
+    if time.shape != value.shape:
+        raise MeasureError(f"time and {name} differ in length")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time must increase")
+    return time, value
 
 
 def edge_times(values, name):
@@ -122,12 +128,7 @@ def mean_power(time, current, vdd, start, stop):
 
     The sign of the current is dropped, so ngspice's source current can be passed as it is.
     """
-    t = series(time, "time", 2)
-    i = series(current, "current", 2)
-    if t.size != i.size:
-        raise MeasureError("time and current differ in length")
-    if np.any(np.diff(t) <= 0):
-        raise MeasureError("time must increase")
+    t, i = waveform(time, current, "current")
     if scalar(vdd, "vdd") <= 0:
         raise MeasureError("vdd must be positive")
     if not (t[0] <= scalar(start, "start") < scalar(stop, "stop") <= t[-1]):
