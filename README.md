@@ -65,6 +65,26 @@ The short benches of the blocks run one at a time at tt and record their output 
 | `make divider` | buffer and divider chain | ratios, duty, power, highest input frequency of the first cell |
 | `make buffer` | buffer | duty, delay and its supply sensitivity |
 
+## Ports of melclk_analog
+
+| Port | Direction | Function |
+| --- | --- | --- |
+| vdd, vss | supply | 1.8 V and ground |
+| ref_in | in | 125 MHz reference, through a kit clock buffer |
+| clk_out | out | 3.0 or 3.125 GHz CMOS clock |
+| clk_ctrl | out | reference divided by two, the clock of the control logic |
+| fb_div2 | out | feedback clock divided by two, for the band search |
+| phase_wide | out | set by an up or dn pulse longer than the lock window, held until win_clr |
+| b0 to b3 | in | band code, 0 the lowest band |
+| p0 to p3 | in | divider program, N = 16 + p (1000 for 24, 1001 for 25) |
+| hold | in | turns the pump off |
+| park | in | clamps the filter to mid-rail |
+| sel0, sel1 | in | pump current, (6 + sel0 + 2·sel1) × 25 µA |
+| en | in | enables the bias and so the oscillator |
+| win_clr | in | clears phase_wide |
+
+The band search holds the pump off and parks the filter at mid-rail together. They are separate pins so that the loop bench can hold the pump off at a preset vctrl.
+
 ## Sign-off
 
 The project needs `signoff`, the sign-off tool installed on these machines. Its configuration is `signoff/melclk.toml`, which includes the locked limits in `signoff/melclk.limits.toml`. Of its verdicts only the last line SIGNOFF PASS is signed off. While rows are open the run ends SIGNOFF OPEN, and `signoff/pending` says why each is open.
