@@ -6,7 +6,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 MODELS := $(patsubst model/%.va,build/model/%.osdi,$(wildcard model/*.va))
 
-.PHONY: all build netlist models lock test unit signoff clean osc bias lockwin pfdcp divider buffer plots
+.PHONY: all build netlist models lock test unit signoff clean osc bias lockwin pfdcp ripple divider buffer plots
 
 all: build lock
 
@@ -46,9 +46,18 @@ signoff: build
 	signoff run signoff/melclk.toml
 
 # Run one short bench at tt and record its output
-osc bias divider buffer pfdcp: build
+osc bias divider buffer: build
 	@mkdir -p runs
 	set -o pipefail; $(PYTHON) benches/$@.py 2>&1 | tee runs/$@-tt.txt
+
+# Run the block checks of the detector, pump and filter at tt
+pfdcp: build
+	@mkdir -p runs
+	set -o pipefail; $(PYTHON) benches/pfdcp.py 2>&1 | tee runs/pfdcp-block-tt.txt
+
+# Run the supply ripple bench at tt through signoff
+ripple: build
+	signoff sim signoff/melclk.toml ripple --corner tt --out build/signoff-ripple -j 1
 
 lockwin: build
 	@mkdir -p runs
@@ -60,3 +69,41 @@ plots:
 
 clean:
 	rm -rf build
+
+# Rewrite the logic testbench's band maps from the recorded osc output
+.PHONY: bandmaps logic
+bandmaps:
+	$(PYTHON) tb/bandmap.py
+
+# Run the logic bench and record its output
+logic:
+	@mkdir -p runs
+	set -o pipefail; $(PYTHON) benches/logic.py 2>&1 | tee runs/logic.txt
+
+# Run both forms of the loop bench once at tt and record them
+.PHONY: loop-forms
+loop-forms: build
+	@mkdir -p runs
+	set -o pipefail; MELCLK_CORNER=tt $(PYTHON) benches/loop.py forms 2>&1 | tee runs/loop-forms-tt.txt
+
+# Build the control logic as a d_cosim library for the behavioural loop
+models: build/model/melclk_cosim.so
+
+build/model/melclk_cosim.so: model/melclk_cosim.v $(wildcard rtl/*.sv)
+	@rm -rf build/model/cosim && mkdir -p build/model/cosim
+	cd build/model/cosim && ngspice vlnggen -- -Wno-fatal -Wno-lint -Wno-style --top-module melclk_cosim $(abspath $^)
+	mv build/model/cosim/melclk_cosim.so $@
+
+# Warm the locked model from -40 to 125 C on the ff map at 1.71 V and record it
+.PHONY: drift
+drift: build
+	@mkdir -p runs
+	set -o pipefail; $(PYTHON) benches/model.py drift 2>&1 | tee runs/model-drift.txt
+
+# Run the pump bench and the lock window at ss and ff and record them
+.PHONY: pfdcp-corners
+pfdcp-corners: build
+	@mkdir -p runs
+	set -o pipefail; for corner in ss ff; do \
+	  MELCLK_CORNER=$$corner $(PYTHON) benches/pfdcp.py cp servo win lpf 2>&1 | tee runs/pfdcp-block-$$corner.txt && \
+	  MELCLK_CORNER=$$corner $(PYTHON) benches/pfdcp.py win 2>&1 | tee runs/lockwin-$$corner.txt || exit 1; done

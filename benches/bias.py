@@ -10,9 +10,10 @@ import melbench  # noqa: E402
 
 EN_TIME = 10e-9
 STOP = 600e-9
-# res_high_po of the filter's R1 size, about 11 kohm
+# res_high_po of the filter's R1 size, about 7.5 kohm
 R1_W = 1.0
-R1_L = 33.5
+R1_L = 21.9
+LOW_RESISTANCE = "resistance too low or not given"
 
 
 def main():
@@ -53,6 +54,10 @@ meas tran idd_a avg i(vdd) from={STOP - 50e-9:g} to={STOP:g}
 .end
 """
     figures = melbench.run(deck, folder, "bias")
+
+    # Refuse a kit resistor that ngspice shorted with only a warning
+    if LOW_RESISTANCE in (folder / "bias.log").read_text():
+        raise melbench.BenchError(f"ngspice reports '{LOW_RESISTANCE}', a resistor of zero or negative size")
     for key in ("itail_a", "icp_a", "ir1_a", "idd_a"):
         if key not in figures:
             raise melbench.BenchError(f"measurement {key} missing")

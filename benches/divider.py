@@ -1,7 +1,6 @@
 """Divider bench: buffer and divider chain from a tank-like source."""
 import resource
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -14,32 +13,47 @@ TANK_LEVEL = 1.1
 SWING = 1.0
 SEEDS = (11, 12)
 MODULI = ((24, 3.0e9, 0), (25, 3.125e9, 1))
-SWEEP_GHZ = (3.5, 4.0, 4.25, 4.5, 4.75, 5.0, 5.5)
+SWEEP_GHZ = (3.6, 3.8, 4.0, 4.25, 4.5, 4.75, 5.0)
 
 # Dynamic nodes of the TSPC cells, set at random before each run
 CELL_NODES = ("qx", "yq", "q", "qb", "sx", "ys", "s", "ex", "yeb", "eb")
 HALVER_NODES = ("x", "yq", "q", "qb")
 
 
-def edges_per_period(input_edges, output_edges):
-    """Return the number of input edges inside each output period (a, b]."""
+def period_ratios(input_edges, output_edges):
+    """Return each output period in units of the mean input period over the same span.
+
+    Counting input edges inside each output period breaks when an output edge lands within a
+    picosecond of an input edge, so the ratio of the periods is taken instead.
+    """
     input_edges = np.asarray(input_edges, dtype=float)
     output_edges = np.asarray(output_edges, dtype=float)
     if input_edges.ndim != 1 or output_edges.ndim != 1:
         raise MeasureError("edge lists must be 1-D")
     if output_edges.size < 2:
         raise MeasureError(f"only {output_edges.size} output edges, need two or more")
-    if input_edges.size == 0:
-        raise MeasureError("no input edges")
+    if input_edges.size < 2:
+        raise MeasureError("fewer than two input edges")
     if not (np.all(np.isfinite(input_edges)) and np.all(np.isfinite(output_edges))):
         raise MeasureError("edge list holds a non-finite time")
     if np.any(np.diff(input_edges) <= 0) or np.any(np.diff(output_edges) <= 0):
         raise MeasureError("edge times must increase")
     if input_edges[0] > output_edges[0] or input_edges[-1] < output_edges[-1]:
         raise MeasureError("input edges do not cover the output periods")
-    counts = np.searchsorted(input_edges, output_edges[1:], side="right")
-    counts -= np.searchsorted(input_edges, output_edges[:-1], side="right")
-    return counts
+    inside = input_edges[(input_edges >= output_edges[0]) & (input_edges <= output_edges[-1])]
+    if inside.size < 2:
+        raise MeasureError("too few input edges inside the output periods")
+    input_period = (inside[-1] - inside[0]) / (inside.size - 1)
+    return np.diff(output_edges) / input_period
+
+
+def whole_periods(ratios, tolerance=0.25):
+    """Return the period ratios rounded to whole input periods, failing on any that is not near one."""
+    ratios = np.asarray(ratios, dtype=float)
+    counts = np.rint(ratios)
+    if ratios.size == 0 or np.any(np.abs(ratios - counts) > tolerance):
+        raise MeasureError(f"output periods are not whole input periods: {np.round(ratios, 3).tolist()}")
+    return counts.astype(int)
 
 
 def settle_period(counts, expected, minimum_settled=3):
@@ -164,15 +178,17 @@ def ratio_check(table, expected, vdd):
     time = table["time"]
     inputs = crossings(time, table["input"], 0.0)
     fb = crossings(time, table["fb"], vdd / 2)
-    counts = edges_per_period(inputs, fb)
+    ratios = period_ratios(inputs, fb)
+    counts = np.rint(ratios).astype(int)
     first = settle_period(counts, expected)
+    whole_periods(ratios[first:])
     half = crossings(time, table["fb_div2"], vdd / 2)
     half = half[(half > fb[first]) & (half < fb[-1])]
     if half.size < 2:
         raise MeasureError("fb_div2 has fewer than two rising edges after settling")
-    halves = edges_per_period(fb, half)
+    halves = whole_periods(period_ratios(fb, half))
     if np.any(halves != 2):
-        raise MeasureError(f"fb_div2 is not fb/2: fb edges per period {halves.tolist()}")
+        raise MeasureError(f"fb_div2 is not fb/2: fb_div2 periods in fb periods {halves.tolist()}")
     return counts, first, fb
 
 
@@ -182,16 +198,16 @@ def main():
     figures = {}
 
     # Run both moduli from random start states
-    jobs = [(f"b-div-n{n}-s{seed}", n, frequency, p0, seed)
+    tag = melbench.corner()["name"]
+    jobs = [(f"b-div-{tag}-n{n}-s{seed}", n, frequency, p0, seed)
             for n, frequency, p0 in MODULI for seed in SEEDS]
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        tables = list(pool.map(lambda job: simulate(job[0], job[2], job[3], job[4], 11), jobs))
+    tables = [simulate(name, frequency, p0, seed, 11) for name, _, frequency, p0, seed in jobs]
 
     settle = 0
     for (name, n, frequency, p0, seed), table in zip(jobs, tables):
         counts, first, fb = ratio_check(table, n, vdd)
         settle = max(settle, first)
-        print(f"{name}: first fb edge at {fb[0] * 1e9:.2f} ns, input edges per fb period {counts.tolist()}, "
+        print(f"{name}: first fb edge at {fb[0] * 1e9:.2f} ns, fb periods in input periods {counts.tolist()}, "
               f"settled from period {first}", flush=True)
         if seed != SEEDS[0]:
             continue
@@ -209,9 +225,8 @@ def main():
     # Sweep the first cell upward until one modulus fails
     results = []
     for ghz in SWEEP_GHZ:
-        sweep = [(f"b-div-sweep-{ghz:g}-p{p0}", n, ghz * 1e9, p0, SEEDS[0]) for n, _, p0 in MODULI]
-        with ThreadPoolExecutor(max_workers=2) as pool:
-            tables = list(pool.map(lambda job: simulate(job[0], job[2], job[3], job[4], 7), sweep))
+        sweep = [(f"b-div-{tag}-sweep-{ghz:g}-p{p0}", n, ghz * 1e9, p0, SEEDS[0]) for n, _, p0 in MODULI]
+        tables = [simulate(name, frequency, p0, seed, 7) for name, _, frequency, p0, seed in sweep]
         passed = True
         for (name, n, _, _, _), table in zip(sweep, tables):
             try:

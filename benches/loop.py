@@ -1,4 +1,5 @@
-"""melclk transistor loop bench"""
+"""melclk loop bench"""
+import os
 import resource
 import sys
 import time
@@ -8,31 +9,39 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-import melbench  # noqa: E402
-import measure  # noqa: E402
 from model import loop as model_loop  # noqa: E402
+import measure  # noqa: E402
+import melbench  # noqa: E402
+import osc  # noqa: E402
 
 FREF = 125e6
+PERIOD = 1 / FREF
 N = 25
+TARGET = N * FREF
 PUMP_SELECT = 2
-HOLD_OFF = 0.1e-6
-STEP_AT = 0.5e-6
+EN_AT = 1e-9
+HOLD_OFF = 0.3e-6
+STEP_AT = 0.9e-6
 STEP = 0.5e-9
-STOP = 2.5e-6
+STOP = STEP_AT + 2.0e-6
 WINDOW = 20
 SETTLE_TOLERANCE = 5e-12
-DWELL = 12e-9
-SETTLE = 3e-9
+WHOLE_LOOP_CORNERS = ("tt",)
 
-# The whole loop cannot run at 50 points a cycle in its CPU budget. It runs with a 20 ps step
-# limit, which lowers the simulated oscillator frequency by about 1%, so every run that sets a
-# preset uses the same options.
-OPTIONS = ".option method=trap reltol=2e-3 bypass=1\n"
-MAX_STEP = 20e-12
+# The whole loop runs at 16 points a cycle, which slows the simulated tank by about 1.3%, so its
+# preset is trimmed on the loop deck itself. The ten-cycle run gets 50 points a cycle.
+OPTIONS = ".option klu method=trap reltol=2e-3 bypass=1\n"
+COARSE_STEP = 20e-12
+FINE_STEP = 1 / (50 * TARGET)
+MAP_STEP = osc.STEP
+SETTLING_STEP = 50e-12
 TRIMS = 4
 FREQUENCY_TOLERANCE = 0.5e6
-ALIGN_TOLERANCE = 20e-12
-TUNE_LEVELS = (0.3, 0.6, 0.9, 1.2, 1.5)
+AVERAGE_SPAN = 20e-9
+LOOK_AHEAD = 20e-9
+TEN_HOLD = HOLD_OFF
+TEN_CYCLES = 10
+TEN_OFFSET = 0.3e-9
 OUTPUT_LOAD = "xload clk_out vss vss vdd vdd clk_out_load sky130_fd_sc_hd__clkbuf_16\ncload clk_out vss 100f\n"
 
 
@@ -50,111 +59,84 @@ def static_inputs(levels, vdd):
     return "\n".join(lines) + "\n"
 
 
-def pwl_bits(pin, codes, dwell, start, vdd, edge=50e-12):
-    """Return a PWL source that steps one band bit through a list of codes."""
-    points = [(0.0, codes[0])]
-    for index, code in enumerate(codes[1:], start=1):
-        moment = start + index * dwell
-        points += [(moment, points[-1][1]), (moment + edge, code)]
-    text = " ".join(f"{moment:.4e} {vdd * level}" for moment, level in points)
-    return f"vset_{pin} set_{pin} vss pwl({text})\nrset_{pin} set_{pin} {pin} 1k\n"
+def enable_input(vdd, at=EN_AT, edge=100e-12):
+    """Return an en source that is low at first and steps high with a real edge."""
+    return f"vset_en set_en vss pwl(0 0 {at:.4e} 0 {at + edge:.4e} {vdd})\nrset_en set_en en 1k\n"
 
 
-def oscillator_deck(folder, vdd, band_codes, vctrl_levels, start):
-    """Return a deck of the oscillator, bias and buffer with their loads, stepping band or vctrl."""
-    steps = max(len(band_codes), len(vctrl_levels))
-    stop = start + steps * DWELL
-    deck = melbench.preamble(folder, "melclk loop bench: oscillator with its loads")
-    deck += f"vdd vdd vss {vdd}\nvss vss 0 0\n"
-    deck += static_inputs({"en": 1, "p0": 1, "p1": 0, "p2": 0, "p3": 1}, vdd)
-    for bit in range(4):
-        deck += pwl_bits(f"b{bit}", [(code >> bit) & 1 for code in band_codes], DWELL, start, vdd)
-    points = [(0.0, vctrl_levels[0])]
-    for index, level in enumerate(vctrl_levels[1:], start=1):
-        moment = start + index * DWELL
-        points += [(moment, points[-1][1]), (moment + 0.5e-9, level)]
-    deck += "vctrl vctrl vss pwl(" + " ".join(f"{t:.4e} {v}" for t, v in points) + ")\n"
-    deck += "xbias en itail icp vdd vss bias\n"
-    deck += "xvco gp gn vctrl b0 b1 b2 b3 itail vdd vss vco\n"
-    deck += "xbuf gp gn clk_out clkd vdd vss cml2cmos\n"
-    deck += "cw_gp gp vss 8f\ncw_gn gn vss 8f\ncw_clkd clkd vss 25f\n"
-    deck += OUTPUT_LOAD
-    deck += "ikick vss gp pwl(0 0 1n 0 1.1n 1m 1.3n 1m 1.4n 0)\n"
-    deck += "ricp icp vss 10k\n"
-    deck += OPTIONS + f".tran 10p {stop:.4e} 0 {MAX_STEP:.1e}\n"
-    deck += ".control\nrun\nwrdata osc.txt v(gp)-v(gn)\n.endc\n.end\n"
-    return deck, stop
+def hold_input(vdd, until):
+    """Return a hold source that keeps the pump off until a given time."""
+    return (f"vset_hold set_hold vss pwl(0 {vdd} {until:.6e} {vdd} {until + 50e-12:.6e} 0)\n"
+            "rset_hold set_hold hold 1k\n")
 
 
-def window_frequencies(folder, count, start):
-    """Return the oscillator frequency in each dwell window of an oscillator run."""
-    table = melbench.read_table(folder / "osc.txt", ["vd"])
-    result = []
-    for index in range(count):
-        begin = start + index * DWELL + SETTLE
-        end = start + (index + 1) * DWELL
-        inside = (table["time"] >= begin) & (table["time"] <= end)
-        result.append(measure.frequency(table["time"][inside], table["vd"][inside], 0.0, minimum_cycles=20))
-    return np.array(result)
+def window_levels(vdd, count=5):
+    """Return the vctrl levels of a tuning curve, evenly over the pump window."""
+    return list(np.linspace(0.3, vdd - 0.3, count))
 
 
-def measure_oscillator(folder, vdd, target):
-    """Pick the band nearest the target at mid-rail and return its tuning curve."""
-    start = 100e-9
-    codes = list(range(16))
+def tuning(folder, vdd):
+    """Pick the band nearest the target at mid-rail and return its tuning curve at 50 points a cycle."""
     mid = vdd / 2
-    deck, _ = oscillator_deck(folder, vdd, codes, [mid], start)
-    melbench.run(deck, folder, "osc_bands")
-    band_map = window_frequencies(folder, len(codes), start)
-    for code, value in enumerate(band_map):
+    middle = osc.tuning_map(folder / "bands", vdd, list(range(osc.BANDS)), [mid])[:, 0]
+    for code, value in enumerate(middle):
         print(f"loop: band {code:2d} at mid-rail {value / 1e9:.4f} GHz", flush=True)
-    band = int(np.argmin(np.abs(band_map - target)))
+    band = int(np.argmin(np.abs(middle - TARGET)))
 
-    levels = list(TUNE_LEVELS)
-    deck, _ = oscillator_deck(folder, vdd, [band], levels, start)
-    melbench.run(deck, folder, "osc_tune")
-    curve = window_frequencies(folder, len(levels), start)
+    levels = window_levels(vdd)
+    curve = osc.tuning_map(folder / "curve", vdd, [band], levels)[0]
     for level, value in zip(levels, curve):
-        print(f"loop: band {band} vctrl {level:.2f} V {value / 1e9:.4f} GHz", flush=True)
-    if not (curve.min() <= target <= curve.max()):
-        raise melbench.BenchError(f"band {band} does not reach {target / 1e9:.4f} GHz")
+        print(f"loop: band {band} vctrl {level:.3f} V {value / 1e9:.4f} GHz", flush=True)
+    if not curve.min() <= TARGET <= curve.max():
+        raise melbench.BenchError(f"band {band} does not reach {TARGET / 1e9:.4f} GHz")
     if np.any(np.diff(curve) <= 0):
         raise melbench.BenchError(f"band {band} tuning curve is not monotonic")
-    vlock = float(np.interp(target, curve, levels))
+    vlock = float(np.interp(TARGET, curve, levels))
     return band, np.array(levels), curve, vlock
 
 
-def pump_currents(folder, vdd, vlock):
-    """Return the pump currents at the lock voltage from 3 ns pulses, and the servo's settled nodes."""
+def pump_currents(folder, vdd, vlock, select=PUMP_SELECT):
+    """Return the up and dn currents (A) at vcp = vlock and pump setting select, from 3 ns pulses.
+
+    The bias and the pump's servo start through en, and the pulses come after the servo has settled.
+    """
+    if select not in range(4):
+        raise ValueError(f"pump setting {select} outside 0..3")
     width = 3e-9
-    edge = 50e-12
-    deck = melbench.preamble(folder, "melclk loop bench: pump currents")
+    starts = {"up": 400e-9, "dn": 700e-9}
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = melbench.preamble(folder, f"melclk loop bench: pump currents, setting {select}")
     deck += f"vdd vdd vss {vdd}\nvss vss 0 0\n"
-    deck += static_inputs({"en": 1, "sel0": PUMP_SELECT & 1, "sel1": PUMP_SELECT >> 1, "hold": 0}, vdd)
+    deck += enable_input(vdd)
+    deck += static_inputs({"sel0": select & 1, "sel1": select >> 1, "hold": 0}, vdd)
     deck += "xbias en itail icp vdd vss bias\nritail itail vss 5k\n"
-    for name, start in (("up", 300e-9), ("dn", 600e-9)):
-        deck += (f"v{name} {name} vss pulse(0 {vdd} {start:.4e} {edge} {edge} {width} 1)\n"
-                 f"v{name}b {name}b vss pulse({vdd} 0 {start:.4e} {edge} {edge} {width} 1)\n")
+    for name, start in starts.items():
+        points = f"0 0 {start:.4e} 0 {start + 50e-12:.4e} {vdd} {start + width:.4e} {vdd} {start + width + 50e-12:.4e} 0"
+        deck += f"v{name}src {name}src vss pwl({points})\n"
+        deck += f"x{name} {name}src vss vss vdd vdd {name} sky130_fd_sc_hd__clkbuf_2\n"
+        deck += f"x{name}b {name}src vss vss vdd vdd {name}b sky130_fd_sc_hd__inv_2\n"
     deck += "xcp up upb dn dnb vcp hold sel0 sel1 icp vdd vss cp\n"
     deck += f"vcp vcp vss {vlock}\n"
-    deck += OPTIONS + ".tran 10p 610n 0 20p\n"
+    deck += f".ic v(vcp)={vlock}\n"
+    deck += OPTIONS + ".tran 10p 720n 0 20p uic\n"
     deck += ".control\nrun\n"
-    deck += "meas tran qidle integ i(vcp) from=280n to=290n\n"
-    deck += "meas tran qup integ i(vcp) from=299n to=309n\n"
-    deck += "meas tran qdn integ i(vcp) from=599n to=609n\n"
+    deck += "meas tran qidle integ i(vcp) from=380n to=390n\n"
+    deck += "meas tran qup integ i(vcp) from=399n to=409n\n"
+    deck += "meas tran qdn integ i(vcp) from=699n to=709n\n"
     deck += f"let iup = (qup - qidle) / {width}\nlet idn = (qidle - qdn) / {width}\nprint iup idn\n"
-    deck += "let servo_trim = v(xcp.trim)[0]\nlet servo_dummy = v(xcp.vdum)[0]\nprint servo_trim servo_dummy\n"
     deck += ".endc\n.end\n"
-    figures = melbench.run(deck, folder, "pump")
-    missing = {"iup", "idn", "servo_trim", "servo_dummy"} - figures.keys()
+    figures = melbench.run(deck, folder, f"pump{select}")
+    missing = {"iup", "idn"} - figures.keys()
     if missing:
         raise melbench.BenchError(f"pump run printed no {', '.join(sorted(missing))}")
-    servo = {"xcp.trim": figures["servo_trim"], "xcp.vdum": figures["servo_dummy"]}
-    return figures["iup"], figures["idn"], servo
+    return figures["iup"], figures["idn"]
 
 
 def filter_values(folder, vdd):
     """Return the loop filter's element values fitted to its transistor-level transimpedance."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
     deck = melbench.preamble(folder, "melclk loop bench: filter transimpedance")
     deck += f"vdd vdd vss {vdd}\nvss vss 0 0\n"
     deck += static_inputs({"park": 0}, vdd)
@@ -169,157 +151,412 @@ def filter_values(folder, vdd):
     return measure.fit_filter(freq, data[:, 1] + 1j * data[:, 2], vcp_impedance=data[:, 4] + 1j * data[:, 5])
 
 
-def reference_edges(first_edge, step_at, step, stop):
-    """Return the reference rising-edge times, delayed by step from step_at on."""
-    period = 1 / FREF
-    start_index = -int(np.floor(first_edge / period)) + 1
-    edges = first_edge + period * np.arange(start_index, int(stop / period) + 2)
-    edges = edges[(edges > 0.2e-9) & (edges < stop)]
-    return np.where(edges >= step_at, edges + step, edges)
+def trap_factor(step, frequency=TARGET):
+    """Return the factor by which trap integration at a given step slows an LC tank."""
+    x = np.pi * step * frequency
+    return float(np.arctan(x) / x)
 
 
 def reference_source(edges, vdd, edge=100e-12):
     """Return a PWL reference with real edges, high for half a period after each rising edge."""
-    half = 0.5 / FREF
+    half = 0.5 * PERIOD
     points = [(0.0, 0.0)]
     for rise in edges:
         points += [(rise - edge / 2, 0.0), (rise + edge / 2, vdd), (rise + half - edge / 2, vdd),
                    (rise + half + edge / 2, 0.0)]
-    text = "\n+ ".join(f"{t:.6e} {v}" for t, v in points)
+    text = "\n+ ".join(f"{t:.9e} {v}" for t, v in points)
     return f"vrefsrc refsrc vss pwl(\n+ {text})\nrref refsrc ref_in 50\n"
 
 
-def loop_deck(folder, vdd, band, vlock, servo, edges, stop, save_power):
-    """Return the whole transistor loop deck with presets."""
-    hold_levels = f"pwl(0 {vdd} {HOLD_OFF:.4e} {vdd} {HOLD_OFF + 50e-12:.4e} 0)"
+def reference_after(fb_edges, hold_off, delay, offset, stop, step_at=None, step=0.0, prime=0.5e-9):
+    """Return reference edges that follow the divider from the first edge after hold_off.
+
+    The detector holds a dn state from the divider edges that came while the reference was
+    withheld, so the first reference edge comes prime after a divider edge to clear it with the
+    pump still held. The edges after it reach the detector offset before the divider's.
+    """
+    edges = measure.edge_times(fb_edges, "feedback edges")
+    after = edges[edges > hold_off + 1e-9]
+    if after.size < 2:
+        raise measure.MeasureError("fewer than two divider edges after the hold")
+    first = after[0] + prime - delay
+    train = after[1] - delay - offset + PERIOD * np.arange(int((stop - after[1]) / PERIOD) + 1)
+    if step_at is not None:
+        train = np.where(train >= step_at, train + step, train)
+    train = train[train < stop - 1e-9]
+    return np.concatenate(([first], train)), first + 2e-9
+
+
+def buffer_delay(ref_source_edges, ref_seen):
+    """Return the delay from each reference source edge to the detector input, on average."""
+    delays = [seen - edge for edge in ref_source_edges
+              for seen in ref_seen[(ref_seen > edge) & (ref_seen < edge + 1e-9)][:1]]
+    if not delays:
+        raise measure.MeasureError("no reference edge reached the detector")
+    return float(np.mean(delays))
+
+
+def pump_kicks(time_axis, vcp, ref_edges, before=0.1e-9, after=1.0e-9):
+    """Return the sum of the steps that the pump puts on vcp at each reference edge.
+
+    The step is read from just before the edge to just after the widest pulse, so that the
+    slow drift of the filter between edges hardly enters it.
+    """
+    return float(np.sum(np.interp(ref_edges + after, time_axis, vcp) - np.interp(ref_edges - before, time_axis, vcp)))
+
+
+def repeated(fb_seen, fb_held, first_reference, run):
+    """Fail unless a run repeats its held run's divider edges up to its first reference edge."""
+    held = fb_held[fb_held < first_reference]
+    seen = fb_seen[fb_seen < first_reference]
+    if held.size < 2 or seen.size != held.size:
+        raise melbench.BenchError(f"{run} run: {seen.size} divider edges before the reference, "
+                                  f"the held run had {held.size}")
+    moved = float(np.max(np.abs(seen - held)))
+    print(f"loop: {run} run repeats the held run's divider edges within {moved * 1e12:.3f} ps", flush=True)
+    if moved > 1e-12:
+        raise melbench.BenchError(f"{run} run left the held run's start by {moved * 1e12:.1f} ps")
+
+
+# Whole transistor loop
+
+def loop_deck(folder, vdd, band, vlock, edges, stop, release, vectors, max_step):
+    """Return the whole transistor loop deck, started through en from preset voltages."""
     deck = melbench.preamble(folder, "melclk loop bench: transistor loop")
     deck += f"vdd vdd vss {vdd}\nvss vss 0 0\n"
-    pins = {"en": 1, "park": 0, "win_clr": 0, "sel0": PUMP_SELECT & 1, "sel1": PUMP_SELECT >> 1}
+    pins = {"park": 0, "win_clr": 0, "sel0": PUMP_SELECT & 1, "sel1": PUMP_SELECT >> 1}
     pins.update({f"b{index}": bit for index, bit in enumerate(bits(band, 4))})
     pins.update({f"p{index}": bit for index, bit in enumerate(bits(N - 16, 4))})
     deck += static_inputs(pins, vdd)
-    deck += f"vset_hold set_hold vss {hold_levels}\n"
-    deck += "rset_hold set_hold hold 1k\n"
+    deck += enable_input(vdd)
+    deck += hold_input(vdd, release)
     deck += reference_source(edges, vdd)
     deck += ("xana vdd vss ref_in clk_out clk_ctrl fb_div2 phase_wide b0 b1 b2 b3 p0 p1 p2 p3"
              " hold park sel0 sel1 en win_clr melclk_analog\n")
     deck += OUTPUT_LOAD
-    deck += "ikick vss xana.gp pwl(0 0 1n 0 1.1n 1m 1.3n 1m 1.4n 0)\n"
-    # Preset the filter at the lock voltage and the pump's servo at its settled state, because the
-    # operating point can otherwise start the servo far from balance.
-    deck += f".ic v(xana.vctrl)={vlock:.5f} v(xana.vcp)={vlock:.5f} v(xana.xlpf.vc1)={vlock:.5f}"
-    deck += "".join(f" v(xana.{node})={value:.5f}" for node, value in servo.items()) + "\n"
-    deck += OPTIONS + f".tran 10p {stop:.4e} 0 {MAX_STEP:.1e}\n"
-    vectors = "v(xana.refb) v(xana.fb)" + (" i(vdd)" if save_power else "")
-    deck += f".control\nsave {vectors}\nrun\nwrdata loop.txt {vectors}\n.endc\n.end\n"
+
+    # Start from presets with uic, so that no operating point search decides the state
+    levels = {pin: vdd * level for pin, level in pins.items()}
+    levels.update({"hold": vdd, "en": 0.0, "xana.vctrl": vlock, "xana.vcp": vlock, "xana.xlpf.vc1": vlock})
+    deck += "".join(f".ic v({node})={value:.6f}\n" for node, value in levels.items())
+    deck += OPTIONS + f".tran 10p {stop:.6e} 0 {max_step:.4e} uic\n"
+    deck += f".control\nsave {' '.join(vectors)}\nrun\nwrdata loop.txt {' '.join(vectors)}\n.endc\n.end\n"
     return deck
 
 
-def hold_run(folder, vdd, band, vlock, servo, edges, name):
-    """Run the loop deck up to the end of the pump hold and return the divider and detector edges."""
-    melbench.run(loop_deck(folder, vdd, band, vlock, servo, edges, HOLD_OFF, False), folder, name)
-    table = melbench.read_table(folder / "loop.txt", ["ref", "fb"])
+def held_run(folder, vdd, band, vlock, hold_off, max_step, name):
+    """Run the loop with the pump held and no reference until hold_off, then one probe reference
+    edge, and return the oscillator's frequency before hold_off, the divider edges and the
+    reference buffer's delay."""
+    probe = hold_off + LOOK_AHEAD - 2e-9
+    vectors = ["v(xana.refb)", "v(xana.fb)", "v(xana.clkd)"]
+    deck = loop_deck(folder, vdd, band, vlock, [probe], hold_off + LOOK_AHEAD, 1.0, vectors, max_step)
+    melbench.run(deck, folder, name)
+    table = melbench.read_table(folder / "loop.txt", ["ref", "fb", "clkd"])
+    clock = measure.crossings(table["time"], table["clkd"], vdd / 2)
+    late = clock[(clock > hold_off - AVERAGE_SPAN) & (clock <= hold_off)]
+    if late.size < 20:
+        raise melbench.BenchError(f"{name}: the oscillator gave {late.size} cycles at the end of the hold")
+    frequency = (late.size - 1) / (late[-1] - late[0])
     fb_edges = measure.crossings(table["time"], table["fb"], vdd / 2)
-    fb_edges = fb_edges[fb_edges > 30e-9]
-    if fb_edges.size < 7:
-        raise melbench.BenchError(f"{name}: the divider gave {fb_edges.size} edges while the pump was held off")
-    ref_edges = measure.crossings(table["time"], table["ref"], vdd / 2)
-    if ref_edges.size < 2:
-        raise melbench.BenchError(f"{name}: no reference edges reached the detector")
-    return fb_edges, ref_edges
+    fb_edges = fb_edges[fb_edges < probe]
+    delay = buffer_delay([probe], measure.crossings(table["time"], table["ref"], vdd / 2))
+    return frequency, fb_edges, delay
 
 
-def main():
+def trim(folder, vdd, band, levels, curve):
+    """Trim the preset on the held loop deck until the oscillator runs at the target at the release.
+
+    The first preset comes from the 50-point map corrected by the trap factor of the coarse step.
+    """
+    factor = trap_factor(COARSE_STEP) / trap_factor(MAP_STEP)
+    if not curve[0] * factor <= TARGET <= curve[-1] * factor:
+        raise melbench.BenchError(f"the band does not reach {TARGET / 1e9:.4f} GHz at 16 points a cycle")
+    vlock = float(np.interp(TARGET, curve * factor, levels))
+    kvco = np.gradient(curve, levels)
+    trials = []
+    for attempt in range(1, TRIMS + 1):
+        frequency, fb_edges, delay = held_run(folder, vdd, band, vlock, HOLD_OFF, COARSE_STEP, f"hold{attempt}")
+        trials.append((vlock, frequency))
+        print(f"loop: trial {attempt}: preset {vlock:.4f} V, held loop at {frequency / 1e9:.5f} GHz", flush=True)
+        if abs(frequency - TARGET) < FREQUENCY_TOLERANCE:
+            break
+        if attempt == TRIMS:
+            print(f"loop: the held loop is not within tolerance after {TRIMS} trials", flush=True)
+            break
+
+        # Take the gain from the last two trials once they differ enough
+        gain = float(np.interp(vlock, levels, kvco)) * factor
+        if len(trials) > 1 and abs(trials[-1][0] - trials[-2][0]) > 2e-3:
+            gain = float(np.clip((trials[-1][1] - trials[-2][1]) / (trials[-1][0] - trials[-2][0]),
+                                 0.5 * gain, 2 * gain))
+        vlock += (TARGET - frequency) / gain
+    return vlock, fb_edges, delay, trials
+
+
+def whole_loop(folder, vdd, band, levels, curve):
+    """Run the whole transistor loop with its phase step and return its figures and error record."""
+    vlock, fb_edges, delay, trials = trim(folder, vdd, band, levels, curve)
+    held_frequency = trials[-1][1]
+    mapped = float(np.interp(vlock, levels, curve))
+    print(f"loop: whole loop preset {vlock:.4f} V, where the 50-point map gives {mapped / 1e9:.5f} GHz "
+          f"and the 16-point held loop {held_frequency / 1e9:.5f} GHz", flush=True)
+
+    # Fit the model's tuning to the held loop: its frequency at the preset, with the map's gain
+    # scaled by the trials' own gain where they moved the preset far enough to measure it
+    kvco = float(np.interp(vlock, levels, np.gradient(curve, levels)))
+    loop_kvco = kvco * trap_factor(COARSE_STEP) / trap_factor(MAP_STEP)
+    spread = max(trials, key=lambda trial: abs(trial[0] - vlock))
+    if abs(spread[0] - vlock) > 0.02:
+        loop_kvco = (spread[1] - held_frequency) / (spread[0] - vlock)
+    model_curve = held_frequency + (curve - mapped) * loop_kvco / kvco
+
+    # Run the loop with the phase step, the reference joining on the held run's divider edges
+    edges, release = reference_after(fb_edges, HOLD_OFF, delay, 0.0, STOP, STEP_AT, STEP)
+    vectors = ["v(xana.refb)", "v(xana.fb)", "v(xana.clkd)", "v(xana.vcp)", "i(vdd)"]
+    deck = loop_deck(folder, vdd, band, vlock, edges, STOP, release, vectors, COARSE_STEP)
+    melbench.run(deck, folder, "loop")
+    table = melbench.read_table(folder / "loop.txt", ["ref", "fb", "clkd", "vcp", "ivdd"])
+    ref_seen = measure.crossings(table["time"], table["ref"], vdd / 2)
+    fb_seen = measure.crossings(table["time"], table["fb"], vdd / 2)
+    clock = measure.crossings(table["time"], table["clkd"], vdd / 2)
+    repeated(fb_seen, fb_edges, edges[0], "whole-loop")
+    ref_seen = ref_seen[ref_seen > release]
+    errors = measure.phase_errors(ref_seen, fb_seen)
+    np.savetxt(folder / "errors.txt", np.column_stack([ref_seen, errors]), header="t_ref error")
+    step_index = int(np.searchsorted(ref_seen, STEP_AT))
+    print(f"loop: whole loop released at {release * 1e9:.1f} ns, first errors "
+          + ", ".join(f"{error * 1e12:+.1f}" for error in errors[:5]) + " ps", flush=True)
+
+    # Count the oscillator cycles of every divider cycle, and check the pump's answer to the step
+    fb_inside = fb_seen[(fb_seen > release) & (fb_seen < clock[-1])]
+    counts = measure.cycle_counts(clock, fb_inside)
+    kicks = pump_kicks(table["time"], table["vcp"], ref_seen[step_index:step_index + TEN_CYCLES])
+    sign_ok = measure.correction_sign_ok(errors[step_index:step_index + TEN_CYCLES], kicks)
+    print(f"loop: whole loop, the pump moved vcp by {kicks * 1e3:+.1f} mV at the ten edges after the step",
+          flush=True)
+    print(f"loop: whole loop divider counts {int(counts.min())} to {int(counts.max())} over {counts.size} cycles",
+          flush=True)
+
+    figures = dict(
+        band=band, vctrl_preset_v=vlock, kvco_mhz_v=loop_kvco / 1e6,
+        residual_error_ps=measure.residual(errors, WINDOW) * 1e12,
+        power_mw=measure.mean_power(table["time"], -table["ivdd"], vdd, STOP - 1e-6, STOP),
+        count_errors=int(np.sum(counts != N)), correction_sign_ok=int(sign_ok),
+        oscillator_offset_pct=100 * (mapped - held_frequency) / mapped)
+    checks = dict(settled_before_step=measure.settled_before(errors, step_index, WINDOW, SETTLE_TOLERANCE),
+                  settled_at_end=measure.settled(errors, WINDOW, SETTLE_TOLERANCE))
+    model = dict(tuning=(list(levels), list(model_curve)), v0=vlock, hold_until=release,
+                 reference_delay=edges[1] - PERIOD * np.floor(edges[1] / PERIOD) + PERIOD)
+    return figures, checks, errors, step_index, model
+
+
+# Two-run form: settling run
+
+def settling_deck(folder, vdd, oscillator, vlock, edges, stop, release):
+    """Return the settling-run deck: behavioural oscillator and dividers, bias, detector, pump and
+    filter on transistors with the wire loads of the top level."""
+    deck = melbench.preamble(folder, "melclk loop bench: settling run")
+    deck += f"vdd vdd vss {vdd}\nvss vss 0 0\n"
+    pins = {"park": 0, "win_clr": 0, "sel0": PUMP_SELECT & 1, "sel1": PUMP_SELECT >> 1}
+    deck += static_inputs(pins, vdd)
+    deck += enable_input(vdd)
+    deck += hold_input(vdd, release)
+    deck += reference_source(edges, vdd)
+    deck += """xrefbuf ref_in vss vss vdd vdd refb sky130_fd_sc_hd__clkbuf_2
+xbias en itail icp vdd vss bias
+xpfd refb fb up upb dn dnb vdd vss pfd
+xwin up dn win_clr phase_wide vdd vss lock_win
+xcp up upb dn dnb vcp hold sel0 sel1 icp vdd vss cp
+xlpf vcp vctrl park vdd vss lpf
+cw_refb refb vss 15f
+cw_fb fb vss 15f
+cw_up up vss 5f
+cw_dn dn vss 5f
+cw_upb upb vss 5f
+cw_dnb dnb vss 5f
+cw_vcp vcp vss 10f
+cw_vctrl vctrl vss 20f
+cw_itail itail vss 20f
+cw_icp icp vss 20f
+ritail itail vss 5k
+"""
+    # Drive the detector from the behavioural divider through a kit buffer, as the reference is
+    # driven, so that both detector inputs see gate edges
+    k1, k2, k3, k4, k5 = oscillator["tuning"]
+    deck += "noscillator vctrl div phase vss oscillator\nxfbbuf div vss vss vdd vdd fb sky130_fd_sc_hd__clkbuf_2\n"
+    deck += (f".model oscillator vco f0={oscillator['f0']:.9e} v0={oscillator['v0']:.9f} k1={k1:.9e}"
+             f" k2={k2:.9e} k3={k3:.9e} k4={k4:.9e} k5={k5:.9e}\n"
+             f"+ vmin={oscillator['vmin']:.6f} vmax={oscillator['vmax']:.6f} n={N}"
+             f" phase0={oscillator['phase0']:.12f} vhigh={vdd} sharpness=60\n")
+    levels = {pin: vdd * level for pin, level in pins.items()}
+    levels.update({"hold": vdd, "en": 0.0, "vctrl": vlock, "vcp": vlock, "xlpf.vc1": vlock})
+    deck += "".join(f".ic v({node})={value:.6f}\n" for node, value in levels.items())
+    deck += OPTIONS + f".tran 10p {stop:.6e} 0 {SETTLING_STEP:.4e} uic\n"
+    vectors = "v(refb) v(fb) v(vctrl)"
+    deck += (f".control\npre_osdi {model_loop.OSDI / 'vco.osdi'}\nsave {vectors}\nrun\n"
+             f"wrdata settling.txt {vectors}\n.endc\n.end\n")
+    return deck
+
+
+def settling_run(folder, vdd, levels, curve, vlock):
+    """Run the settling run with its phase step and return its error record and the model's setting."""
+    folder.mkdir(parents=True, exist_ok=True)
+    model_loop.compile_models()
+    values = model_loop.settings(dict(fref=FREF, n=N, tuning=(list(levels), list(curve)), v0=vlock,
+                                      vdd=vdd, reference_delay=PERIOD))
+
+    # Find the divider's phase and the buffer's delay on a held run with one probe edge
+    probe = HOLD_OFF + LOOK_AHEAD - 2e-9
+    melbench.run(settling_deck(folder, vdd, values, vlock, [probe], HOLD_OFF + LOOK_AHEAD, 1.0), folder,
+                 "settling_hold")
+    table = melbench.read_table(folder / "settling.txt", ["ref", "fb", "vctrl"])
+    fb_edges = measure.crossings(table["time"], table["fb"], vdd / 2)
+    delay = buffer_delay([probe], measure.crossings(table["time"], table["ref"], vdd / 2))
+    held = float(np.interp(HOLD_OFF, table["time"], table["vctrl"]))
+    print(f"loop: settling run held vctrl {held:.4f} V against the preset {vlock:.4f} V, reference buffer "
+          f"{delay * 1e12:.1f} ps", flush=True)
+
+    # Run the step
+    edges, release = reference_after(fb_edges[fb_edges < probe], HOLD_OFF, delay, 0.0, STOP, STEP_AT, STEP)
+    melbench.run(settling_deck(folder, vdd, values, vlock, edges, STOP, release), folder, "settling")
+    table = melbench.read_table(folder / "settling.txt", ["ref", "fb", "vctrl"])
+    ref_seen = measure.crossings(table["time"], table["ref"], vdd / 2)
+    fb_seen = measure.crossings(table["time"], table["fb"], vdd / 2)
+    ref_seen = ref_seen[ref_seen > release]
+    errors = measure.phase_errors(ref_seen, fb_seen)
+    np.savetxt(folder / "settling_errors.txt", np.column_stack([ref_seen, errors]), header="t_ref error")
+    step_index = int(np.searchsorted(ref_seen, STEP_AT))
+    print("loop: settling run first errors " + ", ".join(f"{error * 1e12:+.1f}" for error in errors[:5]) + " ps",
+          flush=True)
+    figures = dict(residual_error_ps=measure.residual(errors, WINDOW) * 1e12)
+    checks = dict(settled_before_step=measure.settled_before(errors, step_index, WINDOW, SETTLE_TOLERANCE),
+                  settled_at_end=measure.settled(errors, WINDOW, SETTLE_TOLERANCE))
+    model = dict(tuning=(list(levels), list(curve)), v0=vlock, hold_until=release,
+                 reference_delay=edges[1] - PERIOD * np.floor(edges[1] / PERIOD) + PERIOD)
+    return figures, checks, errors, step_index, model
+
+
+# Two-run form: ten reference cycles on transistors
+
+def ten_cycles(folder, vdd, band, vlock):
+    """Run ten reference cycles of the whole transistor loop at 50 points a cycle, started in lock
+    with the divider TEN_OFFSET behind the reference, and return the count and sign figures."""
+    folder.mkdir(parents=True, exist_ok=True)
+    _, fb_edges, delay = held_run(folder, vdd, band, vlock, TEN_HOLD, FINE_STEP, "ten_hold")
+    edges, release = reference_after(fb_edges, TEN_HOLD, delay, TEN_OFFSET, fb_edges[-1] + (TEN_CYCLES + 2) * PERIOD)
+    edges = edges[:TEN_CYCLES + 2]
+    stop = edges[-1] + 2e-9
+
+    # Release the pump after the first reference edge and record ten cycles
+    vectors = ["v(xana.refb)", "v(xana.fb)", "v(xana.clkd)", "v(xana.vcp)"]
+    deck = loop_deck(folder, vdd, band, vlock, edges, stop, release, vectors, FINE_STEP)
+    melbench.run(deck, folder, "ten")
+    table = melbench.read_table(folder / "loop.txt", ["ref", "fb", "clkd", "vcp"])
+    ref_seen = measure.crossings(table["time"], table["ref"], vdd / 2)
+    fb_seen = measure.crossings(table["time"], table["fb"], vdd / 2)
+    clock = measure.crossings(table["time"], table["clkd"], vdd / 2)
+    repeated(fb_seen, fb_edges, edges[0], "ten-cycle")
+    ref_seen = ref_seen[ref_seen > release][:TEN_CYCLES + 1]
+    if ref_seen.size < TEN_CYCLES + 1:
+        raise melbench.BenchError(f"ten-cycle run: {ref_seen.size} reference edges after the release")
+    errors = measure.phase_errors(ref_seen, fb_seen)[:TEN_CYCLES]
+    fb_inside = fb_seen[(fb_seen > ref_seen[0] - 0.5 * PERIOD) & (fb_seen < ref_seen[-1] + 0.5 * PERIOD)]
+    counts = measure.cycle_counts(clock, fb_inside)[:TEN_CYCLES]
+    for cycle, (error, count) in enumerate(zip(errors, counts), start=1):
+        print(f"loop: ten-cycle run, reference cycle {cycle:2d}: divider count {int(count)}, "
+              f"error {error * 1e12:+.1f} ps", flush=True)
+    kicks = pump_kicks(table["time"], table["vcp"], ref_seen[:TEN_CYCLES])
+    sign_ok = measure.correction_sign_ok(errors, kicks)
+    print(f"loop: ten-cycle run, the pump moved vcp by {kicks * 1e3:+.1f} mV at the ten reference edges", flush=True)
+    return dict(count_errors=int(np.sum(counts != N)), correction_sign_ok=int(sign_ok))
+
+
+# Comparison with the behavioural model
+
+def model_step(folder, vdd, model, pump, elements):
+    """Run the behavioural loop with the same step and return its error record and step index."""
+    icp_up, icp_dn = pump
+    model_ref, model_errors = model_loop.run_loop(dict(
+        fref=FREF, n=N, icp_up=icp_up, icp_dn=icp_dn, vdd=vdd, step_at=STEP_AT,
+        step=STEP, stop=STOP, initial_error=0.0, **model, **elements), folder / "model")
+    np.savetxt(folder / "model_errors.txt", np.column_stack([model_ref, model_errors]), header="t_ref error")
+    return model_errors, int(np.searchsorted(model_ref, STEP_AT))
+
+
+def report(run, description, figures, checks=None):
+    """Print a run's figures under the name of the run that made them."""
+    print(f"loop: figures of the {run} run ({description}):", flush=True)
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}", flush=True)
+    failed = [name for name, passed in (checks or {}).items() if not passed]
+    for name in failed:
+        print(f"loop: the {run} run fails {name.replace('_', ' ')}", flush=True)
+    return not failed
+
+
+def main(forms):
     started = time.time()
     corner = melbench.corner()
     vdd = corner["vdd"]
     folder = melbench.work_dir("loop")
-    target = N * FREF
-    print(f"loop: corner {corner['name']}, N = {N}, target {target / 1e9:.4f} GHz", flush=True)
+    whole = corner["name"] in WHOLE_LOOP_CORNERS
+
+    # Take one copy of the leaf netlists for every run, because a held run and the run that
+    # follows it must simulate the same cells
+    os.environ.setdefault("SIGNOFF_NETLIST", str(melbench.netlist(folder)))
+    print(f"loop: corner {corner['name']}, N = {N}, target {TARGET / 1e9:.4f} GHz, "
+          f"{'both forms' if forms else 'whole loop' if whole else 'two-run form'}; pump held to "
+          f"{HOLD_OFF * 1e6:.2f} us, {STEP * 1e9:.1f} ns step at {STEP_AT * 1e6:.2f} us, stop {STOP * 1e6:.2f} us",
+          flush=True)
 
     # Measure the oscillator, pump and filter at this corner
-    band, levels, curve, vlock = measure_oscillator(folder, vdd, target)
+    band, levels, curve, vlock = tuning(folder, vdd)
     kvco = float(np.interp(vlock, levels[:-1] + np.diff(levels) / 2, np.diff(curve) / np.diff(levels)))
-    print(f"loop: band {band}, vctrl preset {vlock:.4f} V, Kvco {kvco / 1e6:.1f} MHz/V", flush=True)
-    icp_up, icp_dn, servo = pump_currents(folder, vdd, vlock)
-    print(f"loop: pump up {icp_up * 1e6:.1f} uA, dn {icp_dn * 1e6:.1f} uA", flush=True)
-    elements = filter_values(folder, vdd)
+    print(f"loop: band {band}, vctrl {vlock:.4f} V on the 50-point map, Kvco {kvco / 1e6:.1f} MHz/V", flush=True)
+    pump = pump_currents(folder / "pump", vdd, vlock)
+    print(f"loop: pump up {pump[0] * 1e6:.1f} uA, dn {pump[1] * 1e6:.1f} uA", flush=True)
+    elements = filter_values(folder / "filter", vdd)
     print("loop: filter " + ", ".join(f"{key} {value:.4g}" for key, value in elements.items()), flush=True)
+    ok = True
 
-    # Trim the preset and align the reference on the loop deck itself, with the pump held off.
-    # The coarse step makes each run's oscillator phase depend on its stimulus, so every trial
-    # uses the very reference of the final run.
-    first_edge = 0.5 / FREF
-    trials = []
-    for attempt in range(1, TRIMS + 1):
-        edges = reference_edges(first_edge, STEP_AT, STEP, STOP)
-        fb_edges, ref_seen = hold_run(folder, vdd, band, vlock, servo, edges, f"hold{attempt}")
-        frequency = N / np.mean(np.diff(fb_edges[-6:]))
-        offset = (fb_edges[-1] - ref_seen[-1] + 0.5 / FREF) % (1 / FREF) - 0.5 / FREF
-        trials.append((vlock, frequency))
-        print(f"loop: trial {attempt}: held loop at {frequency / 1e9:.5f} GHz, divider edge "
-              f"{offset * 1e12:+.1f} ps from the reference", flush=True)
-        if abs(frequency - target) < FREQUENCY_TOLERANCE and abs(offset) < ALIGN_TOLERANCE:
-            break
-        vlock += (target - frequency) / kvco
-        first_edge += fb_edges[-1] * frequency / target - fb_edges[-1] + offset
-    else:
-        print(f"loop: preset not within tolerance after {TRIMS} trials", flush=True)
+    # Run the whole transistor loop at the corners where it fits its time
+    if whole or forms:
+        figures, checks, errors, index, model = whole_loop(folder, vdd, band, levels, curve)
+        model_errors, model_index = model_step(folder, vdd, model, pump, elements)
+        figures["step_error_pct"] = measure.step_error_pct(errors, model_errors, STEP, index, model_index)
+        figures["icp_ua"] = (pump[0] + pump[1]) / 2e-6
+        prefix = "whole_" if forms else ""
+        ok &= report("whole-loop", "every block on transistors, 16 points a cycle",
+                     {prefix + name: value for name, value in figures.items()}, checks)
+        whole_errors, whole_index = errors, index
 
-    # Fit the model's tuning to the held loop: its frequency at the preset, and its gain
-    # across the trials where they moved the preset far enough to measure it
-    held_vlock, held_frequency = trials[-1]
-    spread = max(trials, key=lambda trial: abs(trial[0] - held_vlock))
-    loop_kvco = kvco
-    if abs(spread[0] - held_vlock) > 0.02:
-        loop_kvco = (spread[1] - held_frequency) / (spread[0] - held_vlock)
-    shape = (curve - np.interp(held_vlock, levels, curve)) * loop_kvco / kvco
-    model_curve = held_frequency + shape
-    print(f"loop: gain on the held loop {loop_kvco / 1e6:.1f} MHz/V", flush=True)
-    print(f"loop: preset {vlock:.4f} V", flush=True)
-
-    # Run the whole loop with the phase step
-    melbench.run(loop_deck(folder, vdd, band, vlock, servo, edges, STOP, True), folder, "loop")
-    table = melbench.read_table(folder / "loop.txt", ["ref", "fb", "ivdd"])
-    ref_seen = measure.crossings(table["time"], table["ref"], vdd / 2)
-    fb_seen = measure.crossings(table["time"], table["fb"], vdd / 2)
-    ref_seen = ref_seen[ref_seen > HOLD_OFF]
-    errors = measure.phase_errors(ref_seen, fb_seen)
-    step_index = int(np.searchsorted(ref_seen, STEP_AT))
-    np.savetxt(folder / "errors.txt", np.column_stack([ref_seen, errors]), header="t_ref error")
-    residual = measure.residual(errors, WINDOW)
-    settled = measure.settled(errors, WINDOW, SETTLE_TOLERANCE)
-    power = measure.mean_power(table["time"], -table["ivdd"], vdd, STOP - 1e-6, STOP)
-
-    # Compare with the behavioural loop fitted to the measured blocks
-    model_ref, model_errors = model_loop.run_loop(dict(
-        fref=FREF, n=N, tuning=(list(levels), list(model_curve)), icp_up=icp_up, icp_dn=icp_dn,
-        v0=vlock, vdd=vdd, hold_until=HOLD_OFF, step_at=STEP_AT, step=STEP, stop=STOP,
-        reference_delay=edges[0], initial_error=0.0, **elements), folder / "model")
-    np.savetxt(folder / "model_errors.txt", np.column_stack([model_ref, model_errors]), header="t_ref error")
-    model_index = int(np.searchsorted(model_ref, STEP_AT))
-    agreement = measure.step_error_pct(errors, model_errors, STEP, step_index, model_index)
+    # Run the two-run form elsewhere
+    if not whole or forms:
+        figures, checks, errors, index, model = settling_run(folder / "settling", vdd, levels, curve, vlock)
+        model_errors, model_index = model_step(folder / "settling", vdd, model, pump, elements)
+        figures["step_error_pct"] = measure.step_error_pct(errors, model_errors, STEP, index, model_index)
+        prefix = "settling_" if forms else ""
+        ok &= report("settling", "behavioural oscillator and dividers, bias, detector, pump and filter on "
+                     "transistors", {prefix + name: value for name, value in figures.items()}, checks)
+        ten = ten_cycles(folder / "ten", vdd, band, vlock)
+        prefix = "ten_" if forms else ""
+        ok &= report("ten-cycle", "every block on transistors, 50 points a cycle, started in lock",
+                     {prefix + name: value for name, value in ten.items()})
+        if forms:
+            report("whole-loop and settling", "the two forms' step responses",
+                   dict(forms_agreement_pct=measure.step_error_pct(whole_errors, errors, STEP, whole_index, index)))
 
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu_minutes = (cpu.ru_utime + cpu.ru_stime) / 60
     print(f"loop: cpu {cpu_minutes:.1f} min, wall {(time.time() - started) / 60:.1f} min", flush=True)
-    print(f"band = {band}")
-    print(f"vctrl_preset_v = {vlock:.4f}")
-    print(f"kvco_mhz_v = {loop_kvco / 1e6:.2f}")
-    print(f"icp_ua = {(icp_up + icp_dn) / 2e-6:.2f}")
     print(f"cpu_minutes = {cpu_minutes:.2f}")
-    print(f"residual_error_ps = {residual * 1e12:.2f}")
-    print(f"power_mw = {power:.3f}")
-    print(f"step_error_pct = {agreement:.2f}")
-    if not settled:
-        print("loop: the phase error is still moving over the last two windows", flush=True)
-        return 1
-    return 0
+    return 0 if ok else 1
 
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
+        sys.exit(main(forms=sys.argv[1:] == ["forms"]))
     except (melbench.BenchError, measure.MeasureError) as error:
         print(f"loop: {error}", flush=True)
         sys.exit(1)

@@ -202,3 +202,36 @@ def fit_filter(freq, impedance, guess=None, vcp_impedance=None):
     if not result.success or worst > 0.05:
         raise MeasureError(f"filter fit failed, worst relative misfit {worst:.3g}")
     return dict(zip(names, (float(value) for value in np.exp(result.x))))
+
+
+def settled_before(errors, index, window=20, tolerance=5e-12):
+    """Return the settled check of the cycles before index, the first cycle after a step."""
+    values = series(errors, "errors", 2 * window)
+    if not 2 * window <= int(index) <= values.size:
+        raise MeasureError(f"the step at cycle {index} leaves fewer than {2 * window} cycles before it")
+    return settled(values[:int(index)], window, tolerance)
+
+
+def cycle_counts(clock_edges, fb_edges):
+    """Return the number of clock edges in each feedback period, from one feedback edge up to the next."""
+    clock = edge_times(clock_edges, "clock edges")
+    fb = edge_times(fb_edges, "feedback edges")
+    if fb.size < 2:
+        raise MeasureError("fewer than two feedback edges")
+    if clock[0] > fb[0] or clock[-1] < fb[-1]:
+        raise MeasureError("the clock edges do not span the feedback edges")
+    return np.diff(np.searchsorted(clock, fb))
+
+
+def correction_sign_ok(errors, control_change, minimum=20e-12):
+    """Return True when the loop corrects an imposed phase offset the right way.
+
+    A lagging feedback edge (positive error) needs a higher frequency, so the control voltage must
+    rise, and the error must end smaller than it started; a leading edge the reverse.
+    """
+    values = series(errors, "errors", 3)
+    change = scalar(control_change, "control change")
+    first = values[0]
+    if abs(first) < minimum:
+        raise MeasureError(f"the first error {first * 1e12:.1f} ps is no imposed offset")
+    return bool(np.sign(change) == np.sign(first) and abs(values[-1]) < abs(first))

@@ -17,6 +17,8 @@ CORNERS = {
     "ff": dict(process="ff", vdd=1.89, temp=-40, res="low", cap="low", coil_scale=0.97),
 }
 
+SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset numdgt=15\n"
+
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)")
 
 
@@ -99,7 +101,8 @@ def preamble(folder, title):
 def run(deck, folder, name, timeout=3600):
     """Run one ngspice deck in batch mode and return the figures it printed."""
     folder = Path(folder)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
+    # Write 16 significant digits, because a step of about 1 fs prints two equal times at the default 9
+    (folder / ".spiceinit").write_text(SPICEINIT)
     path = folder / f"{name}.sp"
     path.write_text(deck)
     log = folder / f"{name}.log"
@@ -113,6 +116,9 @@ def run(deck, folder, name, timeout=3600):
     failed = [line for line in text.splitlines()
               if re.search(r"(?i)\berror\b|failed|singular matrix|timestep too small|no such", line)
               and "Warning" not in line]
+
+    # Refuse a kit resistor of zero or negative size, which ngspice only warns about
+    failed += [line for line in text.splitlines() if "resistance too low or not given" in line]
     if result.returncode != 0 or failed:
         raise BenchError(f"{name}: ngspice failed ({result.returncode}): {' | '.join(failed[:5])}")
     figures = {}

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
-"""Oscillator bench: band map, fine tuning, swing and start-up."""
+"""Oscillator bench"""
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -11,16 +10,24 @@ import measure  # noqa: E402
 import melbench  # noqa: E402
 
 BANDS = 16
-WORKERS = 3
-STEP = 8e-12
+STEP = 5e-12
 EN_TIME = 5e-9
-START_WINDOW = 160e-9
-SETTLE = 20e-9
-MEASURE = 8e-9
-PRESET_NODES = ("gp", "gn", "vctrl", "xv.xcore.sp", "xv.xcore.sn", "xv.xcore.vctb", "xv.xcore.vba",
-                "xv.xcore.vbb", "xv.xcore.vsp", "xv.xcore.vsn", "xv.xcore.vgpa", "xv.xcore.vgna",
-                "xv.xcore.vgpb", "xv.xcore.vgnb", "itail")
+START_WINDOW = 320e-9
+HIGH_BAND_WINDOW = 200e-9
+START_TRIES = 3
+# A band change moves the tank's common mode through the bank's bottom plates. After a change of one
+# or two bits the frequency is within about 0.3 MHz of its final value 6 ns later, but the slow tail of
+# an earlier change of many bits is still moving, so a band waits 8 ns.
+BAND_SETTLE = 8e-9
+MANY_BITS_SETTLE = 30e-9
+LEVEL_SETTLE = 20e-9
+LARGE_STEP = 0.35
+LARGE_SETTLE = 45e-9
+MEASURE = 4e-9
+MEASURE_CYCLES = 8
 TARGETS = (3.0e9, 3.125e9)
+MIN_POINTS = 50
+LOW_RESISTANCE = "resistance too low or not given"
 
 
 def window_levels(vdd):
@@ -37,40 +44,70 @@ def band_bits(band):
     return [(band >> bit) & 1 for bit in range(4)]
 
 
-def schedule(levels):
-    """Return the measurement windows (start, stop) and the vctrl PWL for the stepped levels."""
-    points = [(0.0, levels[0])]
-    windows = [(START_WINDOW - MEASURE, START_WINDOW)]
-    time = START_WINDOW
-    for level in levels[1:]:
-        points += [(time, points[-1][1]), (time + 1e-9, level)]
-        windows.append((time + SETTLE, time + SETTLE + MEASURE))
-        time += SETTLE + MEASURE
-    return points, windows, time
+def segments(start, points, start_window):
+    """Return (band, level, start, stop) segments: the start-up one, then one per point.
+
+    A point is (band, level). A change of one or two band bits waits BAND_SETTLE and of more bits
+    MANY_BITS_SETTLE. A change of level waits LEVEL_SETTLE, and a step of more than LARGE_STEP, or a
+    change of band right after the start, waits LARGE_SETTLE, because the varactor feed settles with
+    about 6 ns.
+    """
+    result = [(start[0], start[1], 0.0, EN_TIME + start_window)]
+    time = result[0][3]
+    for band, level in points:
+        step = abs(level - result[-1][1])
+        flipped = bin(band ^ result[-1][0]).count("1")
+        if step > LARGE_STEP or (flipped and len(result) == 1):
+            settle = LARGE_SETTLE
+        elif step > 0:
+            settle = LEVEL_SETTLE
+        elif flipped > 2:
+            settle = MANY_BITS_SETTLE
+        else:
+            settle = BAND_SETTLE
+        result.append((band, level, time, time + settle + MEASURE))
+        time += settle + MEASURE
+    return result
 
 
-def deck_text(folder, band, levels):
-    vdd = melbench.corner()["vdd"]
-    points, windows, stop = schedule(levels)
-    pwl = " ".join(f"{time:.6g} {value:.6g}" for time, value in points)
-    bits = band_bits(band)
-    sources = "".join(f"Vb{bit} b{bit}s 0 {value * vdd:g}\nRb{bit} b{bit}s b{bit} 1k\n"
-                      for bit, value in enumerate(bits))
-    text = melbench.preamble(folder, f"osc band {band}") + f"""
-* supplies, measured separately
-Vdd vdd 0 {{vdd}}
-Vddb vddb 0 {{vdd}}
+def pwl(points):
+    return " ".join(f"{time:.6g} {value:.6g}" for time, value in points)
+
+
+def stepped(values, times):
+    """Return PWL points that hold each value from its time, with 100 ps edges."""
+    points = [(0.0, values[0])]
+    for value, time in zip(values[1:], times[1:]):
+        if value != points[-1][1]:
+            points += [(time, points[-1][1]), (time + 100e-12, value)]
+    return points
+
+
+def deck_text(folder, vdd, plan):
+    """Return the deck for one run: bias and oscillator started through en, with the buffer and divider as loads."""
+    starts = [segment[2] for segment in plan]
+    sources = ""
+    for bit in range(4):
+        values = [band_bits(segment[0])[bit] * vdd for segment in plan]
+        sources += f"Vb{bit} b{bit}s 0 pwl({pwl(stepped(values, starts))})\nRb{bit} b{bit}s b{bit} 1k\n"
+    control = pwl(stepped([segment[1] for segment in plan], starts))
+    stop = plan[-1][3]
+    return melbench.preamble(folder, "osc bench run") + f"""
+* supplies: core, bias and loads apart
+Vdd vdd 0 {vdd:g}
+Vddb vddb 0 {vdd:g}
+Vddl vddl 0 {vdd:g}
 
 * enable with a real edge
-Ven ens 0 pwl(0 0 {EN_TIME:g} 0 {EN_TIME + 100e-12:g} {{vdd}})
+Ven ens 0 pwl(0 0 {EN_TIME:g} 0 {EN_TIME + 100e-12:g} {vdd:g})
 Ren ens en 1k
 Xbias en itail icp vddb 0 bias
 
 * pump reference load
 Xcp icp icp 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1
 
-* control voltage through a pump-like impedance
-Vc vcs 0 pwl({pwl})
+* control voltage through a filter-like impedance
+Vc vcs 0 pwl({control})
 Rc vcs vctrl 1k
 Cc vctrl 0 2p
 
@@ -78,89 +115,126 @@ Cc vctrl 0 2p
 {sources}
 Xv gp gn vctrl b0 b1 b2 b3 itail vdd 0 vco
 
-* seed for the differential mode
+* seed of the differential mode, about 0.1% of the tank
 Cseed gp 0 1f
 
-* load of the buffer input, estimated
-Cbp gp 0 10f
-Cbn gn 0 10f
+* buffer on transistors, its own loads as their input capacitance
+* Clock input of clkbuf_16 (7.4 fF in its Liberty) with 100 fF of wire, and the 21 um of clock gates of div23_tspc
+* with 10 fF of wire. Their transistors would double the run time and the tank sees them only through the buffer.
+Xbuf gp gn clk clkd vddl 0 cml2cmos
+Cout clk 0 107f
+Cdiv clkd 0 50f
 
-.option method=trap
+.option klu method=trap
 .tran {STEP:g} {stop:.6g} 0 {STEP:g}
 .control
 set num_threads=1
 set wr_singlescale
+set numdgt=15
 run
 wrdata wave.txt v(gp) v(gn) i(vdd) i(vddb)
+.endc
+.end
 """
-    last = windows[-1]
-    for node in PRESET_NODES:
-        label = node.replace(".", "_")
-        text += f"meas tran node_{label} avg {'v(' + node + ')'} from={last[0]:.6g} to={last[1]:.6g}\n"
-    text += ".endc\n.end\n"
-    return text, windows
 
 
-def run_band(band, levels, folder):
-    """Simulate one band and return its frequencies, swing, start-up and node voltages."""
+def check_log(folder, name):
+    """Fail on a kit resistor that ngspice shorted out with only a warning."""
+    log = Path(folder) / f"{name}.log"
+    if not log.exists():
+        raise melbench.BenchError(f"{name}: no ngspice log")
+    if LOW_RESISTANCE in log.read_text():
+        raise melbench.BenchError(f"{name}: ngspice reports '{LOW_RESISTANCE}', a resistor of zero or negative size")
+
+
+def settled(time, differential, stop, span=10e-9, tolerance=0.03):
+    """Return True when the peak of the last span differs from the span before by less than tolerance."""
+    last = np.abs(differential[(time > stop - span) & (time <= stop)])
+    before = np.abs(differential[(time > stop - 2 * span) & (time <= stop - span)])
+    if last.size == 0 or before.size == 0:
+        raise measure.MeasureError("start window shorter than two settling spans")
+    if last.max() < 0.05:
+        return False
+    return abs(last.max() - before.max()) <= tolerance * last.max()
+
+
+def simulate(folder, name, vdd, start, points, window=START_WINDOW):
+    """Run one transient from en and return the start-up time and, per point, frequency, swing, cm_ratio and power.
+
+    The start window grows until the swing has settled, at most START_TRIES times.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    deck, windows = deck_text(folder, band, levels)
-    figures = melbench.run(deck, folder, f"band{band}")
-    data = np.loadtxt(folder / "wave.txt", ndmin=2)
-    if data.shape[1] != 5:
-        raise melbench.BenchError(f"band {band}: expected 5 columns in wave.txt, found {data.shape[1]}")
-    time, gp, gn, supply, supply_bias = data.T
-    differential = gp - gn
+    for attempt in range(START_TRIES):
+        plan = segments(start, points, window)
+        melbench.run(deck_text(folder, vdd, plan), folder, name)
+        check_log(folder, name)
+        data = np.loadtxt(folder / "wave.txt", ndmin=2)
+        if data.shape[1] != 5:
+            raise melbench.BenchError(f"{name}: expected 5 columns in wave.txt, found {data.shape[1]}")
+        time, gp, gn, supply, supply_bias = data.T
+        differential = gp - gn
+        if settled(time, differential, plan[0][3]):
+            break
+        print(f"{name}: swing not settled {window * 1e9:.0f} ns after en, window made 1.5 times longer", flush=True)
+        window *= 1.5
+    else:
+        raise measure.MeasureError(f"{name}: swing still growing {window / 1.5 * 1e9:.0f} ns after en")
+
     common = (gp + gn) / 2
-    result = dict(band=band, levels=list(levels), freq=[], swing=[], cm_ratio=[], power=[])
-    vdd = melbench.corner()["vdd"]
-    for start, stop in windows:
-        inside = (time >= start) & (time <= stop)
-        result["freq"].append(measure.frequency(time[inside], differential[inside], 0.0))
-        # swing is the peak of v(gp) - v(gn), half its peak-to-peak
+    results = []
+    for band, level, _, stop in plan:
+        inside = (time >= stop - MEASURE) & (time <= stop)
         swing = np.ptp(differential[inside]) / 2
-        result["swing"].append(swing)
-        result["cm_ratio"].append(np.ptp(common[inside]) / (2 * swing))
-        result["power"].append(-vdd * (supply[inside].mean() + supply_bias[inside].mean()))
-    result["startup"] = startup_time(time, differential, windows[0], EN_TIME)
-    result["nodes"] = {}
-    for node in PRESET_NODES:
-        key = "node_" + node.replace(".", "_").lower()
-        if key not in figures:
-            raise melbench.BenchError(f"band {band}: node voltage {node} not measured")
-        result["nodes"][node] = figures[key]
-    return result
-
-
-def tuning(band, levels, folder, corner=None):
-    """Return the frequencies (Hz) of one band at the given vctrl levels and the node voltages at the last.
-
-    The corner comes from the environment (MELCLK_CORNER or signoff's), or from corner if given.
-    """
-    import os
-    saved = os.environ.get("MELCLK_CORNER")
-    if corner is not None:
-        os.environ["MELCLK_CORNER"] = corner
-    try:
-        result = run_band(band, levels, folder)
-    finally:
-        if corner is not None:
-            if saved is None:
-                os.environ.pop("MELCLK_CORNER", None)
-            else:
-                os.environ["MELCLK_CORNER"] = saved
-    return result["freq"], result["nodes"]
+        if swing < 0.05:
+            raise measure.MeasureError(f"{name}: band {band} at {level:.3g} V does not oscillate")
+        results.append(dict(band=band, level=level,
+                            freq=measure.frequency(time[inside], differential[inside], 0.0, minimum_cycles=MEASURE_CYCLES),
+                            swing=swing, cm_ratio=np.ptp(common[inside]) / (2 * swing),
+                            power=-vdd * (supply[inside].mean() + supply_bias[inside].mean())))
+    first = plan[0][3]
+    startup = startup_time(time, differential, (first - MEASURE, first), EN_TIME)
+    return startup, results
 
 
 def startup_time(time, differential, first_window, enable_time):
     """Return the time from the enable edge until the swing first reaches 90% of its settled peak."""
     inside = (time >= first_window[0]) & (time <= first_window[1])
-    settled = np.max(np.abs(differential[inside]))
-    if settled < 0.05:
+    settled_peak = np.max(np.abs(differential[inside]))
+    if settled_peak < 0.05:
         raise measure.MeasureError("no oscillation in the first window")
-    reached = np.nonzero(np.abs(differential) >= 0.9 * settled)[0]
+    reached = np.nonzero(np.abs(differential) >= 0.9 * settled_peak)[0]
     return time[reached[0]] - enable_time
+
+
+def sweep_order(bands, levels):
+    """Return (band, level) points level by level, bands walked back and forth so that only the level waits."""
+    points = []
+    for index, level in enumerate(levels):
+        walk = bands if index % 2 == 0 else bands[::-1]
+        points += [(band, level) for band in walk]
+    return points
+
+
+def tuning_map(folder, vdd, bands, levels):
+    """Return the frequencies (Hz) of the given bands at the given vctrl levels, shape (bands, levels).
+
+    One transistor run at the corner of the environment, started through en with the first band at the first level.
+    """
+    bands = [int(band) for band in bands]
+    levels = [float(level) for level in levels]
+    if not bands or not levels:
+        raise ValueError("tuning_map needs at least one band and one level")
+    for band in bands:
+        band_bits(band)
+    points = sweep_order(bands, levels)
+    _, results = simulate(folder, "tuning_map", vdd, points[0], points)
+    table = np.full((len(bands), len(levels)), np.nan)
+    for result in results[1:]:
+        table[bands.index(result["band"]), levels.index(result["level"])] = result["freq"]
+    if np.any(np.isnan(table)):
+        raise measure.MeasureError("tuning map left a point unmeasured")
+    return table
 
 
 def _check_map(low, middle, high):
@@ -200,6 +274,12 @@ def reach_steps(low, middle, high):
     return float(np.min((high - middle) / step)), float(np.min((middle - low) / step))
 
 
+def fine_steps(low, middle, high):
+    """Return the least fine range over all bands, window end to window end, in local band steps."""
+    low, middle, high = _check_map(low, middle, high)
+    return float(np.min((high - low) / band_steps(middle)))
+
+
 def kvco_curve(levels, freqs):
     """Return the midpoints and slopes (Hz/V) between consecutive vctrl levels."""
     levels = np.asarray(levels, dtype=float)
@@ -213,65 +293,79 @@ def kvco_curve(levels, freqs):
     return (levels[:-1] + levels[1:]) / 2, np.diff(freqs) / np.diff(levels)
 
 
+def central_band(middle):
+    """Return the band whose mid-rail frequency lies nearest the middle of the two targets."""
+    return int(np.argmin(np.abs(np.asarray(middle, dtype=float) - sum(TARGETS) / 2)))
+
+
 def main():
     values = melbench.corner()
     vdd = values["vdd"]
     levels = window_levels(vdd)
-    prefix = f"a-osc-{values['name']}"
-    print(f"osc bench at {values['name']}: {BANDS} bands, levels {', '.join(f'{v:.3g}' for v in levels)} V",
+    low_level, middle_level, high_level = levels[0], levels[3], levels[-1]
+    name = values["name"]
+    folder = melbench.work_dir(f"a-osc-{name}")
+    print(f"osc bench at {name}: {BANDS} bands, levels {low_level:.3g}, {middle_level:.3g}, {high_level:.3g} V",
           flush=True)
 
-    def job(band):
-        folder = melbench.work_dir(f"{prefix}-band{band:02d}")
-        result = run_band(band, levels, folder)
-        freqs = " ".join(f"{f / 1e9:.4f}" for f in result["freq"])
-        print(f"band {band:2d}: {freqs} GHz", flush=True)
-        return result
+    # Map every band from the lowest band's start
+    bands = list(range(BANDS))
+    points = sweep_order(bands, [middle_level, low_level, high_level])
+    startup_low, results = simulate(folder, "map", vdd, (0, middle_level), points)
+    print(f"band map run done, band 0 started in {startup_low * 1e9:.1f} ns", flush=True)
+    table = {(result["band"], result["level"]): result for result in results[1:]}
+    low = np.array([table[band, low_level]["freq"] for band in bands])
+    middle = np.array([table[band, middle_level]["freq"] for band in bands])
+    high = np.array([table[band, high_level]["freq"] for band in bands])
+    for band in bands:
+        print(f"band {band:2d}: {low[band] / 1e9:.4f} {middle[band] / 1e9:.4f} {high[band] / 1e9:.4f} GHz", flush=True)
 
-    failed = False
-    results = {}
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        futures = {band: pool.submit(job, band) for band in range(BANDS)}
-        for band, future in futures.items():
-            try:
-                results[band] = future.result()
-            except (melbench.BenchError, measure.MeasureError) as error:
-                print(f"band {band}: failed: {error}", flush=True)
-                failed = True
-    if failed:
-        return 1
-
-    low = np.array([results[b]["freq"][0] for b in range(BANDS)])
-    middle = np.array([results[b]["freq"][3] for b in range(BANDS)])
-    high = np.array([results[b]["freq"][-1] for b in range(BANDS)])
-    up, down = reach_steps(low, middle, high)
-    step = band_steps(middle)
-    central = int(np.argmin(np.abs(middle - TARGETS[1])))
-    centres, slopes = kvco_curve(levels, results[central]["freq"])
+    # Trace the gain curve of the central band from the highest band's start
+    central = central_band(middle)
+    curve_levels = [middle_level] + levels[4:] + levels[2::-1]
+    startup_high, curve = simulate(folder, "curve", vdd, (BANDS - 1, middle_level),
+                                   [(central, level) for level in curve_levels], HIGH_BAND_WINDOW)
+    print(f"gain curve run done, band {BANDS - 1} started in {startup_high * 1e9:.1f} ns", flush=True)
+    by_level = {result["level"]: result for result in curve[1:]}
+    freqs = [by_level[level]["freq"] for level in levels]
+    centres, slopes = kvco_curve(levels, freqs)
     inner = (centres >= levels[1]) & (centres <= levels[-2])
-    swings = np.array([s for b in range(BANDS) for s in results[b]["swing"]])
     print(f"Kvco of band {central} (vctrl V, MHz/V): "
-          + ", ".join(f"{c:.3f} {s / 1e6:.1f}" for c, s in zip(centres, slopes)))
+          + ", ".join(f"{centre:.3f} {slope / 1e6:.1f}" for centre, slope in zip(centres, slopes)), flush=True)
+
+    every = results + curve
+    swings = np.array([result["swing"] for result in every])
+    fmax = max(result["freq"] for result in every)
+    points_per_cycle = 1 / (STEP * fmax)
+    if points_per_cycle < MIN_POINTS:
+        raise measure.MeasureError(f"only {points_per_cycle:.1f} points a cycle at {fmax / 1e9:.3f} GHz")
+    up, down = reach_steps(low, middle, high)
 
     print(f"fmin_ghz = {low.min() / 1e9:.4f}")
     print(f"fmax_ghz = {high.max() / 1e9:.4f}")
     print(f"band_overlap = {band_overlap(low, middle, high):.3f}")
-    print(f"fine_steps = {np.min((high - low) / step):.2f}")
+    print(f"fine_steps = {fine_steps(low, middle, high):.2f}")
     print(f"reach_up_steps = {up:.2f}")
     print(f"reach_down_steps = {down:.2f}")
     print(f"band0_mid_ghz = {middle[0] / 1e9:.4f}")
     print(f"band15_mid_ghz = {middle[-1] / 1e9:.4f}")
     print(f"band_step_mhz = {np.mean(np.diff(middle)) / 1e6:.2f}")
-    print(f"kvco_mhz_v = {(results[central]['freq'][4] - results[central]['freq'][2]) / 0.3 / 1e6:.1f}")
+    print(f"kvco_mhz_v = {(by_level[levels[4]]['freq'] - by_level[levels[2]]['freq']) / 0.3 / 1e6:.1f}")
     print(f"kvco_ratio = {slopes[inner].max() / slopes[inner].min():.3f}")
-    print(f"swing_v = {results[central]['swing'][3]:.3f}")
+    print(f"swing_v = {by_level[middle_level]['swing']:.3f}")
     print(f"swing_min_v = {swings.min():.3f}")
     print(f"swing_max_v = {swings.max():.3f}")
-    print(f"startup_ns = {max(results[b]['startup'] for b in range(BANDS)) * 1e9:.1f}")
-    print(f"power_mw = {max(max(results[b]['power']) for b in range(BANDS)) * 1e3:.3f}")
-    print(f"cm_ratio = {max(max(results[b]['cm_ratio']) for b in range(BANDS)):.4f}")
+    print(f"startup_low_ns = {startup_low * 1e9:.1f}")
+    print(f"startup_high_ns = {startup_high * 1e9:.1f}")
+    print(f"power_mw = {max(result['power'] for result in every) * 1e3:.3f}")
+    print(f"cm_ratio = {max(results[0]['cm_ratio'], curve[0]['cm_ratio']):.4f}")
+    print(f"points_per_cycle = {points_per_cycle:.1f}")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        sys.exit(main())
+    except (melbench.BenchError, measure.MeasureError) as error:
+        print(f"osc bench failed: {error}", flush=True)
+        sys.exit(1)

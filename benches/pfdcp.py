@@ -1,6 +1,8 @@
 """Detector, pump, window and filter benches."""
 import argparse
 import math
+import os
+import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -9,21 +11,36 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import melbench  # noqa: E402
-from measure import MeasureError, crossings  # noqa: E402
+from measure import MeasureError, crossings, frequency, phase_errors  # noqa: E402
 
-PARALLEL = 2
+PARALLEL = 1
 FREF = 125e6
-VCP_STEPS = (0.3, 0.5, 0.7, 0.9, 1.1, 1.3, 1.5)
 OFFSETS_PS = (-200, -100, -50, -20, -10, -5, -2, 0, 2, 5, 10, 20, 50, 100, 200)
-FILTER = dict(r1=11e3, c1=45e-12, c2=1.1e-12, r3=5e3, c3=1e-12)
+FILTER = dict(r1=7.5e3, c1=55e-12, c2=1.375e-12, r3=3.75e3, c3=1e-12)
 SETTLE_TOLERANCE = 5e-3
+EN_TIME = 5e-9
 
-# pump bench schedule within each vcp step, spaced for the dummy node to recover
-CP_STEP = 1.6e-6
-CP_UP = 0.40e-6
-CP_DOWN = 0.70e-6
-CP_BOTH = 1.00e-6
-CP_HOLD = 1.30e-6
+# pump bench schedule, after the replica servo has started, then within each vcp step
+CP_START = 0.4e-6
+CP_STEP = 0.55e-6
+CP_UP = 0.20e-6
+CP_DOWN = 0.26e-6
+CP_BOTH = 0.32e-6
+CP_HOLD = 0.38e-6
+
+# servo case: one dn pulse at the lock voltage, then the up current over the next 2 us
+SERVO_PULSE = 1.0e-6
+SERVO_WIDTH = 0.5e-9
+SERVO_AFTER = 0.1e-6
+SERVO_SPAN = 2.0e-6
+SERVO_SLICE = 50e-9
+SOURCE_SWITCHES = ("@m.xcp.xm48.msky130_fd_pr__pfet_01v8[id]", "@m.xcp.xm49.msky130_fd_pr__pfet_01v8[id]")
+SINK_SWITCHES = ("@m.xcp.xm50.msky130_fd_pr__nfet_01v8[id]", "@m.xcp.xm51.msky130_fd_pr__nfet_01v8[id]")
+
+
+def vcp_steps(vdd):
+    """Return seven vcp levels across the pump window, 0.3 V to vdd - 0.3 V."""
+    return tuple(float(level) for level in np.round(np.linspace(0.3, vdd - 0.3, 7), 4))
 
 
 # measurement functions
@@ -126,6 +143,55 @@ def filter_impedance(frequency, r1, c1, c2, r3, c3):
     return z_vcp, z_vcp / (s * c3 * branch_c3)
 
 
+def tone_amplitude(time, value, frequency, start, stop):
+    """Return the peak amplitude of one tone over a window of whole periods, after removing a line."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 3:
+        raise MeasureError("time and value must be equal 1-D arrays of three or more points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))) or frequency <= 0:
+        raise MeasureError("waveform holds a non-finite sample or the frequency is not positive")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time must increase")
+    if not start < stop or start < time[0] or stop > time[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} s is not inside the waveform")
+    periods = (stop - start) * frequency
+    if abs(periods - round(periods)) > 1e-3 or round(periods) < 1:
+        raise MeasureError(f"window holds {periods:.4f} periods, not a whole number")
+
+    # Resample finely enough for the sharp steps of a pump waveform
+    inside = time[(time > start) & (time < stop)]
+    grid = np.union1d(np.linspace(start, stop, 64 * int(round(periods)) + 1), inside)
+    samples = np.interp(grid, time, value)
+
+    # Remove the settling drift, then correlate with the tone
+    slope, offset = np.polyfit(grid - start, samples, 1)
+    samples = samples - (offset + slope * (grid - start))
+    phase = 2 * math.pi * frequency * (grid - start)
+    span = stop - start
+    real = np.trapezoid(samples * np.cos(phase), grid) * 2 / span
+    imaginary = np.trapezoid(samples * np.sin(phase), grid) * 2 / span
+    return float(math.hypot(real, imaginary))
+
+
+def spur_dbc(gain, amplitude, reference):
+    """Return the narrowband FM sideband of a tone of amplitude on the tuning input, in dBc."""
+    gain, amplitude, reference = (float(value) for value in (gain, amplitude, reference))
+    if not all(math.isfinite(value) for value in (gain, amplitude, reference)):
+        raise MeasureError("spur inputs must be finite")
+    if gain <= 0 or amplitude <= 0 or reference <= 0:
+        raise MeasureError("gain, amplitude and reference must be positive")
+    return 20 * math.log10(gain * amplitude / (2 * reference))
+
+
+def static_error(ref_edges, fb_edges):
+    """Return the mean feedback-minus-reference edge time, positive when feedback lags."""
+    errors = phase_errors(ref_edges, fb_edges)
+    if np.max(np.abs(errors)) > 0.25 / FREF:
+        raise MeasureError("an edge pair is more than a quarter period apart, so the loop is not locked")
+    return float(np.mean(errors))
+
+
 # decks
 
 def deck_head(folder, title):
@@ -155,13 +221,21 @@ def complement(points, high):
     return [(time, high - value) for time, value in points]
 
 
+def bias_lines(vdd):
+    """Return the bias cell, started through en by a kit buffer, with its tail output loaded."""
+    text = f"Ven en_src 0 pwl(0 0 {EN_TIME:g} 0 {EN_TIME + 50e-12:g} {vdd})\n" + buffered("en", "en_src", "en")
+    text += "Xbias en itail icp vdd vss bias\n"
+    text += "Xtail itail itail vss vss sky130_fd_pr__nfet_01v8 W=40 L=0.5 nf=1\n"
+    return text
+
+
 def cp_deck(folder, sel):
     """Pump current at each vcp step: up pulse, dn pulse, hold with both asserted, idle."""
     vdd = melbench.corner()["vdd"]
     step = CP_STEP
-    up_pulses, dn_pulses, hold_pulses, vcp_points = [], [], [], []
-    for index, vcp in enumerate(VCP_STEPS):
-        base = index * step
+    up_pulses, dn_pulses, hold_pulses, vcp_points = [], [], [], [(0.0, vcp_steps(vdd)[0])]
+    for index, vcp in enumerate(vcp_steps(vdd)):
+        base = CP_START + index * step
         vcp_points += [(base, vcp), (base + step - 20e-9, vcp)]
         up_pulses.append((base + CP_UP, 3e-9))
         dn_pulses.append((base + CP_DOWN, 3e-9))
@@ -173,26 +247,26 @@ def cp_deck(folder, sel):
     up = pulse_points(up_pulses, vdd)
     dn = pulse_points(dn_pulses, vdd)
     hold = pulse_points(hold_pulses, vdd)
-    stop = len(VCP_STEPS) * step
+    stop = CP_START + len(vcp_steps(vdd)) * step
     text = deck_head(folder, f"pump currents, sel {sel}")
-    text += f"Vdd vdd 0 {{vdd}}\nVss vss 0 0\nIref vdd icp 25u\n"
+    text += f"Vdd vdd 0 {vdd}\nVss vss 0 0\n" + bias_lines(vdd)
     text += f"Vcp vcp 0 {pwl(vcp_points)}\n"
     for node, points in (("up", up), ("upb", complement(up, vdd)), ("dn", dn), ("dnb", complement(dn, vdd)),
                          ("hold", hold)):
         text += f"V{node} {node}_src 0 {pwl(points)}\n" + buffered(node, f"{node}_src", node)
     text += f"Vs0 sel0 0 {vdd * (sel & 1)}\nVs1 sel1 0 {vdd * (sel >> 1)}\n"
     text += "Xcp up upb dn dnb vcp hold sel0 sel1 icp vdd vss cp\n"
-    text += f".tran 200p {stop}\n.control\noption method=trap\noption minbreak=1e-13\nrun\n"
-    text += "wrdata cp.dat i(Vcp) v(xcp.vdum) v(xcp.trim)\n.endc\n.end\n"
+    text += f".tran 200p {stop:.6g}\n.control\noption method=trap\noption minbreak=1e-13\nrun\n"
+    text += "set numdgt=15\nwrdata cp.dat i(Vcp) v(xcp.vdum) v(xcp.trim)\n.endc\n.end\n"
     return text
 
 
-def cp_figures(table, sel):
+def cp_figures(table, vdd):
     step = CP_STEP
     time, current = table["time"], table["icp"]
     rows = []
-    for index, vcp in enumerate(VCP_STEPS):
-        base = index * step
+    for index, vcp in enumerate(vcp_steps(vdd)):
+        base = CP_START + index * step
         up = window_mean(time, current, base + CP_UP + 1.0e-9, base + CP_UP + 2.8e-9)
         down = -window_mean(time, current, base + CP_DOWN + 1.0e-9, base + CP_DOWN + 2.8e-9)
         both = window_mean(time, current, base + CP_BOTH + 1.0e-9, base + CP_BOTH + 2.8e-9)
@@ -202,6 +276,45 @@ def cp_figures(table, sel):
         rows.append(dict(vcp=vcp, up=up, down=down, mismatch=100.0 * both / (0.5 * (up + down)),
                          single=mismatch_pct(up, down), hold=hold, idle=idle, offset=offset))
     return rows
+
+
+def servo_deck(folder):
+    """One dn pulse into the filter at mid-rail, with the source and sink currents recorded."""
+    vdd = melbench.corner()["vdd"]
+    middle = vdd / 2
+    dn = pulse_points([(SERVO_PULSE, SERVO_WIDTH)], vdd)
+    stop = SERVO_PULSE + SERVO_AFTER + SERVO_SPAN
+    text = deck_head(folder, "pump servo against one dn pulse")
+    text += f"Vdd vdd 0 {vdd}\nVss vss 0 0\n" + bias_lines(vdd)
+    for node, points in (("up", [(0.0, 0.0)]), ("upb", [(0.0, vdd)]), ("dn", dn), ("dnb", complement(dn, vdd)),
+                         ("hold", [(0.0, 0.0)])):
+        text += f"V{node} {node}_src 0 {pwl(points)}\n" + buffered(node, f"{node}_src", node)
+    text += f"Vs0 sel0 0 0\nVs1 sel1 0 {vdd}\nVpark park 0 0\n"
+    text += "Xcp up upb dn dnb vcp hold sel0 sel1 icp vdd vss cp\n"
+    text += "Xlpf vcp vctrl park vdd vss lpf\n"
+    text += f".ic v(vcp)={middle} v(xlpf.vc1)={middle} v(vctrl)={middle}\n"
+    text += f".tran 100p {stop:.6g} 0 2n\n.control\noption method=trap\noption minbreak=1e-13\n"
+    probes = " ".join(SOURCE_SWITCHES + SINK_SWITCHES)
+    text += f"save v(vcp) {probes}\nrun\nset numdgt=15\nwrdata servo.dat v(vcp) {probes}\n.endc\n.end\n"
+    return text
+
+
+def servo_figures(table):
+    """Return the start-up time, the idle mismatch and the largest shift of the source current."""
+    time = table["time"]
+    source = np.abs(table["source_a"]) + np.abs(table["source_b"])
+    sink = np.abs(table["sink_a"]) + np.abs(table["sink_b"])
+    before = window_mean(time, source, SERVO_PULSE - 2 * SERVO_SLICE, SERVO_PULSE - 1e-9)
+    sink_before = window_mean(time, sink, SERVO_PULSE - 2 * SERVO_SLICE, SERVO_PULSE - 1e-9)
+    shifts = []
+    start = SERVO_PULSE + SERVO_AFTER
+    while start + SERVO_SLICE <= SERVO_PULSE + SERVO_AFTER + SERVO_SPAN + 1e-15:
+        shifts.append(window_mean(time, source, start, start + SERVO_SLICE) - before)
+        start += SERVO_SLICE
+    startup = settle_time(time[time < SERVO_PULSE], source[time < SERVO_PULSE], before, 0.005 * before,
+                          start=EN_TIME)
+    return dict(shift=100.0 * worst(shifts) / before, startup=startup, source=before,
+                idle=100.0 * (before - sink_before) / (0.5 * (before + sink_before)))
 
 
 def pfd_deck(folder, offset):
@@ -317,24 +430,231 @@ def lpf_ac_deck(folder):
     return text
 
 
+# row bench: oscillator gain, then the detector, pump and filter around the oscillator model
+
+ROW_N = 25
+ROW_BAND = 8
+ROW_SWING = 0.15
+OSC_STEP = 6e-12
+OSC_EN = 5e-9
+OSC_START = 180e-9
+OSC_DWELL = 20e-9
+OSC_MEASURE = 10e-9
+OSC_TRIES = 2
+
+# The low-level frequency keeps creeping for about 100 ns after the swing is up, so two windows
+# before the vctrl step must agree within 1% of the step's frequency change, else the start
+# window is made 1.5 times longer.
+OSC_SETTLE = 0.01
+
+ROW_FIRST_EDGE = 2e-9
+ROW_FB_DELAY = 25e-12
+ROW_RELEASE = 30e-9
+ROW_CYCLES = 20
+ROW_STOPS = (0.49e-6, 0.97e-6)
+ROW_DRIFT = 2e-12
+ROW_MAX_STEP = 200e-12
+ROW_SHARPNESS = 80
+ROW_GRID = (-90e-12, -60e-12, -30e-12, 30e-12, 60e-12)
+
+
+def row_osc_deck(folder, vdd, start=OSC_START):
+    """Oscillator with bias and buffer, started through en, at the gain points about mid-rail."""
+    middle = vdd / 2
+    low, high = middle - ROW_SWING, middle + ROW_SWING
+    switch = start
+    stop = switch + OSC_DWELL
+    bits = [(ROW_BAND >> bit) & 1 for bit in range(4)]
+    text = melbench.preamble(folder, f"oscillator gain, band {ROW_BAND}")
+    text += f"Vdd vdd 0 {vdd}\nVss vss 0 0\n"
+    text += f"Ven en_src 0 pwl(0 0 {OSC_EN:g} 0 {OSC_EN + 50e-12:g} {vdd})\n" + buffered("en", "en_src", "en")
+    text += "Xbias en itail icp vdd vss bias\n"
+    text += "Xicp icp icp vss vss sky130_fd_pr__nfet_01v8 W=30 L=1 nf=1\n"
+    text += f"Vc vctrl_src 0 pwl(0 {low} {switch:g} {low} {switch + 1e-9:g} {high})\n"
+    text += "Rc vctrl_src vctrl 1k\nCc vctrl vss 2p\n"
+    text += "".join(f"Vb{bit} b{bit}_src 0 {value * vdd:g}\nRb{bit} b{bit}_src b{bit} 1k\n"
+                    for bit, value in enumerate(bits))
+    text += "Xv gp gn vctrl b0 b1 b2 b3 itail vdd vss vco\n"
+    text += "Xbuf gp gn clk_out clkd vdd vss cml2cmos\n"
+    text += "Cout clk_out vss 150f\n"
+    text += "Cdiv clkd vss 25f\n"
+    text += f".option method=trap klu\n.tran {OSC_STEP:g} {stop:.6g} 0 {OSC_STEP:g}\n"
+    text += ".control\nrun\nset numdgt=15\nwrdata osc.dat v(gp)-v(gn)\n.endc\n.end\n"
+    windows = [(switch - OSC_MEASURE, switch), (stop - OSC_MEASURE, stop)]
+    return text, (low, high), windows
+
+
+def row_osc_figures(table, levels, windows):
+    """Return the two frequencies and the gain between them."""
+    freqs = []
+    for start, stop in windows:
+        inside = (table["time"] >= start) & (table["time"] <= stop)
+        freqs.append(frequency(table["time"][inside], table["vd"][inside], 0.0, minimum_cycles=20))
+    gain = (freqs[1] - freqs[0]) / (levels[1] - levels[0])
+    if gain <= 0:
+        raise MeasureError(f"oscillator gain {gain / 1e6:.1f} MHz/V is not positive")
+    return freqs, gain
+
+
+def row_osc_creep(table, windows):
+    """Return the low-level frequency change between the window before the first and the first."""
+    start, stop = windows[0]
+    before = (table["time"] >= 2 * start - stop) & (table["time"] <= start)
+    inside = (table["time"] >= start) & (table["time"] <= stop)
+    if np.count_nonzero(before) < 2:
+        raise MeasureError("no record before the low-level window")
+    early = frequency(table["time"][before], table["vd"][before], 0.0, minimum_cycles=20)
+    late = frequency(table["time"][inside], table["vd"][inside], 0.0, minimum_cycles=20)
+    return late - early
+
+
+def row_osc(folder, vdd):
+    """Run the gain deck, lengthening the start window while the low-level frequency still creeps."""
+    start = OSC_START
+    for attempt in range(1, OSC_TRIES + 1):
+        text, levels, windows = row_osc_deck(folder, vdd, start)
+        melbench.run(text, folder, "row-osc")
+        table = melbench.read_table(folder / "osc.dat", ["vd"])
+        freqs, gain = row_osc_figures(table, levels, windows)
+        creep = row_osc_creep(table, windows)
+        print(f"low-level frequency moves {creep / 1e6:+.3f} MHz over the last {OSC_MEASURE * 1e9:g} ns "
+              f"before the step", flush=True)
+        if abs(creep) <= OSC_SETTLE * (freqs[1] - freqs[0]):
+            return freqs, gain, creep
+        if attempt < OSC_TRIES:
+            start *= 1.5
+            print(f"oscillator not settled, start window made {start * 1e9:.0f} ns", flush=True)
+    raise MeasureError(f"oscillator frequency still creeps by {creep / 1e6:.3f} MHz {start * 1e9:.0f} ns after en")
+
+
+def row_window(stop):
+    """Return the measurement window: the last whole reference cycles before the end of a run."""
+    end = stop - 10e-9
+    return end - ROW_CYCLES / FREF, end
+
+
+def row_loop_deck(folder, vdd, gain, osdi, stop):
+    """PFD, pump, window and filter on transistors around the oscillator model, locked at mid-rail."""
+    middle = vdd / 2
+    period = 1 / FREF
+    text = deck_head(folder, "detector, pump and filter around the oscillator model")
+    text += f"Vdd vdd 0 {vdd}\nVss vss 0 0\n"
+    text += f"Ven en_src 0 {vdd}\n" + buffered("en", "en_src", "en")
+    text += "Xbias en itail icp vdd vss bias\n"
+    text += "Xtail itail itail vss vss sky130_fd_pr__nfet_01v8 W=40 L=0.5 nf=1\n"
+    text += (f"Vref ref_src 0 pulse(0 {vdd} {ROW_FIRST_EDGE:g} 50p 50p {period / 2 - 50e-12:.6g} {period:.6g})\n"
+             + buffered("ref", "ref_src", "ref"))
+    # Start the feedback edge 25 ps late, near the typical lock point, so the loop settles sooner
+    text += "Noscillator vctrl div phase vss oscillator\n"
+    text += (f".model oscillator vco f0={ROW_N * FREF:.9e} v0={middle:.6f} k1={gain:.6e} n={ROW_N}"
+             f" phase0={-(ROW_FIRST_EDGE + ROW_FB_DELAY) * FREF:.6f} vhigh={vdd} sharpness={ROW_SHARPNESS}\n")
+    text += buffered("fb", "div", "fb")
+
+    # Add breakpoints just ahead of each reference edge, where the locked feedback edge falls.
+    # The model's divider output is sampled only at time points, so a coarse step there would move
+    # the buffered feedback edge by several picoseconds from one step limit to the next.
+    corners = [ROW_FIRST_EDGE + cycle * period + offset
+               for cycle in range(int(stop * FREF)) for offset in ROW_GRID]
+    text += "Vgrid grid 0 pwl(" + " ".join(f"{moment:.6e} {index % 2}" for index, moment in enumerate(corners)) + ")\n"
+    text += "Rgrid grid 0 1k\n"
+    text += f"Vhold hold_src 0 pwl(0 {vdd} {ROW_RELEASE:g} {vdd} {ROW_RELEASE + 50e-12:g} 0)\n"
+    text += buffered("hold", "hold_src", "hold")
+    text += f"Vstatic low 0 0\nVhigh high 0 {vdd}\n"
+    text += "Rclr low clr 1k\nRpark low park 1k\nRsel0 low sel0 1k\nRsel1 high sel1 1k\n"
+    text += "Xpfd ref fb up upb dn dnb vdd vss pfd\n"
+    text += "Xwin up dn clr phase_wide vdd vss lock_win\n"
+    text += "Xcp up upb dn dnb vcp hold sel0 sel1 icp vdd vss cp\n"
+    text += "Xlpf vcp vctrl park vdd vss lpf\n"
+    text += "Cvctrl vctrl vss 20f\n"
+    text += f".ic v(vcp)={middle} v(xlpf.vc1)={middle} v(vctrl)={middle}\n"
+    # Leave bypass off here: it saves a tenth of the run but moves the reference tone on vctrl by about 2 dB
+    text += f".option method=trap klu\n.tran 10p {stop:g} 0 {ROW_MAX_STEP:g}\n"
+    text += f".control\npre_osdi {osdi}\nrun\nset numdgt=15\nwrdata loop.dat v(ref) v(fb) v(vctrl)\n.endc\n.end\n"
+    return text
+
+
+def row_loop_figures(table, vdd, gain, window):
+    half = vdd / 2
+    start, stop = window
+    ref = crossings(table["time"], table["ref"], half)
+    fb = crossings(table["time"], table["fb"], half)
+    ref = ref[(ref >= start) & (ref <= stop)]
+    fb = fb[(fb >= start - 0.5 / FREF) & (fb <= stop + 0.5 / FREF)]
+    middle = 0.5 * (start + stop)
+    error = static_error(ref, fb)
+    drift = static_error(ref[ref >= middle], fb) - static_error(ref[ref < middle], fb)
+    amplitude = tone_amplitude(table["time"], table["vctrl"], FREF, start, stop)
+    return dict(error=error, drift=drift, amplitude=amplitude, spur=spur_dbc(gain, amplitude, FREF),
+                vctrl=window_mean(table["time"], table["vctrl"], start, stop), cycles=ref.size)
+
+
+def row_main():
+    """One mismatch sample of the ref_spur and static_phase_error rows."""
+    corner = melbench.corner()
+    vdd = corner["vdd"]
+    print(f"pfdcp row bench at {corner['name']}, seed {os.environ.get('SIGNOFF_SEED', 'none')}", flush=True)
+    osdi = melbench.ROOT / "build/model/vco.osdi"
+    if not osdi.exists():
+        raise melbench.BenchError("no build/model/vco.osdi: run make models")
+    folder = melbench.work_dir("pump/row")
+
+    print(f"simulating the oscillator at band {ROW_BAND} about mid-rail", flush=True)
+    freqs, gain, creep = row_osc(folder, vdd)
+    print(f"osc_creep_mhz = {creep / 1e6:.3f}")
+    print(f"osc_low_ghz = {freqs[0] / 1e9:.4f}")
+    print(f"osc_high_ghz = {freqs[1] / 1e9:.4f}")
+    print(f"kvco_mhz_v = {gain / 1e6:.1f}", flush=True)
+
+    # Run longer only when the phase error still moves at the end of the short run
+    for attempt, stop in enumerate(ROW_STOPS, start=1):
+        print(f"simulating the detector, pump and filter locked at N = {ROW_N} for {stop * 1e6:g} us", flush=True)
+        melbench.run(row_loop_deck(folder, vdd, gain, osdi, stop), folder, "row-loop")
+        table = melbench.read_table(folder / "loop.dat", ["ref", "fb", "vctrl"])
+        figures = row_loop_figures(table, vdd, gain, row_window(stop))
+        if abs(figures["drift"]) <= ROW_DRIFT:
+            break
+        print(f"phase error still moves by {figures['drift'] * 1e12:.2f} ps after run {attempt}", flush=True)
+    print(f"lock_cycles = {figures['cycles']}")
+    print(f"vctrl_lock_v = {figures['vctrl']:.4f}")
+    print(f"static_error_signed_ps = {figures['error'] * 1e12:.3f}")
+    print(f"static_error_ps = {abs(figures['error']) * 1e12:.3f}")
+    print(f"static_drift_ps = {figures['drift'] * 1e12:.3f}")
+    print(f"vctrl_ripple_uv = {figures['amplitude'] * 1e6:.3f}")
+    print("spur from the reference tone of vctrl and the measured gain, narrowband FM")
+    print(f"spur_dbc = {figures['spur']:.2f}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    failures = []
+    if abs(figures["drift"]) > ROW_DRIFT:
+        failures.append(f"phase error still moves by {figures['drift'] * 1e12:.2f} ps across the window")
+    for failure in failures:
+        print(f"FAIL: {failure}")
+    return 1 if failures else 0
+
+
 # runs
 
 def run_deck(job):
     name, text = job
-    folder = melbench.work_dir(f"pfdcp-{name}")
+    folder = melbench.work_dir("pump") / name
+    folder.mkdir(parents=True, exist_ok=True)
     return name, folder, melbench.run(text(folder), folder, name)
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("parts", nargs="*", default=["cp", "pfd", "win", "lpf"])
+    parser.add_argument("parts", nargs="*", default=["cp", "servo", "pfd", "win", "lpf"])
     args = parser.parse_args()
+    if args.parts == ["row"]:
+        return row_main()
     vdd = melbench.corner()["vdd"]
     print(f"corner = {melbench.corner()['name']}")
 
     jobs = []
     if "cp" in args.parts:
         jobs += [(f"cp-sel{sel}", lambda folder, sel=sel: cp_deck(folder, sel)) for sel in range(4)]
+    if "servo" in args.parts:
+        jobs.append(("servo", servo_deck))
     if "pfd" in args.parts:
         jobs += [(f"pfd-{offset:+d}ps", lambda folder, offset=offset: pfd_deck(folder, offset * 1e-12))
                  for offset in OFFSETS_PS]
@@ -343,7 +663,7 @@ def main():
     if "lpf" in args.parts:
         jobs += [("lpf-settle", lpf_settle_deck), ("lpf-ac", lpf_ac_deck)]
 
-    # run the decks, two at a time
+    # run the decks one at a time
     folders = {}
     with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
         for name, folder, _ in pool.map(run_deck, jobs):
@@ -352,7 +672,9 @@ def main():
 
     failures = []
     if "cp" in args.parts:
-        failures += report_cp(folders)
+        failures += report_cp(folders, vdd)
+    if "servo" in args.parts:
+        failures += report_servo(folders)
     if "pfd" in args.parts:
         failures += report_pfd(folders, vdd)
     if "win" in args.parts:
@@ -364,15 +686,15 @@ def main():
     return 1 if failures else 0
 
 
-def report_cp(folders):
+def report_cp(folders, vdd):
     failures = []
     mismatches, singles, leaks, offsets = [], [], [], []
     for sel in range(4):
         table = melbench.read_table(folders[f"cp-sel{sel}"] / "cp.dat", ["icp", "vdum", "trim"])
-        rows = cp_figures(table, sel)
+        rows = cp_figures(table, vdd)
         nominal = (6 + sel) * 25e-6
         for row in rows:
-            tag = f"sel{sel}_vcp{int(round(row['vcp'] * 10)):02d}"
+            tag = f"sel{sel}_vcp{int(round(row['vcp'] * 1000)):04d}"
             print(f"icp_up_ua_{tag} = {row['up'] * 1e6:.2f}")
             print(f"icp_dn_ua_{tag} = {row['down'] * 1e6:.2f}")
             print(f"mismatch_pct_{tag} = {row['mismatch']:.3f}")
@@ -383,7 +705,7 @@ def report_cp(folders):
             singles.append(row["single"])
             leaks += [row["hold"], row["idle"]]
             offsets.append(row["offset"])
-        middle = rows[VCP_STEPS.index(0.9)]
+        middle = rows[len(rows) // 2]
         print(f"icp_up_ua_sel{sel} = {middle['up'] * 1e6:.2f}")
         print(f"icp_dn_ua_sel{sel} = {middle['down'] * 1e6:.2f}")
         error = (0.5 * (middle["up"] + middle["down"]) - nominal) / nominal * 100
@@ -398,6 +720,22 @@ def report_cp(folders):
         failures.append(f"pump mismatch {mismatch:.2f}% over 2%")
     if abs(leak) > 10e-9:
         failures.append(f"pump leakage {leak * 1e9:.2f} nA over 10 nA")
+    return failures
+
+
+def report_servo(folders):
+    table = melbench.read_table(folders["servo"] / "servo.dat",
+                                ["vcp", "source_a", "source_b", "sink_a", "sink_b"])
+    figures = servo_figures(table)
+    print(f"servo_source_ua = {figures['source'] * 1e6:.3f}")
+    print(f"servo_idle_mismatch_pct = {figures['idle']:.3f}")
+    print(f"servo_startup_ns = {figures['startup'] * 1e9:.1f}")
+    print(f"servo_shift_pct = {figures['shift']:.4f}")
+    failures = []
+    if abs(figures["shift"]) >= 0.5:
+        failures.append(f"one dn pulse moves the up current by {figures['shift']:.3f}%")
+    if figures["startup"] > 0.25e-6:
+        failures.append(f"replica servo takes {figures['startup'] * 1e9:.0f} ns from en")
     return failures
 
 

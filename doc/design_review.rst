@@ -24,53 +24,73 @@ First review
      - serious
      - The pump reference is k·VDD/Rb with Rb, R1 and R3 all res_high_po, so Icp·R1 follows only the
        supply. The constant-gm current stays for the oscillator tails.
-     - ``make bias``: icp_r1_v at tt. The figure at every corner and the model's bandwidth rows are
-       pending (corners and model issues).
+     - ``benches/bias.py`` at tt, ss and ff: Icp·R1 0.1880 V at tt, -4.0% at ss and +4.4% at ff
+       (``runs/bias-*.txt``). The ``model`` bench's bandwidth and phase margin rows at every lock
+       point and pump setting.
    * - DR-2
      - Lock by count alone is declared on a loop that slips cycles or sits railed with 0.2% of error.
      - serious
      - ``lock_win`` flags any up or dn pulse longer than 1 ns, and lock needs a clean window as well.
-     - ``make lockwin``: a 1.5 ns pulse is flagged and a 200 ps one is not. The logic cases are
-       pending (logic issue).
+     - ``make lockwin`` at tt, ss and ff: a 1.5 ns pulse is flagged and a 200 ps one is not. The
+       ``logic`` bench cases ``pump_dead`` (pump off after the search, 0.47% left) and ``railed``
+       (vctrl held at the window edge, 0.3% off) never assert lock and end in cal_fail, and the
+       planted fault that ignores phase_wide fails both. The ``model`` bench fails when lock rises
+       before the phase error has settled.
    * - DR-3
      - Counting one edge of fb_div2 leaves a search error of two counts (1.56%), beyond the fine
        range at ss.
      - serious
      - Count both edges, and give every band 4.5 band steps of fine range.
-     - ``make osc``: reach either side of mid-rail at tt. Corners and logic cases pending.
+     - ``osc`` bench at tt, ss and ff: fine range 5.62, 5.02 and 5.91 band steps, with the reach
+       either side of mid-rail. ``logic`` bench: ``rounding`` at eight start phases keeps the search
+       within half a band step plus one count, and ``two_counts_up`` and ``two_counts_down`` lock.
    * - DR-4
      - cal_fail at an end band parks a loop that could lock.
      - serious
      - cal_fail only beyond the end band's reach, with an acquisition time-out, and end bands placed
        half a band beyond the targets.
-     - ``make osc``: end bands' mid-rail frequencies at tt. Model cold starts and logic cases pending.
+     - ``osc`` bench at ss and ff: band 15 at 3.1597 GHz at ss and band 0 at 2.9737 GHz at ff, 8
+       and 12 MHz beyond the half-band margin. ``model`` bench: cold starts from eight reference
+       phases at ss (N = 25) and ff (N = 24) all lock. ``logic`` bench: 0.3% beyond an end band
+       locks, 5% beyond sets cal_fail and parks.
    * - DR-5
      - A 0.3 µs settle and 1.2 µs after the step leave 36 to 40 ps of residual, and the step lands on
        a loop still acquiring.
      - serious
-     - The loop bench presets band, vctrl and the filter, holds the pump off for 0.1 µs, settles to
-       0.5 µs, steps and runs 2.0 µs more, and fails while the error still moves.
-     - ``loop`` bench (row lock_tt), and the settled-check unit tests.
+     - The loop bench presets band, vctrl and the filter, holds the pump for 0.3 µs while bias, servo
+       and oscillator start from en, steps at 0.9 µs and runs 2.0 µs more. It fails when the 20
+       cycles before the step or the last 20 move by more than 5 ps against the 20 before them.
+     - ``loop`` bench (rows lock_tt and lock), and the settled-check unit tests in both orders. At ff
+       the check before the step fails (6.6 ps), so lock stays open there.
    * - DR-6
      - Warming from -40 to 125 °C after calibration needs 157 mV more vctrl than is left at ss.
      - moderate
      - 4.5 band steps of fine range leave 0.6 step for drift.
-     - Model temperature ramp, pending (model issue).
+     - ``make drift`` (model, outside CI). Open: at ff with 1.71 V and -40 °C the oscillator's
+       swing has not settled 720 ns after en, so the cold band map is not measured
+       (``runs/model-drift.txt``).
    * - DR-7
      - A lost reference freezes the logic with lock asserted and blocks status reads.
      - moderate
-     - APB on pclk with synchronisers, and a watchdog on fb_div2.
-     - Logic bench case, pending (logic issue).
+     - APB on pclk with synchronisers, and a watchdog on fb_div2 that drops lock and parks the loop
+       after 32 fb_div2 cycles without clk_ctrl (64 cycles let lock fall only 1.08 µs after the
+       reference stopped).
+     - ``logic`` bench case ``reference_lost`` at four start phases: lock falls 0.57 µs after the
+       reference stops, a STATUS read completes with ref_lost and loss_of_lock set, and the search
+       runs again and locks when the reference returns.
    * - DR-8
      - CI time left out the fault runs.
      - moderate
      - Faults aim at short benches only.
-     - Wall time of the whole ``signoff run``, recorded in the README.
+     - Wall and CPU time of the whole ``.ci/run``, recorded in the README. The loop bench alone
+       takes about 103 CPU minutes over the three corners, so the 180-minute budget is not met yet.
    * - DR-9
      - The filter resistors give 0.15 to 0.20 ps of jitter, not 0.05 ps.
      - moderate
      - The budget carries 0.20 ps for the resistors, with R3 at most R1/2.
-     - Jitter script and the filter noise unit test, pending (model issue).
+     - ``model`` bench prints every jitter term at every corner (estimate). The filter resistors
+       give 0.149, 0.194 and 0.104 ps at tt, ss and ff. ``tests/test_jitter.py`` checks the filter
+       noise at vctrl against 4kTR by hand values.
 
 Second review
 -------------
@@ -97,8 +117,95 @@ Second review
      - Bandwidth follows the pump current, so the 100 µA setting gives about 0.85 MHz at tt, below the
        1.0 MHz floor, while the row is judged only at the reset setting.
      - serious
-     - The four settings are 150, 175, 200 and 225 µA. At tt the linear model gives 1.01 to 2.19 MHz
-       over them for gains of 100 to 146 MHz/V, but 150 µA at the window-end gain of 83 MHz/V gives
-       0.88 MHz, so the case is still open.
-     - The model bench must report the worst bandwidth and phase margin over every setting, pending
-       (model issue).
+     - The four settings are 150, 175, 200 and 225 µA. For the oscillator's 150 to 350 MHz/V the
+       filter is R1 7.5 kΩ, C1 55 pF, C2 1.375 pF, R3 3.75 kΩ and C3 1.0 pF.
+     - ``model`` bench at both end bands of each target, both N and every setting: tt 1.18 to 2.75
+       MHz and at least 61.7°, ff 1.19 to 2.84 MHz and at least 59.7°. At ss setting 3 gives 3.20
+       MHz and 54.4° at the N = 25 lock point in band 15, where the gain is 347 MHz/V. Open.
+
+Review of the first loop
+------------------------
+
+The first transistor loop was reviewed after it landed, by reading its netlists, benches and logs
+and by running its benches at ss and ff.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - LR-1
+     - R2 of ``vco_core`` had L = -0.56 µm. ngspice set it to 1 mΩ with only a warning, and the
+       device cannot be drawn.
+     - serious
+     - Real resistor sizes and a re-derived staggered varactor bias (R1 7.5 µm, R2 55 µm and R11
+       23 µm at 0.5 µm width).
+     - ``tests/test_netlist_sizes.py`` rejects any kit device of zero or negative size under
+       ``build/xschem``, and every bench fails on the warning "resistance too low or not given".
+   * - LR-2
+     - The dummy node of the steered pump integrated the loop's own pulses (one 0.5 ns dn pulse
+       lifted it about 100 mV), and the servo retrimmed the up current over many reference cycles,
+       so the transistor loop overshot (model_agreement 22.6% at tt).
+     - serious
+     - A unity-gain buffer holds the dummy at vcp, and the trim comes from a full replica of the pump
+       that no pulse reaches, held at vcp by its own servo. It settles from en with no preset.
+     - ``benches/pfdcp.py servo``: one 0.5 ns dn pulse moves the up current by -0.019%, -0.019% and
+       -0.021% at tt, ss and ff (limit 0.5%). The servo settles 219, 269 and 168 ns after en.
+       model_agreement 17.0% at tt and 11.6% at ss (``loop`` bench).
+   * - LR-3
+     - The self-biased inverter chains moved -211 ps/V at tt and -336 ps/V at ss, with a duty of
+       0.73 at ss.
+     - serious
+     - Two CML stages with mirrored tails, then a split-gate converter and driver whose gates are
+       AC-coupled and biased from replicas.
+     - ``benches/buffer.py`` at tt, ss and ff: worst edges -59.6, -66.5 and -52.3 ps/V, duty 0.511 to
+       0.523 from 0.5 to 2.4 V of input (``runs/buffer-*.txt``).
+   * - LR-4
+     - The band map missed the range at ff (band 0 started at 3.016 GHz) and left no margin at ss
+       (band 15 at 3.089 GHz at mid-rail).
+     - serious
+     - Bands 0 and 15 at 2.730 and 3.359 GHz at mid-rail at tt, with 15 fF of bank bus wiring a side
+       and 1 fF a unit on each bottom plate estimated in the schematic. The gain rises to about
+       210 MHz/V, because 4.5 band steps of 42 MHz at ss need it, and the filter follows it.
+     - ``osc`` bench at tt, ss and ff: range 2.46 to 3.77 GHz over the corners, overlap at least
+       0.768, fine range 5.02 to 5.91 band steps, band 15 at 3.1597 GHz at ss and band 0 at
+       2.9737 GHz at ff. The gain curve is 1.86:1 at ff, over its budget (pending).
+   * - LR-5
+     - At ss bands 0 to 8 were still starting after 160 ns, the slowest after 399 ns.
+     - moderate
+     - Followers in isolated p-wells with the body on the source, 1.8 mA tails and 16 µm switches a
+       unit, and a bench that measures the start-up time.
+     - ``osc`` bench prints startup_low_ns and startup_high_ns at every corner: 234 and 106 ns at ss.
+   * - LR-6
+     - The whole-loop operating point failed at ff, the bench ran into its 60-minute limit, and the
+       tt start state moved when iteration limits changed.
+     - serious
+     - Every loop deck starts with uic and searches no operating point. Only the band, divider and
+       pump pins, hold, vctrl, vcp and C1 are preset, en steps high at 1 ns, and the pump is held and
+       the reference withheld until 0.3 µs.
+     - ``loop`` bench at ff (``runs/loop-ff.txt``): the transistor loop starts through en and counts
+       25 in every cycle. Its settling run fails the check before the step (LR-6 itself is mended).
+   * - LR-7
+     - A 1 mA ideal current pulse into ``xana.gp`` started the tank.
+     - moderate
+     - The oscillator starts from the bias through the en step, as in the ``osc`` bench.
+     - ``loop`` bench at tt, ss and ff.
+   * - LR-8
+     - At 16 points a cycle trap integration runs the tank about 1.3% slow, and the bench took its
+       band from such a run.
+     - moderate
+     - The band and first preset come from the ``osc`` bench's tuning map at 50 points a cycle, and
+       the ten-cycle runs of the two-run form use 50 points a cycle.
+     - ``loop`` bench at tt prints oscillator_offset_pct (1.00%). Range rows come only from the
+       ``osc`` bench.
+   * - LR-9
+     - ``wrdata`` at 9 digits printed two time points 1 fs apart as equal, and a valid 29-minute
+       record was refused.
+     - moderate
+     - Every run's ``.spiceinit`` sets ``numdgt=15``.
+     - ``tests/test_measure.py``: a 1 fs pair at 16 digits reads back in order through the crossing
+       finder, and the same pair at 9 digits is refused.

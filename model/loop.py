@@ -5,6 +5,7 @@ import subprocess
 import sys
 import time
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
@@ -277,3 +278,240 @@ def main():
 
 if __name__ == "__main__":
     main()
+
+
+# Cold start with the control logic
+
+COSIM = OSDI / "melclk_cosim.so"
+COSIM_OUTPUTS = ("b0", "b1", "b2", "b3", "p0", "p1", "p2", "p3", "hold", "park", "sel0", "sel1", "en",
+                 "win_clr", "lock", "started")
+RECORDED = ("ref", "phase", "vctrl", "lock", "started", "hold", "park", "en", "b0", "b1", "b2", "b3",
+            "p0", "p1", "p2", "p3", "sel0", "sel1")
+
+COLD_DEFAULTS = dict(
+    fref=125e6,
+    n=25,
+    bands=tuple(2.75e9 + 40e6 * np.arange(16)),
+    fref_band=3.125e9,
+    v0=0.9,
+    tuning=(150e6, 0.0, 0.0),
+    vmin=0.3,
+    vmax=1.5,
+    icp_up=200e-6,
+    icp_dn=200e-6,
+    r1=11e3,
+    c1=45e-12,
+    c2=1.1e-12,
+    r3=5e3,
+    c3=1e-12,
+    treset=150e-12,
+    window=0.55e-9,
+    start_delay=0.3e-6,
+    park_resistance=2.2e3,
+    vdd=1.8,
+    reference_delay=2e-9,
+    reset_release=50e-9,
+    pclk_period=20e-9,
+    stop=21e-6,
+    max_step=100e-12,
+    settle_tolerance=50e-12,
+    drift=0.0,
+    drift_start=16e-6,
+    drift_time=20e-6,
+)
+
+
+class ColdStart(NamedTuple):
+    started: float
+    lock: float
+    settled: float
+    band: int
+    lock_held: bool
+    ref_edges: np.ndarray
+    errors: np.ndarray
+    seconds: float
+    vctrl_after_lock: tuple
+
+
+def build_cosim(rebuild=False):
+    """Build the Verilator library of the control logic for d_cosim under build/model."""
+    sources = [ROOT / "model/melclk_cosim.v"] + sorted((ROOT / "rtl").glob("*.sv"))
+    if not (ROOT / "rtl/melclk_ctrl.sv").exists():
+        raise melbench.BenchError("rtl/melclk_ctrl.sv is missing, so the logic cannot be co-simulated")
+    newest = max(source.stat().st_mtime for source in sources)
+    if not rebuild and COSIM.exists() and COSIM.stat().st_mtime >= newest:
+        return COSIM
+    work = OSDI / "cosim"
+    if work.exists():
+        shutil.rmtree(work)
+    work.mkdir(parents=True)
+    command = ["ngspice", "vlnggen", "--", "-Wno-fatal", "-Wno-lint", "-Wno-style", "--top-module",
+               "melclk_cosim"] + [str(source) for source in sources]
+    result = subprocess.run(command, cwd=work, capture_output=True, text=True)
+    (work / "vlnggen.log").write_text(result.stdout + result.stderr)
+    library = work / "melclk_cosim.so"
+    if result.returncode != 0 or not library.exists():
+        raise melbench.BenchError(f"vlnggen did not build the logic library, see {work / 'vlnggen.log'}")
+    library.replace(COSIM)
+    return COSIM
+
+
+def cold_settings(params=None):
+    """Return the cold-start parameters with the tuning padded to three coefficients."""
+    values = dict(COLD_DEFAULTS)
+    values.update(params or {})
+    unknown = set(values) - set(COLD_DEFAULTS)
+    if unknown:
+        raise KeyError(f"unknown cold-start parameters: {sorted(unknown)}")
+    bands = [float(f) for f in values["bands"]]
+    if len(bands) != 16 or min(bands) <= 0:
+        raise ValueError("the band map needs 16 positive frequencies")
+    values["bands"] = tuple(bands)
+    tuning = tuple(float(k) for k in values["tuning"])
+    if not 1 <= len(tuning) <= 3:
+        raise ValueError("tuning takes one to three polynomial coefficients")
+    values["tuning"] = tuning + (0.0,) * (3 - len(tuning))
+    if values["n"] not in (24, 25):
+        raise ValueError("the logic accepts N = 24 or 25 only")
+    return values
+
+
+def cold_deck(values, library):
+    """Return the deck of the behavioural loop with the logic co-simulated from reset."""
+    vdd = values["vdd"]
+    half = 0.5 / values["fref"]
+    k1, k2, k3 = values["tuning"]
+    bands = " ".join(f"fb{index}={f:.6e}" for index, f in enumerate(values["bands"]))
+    outputs = " ".join(COSIM_OUTPUTS)
+    analog = " ".join(f"{name}_a" for name in COSIM_OUTPUTS)
+    lines = [
+        "* melclk behavioural cold start",
+        f".include {ROOT / 'model/pfd_pump.spice'}",
+        "",
+        "* Reference, bus clock and reset",
+        f"vref ref 0 pulse(0 {vdd} {values['reference_delay']:.6e} 100p 100p {half - 100e-12:.6e} {2 * half:.6e})",
+        f"vpclk pclk_a 0 pulse(0 {vdd} 3n 100p 100p {values['pclk_period'] / 2 - 100e-12:.6e}"
+        f" {values['pclk_period']:.6e} 50)",
+        f"vrst rst_a 0 pwl(0 0 {values['reset_release']:.6e} 0 {values['reset_release'] + 100e-12:.6e} {vdd})",
+        "",
+        "* Digital inputs of the logic",
+        "ain [ref pclk_a rst_a div2] [refd pclk rst_n fb_div2] sense",
+        f".model sense adc_bridge (in_low={vdd / 2} in_high={vdd / 2} rise_delay=1e-12 fall_delay=1e-12)",
+        "aone one high",
+        ".model high d_pullup (load=0)",
+        f"a{'n25' if values['n'] == 25 else 'n24'} n25 {'high' if values['n'] == 25 else 'low'}",
+        ".model low d_pulldown (load=0)",
+        "ahalf one refd null null clk_ctrl clk_ctrlb toggle",
+        ".model toggle d_tff (clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12"
+        " fall_delay=1e-12 ic=0)",
+        "",
+        "* Control logic",
+        "* d_cosim connects the first node of a vector to its most significant bit, so both lists run",
+        "* from the top bit down.",
+        f"actrl [n25 rst_n pclk phase_wide fb_div2 clk_ctrl] [{' '.join(reversed(COSIM_OUTPUTS))}] ctrl",
+        f".model ctrl d_cosim simulation=\"{library}\" delay=1e-12",
+        f"aout [{outputs}] [{analog}] drive",
+        f".model drive dac_bridge (out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=50p t_fall=50p)",
+        "",
+        "* Detector, pump and lock window",
+        f"xpump ref div vcp hold_a win_clr phase_wide pfd_pump_window vdd_level={vdd}"
+        f" icp_up={values['icp_up']:.6e} icp_dn={values['icp_dn']:.6e} treset={values['treset']:.6e}"
+        f" window={values['window']:.6e}",
+        "",
+        "* Filter, started at 0 V and pulled to mid-rail while parked",
+        "nfilter vcp vctrl vc1 0 filter",
+        f".model filter lpf r1={values['r1']:.6e} c1={values['c1']:.6e} c2={values['c2']:.6e}"
+        f" r3={values['r3']:.6e} c3={values['c3']:.6e} vcp0=0 vc10=0 vctrl0=0",
+    ]
+    for node in ("vcp", "vc1", "vctrl"):
+        lines.append(f"bpark_{node} {node} 0 i=(v(park_a) > {vdd / 2} ? (v({node}) - {vdd / 2})"
+                     f"/{values['park_resistance']:.6e} : 0)")
+    lines += [
+        "",
+        "* Oscillator with its band code, enable and drift",
+        f"vdrift drift 0 pwl(0 0 {values['drift_start']:.6e} 0 {values['drift_start'] + values['drift_time']:.6e}"
+        f" {values['drift']:.6e})",
+        "noscillator vctrl b0_a b1_a b2_a b3_a en_a drift div div2 phase 0 oscillator",
+        f".model oscillator vco_bands {bands}",
+        f"+ fref_band={values['fref_band']:.6e} v0={values['v0']:.6f} k1={k1:.6e} k2={k2:.6e} k3={k3:.6e}",
+        f"+ vmin={values['vmin']:.6f} vmax={values['vmax']:.6f} start_delay={values['start_delay']:.6e}"
+        f" vth={vdd / 2} n={int(values['n'])} vhigh={vdd} sharpness=1",
+        "",
+        ".options method=trap",
+        f".tran 0.5n {values['stop']:.6e} 0 {values['max_step']:.6e}",
+        ".control",
+        f"pre_osdi {OSDI / 'vco_bands.osdi'}",
+        f"pre_osdi {OSDI / 'lpf.osdi'}",
+        "set numdgt=15",
+        "set wr_singlescale",
+        "run",
+        "wrdata cold.txt " + " ".join(f"v({name})" if name in ("ref", "phase", "vctrl") else f"v({name}_a)"
+                                      for name in RECORDED),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def first_rise(sim_time, value, level):
+    """Return the first time value rises through level, or None."""
+    edges = measure.crossings(sim_time, value, level)
+    return float(edges[0]) if edges.size else None
+
+
+def settle_time(ref_edges, errors, tolerance, minimum=20):
+    """Return the reference edge after which every error stays within tolerance, or None."""
+    errors = measure.series(errors, "errors")
+    outside = np.nonzero(np.abs(errors) > tolerance)[0]
+    first = outside[-1] + 1 if outside.size else 0
+    if errors.size - first < minimum:
+        return None
+    return float(ref_edges[first])
+
+
+def run_cold_start(params, folder):
+    """Run a cold start with the logic and return when it started, locked and settled."""
+    values = cold_settings(params)
+    compile_models()
+    library = build_cosim()
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    output = folder / "cold.txt"
+    output.unlink(missing_ok=True)
+
+    # Simulate and read every recorded node
+    start = time.perf_counter()
+    melbench.run(cold_deck(values, library), folder, "cold")
+    seconds = time.perf_counter() - start
+    if not output.exists():
+        raise melbench.BenchError(f"ngspice wrote no {output}")
+    data = np.loadtxt(output, ndmin=2)
+    if data.shape[1] != len(RECORDED) + 1:
+        raise melbench.BenchError(f"{output}: expected {len(RECORDED) + 1} columns, found {data.shape[1]}")
+    data = data[np.concatenate(([True], np.diff(data[:, 0]) > 0))]
+    sim_time = data[:, 0]
+    trace = {name: data[:, index + 1] for index, name in enumerate(RECORDED)}
+    level = values["vdd"] / 2
+
+    # Check the divider program and the pump setting that the logic drives
+    final = {name: int(trace[name][-1] > level) for name in RECORDED[4:]}
+    program = final["p0"] + 2 * final["p1"] + 4 * final["p2"] + 8 * final["p3"]
+    if program != values["n"] - 16:
+        raise melbench.BenchError(f"the logic drives divider program {program}, not {values['n'] - 16}")
+    if final["sel0"] + 2 * final["sel1"] != 2:
+        raise melbench.BenchError("the logic does not drive the reset pump setting 2")
+
+    # Time the start, lock and settling of the phase error
+    started = first_rise(sim_time, trace["started"], level)
+    if started is None:
+        raise melbench.BenchError("the register writes never completed")
+    lock = first_rise(sim_time, trace["lock"], level)
+    ref_edges = measure.crossings(sim_time, trace["ref"], level)
+    fb_edges = whole_crossings(sim_time, trace["phase"] / values["n"] + 0.75)
+    errors = measure.phase_errors(ref_edges, fb_edges) if fb_edges.size > 1 else np.full(ref_edges.size, np.inf)
+    settled = settle_time(ref_edges, errors, values["settle_tolerance"])
+    band = final["b0"] + 2 * final["b1"] + 4 * final["b2"] + 8 * final["b3"]
+    lock_held = lock is not None and bool(np.all(trace["lock"][sim_time > lock + 1e-9] > level))
+    after = trace["vctrl"][sim_time > lock] if lock is not None else trace["vctrl"][-1:]
+    vctrl_after_lock = (float(after.min()), float(after.max()), float(after[-1]))
+    return ColdStart(started, lock, settled, band, lock_held, ref_edges, errors, seconds, vctrl_after_lock)

@@ -1,4 +1,4 @@
-"""Divider and buffer measurement tests"""
+"""Divider measurement tests"""
 import sys
 from pathlib import Path
 
@@ -6,8 +6,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-from buffer import edge_delay, slope, worst_duty  # noqa: E402
-from divider import duty_cycle, edges_per_period, highest_passing, settle_period  # noqa: E402
+from divider import duty_cycle, highest_passing, period_ratios, settle_period, whole_periods  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 
@@ -15,42 +14,50 @@ def clock_edges(frequency, count, start=0.0):
     return start + np.arange(count) / frequency
 
 
-# edges_per_period
+# period_ratios and whole_periods
 
-def test_counts_input_edges_per_output_period():
-    print("counting 25 input edges in each of four output periods")
+def test_ratios_of_a_divide_by_25():
+    print("an output at fin/25 gives 25 input periods per output period")
     inputs = clock_edges(3.125e9, 120, start=10e-12)
     outputs = inputs[5::25] + 40e-12
-    assert edges_per_period(inputs, outputs).tolist() == [25, 25, 25, 25]
+    assert whole_periods(period_ratios(inputs, outputs)).tolist() == [25, 25, 25, 25]
 
 
-def test_counts_follow_the_divide_ratio_not_its_half():
+def test_ratios_follow_the_divide_ratio_not_its_half():
     print("an output of fin/24 must count 24, not 12 or 48")
     inputs = clock_edges(3e9, 200)
     outputs = inputs[3::24][:6] + 1e-12
-    counts = edges_per_period(inputs, outputs)
-    assert np.all(counts == 24)
+    assert np.all(whole_periods(period_ratios(inputs, outputs)) == 24)
 
 
-def test_counts_an_edge_on_the_period_end_once():
-    print("an input edge exactly at an output edge belongs to the period that it ends")
-    inputs = np.arange(10) * 1.0
-    assert edges_per_period(inputs, np.array([0.0, 4.0, 9.0])).tolist() == [4, 5]
+def test_ratios_hold_when_output_edges_sit_on_input_edges():
+    print("output edges within 1 ps of input edges, jittering 1.3 ps, still count 24 every period")
+    inputs = clock_edges(3e9, 300)
+    outputs = inputs[10::24][:10] + np.where(np.arange(10) % 2, 0.6e-12, -0.7e-12)
+    assert whole_periods(period_ratios(inputs, outputs)).tolist() == [24] * 9
 
 
-def test_counts_reject_missing_and_garbled_edges():
+def test_whole_periods_rejects_a_fractional_period():
+    print("an output period of 24.5 input periods must fail")
+    with pytest.raises(MeasureError):
+        whole_periods([24.0, 24.5, 24.0])
+    with pytest.raises(MeasureError):
+        whole_periods([])
+
+
+def test_ratios_reject_missing_and_garbled_edges():
     print("one output edge, no inputs, unsorted or uncovered edges must fail")
     inputs = clock_edges(3e9, 100)
     with pytest.raises(MeasureError):
-        edges_per_period(inputs, inputs[:1])
+        period_ratios(inputs, inputs[:1])
     with pytest.raises(MeasureError):
-        edges_per_period([], inputs[::24])
+        period_ratios([], inputs[::24])
     with pytest.raises(MeasureError):
-        edges_per_period(inputs[::-1], inputs[::24])
+        period_ratios(inputs[::-1], inputs[::24])
     with pytest.raises(MeasureError):
-        edges_per_period(inputs[50:], inputs[::24])
+        period_ratios(inputs[50:], inputs[::24])
     with pytest.raises(MeasureError):
-        edges_per_period(np.full(10, np.nan), inputs[::24])
+        period_ratios(np.full(10, np.nan), inputs[::24])
 
 
 # settle_period
@@ -111,58 +118,3 @@ def test_highest_passing_fails_when_the_lowest_point_fails():
         highest_passing([(3.5, False), (4.0, True)])
     with pytest.raises(MeasureError):
         highest_passing([])
-
-
-# edge_delay
-
-def test_edge_delay_of_a_known_offset():
-    print("output edges 180 ps after reference edges of a 333 ps period")
-    reference = clock_edges(3e9, 20)
-    assert edge_delay(reference, reference[2:] + 180e-12) == pytest.approx(180e-12, abs=1e-15)
-
-
-def test_edge_delay_rejects_an_output_before_every_reference():
-    print("an output edge ahead of all reference edges must fail")
-    reference = clock_edges(3e9, 20, start=1e-9)
-    with pytest.raises(MeasureError):
-        edge_delay(reference, np.array([0.5e-9, 1.2e-9]))
-    with pytest.raises(MeasureError):
-        edge_delay([], np.array([1e-9]))
-
-
-# slope
-
-def test_slope_keeps_its_sign():
-    print("a delay falling 150 ps per volt must give -150 ps/V")
-    supplies = np.array([1.75, 1.8, 1.85])
-    delays = 190e-12 - 150e-12 * (supplies - 1.8)
-    assert slope(supplies, delays) == pytest.approx(-150e-12, rel=1e-6)
-    assert slope(supplies[::-1], delays[::-1]) == pytest.approx(-150e-12, rel=1e-6)
-
-
-def test_slope_rejects_missing_points():
-    print("one point, equal supplies or a NaN must fail")
-    with pytest.raises(MeasureError):
-        slope([1.8], [1e-10])
-    with pytest.raises(MeasureError):
-        slope([1.8, 1.8], [1e-10, 2e-10])
-    with pytest.raises(MeasureError):
-        slope([1.75, 1.85], [1e-10, np.nan])
-
-
-# worst_duty
-
-def test_worst_duty_picks_the_farthest_from_half_in_both_orders():
-    print("duties 0.47 and 0.54: the worst is 0.54 whichever comes first")
-    assert worst_duty([0.47, 0.54]) == 0.54
-    assert worst_duty([0.54, 0.47]) == 0.54
-    assert worst_duty([0.56, 0.48]) == 0.56
-    assert worst_duty([0.48, 0.44]) == 0.44
-
-
-def test_worst_duty_rejects_empty_or_impossible_values():
-    print("no duties or a duty of 1.2 must fail")
-    with pytest.raises(MeasureError):
-        worst_duty([])
-    with pytest.raises(MeasureError):
-        worst_duty([0.5, 1.2])

@@ -8,6 +8,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 import measure  # noqa: E402
+import melbench  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 PERIOD = 8e-9
@@ -292,3 +293,168 @@ def test_fit_filter_tolerates_small_noise():
 def test_fit_filter_refuses_bad_input(freq, impedance, vcp):
     with pytest.raises(MeasureError):
         measure.fit_filter(freq, impedance, vcp_impedance=vcp)
+
+
+# Record digits
+
+def write_record(path, time, value, digits):
+    with open(path, "w") as record:
+        for moment, level in zip(time, value):
+            record.write(f" {moment:.{digits - 1}e}  {level:.{digits - 1}e} \n")
+
+
+def femtosecond_record():
+    time = 1.2345678e-6 + np.array([0.0, 20e-12, 40e-12, 40e-12 + 1e-15, 60e-12, 80e-12])
+    value = np.array([0.0, 0.2, 0.8, 1.0, 1.6, 1.8])
+    return time, value
+
+
+def test_record_at_16_digits_keeps_a_femtosecond_step(tmp_path):
+    time, value = femtosecond_record()
+    write_record(tmp_path / "wave.txt", time, value, 16)
+    table = melbench.read_table(tmp_path / "wave.txt", ["v"])
+    print("steps (fs)", np.diff(table["time"]) * 1e15)
+    assert np.all(np.diff(table["time"]) > 0)
+    assert np.diff(table["time"])[2] == pytest.approx(1e-15, rel=1e-3)
+    edges = measure.crossings(table["time"], table["v"], 0.9)
+    assert edges == pytest.approx([time[3] - 0.5e-15], abs=1e-18)
+
+
+def test_record_at_9_digits_loses_the_step(tmp_path):
+    time, value = femtosecond_record()
+    write_record(tmp_path / "wave.txt", time, value, 9)
+    table = melbench.read_table(tmp_path / "wave.txt", ["v"])
+    with pytest.raises(MeasureError):
+        measure.crossings(table["time"], table["v"], 0.9)
+
+
+def test_every_run_writes_16_digits(tmp_path):
+    deck = ("* digits\nv1 a 0 pwl(0 0 1n 1)\nr1 a 0 1k\n.tran 10p 1n\n"
+            ".control\nrun\nwrdata wave.txt v(a)\n.endc\n.end\n")
+    melbench.run(deck, tmp_path, "digits")
+    first = (tmp_path / "wave.txt").read_text().split()[2]
+    mantissa = first.split("e")[0].replace("-", "").replace(".", "")
+    print("second time point", first)
+    assert len(mantissa) == 16
+
+
+# Settled check before the step
+
+def step_run(before, after, index=50, count=130):
+    cycles = np.arange(count)
+    return np.where(cycles < index, before(cycles), after(cycles - index))
+
+
+def decaying(cycles):
+    return 300e-12 * np.exp(-cycles / 25)
+
+
+def flat(cycles):
+    return 8e-12 + 1e-12 * np.cos(cycles)
+
+
+def test_step_on_a_settled_loop_passes():
+    errors = step_run(flat, flat)
+    assert measure.settled_before(errors, 50)
+    assert measure.settled(errors)
+
+
+def test_step_on_a_loop_still_settling_fails():
+    errors = step_run(decaying, flat)
+    print(f"before the step {np.mean(errors[10:30]) * 1e12:.1f} then {np.mean(errors[30:50]) * 1e12:.1f} ps")
+    assert not measure.settled_before(errors, 50)
+    assert measure.settled(errors)
+
+
+def test_settled_before_the_step_but_not_at_the_end_fails_at_the_end():
+    errors = step_run(flat, decaying, count=110)
+    assert measure.settled_before(errors, 50)
+    assert not measure.settled(errors)
+
+
+@pytest.mark.parametrize("errors, index", [
+    (None, 50),
+    ("garbled", 50),
+    (np.zeros(100), 39),
+    (np.zeros(100), 101),
+    (np.r_[np.zeros(60), np.nan, np.zeros(39)], 50),
+])
+def test_settled_before_refuses_bad_input(errors, index):
+    with pytest.raises(MeasureError):
+        measure.settled_before(errors, index)
+
+
+# Divider count
+
+def clock_and_feedback(counts, period=320e-12, delay=45e-12):
+    clock = 1e-9 + period * np.arange(sum(counts) + 3)
+    fb = clock[np.cumsum(np.r_[0, counts])] + delay
+    return clock, fb
+
+
+def test_cycle_counts_of_a_steady_divider():
+    clock, fb = clock_and_feedback([25] * 10)
+    counts = measure.cycle_counts(clock, fb)
+    assert counts.tolist() == [25] * 10
+
+
+@pytest.mark.parametrize("counts", [[25, 25, 24, 25, 26, 25], [25, 26, 25, 24, 25, 25]])
+def test_cycle_counts_find_a_swallowed_and_an_extra_cycle(counts):
+    clock, fb = clock_and_feedback(counts)
+    found = measure.cycle_counts(clock, fb)
+    assert found.tolist() == counts
+    assert int(np.sum(found != 25)) == 2
+
+
+@pytest.mark.parametrize("clock, fb", [
+    (None, [1e-9, 9e-9]),
+    (np.linspace(0, 10e-9, 50), None),
+    (np.linspace(0, 10e-9, 50), [2e-9]),
+    (np.linspace(0, 10e-9, 50), [9e-9, 2e-9]),
+    (np.linspace(2e-9, 10e-9, 50), [1e-9, 9e-9]),
+    (np.linspace(0, 8e-9, 50), [1e-9, 9e-9]),
+    (["edge"] * 50, [1e-9, 9e-9]),
+])
+def test_cycle_counts_refuse_bad_input(clock, fb):
+    with pytest.raises(MeasureError):
+        measure.cycle_counts(clock, fb)
+
+
+# Correction sign
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_correction_of_either_offset_passes(sign):
+    errors = sign * 250e-12 * 0.9 ** np.arange(10)
+    assert measure.correction_sign_ok(errors, sign * 4e-3)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_correction_the_wrong_way_fails(sign):
+    growing = sign * 250e-12 * 1.1 ** np.arange(10)
+    assert not measure.correction_sign_ok(growing, -sign * 4e-3)
+    assert not measure.correction_sign_ok(growing, sign * 4e-3)
+    shrinking = sign * 250e-12 * 0.9 ** np.arange(10)
+    assert not measure.correction_sign_ok(shrinking, -sign * 4e-3)
+    assert not measure.correction_sign_ok(shrinking, 0.0)
+
+
+@pytest.mark.parametrize("errors, change", [
+    (None, 1e-3),
+    ("garbled", 1e-3),
+    ([250e-12, 200e-12], 1e-3),
+    ([5e-12, 4e-12, 3e-12], 1e-3),
+    ([250e-12, np.nan, 200e-12], 1e-3),
+    ([250e-12, 220e-12, 200e-12], None),
+    ([250e-12, 220e-12, 200e-12], np.inf),
+])
+def test_correction_sign_refuses_bad_input(errors, change):
+    with pytest.raises(MeasureError):
+        measure.correction_sign_ok(errors, change)
+
+
+def test_every_run_refuses_a_resistor_of_negative_length(tmp_path):
+    deck = ("* negative length\nv1 a 0 1\nr1 a 0 rbody l=-0.5u w=1u\n.model rbody r rsh=300\n"
+            ".op\n.control\nrun\nprint v(a)\n.endc\n.end\n")
+    with pytest.raises(melbench.BenchError, match="resistance too low"):
+        melbench.run(deck, tmp_path, "short")
+    melbench.run(deck.replace("l=-0.5u", "l=5u"), tmp_path, "long")

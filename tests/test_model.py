@@ -171,3 +171,146 @@ def test_pump_mismatch_leaves_a_static_lead(tmp_path):
     static = np.mean(run.errors[-20:])
     print(f"static error {static * 1e12:.2f} ps")
     assert -45e-12 < static < -20e-12
+
+
+# Oscillator with bands and enable
+
+def test_band_oscillator_decodes_the_code_and_waits_for_en(tmp_path):
+    bands = " ".join(f"fb{index}={2.75e9 + 40e6 * index:g}" for index in range(16))
+    deck = (f"* band oscillator\nvctrl vctrl 0 1.0\nvb0 b0 0 1.8\nvb1 b1 0 0\nvb2 b2 0 1.8\nvb3 b3 0 0\n"
+            f"ven en 0 pwl(0 0 100n 0 100.1n 1.8)\n"
+            f"nosc vctrl b0 b1 b2 b3 en 0 div div2 phase 0 oscillator\n"
+            f".model oscillator vco_bands {bands} fref_band=3.125e9 k1=150e6 n=25 start_delay=50n\n"
+            f".tran 50p 500n 0 100p\n.control\npre_osdi {loop.OSDI / 'vco_bands.osdi'}\nset numdgt=15\n"
+            f"set wr_singlescale\nrun\nwrdata osc.txt v(div) v(div2) v(phase)\n.endc\n.end\n")
+    melbench.run(deck, tmp_path, "osc")
+    sim_time, div, div2, phase = np.loadtxt(tmp_path / "osc.txt").T
+    fmid = 2.75e9 + 40e6 * 5
+    expected = fmid + (fmid / 3.125e9) ** 3 * 150e6 * 0.1
+    late = sim_time > 300e-9
+    divided = measure.frequency(sim_time[late], div[late], 0.9)
+    halved = measure.frequency(sim_time[late], div2[late], 0.9)
+    print(f"band 5: divided {divided / 1e6:.4f} MHz, expected {expected / 25e6:.4f} MHz, "
+          f"halved {halved / 1e6:.4f} MHz")
+    assert divided == pytest.approx(expected / 25, rel=1e-6)
+    assert halved == pytest.approx(expected / 50, rel=1e-6)
+    assert np.ptp(phase[sim_time < 100e-9]) == 0
+
+    # The start-up lag crosses one half at start_delay after en
+    started = sim_time[np.argmax(phase > 0.5 * expected * 1e-9)]
+    assert 140e-9 < started < 170e-9
+
+
+# Cold start with the logic
+
+def test_cold_start_search_then_lock(tmp_path):
+    bands = tuple(2.8583e9 + 29.09e6 * np.arange(16))
+    run = loop.run_cold_start(dict(bands=bands, tuning=(137e6,), n=25, max_step=1e-9), tmp_path)
+    lock, settled = (run.lock - run.started) * 1e6, (run.settled - run.started) * 1e6
+    print(f"band {run.band}, lock {lock:.2f} us, settled {settled:.2f} us, run {run.seconds:.0f} s")
+    assert run.band in (8, 9)
+    assert run.settled < run.lock
+    assert 8 < lock < 20
+    assert run.lock_held
+
+
+def test_settle_time_and_first_rise():
+    edges = np.arange(100) * 8e-9
+    errors = np.where(np.arange(100) < 40, 1e-9, 1e-12)
+    errors[60] = 60e-12
+    assert loop.settle_time(edges, errors, 50e-12) == pytest.approx(edges[61])
+    assert loop.settle_time(edges, errors, 50e-12, minimum=50) is None
+    ramp = np.linspace(0, 1, 11)
+    assert loop.first_rise(np.arange(11.0), ramp, 0.55) == pytest.approx(5.5)
+    assert loop.first_rise(np.arange(11.0), np.zeros(11), 0.5) is None
+
+
+def test_cold_settings_refuse_bad_maps():
+    with pytest.raises(ValueError):
+        loop.cold_settings(dict(bands=(3e9,) * 15))
+    with pytest.raises(ValueError):
+        loop.cold_settings(dict(n=26))
+    with pytest.raises(KeyError):
+        loop.cold_settings(dict(band=3))
+
+
+# Lock points of the model bench
+
+def model_bench():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches/model.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_band_gain_scales_the_reference_slopes():
+    bench = model_bench()
+    levels = np.array([0.3, 0.6, 0.9, 1.2, 1.5])
+    curve = 3.1e9 + np.array([-60e6, -30e6, 0, 45e6, 90e6])
+    shape = (levels, curve, 3.1e9)
+    assert bench.band_gain(3.1e9, shape, 0.45) == pytest.approx(100e6)
+    assert bench.band_gain(3.1e9, shape, 1.35) == pytest.approx(150e6)
+    assert bench.band_gain(3.1e9, shape, 0.9) == pytest.approx(125e6)
+    assert bench.band_gain(3.41e9, shape, 1.35) == pytest.approx(150e6 * 1.1 ** 3)
+    assert bench.band_curve(3.41e9, shape, 1.5) == pytest.approx(3.41e9 + 90e6 * 1.1 ** 3)
+
+
+def test_lock_points_take_the_end_bands_of_each_target():
+    bench = model_bench()
+    levels = np.array([0.3, 0.6, 0.9, 1.2, 1.5])
+    shape = (levels, 3.1e9 + 150e6 * (levels - 0.9), 3.1e9)
+    map_mid = 2.75e9 + 40e6 * np.arange(16)
+    points = bench.lock_points(map_mid, shape, 0.3, 1.5)
+    bands = {(n, band) for n, band, _, _ in points}
+    print("lock points " + ", ".join(f"N {n} band {band} at {v:.3f} V" for n, band, v, _ in points))
+    assert bands == {(24, 5), (24, 8), (25, 8), (25, 11)}
+    for n, band, vctrl, gain in points:
+        target = bench.TARGETS[n]
+        assert bench.band_curve(map_mid[band], shape, vctrl) == pytest.approx(target, rel=1e-9)
+    assert points[0][2] > points[1][2]
+    with pytest.raises(measure.MeasureError):
+        bench.lock_points(map_mid - 1e9, shape, 0.3, 1.5)
+
+
+def test_fit_shape_is_exact_on_a_cubic_and_refuses_a_falling_curve():
+    bench = model_bench()
+    levels = np.array([0.3, 0.6, 0.9, 1.2, 1.5])
+    dv = levels - 0.9
+    curve = 3.1e9 + 150e6 * dv - 40e6 * dv ** 2 + 10e6 * dv ** 3
+    middle, tuning = bench.fit_shape(levels, curve, 0.9)
+    assert middle == pytest.approx(3.1e9)
+    assert np.allclose(tuning, (150e6, -40e6, 10e6), rtol=1e-6)
+    with pytest.raises(measure.MeasureError):
+        bench.fit_shape(levels, curve[::-1], 0.9)
+
+
+def test_pump_schedule_waits_for_the_servo_after_each_change():
+    bench = model_bench()
+    schedule, stop = bench.pump_schedule()
+    print("pump schedule (ns): " + ", ".join(f"{s} {c * 1e9:.0f}/{u * 1e9:.0f}/{d * 1e9:.0f}"
+                                           for s, c, u, d in schedule))
+    assert [entry[0] for entry in schedule] == list(bench.SETTINGS)
+    assert schedule[0][2] == pytest.approx(bench.PUMP_FIRST_SETTLE)
+    for (_, _, _, dn), (_, change, up, next_dn) in zip(schedule, schedule[1:]):
+        assert change > dn + bench.PUMP_PULSE
+        assert up - change == pytest.approx(bench.PUMP_SETTLE)
+        assert next_dn - up == pytest.approx(bench.PUMP_GAP)
+    assert stop > schedule[-1][3] + bench.PUMP_PULSE
+
+
+def test_select_pins_follow_the_setting_bits():
+    bench = model_bench()
+    schedule, _ = bench.pump_schedule()
+    for pin, bit in (("sel0", 0), ("sel1", 1)):
+        text = bench.select_source(pin, bit, schedule, 1.8)
+        assert f"rset_{pin} set_{pin} {pin} 1k" in text
+        values = [float(v) for v in text.split("pwl(")[1].split(")")[0].split()]
+        times, levels = np.array(values[0::2]), np.array(values[1::2])
+        assert np.all(np.diff(times) >= 0)
+        for select, change, up, dn in schedule:
+            expected = 1.8 * ((select >> bit) & 1)
+            assert np.interp(up, times, levels) == pytest.approx(expected)
+            assert np.interp(dn, times, levels) == pytest.approx(expected)
+        rising = np.nonzero(np.diff(levels) != 0)[0]
+        assert np.all(np.diff(times)[rising] == pytest.approx(bench.PUMP_EDGE))

@@ -110,3 +110,71 @@ def test_band_bits_and_levels():
     assert levels[0] == pytest.approx(0.3) and levels[-1] == pytest.approx(1.5)
     assert levels[3] == pytest.approx(0.9)
     assert levels[1] == pytest.approx(0.45) and levels[-2] == pytest.approx(1.35)
+
+
+def test_fine_steps_known_answer_and_worst_band():
+    # every band spans 500 MHz against 100 MHz steps
+    assert osc.fine_steps(LOW, MIDDLE, HIGH) == pytest.approx(5.0)
+    # a narrow first band sets the figure, then a narrow last band
+    assert osc.fine_steps([2.95e9, 2.9e9, 3.0e9], MIDDLE, HIGH) == pytest.approx(3.5)
+    assert osc.fine_steps(LOW, MIDDLE, [3.3e9, 3.4e9, 3.25e9]) == pytest.approx(2.5)
+
+
+def test_central_band_picks_nearest_to_the_targets():
+    assert osc.central_band([2.9e9, 3.05e9, 3.2e9]) == 1
+    assert osc.central_band([3.08e9, 3.3e9]) == 0
+
+
+def test_sweep_order_walks_back_and_forth():
+    points = osc.sweep_order([0, 1, 2], [0.9, 1.5, 0.3])
+    assert points == [(0, 0.9), (1, 0.9), (2, 0.9), (2, 1.5), (1, 1.5), (0, 1.5), (0, 0.3), (1, 0.3), (2, 0.3)]
+
+
+def test_segments_wait_longer_after_a_level_change():
+    plan = osc.segments((0, 0.9), [(0, 0.9), (1, 0.9), (1, 1.05), (1, 1.5)], 100e-9)
+    starts = [segment[2] for segment in plan]
+    stops = [segment[3] for segment in plan]
+    assert stops[0] == pytest.approx(osc.EN_TIME + 100e-9)
+    assert stops[2] - starts[2] == pytest.approx(osc.BAND_SETTLE + osc.MEASURE)
+    assert stops[3] - starts[3] == pytest.approx(osc.LEVEL_SETTLE + osc.MEASURE)
+    assert stops[4] - starts[4] == pytest.approx(osc.LARGE_SETTLE + osc.MEASURE)
+    assert all(later == pytest.approx(earlier) for earlier, later in zip(stops[:-1], starts[1:]))
+
+
+def test_segments_wait_longer_for_many_bank_bits():
+    plan = osc.segments((15, 0.9), [(8, 0.9), (7, 0.9), (6, 0.9)], 100e-9)
+    spans = [stop - start for _, _, start, stop in plan[1:]]
+    assert spans[0] == pytest.approx(osc.LARGE_SETTLE + osc.MEASURE)
+    assert spans[1] == pytest.approx(osc.MANY_BITS_SETTLE + osc.MEASURE)
+    assert spans[2] == pytest.approx(osc.BAND_SETTLE + osc.MEASURE)
+
+
+def test_settled_sees_a_growing_swing():
+    time = np.linspace(0, 100e-9, 100001)
+    steady = np.sin(2 * np.pi * 3e9 * time)
+    growing = np.minimum(1.0, time / 95e-9) * steady
+    assert osc.settled(time, steady, 100e-9)
+    assert not osc.settled(time, growing, 100e-9)
+    assert not osc.settled(time, 1e-3 * steady, 100e-9)
+
+
+def test_check_log_refuses_a_shorted_resistor(tmp_path):
+    (tmp_path / "run.log").write_text("Warning: resistance too low or not given, set to 1 mOhm\n")
+    with pytest.raises(osc.melbench.BenchError):
+        osc.check_log(tmp_path, "run")
+    with pytest.raises(osc.melbench.BenchError):
+        osc.check_log(tmp_path, "missing")
+    (tmp_path / "good.log").write_text("Note: transient done\n")
+    osc.check_log(tmp_path, "good")
+
+
+def test_stepped_holds_each_value():
+    points = osc.stepped([0.0, 0.0, 1.8, 0.0], [0.0, 10e-9, 20e-9, 30e-9])
+    assert points == [(0.0, 0.0), (20e-9, 0.0), (20e-9 + 100e-12, 1.8), (30e-9, 1.8), (30e-9 + 100e-12, 0.0)]
+
+
+def test_tuning_map_rejects_bad_requests(tmp_path):
+    with pytest.raises(ValueError):
+        osc.tuning_map(tmp_path, 1.8, [], [0.9])
+    with pytest.raises(ValueError):
+        osc.tuning_map(tmp_path, 1.8, [16], [0.9])

@@ -174,3 +174,114 @@ def test_filter_impedance_plateau_is_r1():
     values = dict(r1=11e3, c1=45e-12, c2=1e-15, r3=1.0, c3=1e-15)
     z_vcp, _ = pfdcp.filter_impedance([3e6], **values)
     assert abs(z_vcp[0]) == pytest.approx(11e3, rel=0.02)
+
+
+# reference tone, spur and static error
+
+def test_tone_amplitude_of_a_sine_on_a_ramp():
+    time = np.linspace(0, 40e-9, 4001)
+    value = 0.9 + 1e6 * time + 50e-6 * np.sin(2 * math.pi * 125e6 * time + 0.7)
+    assert pfdcp.tone_amplitude(time, value, 125e6, 0, 40e-9) == pytest.approx(50e-6, rel=0.02)
+
+
+def test_tone_amplitude_ignores_the_second_harmonic():
+    time = np.linspace(0, 40e-9, 4001)
+    value = 20e-6 * np.cos(2 * math.pi * 125e6 * time) + 80e-6 * np.cos(2 * math.pi * 250e6 * time)
+    assert pfdcp.tone_amplitude(time, value, 125e6, 0, 40e-9) == pytest.approx(20e-6, rel=0.02)
+
+
+def test_tone_amplitude_needs_whole_periods():
+    time = np.linspace(0, 40e-9, 401)
+    with pytest.raises(MeasureError):
+        pfdcp.tone_amplitude(time, np.sin(time), 125e6, 0, 36e-9)
+
+
+def test_tone_amplitude_rejects_garbage():
+    time = np.linspace(0, 40e-9, 401)
+    value = np.zeros(401)
+    value[7] = math.nan
+    with pytest.raises(MeasureError):
+        pfdcp.tone_amplitude(time, value, 125e6, 0, 40e-9)
+    with pytest.raises(MeasureError):
+        pfdcp.tone_amplitude(time[::-1], np.zeros(401), 125e6, 0, 40e-9)
+
+
+def test_spur_known_answer():
+    # 1 mV at 125 MHz on 250 MHz/V gives a modulation index of 2e-3, so sidebands of 1e-3
+    assert pfdcp.spur_dbc(250e6, 1e-3, 125e6) == pytest.approx(-60.0)
+    assert pfdcp.spur_dbc(500e6, 1e-3, 125e6) == pytest.approx(-60.0 + 20 * math.log10(2))
+
+
+def test_spur_rejects_zero_and_nan():
+    with pytest.raises(MeasureError):
+        pfdcp.spur_dbc(0.0, 1e-3, 125e6)
+    with pytest.raises(MeasureError):
+        pfdcp.spur_dbc(110e6, math.nan, 125e6)
+
+
+def test_static_error_sign_follows_the_feedback():
+    ref = np.arange(10) * 8e-9
+    assert pfdcp.static_error(ref, ref + 12e-12) == pytest.approx(12e-12)
+    assert pfdcp.static_error(ref, ref - 12e-12) == pytest.approx(-12e-12)
+
+
+def test_static_error_refuses_an_unlocked_record():
+    ref = np.arange(10) * 8e-9
+    with pytest.raises(MeasureError):
+        pfdcp.static_error(ref, ref + 3e-9)
+
+
+def test_vcp_steps_span_the_pump_window():
+    levels = pfdcp.vcp_steps(1.71)
+    assert levels[0] == pytest.approx(0.3)
+    assert levels[-1] == pytest.approx(1.41)
+    assert len(levels) == 7
+
+
+# servo case
+
+def servo_table(shift):
+    time = np.linspace(0, 3.2e-6, 32001)
+    source = np.where(time < 0.2e-6, 0.0, 200e-6)
+    source = np.where(time > 1.2e-6, 200e-6 * (1 + shift), source)
+    return dict(time=time, source_a=-source, source_b=np.zeros_like(time),
+                sink_a=np.full_like(time, 199e-6), sink_b=np.zeros_like(time))
+
+
+def test_servo_shift_known_answer_and_sign():
+    assert pfdcp.servo_figures(servo_table(0.004))["shift"] == pytest.approx(0.4, rel=1e-3)
+    assert pfdcp.servo_figures(servo_table(-0.004))["shift"] == pytest.approx(-0.4, rel=1e-3)
+
+
+def test_servo_start_and_idle_mismatch():
+    figures = pfdcp.servo_figures(servo_table(0.0))
+    assert figures["startup"] == pytest.approx(0.2e-6 - pfdcp.EN_TIME, abs=1e-9)
+    assert figures["idle"] == pytest.approx(100 * 1e-6 / 199.5e-6, rel=1e-3)
+
+
+def test_row_window_holds_whole_cycles_before_the_end():
+    start, stop = pfdcp.row_window(0.49e-6)
+    assert stop < 0.49e-6
+    assert (stop - start) * pfdcp.FREF == pytest.approx(pfdcp.ROW_CYCLES)
+
+
+def oscillator_table(early, late, switch=180e-9):
+    """Return a sine record at early Hz up to switch - 10 ns, then at late Hz."""
+    time = np.arange(0, switch + 20e-9, 2e-12)
+    rate = np.where(time < switch - 10e-9, early, late)
+    phase = np.cumsum(rate) * 2e-12
+    return dict(time=time, vd=np.sin(2 * math.pi * phase))
+
+
+def test_row_osc_creep_known_answer_and_sign():
+    windows = [(170e-9, 180e-9), (190e-9, 200e-9)]
+    creep = pfdcp.row_osc_creep(oscillator_table(3.000e9, 2.998e9), windows)
+    assert creep == pytest.approx(-2e6, abs=0.2e6)
+    creep = pfdcp.row_osc_creep(oscillator_table(2.998e9, 3.000e9), windows)
+    assert creep == pytest.approx(2e6, abs=0.2e6)
+
+
+def test_row_osc_creep_needs_a_record_before_the_window():
+    table = oscillator_table(3e9, 3e9)
+    with pytest.raises(MeasureError):
+        pfdcp.row_osc_creep(table, [(0.0, 10e-9), (190e-9, 200e-9)])

@@ -12,106 +12,106 @@ C {devices/iopin.sym} -200 80 0 0 {name=p5 lab=vss}
 T {Loop filter} -200 -80 0 0 0.5 0.5 {}
 C {sky130_fd_pr/res_high_po.sym} 400 0 0 0 {name=R1
 W=1
-L=32.7
+L=21.9
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 400 -30 0 1 {name=l1 lab=vcp}
 C {devices/lab_pin.sym} 400 30 0 1 {name=l2 lab=vc1}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l3 lab=vss}
-T {R1, 11 kohm} 440 40 0 0 0.2 0.2 {}
-T {C1: 45 pF as 13 m3_1 units with 12 m3_2 units stacked on them. m4 is the shared middle plate on vc1} 400 200 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 400 0 0 {name=C1 model=cap_mim_m3_1 W=29.85 L=29.85 MF=1 spiceprefix=X}
+T {R1, 7.5 kohm} 440 40 0 0 0.2 0.2 {}
+T {C1: 55 pF as 16 m3_1 units with 15 m3_2 units stacked on them. m4 is the shared middle plate on vc1} 400 200 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 400 0 0 {name=C1 model=cap_mim_m3_1 W=29.65 L=29.65 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 370 0 1 {name=l4 lab=vc1}
 C {devices/lab_pin.sym} 400 430 0 1 {name=l5 lab=vss}
-T {C1 unit, 1.8 pF} 440 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 600 0 0 {name=C2 model=cap_mim_m3_1 W=29.85 L=29.85 MF=1 spiceprefix=X}
+T {C1 unit, 1.77 pF} 440 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 600 0 0 {name=C2 model=cap_mim_m3_1 W=29.65 L=29.65 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 570 0 1 {name=l6 lab=vc1}
 C {devices/lab_pin.sym} 400 630 0 1 {name=l7 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 800 0 0 {name=C3 model=cap_mim_m3_1 W=29.85 L=29.85 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 800 0 0 {name=C3 model=cap_mim_m3_1 W=29.65 L=29.65 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 770 0 1 {name=l8 lab=vc1}
 C {devices/lab_pin.sym} 400 830 0 1 {name=l9 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1000 0 0 {name=C4 model=cap_mim_m3_1 W=29.85 L=29.85 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1000 0 0 {name=C4 model=cap_mim_m3_1 W=29.65 L=29.65 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 970 0 1 {name=l10 lab=vc1}
 C {devices/lab_pin.sym} 400 1030 0 1 {name=l11 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1200 0 0 {name=C5 model=cap_mim_m3_1 W=29.85 L=29.85 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1200 0 0 {name=C5 model=cap_mim_m3_1 W=29.65 L=29.65 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 1170 0 1 {name=l12 lab=vc1}
 C {devices/lab_pin.sym} 400 1230 0 1 {name=l13 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1400 0 0 {name=C6 model=cap_mim_m3_1 W=29.85 L=29.85 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1400 0 0 {name=C6 model=cap_mim_m3_1 W=29.65 L=29.65 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 1370 0 1 {name=l14 lab=vc1}
 C {devices/lab_pin.sym} 400 1430 0 1 {name=l15 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1600 0 0 {name=C7 model=cap_mim_m3_1 W=29.85 L=29.85 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1600 0 0 {name=C7 model=cap_mim_m3_1 W=29.65 L=29.65 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 1570 0 1 {name=l16 lab=vc1}
 C {devices/lab_pin.sym} 400 1630 0 1 {name=l17 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1800 0 0 {name=C8 model=cap_mim_m3_1 W=29.85 L=29.85 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1800 0 0 {name=C8 model=cap_mim_m3_1 W=29.65 L=29.65 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 1770 0 1 {name=l18 lab=vc1}
 C {devices/lab_pin.sym} 400 1830 0 1 {name=l19 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 2000 0 0 {name=C9 model=cap_mim_m3_1 W=29.85 L=29.85 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 2000 0 0 {name=C9 model=cap_mim_m3_1 W=29.65 L=29.65 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 1970 0 1 {name=l20 lab=vc1}
 C {devices/lab_pin.sym} 400 2030 0 1 {name=l21 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 2200 0 0 {name=C10 model=cap_mim_m3_1 W=29.85 L=29.85 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 2200 0 0 {name=C10 model=cap_mim_m3_1 W=29.65 L=29.65 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 2170 0 1 {name=l22 lab=vc1}
 C {devices/lab_pin.sym} 400 2230 0 1 {name=l23 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 720 0 0 0 {name=C11 model=cap_mim_m3_1 W=29.85 L=29.85 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 720 0 0 0 {name=C11 model=cap_mim_m3_1 W=29.65 L=29.65 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 720 -30 0 1 {name=l24 lab=vc1}
 C {devices/lab_pin.sym} 720 30 0 1 {name=l25 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 720 200 0 0 {name=C12 model=cap_mim_m3_1 W=29.85 L=29.85 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 720 200 0 0 {name=C12 model=cap_mim_m3_1 W=29.65 L=29.65 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 720 170 0 1 {name=l26 lab=vc1}
 C {devices/lab_pin.sym} 720 230 0 1 {name=l27 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 720 400 0 0 {name=C13 model=cap_mim_m3_1 W=29.85 L=29.85 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 720 400 0 0 {name=C13 model=cap_mim_m3_1 W=29.65 L=29.65 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 720 370 0 1 {name=l28 lab=vc1}
 C {devices/lab_pin.sym} 720 430 0 1 {name=l29 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_2.sym} 720 600 0 0 {name=C14 model=cap_mim_m3_2 W=29.85 L=29.85 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 720 600 0 0 {name=C14 model=cap_mim_m3_2 W=29.65 L=29.65 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 720 570 0 1 {name=l30 lab=vss}
 C {devices/lab_pin.sym} 720 630 0 1 {name=l31 lab=vc1}
-T {C1 stacked unit, 1.8 pF} 760 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_2.sym} 720 800 0 0 {name=C15 model=cap_mim_m3_2 W=29.85 L=29.85 MF=1 spiceprefix=X}
+T {C1 stacked unit, 1.77 pF} 760 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 720 800 0 0 {name=C15 model=cap_mim_m3_2 W=29.65 L=29.65 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 720 770 0 1 {name=l32 lab=vss}
 C {devices/lab_pin.sym} 720 830 0 1 {name=l33 lab=vc1}
-C {sky130_fd_pr/cap_mim_m3_2.sym} 720 1000 0 0 {name=C16 model=cap_mim_m3_2 W=29.85 L=29.85 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 720 1000 0 0 {name=C16 model=cap_mim_m3_2 W=29.65 L=29.65 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 720 970 0 1 {name=l34 lab=vss}
 C {devices/lab_pin.sym} 720 1030 0 1 {name=l35 lab=vc1}
-C {sky130_fd_pr/cap_mim_m3_2.sym} 720 1200 0 0 {name=C17 model=cap_mim_m3_2 W=29.85 L=29.85 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 720 1200 0 0 {name=C17 model=cap_mim_m3_2 W=29.65 L=29.65 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 720 1170 0 1 {name=l36 lab=vss}
 C {devices/lab_pin.sym} 720 1230 0 1 {name=l37 lab=vc1}
-C {sky130_fd_pr/cap_mim_m3_2.sym} 720 1400 0 0 {name=C18 model=cap_mim_m3_2 W=29.85 L=29.85 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 720 1400 0 0 {name=C18 model=cap_mim_m3_2 W=29.65 L=29.65 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 720 1370 0 1 {name=l38 lab=vss}
 C {devices/lab_pin.sym} 720 1430 0 1 {name=l39 lab=vc1}
-C {sky130_fd_pr/cap_mim_m3_2.sym} 720 1600 0 0 {name=C19 model=cap_mim_m3_2 W=29.85 L=29.85 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 720 1600 0 0 {name=C19 model=cap_mim_m3_2 W=29.65 L=29.65 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 720 1570 0 1 {name=l40 lab=vss}
 C {devices/lab_pin.sym} 720 1630 0 1 {name=l41 lab=vc1}
-C {sky130_fd_pr/cap_mim_m3_2.sym} 720 1800 0 0 {name=C20 model=cap_mim_m3_2 W=29.85 L=29.85 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 720 1800 0 0 {name=C20 model=cap_mim_m3_2 W=29.65 L=29.65 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 720 1770 0 1 {name=l42 lab=vss}
 C {devices/lab_pin.sym} 720 1830 0 1 {name=l43 lab=vc1}
-C {sky130_fd_pr/cap_mim_m3_2.sym} 720 2000 0 0 {name=C21 model=cap_mim_m3_2 W=29.85 L=29.85 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 720 2000 0 0 {name=C21 model=cap_mim_m3_2 W=29.65 L=29.65 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 720 1970 0 1 {name=l44 lab=vss}
 C {devices/lab_pin.sym} 720 2030 0 1 {name=l45 lab=vc1}
-C {sky130_fd_pr/cap_mim_m3_2.sym} 720 2200 0 0 {name=C22 model=cap_mim_m3_2 W=29.85 L=29.85 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 720 2200 0 0 {name=C22 model=cap_mim_m3_2 W=29.65 L=29.65 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 720 2170 0 1 {name=l46 lab=vss}
 C {devices/lab_pin.sym} 720 2230 0 1 {name=l47 lab=vc1}
-C {sky130_fd_pr/cap_mim_m3_2.sym} 1040 0 0 0 {name=C23 model=cap_mim_m3_2 W=29.85 L=29.85 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 1040 0 0 0 {name=C23 model=cap_mim_m3_2 W=29.65 L=29.65 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1040 -30 0 1 {name=l48 lab=vss}
 C {devices/lab_pin.sym} 1040 30 0 1 {name=l49 lab=vc1}
-C {sky130_fd_pr/cap_mim_m3_2.sym} 1040 200 0 0 {name=C24 model=cap_mim_m3_2 W=29.85 L=29.85 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 1040 200 0 0 {name=C24 model=cap_mim_m3_2 W=29.65 L=29.65 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1040 170 0 1 {name=l50 lab=vss}
 C {devices/lab_pin.sym} 1040 230 0 1 {name=l51 lab=vc1}
-C {sky130_fd_pr/cap_mim_m3_2.sym} 1040 400 0 0 {name=C25 model=cap_mim_m3_2 W=29.85 L=29.85 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 1040 400 0 0 {name=C25 model=cap_mim_m3_2 W=29.65 L=29.65 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1040 370 0 1 {name=l52 lab=vss}
 C {devices/lab_pin.sym} 1040 430 0 1 {name=l53 lab=vc1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 600 0 0 {name=C26 model=cap_mim_m3_1 W=23.3 L=23.3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 600 0 0 {name=C26 model=cap_mim_m3_1 W=26.05 L=26.05 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1040 570 0 1 {name=l54 lab=vcp}
 C {devices/lab_pin.sym} 1040 630 0 1 {name=l55 lab=vss}
-T {C2, 1.1 pF} 1080 640 0 0 0.2 0.2 {}
+T {C2, 1.375 pF} 1080 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1040 800 0 0 {name=R2
 W=1
-L=14.2
+L=10.5
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1040 770 0 1 {name=l56 lab=vcp}
 C {devices/lab_pin.sym} 1040 830 0 1 {name=l57 lab=vctrl}
 C {devices/lab_pin.sym} 1020 800 0 0 {name=l58 lab=vss}
-T {R3, 5 kohm} 1080 840 0 0 0.2 0.2 {}
+T {R3, 3.75 kohm} 1080 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 1000 0 0 {name=C27 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1040 970 0 1 {name=l59 lab=vctrl}
 C {devices/lab_pin.sym} 1040 1030 0 1 {name=l60 lab=vss}
@@ -336,3 +336,27 @@ C {devices/lab_pin.sym} 1340 1800 0 0 {name=l112 lab=park}
 C {devices/lab_pin.sym} 1380 1830 0 1 {name=l113 lab=vss}
 C {devices/lab_pin.sym} 1380 1800 0 1 {name=l114 lab=vss}
 T {foot switch, long L for leakage} 1400 1840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1720 0 0 0 {name=C28 model=cap_mim_m3_1 W=29.65 L=29.65 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1720 -30 0 1 {name=l601 lab=vc1}
+C {devices/lab_pin.sym} 1720 30 0 1 {name=l602 lab=vss}
+T {C1 unit, 1.77 pF} 1760 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1720 200 0 0 {name=C29 model=cap_mim_m3_1 W=29.65 L=29.65 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1720 170 0 1 {name=l603 lab=vc1}
+C {devices/lab_pin.sym} 1720 230 0 1 {name=l604 lab=vss}
+T {C1 unit, 1.77 pF} 1760 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1720 400 0 0 {name=C30 model=cap_mim_m3_1 W=29.65 L=29.65 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1720 370 0 1 {name=l605 lab=vc1}
+C {devices/lab_pin.sym} 1720 430 0 1 {name=l606 lab=vss}
+T {C1 unit, 1.77 pF} 1760 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 1720 600 0 0 {name=C31 model=cap_mim_m3_2 W=29.65 L=29.65 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1720 570 0 1 {name=l607 lab=vss}
+C {devices/lab_pin.sym} 1720 630 0 1 {name=l608 lab=vc1}
+T {C1 stacked unit, 1.77 pF} 1760 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 1720 800 0 0 {name=C32 model=cap_mim_m3_2 W=29.65 L=29.65 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1720 770 0 1 {name=l609 lab=vss}
+C {devices/lab_pin.sym} 1720 830 0 1 {name=l610 lab=vc1}
+T {C1 stacked unit, 1.77 pF} 1760 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 1720 1000 0 0 {name=C33 model=cap_mim_m3_2 W=29.65 L=29.65 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1720 970 0 1 {name=l611 lab=vss}
+C {devices/lab_pin.sym} 1720 1030 0 1 {name=l612 lab=vc1}
+T {C1 stacked unit, 1.77 pF} 1760 1040 0 0 0.2 0.2 {}

@@ -1,0 +1,435 @@
+"""melclk model bench"""
+import os
+import resource
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+import loop as loop_bench  # noqa: E402
+import measure  # noqa: E402
+import melbench  # noqa: E402
+import osc  # noqa: E402
+from model import jitter, linear  # noqa: E402
+from model import loop as model_loop  # noqa: E402
+
+FREF = 125e6
+TARGETS = {24: 3.0e9, 25: 3.125e9}
+SETTINGS = (0, 1, 2, 3)
+RESET_SETTING = 2
+PHASES = 8
+
+# Pump deck: first setting after the bias and servo start, then each later one after its change
+PUMP_FIRST_SETTLE = 400e-9
+PUMP_SETTLE = 150e-9
+PUMP_PULSE = 3e-9
+PUMP_GAP = 60e-9
+PUMP_EDGE = 100e-12
+
+# Eight starting phases where the target sits nearest its end band (DR-4), one elsewhere
+WORST_CASES = {("ss", 25), ("ff", 24)}
+
+# Calibration cold and warming afterwards at the low supply (DR-6)
+DRIFT_VDD = 1.71
+DRIFT_TEMPERATURES = (-40, 125)
+DRIFT_N = 24
+
+
+def window_levels(vdd):
+    """Return the vctrl levels of the tuning curves: the pump window ends, mid-rail and between."""
+    low, high = 0.3, vdd - 0.3
+    return list(np.linspace(low, high, 5))
+
+
+def fit_shape(levels, curve, middle):
+    """Return the cubic tuning polynomial (k1, k2, k3) about mid-rail and its mid-rail frequency."""
+    levels = measure.series(levels, "levels", 4)
+    curve = measure.series(curve, "curve", levels.size)
+    if np.any(np.diff(curve) <= 0):
+        raise measure.MeasureError("the tuning curve must rise with vctrl")
+    fit = np.polyfit(levels - middle, curve, 3)[::-1]
+    return float(fit[0]), tuple(float(k) for k in fit[1:])
+
+
+def band_curve(fmid, shape, vctrl):
+    """Return a band's frequency at vctrl from the measured reference curve, scaled by (f/fref)^3.
+
+    shape holds the levels, the reference band's curve and its mid-rail frequency. Between the
+    levels the curve is taken as straight, so no fit can bend it near the window ends.
+    """
+    levels, curve, reference = shape
+    return fmid + (fmid / reference) ** 3 * (np.interp(vctrl, levels, curve) - reference)
+
+
+def band_gain(fmid, shape, vctrl):
+    """Return a band's gain at vctrl, interpolated between the slopes of the measured segments."""
+    levels, curve, reference = shape
+    centres = (levels[:-1] + levels[1:]) / 2
+    slopes = np.diff(curve) / np.diff(levels)
+    return (fmid / reference) ** 3 * np.interp(vctrl, centres, slopes)
+
+
+def lock_points(map_mid, shape, low, high):
+    """Return, per N, the lowest and highest bands that reach the target inside the window.
+
+    Each entry is (N, band, vctrl, gain in Hz/V).
+    """
+    points = []
+    grid = np.linspace(low, high, 241)
+    for n, target in TARGETS.items():
+        reach = []
+        for band, fmid in enumerate(map_mid):
+            curve = band_curve(fmid, shape, grid)
+            if curve[0] <= target <= curve[-1]:
+                vlock = float(np.interp(target, curve, grid))
+                reach.append((n, band, vlock, float(band_gain(fmid, shape, vlock))))
+        if not reach:
+            raise measure.MeasureError(f"no band reaches {target / 1e9:.4f} GHz inside the pump window")
+        points += [reach[0]] if len(reach) == 1 else [reach[0], reach[-1]]
+    return points
+
+
+def pump_schedule():
+    """Return (setting, change, up pulse, dn pulse) times and the stop time of the pump deck."""
+    schedule = []
+    change = 0.0
+    for index, select in enumerate(SETTINGS):
+        up = change + (PUMP_FIRST_SETTLE if index == 0 else PUMP_SETTLE)
+        dn = up + PUMP_GAP
+        schedule.append((select, change, up, dn))
+        change = dn + 20e-9
+    return schedule, change
+
+
+def select_source(pin, bit, schedule, vdd):
+    """Return a select pin driven through 1 kohm that follows the schedule with real edges."""
+    points = [(0.0, vdd * ((schedule[0][0] >> bit) & 1))]
+    for select, change, _, _ in schedule[1:]:
+        level = vdd * ((select >> bit) & 1)
+        if level != points[-1][1]:
+            points += [(change, points[-1][1]), (change + PUMP_EDGE, level)]
+    text = " ".join(f"{time:.6e} {level:g}" for time, level in points)
+    return f"vset_{pin} set_{pin} vss pwl({text})\nrset_{pin} set_{pin} {pin} 1k\n"
+
+
+def pump_currents(folder, vdd, vlock):
+    """Return {setting: (up, dn)} in A at vcp = vlock, from 3 ns pulses in one run through every setting.
+
+    The bias and the pump's servo start through en, and each setting's pulses come after the servo has
+    settled from the select change.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    schedule, stop = pump_schedule()
+    deck = melbench.preamble(folder, "melclk model bench: pump currents at every setting")
+    deck += f"vdd vdd vss {vdd}\nvss vss 0 0\n"
+    deck += loop_bench.enable_input(vdd)
+    deck += loop_bench.static_inputs({"hold": 0}, vdd)
+    deck += select_source("sel0", 0, schedule, vdd) + select_source("sel1", 1, schedule, vdd)
+    deck += "xbias en itail icp vdd vss bias\nritail itail vss 5k\n"
+
+    # Drive up and dn through kit buffers, one pulse of each per setting
+    for name, column in (("up", 2), ("dn", 3)):
+        points = [(0.0, 0.0)]
+        for entry in schedule:
+            start = entry[column]
+            points += [(start, 0.0), (start + 50e-12, vdd), (start + PUMP_PULSE, vdd),
+                       (start + PUMP_PULSE + 50e-12, 0.0)]
+        text = " ".join(f"{time:.6e} {level:g}" for time, level in points)
+        deck += f"v{name}src {name}src vss pwl({text})\n"
+        deck += f"x{name} {name}src vss vss vdd vdd {name} sky130_fd_sc_hd__clkbuf_2\n"
+        deck += f"x{name}b {name}src vss vss vdd vdd {name}b sky130_fd_sc_hd__inv_2\n"
+    deck += "xcp up upb dn dnb vcp hold sel0 sel1 icp vdd vss cp\n"
+    deck += f"vcp vcp vss {vlock}\n.ic v(vcp)={vlock}\n"
+    deck += loop_bench.OPTIONS + f".tran 10p {stop:.6e} 0 20p uic\n"
+
+    # Take each pulse's charge against the idle charge just before it
+    deck += ".control\nrun\n"
+    for select, _, up, dn in schedule:
+        deck += f"meas tran qidle{select} integ i(vcp) from={up - 20e-9:.6e} to={up - 10e-9:.6e}\n"
+        deck += f"meas tran qup{select} integ i(vcp) from={up - 1e-9:.6e} to={up + 9e-9:.6e}\n"
+        deck += f"meas tran qdn{select} integ i(vcp) from={dn - 1e-9:.6e} to={dn + 9e-9:.6e}\n"
+        deck += (f"let iup{select} = (qup{select} - qidle{select}) / {PUMP_PULSE}\n"
+                 f"let idn{select} = (qidle{select} - qdn{select}) / {PUMP_PULSE}\n"
+                 f"print iup{select} idn{select}\n")
+    deck += ".endc\n.end\n"
+    figures = melbench.run(deck, folder, "pumps")
+    currents = {}
+    for select in SETTINGS:
+        missing = {f"iup{select}", f"idn{select}"} - figures.keys()
+        if missing:
+            raise melbench.BenchError(f"pump run printed no {', '.join(sorted(missing))}")
+        currents[select] = (figures[f"iup{select}"], figures[f"idn{select}"])
+    return currents
+
+
+def dynamics(n, gain, currents, elements):
+    """Return bandwidth (Hz) and phase margin (deg) of the linear loop at one lock point and setting."""
+    response = linear.linear_response(dict(fref=FREF, n=n, tuning=(gain,), icp_up=currents[0],
+                                           icp_dn=currents[1], **elements))
+    return response.bandwidth, response.phase_margin
+
+
+def jitter_budget(folder, vdd, corner, n, band, vlock, gain, currents, elements):
+    """Estimate the integrated jitter at one lock point and print each term."""
+    print(f"model: jitter at N = {n}, band {band}, vctrl {vlock:.3f} V; {jitter.ESTIMATE_NOTE}", flush=True)
+    isf = jitter.oscillator_isf(folder / "isf", vdd, band, vlock)
+    carrier = isf["frequency"]
+    rms = np.sqrt(isf["coefficients"][0] ** 2 + 0.5 * np.sum(isf["coefficients"][1:] ** 2))
+    print(f"model: impulse sensitivity from {len(isf['phases'])} kicks: rms {rms:.4g} rad/C, "
+          f"scatter about its fit {isf['scatter']:.3g} rad/C, carrier {carrier / 1e9:.4f} GHz, "
+          f"swing {isf['swing']:.3f} V", flush=True)
+    weights = jitter.fourier_value(isf["coefficients"], isf["points"])
+    freq, thermal, low = jitter.oscillator_noise(folder / "osc_noise", vdd, band, vlock, isf["bias"], carrier)
+    white, flicker = jitter.oscillator_phase_noise(freq, weights, thermal, low)
+
+    # Pump noise, on for the reset overlap of each cycle and off for the rest
+    on, off = jitter.pump_noise(folder / "pump_noise", vdd, vlock, RESET_SETTING, freq)
+    # Take the overlap as the detector's 150 ps design reset delay, which this bench does not measure
+    icp = 0.5 * (currents[0] + currents[1])
+    duty = 150e-12 * FREF
+    pump = (2 * np.pi / icp) ** 2 * (duty * on + (1 - duty) * off)
+
+    # Filter resistors at vctrl, checked against the hand values of the fitted elements
+    filter_noise = jitter.filter_noise_simulated(folder / "filter_noise", vdd, freq)
+    hand = jitter.filter_noise(freq[:1], temperature=corner["temp"], **elements)
+    print(f"model: filter noise at vctrl, 10 kHz: {np.sqrt(filter_noise[0]) * 1e9:.2f} nV/rtHz simulated, "
+          f"{np.sqrt(hand['r1'][0] + hand['r3'][0]) * 1e9:.2f} nV/rtHz from 4kTR of the fitted R1 and R3",
+          flush=True)
+    filter_phase = (gain / freq) ** 2 * filter_noise
+
+    # Edge noise of the buffer, and the divider and detector scaled from it per stage
+    slope = 2 * np.pi * carrier * isf["swing"]
+    common_mode = float(np.mean(isf["bias"]))
+    edges = jitter.buffer_edge_jitter(folder / "buffer_noise", vdd, common_mode, slope, carrier)
+    stage = edges["clkd"] if "clkd" in edges else edges["clk_out"]
+    output_stage = edges["clk_out"] if "clk_out" in edges else edges["clkd"]
+    print("model: buffer edge jitter " + ", ".join(f"{node} {value * 1e15:.1f} fs" for node, value in edges.items())
+          + f"; divider and detector edges are taken as {jitter.DIVIDER_STAGES} and "
+          f"{jitter.DETECTOR_INPUTS} stages of the buffer's figure, because their dynamic cells have no "
+          "static bias point at the edge", flush=True)
+    divider = jitter.sampled_edge_noise(stage * np.sqrt(jitter.DIVIDER_STAGES), FREF, FREF)
+    detector = jitter.sampled_edge_noise(stage * np.sqrt(jitter.DETECTOR_INPUTS), FREF, FREF)
+    buffer = jitter.sampled_edge_noise(output_stage, carrier, carrier)
+    reference = 2 * 10 ** (jitter.REFERENCE_FLOOR_DBC / 10)
+
+    values = model_loop.settings(dict(fref=FREF, n=n, tuning=(gain,), icp_up=currents[0], icp_dn=currents[1],
+                                      **elements))
+    terms = jitter.budget(values, freq, {
+        "reference": ("reference", reference),
+        "pump": ("reference", pump),
+        "detector": ("reference", detector),
+        "divider": ("reference", divider),
+        "oscillator thermal": ("oscillator", white),
+        "oscillator flicker": ("oscillator", flicker),
+        "filter": ("oscillator", filter_phase),
+        "buffer": ("output", buffer),
+    })
+    total = 0.0
+    for name, spectrum in terms.items():
+        value = jitter.integrated_jitter(freq, spectrum, n * FREF)
+        total += value ** 2
+        print(f"jitter_{name.replace(' ', '_')}_ps = {value * 1e12:.4f}")
+    at_1mhz = 10 * np.log10(np.interp(1e6, freq, white + flicker) / 2)
+    print(f"model: free-running oscillator L(1 MHz) = {at_1mhz:.1f} dBc/Hz (estimate)", flush=True)
+    print(f"oscillator_l1mhz_dbc = {at_1mhz:.2f}")
+    np.savetxt(folder / "phase_noise.txt", np.column_stack([freq] + list(terms.values())),
+               header="frequency " + ",".join(terms))
+    jitter.plot(freq, terms, folder / "phase_noise.png",
+                f"Phase noise by source at {corner['name']}, N = {n} (estimate)")
+    return float(np.sqrt(total))
+
+
+def cold_starts(folder, corner, map_mid, fref_band, tuning, middle, low, high, currents, elements):
+    """Run the cold starts with the logic and print each lock time; return False on a failed case."""
+    ok = True
+    for n in TARGETS:
+        count = PHASES if (corner["name"], n) in WORST_CASES else 1
+        for index in range(count):
+            delay = 2e-9 + index / count / FREF
+            params = dict(fref=FREF, n=n, bands=tuple(map_mid), fref_band=fref_band, v0=middle, tuning=tuning,
+                          vmin=low, vmax=high, icp_up=currents[0], icp_dn=currents[1], vdd=corner["vdd"],
+                          reference_delay=delay, max_step=1e-9, **elements)
+            name = f"N = {n}, reference phase {index}/{count}"
+            try:
+                run = model_loop.run_cold_start(params, folder / f"cold{n}_{index}")
+            except (melbench.BenchError, measure.MeasureError) as error:
+                print(f"model: cold start {name} failed: {error}", flush=True)
+                ok = False
+                continue
+            if run.lock is None:
+                print(f"model: cold start {name}: no lock within {model_loop.COLD_DEFAULTS['stop'] * 1e6:.0f} us",
+                      flush=True)
+                ok = False
+                continue
+            settled = "never" if run.settled is None else f"{(run.settled - run.started) * 1e6:.2f} us"
+            print(f"model: cold start {name}: band {run.band}, lock {(run.lock - run.started) * 1e6:.2f} us and "
+                  f"phase error within {model_loop.COLD_DEFAULTS['settle_tolerance'] * 1e12:.0f} ps from "
+                  f"{settled} after the enable write ({run.seconds:.0f} s)", flush=True)
+            print(f"lock_time_us = {(run.lock - run.started) * 1e6:.3f}")
+            if run.settled is None or run.settled > run.lock:
+                print(f"model: cold start {name}: lock was declared before the phase error settled", flush=True)
+                ok = False
+            if not run.lock_held:
+                print(f"model: cold start {name}: lock fell again after it was declared", flush=True)
+                ok = False
+    return ok
+
+
+def drift_header(folder, temperature):
+    """Write the ff header at the low supply and the given temperature, and make the benches use it."""
+    os.environ.pop("SIGNOFF_HEADER", None)
+    os.environ["MELCLK_CORNER"] = "ff"
+    base = melbench.header(folder).read_text()
+    lines = []
+    for line in base.splitlines():
+        if line.startswith(".temp "):
+            line = f".temp {temperature}"
+        elif line.startswith(".param vdd="):
+            line = f".param vdd={DRIFT_VDD}"
+        lines.append(line)
+    path = folder / f"header_{temperature}.spice"
+    path.write_text("\n".join(lines) + "\n")
+    os.environ["SIGNOFF_HEADER"] = str(path)
+
+
+def drift():
+    """Calibrate at -40 C on the ff map at 1.71 V with N = 24, then warm to 125 C; lock must hold."""
+    started = time.time()
+    folder = melbench.work_dir("model-drift")
+    vdd, middle, low, high = DRIFT_VDD, DRIFT_VDD / 2, 0.3, DRIFT_VDD - 0.3
+    levels = window_levels(vdd)
+    target = TARGETS[DRIFT_N]
+    cold, hot = DRIFT_TEMPERATURES
+    print(f"model: drift at ff, {vdd} V, calibrated at {cold} C and warmed to {hot} C, N = {DRIFT_N}", flush=True)
+
+    # Measure the cold map and the curve of the target's band at both ends of the range
+    drift_header(folder, cold)
+    map_mid = osc.tuning_map(folder / "map_cold", vdd, list(range(16)), [middle])[:, 0]
+    print("model: band map at mid-rail, cold (GHz): " + " ".join(f"{f / 1e9:.4f}" for f in map_mid), flush=True)
+    band = int(np.argmin(np.abs(map_mid - target)))
+    curve_cold = osc.tuning_map(folder / "curve_cold", vdd, [band], levels)[0]
+    drift_header(folder, hot)
+    curve_hot = osc.tuning_map(folder / "curve_hot", vdd, [band], levels)[0]
+    for name, curve in (("cold", curve_cold), ("hot", curve_hot)):
+        print(f"model: band {band} {name} over {', '.join(f'{v:.2f}' for v in levels)} V: "
+              + " ".join(f"{f / 1e9:.4f}" for f in curve) + " GHz", flush=True)
+    fref_band, tuning = fit_shape(levels, curve_cold, middle)
+    vlock = float(np.interp(target, curve_cold, levels))
+    shift = float(np.interp(vlock, levels, curve_hot) / target - 1)
+    print(f"model: warming moves band {band} by {shift * 100:+.3f}% at the cold lock point {vlock:.3f} V",
+          flush=True)
+
+    # Take the pump and filter at the cold end
+    drift_header(folder, cold)
+    currents = loop_bench.pump_currents(folder / "pump", vdd, vlock, RESET_SETTING)
+    elements = loop_bench.filter_values(folder / "filter", vdd)
+
+    # Lock cold, then ramp the map to the hot one over 20 us
+    params = dict(fref=FREF, n=DRIFT_N, bands=tuple(map_mid), fref_band=fref_band, v0=middle, tuning=tuning,
+                  vmin=low, vmax=high, icp_up=currents[0], icp_dn=currents[1], vdd=vdd, max_step=1e-9,
+                  drift=shift, drift_start=16e-6, drift_time=20e-6, stop=40e-6, **elements)
+    run = model_loop.run_cold_start(params, folder / "cold_start")
+    if run.lock is None:
+        print("model: drift: no lock at the cold end", flush=True)
+        return 1
+    lowest, highest, final = run.vctrl_after_lock
+    headroom = min(lowest - low, high - highest)
+    print(f"model: drift: band {run.band}, lock {(run.lock - run.started) * 1e6:.2f} us, vctrl after lock "
+          f"{lowest:.3f} to {highest:.3f} V, {final:.3f} V at the hot end, window {low} to {high} V", flush=True)
+    print(f"drift_shift_pct = {shift * 100:.4f}")
+    print(f"drift_vctrl_v = {final:.4f}")
+    print(f"drift_headroom_v = {headroom:.4f}")
+    print(f"drift_lock_held = {int(run.lock_held)}")
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"model: cpu {(cpu.ru_utime + cpu.ru_stime) / 60:.1f} min, wall {(time.time() - started) / 60:.1f} min",
+          flush=True)
+    return 0 if run.lock_held and headroom > 0 else 1
+
+
+def main():
+    started = time.time()
+    corner = melbench.corner()
+    vdd = corner["vdd"]
+    folder = melbench.work_dir("model")
+    middle, low, high = vdd / 2, 0.3, vdd - 0.3
+    print(f"model: corner {corner['name']}, vdd {vdd} V, {corner['temp']} C", flush=True)
+
+    # Measure the band map at mid-rail and the curves of the bands nearest the targets
+    map_mid = osc.tuning_map(folder / "map", vdd, list(range(16)), [middle])[:, 0]
+    print("model: band map at mid-rail (GHz): " + " ".join(f"{f / 1e9:.4f}" for f in map_mid), flush=True)
+    nearest = sorted({int(np.argmin(np.abs(map_mid - target))) for target in TARGETS.values()})
+    levels = window_levels(vdd)
+    curves = osc.tuning_map(folder / "curves", vdd, nearest, levels)
+    for band, curve in zip(nearest, curves):
+        print(f"model: band {band} over {', '.join(f'{v:.2f}' for v in levels)} V: "
+              + " ".join(f"{f / 1e9:.4f}" for f in curve) + " GHz", flush=True)
+    reference_band = int(np.argmin(np.abs(map_mid - TARGETS[25])))
+    reference_curve = curves[nearest.index(reference_band)]
+    shape = (np.array(levels), reference_curve, float(np.interp(middle, levels, reference_curve)))
+    fref_band, tuning = fit_shape(levels, reference_curve, middle)
+    fitted = fref_band + np.polyval(np.append(tuning[::-1], 0.0), np.array(levels) - middle)
+    print(f"model: cubic fit of band {reference_band} for the behavioural loop, worst error "
+          f"{np.max(np.abs(fitted - reference_curve)) / 1e6:.1f} MHz", flush=True)
+    for band, curve in zip(nearest, curves):
+        scaled = band_curve(map_mid[band], shape, np.array(levels))
+        print(f"model: band {band} scaled from band {reference_band}, worst error "
+              f"{np.max(np.abs(scaled - curve)) / 1e6:.1f} MHz", flush=True)
+
+    # Find the lock points at the ends of each target's bands
+    points = lock_points(map_mid, shape, low, high)
+    for n, band, vlock, gain in points:
+        print(f"model: lock point N = {n}, band {band}, vctrl {vlock:.3f} V, gain {gain / 1e6:.1f} MHz/V",
+              flush=True)
+    grid = np.linspace(low, high, 241)
+    nominal_vlock = float(np.interp(TARGETS[25], band_curve(map_mid[reference_band], shape, grid), grid))
+
+    # Measure the pump at every setting and the filter
+    currents = pump_currents(folder / "pump", vdd, nominal_vlock)
+    for select in SETTINGS:
+        print(f"model: pump setting {select}: up {currents[select][0] * 1e6:.1f} uA, "
+              f"dn {currents[select][1] * 1e6:.1f} uA", flush=True)
+    elements = loop_bench.filter_values(folder / "filter", vdd)
+    print("model: filter " + ", ".join(f"{key} {value:.4g}" for key, value in elements.items()), flush=True)
+
+    # Bandwidth and phase margin at every lock point and setting
+    for n, band, vlock, gain in points:
+        for select in SETTINGS:
+            bandwidth, margin = dynamics(n, gain, currents[select], elements)
+            print(f"model: N = {n}, band {band}, {gain / 1e6:.1f} MHz/V, setting {select}: "
+                  f"{bandwidth / 1e6:.3f} MHz, {margin:.1f} deg", flush=True)
+            print(f"bandwidth_mhz = {bandwidth / 1e6:.4f}")
+            print(f"phase_margin_deg = {margin:.2f}")
+
+    # Estimate the jitter at the N = 25 lock point of the search's band
+    # A failed estimate still lets the cold starts run, and the bench then fails at the end
+    gain25 = float(band_gain(map_mid[reference_band], shape, nominal_vlock))
+    try:
+        total = jitter_budget(folder, vdd, corner, 25, reference_band, nominal_vlock, gain25,
+                              currents[RESET_SETTING], elements)
+        print(f"jitter_ps = {total * 1e12:.4f}")
+        estimated = True
+    except (melbench.BenchError, measure.MeasureError, jitter.JitterError) as error:
+        print(f"model: jitter estimate failed: {error}", flush=True)
+        estimated = False
+
+    # Cold starts with the logic
+    ok = cold_starts(folder, corner, map_mid, fref_band, tuning, middle, low, high, currents[RESET_SETTING],
+                     elements) and estimated
+
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu_minutes = (cpu.ru_utime + cpu.ru_stime) / 60
+    print(f"model: cpu {cpu_minutes:.1f} min, wall {(time.time() - started) / 60:.1f} min", flush=True)
+    print(f"cpu_minutes = {cpu_minutes:.2f}")
+    return 0 if ok else 1
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(drift() if sys.argv[1:] == ["drift"] else main())
+    except (melbench.BenchError, measure.MeasureError, jitter.JitterError) as error:
+        print(f"model: {error}", flush=True)
+        sys.exit(1)

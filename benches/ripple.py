@@ -1,0 +1,269 @@
+"""Ripple bench: deterministic jitter at clk_out from supply ripple."""
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import melbench  # noqa: E402
+import osc  # noqa: E402
+from measure import MeasureError, crossings, edge_times  # noqa: E402
+
+RIPPLE_FREQUENCY = 10e6
+RIPPLE_PP = 20e-3
+SOURCE_RESISTANCE = 0.5
+HOLD_RESISTANCE = 1e6
+TARGET = 3.125e9
+POINTS_PER_CYCLE = 200
+EN_TIME = 5e-9
+START = 400e-9
+PERIODS = 1
+SWING_TOLERANCE = 0.03
+MINIMUM_EDGES = 100
+
+# The en step kicks vctrl up by about 0.2 V and the filter takes it back with a tail of about 50 ns,
+# so the window opens 400 ns after en. A straight 0.5 mV ramp of vctrl across one ripple period
+# bends the phase by at most 0.6 ps at 300 MHz/V, and the run fails on a larger one.
+DRIFT_LIMIT = 0.5e-3
+
+# Mid-rail frequencies of bands 0 and 15 from the oscillator bench, used only to pick where the map
+# may stop. The map still walks up from band 0, because a band's reading moves by a few MHz with
+# its place in the run and bands 10 and 11 lie within 1 MHz of a tie at tt.
+BAND_ENDS = {"tt": (2.7302e9, 3.3590e9), "ss": (2.5366e9, 3.1597e9), "ff": (2.9737e9, 3.6226e9)}
+CANDIDATES = 1
+
+
+def tie(edges):
+    """Return the time interval error of each edge against a least-squares ideal clock."""
+    edges = edge_times(edges, "edges")
+    if edges.size < 3:
+        raise MeasureError(f"only {edges.size} edges, need three or more")
+    periods = np.diff(edges)
+    typical = np.median(periods)
+    if np.any(periods < 0.5 * typical) or np.any(periods > 1.5 * typical):
+        raise MeasureError("edge record has a missing or extra edge")
+    index = np.arange(edges.size)
+    fit = np.polyfit(index, edges, 1)
+    return edges - np.polyval(fit, index)
+
+
+def dj_pp(edges, minimum_edges=MINIMUM_EDGES):
+    """Return the peak-to-peak time interval error of an edge record."""
+    edges = edge_times(edges, "edges")
+    if edges.size < minimum_edges:
+        raise MeasureError(f"only {edges.size} edges, need {minimum_edges}")
+    return float(np.ptp(tie(edges)))
+
+
+def window_edges(edges, start, span):
+    """Return the edges inside [start, start + span], which must cover the span."""
+    edges = edge_times(edges, "edges")
+    inside = edges[(edges >= start) & (edges <= start + span)]
+    if inside.size < 3:
+        raise MeasureError(f"only {inside.size} edges between {start:g} and {start + span:g} s")
+    typical = np.median(np.diff(inside))
+    if inside[0] - start > 1.5 * typical or start + span - inside[-1] > 1.5 * typical:
+        raise MeasureError("edges stop short of the measurement window")
+    return inside
+
+
+def settled_swing(time, differential, start, stop, span=20e-9):
+    """Return the peak differential swing at both ends of the window, failing when it still moves."""
+    first = differential[(time >= start) & (time <= start + span)]
+    last = differential[(time >= stop - span) & (time <= stop)]
+    if first.size < 10 or last.size < 10:
+        raise MeasureError("too few points to check the swing")
+    early, late = np.ptp(first) / 2, np.ptp(last) / 2
+    if abs(late - early) > SWING_TOLERANCE * late:
+        raise MeasureError(f"swing still moving: {early:.3f} V, then {late:.3f} V")
+    return early, late
+
+
+def tone_fit(time, value, frequency, start, stop):
+    """Return the peak-to-peak amplitude of one tone and the straight-line drift across start..stop."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape or time.ndim != 1:
+        raise MeasureError("time and value must be equal 1-D arrays")
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 20:
+        raise MeasureError("too few points in the window for a tone")
+    t, v = time[inside], value[inside]
+    if np.any(np.diff(t) <= 0) or not np.all(np.isfinite(v)):
+        raise MeasureError("waveform must be finite with time increasing")
+    phase = 2 * np.pi * frequency * t
+    ramp = (t - start) / (stop - start)
+    basis = np.column_stack([np.cos(phase), np.sin(phase), np.ones_like(t), ramp])
+    weights = np.gradient(t)
+    solution = np.linalg.lstsq(basis * weights[:, None] ** 0.5, v * weights ** 0.5, rcond=None)[0]
+    return float(2 * np.hypot(solution[0], solution[1])), float(solution[3])
+
+
+def tone_pp(time, value, frequency, start, stop):
+    """Return the peak-to-peak amplitude of one tone in a waveform, projected over start..stop."""
+    return tone_fit(time, value, frequency, start, stop)[0]
+
+
+def expected_band(corner_name, target=TARGET):
+    """Return the band nearest the target from the count of bank units, or None for an unknown corner.
+
+    The switched bank capacitance grows by one unit a code step down, so 1/f^2 is linear in the code.
+    """
+    if corner_name not in BAND_ENDS:
+        return None
+    low, high = BAND_ENDS[corner_name]
+    per_code = (low ** -2 - high ** -2) / (osc.BANDS - 1)
+    code = (osc.BANDS - 1) - (target ** -2 - high ** -2) / per_code
+    return int(np.clip(round(code), 0, osc.BANDS - 1))
+
+
+def straddles(bands, middle, target=TARGET):
+    """Return True when the mapped bands hold the target between two of them, or reach an end band."""
+    bands = list(bands)
+    middle = np.asarray(middle, dtype=float)
+    if len(bands) != middle.size or middle.size == 0 or not np.all(np.isfinite(middle)):
+        raise MeasureError("band map must give one finite frequency a band")
+    below = np.any(middle <= target) or 0 in bands
+    above = np.any(middle >= target) or osc.BANDS - 1 in bands
+    return bool(below and above)
+
+
+def choose_band(folder, vdd, corner_name):
+    """Return the band whose mid-rail frequency is nearest the target, with that frequency."""
+    guess = expected_band(corner_name)
+    if guess is None:
+        bands = list(range(osc.BANDS))
+    else:
+        bands = list(range(min(guess + CANDIDATES, osc.BANDS - 1) + 1))
+    print(f"mapping bands {bands[0]} to {bands[-1]} at mid-rail", flush=True)
+    middle = osc.tuning_map(folder, vdd, bands, [vdd / 2])[:, 0]
+    for band, frequency in zip(bands, middle):
+        print(f"band {band}: {frequency / 1e9:.4f} GHz at mid-rail", flush=True)
+
+    # Map every band when the candidates miss the target
+    if not straddles(bands, middle):
+        print("candidate bands do not straddle the target, mapping all bands", flush=True)
+        bands = list(range(osc.BANDS))
+        middle = osc.tuning_map(folder, vdd, bands, [vdd / 2])[:, 0]
+        for band, frequency in zip(bands, middle):
+            print(f"band {band}: {frequency / 1e9:.4f} GHz at mid-rail", flush=True)
+    band = int(np.argmin(np.abs(middle - TARGET)))
+    return bands[band], float(middle[band])
+
+
+def ripple_deck(folder, vdd, band, frequency):
+    """Return the open-loop deck: bias, oscillator, buffer and first divider cell on a rippled supply."""
+    step = 1 / (POINTS_PER_CYCLE * frequency)
+    stop = START + PERIODS / RIPPLE_FREQUENCY + 10e-9
+    bits = osc.band_bits(band)
+    sources = "".join(f"Rb{bit} b{bit} {'vdd' if value else '0'} 1k\n" for bit, value in enumerate(bits))
+    middle = vdd / 2
+    return melbench.preamble(folder, f"ripple bench, band {band}") + f"""
+* supply with 10 MHz ripple through a real source impedance
+Vsup vsup 0 sin({vdd:g} {RIPPLE_PP / 2:g} {RIPPLE_FREQUENCY:g} 0 0 0)
+Rsup vsup vdd {SOURCE_RESISTANCE:g}
+Vload vddl 0 {vdd:g}
+
+* enable with a real edge
+Ven ens 0 pwl(0 0 {EN_TIME:g} 0 {EN_TIME + 100e-12:g} {vdd:g})
+Ren ens en 1k
+Xbias en itail icp vdd 0 bias
+Xcp icp icp 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1
+
+* vctrl held at mid-rail from the pump side of the filter. The pump in lock is a
+* high-impedance node, so the hold goes through 1 Mohm and the filter caps hold vctrl.
+Vhold holds 0 {middle:g}
+Rhold holds vcp {HOLD_RESISTANCE:g}
+Xlpf vcp vctrl 0 vdd 0 lpf
+.ic v(vcp)={middle:g} v(vctrl)={middle:g} v(xlpf.vc1)={middle:g}
+
+* band code from the rippled supply
+{sources}
+Xv gp gn vctrl b0 b1 b2 b3 itail vdd 0 vco
+Cseed gp 0 1f
+
+* buffer with its output load and the first divider cell
+Xbuf gp gn clk clkd vdd 0 cml2cmos
+Xout clk 0 0 vddl vddl clk_out sky130_fd_sc_hd__clkbuf_16
+Cout clk 0 100f
+Xdiv clkd 0 0 div_out div_mod vdd 0 div23_tspc
+
+.save v(clk) v(gp) v(gn) v(vdd) v(vctrl)
+* bypass stays off: with it the held vctrl drifted by about 2 mV every 100 ns at tt
+.option method=trap klu
+.tran {step:.4g} {stop:.6g} 0 {step:.4g}
+.control
+set num_threads=1
+set numdgt=15
+run
+wrdata ripple.txt v(clk) v(gp,gn) v(vdd) v(vctrl)
+.endc
+.end
+"""
+
+
+def main():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    corner = melbench.corner()
+    vdd = corner["vdd"]
+    folder = melbench.work_dir(f"b-ripple-{corner['name']}")
+    print(f"ripple bench at {corner['name']}: {RIPPLE_PP * 1e3:g} mV peak to peak of "
+          f"{RIPPLE_FREQUENCY / 1e6:g} MHz on {vdd:g} V", flush=True)
+
+    # Pick the lock band from the mid-rail map
+    map_folder = folder / "map"
+    map_folder.mkdir(parents=True, exist_ok=True)
+    band, frequency = choose_band(map_folder, vdd, corner["name"])
+    print(f"lock band {band} at {frequency / 1e9:.4f} GHz", flush=True)
+
+    # Run the rippled oscillator and buffer
+    (folder / "ripple.txt").unlink(missing_ok=True)
+    print(f"running {PERIODS} ripple periods at {POINTS_PER_CYCLE} points a cycle", flush=True)
+    melbench.run(ripple_deck(folder, vdd, band, frequency), folder, "ripple", timeout=7200)
+    osc.check_log(folder, "ripple")
+    table = melbench.read_table(folder / "ripple.txt", ["clk", "differential", "vdd", "vctrl"])
+    keep = np.concatenate(([True], np.diff(table["time"]) > 0))
+    table = {key: values[keep] for key, values in table.items()}
+    time = table["time"]
+
+    # Measure over whole ripple periods after start-up
+    span = PERIODS / RIPPLE_FREQUENCY
+    early, late = settled_swing(time, table["differential"], START, START + span)
+    print(f"differential swing {early:.3f} V at the start of the window, {late:.3f} V at its end", flush=True)
+    ripple_pp = tone_pp(time, table["vdd"], RIPPLE_FREQUENCY, START, START + span)
+    edges = window_edges(crossings(time, table["clk"], vdd / 2), START, span)
+    errors = tie(edges)
+    print(f"{edges.size} clk_out edges, TIE from {errors.min() * 1e12:+.2f} to {errors.max() * 1e12:+.2f} ps",
+          flush=True)
+
+    # Split the tank's share from the buffer's
+    tank = window_edges(crossings(time, table["differential"], 0.0, rising=False), START, span)
+    vctrl_pp, vctrl_drift = tone_fit(time, table["vctrl"], RIPPLE_FREQUENCY, START, START + span)
+    print(f"tank TIE {dj_pp(tank) * 1e12:.2f} ps peak to peak, vctrl ripple {vctrl_pp * 1e6:.1f} uV, "
+          f"drift {vctrl_drift * 1e6:+.1f} uV across the window", flush=True)
+
+    # Refuse a window on a filter that still settles
+    if abs(vctrl_drift) > DRIFT_LIMIT:
+        raise MeasureError(f"vctrl still moves by {vctrl_drift * 1e3:.2f} mV across the window "
+                           f"(limit {DRIFT_LIMIT * 1e3:g} mV)")
+
+    figures = dict(
+        band=band,
+        f_mid_ghz=frequency / 1e9,
+        f_run_ghz=(edges.size - 1) / (edges[-1] - edges[0]) / 1e9,
+        ripple_pp_mv=ripple_pp * 1e3,
+        swing_v=late,
+        vctrl_ripple_uv=vctrl_pp * 1e6,
+        vctrl_drift_uv=vctrl_drift * 1e6,
+        tank_dj_pp_ps=dj_pp(tank) * 1e12,
+        dj_pp_ps=dj_pp(edges) * 1e12,
+    )
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["cpu_s"] = (after.ru_utime + after.ru_stime) - (usage.ru_utime + usage.ru_stime)
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

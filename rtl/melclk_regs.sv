@@ -1,0 +1,115 @@
+// APB register block
+
+module melclk_regs (
+  input  logic       pclk,
+  input  logic       rst_n,
+  input  logic       psel,
+  input  logic       penable,
+  input  logic       pwrite,
+  input  logic [2:0] paddr,
+  input  logic [7:0] pwdata,
+  output logic [7:0] prdata,
+  output logic       pready,
+  output logic       pslverr,
+
+  output logic       enable,
+  output logic       band_override,
+  output logic       auto_recal,
+  output logic       restart_toggle,
+  output logic [3:0] override_band,
+  output logic [4:0] divide,
+  output logic [1:0] icp_sel,
+
+  input  logic       lock,
+  input  logic       cal_done,
+  input  logic       cal_fail,
+  input  logic       loss_toggle,
+  input  logic       ref_lost,
+  input  logic       lost_locked,
+  input  logic [3:0] active_band
+);
+
+  localparam logic [2:0] CTRL = 3'h0, DIV = 3'h1, BAND = 3'h2, PUMP = 3'h3, STATUS = 3'h4;
+
+  logic       access, write, divide_ok, refused;
+  logic       lock_synced, done_synced, fail_synced, loss_synced, lost_synced, lost_locked_synced;
+  logic       loss_last, lost_locked_last, loss_of_lock;
+  logic [3:0] band_synced;
+
+  // Bring the status in from clk_ctrl and fb_div2
+  melclk_sync #(.WIDTH(6)) u_status_sync (
+    .clk  (pclk),
+    .rst_n(rst_n),
+    .d    ({lock, cal_done, cal_fail, loss_toggle, ref_lost, lost_locked}),
+    .q    ({lock_synced, done_synced, fail_synced, loss_synced, lost_synced, lost_locked_synced})
+  );
+
+  melclk_bus_sync #(.WIDTH(4)) u_band_sync (.clk(pclk), .rst_n(rst_n), .d(active_band), .q(band_synced));
+
+  // Decode the access phase
+  assign access    = psel && penable;
+  assign write     = access && pwrite;
+  assign divide_ok = pwdata == 8'd24 || pwdata == 8'd25;
+  assign refused   = paddr > STATUS || (pwrite && paddr == DIV && !divide_ok);
+  assign pready    = 1'b1;
+  assign pslverr   = access && refused;
+
+  // Write the fields
+  always_ff @(posedge pclk or negedge rst_n) begin
+    if (!rst_n) begin
+      enable         <= 1'b0;
+      band_override  <= 1'b0;
+      auto_recal     <= 1'b1;
+      restart_toggle <= 1'b0;
+      override_band  <= '0;
+      divide         <= 5'd24;
+      icp_sel        <= 2'd2;
+    end else if (write && !refused) begin
+      case (paddr)
+        CTRL: begin
+          enable        <= pwdata[0];
+          band_override <= pwdata[1];
+          auto_recal    <= pwdata[2];
+          if (pwdata[3]) restart_toggle <= ~restart_toggle;
+        end
+        DIV: begin
+          divide         <= pwdata[4:0];
+          restart_toggle <= ~restart_toggle;
+        end
+        BAND:    override_band <= pwdata[3:0];
+        PUMP:    icp_sel       <= pwdata[1:0];
+        default: ;
+      endcase
+    end
+  end
+
+  // Hold loss of lock until written with a one
+  always_ff @(posedge pclk or negedge rst_n) begin
+    if (!rst_n) begin
+      loss_last        <= 1'b0;
+      lost_locked_last <= 1'b0;
+      loss_of_lock     <= 1'b0;
+    end else begin
+      loss_last        <= loss_synced;
+      lost_locked_last <= lost_locked_synced;
+      if ((loss_synced != loss_last) || (lost_locked_synced && !lost_locked_last)) loss_of_lock <= 1'b1;
+      else if (write && paddr == STATUS && pwdata[1]) loss_of_lock <= 1'b0;
+    end
+  end
+
+  // Read back
+  always_comb begin
+    prdata = '0;
+    if (psel && !pwrite) begin
+      case (paddr)
+        CTRL:    prdata = {5'b0, auto_recal, band_override, enable};
+        DIV:     prdata = {3'b0, divide};
+        BAND:    prdata = {4'b0, band_synced};
+        PUMP:    prdata = {6'b0, icp_sel};
+        STATUS:  prdata = {3'b0, lost_synced, fail_synced, done_synced, loss_of_lock, lock_synced};
+        default: ;
+      endcase
+    end
+  end
+
+endmodule

@@ -1,0 +1,223 @@
+"""Tests of the jitter estimate."""
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
+
+import measure  # noqa: E402
+import melbench  # noqa: E402
+from model import jitter, linear, loop  # noqa: E402
+
+FILTER = dict(r1=11e3, c1=45e-12, c2=1.1e-12, r3=5e3, c3=1e-12)
+KELVIN = 300.15
+
+
+def second_order():
+    """Return loop values with C2, C3 and R3 negligible, and the constant K = Icp Kvco / N."""
+    values = loop.settings(dict(r1=10e3, c1=50e-12, c2=1e-18, r3=1e-3, c3=1e-18, tuning=(110e6,)))
+    return values, 200e-6 * 110e6 / 25
+
+
+# Loop transfer functions
+
+def test_closed_loop_limits_match_the_second_order_loop():
+    values, constant = second_order()
+    low, high = 1e3, 200e6
+    error_low = abs(jitter.error_transfer(values, [low])[0])
+    expected_low = (2 * np.pi * low) ** 2 * values["c1"] / constant
+    pass_high = abs(jitter.closed_loop(values, [high])[0])
+    expected_high = constant * values["r1"] / (2 * np.pi * high)
+    print(f"1/(1+G) at 1 kHz {error_low:.4e} (hand {expected_low:.4e}), "
+          f"G/(1+G) at 200 MHz {pass_high:.4e} (hand {expected_high:.4e})")
+    assert error_low == pytest.approx(expected_low, rel=0.01)
+    assert pass_high == pytest.approx(expected_high, rel=0.01)
+    assert abs(jitter.closed_loop(values, [low])[0]) == pytest.approx(1, abs=1e-3)
+    assert abs(jitter.error_transfer(values, [high])[0]) == pytest.approx(1, abs=0.05)
+
+
+def test_transfers_at_the_crossover():
+    values = loop.settings(FILTER)
+    response = linear.linear_response(FILTER)
+    gain = jitter.loop_gain(values, [response.bandwidth])[0]
+    error = abs(jitter.error_transfer(values, [response.bandwidth])[0])
+    expected = 1 / (2 * np.sin(np.radians(response.phase_margin) / 2))
+    print(f"|G| {abs(gain):.6f} at {response.bandwidth / 1e6:.3f} MHz, |1/(1+G)| {error:.4f}, hand {expected:.4f}")
+    assert abs(gain) == pytest.approx(1, rel=1e-6)
+    assert error == pytest.approx(expected, rel=1e-6)
+    total = jitter.closed_loop(values, [response.bandwidth]) + jitter.error_transfer(values, [response.bandwidth])
+    assert total[0] == pytest.approx(1)
+
+
+def test_transfer_needs_frequencies():
+    values = loop.settings(FILTER)
+    with pytest.raises(measure.MeasureError):
+        jitter.closed_loop(values, [])
+    with pytest.raises(measure.MeasureError):
+        jitter.error_transfer(values, ["x"])
+
+
+# Filter noise
+
+def test_filter_noise_low_frequency_is_4ktr_through_the_capacitor_divider():
+    noise = jitter.filter_noise([10.0], temperature=27, **FILTER)
+    total = FILTER["c1"] + FILTER["c2"] + FILTER["c3"]
+    four_kt = 4 * 1.380649e-23 * KELVIN
+    r1 = four_kt * FILTER["r1"] * (FILTER["c1"] / total) ** 2
+    r3 = four_kt * FILTER["r3"] * ((FILTER["c1"] + FILTER["c2"]) / total) ** 2
+    print(f"R1 {np.sqrt(noise['r1'][0]) * 1e9:.3f} nV/rtHz (hand {np.sqrt(r1) * 1e9:.3f}), "
+          f"R3 {np.sqrt(noise['r3'][0]) * 1e9:.3f} nV/rtHz (hand {np.sqrt(r3) * 1e9:.3f})")
+    assert noise["r1"][0] == pytest.approx(r1, rel=1e-4)
+    assert noise["r3"][0] == pytest.approx(r3, rel=1e-4)
+
+
+def test_filter_noise_falls_above_the_third_pole():
+    noise = jitter.filter_noise([1e9], temperature=27, **FILTER)
+    four_kt = 4 * 1.380649e-23 * KELVIN
+    pole = 2 * np.pi * 1e9 * FILTER["r3"] * FILTER["c3"]
+    print(f"R3 at 1 GHz {noise['r3'][0]:.3e} V^2/Hz, below {four_kt * FILTER['r3'] / pole ** 2 * 1.2:.3e}")
+    assert noise["r3"][0] < four_kt * FILTER["r3"] / pole ** 2 * 1.2
+    assert noise["r1"][0] < noise["r3"][0]
+
+
+def test_filter_noise_scales_with_temperature_and_refuses_bad_values():
+    cold = jitter.filter_noise([1e4], temperature=-40, **FILTER)["r1"][0]
+    hot = jitter.filter_noise([1e4], temperature=125, **FILTER)["r1"][0]
+    assert hot / cold == pytest.approx((125 + 273.15) / (-40 + 273.15), rel=1e-9)
+    with pytest.raises(jitter.JitterError):
+        jitter.filter_noise([1e4], temperature=27, **dict(FILTER, r1=-1.0))
+    with pytest.raises(measure.MeasureError):
+        jitter.filter_noise([1e4], temperature=None, **FILTER)
+
+
+# Phase noise and integration
+
+def test_integrated_jitter_of_a_flat_and_a_falling_spectrum():
+    freq = np.geomspace(1e3, 1e8, 200)
+    flat = jitter.integrated_jitter(freq, np.full(freq.size, 1e-12), 3e9)
+    expected_flat = np.sqrt(1e-12 * (40e6 - 10e3)) / (2 * np.pi * 3e9)
+    falling = jitter.integrated_jitter(freq, 1e2 / freq ** 2, 3e9)
+    expected_falling = np.sqrt(1e2 * (1 / 10e3 - 1 / 40e6)) / (2 * np.pi * 3e9)
+    print(f"flat {flat * 1e15:.3f} fs (hand {expected_flat * 1e15:.3f}), "
+          f"falling {falling * 1e15:.3f} fs (hand {expected_falling * 1e15:.3f})")
+    assert flat == pytest.approx(expected_flat, rel=1e-4)
+    assert falling == pytest.approx(expected_falling, rel=1e-3)
+
+
+def test_integrated_jitter_refuses_short_or_garbled_spectra():
+    freq = np.geomspace(1e5, 1e8, 50)
+    with pytest.raises(jitter.JitterError):
+        jitter.integrated_jitter(freq, np.ones(freq.size), 3e9)
+    full = np.geomspace(1e3, 1e8, 50)
+    with pytest.raises(jitter.JitterError):
+        jitter.integrated_jitter(full, -np.ones(full.size), 3e9)
+    with pytest.raises(jitter.JitterError):
+        jitter.integrated_jitter(full[::-1], np.ones(full.size), 3e9)
+    with pytest.raises(measure.MeasureError):
+        jitter.integrated_jitter(full, np.full(full.size, np.nan), 3e9)
+
+
+def test_sampled_edge_noise():
+    value = jitter.sampled_edge_noise(1e-12, 125e6, 125e6)
+    expected = 2 * (2 * np.pi * 125e6 * 1e-12) ** 2 / 125e6
+    assert value == pytest.approx(expected)
+    with pytest.raises(jitter.JitterError):
+        jitter.sampled_edge_noise(-1e-12, 125e6, 125e6)
+
+
+def test_budget_shapes_each_kind():
+    values = loop.settings(FILTER)
+    freq = np.array([1e3, 1e9])
+    terms = jitter.budget(values, freq, {"reference": ("reference", 1e-15), "oscillator": ("oscillator", 1e-9),
+                                         "output": ("output", 1e-16)})
+    print(f"reference at 1 kHz {terms['reference'][0]:.4e}, oscillator at 1 GHz {terms['oscillator'][1]:.4e}")
+    assert terms["reference"][0] == pytest.approx(25 ** 2 * 1e-15, rel=1e-3)
+    assert terms["reference"][1] < 1e-3 * 25 ** 2 * 1e-15
+    assert terms["oscillator"][0] < 1e-6 * 1e-9
+    assert terms["oscillator"][1] == pytest.approx(1e-9, rel=0.01)
+    assert np.all(terms["output"] == 1e-16)
+    with pytest.raises(jitter.JitterError):
+        jitter.budget(values, freq, {"pump": ("pump", 1e-15)})
+    with pytest.raises(jitter.JitterError):
+        jitter.budget(values, freq, {"pump": ("reference", -1e-15)})
+
+
+def test_oscillator_phase_noise_from_bias_points():
+    freq = np.array([1e4, 1e6, 4e7])
+    weights = np.array([1e12, 2e12])
+    thermal = np.array([1e-22, 3e-22])
+    low = np.array([[2e-21, 1.5e-21, 1e-21], [4e-21, 3e-21, 3e-21]])
+    white, flicker = jitter.oscillator_phase_noise(freq, weights, thermal, low)
+    expected_white = (1e24 * 1e-22 + 4e24 * 3e-22) / 2 / (2 * np.pi * freq) ** 2
+    expected_flicker = (1e24 * np.array([1e-21, 0.5e-21, 0]) + 4e24 * np.array([1e-21, 0, 0])) / 2
+    assert np.allclose(white, expected_white, rtol=1e-12)
+    assert np.allclose(flicker * (2 * np.pi * freq) ** 2, expected_flicker, rtol=1e-12)
+    with pytest.raises(jitter.JitterError):
+        jitter.oscillator_phase_noise(freq, weights, thermal, low[:1])
+
+
+# Impulse sensitivity
+
+def synthetic_kicks(sensitivity, frequency=3e9, charge=1e-14):
+    """Return a sine whose phase jumps by sensitivity(phase) * charge at each kick."""
+    times = jitter.kick_times(20e-9, count=12, frequency=frequency)
+    charges = charge * np.where(np.arange(times.size) % 2 == 0, 1.0, -1.0)
+    time = np.arange(0, times[-1] + 6e-9, 1 / (200 * frequency))
+    phase = 2 * np.pi * frequency * time
+    offset = 0.0
+    for moment, q in zip(times, charges):
+        cycle = (moment * frequency + offset / (2 * np.pi)) % 1.0
+        jump = sensitivity(cycle) * q
+        phase = phase + np.where(time > moment, jump, 0.0)
+        offset += jump
+    return time, np.sin(phase), times, charges
+
+
+def test_isf_samples_recover_a_known_sensitivity():
+    def sensitivity(cycle):
+        return 1e12 * np.cos(2 * np.pi * cycle) + 2e11
+
+    time, wave, times, charges = synthetic_kicks(sensitivity)
+    phases, measured = jitter.isf_samples(time, wave, times, charges)
+    expected = sensitivity(phases)
+    worst = np.max(np.abs(measured - expected)) / 1e12
+    print(f"{phases.size} kicks, worst error {worst * 100:.3f}% of the peak")
+    assert worst < 0.002
+    coefficients = jitter.fourier_fit(phases, measured)
+    assert coefficients[0] == pytest.approx(2e11, rel=0.02)
+    assert coefficients[1] == pytest.approx(1e12, rel=0.01)
+
+
+def test_isf_samples_refuse_missing_kicks():
+    time, wave, times, charges = synthetic_kicks(lambda cycle: 1e12 + 0 * cycle)
+    with pytest.raises(measure.MeasureError):
+        jitter.isf_samples(time, wave, times, charges[:3])
+    with pytest.raises(jitter.JitterError):
+        jitter.isf_samples(time, wave, times, np.zeros(times.size))
+    with pytest.raises(jitter.JitterError):
+        jitter.isf_samples(time[time < 25e-9], wave[time < 25e-9], times, charges)
+
+
+def test_fourier_fit_is_exact_on_its_own_series():
+    phases = np.linspace(0, 1, 17, endpoint=False)
+    coefficients = np.array([0.1, 1.0, -0.5, 0.2, 0.05, 0.0, -0.02])
+    values = jitter.fourier_value(coefficients, phases)
+    assert np.allclose(jitter.fourier_fit(phases, values), coefficients, atol=1e-12)
+    with pytest.raises(measure.MeasureError):
+        jitter.fourier_fit(phases[:4], values[:4])
+
+
+def test_read_columns_refuses_a_garbled_table(tmp_path):
+    path = tmp_path / "noise.txt"
+    path.write_text("1e4 2e-9 5\n1e5 2e-9 5\n")
+    with pytest.raises(melbench.BenchError):
+        jitter.read_spectrum(path)
+    with pytest.raises(melbench.BenchError):
+        jitter.read_spectrum(tmp_path / "missing.txt")
+    path.write_text("1e4 -2e-9\n1e5 2e-9\n")
+    with pytest.raises(melbench.BenchError):
+        jitter.read_spectrum(path)

@@ -1,0 +1,93 @@
+"""Tests of the loop bench's own helpers."""
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
+
+import loop  # noqa: E402
+
+# Reference edges
+
+def divider(first=301.3e-9, count=20):
+    return first + 8e-9 * np.arange(count)
+
+
+def test_reference_joins_on_the_divider_after_the_hold():
+    edges, release = loop.reference_after(divider(), 300e-9, 80e-12, 0.0, 400e-9, 350e-9, 0.5e-9)
+    print("edges (ns)", np.round(edges * 1e9, 3), "release", release * 1e9)
+    assert edges[0] == pytest.approx(301.3e-9 + 0.5e-9 - 80e-12)
+    assert release == pytest.approx(edges[0] + 2e-9)
+    train = edges[1:]
+    assert train[0] == pytest.approx(309.3e-9 - 80e-12)
+    before = train[train < 350e-9]
+    after = train[train >= 350e-9]
+    assert np.allclose(np.diff(before), 8e-9, rtol=0, atol=1e-15)
+    assert np.allclose(np.diff(after), 8e-9, rtol=0, atol=1e-15)
+    assert after[0] - before[-1] == pytest.approx(8.5e-9)
+    assert train[-1] < 400e-9
+
+
+@pytest.mark.parametrize("offset", [0.3e-9, -0.3e-9])
+def test_reference_offset_sets_the_first_error(offset):
+    fb = divider()
+    edges, _ = loop.reference_after(fb, 300e-9, 0.0, offset, 400e-9)
+    errors = fb[1:5] - edges[1:5]
+    assert np.allclose(errors, offset, rtol=0, atol=1e-15)
+
+
+def test_reference_needs_two_divider_edges_after_the_hold():
+    with pytest.raises(loop.measure.MeasureError):
+        loop.reference_after(divider(count=1), 300e-9, 0.0, 0.0, 400e-9)
+    with pytest.raises(loop.measure.MeasureError):
+        loop.reference_after([], 300e-9, 0.0, 0.0, 400e-9)
+
+
+def test_buffer_delay_pairs_each_edge_with_the_next_crossing():
+    assert loop.buffer_delay([10e-9, 18e-9], np.array([10.07e-9, 18.09e-9, 30e-9])) == pytest.approx(80e-12)
+    with pytest.raises(loop.measure.MeasureError):
+        loop.buffer_delay([10e-9], np.array([12e-9]))
+
+
+def test_trap_factor_slows_the_tank_by_the_known_amounts():
+    print("16 points", 1 - loop.trap_factor(1 / (16 * 3.125e9)))
+    assert 1 - loop.trap_factor(1 / (16 * 3.125e9)) == pytest.approx(0.0125, abs=0.001)
+    assert 1 - loop.trap_factor(1 / (50 * 3.125e9)) == pytest.approx(0.0013, abs=0.0002)
+
+
+def test_reference_source_is_high_for_half_a_period():
+    text = loop.reference_source(np.array([10e-9]), 1.8)
+    times = [float(word) for word in text.split() if word.endswith("e-08") or word.endswith("e-09")]
+    assert times[:4] == pytest.approx([9.95e-9, 10.05e-9, 13.95e-9, 14.05e-9])
+
+
+# Figures under their run
+
+def test_report_names_the_run_and_fails_a_failed_check(capsys):
+    assert loop.report("settling", "test", dict(residual_error_ps=3.25, count_errors=0),
+                       dict(settled_at_end=True))
+    assert not loop.report("settling", "test", dict(residual_error_ps=3.25), dict(settled_before_step=False))
+    lines = capsys.readouterr().out.splitlines()
+    print("\n".join(lines))
+    assert lines[0].startswith("loop: figures of the settling run")
+    assert "residual_error_ps = 3.2500" in lines
+    assert "count_errors = 0" in lines
+    assert lines[-1] == "loop: the settling run fails settled before step"
+
+
+# Pump steps on vcp
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_pump_kicks_add_the_steps_and_ignore_a_slow_drift(sign):
+    time = np.linspace(0, 100e-9, 100001)
+    edges = 5e-9 + 8e-9 * np.arange(10)
+    vcp = 0.9 - 2e5 * time
+    for edge in edges:
+        vcp += sign * 10e-3 * np.clip((time - edge) / 0.3e-9, 0, 1)
+    kicks = loop.pump_kicks(time, vcp, edges)
+    print(f"kicks {kicks * 1e3:.2f} mV")
+    assert kicks == pytest.approx(sign * 0.1 - 10 * 2e5 * 1.1e-9, abs=1e-6)

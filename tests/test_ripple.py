@@ -1,0 +1,171 @@
+"""Ripple jitter measurement tests"""
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+from measure import MeasureError  # noqa: E402
+from ripple import (dj_pp, expected_band, settled_swing, straddles, tie, tone_fit, tone_pp,  # noqa: E402
+                    window_edges)
+
+PERIOD = 320e-12
+
+
+def modulated_edges(amplitude, count=2000, ripple=10e6, phase=0.3, period=PERIOD):
+    index = np.arange(count)
+    ideal = 1e-9 + index * period
+    return ideal + amplitude * np.sin(2 * np.pi * ripple * ideal + phase)
+
+
+# tie and dj_pp
+
+def test_sine_phase_modulation_gives_twice_its_amplitude():
+    print("2 ps of sine phase modulation over whole ripple periods reads 4 ps peak to peak")
+    edges = modulated_edges(2e-12, count=625 * 2 + 1)
+    assert dj_pp(edges) == pytest.approx(4e-12, rel=0.02)
+
+
+def test_unequal_amplitudes_keep_their_order():
+    print("3 ps of modulation must read larger than 1 ps, in both orders")
+    small = dj_pp(modulated_edges(1e-12))
+    large = dj_pp(modulated_edges(3e-12))
+    assert large == pytest.approx(3 * small, rel=0.05)
+    assert dj_pp(modulated_edges(3e-12, phase=2.0)) > dj_pp(modulated_edges(1e-12, phase=2.0))
+
+
+def test_a_clean_clock_of_any_frequency_reads_zero():
+    print("an ideal clock 1% off the nominal period has no error against its own mean")
+    edges = 2e-9 + np.arange(1000) * PERIOD * 1.01
+    assert dj_pp(edges) < 1e-16
+
+
+def test_tie_removes_only_the_mean_frequency():
+    print("a step of 5 ps in the middle of the record stays in the error")
+    edges = 1e-9 + np.arange(400) * PERIOD
+    edges[200:] += 5e-12
+    errors = tie(edges)
+    assert np.ptp(errors) == pytest.approx(5e-12, rel=0.05)
+
+
+def test_missing_edge_fails():
+    print("a record with one edge dropped must fail")
+    edges = modulated_edges(1e-12)
+    with pytest.raises(MeasureError):
+        dj_pp(np.delete(edges, 500))
+
+
+def test_garbled_records_fail():
+    print("short, unsorted, non-finite or missing records must fail")
+    edges = modulated_edges(1e-12)
+    with pytest.raises(MeasureError):
+        dj_pp(edges[:50])
+    with pytest.raises(MeasureError):
+        dj_pp(edges[::-1])
+    garbled = edges.copy()
+    garbled[10] = np.nan
+    with pytest.raises(MeasureError):
+        dj_pp(garbled)
+    with pytest.raises(MeasureError):
+        dj_pp(None)
+    with pytest.raises(MeasureError):
+        tie([1e-9, 2e-9])
+
+
+# window_edges
+
+def test_window_keeps_edges_inside_the_span():
+    print("a 200 ns window out of a longer record keeps 625 edges of 320 ps")
+    edges = 1e-9 + np.arange(2000) * PERIOD
+    inside = window_edges(edges, 100e-9, 200e-9)
+    assert inside.size == 625
+    assert inside[0] >= 100e-9 and inside[-1] <= 300e-9
+
+
+def test_window_fails_when_the_record_stops_early():
+    print("a record that ends before the window does must fail")
+    edges = 1e-9 + np.arange(600) * PERIOD
+    with pytest.raises(MeasureError):
+        window_edges(edges, 100e-9, 200e-9)
+
+
+# settled_swing
+
+def test_settled_swing_reads_the_peak_and_rejects_growth():
+    print("a steady 0.5 V sine passes, one growing by 10% fails")
+    time = np.linspace(0, 200e-9, 200001)
+    steady = 0.5 * np.sin(2 * np.pi * 3.1e9 * time)
+    early, late = settled_swing(time, steady, 0, 200e-9)
+    assert early == pytest.approx(0.5, rel=0.01) and late == pytest.approx(0.5, rel=0.01)
+    growing = steady * (1 + 0.5 * time / 200e-9 * 0.2)
+    with pytest.raises(MeasureError):
+        settled_swing(time, growing, 0, 200e-9)
+
+
+# tone_pp
+
+def test_tone_reads_20_mv_under_switching_noise():
+    print("10 mV amplitude of 10 MHz under a 3 GHz tone reads 20 mV peak to peak")
+    time = np.linspace(0, 300e-9, 60001)
+    value = 1.8 + 0.01 * np.sin(2 * np.pi * 10e6 * time + 0.4) + 0.005 * np.sin(2 * np.pi * 3.1e9 * time)
+    assert tone_pp(time, value, 10e6, 50e-9, 250e-9) == pytest.approx(20e-3, rel=0.02)
+
+
+def test_tone_fails_on_a_garbled_waveform():
+    print("a waveform with too few points or a NaN must fail")
+    time = np.linspace(0, 300e-9, 601)
+    value = np.sin(2 * np.pi * 10e6 * time)
+    with pytest.raises(MeasureError):
+        tone_pp(time[:5], value[:5], 10e6, 0, 300e-9)
+    value[300] = np.nan
+    with pytest.raises(MeasureError):
+        tone_pp(time, value, 10e6, 0, 300e-9)
+
+
+# tone_fit
+
+def test_tone_fit_reads_a_drift_and_its_sign():
+    print("a 1 mV fall across the window under 2 mV of tone reads -1 mV of drift and 2 mV of tone")
+    time = np.linspace(0, 300e-9, 30001)
+    value = 0.9 + 1e-3 * np.sin(2 * np.pi * 10e6 * time) - 1e-3 * (time - 100e-9) / 100e-9
+    amplitude, drift = tone_fit(time, value, 10e6, 100e-9, 200e-9)
+    assert amplitude == pytest.approx(2e-3, rel=0.02)
+    assert drift == pytest.approx(-1e-3, rel=0.02)
+    _, rising = tone_fit(time, 1.8 - value, 10e6, 100e-9, 200e-9)
+    assert rising == pytest.approx(1e-3, rel=0.02)
+
+
+def test_tone_fit_of_a_settled_level_has_no_drift():
+    print("a pure tone on a flat level reads no drift")
+    time = np.linspace(0, 300e-9, 30001)
+    value = 0.9 + 2e-3 * np.cos(2 * np.pi * 10e6 * time)
+    assert abs(tone_fit(time, value, 10e6, 100e-9, 200e-9)[1]) < 1e-6
+
+
+# band candidates
+
+def test_expected_band_from_the_unit_count():
+    print("the oscillator bench maps put 3.125 GHz nearest band 11 at tt, 14 at ss and 4 at ff")
+    assert expected_band("tt") in (10, 11)
+    assert expected_band("ss") == 14
+    assert expected_band("ff") == 4
+    assert expected_band("ss_cold_hv") is None
+
+
+def test_straddle_needs_bands_on_both_sides_of_the_target():
+    print("candidates all below the target do not straddle it, unless the top band is among them")
+    assert straddles([9, 10, 11], [3.05e9, 3.10e9, 3.15e9])
+    assert straddles([11, 10, 9], [3.15e9, 3.10e9, 3.05e9])
+    assert not straddles([9, 10, 11], [3.00e9, 3.05e9, 3.10e9])
+    assert not straddles([9, 10, 11], [3.13e9, 3.15e9, 3.20e9])
+    assert straddles([13, 14, 15], [3.00e9, 3.05e9, 3.10e9])
+    assert straddles([0, 1, 2], [3.13e9, 3.15e9, 3.20e9])
+
+
+def test_straddle_rejects_a_garbled_map():
+    print("a map with a NaN or a missing band must fail")
+    with pytest.raises(MeasureError):
+        straddles([9, 10, 11], [3.05e9, np.nan, 3.15e9])
+    with pytest.raises(MeasureError):
+        straddles([9, 10, 11], [3.05e9, 3.15e9])
