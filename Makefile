@@ -65,7 +65,7 @@ lockwin: build
 
 # Redraw the plots from the recorded osc output and the last loop run
 plots:
-	$(PYTHON) benches/plots.py
+	$(PYTHON) benches/plots.py --loop build/signoff/melclk/spec/loop/tt --model build/signoff/melclk/spec/model/tt
 
 clean:
 	rm -rf build

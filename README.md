@@ -17,31 +17,65 @@ ref_in --> TSPC /2 --> clk_ctrl                     band, div_p, hold, park, icp
 
 ## Results
 
-This release closes the loop on first-cut transistors at the typical corner (tt, 1.8 V, 27 °C). Every figure below names the run that made it. "Schematic" means the transistor netlists of the xschem cells with estimated wire loads; nothing is drawn or extracted yet. The loop figures come from `signoff run signoff/melclk.toml` as `.ci/run` ran it in a clean clone, and the block figures from the short benches, whose output is kept under `runs/`.
+This release runs every row of the specification at tt, ss and ff on the transistor cells, with the control logic in SystemVerilog and the behavioural loop model. "Schematic" means the transistor netlists of the xschem cells with junction areas and estimated wire loads. Nothing is drawn or extracted yet, so the band bank is still its schematic, with its expected wiring estimated (15 fF a side on the bank buses and 1 fF a unit on each bottom plate). "Model" means the behavioural loop fitted to block runs at that corner. Unless a row says otherwise, the figures come from `signoff run signoff/melclk.toml` as `.ci/run` ran it in a clean clone (its run folders are `build/signoff/melclk/spec/BENCH/CORNER`), and the worst value at each corner is shown.
 
-| Figure | Value | Limit | Source | Run |
-| --- | --- | --- | --- | --- |
-| Phase error over the last 20 reference cycles after a 0.5 ns step (lock_tt) | 8.39 ps, met | at most 50 ps | schematic, whole loop | `loop` bench at tt |
-| Supply power in lock, N = 25 | 11.86 mW, met | at most 30 mW | schematic, whole loop | `loop` bench at tt |
-| Step response, model against transistors | 22.6%, not met | at most 20% | schematic and model | `loop` bench at tt |
-| CPU time of the loop bench | 47.7 min, over the target | 20 min target | | `loop` bench at tt |
-| Band map, lowest and highest frequency | 2.790 to 3.364 GHz | covers 3.0 to 3.125 GHz | schematic, bank not extracted | `make osc` at tt |
-| Worst overlap of adjacent bands | 0.74 of a band's range | at least 0.25 | schematic, bank not extracted | `make osc` at tt |
-| Fine range | 4.21 band steps | at least 4.5 (design review DR-3) | schematic | `make osc` at tt |
-| Oscillator gain at mid-rail | 137 MHz/V | about 110 MHz/V | schematic | `make osc` at tt |
-| Pump reference current times R1 | 0.2825 V (25.1 µA, 11.26 kΩ) | tracks the supply only (DR-1) | schematic | `make bias` at tt |
-| Lock window, 1.5 ns and 200 ps pulses | flagged and ignored, threshold 0.55 ns | flag a pulse over 1 ns | schematic | `make lockwin` at tt |
-| Divider ratios | 24.00 and 25.00 | 24 and 25 | schematic | `make divider` at tt |
+| Row | Limit | tt | ss | ff | Source | Bench |
+| --- | --- | --- | --- | --- | --- | --- |
+| range_low, lowest frequency | at most 3.0 GHz | 2.6336, met | 2.4638, met | 2.8399, met | schematic, bank not extracted | `osc` |
+| range_high, highest frequency | at least 3.125 GHz | 3.5151, met | 3.3018, met | 3.7701, met | schematic, bank not extracted | `osc` |
+| band_overlap | at least 0.25 of a band's range | 0.787, met | 0.765, met | 0.801, met | schematic, bank not extracted | `osc` |
+| common_mode (project row), cm to differential ratio | at most 0.15 | 0.0744, met | 0.0723, met | 0.0804, met | schematic | `osc` |
+| lock_time, cold start with band search | at most 20 µs | 14.24, met | 14.37, met | 14.62, met | model | `model` |
+| bandwidth, every lock point and pump setting | 1.0 to 3.0 MHz | 1.36 to 2.57, met | 1.48 to 3.18, not met | 1.21 to 2.83, met | model | `model` |
+| phase_margin, every lock point and pump setting | at least 55° | 62.4, met | 54.5, not met | 59.9, met | model | `model` |
+| jitter, 10 kHz to 40 MHz | at most 1.5 ps rms (stretch 1.2) | 0.43, met | 0.64, met | 0.34, met | estimate from simulated sensitivities and device noise | `model` |
+| ref_spur, 10 mismatch samples | at most -40 dBc | -86.5, met | -81.4, met | -83.3, met | schematic, with a Verilog-A oscillator of the measured gain | `pfdcp` |
+| static_phase_error, 10 mismatch samples | at most 30 ps | 23.9, met | 21.9, met | 17.5, met | schematic, with a Verilog-A oscillator of the measured gain | `pfdcp` |
+| ripple_jitter, 20 mV of 10 MHz on vdd | at most 5 ps peak-to-peak | 6.50, not met | 8.92, not met | 4.55, met | schematic, open loop | `ripple` |
+| power in lock, N = 25 | at most 30 mW | 15.73, met | | | schematic, whole loop | `loop` |
+| lock_tt, phase error over the last 20 cycles after a 0.5 ns step | at most 50 ps | 30.68, met | | | schematic, whole loop | `loop` |
+| lock, the same at every corner | at most 50 ps | 30.68, met | 5.63, met | not judged (8.67 when the settled check before the step fails) | tt whole loop, ss and ff settling run of the two-run form | `loop` |
+| model_agreement, step response | at most 20% | 21.2, not met | 11.85, met | not judged (10.54) | schematic against model | `loop` |
+| divider_count (project row), cycles not counting N | 0 | 0, met | 0, met | not judged | schematic, whole loop (tt) and ten-cycle run (ss, ff) | `loop` |
+| correction_sign (project row) | 1 | 1, met | 1, met | not judged | schematic, whole loop (tt) and ten-cycle run (ss, ff) | `loop` |
+| logic_bench, failed checks | 0 | 0, met | | | RTL in Verilator around the logic bench's model | `logic` |
+| logic_reset, unknown outputs after reset | 0 | 0, met | | | RTL in Icarus | `logic` |
+| logic_setup_slack, logic_hold_slack, logic_route | no negative slack, no violation | not run | | | the OpenROAD flow is not built | |
 
-The transistor loop overshoots more than the behavioural model after the step (below), which is why the model agreement is not met yet. At ss the loop bench stops because its top band reaches only 3.10 GHz in the bench's coarse-step oscillator run, and at ff the operating point of the whole loop does not converge within the bench's hour. Those corners, and every other row of the specification, are open and listed with their reasons in `signoff/pending`.
+Block figures from the same runs and from the block benches:
 
-That `.ci/run` took 62 minutes of wall time on 8 cores, most of it the loop bench at tt and the hour that ff spent before its time limit.
+| Figure | tt | ss | ff | Budget | Source, run |
+| --- | --- | --- | --- | --- | --- |
+| Band 0 and band 15 at mid-rail | 2.7302, 3.3581 GHz | 2.5366, 3.1592 GHz | 2.9737, 3.6212 GHz | half a band beyond 3.0 and 3.125 GHz at ss and ff | schematic, `osc` |
+| Fine range | 5.57 band steps | 4.99 | 5.87 | at least 4.5 | schematic, `osc` |
+| Reach below and above mid-rail | 2.96, 2.59 steps | 2.49, 2.40 | 3.70, 2.13 | | schematic, `osc` |
+| Gain at mid-rail, and its spread over the middle 75% of the window | 209.9 MHz/V, 1.27:1 | 226.4, 1.16:1 | 192.3, 1.86:1 (over) | within 1.5:1 | schematic, `osc` |
+| Start-up of band 0 and band 15 | 130, 87 ns | 234, 106 ns | 90, 67 ns | at most 0.3 µs at ss | schematic, `osc` |
+| Smallest swing, core and bias power | 0.539 V, 7.26 mW | 0.351 V, 7.23 mW | 0.634 V, 7.38 mW | | schematic, `osc` |
+| Icp·R1 against tt | 0.1880 V | -4.0% | +4.4% | within ±10% | schematic, `runs/bias-*.txt` |
+| Buffer delay supply sensitivity, rise and fall | -59.6, -24.3 ps/V | -66.5, -23.6 | -52.3, -25.7 | at most 100 ps/V | schematic, `runs/buffer-*.txt` |
+| Buffer duty from 0.5 to 2.4 V of input | 0.518 to 0.523 | 0.511 to 0.517 | 0.514 to 0.518 | 45 to 55% | schematic, `runs/buffer-*.txt` |
+| Up current moved by one 0.5 ns dn pulse over 2 µs | -0.019% | -0.019% | -0.021% | less than 0.5% | schematic, `runs/pfdcp-block-*.txt` |
+| Pump up and dn match over 0.3 V to VDD - 0.3 V, both on | 1.95% | 1.37% | -1.43% | at most 2% | schematic, `runs/pfdcp-block-*.txt` |
+| Replica servo settled after en | 219 ns | 269 ns | 168 ns | | schematic, `runs/pfdcp-block-*.txt` |
+| Lock window threshold | 0.55 ns | 0.90 ns | 0.35 ns | flags 1.5 ns, ignores 200 ps | schematic, `runs/lockwin-*.txt` |
+| First divider cell, highest input | | 3.6 GHz in both moduli | | at least 3.6 GHz at ss | schematic, `runs/divider-ss.txt` |
+
+The loop bench takes its band and preset from the oscillator's tuning map at 50 points a cycle. The whole transistor loop at tt runs at 16 points a cycle, which slows the simulated tank by 1.00% against that map (`oscillator_offset_pct` of the `loop` bench at tt), so its preset is trimmed on the loop deck with the pump held. At ss and ff the bench uses the specification's two-run form: a settling run with the behavioural oscillator and dividers fitted at that corner and the bias, detector, pump and filter on transistors, and ten reference cycles of the whole transistor loop at 50 points a cycle started with the divider 300 ps late, which print the divider count of every cycle and the sign of the pump's correction. `make loop-forms` runs both forms at tt. Its last recorded run (`runs/loop-forms-tt.txt`) was on the cells of the day before the final oscillator change, with the step at 0.7 µs, and was stopped during its ten-cycle part. Its two forms agree to 26.4% on the step response, against 18.8% for the whole loop and the model and 9.4% for the settling run and the model.
+
+The open rows and items, each with its best figure, are in `signoff/pending`. The oscillator's supply pushing (about 67 MHz/V at tt, from the varactor bias string and the bias cell, `runs/pushing-attempts.txt`) holds ripple_jitter. At ss the top band's gain near its N = 25 lock point (about 347 MHz/V) pushes pump setting 3 to 3.18 MHz of bandwidth and 54.5° of phase margin. At tt the transistor loop overshoots the model by 21.2% of the step. An earlier run on the same cells gave 17.0% with a preset 0.4 mV lower, so the agreement is sensitive to the preset and the row stays open. At ff the loop's settling run moves 6.6 ps between the two windows before the step, so the bench fails its settled check there and lock, model_agreement, divider_count and correction_sign are not judged at ff.
+
+The three planted faults of `signoff/melclk.toml` are the bank's MSB units drawn too large (aimed at band_overlap), the filter's R1 drawn at half its length (aimed at phase_margin in the `model` bench) and lock detection that ignores phase_wide (aimed at logic_bench). In the clean-clone run only the logic fault was judged caught. The bank fault cuts band_overlap to 0.089 at tt, but with it the oscillator stops starting within the `osc` bench's 720 ns at ss, and a crash is no catch. The filter fault moves phase_margin to 46.3° at tt, but the row already misses at ss, so it cannot be judged. Both stand in `signoff/pending`. The fault runs took 1137 s of wall time.
+
+`.ci/run` in a clean clone with an empty HOME, at the commit before this README, took 73 minutes of wall time and 283 CPU minutes on 8 cores, and ended with SIGNOFF FAIL on the two faults above, which are now listed in `signoff/pending`. The spec check took 3186 s of wall time. The CPU time is over the 180 minutes that a 2-core machine allows within CI's two hours. The loop bench is most of it (40.7 CPU minutes at tt, 21.9 at ss and about 28 at ff), followed by the `model` bench (9 to 11 a corner, run twice with its fault), the `ripple` bench (about 12 a corner) and the 30 mismatch samples of `pfdcp` (about 1.5 each).
 
 ![Phase error of the transistor loop and the behavioural model around the 0.5 ns step](doc/plots/lock.png)
 
 ![Tuning curves of the 16 bands at tt](doc/plots/tuning.png)
 
-Both plots are generated by `benches/plots.py` (`make plots`): the lock plot from the `loop` bench's run folder, the tuning curves from `runs/osc-tt.txt`.
+![Phase noise by source at tt, an estimate from simulated sensitivities and device noise](doc/plots/phase_noise.png)
+
+The plots are generated by `benches/plots.py` (`make plots`): the lock plot from the `loop` bench's tt run folder, the tuning curves from `runs/osc-tt.txt`, and the phase noise from the `model` bench's tt run folder.
 
 ## Using it
 
@@ -54,16 +88,35 @@ make test   # unit tests, then signoff run on every configuration in signoff/
 
 `make` ends with the `loop` bench at tt through `signoff sim`, which prints the lock figures. `make test` runs the unit tests under `tests/` and `signoff run signoff/melclk.toml`. `.ci/run` installs the packages that these need and calls `make test`.
 
-The short benches of the blocks run one at a time at tt and record their output under `runs/`:
+The row benches of `signoff/melclk.toml` run at tt, ss and ff (`signoff sim signoff/melclk.toml BENCH --corner X` runs one):
+
+| Bench | What it runs | Rows |
+| --- | --- | --- |
+| `osc` | oscillator over 16 bands and the pump window on transistors at 50 or more points a cycle, started through en | range_low, range_high, band_overlap, common_mode; also fine range, reach, end bands, gain, start-up of the lowest and highest band, swing, power |
+| `pfdcp` | detector, pump and filter on transistors around a Verilog-A oscillator with the gain measured at that corner, 10 mismatch samples | ref_spur, static_phase_error |
+| `ripple` | open-loop oscillator and buffer on transistors, 20 mV peak-to-peak of 10 MHz on vdd, vctrl held through the filter, 200 points a cycle | ripple_jitter |
+| `model` | block runs at the corner, then the behavioural loop with melclk_ctrl in Verilator, and the jitter estimate term by term | lock_time, bandwidth, phase_margin, jitter |
+| `loop` | whole transistor loop at tt, the two-run form at ss and ff, and the comparison with the model | lock_tt, lock, model_agreement, power, divider_count, correction_sign |
+| `logic` | control logic around a SystemVerilog model of the analog part with the band maps of every corner, and the Icarus reset test | logic_bench, logic_reset |
+
+The block benches run one at a time at tt and record their output under `runs/`:
 
 | Target | Bench | Prints |
 | --- | --- | --- |
-| `make osc` | oscillator over 16 bands and the pump window, started through en | band map, overlap, reach either side of mid-rail, end bands at mid-rail, gain, swing, start-up, power, common-mode ratio |
+| `make osc` | the `osc` bench outside signoff | as above |
 | `make bias` | bias cell | tail and pump reference currents, Icp·R1, start-up |
 | `make lockwin` | lock window | flag for 1.5 ns and 200 ps pulses |
-| `make pfdcp` | detector, pump, lock window and filter | pump currents and match, leakage, reset delay, skew, transfer, park settling, filter impedance |
+| `make pfdcp` | detector, pump, lock window and filter | pump currents and match over the window, servo start and its shift after one dn pulse, leakage, reset delay, skew, transfer, park settling, filter impedance |
+| `make pfdcp-corners` | the same at ss and ff | as above |
 | `make divider` | buffer and divider chain | ratios, duty, power, highest input frequency of the first cell |
-| `make buffer` | buffer | duty, delay and its supply sensitivity |
+| `make buffer` | buffer at 3.125 GHz | duty at 0.5, 1.4 and 2.4 V of input, both edges' delay and supply sensitivity, power |
+| `make ripple` | the `ripple` bench at tt | dj_pp_ps, the tank's own share, the ripple on vctrl |
+| `make logic` | the `logic` bench | failures, reset_unknowns |
+| `make bandmaps` | rewrites the logic bench's band maps (`tests/cases/bandmap-*.txt`) from `runs/osc-*.txt` | |
+| `make loop-forms` | both loop forms at tt | both forms' figures |
+| `make drift` | the model warmed from -40 to 125 °C at 1.71 V with the ff map, N = 24 (design review DR-6) | lock through the ramp |
+
+Set `MELCLK_CORNER=ss` or `ff` to run a block bench at another corner.
 
 ## Ports of melclk_analog
 
@@ -85,9 +138,23 @@ The short benches of the blocks run one at a time at tt and record their output 
 
 The band search holds the pump off and parks the filter at mid-rail together. They are separate pins so that the loop bench can hold the pump off at a preset vctrl.
 
+## Control logic
+
+`rtl/melclk_ctrl.sv` runs on clk_ctrl (62.5 MHz) and connects by name to the pins of melclk_analog. After reset en is low and the loop is held and parked. Write CTRL with enable set to start: the sequencer waits 1 µs for the bias and oscillator, runs the band search with vctrl parked at mid-rail, then acquires and confirms lock. The search counts both edges of fb_div2 over 256 reference cycles for each of four binary decisions and one comparison with the neighbouring band. Lock needs the running count error within ±1 and no phase_wide for 256 reference cycles. A watchdog on fb_div2 drops lock and parks the loop after 32 fb_div2 cycles without clk_ctrl, and the search runs again when the reference returns.
+
+| Address | Register | Fields (reset) |
+| --- | --- | --- |
+| 0x0 | CTRL | bit 0 enable (0), bit 1 band_override (0), bit 2 auto_recal (1), bit 3 restart (self-clearing) |
+| 0x1 | DIV | N, 5 bits (24); only 24 and 25 are accepted, any other write answers pslverr and changes nothing; a write restarts calibration |
+| 0x2 | BAND | override band (write), active band (read) |
+| 0x3 | PUMP | icp_sel, 2 bits (2, 200 µA) |
+| 0x4 | STATUS | bit 0 lock, bit 1 loss_of_lock (sticky, write 1 to clear), bit 2 cal_done, bit 3 cal_fail, bit 4 ref_lost |
+
+The register port is APB3 on pclk with an 8-bit data bus and the register index in paddr[2:0], and its fields cross into clk_ctrl through two-flop synchronisers, so a status read completes without a reference. Reset (rst_n) is asynchronous and active low, with a synchronised release in each clock domain.
+
 ## Sign-off
 
-The project needs `signoff`, the sign-off tool installed on these machines. Its configuration is `signoff/melclk.toml`, which includes the locked limits in `signoff/melclk.limits.toml`. Of its verdicts only the last line SIGNOFF PASS is signed off. While rows are open the run ends SIGNOFF OPEN, and `signoff/pending` says why each is open.
+The project needs `signoff`, the sign-off tool installed on these machines, and ngspice, xschem, OpenVAF, Verilator, Icarus Verilog and Yosys. Its configuration is `signoff/melclk.toml`, which includes the locked limits in `signoff/melclk.limits.toml`. Of its verdicts only the last line SIGNOFF PASS is signed off. While rows are open the run ends SIGNOFF OPEN, and `signoff/pending` says why each is open.
 
 ## Layout of the tree
 
@@ -96,9 +163,11 @@ The project needs `signoff`, the sign-off tool installed on these machines. Its 
 | `xschem/` | leaf cells |
 | `spice/` | the levels above: `vco`, `divider`, `melclk_analog` |
 | `models/` | the coil |
-| `model/` | the behavioural loop (Verilog-A oscillator and filter, XSPICE detector and pump) and its linear model |
+| `rtl/` | the control logic, one module a file |
+| `tb/` | the logic testbenches and the band-map generator |
+| `model/` | the behavioural loop (Verilog-A oscillator and filter, XSPICE detector and pump, the logic through d_cosim), its linear model and the jitter estimate |
 | `benches/` | benches and their measurements |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
-| `tests/` | unit tests |
+| `tests/` | unit tests, their cases and the planted faults |
 | `doc/` | design review and the notes on design failures |
 | `runs/` | recorded bench output |
