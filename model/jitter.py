@@ -276,19 +276,24 @@ def band_pins(band):
     return {f"b{bit}": (band >> bit) & 1 for bit in range(4)}
 
 
-def isf_deck(folder, vdd, band, vctrl, times):
-    """Return the oscillator deck with its loads and the differential charge kicks."""
-    fine = 1 / (POINTS_PER_CYCLE * NOMINAL_FREQUENCY * 1.15)
-    stop = times[-1] + 6e-9
-    deck = melbench.preamble(folder, "melclk jitter: oscillator impulse sensitivity")
-    deck += f"vdd vdd vss {vdd}\nvss vss 0 0\n"
-    deck += f"ven en_src vss pwl(0 0 5n 0 5.1n {vdd})\nren en_src en 1k\n"
+def oscillator_fixture(folder, title, vdd, enable, band, vctrl):
+    """Return a deck head with the bias, the oscillator at a band and vctrl, and the buffer with its loads."""
+    deck = melbench.preamble(folder, title)
+    deck += f"vdd vdd vss {vdd}\nvss vss 0 0\nven en_src vss {enable}\nren en_src en 1k\n"
     deck += pin_sources(band_pins(band), vdd)
     deck += f"vctrl vctrl_src vss {vctrl:.5f}\nrctrl vctrl_src vctrl 1k\ncctrl vctrl vss 2p\n"
     deck += "xbias en itail icp vdd vss bias\nricp icp vss 10k\n"
     deck += "xvco gp gn vctrl b0 b1 b2 b3 itail vdd vss vco\n"
     deck += "xbuf gp gn clk_out clkd vdd vss cml2cmos\ncw_gp gp vss 8f\ncw_gn gn vss 8f\n"
-    deck += BUFFER_LOAD_ESTIMATE
+    return deck + BUFFER_LOAD_ESTIMATE
+
+
+def isf_deck(folder, vdd, band, vctrl, times):
+    """Return the oscillator deck with its loads and the differential charge kicks."""
+    fine = 1 / (POINTS_PER_CYCLE * NOMINAL_FREQUENCY * 1.15)
+    stop = times[-1] + 6e-9
+    enable = f"pwl(0 0 5n 0 5.1n {vdd})"
+    deck = oscillator_fixture(folder, "melclk jitter: oscillator impulse sensitivity", vdd, enable, band, vctrl)
     deck += f"ikick gn gp pwl({kick_source(times, KICK_CHARGE)})\n"
 
     # Keep coarse steps through start-up and fine ones over the kicks
@@ -348,14 +353,7 @@ def analyse_isf(path, times):
 
 def oscillator_noise_deck(folder, vdd, band, vctrl, bias, freq, carrier):
     """Return the deck of the oscillator held at each bias point, with .noise of the tank current."""
-    deck = melbench.preamble(folder, "melclk jitter: oscillator noise at its bias points")
-    deck += f"vdd vdd vss {vdd}\nvss vss 0 0\nven en_src vss {vdd}\nren en_src en 1k\n"
-    deck += pin_sources(band_pins(band), vdd)
-    deck += f"vctrl vctrl_src vss {vctrl:.5f}\nrctrl vctrl_src vctrl 1k\ncctrl vctrl vss 2p\n"
-    deck += "xbias en itail icp vdd vss bias\nricp icp vss 10k\n"
-    deck += "xvco gp gn vctrl b0 b1 b2 b3 itail vdd vss vco\n"
-    deck += "xbuf gp gn clk_out clkd vdd vss cml2cmos\ncw_gp gp vss 8f\ncw_gn gn vss 8f\n"
-    deck += BUFFER_LOAD_ESTIMATE
+    deck = oscillator_fixture(folder, "melclk jitter: oscillator noise at its bias points", vdd, vdd, band, vctrl)
 
     # Sense the differential short-circuit current into the held tank nodes
     deck += f"vholdp gp vss dc {bias[0][0]:.6f} ac 1\nvholdn gn vss {bias[0][1]:.6f}\n"
