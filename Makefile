@@ -107,3 +107,9 @@ pfdcp-corners: build
 	set -o pipefail; for corner in ss ff; do \
 	  MELCLK_CORNER=$$corner $(PYTHON) benches/pfdcp.py cp servo win lpf 2>&1 | tee runs/pfdcp-block-$$corner.txt && \
 	  MELCLK_CORNER=$$corner $(PYTHON) benches/pfdcp.py win 2>&1 | tee runs/lockwin-$$corner.txt || exit 1; done
+
+# Run each block bench once at the four corner crossings and record them as runs/crossings-*.txt
+.PHONY: crossings
+crossings: build
+	@mkdir -p runs
+	$(PYTHON) benches/crossings.py

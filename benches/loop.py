@@ -21,11 +21,13 @@ TARGET = N * FREF
 PUMP_SELECT = 2
 EN_AT = 1e-9
 HOLD_OFF = 0.3e-6
-STEP_AT = 0.9e-6
+STEP_AT = 0.7e-6
 STEP = 0.5e-9
 STOP = STEP_AT + 2.0e-6
 WINDOW = 20
 SETTLE_TOLERANCE = 5e-12
+HELD_TOLERANCE = 0.5e-3
+HELD_TRIALS = 3
 WHOLE_LOOP_CORNERS = ("tt",)
 
 # The whole loop runs at 16 points a cycle, which slows the simulated tank by about 1.3%, so its
@@ -39,8 +41,12 @@ TRIMS = 4
 FREQUENCY_TOLERANCE = 0.5e6
 AVERAGE_SPAN = 20e-9
 LOOK_AHEAD = 20e-9
-TEN_HOLD = HOLD_OFF
+PRIME = 0.5e-9
+PARKED = 1.0
+PREDICTION_TOLERANCE = 20e-12
 TEN_CYCLES = 10
+INPUT_STEP_AT = 500e-9
+INPUT_SPAN = 100e-9
 TEN_OFFSET = 0.3e-9
 OUTPUT_LOAD = "xload clk_out vss vss vdd vdd clk_out_load sky130_fd_sc_hd__clkbuf_16\ncload clk_out vss 100f\n"
 
@@ -151,6 +157,43 @@ def filter_values(folder, vdd):
     return measure.fit_filter(freq, data[:, 1] + 1j * data[:, 2], vcp_impedance=data[:, 4] + 1j * data[:, 5])
 
 
+def control_input(folder, vdd, band, vctrl, step=0.05, max_step=None):
+    """Return the oscillator's control input as seen from vctrl: dict c (F), tau (s), leak (A).
+
+    The oscillator runs with its buffer and divider, started through en, with vctrl on a source
+    that steps by step at INPUT_STEP_AT; the charge that the input takes after the step gives c
+    and tau, and the source's current before it the DC current that the input draws.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    max_step = FINE_STEP if max_step is None else max_step
+    deck = melbench.preamble(folder, "melclk loop bench: oscillator control input")
+    deck += f"vdd vdd vss {vdd}\nvss vss 0 0\n"
+    pins = {f"b{index}": bit for index, bit in enumerate(bits(band, 4))}
+    pins.update({f"p{index}": bit for index, bit in enumerate(bits(N - 16, 4))})
+    deck += static_inputs(pins, vdd) + enable_input(vdd)
+    deck += """xbias en itail icp vdd vss bias
+ricp icp vss 5k
+xvco gp gn vctrl b0 b1 b2 b3 itail vdd vss vco
+xbuf gp gn clk_out clkd vdd vss cml2cmos
+xdiv clkd p0 p1 p2 p3 fb fb_div2 vdd vss divider
+cw_gp gp vss 8f
+cw_gn gn vss 8f
+cw_clkd clkd vss 10f
+cw_fb fb vss 15f
+cw_vctrl vctrl vss 20f
+""" + OUTPUT_LOAD
+    edge = INPUT_STEP_AT + 100e-12
+    deck += f"vctl vctrl vss pwl(0 {vctrl} {INPUT_STEP_AT:.4e} {vctrl} {edge:.4e} {vctrl + step})\n"
+    deck += "".join(f".ic v({pin})={vdd * level:.6f}\n" for pin, level in pins.items()) + ".ic v(en)=0\n"
+    deck += OPTIONS + f".tran 10p {INPUT_STEP_AT + INPUT_SPAN:.4e} 0 {max_step:.4e} uic\n"
+    deck += ".control\nsave i(vctl)\nrun\nwrdata input.txt i(vctl)\n.endc\n.end\n"
+    melbench.run(deck, folder, "input")
+    table = melbench.read_table(folder / "input.txt", ["current"])
+    c, tau, leak = measure.control_input(table["time"], -table["current"], INPUT_STEP_AT, step, INPUT_SPAN)
+    return dict(c=c, tau=tau, leak=leak)
+
+
 def trap_factor(step, frequency=TARGET):
     """Return the factor by which trap integration at a given step slows an LC tank."""
     x = np.pi * step * frequency
@@ -205,23 +248,33 @@ def pump_kicks(time_axis, vcp, ref_edges, before=0.1e-9, after=1.0e-9):
     return float(np.sum(np.interp(ref_edges + after, time_axis, vcp) - np.interp(ref_edges - before, time_axis, vcp)))
 
 
-def repeated(fb_seen, fb_held, first_reference, run):
-    """Fail unless a run repeats its held run's divider edges up to its first reference edge."""
-    held = fb_held[fb_held < first_reference]
-    seen = fb_seen[fb_seen < first_reference]
-    if held.size < 2 or seen.size != held.size:
-        raise melbench.BenchError(f"{run} run: {seen.size} divider edges before the reference, "
-                                  f"the held run had {held.size}")
-    moved = float(np.max(np.abs(seen - held)))
-    print(f"loop: {run} run repeats the held run's divider edges within {moved * 1e12:.3f} ps", flush=True)
-    if moved > 1e-12:
-        raise melbench.BenchError(f"{run} run left the held run's start by {moved * 1e12:.1f} ps")
+def predict_edges(fb_edges, after, count=2, span=4):
+    """Return the next count divider edges later than after, extrapolated from the last span periods.
+
+    The pump is held while they are predicted, so the divider runs at a constant period.
+    """
+    edges = measure.edge_times(fb_edges, "divider edges")
+    if edges.size < span + 1:
+        raise measure.MeasureError(f"{edges.size} divider edges, {span + 1} needed to extrapolate")
+    period = float(np.mean(np.diff(edges[-span - 1:])))
+    first = edges[-1] + period * max(1, int(np.floor((after - edges[-1]) / period)) + 1)
+    return first + period * np.arange(count)
 
 
-# Whole transistor loop
+# Whole transistor loop, one interactive run from the held start to the end
 
-def loop_deck(folder, vdd, band, vlock, edges, stop, release, vectors, max_step):
-    """Return the whole transistor loop deck, started through en from preset voltages."""
+def pulse(vdd, start, width, period, low=0.0, high=None, edge=100e-12):
+    """Return the parameter vector of a pulse source whose edge is centred on start."""
+    high = vdd if high is None else high
+    return f"[ {low} {high} {start - edge / 2:.12e} {edge:.3e} {edge:.3e} {width - edge:.12e} {period:.12e} ]"
+
+
+def loop_deck(folder, vdd, band, vlock, stop, max_step):
+    """Return the whole transistor loop deck, started through en from preset voltages.
+
+    The hold, the first reference edge and the reference train are pulse sources parked
+    beyond the run, which the bench moves once it has seen the divider's phase.
+    """
     deck = melbench.preamble(folder, "melclk loop bench: transistor loop")
     deck += f"vdd vdd vss {vdd}\nvss vss 0 0\n"
     pins = {"park": 0, "win_clr": 0, "sel0": PUMP_SELECT & 1, "sel1": PUMP_SELECT >> 1}
@@ -229,8 +282,11 @@ def loop_deck(folder, vdd, band, vlock, edges, stop, release, vectors, max_step)
     pins.update({f"p{index}": bit for index, bit in enumerate(bits(N - 16, 4))})
     deck += static_inputs(pins, vdd)
     deck += enable_input(vdd)
-    deck += hold_input(vdd, release)
-    deck += reference_source(edges, vdd)
+    deck += f"vhold set_hold vss pulse({pulse(vdd, PARKED, PARKED, 2 * PARKED, low=vdd, high=0.0, edge=50e-12)[2:-2]})\n"
+    deck += "rset_hold set_hold hold 1k\n"
+    deck += f"vprime refprime vss pulse({pulse(vdd, PARKED, PERIOD / 2, 2 * PARKED)[2:-2]})\n"
+    deck += f"vtrain refsrc refprime pulse({pulse(vdd, PARKED, PERIOD / 2, PERIOD)[2:-2]})\n"
+    deck += "rref refsrc ref_in 50\n"
     deck += ("xana vdd vss ref_in clk_out clk_ctrl fb_div2 phase_wide b0 b1 b2 b3 p0 p1 p2 p3"
              " hold park sel0 sel1 en win_clr melclk_analog\n")
     deck += OUTPUT_LOAD
@@ -239,35 +295,76 @@ def loop_deck(folder, vdd, band, vlock, edges, stop, release, vectors, max_step)
     levels = {pin: vdd * level for pin, level in pins.items()}
     levels.update({"hold": vdd, "en": 0.0, "xana.vctrl": vlock, "xana.vcp": vlock, "xana.xlpf.vc1": vlock})
     deck += "".join(f".ic v({node})={value:.6f}\n" for node, value in levels.items())
-    deck += OPTIONS + f".tran 10p {stop:.6e} 0 {max_step:.4e} uic\n"
-    deck += f".control\nsave {' '.join(vectors)}\nrun\nwrdata loop.txt {' '.join(vectors)}\n.endc\n.end\n"
+    deck += OPTIONS + f".tran 10p {stop:.6e} 0 {max_step:.4e} uic\n.end\n"
     return deck
 
 
-def held_run(folder, vdd, band, vlock, hold_off, max_step, name):
-    """Run the loop with the pump held and no reference until hold_off, then one probe reference
-    edge, and return the oscillator's frequency before hold_off, the divider edges and the
-    reference buffer's delay."""
-    probe = hold_off + LOOK_AHEAD - 2e-9
-    vectors = ["v(xana.refb)", "v(xana.fb)", "v(xana.clkd)"]
-    deck = loop_deck(folder, vdd, band, vlock, [probe], hold_off + LOOK_AHEAD, 1.0, vectors, max_step)
-    melbench.run(deck, folder, name)
-    table = melbench.read_table(folder / "loop.txt", ["ref", "fb", "clkd"])
+HELD_VECTORS = ["v(xana.refb)", "v(xana.fb)", "v(xana.clkd)"]
+
+
+def held_start(folder, vdd, band, vlock, stop, max_step, vectors, name):
+    """Start the loop run and run it with the pump held and no reference to HOLD_OFF.
+
+    Return the session, the oscillator's frequency at the end of the hold and the divider edges.
+    """
+    session = melbench.Session(loop_deck(folder, vdd, band, vlock, stop, max_step), folder, name)
+    session.save(vectors)
+    session.run_until(HOLD_OFF, first=True)
+    table = session.table("held.txt", HELD_VECTORS, ["ref", "fb", "clkd"])
     clock = measure.crossings(table["time"], table["clkd"], vdd / 2)
-    late = clock[(clock > hold_off - AVERAGE_SPAN) & (clock <= hold_off)]
+    late = clock[(clock > HOLD_OFF - AVERAGE_SPAN) & (clock <= HOLD_OFF)]
     if late.size < 20:
+        session.close()
         raise melbench.BenchError(f"{name}: the oscillator gave {late.size} cycles at the end of the hold")
     frequency = (late.size - 1) / (late[-1] - late[0])
-    fb_edges = measure.crossings(table["time"], table["fb"], vdd / 2)
-    fb_edges = fb_edges[fb_edges < probe]
-    delay = buffer_delay([probe], measure.crossings(table["time"], table["ref"], vdd / 2))
-    return frequency, fb_edges, delay
+    return session, frequency, measure.crossings(table["time"], table["fb"], vdd / 2)
 
 
-def trim(folder, vdd, band, levels, curve):
-    """Trim the preset on the held loop deck until the oscillator runs at the target at the release.
+def join_reference(session, vdd, fb_edges, offset, stop, step_at=None, step=0.0):
+    """Release the held loop onto the reference and run it to stop.
+
+    The detector holds a dn state from the divider edges that came while the reference was
+    withheld, so the first reference edge comes PRIME after the next divider edge to clear it with
+    the pump still held; its passage through the reference buffer gives the buffer's delay. The
+    train that follows reaches the detector offset before the divider's edges, and its edges from
+    step_at on come step later. Return the reference source's edges and the release time.
+    """
+    predicted = predict_edges(fb_edges, HOLD_OFF + 1e-9)
+    first = predicted[0] + PRIME
+    release = first + 2e-9
+    session.send(f"alter @vprime[pulse] = {pulse(vdd, first, PERIOD / 2, 2 * PARKED)}",
+                 f"alter @vhold[pulse] = {pulse(vdd, release + 25e-12, PARKED, 2 * PARKED, low=vdd, high=0.0, edge=50e-12)}")
+    session.run_until(first + 1e-9)
+    table = session.table("joined.txt", HELD_VECTORS, ["ref", "fb", "clkd"])
+    delay = buffer_delay([first], measure.crossings(table["time"], table["ref"], vdd / 2))
+    seen = measure.crossings(table["time"], table["fb"], vdd / 2)
+    seen = seen[seen > HOLD_OFF + 1e-9]
+    if seen.size < 1 or abs(seen[0] - predicted[0]) > PREDICTION_TOLERANCE:
+        session.close()
+        raise melbench.BenchError("the divider left its predicted edge after the hold by "
+                                  f"{(seen[0] - predicted[0]) * 1e12 if seen.size else float('nan'):.2f} ps")
+    print(f"loop: divider edge after the hold {(seen[0] - predicted[0]) * 1e12:+.3f} ps from its prediction, "
+          f"reference buffer {delay * 1e12:.1f} ps", flush=True)
+
+    # Place the train on the held divider's period, and delay it at the step between two edges
+    period = predicted[1] - predicted[0]
+    start = seen[0] + period - delay - offset
+    train = start + PERIOD * np.arange(int((stop - start) / PERIOD) + 1)
+    session.send(f"alter @vtrain[pulse] = {pulse(vdd, start, PERIOD / 2, PERIOD)}")
+    if step_at is not None:
+        late = int(np.searchsorted(train, step_at))
+        session.run_until(train[late] - 1e-9)
+        session.send(f"alter @vtrain[pulse] = {pulse(vdd, start + step, PERIOD / 2, PERIOD)}")
+        train[late:] += step
+    session.run_until(stop)
+    return np.concatenate(([first], train[train < stop - 1e-9])), release
+
+
+def trim(folder, vdd, band, levels, curve, vectors):
+    """Start the loop runs with the pump held until the oscillator runs at the target at the release.
 
     The first preset comes from the 50-point map corrected by the trap factor of the coarse step.
+    A run whose held frequency is off ends at the release and the next starts from a trimmed preset.
     """
     factor = trap_factor(COARSE_STEP) / trap_factor(MAP_STEP)
     if not curve[0] * factor <= TARGET <= curve[-1] * factor:
@@ -276,7 +373,8 @@ def trim(folder, vdd, band, levels, curve):
     kvco = np.gradient(curve, levels)
     trials = []
     for attempt in range(1, TRIMS + 1):
-        frequency, fb_edges, delay = held_run(folder, vdd, band, vlock, HOLD_OFF, COARSE_STEP, f"hold{attempt}")
+        session, frequency, fb_edges = held_start(folder, vdd, band, vlock, STOP, COARSE_STEP, vectors,
+                                                  f"loop{attempt}")
         trials.append((vlock, frequency))
         print(f"loop: trial {attempt}: preset {vlock:.4f} V, held loop at {frequency / 1e9:.5f} GHz", flush=True)
         if abs(frequency - TARGET) < FREQUENCY_TOLERANCE:
@@ -284,6 +382,7 @@ def trim(folder, vdd, band, levels, curve):
         if attempt == TRIMS:
             print(f"loop: the held loop is not within tolerance after {TRIMS} trials", flush=True)
             break
+        session.close()
 
         # Take the gain from the last two trials once they differ enough
         gain = float(np.interp(vlock, levels, kvco)) * factor
@@ -291,12 +390,13 @@ def trim(folder, vdd, band, levels, curve):
             gain = float(np.clip((trials[-1][1] - trials[-2][1]) / (trials[-1][0] - trials[-2][0]),
                                  0.5 * gain, 2 * gain))
         vlock += (TARGET - frequency) / gain
-    return vlock, fb_edges, delay, trials
+    return session, vlock, fb_edges, trials
 
 
 def whole_loop(folder, vdd, band, levels, curve):
     """Run the whole transistor loop with its phase step and return its figures and error record."""
-    vlock, fb_edges, delay, trials = trim(folder, vdd, band, levels, curve)
+    vectors = ["v(xana.refb)", "v(xana.fb)", "v(xana.clkd)", "v(xana.vcp)", "i(vdd)"]
+    session, vlock, fb_edges, trials = trim(folder, vdd, band, levels, curve, vectors)
     held_frequency = trials[-1][1]
     mapped = float(np.interp(vlock, levels, curve))
     print(f"loop: whole loop preset {vlock:.4f} V, where the 50-point map gives {mapped / 1e9:.5f} GHz "
@@ -311,16 +411,15 @@ def whole_loop(folder, vdd, band, levels, curve):
         loop_kvco = (spread[1] - held_frequency) / (spread[0] - vlock)
     model_curve = held_frequency + (curve - mapped) * loop_kvco / kvco
 
-    # Run the loop with the phase step, the reference joining on the held run's divider edges
-    edges, release = reference_after(fb_edges, HOLD_OFF, delay, 0.0, STOP, STEP_AT, STEP)
-    vectors = ["v(xana.refb)", "v(xana.fb)", "v(xana.clkd)", "v(xana.vcp)", "i(vdd)"]
-    deck = loop_deck(folder, vdd, band, vlock, edges, STOP, release, vectors, COARSE_STEP)
-    melbench.run(deck, folder, "loop")
-    table = melbench.read_table(folder / "loop.txt", ["ref", "fb", "clkd", "vcp", "ivdd"])
+    # Release the loop onto the reference, aligned on the held divider, with the phase step
+    try:
+        edges, release = join_reference(session, vdd, fb_edges, 0.0, STOP, STEP_AT, STEP)
+        table = session.table("loop.txt", vectors, ["ref", "fb", "clkd", "vcp", "ivdd"])
+    finally:
+        session.close()
     ref_seen = measure.crossings(table["time"], table["ref"], vdd / 2)
     fb_seen = measure.crossings(table["time"], table["fb"], vdd / 2)
     clock = measure.crossings(table["time"], table["clkd"], vdd / 2)
-    repeated(fb_seen, fb_edges, edges[0], "whole-loop")
     ref_seen = ref_seen[ref_seen > release]
     errors = measure.phase_errors(ref_seen, fb_seen)
     np.savetxt(folder / "errors.txt", np.column_stack([ref_seen, errors]), header="t_ref error")
@@ -353,9 +452,14 @@ def whole_loop(folder, vdd, band, levels, curve):
 
 # Two-run form: settling run
 
-def settling_deck(folder, vdd, oscillator, vlock, edges, stop, release):
+def settling_deck(folder, vdd, oscillator, vlock, edges, stop, release, control):
     """Return the settling-run deck: behavioural oscillator and dividers, bias, detector, pump and
-    filter on transistors with the wire loads of the top level."""
+    filter on transistors with the wire loads of the top level.
+
+    The behavioural oscillator carries the control input that control_input measured on the
+    transistor oscillator: its capacitance behind a resistor, the oscillator tuned from the
+    capacitor node, and its DC current.
+    """
     deck = melbench.preamble(folder, "melclk loop bench: settling run")
     deck += f"vdd vdd vss {vdd}\nvss vss 0 0\n"
     pins = {"park": 0, "win_clr": 0, "sel0": PUMP_SELECT & 1, "sel1": PUMP_SELECT >> 1}
@@ -384,13 +488,15 @@ ritail itail vss 5k
     # Drive the detector from the behavioural divider through a kit buffer, as the reference is
     # driven, so that both detector inputs see gate edges
     k1, k2, k3, k4, k5 = oscillator["tuning"]
-    deck += "noscillator vctrl div phase vss oscillator\nxfbbuf div vss vss vdd vdd fb sky130_fd_sc_hd__clkbuf_2\n"
+    deck += (f"rcontrol vctrl vtune {control['tau'] / control['c']:.6e}\nccontrol vtune vss {control['c']:.6e}\n"
+             f"icontrol vctrl vss dc {control['leak']:.6e}\n")
+    deck += "noscillator vtune div phase vss oscillator\nxfbbuf div vss vss vdd vdd fb sky130_fd_sc_hd__clkbuf_2\n"
     deck += (f".model oscillator vco f0={oscillator['f0']:.9e} v0={oscillator['v0']:.9f} k1={k1:.9e}"
              f" k2={k2:.9e} k3={k3:.9e} k4={k4:.9e} k5={k5:.9e}\n"
              f"+ vmin={oscillator['vmin']:.6f} vmax={oscillator['vmax']:.6f} n={N}"
              f" phase0={oscillator['phase0']:.12f} vhigh={vdd} sharpness=60\n")
     levels = {pin: vdd * level for pin, level in pins.items()}
-    levels.update({"hold": vdd, "en": 0.0, "vctrl": vlock, "vcp": vlock, "xlpf.vc1": vlock})
+    levels.update({"hold": vdd, "en": 0.0, "vctrl": vlock, "vcp": vlock, "xlpf.vc1": vlock, "vtune": vlock})
     deck += "".join(f".ic v({node})={value:.6f}\n" for node, value in levels.items())
     deck += OPTIONS + f".tran 10p {stop:.6e} 0 {SETTLING_STEP:.4e} uic\n"
     vectors = "v(refb) v(fb) v(vctrl)"
@@ -399,27 +505,43 @@ ritail itail vss 5k
     return deck
 
 
-def settling_run(folder, vdd, levels, curve, vlock):
+def settling_run(folder, vdd, levels, curve, vlock, control):
     """Run the settling run with its phase step and return its error record and the model's setting."""
     folder.mkdir(parents=True, exist_ok=True)
     model_loop.compile_models()
     values = model_loop.settings(dict(fref=FREF, n=N, tuning=(list(levels), list(curve)), v0=vlock,
                                       vdd=vdd, reference_delay=PERIOD))
 
-    # Find the divider's phase and the buffer's delay on a held run with one probe edge
+    # Preset the filter so that it holds the fitted curve's lock point at the release. The pump's
+    # start through en puts a fixed charge on the filter, so the first held run measures the
+    # shift and the second, from the corrected preset, gives the divider's phase and the buffer's delay.
+    lock = values["preset"]
+    preset = lock
     probe = HOLD_OFF + LOOK_AHEAD - 2e-9
-    melbench.run(settling_deck(folder, vdd, values, vlock, [probe], HOLD_OFF + LOOK_AHEAD, 1.0), folder,
-                 "settling_hold")
-    table = melbench.read_table(folder / "settling.txt", ["ref", "fb", "vctrl"])
+    trials = []
+    for attempt in range(1, HELD_TRIALS + 1):
+        melbench.run(settling_deck(folder, vdd, values, preset, [probe], HOLD_OFF + LOOK_AHEAD, 1.0, control),
+                     folder, f"settling_hold{attempt}")
+        table = melbench.read_table(folder / "settling.txt", ["ref", "fb", "vctrl"])
+        held = float(np.interp(HOLD_OFF, table["time"], table["vctrl"]))
+        print(f"loop: settling hold {attempt}: preset {preset:.5f} V, held vctrl {held:.5f} V, lock point of the "
+              f"fitted curve {lock:.5f} V (map {vlock:.5f} V)", flush=True)
+        trials.append((preset, held))
+        if abs(held - lock) <= HELD_TOLERANCE:
+            break
+        slope = 1.0
+        if len(trials) > 1 and abs(trials[-1][0] - trials[-2][0]) > 1e-5:
+            slope = float(np.clip((trials[-1][1] - trials[-2][1]) / (trials[-1][0] - trials[-2][0]), 0.5, 2.0))
+        preset += (lock - held) / slope
+    if abs(held - lock) > HELD_TOLERANCE:
+        raise melbench.BenchError(f"settling run holds vctrl {(held - lock) * 1e3:+.2f} mV from the lock point")
     fb_edges = measure.crossings(table["time"], table["fb"], vdd / 2)
     delay = buffer_delay([probe], measure.crossings(table["time"], table["ref"], vdd / 2))
-    held = float(np.interp(HOLD_OFF, table["time"], table["vctrl"]))
-    print(f"loop: settling run held vctrl {held:.4f} V against the preset {vlock:.4f} V, reference buffer "
-          f"{delay * 1e12:.1f} ps", flush=True)
+    print(f"loop: settling run reference buffer {delay * 1e12:.1f} ps", flush=True)
 
     # Run the step
     edges, release = reference_after(fb_edges[fb_edges < probe], HOLD_OFF, delay, 0.0, STOP, STEP_AT, STEP)
-    melbench.run(settling_deck(folder, vdd, values, vlock, edges, STOP, release), folder, "settling")
+    melbench.run(settling_deck(folder, vdd, values, preset, edges, STOP, release, control), folder, "settling")
     table = melbench.read_table(folder / "settling.txt", ["ref", "fb", "vctrl"])
     ref_seen = measure.crossings(table["time"], table["ref"], vdd / 2)
     fb_seen = measure.crossings(table["time"], table["fb"], vdd / 2)
@@ -433,7 +555,8 @@ def settling_run(folder, vdd, levels, curve, vlock):
     checks = dict(settled_before_step=measure.settled_before(errors, step_index, WINDOW, SETTLE_TOLERANCE),
                   settled_at_end=measure.settled(errors, WINDOW, SETTLE_TOLERANCE))
     model = dict(tuning=(list(levels), list(curve)), v0=vlock, hold_until=release,
-                 reference_delay=edges[1] - PERIOD * np.floor(edges[1] / PERIOD) + PERIOD)
+                 reference_delay=edges[1] - PERIOD * np.floor(edges[1] / PERIOD) + PERIOD,
+                 control_cap=control["c"], control_tau=control["tau"], control_leak=control["leak"])
     return figures, checks, errors, step_index, model
 
 
@@ -443,20 +566,21 @@ def ten_cycles(folder, vdd, band, vlock):
     """Run ten reference cycles of the whole transistor loop at 50 points a cycle, started in lock
     with the divider TEN_OFFSET behind the reference, and return the count and sign figures."""
     folder.mkdir(parents=True, exist_ok=True)
-    _, fb_edges, delay = held_run(folder, vdd, band, vlock, TEN_HOLD, FINE_STEP, "ten_hold")
-    edges, release = reference_after(fb_edges, TEN_HOLD, delay, TEN_OFFSET, fb_edges[-1] + (TEN_CYCLES + 2) * PERIOD)
-    edges = edges[:TEN_CYCLES + 2]
-    stop = edges[-1] + 2e-9
+    vectors = ["v(xana.refb)", "v(xana.fb)", "v(xana.clkd)", "v(xana.vcp)"]
+    stop = HOLD_OFF + (TEN_CYCLES + 4) * PERIOD
+    session, _, fb_edges = held_start(folder, vdd, band, vlock, stop, FINE_STEP, vectors, "ten")
 
     # Release the pump after the first reference edge and record ten cycles
-    vectors = ["v(xana.refb)", "v(xana.fb)", "v(xana.clkd)", "v(xana.vcp)"]
-    deck = loop_deck(folder, vdd, band, vlock, edges, stop, release, vectors, FINE_STEP)
-    melbench.run(deck, folder, "ten")
-    table = melbench.read_table(folder / "loop.txt", ["ref", "fb", "clkd", "vcp"])
+    try:
+        predicted = predict_edges(fb_edges, HOLD_OFF + 1e-9)
+        end = predicted[1] + TEN_CYCLES * PERIOD + 2e-9
+        edges, release = join_reference(session, vdd, fb_edges, TEN_OFFSET, end)
+        table = session.table("loop.txt", vectors, ["ref", "fb", "clkd", "vcp"])
+    finally:
+        session.close()
     ref_seen = measure.crossings(table["time"], table["ref"], vdd / 2)
     fb_seen = measure.crossings(table["time"], table["fb"], vdd / 2)
     clock = measure.crossings(table["time"], table["clkd"], vdd / 2)
-    repeated(fb_seen, fb_edges, edges[0], "ten-cycle")
     ref_seen = ref_seen[ref_seen > release][:TEN_CYCLES + 1]
     if ref_seen.size < TEN_CYCLES + 1:
         raise melbench.BenchError(f"ten-cycle run: {ref_seen.size} reference edges after the release")
@@ -523,6 +647,12 @@ def main(forms):
     # Run the whole transistor loop at the corners where it fits its time
     if whole or forms:
         figures, checks, errors, index, model = whole_loop(folder, vdd, band, levels, curve)
+
+        # Give the model the oscillator's control input as the whole loop simulates it
+        control = control_input(folder / "control", vdd, band, model["v0"], max_step=COARSE_STEP)
+        print(f"loop: control input at {model['v0']:.4f} V: {control['c'] * 1e12:.3f} pF, "
+              f"{control['tau'] * 1e9:.2f} ns, {control['leak'] * 1e6:.3f} uA", flush=True)
+        model.update(control_cap=control["c"], control_tau=control["tau"], control_leak=control["leak"])
         model_errors, model_index = model_step(folder, vdd, model, pump, elements)
         figures["step_error_pct"] = measure.step_error_pct(errors, model_errors, STEP, index, model_index)
         figures["icp_ua"] = (pump[0] + pump[1]) / 2e-6
@@ -533,7 +663,10 @@ def main(forms):
 
     # Run the two-run form elsewhere
     if not whole or forms:
-        figures, checks, errors, index, model = settling_run(folder / "settling", vdd, levels, curve, vlock)
+        control = control_input(folder / "control", vdd, band, vlock, max_step=COARSE_STEP)
+        print(f"loop: control input at {vlock:.4f} V: {control['c'] * 1e12:.3f} pF, "
+              f"{control['tau'] * 1e9:.2f} ns, {control['leak'] * 1e6:.3f} uA", flush=True)
+        figures, checks, errors, index, model = settling_run(folder / "settling", vdd, levels, curve, vlock, control)
         model_errors, model_index = model_step(folder / "settling", vdd, model, pump, elements)
         figures["step_error_pct"] = measure.step_error_pct(errors, model_errors, STEP, index, model_index)
         prefix = "settling_" if forms else ""

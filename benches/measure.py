@@ -235,3 +235,68 @@ def correction_sign_ok(errors, control_change, minimum=20e-12):
     if abs(first) < minimum:
         raise MeasureError(f"the first error {first * 1e12:.1f} ps is no imposed offset")
     return bool(np.sign(change) == np.sign(first) and abs(values[-1]) < abs(first))
+
+
+def control_input(time, current, step_at, step, span):
+    """Return the capacitance, time constant and DC current of a control input from a voltage step.
+
+    current flows into the input. The DC current is its mean over span before the step. The
+    charge taken after the step, less that DC current, rises to C * step as a first-order
+    network charges; the time constant is where it reaches 1 - 1/e of its final value, which is
+    the mean over the last quarter of span.
+    """
+    time, current = waveform(time, current, "current")
+    step_at, step, span = scalar(step_at, "step_at"), scalar(step, "step"), scalar(span, "span")
+    if step == 0 or span <= 0:
+        raise MeasureError("step must be non-zero and span positive")
+    if step_at - span < time[0] or step_at + span > time[-1]:
+        raise MeasureError("the record does not hold a span either side of the step")
+    before = (time >= step_at - span) & (time < step_at)
+    leak = np.trapezoid(current[before], time[before]) / (time[before][-1] - time[before][0])
+    after = (time >= step_at) & (time <= step_at + span)
+    t = time[after] - step_at
+    charge = np.concatenate(([0.0], np.cumsum(np.diff(t) * 0.5 * (current[after][1:] + current[after][:-1] - 2 * leak))))
+    final = float(np.mean(charge[t >= 0.75 * span]))
+    if final / step <= 0:
+        raise MeasureError("the input took no charge in the direction of the step")
+    reach = np.nonzero(charge / final >= 1 - np.exp(-1))[0]
+    tau = float(t[reach[0]])
+    return final / step, tau, float(leak)
+
+
+def control_input_fit(time, voltage, current, step_at, span, quiet, taus, lead=0.0):
+    """Fit a control input as a capacitance behind a resistor and return c, tau and its DC current.
+
+    current flows into the input. The DC current is its mean over quiet before step_at. From lead
+    before step_at the capacitor node follows voltage through tau; for each tau the capacitance is
+    the least-squares ratio of the charge taken (less the DC current) to that node's rise.
+    """
+    time, voltage = waveform(time, voltage, "voltage")
+    time, current = waveform(time, current, "current")
+    if not (span > 0 and quiet > 0 and time[0] <= step_at - quiet and step_at + span <= time[-1]):
+        raise MeasureError("the record does not hold the quiet time before the step and the span after it")
+    before = (time >= step_at - quiet) & (time < step_at)
+    if np.count_nonzero(before) < 2:
+        raise MeasureError("too few points before the step")
+    leak = np.trapezoid(current[before], time[before]) / (time[before][-1] - time[before][0])
+    after = (time >= step_at - lead) & (time <= step_at + span)
+    t, rise = time[after], voltage[after] - voltage[after][0]
+    charge = np.concatenate(([0.0], np.cumsum(np.diff(t) * (0.5 * (current[after][1:] + current[after][:-1]) - leak))))
+    if np.ptp(rise) < 1e-3 or charge[-1] * rise[-1] <= 0:
+        raise MeasureError("the input took no charge in the direction of the step")
+
+    # Follow the capacitor node for every tau at once, exactly for a piecewise-linear voltage
+    taus = np.asarray(taus, dtype=float)
+    node = np.zeros((rise.size, taus.size))
+    for index in range(1, rise.size):
+        h = t[index] - t[index - 1]
+        slope = (rise[index] - rise[index - 1]) / h
+        decay = np.exp(-h / taus)
+        node[index] = rise[index] - slope * taus + (node[index - 1] - rise[index - 1] + slope * taus) * decay
+    caps = charge @ node / np.sum(node ** 2, axis=0)
+    best = int(np.argmin(np.sum((charge[:, None] - caps * node) ** 2, axis=0)))
+    if caps[best] <= 0:
+        raise MeasureError("the control input fits no positive capacitance")
+    if best in (0, taus.size - 1):
+        raise MeasureError(f"the control input time constant {taus[best] * 1e9:.2f} ns sits at the end of the search")
+    return float(caps[best]), float(taus[best]), float(leak)

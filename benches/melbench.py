@@ -2,6 +2,7 @@
 import os
 import re
 import subprocess
+import time
 from pathlib import Path
 
 import numpy as np
@@ -54,11 +55,18 @@ def header(folder):
     if "SIGNOFF_HEADER" in os.environ:
         return Path(os.environ["SIGNOFF_HEADER"])
     values = corner()
+    path = folder / "header.spice"
+    path.write_text(header_text(values["name"], values))
+    return path
+
+
+def header_text(name, values):
+    """Return the text of a model header for a process, supply, temperature and res/cap corner."""
     process = values["process"]
     res = {"typical": "nom"}.get(values["res"], values["res"])
     cap = {"typical": "nom"}.get(values["cap"], values["cap"])
     rescap = f"res_{values['res']}__cap_{values['cap']}"
-    lines = [f"* {values['name']}"]
+    lines = [f"* {name}"]
     lines += [f".param {key}=0" for key in ("MC_MM_SWITCH", "MC_PR_SWITCH")]
     lines += [f".param {key}=1" for key in ("corner_factor", "process_mc_factor", "mismatch_factor")]
     parts = [f"continuous/parameters_fet_{process}.spice", f"continuous/parameters_res_{res}.spice",
@@ -69,9 +77,17 @@ def header(folder):
     lines += [f".include {COMBINED / part}" for part in parts]
     lines += [".option seed=1", f".temp {values['temp']}", f".param vdd={values['vdd']}",
               f".param coil_scale={values['coil_scale']}"]
-    path = folder / "header.spice"
-    path.write_text("\n".join(lines) + "\n")
-    return path
+    return "\n".join(lines) + "\n"
+
+
+def compile_va(folder, source):
+    """Compile a Verilog-A bench helper into the run folder with openvaf and return its library."""
+    library = Path(folder) / f"{Path(source).stem}.osdi"
+    library.unlink(missing_ok=True)
+    result = subprocess.run(["openvaf", str(source), "-o", str(library)], capture_output=True, text=True)
+    if result.returncode != 0 or not library.exists():
+        raise BenchError(f"openvaf could not compile {Path(source).name}: {result.stderr.strip()[-300:]}")
+    return library
 
 
 def netlist(folder):
@@ -98,6 +114,17 @@ def preamble(folder, title):
     return "\n".join(lines) + "\n"
 
 
+def failures(text):
+    """Return the lines of an ngspice log that mean a failed run."""
+    failed = [line for line in text.splitlines()
+              if re.search(r"(?i)\berror\b|failed|singular matrix|timestep too small|no such", line)
+              and "Warning" not in line]
+
+    # Refuse a kit resistor of zero or negative size, which ngspice only warns about
+    failed += [line for line in text.splitlines() if "resistance too low or not given" in line]
+    return failed
+
+
 def run(deck, folder, name, timeout=3600):
     """Run one ngspice deck in batch mode and return the figures it printed."""
     folder = Path(folder)
@@ -113,12 +140,7 @@ def run(deck, folder, name, timeout=3600):
         raise BenchError(f"{name}: ngspice timed out after {timeout} s") from error
     text = result.stdout + result.stderr
     log.write_text(text)
-    failed = [line for line in text.splitlines()
-              if re.search(r"(?i)\berror\b|failed|singular matrix|timestep too small|no such", line)
-              and "Warning" not in line]
-
-    # Refuse a kit resistor of zero or negative size, which ngspice only warns about
-    failed += [line for line in text.splitlines() if "resistance too low or not given" in line]
+    failed = failures(text)
     if result.returncode != 0 or failed:
         raise BenchError(f"{name}: ngspice failed ({result.returncode}): {' | '.join(failed[:5])}")
     figures = {}
@@ -141,3 +163,86 @@ def read_table(path, columns):
     for index, column in enumerate(columns):
         table[column] = data[:, 2 * index + 1]
     return table
+
+
+class Session:
+    """One interactive ngspice run that a bench can stop, change and resume.
+
+    Commands go in through a pipe; each batch ends with a shell command that creates a flag
+    file, so the bench knows that ngspice has finished the batch without reading its output.
+    """
+
+    POLL = 0.2
+
+    def __init__(self, deck, folder, name):
+        self.folder = Path(folder)
+        self.name = name
+        (self.folder / ".spiceinit").write_text(SPICEINIT + "set noaskquit\n")
+        path = self.folder / f"{name}.sp"
+        path.write_text(deck)
+        self.log_path = self.folder / f"{name}.log"
+        self.log = open(self.log_path, "w")
+        self.batches = 0
+        self.stop = None
+        self.process = subprocess.Popen(["ngspice", "-p", path.name], cwd=self.folder, stdin=subprocess.PIPE,
+                                        stdout=self.log, stderr=subprocess.STDOUT, text=True)
+
+    def send(self, *commands):
+        """Send commands and wait until ngspice has carried them out."""
+        self.batches += 1
+        flag = self.folder / f"{self.name}.flag{self.batches}"
+        flag.unlink(missing_ok=True)
+        self.process.stdin.write("\n".join(commands) + f"\nshell touch {flag.name}\n")
+        self.process.stdin.flush()
+        while not flag.exists():
+            if self.process.poll() is not None:
+                self.close()
+                raise BenchError(f"{self.name}: ngspice ended before it finished: {' | '.join(commands)}")
+            time.sleep(self.POLL)
+        flag.unlink()
+        self.check()
+
+    def save(self, vectors):
+        """Keep only the given vectors of the run."""
+        self.send("save " + " ".join(vectors))
+
+    def run_until(self, at, first=False):
+        """Run or resume the transient until the first time point after at.
+
+        Only the last stop is deleted, by its number: `delete all` would also drop the save list,
+        and the run would then keep every node.
+        """
+        if self.stop is not None:
+            self.send(f"delete {self.stop}")
+        self.send(f"stop when time > {at:.9e}", "status")
+        self.log.flush()
+        numbers = re.findall(r"(?m)^\s*(\d+)\s+stop\s+when\s+time\s+>", self.log_path.read_text())
+        if not numbers:
+            self.close()
+            raise BenchError(f"{self.name}: ngspice did not list the stop at {at:g} s")
+        self.stop = int(numbers[-1])
+        self.send("run" if first else "resume")
+
+    def table(self, name, vectors, columns):
+        """Write the vectors so far and return them as a table."""
+        self.send(f"wrdata {name} {' '.join(vectors)}")
+        return read_table(self.folder / name, columns)
+
+    def check(self):
+        """Fail when the log so far shows a failed run."""
+        self.log.flush()
+        failed = failures(self.log_path.read_text())
+        if failed:
+            self.close()
+            raise BenchError(f"{self.name}: ngspice failed: {' | '.join(failed[:5])}")
+
+    def close(self):
+        """End ngspice and keep its log."""
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+            except BrokenPipeError:
+                pass
+            self.process.wait()
+        self.log.close()

@@ -29,8 +29,20 @@ PUMP_PULSE = 3e-9
 PUMP_GAP = 60e-9
 PUMP_EDGE = 100e-12
 
+# Fine steps only around each pulse and the idle charge before it, coarse ones while the servo settles
+PUMP_FINE_STEP = 20e-12
+PUMP_COARSE_STEP = 100e-12
+PUMP_FINE_BEFORE = 22e-9
+PUMP_FINE_AFTER = 10e-9
+
 # Eight starting phases where the target sits nearest its end band (DR-4), one elsewhere
 WORST_CASES = {("ss", 25), ("ff", 24)}
+
+# A cold start ends once lock has been held this long (about 375 reference cycles)
+COLD_HOLD = 3e-6
+
+# The control input is read a second time at the lowest lock point when it lies this far below the nominal
+CONTROL_SPREAD = 0.1
 
 # Calibration cold and warming afterwards at the low supply (DR-6)
 DRIFT_VDD = 1.71
@@ -115,6 +127,23 @@ def select_source(pin, bit, schedule, vdd):
     return f"vset_{pin} set_{pin} vss pwl({text})\nrset_{pin} set_{pin} {pin} 1k\n"
 
 
+def fine_windows(schedule):
+    """Return (start, stop) windows of fine steps: the idle charge and up pulse, then the dn pulse."""
+    windows = []
+    for _, _, up, dn in schedule:
+        windows += [(up - PUMP_FINE_BEFORE, up + PUMP_FINE_AFTER), (dn - 2e-9, dn + PUMP_FINE_AFTER)]
+    return windows
+
+
+def window_source(windows):
+    """Return a PWL control that is 1 V inside each window and 0 V outside, with 10 ps edges."""
+    points = [(0.0, 0.0)]
+    for start, stop in windows:
+        points += [(start, 0.0), (start + 10e-12, 1.0), (stop, 1.0), (stop + 10e-12, 0.0)]
+    text = " ".join(f"{time:.6e} {level:g}" for time, level in points)
+    return f"vfine fine vss pwl({text})\nnstep fine vss step_window\n"
+
+
 def pump_currents(folder, vdd, vlock):
     """Return {setting: (up, dn)} in A at vcp = vlock, from 3 ns pulses in one run through every setting.
 
@@ -144,10 +173,13 @@ def pump_currents(folder, vdd, vlock):
         deck += f"x{name}b {name}src vss vss vdd vdd {name}b sky130_fd_sc_hd__inv_2\n"
     deck += "xcp up upb dn dnb vcp hold sel0 sel1 icp vdd vss cp\n"
     deck += f"vcp vcp vss {vlock}\n.ic v(vcp)={vlock}\n"
-    deck += loop_bench.OPTIONS + f".tran 10p {stop:.6e} 0 20p uic\n"
+    deck += window_source(fine_windows(schedule))
+    deck += f".model step_window step_window coarse={PUMP_COARSE_STEP:.3e} fine={PUMP_FINE_STEP:.3e}\n"
+    deck += loop_bench.OPTIONS + f".tran 10p {stop:.6e} 0 {PUMP_COARSE_STEP:.3e} uic\n"
 
     # Take each pulse's charge against the idle charge just before it
-    deck += ".control\nrun\n"
+    model_loop.compile_models()
+    deck += f".control\npre_osdi {model_loop.OSDI / 'step_window.osdi'}\nrun\n"
     for select, _, up, dn in schedule:
         deck += f"meas tran qidle{select} integ i(vcp) from={up - 20e-9:.6e} to={up - 10e-9:.6e}\n"
         deck += f"meas tran qup{select} integ i(vcp) from={up - 1e-9:.6e} to={up + 9e-9:.6e}\n"
@@ -166,17 +198,30 @@ def pump_currents(folder, vdd, vlock):
     return currents
 
 
-def dynamics(n, gain, currents, elements):
+def control_params(control):
+    """Return the loop parameters of the oscillator's control input measured in the kick run."""
+    return dict(control_cap=control["cap"], control_tau=control["tau"], control_leak=control["leak"])
+
+
+def control_at(controls, vctrl):
+    """Return the control input at vctrl, straight between the readings and held beyond them."""
+    levels = [reading["vctrl"] for reading in controls]
+    if any(later <= earlier for earlier, later in zip(levels, levels[1:])):
+        raise measure.MeasureError("control input readings need rising, distinct vctrl levels")
+    return {key: float(np.interp(vctrl, levels, [reading[key] for reading in controls]))
+            for key in ("cap", "tau", "leak")}
+
+
+def dynamics(n, gain, currents, elements, control):
     """Return bandwidth (Hz) and phase margin (deg) of the linear loop at one lock point and setting."""
     response = linear.linear_response(dict(fref=FREF, n=n, tuning=(gain,), icp_up=currents[0],
-                                           icp_dn=currents[1], **elements))
+                                           icp_dn=currents[1], **elements, **control_params(control)))
     return response.bandwidth, response.phase_margin
 
 
-def jitter_budget(folder, vdd, corner, n, band, vlock, gain, currents, elements):
-    """Estimate the integrated jitter at one lock point and print each term."""
+def jitter_budget(folder, vdd, corner, n, band, vlock, gain, currents, elements, isf):
+    """Estimate the integrated jitter at one lock point from its kick run and print each term."""
     print(f"model: jitter at N = {n}, band {band}, vctrl {vlock:.3f} V; {jitter.ESTIMATE_NOTE}", flush=True)
-    isf = jitter.oscillator_isf(folder / "isf", vdd, band, vlock)
     carrier = isf["frequency"]
     rms = np.sqrt(isf["coefficients"][0] ** 2 + 0.5 * np.sum(isf["coefficients"][1:] ** 2))
     print(f"model: impulse sensitivity from {len(isf['phases'])} kicks: rms {rms:.4g} rad/C, "
@@ -217,7 +262,7 @@ def jitter_budget(folder, vdd, corner, n, band, vlock, gain, currents, elements)
     reference = 2 * 10 ** (jitter.REFERENCE_FLOOR_DBC / 10)
 
     values = model_loop.settings(dict(fref=FREF, n=n, tuning=(gain,), icp_up=currents[0], icp_dn=currents[1],
-                                      **elements))
+                                      **elements, **control_params(isf["control"])))
     terms = jitter.budget(values, freq, {
         "reference": ("reference", reference),
         "pump": ("reference", pump),
@@ -243,7 +288,7 @@ def jitter_budget(folder, vdd, corner, n, band, vlock, gain, currents, elements)
     return float(np.sqrt(total))
 
 
-def cold_starts(folder, corner, map_mid, fref_band, tuning, middle, low, high, currents, elements):
+def cold_starts(folder, corner, map_mid, fref_band, tuning, middle, low, high, currents, elements, control):
     """Run the cold starts with the logic and print each lock time; return False on a failed case."""
     ok = True
     for n in TARGETS:
@@ -252,7 +297,8 @@ def cold_starts(folder, corner, map_mid, fref_band, tuning, middle, low, high, c
             delay = 2e-9 + index / count / FREF
             params = dict(fref=FREF, n=n, bands=tuple(map_mid), fref_band=fref_band, v0=middle, tuning=tuning,
                           vmin=low, vmax=high, icp_up=currents[0], icp_dn=currents[1], vdd=corner["vdd"],
-                          reference_delay=delay, max_step=1e-9, **elements)
+                          reference_delay=delay, max_step=1e-9, hold_after_lock=COLD_HOLD, **elements,
+                          **control_params(control))
             name = f"N = {n}, reference phase {index}/{count}"
             try:
                 run = model_loop.run_cold_start(params, folder / f"cold{n}_{index}")
@@ -395,10 +441,24 @@ def main():
     elements = loop_bench.filter_values(folder / "filter", vdd)
     print("model: filter " + ", ".join(f"{key} {value:.4g}" for key, value in elements.items()), flush=True)
 
+    # Measure the impulse sensitivity and the control input at the N = 25 lock point of the search's band,
+    # and the control input again at the lowest lock point, where it is slowest
+    gain25 = float(band_gain(map_mid[reference_band], shape, nominal_vlock))
+    lowest = min(vlock for _, _, vlock, _ in points)
+    low = lowest if lowest < nominal_vlock - CONTROL_SPREAD else None
+    isf = jitter.oscillator_isf(folder / "isf", vdd, reference_band, nominal_vlock, low)
+    control = isf["control"]
+    for reading in isf["controls"]:
+        print(f"model: oscillator control input at band {reference_band}, {reading['vctrl']:.3f} V: "
+              f"{reading['cap'] * 1e12:.3f} pF behind {reading['tau'] * 1e9:.2f} ns, "
+              f"{reading['leak'] * 1e6:.3f} uA DC", flush=True)
+        print(f"control_cap_pf = {reading['cap'] * 1e12:.4f}")
+        print(f"control_tau_ns = {reading['tau'] * 1e9:.3f}")
+
     # Bandwidth and phase margin at every lock point and setting
     for n, band, vlock, gain in points:
         for select in SETTINGS:
-            bandwidth, margin = dynamics(n, gain, currents[select], elements)
+            bandwidth, margin = dynamics(n, gain, currents[select], elements, control_at(isf["controls"], vlock))
             print(f"model: N = {n}, band {band}, {gain / 1e6:.1f} MHz/V, setting {select}: "
                   f"{bandwidth / 1e6:.3f} MHz, {margin:.1f} deg", flush=True)
             print(f"bandwidth_mhz = {bandwidth / 1e6:.4f}")
@@ -406,10 +466,9 @@ def main():
 
     # Estimate the jitter at the N = 25 lock point of the search's band
     # A failed estimate still lets the cold starts run, and the bench then fails at the end
-    gain25 = float(band_gain(map_mid[reference_band], shape, nominal_vlock))
     try:
         total = jitter_budget(folder, vdd, corner, 25, reference_band, nominal_vlock, gain25,
-                              currents[RESET_SETTING], elements)
+                              currents[RESET_SETTING], elements, isf)
         print(f"jitter_ps = {total * 1e12:.4f}")
         estimated = True
     except (melbench.BenchError, measure.MeasureError, jitter.JitterError) as error:
@@ -418,7 +477,7 @@ def main():
 
     # Cold starts with the logic
     ok = cold_starts(folder, corner, map_mid, fref_band, tuning, middle, low, high, currents[RESET_SETTING],
-                     elements) and estimated
+                     elements, control) and estimated
 
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu_minutes = (cpu.ru_utime + cpu.ru_stime) / 60

@@ -14,19 +14,31 @@ STEP = 5e-12
 EN_TIME = 5e-9
 START_WINDOW = 320e-9
 HIGH_BAND_WINDOW = 200e-9
-START_TRIES = 3
+# After the first window the swing is checked every CHECK_STEP, at most START_CHECKS times (about 2 us
+# after en), and the band and level schedule begins at the first check that finds it settled.
+CHECK_STEP = 20e-9
+START_CHECKS = 84
+SETTLE_SPAN = 10e-9
+SETTLE_TOLERANCE = 0.03
+MIN_SWING = 0.05
 # A band change moves the tank's common mode through the bank's bottom plates. After a change of one
 # or two bits the frequency is within about 0.3 MHz of its final value 6 ns later, but the slow tail of
 # an earlier change of many bits is still moving, so a band waits 8 ns.
 BAND_SETTLE = 8e-9
 MANY_BITS_SETTLE = 30e-9
-LEVEL_SETTLE = 20e-9
+# After a vctrl step the frequency keeps a tail of about 20 ns, as the varactor gates recover through their
+# bias feed. 80 ns leaves about 0.4 MHz of a 0.15 V step and 120 ns about 0.7 MHz of a 0.55 V step at ss.
+LEVEL_SETTLE = 80e-9
 LARGE_STEP = 0.35
-LARGE_SETTLE = 45e-9
+LARGE_SETTLE = 120e-9
 MEASURE = 4e-9
 MEASURE_CYCLES = 8
 TARGETS = (3.0e9, 3.125e9)
 MIN_POINTS = 50
+# Waits between readings run at a coarser step, and the step returns to STEP FINE_LEAD before each reading
+COARSE_STEP = 20e-12
+FINE_LEAD = 2e-9
+STEP_LIMIT = Path(__file__).resolve().parent / "osc_step.va"
 LOW_RESISTANCE = "resistance too low or not given"
 
 
@@ -49,8 +61,7 @@ def segments(start, points, start_window):
 
     A point is (band, level). A change of one or two band bits waits BAND_SETTLE and of more bits
     MANY_BITS_SETTLE. A change of level waits LEVEL_SETTLE, and a step of more than LARGE_STEP, or a
-    change of band right after the start, waits LARGE_SETTLE, because the varactor feed settles with
-    about 6 ns.
+    change of band right after the start, waits LARGE_SETTLE.
     """
     result = [(start[0], start[1], 0.0, EN_TIME + start_window)]
     time = result[0][3]
@@ -70,10 +81,6 @@ def segments(start, points, start_window):
     return result
 
 
-def pwl(points):
-    return " ".join(f"{time:.6g} {value:.6g}" for time, value in points)
-
-
 def stepped(values, times):
     """Return PWL points that hold each value from its time, with 100 ps edges."""
     points = [(0.0, values[0])]
@@ -83,15 +90,44 @@ def stepped(values, times):
     return points
 
 
+def delayed_pwl(values, starts, origin, stop):
+    """Return the pairs of a B-source pwl() that holds each value from its time, taken from origin."""
+    points = stepped(values, starts) + [(stop + 1e-9, values[-1])]
+    return ", ".join(f"{time - origin:.9g}, {value:.6g}" for time, value in points)
+
+
+def fine_pwl(plan):
+    """Return the pairs of a B-source pwl() that is 1 where the step must be STEP: the start and every reading."""
+    origin = plan[0][3]
+    points = [(-origin, 1.0), (0.0, 1.0), (100e-12, 0.0)]
+    for _, _, _, stop in plan[1:]:
+        begin = stop - MEASURE - FINE_LEAD - origin
+        points += [(begin, 0.0), (begin + 100e-12, 1.0), (stop - origin, 1.0), (stop - origin + 100e-12, 0.0)]
+    return ", ".join(f"{time:.9g}, {value:g}" for time, value in points)
+
+
+def compile_step_limit(folder):
+    """Compile the step limit into the run folder and return its library."""
+    return melbench.compile_va(folder, STEP_LIMIT)
+
+
 def deck_text(folder, vdd, plan):
-    """Return the deck for one run: bias and oscillator started through en, with the buffer and divider as loads."""
+    """Return the deck for one run: bias and oscillator started through en, with the buffer and divider as loads.
+
+    plan[0] is the start segment up to the first check. The band and level schedule is held by v(shift)
+    until a check finds the swing settled, and then begins at that time.
+    """
     starts = [segment[2] for segment in plan]
+    origin, stop = plan[0][3], plan[-1][3]
+    first_check = origin
+    last_check = first_check + START_CHECKS * CHECK_STEP
+    schedule = stop - origin
     sources = ""
     for bit in range(4):
         values = [band_bits(segment[0])[bit] * vdd for segment in plan]
-        sources += f"Vb{bit} b{bit}s 0 pwl({pwl(stepped(values, starts))})\nRb{bit} b{bit}s b{bit} 1k\n"
-    control = pwl(stepped([segment[1] for segment in plan], starts))
-    stop = plan[-1][3]
+        sources += (f"Bb{bit} b{bit}s 0 V = pwl(time - v(shift), {delayed_pwl(values, starts, origin, stop)})\n"
+                    f"Rb{bit} b{bit}s b{bit} 1k\n")
+    control = delayed_pwl([segment[1] for segment in plan], starts, origin, stop)
     return melbench.preamble(folder, "osc bench run") + f"""
 * supplies: core, bias and loads apart
 Vdd vdd 0 {vdd:g}
@@ -106,8 +142,11 @@ Xbias en itail icp vddb 0 bias
 * pump reference load
 Xcp icp icp 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1
 
+* start of the band and level schedule, moved to the settled check
+Vshift shift 0 dc {last_check + schedule + 1e-9:.9g}
+
 * control voltage through a filter-like impedance
-Vc vcs 0 pwl({control})
+Bc vcs 0 V = pwl(time - v(shift), {control})
 Rc vcs vctrl 1k
 Cc vctrl 0 2p
 
@@ -125,14 +164,57 @@ Xbuf gp gn clk clkd vddl 0 cml2cmos
 Cout clk 0 107f
 Cdiv clkd 0 50f
 
+* step limit: STEP from en through the start and in every reading, COARSE_STEP while a band or level settles
+Bfine fine 0 V = pwl(time - v(shift), {fine_pwl(plan)})
+Nstep fine 0 osc_step
+.model osc_step osc_step coarse={COARSE_STEP:g} fine={STEP:g}
+
+* keep only what the bench reads, because storing every node costs run time
+.save v(gp) v(gn) i(vdd) i(vddb) v(shift)
+
 .option klu method=trap
-.tran {STEP:g} {stop:.6g} 0 {STEP:g}
+.tran {STEP:g} {last_check + schedule + 2e-9:.9g} 0 {COARSE_STEP:g}
 .control
+pre_osdi {compile_step_limit(folder)}
 set num_threads=1
 set wr_singlescale
 set numdgt=15
+
+* check the swing from the first window on
+stop when time > {first_check:.9g}
 run
-wrdata wave.txt v(gp) v(gn) i(vdd) i(vddb)
+let checks = 0
+let ready = 0
+while checks le {START_CHECKS}
+  let swing = abs(v(gp) - v(gn))
+  let now = time[length(time) - 1]
+  let middle = now - {SETTLE_SPAN:g}
+  let early = now - {2 * SETTLE_SPAN:g}
+  meas tran peak_early max swing from=$&early to=$&middle
+  meas tran peak_late max swing from=$&middle to=$&now
+  if (peak_late ge {MIN_SWING:g}) and (abs(peak_late - peak_early) le {SETTLE_TOLERANCE:g} * peak_late)
+    alter vshift dc = $&now
+    let ready = 1
+    let checks = {START_CHECKS + 1}
+  else
+    let checks = checks + 1
+    if checks le {START_CHECKS}
+      let next = now + {CHECK_STEP:g}
+      delete all
+      stop when time > $&next
+      resume
+    end
+  end
+end
+
+* run the schedule from the settled check
+if ready
+  delete all
+  let finish = now + {schedule + 1e-9:.9g}
+  stop when time > $&finish
+  resume
+end
+wrdata wave.txt v(gp) v(gn) i(vdd) i(vddb) v(shift)
 .endc
 .end
 """
@@ -147,46 +229,70 @@ def check_log(folder, name):
         raise melbench.BenchError(f"{name}: ngspice reports '{LOW_RESISTANCE}', a resistor of zero or negative size")
 
 
-def settled(time, differential, stop, span=10e-9, tolerance=0.03):
-    """Return True when the peak of the last span differs from the span before by less than tolerance."""
+def peaks(time, differential, stop, span=SETTLE_SPAN):
+    """Return the swing peaks of the span before stop and of the span before that."""
     last = np.abs(differential[(time > stop - span) & (time <= stop)])
     before = np.abs(differential[(time > stop - 2 * span) & (time <= stop - span)])
     if last.size == 0 or before.size == 0:
         raise measure.MeasureError("start window shorter than two settling spans")
-    if last.max() < 0.05:
+    return last.max(), before.max()
+
+
+def settled(time, differential, stop, span=SETTLE_SPAN, tolerance=SETTLE_TOLERANCE):
+    """Return True when the peak of the last span differs from the span before by less than tolerance."""
+    last, before = peaks(time, differential, stop, span)
+    if last < MIN_SWING:
         return False
-    return abs(last.max() - before.max()) <= tolerance * last.max()
+    return abs(last - before) <= tolerance * last
+
+
+def start_failure(name, band, level, time, differential):
+    """Return the error for a start that never settled: no swing, or a swing that still moves."""
+    stop = time[-1]
+    last, before = peaks(time, differential, stop)
+    after = (stop - EN_TIME) * 1e9
+    if last < MIN_SWING:
+        return measure.MeasureError(f"{name}: band {band} at {level:.3g} V does not start: {last * 1e3:.1f} mV peak "
+                                    f"{after:.0f} ns after en")
+    return measure.MeasureError(f"{name}: swing of band {band} at {level:.3g} V still moving {after:.0f} ns after en "
+                                f"({before:.3f} then {last:.3f} V peak over {SETTLE_SPAN * 1e9:.0f} ns)")
 
 
 def simulate(folder, name, vdd, start, points, window=START_WINDOW):
     """Run one transient from en and return the start-up time and, per point, frequency, swing, cm_ratio and power.
 
-    The start window grows until the swing has settled, at most START_TRIES times.
+    The schedule of points begins at the first check, from window after en on, that finds the swing settled.
     """
+    if window < 2 * SETTLE_SPAN:
+        raise ValueError(f"first check {window * 1e9:.0f} ns after en is shorter than two settling spans")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    for attempt in range(START_TRIES):
-        plan = segments(start, points, window)
-        melbench.run(deck_text(folder, vdd, plan), folder, name)
-        check_log(folder, name)
-        data = np.loadtxt(folder / "wave.txt", ndmin=2)
-        if data.shape[1] != 5:
-            raise melbench.BenchError(f"{name}: expected 5 columns in wave.txt, found {data.shape[1]}")
-        time, gp, gn, supply, supply_bias = data.T
-        differential = gp - gn
-        if settled(time, differential, plan[0][3]):
-            break
-        print(f"{name}: swing not settled {window * 1e9:.0f} ns after en, window made 1.5 times longer", flush=True)
-        window *= 1.5
-    else:
-        raise measure.MeasureError(f"{name}: swing still growing {window / 1.5 * 1e9:.0f} ns after en")
+    plan = segments(start, points, window)
+    melbench.run(deck_text(folder, vdd, plan), folder, name)
+    check_log(folder, name)
+    data = np.loadtxt(folder / "wave.txt", ndmin=2)
+    if data.shape[1] != 6:
+        raise melbench.BenchError(f"{name}: expected 6 columns in wave.txt, found {data.shape[1]}")
+    time, gp, gn, supply, supply_bias, shift = data.T
+    differential = gp - gn
+    begin = shift[-1]
+    if begin > time[-1]:
+        raise start_failure(name, start[0], start[1], time, differential)
+    if not settled(time, differential, begin):
+        raise measure.MeasureError(f"{name}: swing not settled at the check at {begin * 1e9:.1f} ns")
+    plan = segments(start, points, begin - EN_TIME)
+    if time[-1] < plan[-1][3]:
+        raise melbench.BenchError(f"{name}: run ended at {time[-1] * 1e9:.1f} ns, before its last point")
+    if begin - EN_TIME > window * 1.001:
+        print(f"{name}: swing settled {(begin - EN_TIME) * 1e9:.0f} ns after en, after the first check at "
+              f"{window * 1e9:.0f} ns", flush=True)
 
     common = (gp + gn) / 2
     results = []
     for band, level, _, stop in plan:
         inside = (time >= stop - MEASURE) & (time <= stop)
         swing = np.ptp(differential[inside]) / 2
-        if swing < 0.05:
+        if swing < MIN_SWING:
             raise measure.MeasureError(f"{name}: band {band} at {level:.3g} V does not oscillate")
         results.append(dict(band=band, level=level,
                             freq=measure.frequency(time[inside], differential[inside], 0.0, minimum_cycles=MEASURE_CYCLES),
@@ -216,10 +322,11 @@ def sweep_order(bands, levels):
     return points
 
 
-def tuning_map(folder, vdd, bands, levels):
+def tuning_map(folder, vdd, bands, levels, window=START_WINDOW):
     """Return the frequencies (Hz) of the given bands at the given vctrl levels, shape (bands, levels).
 
     One transistor run at the corner of the environment, started through en with the first band at the first level.
+    The swing is first checked window after en.
     """
     bands = [int(band) for band in bands]
     levels = [float(level) for level in levels]
@@ -228,7 +335,7 @@ def tuning_map(folder, vdd, bands, levels):
     for band in bands:
         band_bits(band)
     points = sweep_order(bands, levels)
-    _, results = simulate(folder, "tuning_map", vdd, points[0], points)
+    _, results = simulate(folder, "tuning_map", vdd, points[0], points, window)
     table = np.full((len(bands), len(levels)), np.nan)
     for result in results[1:]:
         table[bands.index(result["band"]), levels.index(result["level"])] = result["freq"]
@@ -293,6 +400,15 @@ def kvco_curve(levels, freqs):
     return (levels[:-1] + levels[1:]) / 2, np.diff(freqs) / np.diff(levels)
 
 
+def least_points(results, step):
+    """Return the points a cycle of the fastest result of a run, and fail below MIN_POINTS."""
+    fmax = max(result["freq"] for result in results)
+    points = 1 / (step * fmax)
+    if points < MIN_POINTS:
+        raise measure.MeasureError(f"only {points:.1f} points a cycle at {fmax / 1e9:.3f} GHz")
+    return points
+
+
 def central_band(middle):
     """Return the band whose mid-rail frequency lies nearest the middle of the two targets."""
     return int(np.argmin(np.abs(np.asarray(middle, dtype=float) - sum(TARGETS) / 2)))
@@ -320,25 +436,22 @@ def main():
     for band in bands:
         print(f"band {band:2d}: {low[band] / 1e9:.4f} {middle[band] / 1e9:.4f} {high[band] / 1e9:.4f} GHz", flush=True)
 
-    # Trace the gain curve of the central band from the highest band's start
+    # Trace the gain curve of the central band over the middle 75% of the window, upwards
     central = central_band(middle)
-    curve_levels = [middle_level] + levels[4:] + levels[2::-1]
+    curve_levels = levels[1:-1]
     startup_high, curve = simulate(folder, "curve", vdd, (BANDS - 1, middle_level),
                                    [(central, level) for level in curve_levels], HIGH_BAND_WINDOW)
     print(f"gain curve run done, band {BANDS - 1} started in {startup_high * 1e9:.1f} ns", flush=True)
     by_level = {result["level"]: result for result in curve[1:]}
-    freqs = [by_level[level]["freq"] for level in levels]
-    centres, slopes = kvco_curve(levels, freqs)
+    freqs = [by_level[level]["freq"] for level in curve_levels]
+    centres, slopes = kvco_curve(curve_levels, freqs)
     inner = (centres >= levels[1]) & (centres <= levels[-2])
     print(f"Kvco of band {central} (vctrl V, MHz/V): "
           + ", ".join(f"{centre:.3f} {slope / 1e6:.1f}" for centre, slope in zip(centres, slopes)), flush=True)
 
     every = results + curve
     swings = np.array([result["swing"] for result in every])
-    fmax = max(result["freq"] for result in every)
-    points_per_cycle = 1 / (STEP * fmax)
-    if points_per_cycle < MIN_POINTS:
-        raise measure.MeasureError(f"only {points_per_cycle:.1f} points a cycle at {fmax / 1e9:.3f} GHz")
+    points_per_cycle = least_points(every, STEP)
     up, down = reach_steps(low, middle, high)
 
     print(f"fmin_ghz = {low.min() / 1e9:.4f}")

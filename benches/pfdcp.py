@@ -11,12 +11,13 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import melbench  # noqa: E402
-from measure import MeasureError, crossings, frequency, phase_errors  # noqa: E402
+import measure  # noqa: E402
+from measure import MeasureError, crossings, frequency, phase_errors, waveform  # noqa: E402
 
 PARALLEL = 1
 FREF = 125e6
 OFFSETS_PS = (-200, -100, -50, -20, -10, -5, -2, 0, 2, 5, 10, 20, 50, 100, 200)
-FILTER = dict(r1=7.5e3, c1=55e-12, c2=1.375e-12, r3=3.75e3, c3=1e-12)
+FILTER = dict(r1=6.26e3, c1=74.3e-12, c2=0.25e-12, r3=1.03e3, c3=0.25e-12)
 SETTLE_TOLERANCE = 5e-3
 EN_TIME = 5e-9
 
@@ -190,6 +191,11 @@ def static_error(ref_edges, fb_edges):
     if np.max(np.abs(errors)) > 0.25 / FREF:
         raise MeasureError("an edge pair is more than a quarter period apart, so the loop is not locked")
     return float(np.mean(errors))
+
+
+def control_input_fit(time, voltage, current, step_at, span, quiet, taus=np.geomspace(0.3e-9, 60e-9, 300)):
+    """Fit the oscillator's control input as a capacitance behind a resistor: c, tau and its DC current."""
+    return measure.control_input_fit(time, voltage, current, step_at, span, quiet, taus)
 
 
 # decks
@@ -437,28 +443,47 @@ ROW_BAND = 8
 ROW_SWING = 0.15
 OSC_STEP = 6e-12
 OSC_EN = 5e-9
-OSC_START = 180e-9
-OSC_DWELL = 20e-9
+
+OSC_START = 240e-9
 OSC_MEASURE = 10e-9
 OSC_TRIES = 2
 
-# The low-level frequency keeps creeping for about 100 ns after the swing is up, so two windows
-# before the vctrl step must agree within 1% of the step's frequency change, else the start
-# window is made 1.5 times longer.
+# The control input reaches the varactors through about 6 kohm and 1 pF and then settles with a
+# tail of about 20 ns, so the high level is read 80 to 90 ns after the step. Read 10 to 20 ns after
+# it, the gain came out 23 to 34% low at tt, ss and ff; read 60 to 70 ns after it, 1% low at ss.
+OSC_DWELL = 90e-9
+
+# The tank runs at 6 ps (over 50 points a cycle) only from 30 ns before the low-level windows to the
+# step and from 10 ns before the high-level window, and at up to 100 ps elsewhere. At tt, ss and ff
+# this moves the gain by 0.5% at most against a 6 ps step throughout.
+OSC_COARSE_STEP = 100e-12
+OSC_FINE_LEAD = 30e-9
+OSC_HIGH_LEAD = 10e-9
+STEP_WINDOWS = Path(__file__).resolve().parent / "step_windows.va"
+
+# The low-level frequency keeps creeping for about 150 ns after the swing is up (0.8 MHz in 10 ns
+# at 180 ns at tt and ss), so two windows before the vctrl step must agree within 1% of the step's
+# frequency change, else the start window is made 1.5 times longer.
 OSC_SETTLE = 0.01
 
 ROW_FIRST_EDGE = 2e-9
 ROW_FB_DELAY = 25e-12
-ROW_RELEASE = 30e-9
+ROW_RELEASE = 6e-9
 ROW_CYCLES = 20
-ROW_STOPS = (0.49e-6, 0.97e-6)
+ROW_STOPS = (0.27e-6, 0.54e-6)
 ROW_DRIFT = 2e-12
-ROW_MAX_STEP = 200e-12
+ROW_MAX_STEP = 500e-12
+
 ROW_SHARPNESS = 80
 ROW_GRID = (-90e-12, -60e-12, -30e-12, 30e-12, 60e-12)
 
+# A locked cycle moves about 1 fC of net charge, so the Newton tolerance on vcp must stay well
+# under that on C2. At the default reltol of 1e-3 (0.9 mV) the static error read 6 to 13 ps
+# away from its converged value; 1e-4 reads within 0.3 ps of 3e-5.
+ROW_RELTOL = 1e-4
 
-def row_osc_deck(folder, vdd, start=OSC_START):
+
+def row_osc_deck(folder, vdd, step_limit, start=OSC_START):
     """Oscillator with bias and buffer, started through en, at the gain points about mid-rail."""
     middle = vdd / 2
     low, high = middle - ROW_SWING, middle + ROW_SWING
@@ -474,12 +499,18 @@ def row_osc_deck(folder, vdd, start=OSC_START):
     text += "Rc vctrl_src vctrl 1k\nCc vctrl vss 2p\n"
     text += "".join(f"Vb{bit} b{bit}_src 0 {value * vdd:g}\nRb{bit} b{bit}_src b{bit} 1k\n"
                     for bit, value in enumerate(bits))
-    text += "Xv gp gn vctrl b0 b1 b2 b3 itail vdd vss vco\n"
+    text += "Vpin vctrl vctrl_pin 0\n"
+    text += "Xv gp gn vctrl_pin b0 b1 b2 b3 itail vdd vss vco\n"
     text += "Xbuf gp gn clk_out clkd vdd vss cml2cmos\n"
     text += "Cout clk_out vss 150f\n"
     text += "Cdiv clkd vss 25f\n"
-    text += f".option method=trap klu\n.tran {OSC_STEP:g} {stop:.6g} 0 {OSC_STEP:g}\n"
-    text += ".control\nrun\nset numdgt=15\nwrdata osc.dat v(gp)-v(gn)\n.endc\n.end\n"
+    text += "Nstep vss step_windows\n"
+    text += (f".model step_windows step_windows coarse={OSC_COARSE_STEP:g} fine={OSC_STEP:g}"
+             f" first_from={start - OSC_FINE_LEAD:.6g} first_to={switch:.6g}"
+             f" second_from={stop - OSC_MEASURE - OSC_HIGH_LEAD:.6g}\n")
+    text += f".option method=trap klu\n.tran {OSC_STEP:g} {stop:.6g} 0 {OSC_COARSE_STEP:g}\n"
+    text += f".control\npre_osdi {step_limit}\nrun\nset numdgt=15\nwrdata osc.dat v(gp)-v(gn)\n"
+    text += "wrdata pin.dat v(vctrl) i(Vpin)\n.endc\n.end\n"
     windows = [(switch - OSC_MEASURE, switch), (stop - OSC_MEASURE, stop)]
     return text, (low, high), windows
 
@@ -508,19 +539,27 @@ def row_osc_creep(table, windows):
     return late - early
 
 
-def row_osc(folder, vdd):
+def compile_step_windows(folder):
+    """Compile the step limit of the gain deck into the run folder and return its library."""
+    return melbench.compile_va(folder, STEP_WINDOWS)
+
+
+def row_osc(folder, vdd, step_limit):
     """Run the gain deck, lengthening the start window while the low-level frequency still creeps."""
     start = OSC_START
     for attempt in range(1, OSC_TRIES + 1):
-        text, levels, windows = row_osc_deck(folder, vdd, start)
+        text, levels, windows = row_osc_deck(folder, vdd, step_limit, start)
         melbench.run(text, folder, "row-osc")
         table = melbench.read_table(folder / "osc.dat", ["vd"])
         freqs, gain = row_osc_figures(table, levels, windows)
         creep = row_osc_creep(table, windows)
+        pin = melbench.read_table(folder / "pin.dat", ["vctrl", "current"])
+        control = control_input_fit(pin["time"], pin["vctrl"], pin["current"], windows[0][1],
+                                     OSC_DWELL - 1e-9, OSC_FINE_LEAD)
         print(f"low-level frequency moves {creep / 1e6:+.3f} MHz over the last {OSC_MEASURE * 1e9:g} ns "
               f"before the step", flush=True)
         if abs(creep) <= OSC_SETTLE * (freqs[1] - freqs[0]):
-            return freqs, gain, creep
+            return freqs, gain, creep, control
         if attempt < OSC_TRIES:
             start *= 1.5
             print(f"oscillator not settled, start window made {start * 1e9:.0f} ns", flush=True)
@@ -533,7 +572,7 @@ def row_window(stop):
     return end - ROW_CYCLES / FREF, end
 
 
-def row_loop_deck(folder, vdd, gain, osdi, stop):
+def row_loop_deck(folder, vdd, gain, control, osdi, stop):
     """PFD, pump, window and filter on transistors around the oscillator model, locked at mid-rail."""
     middle = vdd / 2
     period = 1 / FREF
@@ -544,8 +583,9 @@ def row_loop_deck(folder, vdd, gain, osdi, stop):
     text += "Xtail itail itail vss vss sky130_fd_pr__nfet_01v8 W=40 L=0.5 nf=1\n"
     text += (f"Vref ref_src 0 pulse(0 {vdd} {ROW_FIRST_EDGE:g} 50p 50p {period / 2 - 50e-12:.6g} {period:.6g})\n"
              + buffered("ref", "ref_src", "ref"))
-    # Start the feedback edge 25 ps late, near the typical lock point, so the loop settles sooner
-    text += "Noscillator vctrl div phase vss oscillator\n"
+    # Start the feedback edge 25 ps late. Started aligned, the first cycles swung to about -15 ps and
+    # the error was still moving 0.27 us later.
+    text += "Noscillator tune div phase vss oscillator\n"
     text += (f".model oscillator vco f0={ROW_N * FREF:.9e} v0={middle:.6f} k1={gain:.6e} n={ROW_N}"
              f" phase0={-(ROW_FIRST_EDGE + ROW_FB_DELAY) * FREF:.6f} vhigh={vdd} sharpness={ROW_SHARPNESS}\n")
     text += buffered("fb", "div", "fb")
@@ -566,10 +606,14 @@ def row_loop_deck(folder, vdd, gain, osdi, stop):
     text += "Xcp up upb dn dnb vcp hold sel0 sel1 icp vdd vss cp\n"
     text += "Xlpf vcp vctrl park vdd vss lpf\n"
     text += "Cvctrl vctrl vss 20f\n"
-    text += f".ic v(vcp)={middle} v(xlpf.vc1)={middle} v(vctrl)={middle}\n"
+
+    # Load vctrl with the oscillator's control input as measured, and tune from its capacitor node
+    capacitance, tau = control[:2]
+    text += f"Rtune vctrl tune {tau / capacitance:.6g}\nCtune tune vss {capacitance:.6g}\n"
+    text += f".ic v(vcp)={middle} v(xlpf.vc1)={middle} v(vctrl)={middle} v(tune)={middle}\n"
     # Leave bypass off here: it saves a tenth of the run but moves the reference tone on vctrl by about 2 dB
-    text += f".option method=trap klu\n.tran 10p {stop:g} 0 {ROW_MAX_STEP:g}\n"
-    text += f".control\npre_osdi {osdi}\nrun\nset numdgt=15\nwrdata loop.dat v(ref) v(fb) v(vctrl)\n.endc\n.end\n"
+    text += f".option method=trap klu reltol={ROW_RELTOL:g}\n.tran 10p {stop:g} 0 {ROW_MAX_STEP:g}\n"
+    text += f".control\npre_osdi {osdi}\nrun\nset numdgt=15\nwrdata loop.dat v(ref) v(fb) v(vctrl) v(tune)\n.endc\n.end\n"
     return text
 
 
@@ -584,7 +628,8 @@ def row_loop_figures(table, vdd, gain, window):
     error = static_error(ref, fb)
     drift = static_error(ref[ref >= middle], fb) - static_error(ref[ref < middle], fb)
     amplitude = tone_amplitude(table["time"], table["vctrl"], FREF, start, stop)
-    return dict(error=error, drift=drift, amplitude=amplitude, spur=spur_dbc(gain, amplitude, FREF),
+    tune = tone_amplitude(table["time"], table["tune"], FREF, start, stop)
+    return dict(error=error, drift=drift, amplitude=amplitude, tune=tune, spur=spur_dbc(gain, tune, FREF),
                 vctrl=window_mean(table["time"], table["vctrl"], start, stop), cycles=ref.size)
 
 
@@ -597,19 +642,23 @@ def row_main():
     if not osdi.exists():
         raise melbench.BenchError("no build/model/vco.osdi: run make models")
     folder = melbench.work_dir("pump/row")
+    step_limit = compile_step_windows(folder)
 
     print(f"simulating the oscillator at band {ROW_BAND} about mid-rail", flush=True)
-    freqs, gain, creep = row_osc(folder, vdd)
+    freqs, gain, creep, control = row_osc(folder, vdd, step_limit)
     print(f"osc_creep_mhz = {creep / 1e6:.3f}")
     print(f"osc_low_ghz = {freqs[0] / 1e9:.4f}")
     print(f"osc_high_ghz = {freqs[1] / 1e9:.4f}")
-    print(f"kvco_mhz_v = {gain / 1e6:.1f}", flush=True)
+    print(f"kvco_mhz_v = {gain / 1e6:.1f}")
+    print(f"control_cap_pf = {control[0] * 1e12:.3f}")
+    print(f"control_tau_ns = {control[1] * 1e9:.2f}")
+    print(f"control_leak_ua = {control[2] * 1e6:.3f}", flush=True)
 
     # Run longer only when the phase error still moves at the end of the short run
     for attempt, stop in enumerate(ROW_STOPS, start=1):
         print(f"simulating the detector, pump and filter locked at N = {ROW_N} for {stop * 1e6:g} us", flush=True)
-        melbench.run(row_loop_deck(folder, vdd, gain, osdi, stop), folder, "row-loop")
-        table = melbench.read_table(folder / "loop.dat", ["ref", "fb", "vctrl"])
+        melbench.run(row_loop_deck(folder, vdd, gain, control, osdi, stop), folder, "row-loop")
+        table = melbench.read_table(folder / "loop.dat", ["ref", "fb", "vctrl", "tune"])
         figures = row_loop_figures(table, vdd, gain, row_window(stop))
         if abs(figures["drift"]) <= ROW_DRIFT:
             break
@@ -620,7 +669,8 @@ def row_main():
     print(f"static_error_ps = {abs(figures['error']) * 1e12:.3f}")
     print(f"static_drift_ps = {figures['drift'] * 1e12:.3f}")
     print(f"vctrl_ripple_uv = {figures['amplitude'] * 1e6:.3f}")
-    print("spur from the reference tone of vctrl and the measured gain, narrowband FM")
+    print(f"tune_ripple_uv = {figures['tune'] * 1e6:.3f}")
+    print("spur from the reference tone behind the control input and the measured gain, narrowband FM")
     print(f"spur_dbc = {figures['spur']:.2f}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")

@@ -8,7 +8,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import melbench  # noqa: E402
 import osc  # noqa: E402
-from measure import MeasureError, crossings, edge_times  # noqa: E402
+from measure import MeasureError, crossings, edge_times, frequency as mean_frequency  # noqa: E402
 
 RIPPLE_FREQUENCY = 10e6
 RIPPLE_PP = 20e-3
@@ -16,22 +16,31 @@ SOURCE_RESISTANCE = 0.5
 HOLD_RESISTANCE = 1e6
 TARGET = 3.125e9
 POINTS_PER_CYCLE = 200
-EN_TIME = 5e-9
-START = 400e-9
 PERIODS = 1
 SWING_TOLERANCE = 0.03
 MINIMUM_EDGES = 100
 
-# The en step kicks vctrl up by about 0.2 V and the filter takes it back with a tail of about 50 ns,
-# so the window opens 400 ns after en. A straight 0.5 mV ramp of vctrl across one ripple period
-# bends the phase by at most 0.6 ps at 300 MHz/V, and the run fails on a larger one.
+# The run starts from the enabled operating point with the tank pushed 50 mV apart on each side, so
+# swing and vctrl settle within about 100 ns. A start through an en step lifts the tank by about 1.2 V,
+# which couples 0.16 V into vctrl and leaves it 20 mV high behind a tail of several hundred ns.
+# A straight 0.5 mV ramp of vctrl across one ripple period bends the phase by at most 0.6 ps at
+# 300 MHz/V, and the run fails on a larger one.
+KICK = 0.05
 DRIFT_LIMIT = 0.5e-3
 
-# Mid-rail frequencies of bands 0 and 15 from the oscillator bench, used only to pick where the map
-# may stop. The map still walks up from band 0, because a band's reading moves by a few MHz with
-# its place in the run and bands 10 and 11 lie within 1 MHz of a tie at tt.
-BAND_ENDS = {"tt": (2.7302e9, 3.3590e9), "ss": (2.5366e9, 3.1597e9), "ff": (2.9737e9, 3.6226e9)}
-CANDIDATES = 1
+# The window opens a whole number of ripple periods after the start, because dj_pp over one period
+# moves by about 0.6 ps with the ripple's phase at the window: the straight-line fit takes up part of
+# the sine.
+START = 1 / RIPPLE_FREQUENCY
+
+# Band check: flat supply, 50 points a cycle, frequency read after the kick has settled
+CHECK_POINTS = 50
+CHECK_SETTLE = 15e-9
+CHECK_STOP = 40e-9
+
+# Mid-rail frequencies of bands 0 and 15 from the oscillator bench, used only to pick the first band
+# to check and the time step of the checks
+BAND_ENDS = {"tt": (2.7385e9, 3.3769e9), "ss": (2.5535e9, 3.1775e9), "ff": (2.9530e9, 3.5959e9)}
 
 
 def tie(edges):
@@ -129,44 +138,82 @@ def straddles(bands, middle, target=TARGET):
     return bool(below and above)
 
 
+def band_frequency(folder, vdd, band):
+    """Return the mid-rail frequency of one band on a flat supply, from its own short run."""
+    folder = Path(folder)
+    name = f"band{band}"
+    kick = operating_point(folder, vdd, band, name)
+    highest = 1.1 * max(BAND_ENDS.get(melbench.corner()["name"], (TARGET, TARGET)))
+    deck = ripple_deck(folder, vdd, band, highest, kick, ripple=0.0, points=CHECK_POINTS, stop=CHECK_STOP,
+                       output=f"{name}.txt")
+    (folder / f"{name}.txt").unlink(missing_ok=True)
+    melbench.run(deck, folder, name, timeout=3600)
+    osc.check_log(folder, name)
+    table = melbench.read_table(folder / f"{name}.txt", ["clk", "differential", "vdd", "vctrl"])
+    keep = np.concatenate(([True], np.diff(table["time"]) > 0))
+    return mean_frequency(table["time"][keep], table["differential"][keep], 0.0, settle=CHECK_SETTLE)
+
+
 def choose_band(folder, vdd, corner_name):
-    """Return the band whose mid-rail frequency is nearest the target, with that frequency."""
+    """Return the band whose mid-rail frequency is nearest the target, with that frequency.
+
+    The check starts at the band that the unit count expects and walks towards the target until two
+    checked bands hold it between them or an end band is reached.
+    """
     guess = expected_band(corner_name)
-    if guess is None:
-        bands = list(range(osc.BANDS))
-    else:
-        bands = list(range(min(guess + CANDIDATES, osc.BANDS - 1) + 1))
-    print(f"mapping bands {bands[0]} to {bands[-1]} at mid-rail", flush=True)
-    middle = osc.tuning_map(folder, vdd, bands, [vdd / 2])[:, 0]
-    for band, frequency in zip(bands, middle):
-        print(f"band {band}: {frequency / 1e9:.4f} GHz at mid-rail", flush=True)
-
-    # Map every band when the candidates miss the target
-    if not straddles(bands, middle):
-        print("candidate bands do not straddle the target, mapping all bands", flush=True)
-        bands = list(range(osc.BANDS))
-        middle = osc.tuning_map(folder, vdd, bands, [vdd / 2])[:, 0]
-        for band, frequency in zip(bands, middle):
-            print(f"band {band}: {frequency / 1e9:.4f} GHz at mid-rail", flush=True)
-    band = int(np.argmin(np.abs(middle - TARGET)))
-    return bands[band], float(middle[band])
+    band = osc.BANDS // 2 if guess is None else guess
+    checked = {}
+    while True:
+        checked[band] = band_frequency(folder, vdd, band)
+        print(f"band {band}: {checked[band] / 1e9:.4f} GHz at mid-rail", flush=True)
+        bands = sorted(checked)
+        if straddles(bands, [checked[item] for item in bands]) and len(bands) > 1:
+            break
+        if checked[band] < TARGET and band < osc.BANDS - 1:
+            band = max(bands) + 1
+        elif checked[band] > TARGET and band > 0:
+            band = min(bands) - 1
+        else:
+            break
+    nearest = min(checked, key=lambda item: abs(checked[item] - TARGET))
+    return nearest, checked[nearest]
 
 
-def ripple_deck(folder, vdd, band, frequency):
-    """Return the open-loop deck: bias, oscillator, buffer and first divider cell on a rippled supply."""
-    step = 1 / (POINTS_PER_CYCLE * frequency)
-    stop = START + PERIODS / RIPPLE_FREQUENCY + 10e-9
+def operating_point(folder, vdd, band, name):
+    """Return the .ic kick that starts the enabled oscillator: its tank pushed KICK apart on each side."""
+    deck = ripple_deck(folder, vdd, band, TARGET, None, ripple=0.0, analysis="op")
+    figures = melbench.run(deck, folder, f"{name}_op", timeout=600)
+    if "gp0" not in figures or "gn0" not in figures:
+        raise MeasureError(f"{name}: operating point printed no tank voltages")
+    return {"gp": figures["gp0"] + KICK, "gn": figures["gn0"] - KICK}
+
+
+def ripple_deck(folder, vdd, band, frequency, kick, ripple=RIPPLE_PP, points=POINTS_PER_CYCLE, stop=None,
+                output="ripple.txt", analysis="tran"):
+    """Return the open-loop deck: bias, oscillator, buffer and first divider cell on a rippled supply.
+
+    The deck starts enabled from its operating point, with the kick given as tank voltages.
+    """
+    step = 1 / (points * frequency)
+    if stop is None:
+        stop = START + PERIODS / RIPPLE_FREQUENCY + 2e-9
     bits = osc.band_bits(band)
     sources = "".join(f"Rb{bit} b{bit} {'vdd' if value else '0'} 1k\n" for bit, value in enumerate(bits))
     middle = vdd / 2
+    start_state = "" if kick is None else f".ic v(gp)={kick['gp']:.9g} v(gn)={kick['gn']:.9g}"
+    if analysis == "op":
+        analysis_lines = ".control\nset num_threads=1\nop\nlet gp0 = v(gp)\nlet gn0 = v(gn)\nprint gp0 gn0\n.endc"
+    else:
+        analysis_lines = (f".tran {step:.4g} {stop:.6g} 0 {step:.4g}\n.control\nset num_threads=1\nset numdgt=15\nrun\n"
+                          f"wrdata {output} v(clk) v(gp,gn) v(vdd) v(vctrl)\n.endc")
     return melbench.preamble(folder, f"ripple bench, band {band}") + f"""
 * supply with 10 MHz ripple through a real source impedance
-Vsup vsup 0 sin({vdd:g} {RIPPLE_PP / 2:g} {RIPPLE_FREQUENCY:g} 0 0 0)
+Vsup vsup 0 sin({vdd:g} {ripple / 2:g} {RIPPLE_FREQUENCY:g} 0 0 0)
 Rsup vsup vdd {SOURCE_RESISTANCE:g}
 Vload vddl 0 {vdd:g}
 
-* enable with a real edge
-Ven ens 0 pwl(0 0 {EN_TIME:g} 0 {EN_TIME + 100e-12:g} {vdd:g})
+* enabled from the start through a real source impedance
+Ven ens 0 {vdd:g}
 Ren ens en 1k
 Xbias en itail icp vdd 0 bias
 Xcp icp icp 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1
@@ -189,16 +236,11 @@ Xout clk 0 0 vddl vddl clk_out sky130_fd_sc_hd__clkbuf_16
 Cout clk 0 100f
 Xdiv clkd 0 0 div_out div_mod vdd 0 div23_tspc
 
+{start_state}
 .save v(clk) v(gp) v(gn) v(vdd) v(vctrl)
 * bypass stays off: with it the held vctrl drifted by about 2 mV every 100 ns at tt
 .option method=trap klu
-.tran {step:.4g} {stop:.6g} 0 {step:.4g}
-.control
-set num_threads=1
-set numdgt=15
-run
-wrdata ripple.txt v(clk) v(gp,gn) v(vdd) v(vctrl)
-.endc
+{analysis_lines}
 .end
 """
 
@@ -211,16 +253,17 @@ def main():
     print(f"ripple bench at {corner['name']}: {RIPPLE_PP * 1e3:g} mV peak to peak of "
           f"{RIPPLE_FREQUENCY / 1e6:g} MHz on {vdd:g} V", flush=True)
 
-    # Pick the lock band from the mid-rail map
-    map_folder = folder / "map"
-    map_folder.mkdir(parents=True, exist_ok=True)
-    band, frequency = choose_band(map_folder, vdd, corner["name"])
+    # Pick the lock band from short mid-rail runs
+    band_folder = folder / "bands"
+    band_folder.mkdir(parents=True, exist_ok=True)
+    band, frequency = choose_band(band_folder, vdd, corner["name"])
     print(f"lock band {band} at {frequency / 1e9:.4f} GHz", flush=True)
 
-    # Run the rippled oscillator and buffer
+    # Run the rippled oscillator and buffer from the enabled operating point
     (folder / "ripple.txt").unlink(missing_ok=True)
+    kick = operating_point(folder, vdd, band, "ripple")
     print(f"running {PERIODS} ripple periods at {POINTS_PER_CYCLE} points a cycle", flush=True)
-    melbench.run(ripple_deck(folder, vdd, band, frequency), folder, "ripple", timeout=7200)
+    melbench.run(ripple_deck(folder, vdd, band, frequency, kick), folder, "ripple", timeout=7200)
     osc.check_log(folder, "ripple")
     table = melbench.read_table(folder / "ripple.txt", ["clk", "differential", "vdd", "vctrl"])
     keep = np.concatenate(([True], np.diff(table["time"]) > 0))

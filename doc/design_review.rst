@@ -60,15 +60,16 @@ First review
      - The loop bench presets band, vctrl and the filter, holds the pump for 0.3 µs while bias, servo
        and oscillator start from en, steps at 0.9 µs and runs 2.0 µs more. It fails when the 20
        cycles before the step or the last 20 move by more than 5 ps against the 20 before them.
-     - ``loop`` bench (rows lock_tt and lock), and the settled-check unit tests in both orders. At ff
-       the check before the step fails (6.6 ps), so lock stays open there.
+     - ``loop`` bench (rows lock_tt and lock), and the settled-check unit tests in both orders. The
+       two windows before the step differ by 0.2, 1.2 and 1.4 ps at tt, ss and ff, after the settling
+       run's preset was moved to the fitted curve's own lock point (CR-6).
    * - DR-6
      - Warming from -40 to 125 °C after calibration needs 157 mV more vctrl than is left at ss.
      - moderate
      - 4.5 band steps of fine range leave 0.6 step for drift.
-     - ``make drift`` (model, outside CI). Open: at ff with 1.71 V and -40 °C the oscillator's
-       swing has not settled 720 ns after en, so the cold band map is not measured
-       (``runs/model-drift.txt``).
+     - ``make drift`` (model, outside CI): N = 24 locks in band 2 at ff, 1.71 V and -40 °C, warming
+       to 125 °C moves the band by -0.712%, and vctrl stays within 0.892 to 0.989 V, 0.421 V inside
+       the window, with lock held (``runs/model-drift.txt``, after CR-4).
    * - DR-7
      - A lost reference freezes the logic with lock asserted and blocks status reads.
      - moderate
@@ -89,7 +90,7 @@ First review
      - moderate
      - The budget carries 0.20 ps for the resistors, with R3 at most R1/2.
      - ``model`` bench prints every jitter term at every corner (estimate). The filter resistors
-       give 0.149, 0.194 and 0.104 ps at tt, ss and ff. ``tests/test_jitter.py`` checks the filter
+       give 0.137, 0.200 and 0.101 ps at tt, ss and ff, so ss sits at the budget. ``tests/test_jitter.py`` checks the filter
        noise at vctrl against 4kTR by hand values.
 
 Second review
@@ -117,11 +118,13 @@ Second review
      - Bandwidth follows the pump current, so the 100 µA setting gives about 0.85 MHz at tt, below the
        1.0 MHz floor, while the row is judged only at the reset setting.
      - serious
-     - The four settings are 150, 175, 200 and 225 µA. For the oscillator's 150 to 350 MHz/V the
-       filter is R1 7.5 kΩ, C1 55 pF, C2 1.375 pF, R3 3.75 kΩ and C3 1.0 pF.
-     - ``model`` bench at both end bands of each target, both N and every setting: tt 1.18 to 2.75
-       MHz and at least 61.7°, ff 1.19 to 2.84 MHz and at least 59.7°. At ss setting 3 gives 3.20
-       MHz and 54.4° at the N = 25 lock point in band 15, where the gain is 347 MHz/V. Open.
+     - The four settings are 150, 175, 200 and 225 µA. For the oscillator's gain and its control
+       input (about 1.2 pF behind 6 to 12 ns, CR-1) the filter is R1 6.26 kΩ, C1 74.3 pF, C2 0.25 pF,
+       R3 1.03 kΩ and C3 0.25 pF.
+     - ``model`` bench at both end bands of each target, both N and every setting, with the control
+       input measured at each corner: tt 0.857 to 2.70 MHz and at least 62.3°, ss 1.05 to 2.82 MHz
+       and at least 57.9°, ff 0.821 to 1.93 MHz and at least 56.4°. Bandwidth stays open at tt and
+       ff, where the gain falls at the top of the window (CR-8).
 
 Review of the first loop
 ------------------------
@@ -179,7 +182,9 @@ and by running its benches at ss and ff.
      - moderate
      - Followers in isolated p-wells with the body on the source, 1.8 mA tails and 16 µm switches a
        unit, and a bench that measures the start-up time.
-     - ``osc`` bench prints startup_low_ns and startup_high_ns at every corner: 234 and 106 ns at ss.
+     - ``osc`` bench checks the swing every 20 ns up to about 2 µs after en, fails only when a band
+       does not start or its swing still moves, and prints startup_low_ns and startup_high_ns: 232
+       and 105 ns at ss.
    * - LR-6
      - The whole-loop operating point failed at ff, the bench ran into its 60-minute limit, and the
        tt start state moved when iteration limits changed.
@@ -200,7 +205,7 @@ and by running its benches at ss and ff.
      - moderate
      - The band and first preset come from the ``osc`` bench's tuning map at 50 points a cycle, and
        the ten-cycle runs of the two-run form use 50 points a cycle.
-     - ``loop`` bench at tt prints oscillator_offset_pct (1.00%). Range rows come only from the
+     - ``loop`` bench at tt prints oscillator_offset_pct (1.53% on this release's cells). Range rows come only from the
        ``osc`` bench.
    * - LR-9
      - ``wrdata`` at 9 digits printed two time points 1 fs apart as equal, and a valid 29-minute
@@ -209,3 +214,75 @@ and by running its benches at ss and ff.
      - Every run's ``.spiceinit`` sets ``numdgt=15``.
      - ``tests/test_measure.py``: a 1 fs pair at 16 digits reads back in order through the crossing
        finder, and the same pair at 9 digits is refused.
+
+Review of the corner runs
+-------------------------
+
+The benches of every row were run at tt, ss and ff and at the four crossings, and their records and
+decks were read against each other.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - CR-1
+     - vctrl reaches the varactors through R5 and R6 of ``vco_core``, so the oscillator follows a node
+       about 1.1 pF behind 7 ns. The model left it out, gave about 10° too much phase margin, and
+       the transistor loop overshot it (model_agreement 21.2% at tt).
+     - serious
+     - The ``model``, ``pfdcp`` and ``loop`` benches measure the control input at their corner and
+       carry it, and the filter was chosen again with it (SR-2).
+     - ``loop`` bench: model_agreement 6.86%, 7.84% and 6.84% at tt, ss and ff. The behavioural loop
+       matches the linear model to 0.17% of the step (``tests/test_model.py``).
+   * - CR-2
+     - The oscillator benches read each vctrl level 20 ns after the step, but the frequency settles
+       with a tail of about 20 ns, so gains read 10 to 30% off and one ss lock point read 347 MHz/V.
+     - moderate
+     - A level waits 80 ns, and 120 ns after a step of more than 0.35 V or the first band change.
+       The ``pfdcp`` gain run reads 80 to 90 ns after its step.
+     - ``build/runs/osc/levelstep`` probe, within 0.5 MHz of a 100 ns read; ``runs/osc-*.txt``.
+   * - CR-3
+     - The oscillator pushed -67 MHz/V at tt and -134 MHz/V at ss, because the varactor bias string
+       ran from vdd with 0.27 V of headroom and its current followed vdd.
+     - serious
+     - The centre tap is fed with 0.5 V of headroom from a cascoded string, and the varactor gate
+       bias comes from its own branch into two stacked nfet diodes.
+     - ``runs/pushing-attempts.txt``: +19, -6 and +19 MHz/V at tt, ss and ff. ``ripple`` bench: 4.97,
+       5.47 and 4.12 ps; open at ss, where the ripple now reaches vctrl through the varactor network.
+   * - CR-4
+     - At ff, 1.71 V and -40 °C the bias cell stayed in its start-up state (vp tied to vn at 0.63 V),
+       so the oscillator never started.
+     - serious
+     - The start-up device pulls vp to vss instead of tying it to vn, so the start-up always releases.
+     - ``runs/bias-startup.txt`` at tt, ss, ff and every crossing, with the operating point unchanged
+       in every printed digit; ``make drift`` starts and locks there.
+   * - CR-5
+     - At the default reltol the ``pfdcp`` loop left 6 to 13 ps of solver error in the static phase
+       error.
+     - moderate
+     - The loop deck runs at reltol 1e-4, within 0.3 ps of 3e-5.
+     - ``runs/pfdcp-speed.txt``.
+   * - CR-6
+     - The ff settling run was preset where a straight line through the map meets the target, 12.9 mV
+       off the fitted curve's own lock point, and failed its settled check.
+     - moderate
+     - The preset is the fitted curve's lock point, trimmed by short held runs to 0.5 mV.
+     - ``loop`` bench at ss and ff (DR-5 row).
+   * - CR-7
+     - The ten-cycle run starts from the map's lock point without a trim on its held frequency, 11.7
+       and 15 MHz slow at ss and ff, so the imposed 300 ps lag grows before the pump turns it.
+     - moderate
+     - Open: trim the ten-cycle preset on its held frequency, as the whole loop at tt does.
+     - correction_sign in ``signoff/pending``.
+   * - CR-8
+     - The gain falls near the top of the pump window (113 MHz/V at 1.39 V at ff, 126 MHz/V at 1.49 V
+       at tt), where the end-band lock points lie, so the lowest pump settings miss the 1.0 MHz floor.
+     - serious
+     - Open: a flatter varactor curve at the top of the window. Three filters were tried
+       (``runs/model-attempts.txt``).
+     - bandwidth, gain_flatness and review_pump_settings in ``signoff/pending``.

@@ -26,6 +26,15 @@ KICK_START = 400e-9
 KICK_SETTLE = 1.0e-9
 COARSE_STEP = 20e-12
 POINTS_PER_CYCLE = 200
+
+# Control input steps after the kicks: size, delay after the last kick and span either side. A second
+# step at a lower vctrl follows a move there and its settling; its DC current is read over CONTROL_QUIET.
+CONTROL_STEP = 50e-3
+CONTROL_DELAY = 10e-9
+CONTROL_SPAN = 100e-9
+CONTROL_MOVE_SETTLE = 250e-9
+CONTROL_QUIET = 30e-9
+CONTROL_TAUS = np.geomspace(0.5e-9, 60e-9, 400)
 BIAS_POINTS = 12
 HARMONICS = 3
 NOMINAL_FREQUENCY = 3.06e9
@@ -276,52 +285,101 @@ def band_pins(band):
     return {f"b{bit}": (band >> bit) & 1 for bit in range(4)}
 
 
-def oscillator_fixture(folder, title, vdd, enable, band, vctrl):
-    """Return a deck head with the bias, the oscillator at a band and vctrl, and the buffer with its loads."""
+def oscillator_fixture(folder, title, vdd, enable, band, vctrl, control=None):
+    """Return a deck head with the bias, the oscillator at a band and vctrl, and the buffer with its loads.
+
+    control, if given, replaces the steady vctrl source value (for example a pwl). A zero-volt
+    source (vinput) carries the oscillator's control input current.
+    """
     deck = melbench.preamble(folder, title)
     deck += f"vdd vdd vss {vdd}\nvss vss 0 0\nven en_src vss {enable}\nren en_src en 1k\n"
     deck += pin_sources(band_pins(band), vdd)
-    deck += f"vctrl vctrl_src vss {vctrl:.5f}\nrctrl vctrl_src vctrl 1k\ncctrl vctrl vss 2p\n"
+    source = f"{vctrl:.5f}" if control is None else control
+    deck += f"vctrl vctrl_src vss {source}\nrctrl vctrl_src vctrl 1k\ncctrl vctrl vss 2p\n"
     deck += "xbias en itail icp vdd vss bias\nricp icp vss 10k\n"
-    deck += "xvco gp gn vctrl b0 b1 b2 b3 itail vdd vss vco\n"
+    deck += "vinput vctrl vctrl_in 0\nxvco gp gn vctrl_in b0 b1 b2 b3 itail vdd vss vco\n"
     deck += "xbuf gp gn clk_out clkd vdd vss cml2cmos\ncw_gp gp vss 8f\ncw_gn gn vss 8f\n"
     return deck + BUFFER_LOAD_ESTIMATE
 
 
-def isf_deck(folder, vdd, band, vctrl, times):
-    """Return the oscillator deck with its loads and the differential charge kicks."""
+def control_steps(times, vctrl, low=None):
+    """Return (level, step time, quiet span before it) of each control input step after the kicks."""
+    step_at = float(times[-1]) + CONTROL_DELAY
+    steps = [(vctrl, step_at, CONTROL_SPAN)]
+    if low is not None:
+        steps.append((low, step_at + CONTROL_SPAN + CONTROL_MOVE_SETTLE, CONTROL_QUIET))
+    return steps
+
+
+def control_source(steps):
+    """Return the pwl of vctrl: each level, then CONTROL_STEP above it from its step time, 100 ps edges."""
+    points = [(0.0, steps[0][0])]
+    for index, (level, step_at, _) in enumerate(steps):
+        if index:
+            move = step_at - CONTROL_MOVE_SETTLE
+            points += [(move, points[-1][1]), (move + 100e-12, level)]
+        points += [(step_at, level), (step_at + 100e-12, level + CONTROL_STEP)]
+    return "pwl(" + " ".join(f"{time:.6e} {value:.5f}" for time, value in points) + ")"
+
+
+def isf_deck(folder, vdd, band, vctrl, times, low=None):
+    """Return the oscillator deck with its loads, the differential charge kicks and vctrl steps after them."""
     fine = 1 / (POINTS_PER_CYCLE * NOMINAL_FREQUENCY * 1.15)
-    stop = times[-1] + 6e-9
+    fine_to = times[-1] + 6e-9
+    steps = control_steps(times, vctrl, low)
+    stop = steps[-1][1] + CONTROL_SPAN
     enable = f"pwl(0 0 5n 0 5.1n {vdd})"
-    deck = oscillator_fixture(folder, "melclk jitter: oscillator impulse sensitivity", vdd, enable, band, vctrl)
+    control = control_source(steps)
+    deck = oscillator_fixture(folder, "melclk jitter: oscillator impulse sensitivity", vdd, enable, band, vctrl,
+                              control)
     deck += f"ikick gn gp pwl({kick_source(times, KICK_CHARGE)})\n"
 
-    # Keep coarse steps through start-up and fine ones over the kicks
+    # Keep coarse steps through start-up and the vctrl step, and fine ones over the kicks
     deck += "nstep vss step_limit\n"
-    deck += f".model step_limit step_limit fine_from={times[0] - 4e-9:.6e} coarse={COARSE_STEP:.3e} fine={fine:.3e}\n"
+    deck += (f".model step_limit step_limit fine_from={times[0] - 4e-9:.6e} fine_to={fine_to:.6e}"
+             f" coarse={COARSE_STEP:.3e} fine={fine:.3e}\n")
     deck += f".option klu method=trap\n.tran {fine:.3e} {stop:.6e} 0 {COARSE_STEP:.3e}\n"
     deck += ".control\n"
     deck += f"pre_osdi {loop.OSDI / 'step_limit.osdi'}\n"
-    deck += "set numdgt=15\nset wr_singlescale\nsave v(gp) v(gn)\nrun\n"
-    deck += "wrdata isf.txt v(gp) v(gn)\n.endc\n.end\n"
+    deck += "set numdgt=15\nset wr_singlescale\nsave v(gp) v(gn) v(vctrl) i(vinput)\nrun\n"
+    deck += "wrdata isf.txt v(gp) v(gn) v(vctrl) i(vinput)\n.endc\n.end\n"
     return deck, stop
 
 
-def oscillator_isf(folder, vdd, band, vctrl):
-    """Run the kick transient and return the sensitivity fit, bias points, carrier and swing."""
+def oscillator_isf(folder, vdd, band, vctrl, low=None):
+    """Run the kick transient and return the sensitivity fit, bias points, carrier, swing and control input.
+
+    The control input is read at vctrl and, if low is given, at that lower level as well.
+    """
     folder = run_folder(folder)
     loop.compile_models()
     times = kick_times(KICK_START)
-    deck, _ = isf_deck(folder, vdd, band, vctrl, times)
+    deck, _ = isf_deck(folder, vdd, band, vctrl, times, low)
     melbench.run(deck, folder, "isf")
-    return analyse_isf(Path(folder) / "isf.txt", times)
+    return analyse_isf(Path(folder) / "isf.txt", times, control_steps(times, vctrl, low))
 
 
-def analyse_isf(path, times):
-    """Return the sensitivity fit, bias points, carrier and swing of a kick transient."""
-    time, gp, gn = read_columns(path, 3).T
+def control_input(time, vctrl, current, step_at, span=CONTROL_SPAN, taus=CONTROL_TAUS, quiet=None):
+    """Fit the control input as a capacitance behind a resistor, with a DC current beside it.
+
+    The fit starts 1 ns before step_at so that the source's edge is in it. Returns c, tau, leak.
+    """
+    current = measure.series(current, "control input current", np.asarray(time).size)
+    quiet = span if quiet is None else quiet
+    try:
+        return measure.control_input_fit(time, vctrl, current, step_at, span, quiet, taus, lead=1e-9)
+    except measure.MeasureError as error:
+        raise JitterError(f"control input: {error}") from error
+
+
+def analyse_isf(path, times, steps):
+    """Return the sensitivity fit, bias points, carrier, swing and control input of a kick transient.
+
+    control holds the control input at the kicks' vctrl, and controls every reading, lowest vctrl first.
+    """
+    time, gp, gn, vctrl, current = read_columns(path, 5).T
     keep = np.concatenate(([True], np.diff(time) > 0))
-    time, gp, gn = time[keep], gp[keep], gn[keep]
+    time, gp, gn, vctrl, current = time[keep], gp[keep], gn[keep], vctrl[keep], current[keep]
     differential = gp - gn
 
     # Check that the swing has settled before the kicks
@@ -347,8 +405,15 @@ def analyse_isf(path, times):
     points = np.arange(BIAS_POINTS) / BIAS_POINTS
     moments = edges[0] + points * period
     bias = np.column_stack([np.interp(moments, time, gp), np.interp(moments, time, gn)])
+
+    # Fit the control input to each vctrl step; vinput's current flows into the oscillator
+    controls = []
+    for level, step_at, quiet in steps:
+        cap, tau, leak = control_input(time, vctrl, current, step_at, quiet=quiet)
+        controls.append(dict(vctrl=level, cap=cap, tau=tau, leak=leak))
     return dict(coefficients=coefficients, phases=phases, sensitivity=sensitivity, scatter=scatter,
-                points=points, bias=bias, frequency=1 / period, swing=swing)
+                points=points, bias=bias, frequency=1 / period, swing=swing,
+                control=controls[0], controls=sorted(controls, key=lambda reading: reading["vctrl"]))
 
 
 def oscillator_noise_deck(folder, vdd, band, vctrl, bias, freq, carrier):

@@ -45,6 +45,9 @@ DEFAULTS = dict(
     initial_error=0.0,
     vdd=1.8,
     max_step=50e-12,
+    control_cap=0.0,
+    control_tau=0.0,
+    control_leak=0.0,
 )
 
 
@@ -171,11 +174,30 @@ def reference_source(values, edges, ramp=1e-12):
     return f"vref ref 0 pwl(\n{body} )"
 
 
+def control_input(values):
+    """Return the oscillator's control input lines and the node that the oscillator follows.
+
+    The input is control_cap behind a resistor of time constant control_tau, and control_leak is a
+    DC current drawn from vctrl. The leak sits on vctrl because the measured tuning curves already
+    hold its drop in the input resistor.
+    """
+    lines = []
+    node = "vctrl"
+    if values["control_cap"] > 0:
+        node = "vtune"
+        lines += [f"rcontrol vctrl vtune {values['control_tau'] / values['control_cap']:.6e}",
+                  f"ccontrol vtune 0 {values['control_cap']:.6e}"]
+    if values["control_leak"] != 0:
+        lines.append(f"ileak vctrl 0 dc {values['control_leak']:.6e}")
+    return lines, node
+
+
 def deck(values):
     """Return the ngspice deck of the behavioural loop."""
     k1, k2, k3, k4, k5 = values["tuning"]
     vdd = values["vdd"]
     hold = values["hold_until"]
+    control, node = control_input(values)
     lines = [
         "* melclk behavioural loop",
         f".include {ROOT / 'model/pfd_pump.spice'}",
@@ -191,7 +213,8 @@ def deck(values):
         f".model filter lpf r1={values['r1']:.6e} c1={values['c1']:.6e} c2={values['c2']:.6e}"
         f" r3={values['r3']:.6e} c3={values['c3']:.6e}",
         f"+ vcp0={values['preset_vcp']:.9f} vc10={values['preset_c1']:.9f} vctrl0={values['preset']:.9f}",
-        "noscillator vctrl div phase 0 oscillator",
+        *control,
+        f"noscillator {node} div phase 0 oscillator",
         f".model oscillator vco f0={values['f0']:.9e} v0={values['v0']:.9f} k1={k1:.9e} k2={k2:.9e}"
         f" k3={k3:.9e} k4={k4:.9e} k5={k5:.9e}",
         f"+ vmin={values['vmin']:.6f} vmax={values['vmax']:.6f} n={int(values['n'])}"
@@ -318,6 +341,10 @@ COLD_DEFAULTS = dict(
     drift=0.0,
     drift_start=16e-6,
     drift_time=20e-6,
+    hold_after_lock=0.0,
+    control_cap=0.0,
+    control_tau=0.0,
+    control_leak=0.0,
 )
 
 
@@ -384,6 +411,7 @@ def cold_deck(values, library):
     bands = " ".join(f"fb{index}={f:.6e}" for index, f in enumerate(values["bands"]))
     outputs = " ".join(COSIM_OUTPUTS)
     analog = " ".join(f"{name}_a" for name in COSIM_OUTPUTS)
+    control, node = control_input(values)
     lines = [
         "* melclk behavioural cold start",
         f".include {ROOT / 'model/pfd_pump.spice'}",
@@ -431,11 +459,26 @@ def cold_deck(values, library):
         "* Oscillator with its band code, enable and drift",
         f"vdrift drift 0 pwl(0 0 {values['drift_start']:.6e} 0 {values['drift_start'] + values['drift_time']:.6e}"
         f" {values['drift']:.6e})",
-        "noscillator vctrl b0_a b1_a b2_a b3_a en_a drift div div2 phase 0 oscillator",
+        *control,
+        f"noscillator {node} b0_a b1_a b2_a b3_a en_a drift div div2 phase 0 oscillator",
         f".model oscillator vco_bands {bands}",
         f"+ fref_band={values['fref_band']:.6e} v0={values['v0']:.6f} k1={k1:.6e} k2={k2:.6e} k3={k3:.6e}",
         f"+ vmin={values['vmin']:.6f} vmax={values['vmax']:.6f} start_delay={values['start_delay']:.6e}"
         f" vth={vdd / 2} n={int(values['n'])} vhigh={vdd} sharpness=1",
+    ]
+
+    # Stop once lock has been held for hold_after_lock, if it is set, else at stop
+    stop_when = []
+    if values["hold_after_lock"] > 0:
+        lines += [
+            "",
+            "* Time with lock high, 1 V a microsecond",
+            f"bheld 0 held i=(v(lock_a) > {vdd / 2} ? 1e-6 : 0)",
+            "cheld held 0 1p",
+            "rheld held 0 1e12",
+        ]
+        stop_when = [f"stop when v(held) > {values['hold_after_lock'] * 1e6:.6g}"]
+    lines += [
         "",
         ".options method=trap",
         f".tran 0.5n {values['stop']:.6e} 0 {values['max_step']:.6e}",
@@ -444,6 +487,7 @@ def cold_deck(values, library):
         f"pre_osdi {OSDI / 'lpf.osdi'}",
         "set numdgt=15",
         "set wr_singlescale",
+        *stop_when,
         "run",
         "wrdata cold.txt " + " ".join(f"v({name})" if name in ("ref", "phase", "vctrl") else f"v({name}_a)"
                                       for name in RECORDED),

@@ -221,3 +221,37 @@ def test_read_columns_refuses_a_garbled_table(tmp_path):
     path.write_text("1e4 -2e-9\n1e5 2e-9\n")
     with pytest.raises(melbench.BenchError):
         jitter.read_spectrum(path)
+
+
+# Control input of the oscillator
+
+def control_record(cap, tau, leak, edge=2e-9, step_at=250e-9):
+    """Return time, vctrl and the current of an R-C input driven by a vctrl step with a finite edge."""
+    time = np.arange(0, 400e-9, 20e-12)
+    vctrl = 0.9 + 0.05 * np.clip((time - step_at) / edge, 0, 1)
+    node = np.full(time.size, 0.9)
+    for index in range(1, time.size):
+        node[index] = vctrl[index] + (node[index - 1] - vctrl[index]) * np.exp(-(time[index] - time[index - 1]) / tau)
+    return time, vctrl, cap * np.gradient(node, time) + leak, step_at
+
+
+def test_control_input_recovers_a_known_network():
+    for cap, tau, leak in ((1.1e-12, 7e-9, 0.6e-6), (2.2e-12, 3.5e-9, -0.2e-6)):
+        time, vctrl, current, step_at = control_record(cap, tau, leak)
+        found = jitter.control_input(time, vctrl, current, step_at)
+        print(f"c {found[0] * 1e12:.4f} pF, tau {found[1] * 1e9:.3f} ns, leak {found[2] * 1e6:.3f} uA")
+        assert found[0] == pytest.approx(cap, rel=0.01)
+        assert found[1] == pytest.approx(tau, rel=0.02)
+        assert found[2] == pytest.approx(leak, rel=1e-3)
+
+
+def test_control_input_refuses_short_or_flat_records():
+    time, vctrl, current, step_at = control_record(1.1e-12, 7e-9, 0.0)
+    with pytest.raises(jitter.JitterError):
+        jitter.control_input(time, vctrl, current, 350e-9)
+    with pytest.raises(jitter.JitterError):
+        jitter.control_input(time, np.full(time.size, 0.9), current, step_at)
+    with pytest.raises(jitter.JitterError):
+        jitter.control_input(time, vctrl, -current, step_at)
+    with pytest.raises(measure.MeasureError):
+        jitter.control_input(time, vctrl, current[:-5], step_at)

@@ -91,3 +91,34 @@ def test_pump_kicks_add_the_steps_and_ignore_a_slow_drift(sign):
     kicks = loop.pump_kicks(time, vcp, edges)
     print(f"kicks {kicks * 1e3:.2f} mV")
     assert kicks == pytest.approx(sign * 0.1 - 10 * 2e5 * 1.1e-9, abs=1e-6)
+
+
+# Divider edges after the hold
+
+def test_predicted_edges_follow_the_held_period():
+    fb = 261.3e-9 + 8.002e-9 * np.arange(5)
+    predicted = loop.predict_edges(fb, 300e-9 + 1e-9)
+    print("predicted (ns)", predicted * 1e9)
+    assert predicted[0] == pytest.approx(261.3e-9 + 5 * 8.002e-9, abs=1e-15)
+    assert predicted[1] - predicted[0] == pytest.approx(8.002e-9, abs=1e-15)
+    assert predicted[0] > 301e-9
+
+
+def test_predicted_edges_skip_an_edge_before_the_limit():
+    fb = 292.5e-9 - 8e-9 * np.arange(5)[::-1]
+    assert loop.predict_edges(fb, 301e-9)[0] == pytest.approx(308.5e-9, abs=1e-15)
+    assert loop.predict_edges(fb, 300e-9)[0] == pytest.approx(300.5e-9, abs=1e-15)
+
+
+def test_predicted_edges_need_enough_divider_edges():
+    with pytest.raises(loop.measure.MeasureError):
+        loop.predict_edges(8e-9 * np.arange(3), 300e-9)
+
+
+def test_pulse_centres_its_rising_edge_and_keeps_half_a_period_high():
+    words = loop.pulse(1.8, 10e-9, 4e-9, 8e-9).strip("[] ").split()
+    low, high, delay, rise, fall, width, period = (float(word) for word in words)
+    assert (low, high) == (0.0, 1.8)
+    assert delay + rise / 2 == pytest.approx(10e-9)
+    assert delay + rise + width + fall / 2 == pytest.approx(14e-9)
+    assert period == pytest.approx(8e-9)

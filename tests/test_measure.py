@@ -458,3 +458,70 @@ def test_every_run_refuses_a_resistor_of_negative_length(tmp_path):
     with pytest.raises(melbench.BenchError, match="resistance too low"):
         melbench.run(deck, tmp_path, "short")
     melbench.run(deck.replace("l=-0.5u", "l=5u"), tmp_path, "long")
+
+
+# Control input from a voltage step
+
+def network_current(c=1.2e-12, r=6.7e3, leak=0.85e-6, step=0.05, step_at=200e-9):
+    time = np.linspace(0, 400e-9, 40001)
+    current = np.full(time.size, leak)
+    after = time >= step_at
+    current[after] += step / r * np.exp(-(time[after] - step_at) / (r * c))
+    return time, current
+
+
+@pytest.mark.parametrize("step", [0.05, -0.02])
+def test_control_input_recovers_a_series_network(step):
+    time, current = network_current(step=step)
+    c, tau, leak = measure.control_input(time, current, 200e-9, step, 120e-9)
+    print(f"C {c * 1e12:.3f} pF, tau {tau * 1e9:.2f} ns, leak {leak * 1e6:.3f} uA")
+    assert c == pytest.approx(1.2e-12, rel=0.01)
+    assert tau == pytest.approx(6.7e3 * 1.2e-12, rel=0.02)
+    assert leak == pytest.approx(0.85e-6, rel=1e-6)
+
+
+def test_control_input_tells_a_larger_capacitance():
+    time, current = network_current(c=2.4e-12, r=3.35e3)
+    c, tau, _ = measure.control_input(time, current, 200e-9, 0.05, 120e-9)
+    assert c == pytest.approx(2.4e-12, rel=0.01)
+    assert tau == pytest.approx(8.04e-9, rel=0.02)
+
+
+@pytest.mark.parametrize("step_at, step, span", [(200e-9, 0.0, 120e-9), (350e-9, 0.05, 120e-9),
+                                                 (200e-9, -0.05, 120e-9), (200e-9, 0.05, float("nan"))])
+def test_control_input_refuses_bad_input(step_at, step, span):
+    time, current = network_current()
+    with pytest.raises(measure.MeasureError):
+        measure.control_input(time, current, step_at, step, span)
+
+
+# Interactive runs
+
+SESSION_DECK = ("* session\nvp a 0 pulse(0 1 1 100p 100p 1n 4n)\nr1 a b 1k\nc1 b 0 10f\nr2 a c 1k\nc2 c 0 10f\n"
+                ".tran 10p 40n 0 20p uic\n.end\n")
+
+
+def test_session_moves_a_pulse_at_a_stop_and_keeps_only_saved_vectors(tmp_path):
+    session = melbench.Session(SESSION_DECK, tmp_path, "session")
+    session.save(["v(b)"])
+    session.run_until(10e-9, first=True)
+    early = session.table("early.txt", ["v(b)"], ["b"])
+    session.send("alter @vp[pulse] = [ 0 1 12.3n 100p 100p 1n 4n ]")
+    session.run_until(30e-9)
+    session.send("display")
+    table = session.table("late.txt", ["v(b)"], ["b"])
+    session.close()
+    edges = measure.crossings(table["time"], table["b"], 0.5)
+    print("stops at", early["time"][-1], table["time"][-1], "edges (ns)", edges * 1e9)
+    assert 10e-9 < early["time"][-1] < 10.1e-9
+    assert 30e-9 < table["time"][-1] < 30.1e-9
+    assert edges[0] == pytest.approx(12.36e-9, abs=30e-12)
+    assert np.diff(edges) == pytest.approx([4e-9] * (edges.size - 1), abs=30e-12)
+    listed = (tmp_path / "session.log").read_text().split("Here are the vectors currently active")[-1]
+    assert " b " in listed and " c " not in listed
+
+
+def test_session_fails_a_bad_command(tmp_path):
+    session = melbench.Session(SESSION_DECK, tmp_path, "session")
+    with pytest.raises(melbench.BenchError):
+        session.table("none.txt", ["v(nothere)"], ["x"])

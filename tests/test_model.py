@@ -107,6 +107,30 @@ def test_linear_second_order_answer():
     assert np.all(np.isfinite(response.errors))
 
 
+def test_linear_control_input_matches_nodal_analysis():
+    params = dict(r1=6.3e3, c1=74e-12, c2=0.25e-12, r3=1.0e3, c3=0.25e-12, tuning=(250e6,))
+    control = dict(control_cap=1.2e-12, control_tau=8e-9)
+    freq = np.logspace(4, 8.5, 60)
+    plain = linear.open_loop(loop.settings(params), freq)
+    loaded = linear.open_loop(loop.settings(dict(params, **control)), freq)
+    assert np.allclose(plain, linear.open_loop(loop.settings(dict(params, control_cap=0.0)), freq), rtol=1e-12)
+
+    # vcp, then vctrl through R3, then the oscillator's node behind the input resistor
+    s = 2j * np.pi * freq
+    resistor = control["control_tau"] / control["control_cap"]
+    inner = 1 / (s * params["c3"] + 1 / (resistor + 1 / (s * control["control_cap"])))
+    vcp = 1 / (s * params["c2"] + 1 / (params["r1"] + 1 / (s * params["c1"])) + 1 / (params["r3"] + inner))
+    node = vcp * inner / (params["r3"] + inner) / (1 + s * control["control_tau"])
+    constant = 200e-6 * 250e6 / 25
+    assert np.allclose(loaded, constant * node / s, rtol=1e-9)
+
+    # The input costs phase margin, and more with a slower input
+    margins = [linear.linear_response(dict(params, control_cap=1.2e-12, control_tau=tau)).phase_margin
+               for tau in (0.0, 4e-9, 8e-9)]
+    print("phase margin with tau 0, 4, 8 ns: " + ", ".join(f"{m:.2f}" for m in margins))
+    assert margins[0] > margins[1] > margins[2]
+
+
 def test_linear_step_starts_at_the_step_and_decays():
     response = linear.linear_response()
     first = np.searchsorted(response.ref_edges, 0.5e-6)
@@ -153,6 +177,22 @@ def test_loop_step_matches_linear_model(tmp_path):
     assert measure.residual(errors) < 5e-12
     assert measure.settled(errors)
     assert seconds < 30
+
+
+def test_loop_with_control_input_matches_linear_model(tmp_path):
+    control = dict(control_cap=1.2e-12, control_tau=8e-9, control_leak=0.0)
+    ref_edges, errors = loop.run_loop(control, tmp_path)
+    response = linear.linear_response(control)
+    plain = linear.linear_response()
+    index = int(np.searchsorted(ref_edges, 0.5e-6))
+    agreement = measure.step_error_pct(errors, response.errors, 0.5e-9, index)
+    against_plain = measure.step_error_pct(errors, plain.errors, 0.5e-9, index)
+    print(f"margin {response.phase_margin:.1f} deg (without the input {plain.phase_margin:.1f}), "
+          f"agreement {agreement:.2f} % with the input, {against_plain:.2f} % without")
+    assert "rcontrol vctrl vtune 6.666667e+03" in loop.deck(loop.settings(control))
+    assert "noscillator vtune div phase 0 oscillator" in loop.deck(loop.settings(control))
+    assert agreement < 3.0
+    assert against_plain > 2 * agreement
 
 
 def test_loop_locks_from_a_frequency_and_phase_offset(tmp_path):
@@ -205,13 +245,26 @@ def test_band_oscillator_decodes_the_code_and_waits_for_en(tmp_path):
 
 def test_cold_start_search_then_lock(tmp_path):
     bands = tuple(2.8583e9 + 29.09e6 * np.arange(16))
-    run = loop.run_cold_start(dict(bands=bands, tuning=(137e6,), n=25, max_step=1e-9), tmp_path)
+    run = loop.run_cold_start(dict(bands=bands, tuning=(137e6,), n=25, max_step=1e-9, hold_after_lock=2e-6),
+                              tmp_path)
     lock, settled = (run.lock - run.started) * 1e6, (run.settled - run.started) * 1e6
-    print(f"band {run.band}, lock {lock:.2f} us, settled {settled:.2f} us, run {run.seconds:.0f} s")
+    held = (run.ref_edges[-1] - run.lock) * 1e6
+    print(f"band {run.band}, lock {lock:.2f} us, settled {settled:.2f} us, run ends {held:.2f} us after lock, "
+          f"run {run.seconds:.0f} s")
     assert run.band in (8, 9)
     assert run.settled < run.lock
     assert 8 < lock < 20
     assert run.lock_held
+    assert 1.95 < held < 2.05
+
+
+def test_cold_deck_stops_only_when_asked():
+    library = Path("cosim.so")
+    plain = loop.cold_deck(loop.cold_settings(), library)
+    held = loop.cold_deck(loop.cold_settings(dict(hold_after_lock=3e-6)), library)
+    assert "stop when" not in plain and "held" not in plain
+    assert "stop when v(held) > 3\n" in held
+    assert held.index("stop when") < held.index("\nrun\n")
 
 
 def test_settle_time_and_first_rise():
@@ -314,3 +367,33 @@ def test_select_pins_follow_the_setting_bits():
             assert np.interp(dn, times, levels) == pytest.approx(expected)
         rising = np.nonzero(np.diff(levels) != 0)[0]
         assert np.all(np.diff(times)[rising] == pytest.approx(bench.PUMP_EDGE))
+
+
+def test_fine_windows_cover_every_charge_measurement():
+    bench = model_bench()
+    schedule, stop = bench.pump_schedule()
+    text = bench.window_source(bench.fine_windows(schedule))
+    values = [float(v) for v in text.split("pwl(")[1].split(")")[0].split()]
+    times, levels = np.array(values[0::2]), np.array(values[1::2])
+    assert np.all(np.diff(times) > 0)
+    fine = lambda moment: np.interp(moment, times, levels) > 0.5  # noqa: E731
+    for _, change, up, dn in schedule:
+        for start, end in ((up - 20e-9, up - 10e-9), (up - 1e-9, up + 9e-9), (dn - 1e-9, dn + 9e-9)):
+            assert all(fine(moment) for moment in np.linspace(start, end, 41))
+        assert not fine((change + up - bench.PUMP_FINE_BEFORE) / 2)
+        assert not fine((up + dn) / 2)
+    assert not fine(stop)
+    assert bench.PUMP_FINE_STEP < bench.PUMP_COARSE_STEP
+
+
+def test_control_input_between_readings():
+    bench = model_bench()
+    readings = [dict(vctrl=0.3, cap=1.4e-12, tau=12e-9, leak=0.0), dict(vctrl=0.9, cap=1.1e-12, tau=8e-9, leak=1e-8)]
+    middle = bench.control_at(readings, 0.6)
+    assert middle["cap"] == pytest.approx(1.25e-12)
+    assert middle["tau"] == pytest.approx(10e-9)
+    assert bench.control_at(readings, 0.1)["tau"] == pytest.approx(12e-9)
+    assert bench.control_at(readings, 1.4)["tau"] == pytest.approx(8e-9)
+    assert bench.control_at(readings[:1], 1.0)["cap"] == pytest.approx(1.4e-12)
+    with pytest.raises(measure.MeasureError):
+        bench.control_at(readings[::-1], 0.6)

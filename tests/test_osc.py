@@ -178,3 +178,62 @@ def test_tuning_map_rejects_bad_requests(tmp_path):
         osc.tuning_map(tmp_path, 1.8, [], [0.9])
     with pytest.raises(ValueError):
         osc.tuning_map(tmp_path, 1.8, [16], [0.9])
+
+
+def test_delayed_pwl_holds_each_value_from_the_origin():
+    text = osc.delayed_pwl([0.0, 0.0, 1.8, 0.0], [0.0, 10e-9, 20e-9, 30e-9], 10e-9, 40e-9)
+    values = [float(item) for item in text.split(",")]
+    times, levels = values[0::2], values[1::2]
+    assert times == pytest.approx([-10e-9, 10e-9, 10.1e-9, 20e-9, 20.1e-9, 31e-9])
+    assert levels == [0.0, 0.0, 1.8, 1.8, 0.0, 0.0]
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))
+
+
+def test_start_failure_tells_a_dead_start_from_a_moving_swing():
+    time = np.linspace(0, 400e-9, 400001)
+    carrier = np.sin(2 * np.pi * 3e9 * time)
+    dead = osc.start_failure("map", 0, 0.9, time, 1e-3 * carrier)
+    assert "does not start" in str(dead) and "395 ns" in str(dead)
+    # a swing that grows 10% over the last 10 ns has started but not settled
+    moving = osc.start_failure("map", 0, 0.9, time, np.exp((time - 400e-9) / 100e-9) * carrier)
+    assert "still moving" in str(moving)
+    assert "0.904 then 0.999" in str(moving)
+
+
+def test_peaks_reads_both_spans_and_refuses_a_short_record():
+    time = np.linspace(0, 40e-9, 40001)
+    wave = np.where(time > 30e-9, 0.8, 0.5) * np.sin(2 * np.pi * 3e9 * time)
+    last, before = osc.peaks(time, wave, 40e-9)
+    assert last == pytest.approx(0.8, rel=1e-3) and before == pytest.approx(0.5, rel=1e-3)
+    with pytest.raises(measure.MeasureError):
+        osc.peaks(time, wave, 8e-9)
+
+
+def test_tuning_map_refuses_a_first_check_inside_the_settling_spans(tmp_path):
+    with pytest.raises(ValueError):
+        osc.tuning_map(tmp_path, 1.8, [0], [0.9], window=10e-9)
+
+
+def test_least_points_reads_the_fastest_point_in_any_order():
+    results = [dict(freq=3.0e9), dict(freq=3.9e9), dict(freq=2.5e9)]
+    assert osc.least_points(results, 5e-12) == pytest.approx(1 / (5e-12 * 3.9e9))
+    assert osc.least_points(results[::-1], 5e-12) == pytest.approx(1 / (5e-12 * 3.9e9))
+    with pytest.raises(measure.MeasureError):
+        osc.least_points(results, 5.2e-12)
+
+
+def test_fine_pwl_holds_the_fine_step_through_the_start_and_each_reading():
+    plan = osc.segments((0, 0.9), [(0, 0.9), (1, 0.9)], 100e-9)
+    values = [float(item) for item in osc.fine_pwl(plan).split(",")]
+    times, levels = np.array(values[0::2]), np.array(values[1::2])
+    assert np.all(np.diff(times) > 0)
+
+    # fine before the schedule starts, coarse while a band settles, fine for the lead and the reading
+    def gate(offset):
+        return np.interp(offset, times, levels)
+    origin = plan[0][3]
+    assert gate(-50e-9) == 1.0
+    for _, _, start, stop in plan[1:]:
+        assert gate(start - origin + 1e-9) == 0.0
+        assert gate(stop - origin - osc.MEASURE - osc.FINE_LEAD + 0.2e-9) == 1.0
+        assert gate(stop - origin - 1e-12) == 1.0

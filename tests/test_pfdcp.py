@@ -161,7 +161,7 @@ def test_dead_zone_rejects_garbled_input():
 # filter hand values
 
 def test_filter_impedance_limits():
-    values = pfdcp.FILTER
+    values = dict(r1=7.5e3, c1=55e-12, c2=1.375e-12, r3=3.75e3, c3=1e-12)
     z_vcp, z_vctrl = pfdcp.filter_impedance([1.0, 1e9], **values)
     total = values["c1"] + values["c2"] + values["c3"]
     assert abs(z_vcp[0]) == pytest.approx(1 / (2 * math.pi * total), rel=1e-3)
@@ -285,3 +285,55 @@ def test_row_osc_creep_needs_a_record_before_the_window():
     table = oscillator_table(3e9, 3e9)
     with pytest.raises(MeasureError):
         pfdcp.row_osc_creep(table, [(0.0, 10e-9), (190e-9, 200e-9)])
+
+
+def test_row_osc_deck_reads_both_levels_at_the_fine_step(monkeypatch):
+    monkeypatch.setattr(pfdcp.melbench, "preamble", lambda folder, title: "")
+    for start in (pfdcp.OSC_START, 1.5 * pfdcp.OSC_START):
+        text, levels, windows = pfdcp.row_osc_deck(Path("."), 1.8, "step_windows.osdi", start)
+        model = text.split(".model step_windows step_windows")[1].splitlines()[0]
+        values = {key: float(value) for key, value in (item.split("=") for item in model.split())}
+        creep_start = 2 * windows[0][0] - windows[0][1]
+        assert values["first_from"] < creep_start < windows[0][1] <= values["first_to"]
+        assert values["first_to"] < values["second_from"] < windows[1][0]
+        assert windows[1][0] - windows[0][1] >= 59e-9
+        assert 1 / (values["fine"] * 3.3e9) >= 50
+        assert levels[1] - levels[0] == pytest.approx(2 * pfdcp.ROW_SWING)
+
+
+def control_record(capacitance, tau, step, leak=0.0):
+    """Return time, pin voltage and pin current of an R-C input driven by a 1 ns ramp at 180 ns."""
+    time = np.arange(0, 260e-9, 10e-12)
+    voltage = 0.75 + step * np.clip((time - 180e-9) / 1e-9, 0, 1)
+    node = np.empty_like(voltage)
+    node[0] = voltage[0]
+    for index in range(1, time.size):
+        node[index] = voltage[index] + (node[index - 1] - voltage[index]) * math.exp(-10e-12 / tau)
+    current = (voltage - node) * capacitance / tau + leak
+    return time, voltage, current
+
+
+def test_control_input_fit_known_answer():
+    time, voltage, current = control_record(1.1e-12, 7e-9, 0.3, leak=0.2e-6)
+    capacitance, tau, leak = pfdcp.control_input_fit(time, voltage, current, 180e-9, 69e-9, 30e-9)
+    assert capacitance == pytest.approx(1.1e-12, rel=0.02)
+    assert tau == pytest.approx(7e-9, rel=0.03)
+    assert leak == pytest.approx(0.2e-6, rel=0.01)
+
+
+def test_control_input_fit_either_step_and_size():
+    for step in (0.3, -0.3):
+        capacitance, tau, _ = pfdcp.control_input_fit(*control_record(2.2e-12, 3e-9, step), 180e-9, 69e-9, 30e-9)
+        assert capacitance == pytest.approx(2.2e-12, rel=0.02)
+        assert tau == pytest.approx(3e-9, rel=0.03)
+
+
+def test_control_input_fit_refuses_garbage():
+    time, voltage, current = control_record(1e-12, 5e-9, 0.3)
+    with pytest.raises(MeasureError):
+        pfdcp.control_input_fit(time, voltage, -current, 180e-9, 69e-9, 30e-9)
+    with pytest.raises(MeasureError):
+        pfdcp.control_input_fit(time, voltage, current, 180e-9, 90e-9, 30e-9)
+    current[5000] = math.nan
+    with pytest.raises(MeasureError):
+        pfdcp.control_input_fit(time, voltage, current, 180e-9, 69e-9, 30e-9)

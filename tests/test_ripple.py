@@ -7,6 +7,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 from measure import MeasureError  # noqa: E402
+import ripple  # noqa: E402
 from ripple import (dj_pp, expected_band, settled_swing, straddles, tie, tone_fit, tone_pp,  # noqa: E402
                     window_edges)
 
@@ -146,10 +147,10 @@ def test_tone_fit_of_a_settled_level_has_no_drift():
 # band candidates
 
 def test_expected_band_from_the_unit_count():
-    print("the oscillator bench maps put 3.125 GHz nearest band 11 at tt, 14 at ss and 4 at ff")
-    assert expected_band("tt") in (10, 11)
+    print("the oscillator bench maps put 3.125 GHz nearest band 10 at tt, 14 at ss and 5 at ff")
+    assert expected_band("tt") == 10
     assert expected_band("ss") == 14
-    assert expected_band("ff") == 4
+    assert expected_band("ff") == 5
     assert expected_band("ss_cold_hv") is None
 
 
@@ -169,3 +170,37 @@ def test_straddle_rejects_a_garbled_map():
         straddles([9, 10, 11], [3.05e9, np.nan, 3.15e9])
     with pytest.raises(MeasureError):
         straddles([9, 10, 11], [3.05e9, 3.15e9])
+
+
+# band choice
+
+def linear_map(low, step):
+    return lambda folder, vdd, band: low + step * band
+
+
+def test_choose_band_walks_to_the_nearest_band(monkeypatch):
+    print("a 40 MHz-a-band map from 2.7 GHz puts 3.125 GHz nearest band 11, from either side")
+    monkeypatch.setattr(ripple, "band_frequency", linear_map(2.7e9, 40e6))
+    monkeypatch.setattr(ripple, "expected_band", lambda name: 6)
+    assert ripple.choose_band(".", 1.8, "tt") == (11, pytest.approx(3.14e9))
+    monkeypatch.setattr(ripple, "expected_band", lambda name: 15)
+    assert ripple.choose_band(".", 1.8, "tt")[0] == 11
+    monkeypatch.setattr(ripple, "band_frequency", linear_map(2.7e9 - 30e6, 40e6))
+    assert ripple.choose_band(".", 1.8, "tt")[0] == 11
+
+
+def test_choose_band_stops_at_an_end_band(monkeypatch):
+    print("a map entirely below the target ends at band 15, one entirely above at band 0")
+    monkeypatch.setattr(ripple, "expected_band", lambda name: 13)
+    monkeypatch.setattr(ripple, "band_frequency", linear_map(2.0e9, 40e6))
+    assert ripple.choose_band(".", 1.8, "tt")[0] == 15
+    monkeypatch.setattr(ripple, "band_frequency", linear_map(3.5e9, 40e6))
+    assert ripple.choose_band(".", 1.8, "tt")[0] == 0
+
+
+def test_choose_band_fails_on_a_garbled_check(monkeypatch):
+    print("a band check that returns no number must fail")
+    monkeypatch.setattr(ripple, "expected_band", lambda name: 11)
+    monkeypatch.setattr(ripple, "band_frequency", lambda folder, vdd, band: float("nan"))
+    with pytest.raises(MeasureError):
+        ripple.choose_band(".", 1.8, "tt")

@@ -208,7 +208,7 @@ C {devices/lab_pin.sym} 740 290 0 1 {name=l40 lab=su}
 C {devices/lab_pin.sym} 700 260 0 0 {name=l41 lab=enb}
 C {devices/lab_pin.sym} 740 230 0 1 {name=l42 lab=vdd}
 C {devices/lab_pin.sym} 740 260 0 1 {name=l43 lab=vdd}
-T {weak pull-up of the start-up node} 760 300 0 0 0.2 0.2 {}
+T {pulls su up with about 1.3 uA} 760 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 980 260 0 0 {name=M11
 W=2
 L=0.5
@@ -227,7 +227,7 @@ C {devices/lab_pin.sym} 1000 230 0 1 {name=l44 lab=su}
 C {devices/lab_pin.sym} 960 260 0 0 {name=l45 lab=vn}
 C {devices/lab_pin.sym} 1000 290 0 1 {name=l46 lab=vss}
 C {devices/lab_pin.sym} 1000 260 0 1 {name=l47 lab=vss}
-T {clears start-up once vn is up} 1020 300 0 0 0.2 0.2 {}
+T {holds su near 5 mV once vn is up} 1020 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1240 260 0 0 {name=M12
 W=0.5
 L=0.15
@@ -263,9 +263,9 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1520 230 0 1 {name=l52 lab=vp}
 C {devices/lab_pin.sym} 1480 260 0 0 {name=l53 lab=su}
-C {devices/lab_pin.sym} 1520 290 0 1 {name=l54 lab=vn}
+C {devices/lab_pin.sym} 1520 290 0 1 {name=l54 lab=vss}
 C {devices/lab_pin.sym} 1520 260 0 1 {name=l55 lab=vss}
-T {kicks vp down and vn up} 1540 300 0 0 0.2 0.2 {}
+T {pulls vp to vss, about 0.3 mA for 20 ns} 1540 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1760 260 0 0 {name=R2
 W=1
 L=16.95

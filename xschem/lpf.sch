@@ -12,15 +12,15 @@ C {devices/iopin.sym} -200 80 0 0 {name=p5 lab=vss}
 T {Loop filter} -200 -80 0 0 0.5 0.5 {}
 C {sky130_fd_pr/res_high_po.sym} 400 0 0 0 {name=R1
 W=1
-L=21.9
+L=18.09
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 400 -30 0 1 {name=l1 lab=vcp}
 C {devices/lab_pin.sym} 400 30 0 1 {name=l2 lab=vc1}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l3 lab=vss}
-T {R1, 7.5 kohm} 440 40 0 0 0.2 0.2 {}
-T {C1: 55 pF as 16 m3_1 units with 15 m3_2 units stacked on them. m4 is the shared middle plate on vc1} 400 200 0 0 0.3 0.3 {}
+T {R1, 6.26 kohm, zero at 0.34 MHz with C1} 440 40 0 0 0.2 0.2 {}
+T {C1: 74.3 pF as 21 m3_1 units with 21 m3_2 units stacked on them. m4 is the shared middle plate on vc1} 400 200 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 400 0 0 {name=C1 model=cap_mim_m3_1 W=29.65 L=29.65 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 370 0 1 {name=l4 lab=vc1}
 C {devices/lab_pin.sym} 400 430 0 1 {name=l5 lab=vss}
@@ -98,24 +98,24 @@ C {devices/lab_pin.sym} 1040 230 0 1 {name=l51 lab=vc1}
 C {sky130_fd_pr/cap_mim_m3_2.sym} 1040 400 0 0 {name=C25 model=cap_mim_m3_2 W=29.65 L=29.65 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1040 370 0 1 {name=l52 lab=vss}
 C {devices/lab_pin.sym} 1040 430 0 1 {name=l53 lab=vc1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 600 0 0 {name=C26 model=cap_mim_m3_1 W=26.05 L=26.05 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 600 0 0 {name=C26 model=cap_mim_m3_1 W=10.44 L=10.44 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1040 570 0 1 {name=l54 lab=vcp}
 C {devices/lab_pin.sym} 1040 630 0 1 {name=l55 lab=vss}
-T {C2, 1.375 pF} 1080 640 0 0 0.2 0.2 {}
+T {C2, 0.25 pF (C1/300), the control input's 1.2 pF takes the high-frequency shunt} 1080 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1040 800 0 0 {name=R2
 W=1
-L=10.5
+L=2.03
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1040 770 0 1 {name=l56 lab=vcp}
 C {devices/lab_pin.sym} 1040 830 0 1 {name=l57 lab=vctrl}
 C {devices/lab_pin.sym} 1020 800 0 0 {name=l58 lab=vss}
-T {R3, 3.75 kohm} 1080 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 1000 0 0 {name=C27 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
+T {R3, 1.03 kohm, small so its pole stays above the control input's} 1080 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 1000 0 0 {name=C27 model=cap_mim_m3_1 W=10.49 L=10.49 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1040 970 0 1 {name=l59 lab=vctrl}
 C {devices/lab_pin.sym} 1040 1030 0 1 {name=l60 lab=vss}
-T {C3, 1.0 pF} 1080 1040 0 0 0.2 0.2 {}
+T {C3, 0.25 pF} 1080 1040 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1040 1200 0 0 {name=Cw1 m=1 value=10f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 1040 1170 0 1 {name=l61 lab=vcp}
 C {devices/lab_pin.sym} 1040 1230 0 1 {name=l62 lab=vss}
@@ -190,7 +190,7 @@ mult=1}
 C {devices/lab_pin.sym} 1040 2170 0 1 {name=l77 lab=vc1_hi}
 C {devices/lab_pin.sym} 1040 2230 0 1 {name=l78 lab=vc1}
 C {devices/lab_pin.sym} 1020 2200 0 0 {name=l79 lab=vss}
-T {2.5 kohm, settles C1 in 0.35 us} 1080 2240 0 0 0.2 0.2 {}
+T {2.5 kohm, settles C1 in 0.40 us} 1080 2240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1360 0 0 0 {name=R4
 W=1
 L=6.5
@@ -200,7 +200,7 @@ mult=1}
 C {devices/lab_pin.sym} 1360 -30 0 1 {name=l80 lab=vc1}
 C {devices/lab_pin.sym} 1360 30 0 1 {name=l81 lab=vc1_lo}
 C {devices/lab_pin.sym} 1340 0 0 0 {name=l82 lab=vss}
-T {2.5 kohm, settles C1 in 0.35 us} 1400 40 0 0 0.2 0.2 {}
+T {2.5 kohm, settles C1 in 0.40 us} 1400 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1360 200 0 0 {name=M4
 W=10
 L=0.3
@@ -360,3 +360,47 @@ C {sky130_fd_pr/cap_mim_m3_2.sym} 1720 1000 0 0 {name=C33 model=cap_mim_m3_2 W=2
 C {devices/lab_pin.sym} 1720 970 0 1 {name=l611 lab=vss}
 C {devices/lab_pin.sym} 1720 1030 0 1 {name=l612 lab=vc1}
 T {C1 stacked unit, 1.77 pF} 1760 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1720 1200 0 0 {name=C34 model=cap_mim_m3_1 W=29.65 L=29.65 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1720 1170 0 1 {name=l700 lab=vc1}
+C {devices/lab_pin.sym} 1720 1230 0 1 {name=l701 lab=vss}
+T {C1 unit, 1.77 pF} 1760 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1720 1400 0 0 {name=C35 model=cap_mim_m3_1 W=29.65 L=29.65 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1720 1370 0 1 {name=l702 lab=vc1}
+C {devices/lab_pin.sym} 1720 1430 0 1 {name=l703 lab=vss}
+T {C1 unit, 1.77 pF} 1760 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1720 1600 0 0 {name=C36 model=cap_mim_m3_1 W=29.65 L=29.65 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1720 1570 0 1 {name=l704 lab=vc1}
+C {devices/lab_pin.sym} 1720 1630 0 1 {name=l705 lab=vss}
+T {C1 unit, 1.77 pF} 1760 1640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 1720 1800 0 0 {name=C37 model=cap_mim_m3_2 W=29.65 L=29.65 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1720 1770 0 1 {name=l706 lab=vss}
+C {devices/lab_pin.sym} 1720 1830 0 1 {name=l707 lab=vc1}
+T {C1 stacked unit, 1.77 pF} 1760 1840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 1720 2000 0 0 {name=C38 model=cap_mim_m3_2 W=29.65 L=29.65 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1720 1970 0 1 {name=l708 lab=vss}
+C {devices/lab_pin.sym} 1720 2030 0 1 {name=l709 lab=vc1}
+T {C1 stacked unit, 1.77 pF} 1760 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 1720 2200 0 0 {name=C39 model=cap_mim_m3_2 W=29.65 L=29.65 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1720 2170 0 1 {name=l710 lab=vss}
+C {devices/lab_pin.sym} 1720 2230 0 1 {name=l711 lab=vc1}
+T {C1 stacked unit, 1.77 pF} 1760 2240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 2040 0 0 0 {name=C40 model=cap_mim_m3_2 W=29.65 L=29.65 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2040 -30 0 1 {name=l712 lab=vss}
+C {devices/lab_pin.sym} 2040 30 0 1 {name=l713 lab=vc1}
+T {C1 stacked unit, 1.77 pF} 2080 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2040 200 0 0 {name=C41 model=cap_mim_m3_1 W=29.65 L=29.65 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2040 170 0 1 {name=l720 lab=vc1}
+C {devices/lab_pin.sym} 2040 230 0 1 {name=l721 lab=vss}
+T {C1 unit, 1.77 pF} 2080 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2040 400 0 0 {name=C42 model=cap_mim_m3_1 W=29.65 L=29.65 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2040 370 0 1 {name=l722 lab=vc1}
+C {devices/lab_pin.sym} 2040 430 0 1 {name=l723 lab=vss}
+T {C1 unit, 1.77 pF} 2080 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 2040 600 0 0 {name=C43 model=cap_mim_m3_2 W=29.65 L=29.65 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2040 570 0 1 {name=l724 lab=vss}
+C {devices/lab_pin.sym} 2040 630 0 1 {name=l725 lab=vc1}
+T {C1 stacked unit, 1.77 pF} 2080 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 2040 800 0 0 {name=C44 model=cap_mim_m3_2 W=29.65 L=29.65 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2040 770 0 1 {name=l726 lab=vss}
+C {devices/lab_pin.sym} 2040 830 0 1 {name=l727 lab=vc1}
+T {C1 stacked unit, 1.77 pF} 2080 840 0 0 0.2 0.2 {}

@@ -132,15 +132,15 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 230 0 1 {name=l27 lab=pbias}
+C {devices/lab_pin.sym} 220 230 0 1 {name=l27 lab=m6d}
 C {devices/lab_pin.sym} 180 260 0 0 {name=l28 lab=itail}
 C {devices/lab_pin.sym} 220 290 0 1 {name=l29 lab=vss}
 C {devices/lab_pin.sym} 220 260 0 1 {name=l30 lab=vss}
 T {half itail for the bias string} 240 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 460 260 0 0 {name=M7
-W=16
-L=0.5
-nf=4
+W=32
+L=1
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -155,11 +155,11 @@ C {devices/lab_pin.sym} 480 290 0 1 {name=l31 lab=pbias}
 C {devices/lab_pin.sym} 440 260 0 0 {name=l32 lab=pbias}
 C {devices/lab_pin.sym} 480 230 0 1 {name=l33 lab=vdd}
 C {devices/lab_pin.sym} 480 260 0 1 {name=l34 lab=vdd}
-T {pfet diode, wide for a low Vdsat in M8} 500 300 0 0 0.2 0.2 {}
+T {pfet diode of the string mirror, L 1 for output resistance} 500 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 720 260 0 0 {name=M8
-W=48
-L=0.5
-nf=12
+W=88
+L=1
+nf=11
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -170,21 +170,30 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 740 290 0 1 {name=l35 lab=vbb}
+C {devices/lab_pin.sym} 740 290 0 1 {name=l35 lab=vctb}
 C {devices/lab_pin.sym} 700 260 0 0 {name=l36 lab=pbias}
 C {devices/lab_pin.sym} 740 230 0 1 {name=l37 lab=vdd}
 C {devices/lab_pin.sym} 740 260 0 1 {name=l38 lab=vdd}
-T {150 uA into string, 0.18 V of headroom at ss} 760 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 980 260 0 0 {name=R1
-W=1
-L=7.5
-model=res_high_po
+T {140 uA into the centre tap, 0.5 V of headroom at ss} 760 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 980 260 0 0 {name=M21
+W=10
+L=0.5
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
 spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 980 230 0 1 {name=l39 lab=vbb}
-C {devices/lab_pin.sym} 980 290 0 1 {name=l40 lab=vctb}
-C {devices/lab_pin.sym} 960 260 0 0 {name=l41 lab=vss}
-T {2.6 kohm, varactor B gate 0.36 V above the centre tap} 1020 300 0 0 0.2 0.2 {}
+}
+C {devices/lab_pin.sym} 1000 230 0 1 {name=l200 lab=vbb}
+C {devices/lab_pin.sym} 960 260 0 0 {name=l201 lab=vbb}
+C {devices/lab_pin.sym} 1000 290 0 1 {name=l202 lab=x21}
+C {devices/lab_pin.sym} 1000 260 0 1 {name=l203 lab=vss}
+T {upper diode of the varactor B gate, 0.8 V at 25 uA} 1020 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1240 260 0 0 {name=R2
 W=0.5
 L=55
@@ -444,3 +453,136 @@ C {devices/capa.sym} 720 1300 0 0 {name=C26 m=1 value=270f footprint=1206 device
 C {devices/lab_pin.sym} 720 1270 0 1 {name=l122 lab=vctb}
 C {devices/lab_pin.sym} 720 1330 0 1 {name=l123 lab=vss}
 T {deep n-well to substrate, 1200 um2} 760 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1560 0 0 {name=M14
+W=2
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 220 1530 0 1 {name=l210 lab=pbb}
+C {devices/lab_pin.sym} 180 1560 0 0 {name=l211 lab=itail}
+C {devices/lab_pin.sym} 220 1590 0 1 {name=l212 lab=vss}
+C {devices/lab_pin.sym} 220 1560 0 1 {name=l213 lab=vss}
+T {25 uA varactor B branch from itail} 240 1600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 460 1560 0 0 {name=M15
+W=40
+L=0.5
+nf=8
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 480 1530 0 1 {name=l220 lab=vdd}
+C {devices/lab_pin.sym} 440 1560 0 0 {name=l221 lab=pbb}
+C {devices/lab_pin.sym} 480 1590 0 1 {name=l222 lab=pbb}
+C {devices/lab_pin.sym} 480 1560 0 1 {name=l223 lab=vdd}
+T {pfet diode of the varactor B branch} 500 1600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 720 1560 0 0 {name=M16
+W=40
+L=0.5
+nf=8
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 740 1530 0 1 {name=l230 lab=vdd}
+C {devices/lab_pin.sym} 700 1560 0 0 {name=l231 lab=pbb}
+C {devices/lab_pin.sym} 740 1590 0 1 {name=l232 lab=vbb}
+C {devices/lab_pin.sym} 740 1560 0 1 {name=l233 lab=vdd}
+T {25 uA into the diode stack, 0.25 V of headroom at ss} 760 1600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 980 1560 0 0 {name=M22
+W=10
+L=0.5
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1000 1530 0 1 {name=l240 lab=x21}
+C {devices/lab_pin.sym} 960 1560 0 0 {name=l241 lab=x21}
+C {devices/lab_pin.sym} 1000 1590 0 1 {name=l242 lab=vss}
+C {devices/lab_pin.sym} 1000 1560 0 1 {name=l243 lab=vss}
+T {lower diode, the stack falls with temperature and holds the band map at ss and ff} 1020 1600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 1560 0 0 {name=M17
+W=16
+L=0.5
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1260 1530 0 1 {name=l250 lab=pbias}
+C {devices/lab_pin.sym} 1220 1560 0 0 {name=l251 lab=vcas}
+C {devices/lab_pin.sym} 1260 1590 0 1 {name=l252 lab=m6d}
+C {devices/lab_pin.sym} 1260 1560 0 1 {name=l253 lab=vss}
+T {cascode holds the M6 drain near 0.35 V, so the string current ignores vdd} 1280 1600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 1560 0 0 {name=M18
+W=1
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1520 1530 0 1 {name=l260 lab=vcas}
+C {devices/lab_pin.sym} 1480 1560 0 0 {name=l261 lab=vcas}
+C {devices/lab_pin.sym} 1520 1590 0 1 {name=l262 lab=vss}
+C {devices/lab_pin.sym} 1520 1560 0 1 {name=l263 lab=vss}
+T {cascode gate diode, about 1.15 V} 1540 1600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1760 1560 0 0 {name=M19
+W=16
+L=0.5
+nf=3
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1780 1530 0 1 {name=l270 lab=vdd}
+C {devices/lab_pin.sym} 1740 1560 0 0 {name=l271 lab=pbb}
+C {devices/lab_pin.sym} 1780 1590 0 1 {name=l272 lab=vcas}
+C {devices/lab_pin.sym} 1780 1560 0 1 {name=l273 lab=vdd}
+T {10 uA into the cascode gate diode} 1800 1600 0 0 0.2 0.2 {}

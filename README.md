@@ -17,27 +17,27 @@ ref_in --> TSPC /2 --> clk_ctrl                     band, div_p, hold, park, icp
 
 ## Results
 
-This release runs every row of the specification at tt, ss and ff on the transistor cells, with the control logic in SystemVerilog and the behavioural loop model. "Schematic" means the transistor netlists of the xschem cells with junction areas and estimated wire loads. Nothing is drawn or extracted yet, so the band bank is still its schematic, with its expected wiring estimated (15 fF a side on the bank buses and 1 fF a unit on each bottom plate). "Model" means the behavioural loop fitted to block runs at that corner. Unless a row says otherwise, the figures come from `signoff run signoff/melclk.toml` as `.ci/run` ran it in a clean clone (its run folders are `build/signoff/melclk/spec/BENCH/CORNER`), and the worst value at each corner is shown.
+This release runs every row of the specification at tt, ss and ff on the transistor cells, with the control logic in SystemVerilog and the behavioural loop model. "Schematic" means the transistor netlists of the xschem cells with junction areas and estimated wire loads. Nothing is drawn or extracted yet, so the band bank is still its schematic, with its expected wiring estimated (15 fF a side on the bank buses and 1 fF a unit on each bottom plate). "Model" means the behavioural loop fitted to block runs at that corner. The figures below come from each bench run through `signoff sim signoff/melclk.toml BENCH --corner X` on the cells of this release, recorded under `runs/` (`runs/osc-*.txt`, `runs/pfdcp-*.txt`, `runs/ripple-*.txt`, `runs/model-*.txt`, `runs/loop-*.txt`, `runs/logic.txt`), and the worst value at each corner is shown. The clean-clone CI run is described below the tables.
 
 | Row | Limit | tt | ss | ff | Source | Bench |
 | --- | --- | --- | --- | --- | --- | --- |
-| range_low, lowest frequency | at most 3.0 GHz | 2.6336, met | 2.4638, met | 2.8399, met | schematic, bank not extracted | `osc` |
-| range_high, highest frequency | at least 3.125 GHz | 3.5151, met | 3.3018, met | 3.7701, met | schematic, bank not extracted | `osc` |
-| band_overlap | at least 0.25 of a band's range | 0.787, met | 0.765, met | 0.801, met | schematic, bank not extracted | `osc` |
-| common_mode (project row), cm to differential ratio | at most 0.15 | 0.0744, met | 0.0723, met | 0.0804, met | schematic | `osc` |
-| lock_time, cold start with band search | at most 20 µs | 14.24, met | 14.37, met | 14.62, met | model | `model` |
-| bandwidth, every lock point and pump setting | 1.0 to 3.0 MHz | 1.36 to 2.57, met | 1.48 to 3.18, not met | 1.21 to 2.83, met | model | `model` |
-| phase_margin, every lock point and pump setting | at least 55° | 62.4, met | 54.5, not met | 59.9, met | model | `model` |
-| jitter, 10 kHz to 40 MHz | at most 1.5 ps rms (stretch 1.2) | 0.43, met | 0.64, met | 0.34, met | estimate from simulated sensitivities and device noise | `model` |
-| ref_spur, 10 mismatch samples | at most -40 dBc | -86.5, met | -81.4, met | -83.3, met | schematic, with a Verilog-A oscillator of the measured gain | `pfdcp` |
-| static_phase_error, 10 mismatch samples | at most 30 ps | 23.9, met | 21.9, met | 17.5, met | schematic, with a Verilog-A oscillator of the measured gain | `pfdcp` |
-| ripple_jitter, 20 mV of 10 MHz on vdd | at most 5 ps peak-to-peak | 6.50, not met | 8.92, not met | 4.55, met | schematic, open loop | `ripple` |
-| power in lock, N = 25 | at most 30 mW | 15.73, met | | | schematic, whole loop | `loop` |
-| lock_tt, phase error over the last 20 cycles after a 0.5 ns step | at most 50 ps | 30.68, met | | | schematic, whole loop | `loop` |
-| lock, the same at every corner | at most 50 ps | 30.68, met | 5.63, met | not judged (8.67 when the settled check before the step fails) | tt whole loop, ss and ff settling run of the two-run form | `loop` |
-| model_agreement, step response | at most 20% | 21.2, not met | 11.85, met | not judged (10.54) | schematic against model | `loop` |
-| divider_count (project row), cycles not counting N | 0 | 0, met | 0, met | not judged | schematic, whole loop (tt) and ten-cycle run (ss, ff) | `loop` |
-| correction_sign (project row) | 1 | 1, met | 1, met | not judged | schematic, whole loop (tt) and ten-cycle run (ss, ff) | `loop` |
+| range_low, lowest frequency | at most 3.0 GHz | 2.6401, met | 2.4634, met | 2.8425, met | schematic, bank not extracted | `osc` |
+| range_high, highest frequency | at least 3.125 GHz | 3.5263, met | 3.3188, met | 3.7631, met | schematic, bank not extracted | `osc` |
+| band_overlap | at least 0.25 of a band's range | 0.784, met | 0.775, met | 0.798, met | schematic, bank not extracted | `osc` |
+| common_mode (project row), cm to differential ratio | at most 0.15 | 0.0741, met | 0.0724, met | 0.0818, met | schematic | `osc` |
+| lock_time, cold start with band search | at most 20 µs | 14.50, met | 14.50, met | 14.24, met | model | `model` |
+| bandwidth, every lock point and pump setting | 1.0 to 3.0 MHz | 0.857 to 2.70, not met | 1.05 to 2.82, met | 0.821 to 1.93, not met | model | `model` |
+| phase_margin, every lock point and pump setting | at least 55° | 62.3, met | 57.9, met | 56.4, met | model | `model` |
+| jitter, 10 kHz to 40 MHz | at most 1.5 ps rms (stretch 1.2) | 0.39, met | 0.62, met | 0.33, met | estimate from simulated sensitivities and device noise | `model` |
+| ref_spur, 10 mismatch samples | at most -40 dBc | -83.4, met | -82.8, met | -83.0, met | schematic, with a Verilog-A oscillator of the measured gain behind the measured control input | `pfdcp` |
+| static_phase_error, 10 mismatch samples | at most 30 ps | 11.0, met | 19.5, met | 7.5, met | schematic, with a Verilog-A oscillator of the measured gain behind the measured control input | `pfdcp` |
+| ripple_jitter, 20 mV of 10 MHz on vdd | at most 5 ps peak-to-peak | 4.97, met | 5.47, not met | 4.12, met | schematic, open loop | `ripple` |
+| power in lock, N = 25 | at most 30 mW | 15.72, met | | | schematic, whole loop | `loop` |
+| lock_tt, phase error over the last 20 cycles after a 0.5 ns step | at most 50 ps | 25.92, met | | | schematic, whole loop | `loop` |
+| lock, the same at every corner | at most 50 ps | 25.92, met | 38.29, met | 21.16, met | tt whole loop, ss and ff settling run of the two-run form | `loop` |
+| model_agreement, step response | at most 20% | 6.86, met | 7.84, met | 6.84, met | schematic against model | `loop` |
+| divider_count (project row), cycles not counting N | 0 | 0, met | 0, met | 0, met | schematic, whole loop (tt) and ten-cycle run (ss, ff) | `loop` |
+| correction_sign (project row) | 1 | 1, met | 0, not met | 0, not met | schematic, whole loop (tt) and ten-cycle run (ss, ff) | `loop` |
 | logic_bench, failed checks | 0 | 0, met | | | RTL in Verilator around the logic bench's model | `logic` |
 | logic_reset, unknown outputs after reset | 0 | 0, met | | | RTL in Icarus | `logic` |
 | logic_setup_slack, logic_hold_slack, logic_route | no negative slack, no violation | not run | | | the OpenROAD flow is not built | |
@@ -46,12 +46,15 @@ Block figures from the same runs and from the block benches:
 
 | Figure | tt | ss | ff | Budget | Source, run |
 | --- | --- | --- | --- | --- | --- |
-| Band 0 and band 15 at mid-rail | 2.7302, 3.3581 GHz | 2.5366, 3.1592 GHz | 2.9737, 3.6212 GHz | half a band beyond 3.0 and 3.125 GHz at ss and ff | schematic, `osc` |
-| Fine range | 5.57 band steps | 4.99 | 5.87 | at least 4.5 | schematic, `osc` |
-| Reach below and above mid-rail | 2.96, 2.59 steps | 2.49, 2.40 | 3.70, 2.13 | | schematic, `osc` |
-| Gain at mid-rail, and its spread over the middle 75% of the window | 209.9 MHz/V, 1.27:1 | 226.4, 1.16:1 | 192.3, 1.86:1 (over) | within 1.5:1 | schematic, `osc` |
-| Start-up of band 0 and band 15 | 130, 87 ns | 234, 106 ns | 90, 67 ns | at most 0.3 µs at ss | schematic, `osc` |
-| Smallest swing, core and bias power | 0.539 V, 7.26 mW | 0.351 V, 7.23 mW | 0.634 V, 7.38 mW | | schematic, `osc` |
+| Band 0 and band 15 at mid-rail | 2.7384, 3.3769 GHz | 2.5535, 3.1776 GHz | 2.9529, 3.5959 GHz | half a band beyond 3.0 and 3.125 GHz at ss and ff | schematic, `runs/osc-*.txt` |
+| Band step | 42.6 MHz | 41.6 MHz | 42.9 MHz | | schematic, `runs/osc-*.txt` |
+| Fine range | 5.49 band steps | 5.21 | 5.83 | at least 4.5 | schematic, `runs/osc-*.txt` |
+| Reach below and above mid-rail | 3.05, 2.42 steps | 2.89, 2.31 | 3.24, 2.58 | | schematic, `runs/osc-*.txt` |
+| Gain at mid-rail, and its spread over five levels in the middle 75% of the window | 249.6 MHz/V, 1.34:1 | 292.2, 1.41:1 | 231.6, 1.50:1 | within 1.5:1 | schematic, `runs/osc-*.txt` |
+| Control input of the oscillator seen from vctrl, at the nominal lock point | 1.12 pF behind 8.3 ns | 1.26 pF, 10.8 ns | 1.02 pF, 6.5 ns | | schematic, `runs/model-*.txt` |
+| Supply pushing at mid-rail (core, bank, bias) | +19 MHz/V | -6 MHz/V | +19 MHz/V | 25 MHz/V | schematic, `runs/pushing-attempts.txt` |
+| Start-up of band 0 and band 15 | 141, 93 ns | 232, 105 ns | 104, 78 ns | at most 0.3 µs at ss | schematic, `runs/osc-*.txt` |
+| Smallest swing, core and bias power | 0.528 V, 7.26 mW | 0.359 V, 7.39 mW | 0.617 V, 7.33 mW | | schematic, `runs/osc-*.txt` |
 | Icp·R1 against tt | 0.1880 V | -4.0% | +4.4% | within ±10% | schematic, `runs/bias-*.txt` |
 | Buffer delay supply sensitivity, rise and fall | -59.6, -24.3 ps/V | -66.5, -23.6 | -52.3, -25.7 | at most 100 ps/V | schematic, `runs/buffer-*.txt` |
 | Buffer duty from 0.5 to 2.4 V of input | 0.518 to 0.523 | 0.511 to 0.517 | 0.514 to 0.518 | 45 to 55% | schematic, `runs/buffer-*.txt` |
@@ -61,13 +64,17 @@ Block figures from the same runs and from the block benches:
 | Lock window threshold | 0.55 ns | 0.90 ns | 0.35 ns | flags 1.5 ns, ignores 200 ps | schematic, `runs/lockwin-*.txt` |
 | First divider cell, highest input | | 3.6 GHz in both moduli | | at least 3.6 GHz at ss | schematic, `runs/divider-ss.txt` |
 
-The loop bench takes its band and preset from the oscillator's tuning map at 50 points a cycle. The whole transistor loop at tt runs at 16 points a cycle, which slows the simulated tank by 1.00% against that map (`oscillator_offset_pct` of the `loop` bench at tt), so its preset is trimmed on the loop deck with the pump held. At ss and ff the bench uses the specification's two-run form: a settling run with the behavioural oscillator and dividers fitted at that corner and the bias, detector, pump and filter on transistors, and ten reference cycles of the whole transistor loop at 50 points a cycle started with the divider 300 ps late, which print the divider count of every cycle and the sign of the pump's correction. `make loop-forms` runs both forms at tt. Its last recorded run (`runs/loop-forms-tt.txt`) was on the cells of the day before the final oscillator change, with the step at 0.7 µs, and was stopped during its ten-cycle part. Its two forms agree to 26.4% on the step response, against 18.8% for the whole loop and the model and 9.4% for the settling run and the model.
+The loop filter is R1 6.26 kΩ, C1 74.3 pF, C2 0.25 pF, R3 1.03 kΩ and C3 0.25 pF. vctrl reaches the varactors through R5 and R6 of `vco_core`, so the oscillator follows a node about 1.0 to 1.4 pF behind 6 to 12 ns, and that pole is part of the loop: the model, the `pfdcp` bench and the settling run of the `loop` bench each measure it at their corner and carry it, and the filter's own C2 and C3 are small because the control input does their shunting. The model's step response agrees with its linear model to 0.17% of the step with the control input and 13.4% without it.
 
-The open rows and items, each with its best figure, are in `signoff/pending`. The oscillator's supply pushing (about 67 MHz/V at tt, from the varactor bias string and the bias cell, `runs/pushing-attempts.txt`) holds ripple_jitter. At ss the top band's gain near its N = 25 lock point (about 347 MHz/V) pushes pump setting 3 to 3.18 MHz of bandwidth and 54.5° of phase margin. At tt the transistor loop overshoots the model by 21.2% of the step. An earlier run on the same cells gave 17.0% with a preset 0.4 mV lower, so the agreement is sensitive to the preset and the row stays open. At ff the loop's settling run moves 6.6 ps between the two windows before the step, so the bench fails its settled check there and lock, model_agreement, divider_count and correction_sign are not judged at ff.
+The loop bench takes its band and preset from the oscillator's tuning map at 50 points a cycle. The whole transistor loop at tt runs at 16 points a cycle, which slows the simulated tank by 1.53% against that map (`oscillator_offset_pct` of the `loop` bench at tt), so its preset is trimmed on the loop deck with the pump held. At ss and ff the bench uses the specification's two-run form: a settling run with the behavioural oscillator and dividers fitted at that corner (preset at the fitted curve's own lock point and trimmed by short held runs) and the bias, detector, pump and filter on transistors, and ten reference cycles of the whole transistor loop at 50 points a cycle started with the divider 300 ps late, which print the divider count of every cycle and the sign of the pump's correction. `make loop-forms` runs both forms at tt. Its last recorded run (`runs/loop-forms-tt.txt`) was on the cells of the day before, before the oscillator's control input was modelled, and was stopped during its ten-cycle part, so the agreement of the two forms on this release's cells is not recorded.
 
-The three planted faults of `signoff/melclk.toml` are the bank's MSB units drawn too large (aimed at band_overlap), the filter's R1 drawn at half its length (aimed at phase_margin in the `model` bench) and lock detection that ignores phase_wide (aimed at logic_bench). In the clean-clone run only the logic fault was judged caught. The bank fault cuts band_overlap to 0.089 at tt, but with it the oscillator stops starting within the `osc` bench's 720 ns at ss, and a crash is no catch. The filter fault moves phase_margin to 46.3° at tt, but the row already misses at ss, so it cannot be judged. Both stand in `signoff/pending`. The fault runs took 1137 s of wall time.
+The open rows and items, each with its best figure, are in `signoff/pending`. Bandwidth misses its 1.0 MHz floor at tt and ff at the lowest pump settings, because the oscillator's gain falls near the top of the pump window (125.6 MHz/V at 1.486 V at tt, 113.2 MHz/V at 1.386 V at ff), and the lock points, the lowest and highest band that reach each N anywhere in the window, lie there. With the pump's 1.5:1 spread of settings the bandwidth spread is then 3.2 to 3.4:1 against the 3:1 of the row, so no filter holds every lock point; the three filters tried are in `runs/model-attempts.txt`. ripple_jitter misses at ss (5.47 ps), where 2.8 mV of the 10 MHz reaches vctrl through the varactor network now that the supply pushing is small. correction_sign misses at ss and ff because the ten-cycle run starts untrimmed, 11.7 and 15 MHz slow, so the imposed 300 ps lag grows before the pump, which moves vcp the right way, turns it. The loop bench and the model disagree on the DC current that the control input draws from vctrl (0.5 to 0.9 µA against under 0.05 µA), and the cause is not found.
 
-`.ci/run` in a clean clone with an empty HOME, at the commit before this README, took 73 minutes of wall time and 283 CPU minutes on 8 cores, and ended with SIGNOFF FAIL on the two faults above, which are now listed in `signoff/pending`. The spec check took 3186 s of wall time. The CPU time is over the 180 minutes that a 2-core machine allows within CI's two hours. The loop bench is most of it (40.7 CPU minutes at tt, 21.9 at ss and about 28 at ff), followed by the `model` bench (9 to 11 a corner, run twice with its fault), the `ripple` bench (about 12 a corner) and the 30 mismatch samples of `pfdcp` (about 1.5 each).
+The three planted faults of `signoff/melclk.toml` are the bank's MSB units drawn too large (aimed at band_overlap), the filter's R1 drawn at half its length (aimed at phase_margin in the `model` bench) and lock detection that ignores phase_wide (aimed at logic_bench). The bank fault draws the MSB units at 5.3 µm instead of 4.45 µm, so bit 3 switches about 1.4 times its weight, and cuts band_overlap to 0.170, 0.167 and 0.194 at tt, ss and ff; at ss band 0 then starts only after 878 ns (`runs/osc-fault-*.txt`). The filter fault moves phase_margin to 40.6° and bandwidth to 0.62 MHz at tt (`build/signoff-model-fault-tt3`). The logic fault gives failures = 4.
+
+`make crossings` runs each block's shortest bench once at the crossings that the specification's ranges allow (`runs/crossings-summary.txt`): ss at -40 °C and 1.89 V, ff at 125 °C and 1.71 V, ss with res and cap low, ff with res and cap high. Bias, lock window, filter and detector pass at all four. The misses are the pump's match at ff, 125 °C and 1.71 V (2.95% at vcp 0.3 V), the buffer's duty there (0.5553), the oscillator's fine range (4.49 and 4.27 band steps) and gain spread at the two cold crossings with the resistors high, and the divider bench's sweep at ss with res and cap low, which stops on its start-up edge although the counts are right. `make drift` (design review case DR-6) now locks N = 24 in band 2 at ff, 1.71 V and -40 °C, and lock holds while the die warms to 125 °C, with vctrl inside 0.892 to 0.989 V (`runs/model-drift.txt`).
+
+CPU time of the row benches a corner in this round's runs, on a machine carrying six to nine other simulations: `loop` 50.6 at tt (the whole transistor loop) and 25.5 and 29.9 at ss and ff (two-run form), `model` 7.4, 11.4 and 10.1, `osc` 5.8, 4.3 and 6.0, `ripple` 6.2, 6.6 and 8.1, and `pfdcp` 62 to 85 s a mismatch sample. The faults rerun `osc` and `model` at every corner. The last clean-clone `.ci/run` with an empty HOME, on the previous release, took 73 minutes of wall time and 283 CPU minutes on 8 cores, over the 180 CPU minutes that a 2-core machine allows within CI's two hours; the loop bench is the longest part and sets the wall time.
 
 ![Phase error of the transistor loop and the behavioural model around the 0.5 ns step](doc/plots/lock.png)
 
@@ -114,6 +121,7 @@ The block benches run one at a time at tt and record their output under `runs/`:
 | `make logic` | the `logic` bench | failures, reset_unknowns |
 | `make bandmaps` | rewrites the logic bench's band maps (`tests/cases/bandmap-*.txt`) from `runs/osc-*.txt` | |
 | `make loop-forms` | both loop forms at tt | both forms' figures |
+| `make crossings` | each block bench once at the four crossings | `runs/crossings-*.txt` and `runs/crossings-summary.txt` |
 | `make drift` | the model warmed from -40 to 125 °C at 1.71 V with the ff map, N = 24 (design review DR-6) | lock through the ramp |
 
 Set `MELCLK_CORNER=ss` or `ff` to run a block bench at another corner.
