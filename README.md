@@ -17,7 +17,7 @@ ref_in --> TSPC /2 --> clk_ctrl                     band, div_p, hold, park, icp
 
 ## Results
 
-This release runs every row of the specification at tt, ss and ff on the transistor cells, with the control logic in SystemVerilog and the behavioural loop model. "Schematic" means the transistor netlists of the xschem cells with junction areas and estimated wire loads. Nothing is drawn or extracted yet, so the band bank is still its schematic, with its expected wiring estimated (15 fF a side on the bank buses and 1 fF a unit on each bottom plate). "Model" means the behavioural loop fitted to block runs at that corner. The figures below come from each bench run through `signoff sim signoff/melclk.toml BENCH --corner X` on the cells of this release, recorded under `runs/` (`runs/osc-*.txt`, `runs/pfdcp-*.txt`, `runs/ripple-*.txt`, `runs/model-*.txt`, `runs/loop-*.txt`, `runs/logic.txt`), and the worst value at each corner is shown. The clean-clone CI run is described below the tables.
+This release runs every row of the specification at tt, ss and ff on the transistor cells, with the control logic in SystemVerilog and the behavioural loop model. "Schematic" means the transistor netlists of the xschem cells with junction areas and estimated wire loads. Nothing is drawn or extracted yet, so the band bank is still its schematic, with its expected wiring estimated (15 fF a side on the bank buses and 1 fF a unit on each bottom plate). "Model" means the behavioural loop fitted to block runs at that corner. Unless a row says otherwise, the figures come from `signoff run signoff/melclk.toml` as `.ci/run` ran it in a clean clone of this release (its run folders are `build/signoff/melclk/spec/BENCH/CORNER`), and the worst value at each corner is shown. The same benches run one at a time through `signoff sim` are recorded under `runs/`.
 
 | Row | Limit | tt | ss | ff | Source | Bench |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -26,16 +26,16 @@ This release runs every row of the specification at tt, ss and ff on the transis
 | band_overlap | at least 0.25 of a band's range | 0.784, met | 0.775, met | 0.798, met | schematic, bank not extracted | `osc` |
 | common_mode (project row), cm to differential ratio | at most 0.15 | 0.0741, met | 0.0724, met | 0.0818, met | schematic | `osc` |
 | lock_time, cold start with band search | at most 20 µs | 14.50, met | 14.50, met | 14.24, met | model | `model` |
-| bandwidth, every lock point and pump setting | 1.0 to 3.0 MHz | 0.857 to 2.70, not met | 1.05 to 2.82, met | 0.821 to 1.93, not met | model | `model` |
-| phase_margin, every lock point and pump setting | at least 55° | 62.3, met | 57.9, met | 56.4, met | model | `model` |
+| bandwidth, every lock point and pump setting | 1.0 to 3.0 MHz | 0.864 to 2.71, not met | 1.03 to 2.83, met | 0.823 to 1.93, not met | model | `model` |
+| phase_margin, every lock point and pump setting | at least 55° | 62.4, met | 58.0, met | 56.5, met | model | `model` |
 | jitter, 10 kHz to 40 MHz | at most 1.5 ps rms (stretch 1.2) | 0.39, met | 0.62, met | 0.33, met | estimate from simulated sensitivities and device noise | `model` |
-| ref_spur, 10 mismatch samples | at most -40 dBc | -83.4, met | -82.8, met | -83.0, met | schematic, with a Verilog-A oscillator of the measured gain behind the measured control input | `pfdcp` |
+| ref_spur, 10 mismatch samples | at most -40 dBc | -83.4, met | -82.8, met | -82.9, met | schematic, with a Verilog-A oscillator of the measured gain behind the measured control input | `pfdcp` |
 | static_phase_error, 10 mismatch samples | at most 30 ps | 11.0, met | 19.5, met | 7.5, met | schematic, with a Verilog-A oscillator of the measured gain behind the measured control input | `pfdcp` |
-| ripple_jitter, 20 mV of 10 MHz on vdd | at most 5 ps peak-to-peak | 4.97, met | 5.47, not met | 4.12, met | schematic, open loop | `ripple` |
-| power in lock, N = 25 | at most 30 mW | 15.72, met | | | schematic, whole loop | `loop` |
-| lock_tt, phase error over the last 20 cycles after a 0.5 ns step | at most 50 ps | 25.92, met | | | schematic, whole loop | `loop` |
-| lock, the same at every corner | at most 50 ps | 25.92, met | 38.29, met | 21.16, met | tt whole loop, ss and ff settling run of the two-run form | `loop` |
-| model_agreement, step response | at most 20% | 6.86, met | 7.84, met | 6.84, met | schematic against model | `loop` |
+| ripple_jitter, 20 mV of 10 MHz on vdd | at most 5 ps peak-to-peak | 4.96, met | 5.47, not met | 4.12, met | schematic, open loop | `ripple` |
+| power in lock, N = 25 | at most 30 mW | 15.71, met | | | schematic, whole loop | `loop` |
+| lock_tt, phase error over the last 20 cycles after a 0.5 ns step | at most 50 ps | 26.17, met | | | schematic, whole loop | `loop` |
+| lock, the same at every corner | at most 50 ps | 26.17, met | 38.29, met | 17.85, met | tt whole loop, ss and ff settling run of the two-run form | `loop` |
+| model_agreement, step response | at most 20% | 7.23, met | 7.84, met | 5.78, met | schematic against model | `loop` |
 | divider_count (project row), cycles not counting N | 0 | 0, met | 0, met | 0, met | schematic, whole loop (tt) and ten-cycle run (ss, ff) | `loop` |
 | correction_sign (project row) | 1 | 1, met | 0, not met | 0, not met | schematic, whole loop (tt) and ten-cycle run (ss, ff) | `loop` |
 | logic_bench, failed checks | 0 | 0, met | | | RTL in Verilator around the logic bench's model | `logic` |
@@ -68,13 +68,13 @@ The loop filter is R1 6.26 kΩ, C1 74.3 pF, C2 0.25 pF, R3 1.03 kΩ and C3 0.25 
 
 The loop bench takes its band and preset from the oscillator's tuning map at 50 points a cycle. The whole transistor loop at tt runs at 16 points a cycle, which slows the simulated tank by 1.53% against that map (`oscillator_offset_pct` of the `loop` bench at tt), so its preset is trimmed on the loop deck with the pump held. At ss and ff the bench uses the specification's two-run form: a settling run with the behavioural oscillator and dividers fitted at that corner (preset at the fitted curve's own lock point and trimmed by short held runs) and the bias, detector, pump and filter on transistors, and ten reference cycles of the whole transistor loop at 50 points a cycle started with the divider 300 ps late, which print the divider count of every cycle and the sign of the pump's correction. `make loop-forms` runs both forms at tt. Its last recorded run (`runs/loop-forms-tt.txt`) was on the cells of the day before, before the oscillator's control input was modelled, and was stopped during its ten-cycle part, so the agreement of the two forms on this release's cells is not recorded.
 
-The open rows and items, each with its best figure, are in `signoff/pending`. Bandwidth misses its 1.0 MHz floor at tt and ff at the lowest pump settings, because the oscillator's gain falls near the top of the pump window (125.6 MHz/V at 1.486 V at tt, 113.2 MHz/V at 1.386 V at ff), and the lock points, the lowest and highest band that reach each N anywhere in the window, lie there. With the pump's 1.5:1 spread of settings the bandwidth spread is then 3.2 to 3.4:1 against the 3:1 of the row, so no filter holds every lock point; the three filters tried are in `runs/model-attempts.txt`. ripple_jitter misses at ss (5.47 ps), where 2.8 mV of the 10 MHz reaches vctrl through the varactor network now that the supply pushing is small. correction_sign misses at ss and ff because the ten-cycle run starts untrimmed, 11.7 and 15 MHz slow, so the imposed 300 ps lag grows before the pump, which moves vcp the right way, turns it. The loop bench and the model disagree on the DC current that the control input draws from vctrl (0.5 to 0.9 µA against under 0.05 µA), and the cause is not found.
+The open rows and items, each with its best figure, are in `signoff/pending`. Bandwidth misses its 1.0 MHz floor at tt and ff at the lowest pump settings, because the oscillator's gain falls near the top of the pump window (125.6 MHz/V at 1.486 V at tt, 113.1 MHz/V at 1.386 V at ff), and the lock points, the lowest and highest band that reach each N anywhere in the window, lie there. With the pump's 1.5:1 spread of settings the bandwidth spread is then 3.2 to 3.4:1 against the 3:1 of the row, so no filter holds every lock point; the three filters tried are in `runs/model-attempts.txt`. ripple_jitter misses at ss (5.47 ps), where 2.8 mV of the 10 MHz reaches vctrl through the varactor network now that the supply pushing is small. correction_sign misses at ss and ff because the ten-cycle run starts untrimmed, 11.7 and 15 MHz slow, so the imposed 300 ps lag grows before the pump, which moves vcp the right way, turns it. The loop bench and the model disagree on the DC current that the control input draws from vctrl (0.5 to 0.9 µA against under 0.05 µA), and the cause is not found.
 
 The three planted faults of `signoff/melclk.toml` are the bank's MSB units drawn too large (aimed at band_overlap), the filter's R1 drawn at half its length (aimed at phase_margin in the `model` bench) and lock detection that ignores phase_wide (aimed at logic_bench). The bank fault draws the MSB units at 5.3 µm instead of 4.45 µm, so bit 3 switches about 1.4 times its weight, and cuts band_overlap to 0.170, 0.167 and 0.194 at tt, ss and ff; at ss band 0 then starts only after 878 ns (`runs/osc-fault-*.txt`). The filter fault moves phase_margin to 40.6° and bandwidth to 0.62 MHz at tt (`build/signoff-model-fault-tt3`). The logic fault gives failures = 4.
 
 `make crossings` runs each block's shortest bench once at the crossings that the specification's ranges allow (`runs/crossings-summary.txt`): ss at -40 °C and 1.89 V, ff at 125 °C and 1.71 V, ss with res and cap low, ff with res and cap high. Bias, lock window, filter and detector pass at all four. The misses are the pump's match at ff, 125 °C and 1.71 V (2.95% at vcp 0.3 V), the buffer's duty there (0.5553), the oscillator's fine range (4.49 and 4.27 band steps) and gain spread at the two cold crossings with the resistors high, and the divider bench's sweep at ss with res and cap low, which stops on its start-up edge although the counts are right. `make drift` (design review case DR-6) now locks N = 24 in band 2 at ff, 1.71 V and -40 °C, and lock holds while the die warms to 125 °C, with vctrl inside 0.892 to 0.989 V (`runs/model-drift.txt`).
 
-CPU time of the row benches a corner in this round's runs, on a machine carrying six to nine other simulations: `loop` 50.6 at tt (the whole transistor loop) and 25.5 and 29.9 at ss and ff (two-run form), `model` 7.4, 11.4 and 10.1, `osc` 5.8, 4.3 and 6.0, `ripple` 6.2, 6.6 and 8.1, and `pfdcp` 62 to 85 s a mismatch sample. The faults rerun `osc` and `model` at every corner. The last clean-clone `.ci/run` with an empty HOME, on the previous release, took 73 minutes of wall time and 283 CPU minutes on 8 cores, over the 180 CPU minutes that a 2-core machine allows within CI's two hours; the loop bench is the longest part and sets the wall time.
+`.ci/run` in a clean clone of this release with an empty HOME took 78 minutes of wall time and 247 CPU minutes (user 14582 s, system 238 s) on 8 cores, and ended with SIGNOFF OPEN: the spec check passed 16 of 22 items in 3505 s, every miss on the pending list, and the faults check caught all three faults in 1124 s. The CPU time is over the 180 minutes that a 2-core machine allows within CI's two hours. CPU minutes a corner in that run: `loop` 48.7 at tt (the whole transistor loop, which sets the wall time) and 21.5 and 26.2 at ss and ff (two-run form), `model` 7.9, 9.2 and 10.8, `ripple` 6.6, 6.3 and 6.4, `osc` about 5, and `pfdcp` 52 to 90 s a mismatch sample (30 samples). The faults rerun `osc` and `model` at every corner (8.5 to 9.3 CPU minutes a `model` run).
 
 ![Phase error of the transistor loop and the behavioural model around the 0.5 ns step](doc/plots/lock.png)
 
@@ -82,7 +82,7 @@ CPU time of the row benches a corner in this round's runs, on a machine carrying
 
 ![Phase noise by source at tt, an estimate from simulated sensitivities and device noise](doc/plots/phase_noise.png)
 
-The plots are generated by `benches/plots.py` (`make plots`): the lock plot from the `loop` bench's tt run folder, the tuning curves from `runs/osc-tt.txt`, and the phase noise from the `model` bench's tt run folder.
+The plots are generated by `benches/plots.py` (`make plots`): the lock plot and the phase noise from the `loop` and `model` run folders at tt of the clean-clone run above, and the tuning curves from `runs/osc-tt.txt`.
 
 ## Using it
 
