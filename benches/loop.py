@@ -488,15 +488,16 @@ ritail itail vss 5k
     # Drive the detector from the behavioural divider through a kit buffer, as the reference is
     # driven, so that both detector inputs see gate edges
     k1, k2, k3, k4, k5 = oscillator["tuning"]
-    deck += (f"rcontrol vctrl vtune {control['tau'] / control['c']:.6e}\nccontrol vtune vss {control['c']:.6e}\n"
-             f"icontrol vctrl vss dc {control['leak']:.6e}\n")
-    deck += "noscillator vtune div phase vss oscillator\nxfbbuf div vss vss vdd vdd fb sky130_fd_sc_hd__clkbuf_2\n"
+    lines, node = model_loop.control_input(dict(control_cap=control["c"], control_tau=control["tau"],
+                                                control_leak=control["leak"]))
+    deck += "".join(line + "\n" for line in lines)
+    deck += f"noscillator {node} div phase vss oscillator\nxfbbuf div vss vss vdd vdd fb sky130_fd_sc_hd__clkbuf_2\n"
     deck += (f".model oscillator vco f0={oscillator['f0']:.9e} v0={oscillator['v0']:.9f} k1={k1:.9e}"
              f" k2={k2:.9e} k3={k3:.9e} k4={k4:.9e} k5={k5:.9e}\n"
              f"+ vmin={oscillator['vmin']:.6f} vmax={oscillator['vmax']:.6f} n={N}"
              f" phase0={oscillator['phase0']:.12f} vhigh={vdd} sharpness=60\n")
     levels = {pin: vdd * level for pin, level in pins.items()}
-    levels.update({"hold": vdd, "en": 0.0, "vctrl": vlock, "vcp": vlock, "xlpf.vc1": vlock, "vtune": vlock})
+    levels.update({"hold": vdd, "en": 0.0, "vctrl": vlock, "vcp": vlock, "xlpf.vc1": vlock, node: vlock})
     deck += "".join(f".ic v({node})={value:.6f}\n" for node, value in levels.items())
     deck += OPTIONS + f".tran 10p {stop:.6e} 0 {SETTLING_STEP:.4e} uic\n"
     vectors = "v(refb) v(fb) v(vctrl)"

@@ -38,7 +38,7 @@ MIN_POINTS = 50
 # Waits between readings run at a coarser step, and the step returns to STEP FINE_LEAD before each reading
 COARSE_STEP = 20e-12
 FINE_LEAD = 2e-9
-STEP_LIMIT = Path(__file__).resolve().parent / "osc_step.va"
+STEP_LIMIT = Path(__file__).resolve().parents[1] / "model/step_window.va"
 LOW_RESISTANCE = "resistance too low or not given"
 
 
@@ -167,7 +167,7 @@ Cdiv clkd 0 50f
 * step limit: STEP from en through the start and in every reading, COARSE_STEP while a band or level settles
 Bfine fine 0 V = pwl(time - v(shift), {fine_pwl(plan)})
 Nstep fine 0 osc_step
-.model osc_step osc_step coarse={COARSE_STEP:g} fine={STEP:g}
+.model osc_step step_window coarse={COARSE_STEP:g} fine={STEP:g}
 
 * keep only what the bench reads, because storing every node costs run time
 .save v(gp) v(gn) i(vdd) i(vddb) v(shift)

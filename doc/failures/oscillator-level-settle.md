@@ -13,4 +13,4 @@ Errors at ss, band 14, against the reading 120 ns after the step (`build/runs/os
 
 Fix: a level change waits 80 ns and a step of more than 0.35 V, or the first band change after the start, waits 120 ns. The gain curve of the `osc` bench is read upwards over the middle 75% of the window (five levels), which is all that the gain figures use.
 
-The longer waits run at a step of up to 20 ps, set by a Verilog-A step limit (`benches/osc_step.va`), and the step returns to 5 ps 2 ns before each 4 ns reading. On the gain curve at tt this moves no frequency by more than 0.08 MHz and halves the timepoints of the waits (`runs/osc-speed-attempts.txt`).
+The longer waits run at a step of up to 20 ps, set by the Verilog-A step limit that the model also uses (`model/step_window.va`), and the step returns to 5 ps 2 ns before each 4 ns reading. On the gain curve at tt this moves no frequency by more than 0.08 MHz and halves the timepoints of the waits (`runs/osc-speed-attempts.txt`).
