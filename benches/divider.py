@@ -56,6 +56,18 @@ def whole_periods(ratios, tolerance=0.25):
     return counts.astype(int)
 
 
+def settled_counts(ratios, tolerance=0.25):
+    """Return the period ratios rounded to whole input periods, with 0 for a period that is not near one.
+
+    A random start state can put the first fb edge at another delay from its clock edge, so the
+    first period then holds the right count but no whole number of input periods. Such a period
+    counts as not yet settled, as a wrong count does.
+    """
+    ratios = np.asarray(ratios, dtype=float)
+    counts = np.rint(ratios)
+    return np.where(np.abs(ratios - counts) <= tolerance, counts, 0).astype(int)
+
+
 def settle_period(counts, expected, minimum_settled=3):
     """Return the index of the first period from which every count equals expected."""
     counts = np.asarray(counts)
@@ -180,7 +192,7 @@ def ratio_check(table, expected, vdd):
     fb = crossings(time, table["fb"], vdd / 2)
     ratios = period_ratios(inputs, fb)
     counts = np.rint(ratios).astype(int)
-    first = settle_period(counts, expected)
+    first = settle_period(settled_counts(ratios), expected)
     whole_periods(ratios[first:])
     half = crossings(time, table["fb_div2"], vdd / 2)
     half = half[(half > fb[first]) & (half < fb[-1])]

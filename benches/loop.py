@@ -19,6 +19,7 @@ PERIOD = 1 / FREF
 N = 25
 TARGET = N * FREF
 PUMP_SELECT = 2
+PUMP_PULSES = {"up": 400e-9, "dn": 700e-9}
 EN_AT = 1e-9
 HOLD_OFF = 0.3e-6
 STEP_AT = 0.7e-6
@@ -33,6 +34,9 @@ WHOLE_LOOP_CORNERS = ("tt",)
 # The whole loop runs at 16 points a cycle, which slows the simulated tank by about 1.3%, so its
 # preset is trimmed on the loop deck itself. The ten-cycle run gets 50 points a cycle.
 OPTIONS = ".option klu method=trap reltol=2e-3 bypass=1\n"
+# Device bypass makes the oscillator's control input draw 0.5 to 0.9 uA of DC current that it does
+# not draw without it, so the oscillator alone runs with the osc and model benches' options.
+OSCILLATOR_OPTIONS = ".option klu method=trap\n"
 COARSE_STEP = 20e-12
 FINE_STEP = 1 / (50 * TARGET)
 MAP_STEP = osc.STEP
@@ -44,9 +48,24 @@ LOOK_AHEAD = 20e-9
 PRIME = 0.5e-9
 PARKED = 1.0
 PREDICTION_TOLERANCE = 20e-12
+# The held loop's frequency is read at TRIM_AT, and a charge on vcp moves vctrl to the target's level;
+# the filter and the control input share it within about 40 ns. The divider's period for the
+# reference's placement is read from the last four divider cycles, at the fine step from FINE_LEAD on.
+TRIM_AT = HOLD_OFF - 110e-9
+TRIM_PULSE = 1e-9
+FINE_LEAD = 50e-9
+WIRES = 30e-15
 TEN_CYCLES = 10
-INPUT_STEP_AT = 500e-9
-INPUT_SPAN = 100e-9
+# The search moves by up to eight bands at a time, and the bank's common mode takes longer to settle
+# after such a move than osc.BAND_SETTLE, which is meant for a walk from band to band
+SEARCH_SETTLE = 40e-9
+# The control input is read as the model bench reads it: a 50 mV step after a move to the level and
+# its settling, with the DC current over the quiet span before the step
+CONTROL_STEP = 0.05
+CONTROL_SETTLE = 250e-9
+CONTROL_QUIET = 30e-9
+CONTROL_SPAN = 100e-9
+CONTROL_TAUS = np.geomspace(0.5e-9, 60e-9, 400)
 TEN_OFFSET = 0.3e-9
 OUTPUT_LOAD = "xload clk_out vss vss vdd vdd clk_out_load sky130_fd_sc_hd__clkbuf_16\ncload clk_out vss 100f\n"
 
@@ -81,24 +100,177 @@ def window_levels(vdd, count=5):
     return list(np.linspace(0.3, vdd - 0.3, count))
 
 
-def tuning(folder, vdd):
-    """Pick the band nearest the target at mid-rail and return its tuning curve at 50 points a cycle."""
-    mid = vdd / 2
-    middle = osc.tuning_map(folder / "bands", vdd, list(range(osc.BANDS)), [mid])[:, 0]
-    for code, value in enumerate(middle):
-        print(f"loop: band {code:2d} at mid-rail {value / 1e9:.4f} GHz", flush=True)
-    band = int(np.argmin(np.abs(middle - TARGET)))
+class Oscillator:
+    """One interactive run of the oscillator with the loads of the top level.
 
-    levels = window_levels(vdd)
-    curve = osc.tuning_map(folder / "curve", vdd, [band], levels)[0]
-    for level, value in zip(levels, curve):
-        print(f"loop: band {band} vctrl {level:.3f} V {value / 1e9:.4f} GHz", flush=True)
-    if not curve.min() <= TARGET <= curve.max():
-        raise melbench.BenchError(f"band {band} does not reach {TARGET / 1e9:.4f} GHz")
-    if np.any(np.diff(curve) <= 0):
-        raise melbench.BenchError(f"band {band} tuning curve is not monotonic")
-    vlock = float(np.interp(TARGET, curve, levels))
-    return band, np.array(levels), curve, vlock
+    The band pins and vctrl are sources that the bench changes between readings, and a step limit
+    keeps the run at COARSE_STEP except while a frequency is read at MAP_STEP. A 0 V source in
+    series with the oscillator's control pin carries its current.
+    """
+
+    VECTORS = ["v(gp)", "v(gn)", "v(vctrl)", "i(vinput)"]
+
+    def __init__(self, folder, vdd, band, level):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.vdd = vdd
+        self.band = band
+        self.level = level
+        self.now = 0.0
+        model_loop.compile_models()
+        deck = melbench.preamble(self.folder, "melclk loop bench: oscillator tuning and control input")
+        deck += f"vdd vdd vss {vdd}\nvss vss 0 0\n"
+        pins = {f"b{index}": bit for index, bit in enumerate(bits(band, 4))}
+        deck += static_inputs(pins, vdd) + enable_input(vdd)
+        deck += f"vctl vctrl vss pulse({pulse(vdd, PARKED, PARKED, 2 * PARKED, low=level, high=level)[2:-2]})\n"
+        deck += """vinput vctrl vctrl_pin 0
+xbias en itail icp vdd vss bias
+xicp icp icp vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1
+xvco gp gn vctrl_pin b0 b1 b2 b3 itail vdd vss vco
+xbuf gp gn clk_out clkd vdd vss cml2cmos
+cseed gp vss 1f
+cw_gp gp vss 8f
+cw_gn gn vss 8f
+cload clk_out vss 107f
+cdivider clkd vss 50f
+vfine fine vss 0
+nstep fine vss tuning_step
+"""
+        deck += f".model tuning_step step_window coarse={COARSE_STEP:.4e} fine={MAP_STEP:.4e}\n"
+        deck += "".join(f".ic v({pin})={vdd * level:.6f}\n" for pin, level in pins.items()) + ".ic v(en)=0\n"
+        deck += OSCILLATOR_OPTIONS + f".tran {MAP_STEP:.4e} {PARKED:.4e} 0 {COARSE_STEP:.4e} uic\n"
+        deck += f".control\npre_osdi {model_loop.OSDI / 'step_window.osdi'}\n.endc\n.end\n"
+        self.session = melbench.Session(deck, self.folder, "oscillator")
+        self.session.save(self.VECTORS)
+
+    def start(self, window=osc.HIGH_BAND_WINDOW):
+        """Run from en until the swing has settled, checking it every osc.CHECK_STEP after window."""
+        at = EN_AT + window
+        self.session.run_until(at, first=True)
+        for _ in range(osc.START_CHECKS):
+            table = self.table()
+            differential = table["gp"] - table["gn"]
+            if osc.settled(table["time"], differential, table["time"][-1]):
+                self.now = float(table["time"][-1])
+                return self.now - EN_AT
+            at += osc.CHECK_STEP
+            self.session.run_until(at)
+        raise melbench.BenchError(f"the oscillator of band {self.band} did not settle {at * 1e9:.0f} ns after en")
+
+    def table(self):
+        return self.session.table("oscillator.txt", self.VECTORS, ["gp", "gn", "vctrl", "current"])
+
+    def move(self, band, level, edge=100e-12):
+        """Set the band pins and the vctrl level now; return the settling time that the change needs."""
+        step = abs(level - self.level)
+        flipped = bin(band ^ self.band).count("1")
+        commands = [f"alter vset_b{index} dc = {self.vdd * bit}"
+                    for index, (bit, old) in enumerate(zip(bits(band, 4), bits(self.band, 4))) if bit != old]
+        if step > 0:
+            commands.append(f"alter @vctl[pulse] = {pulse(self.vdd, self.now + 1e-9 + edge / 2, PARKED, 2 * PARKED, low=self.level, high=level, edge=edge)}")
+        if commands:
+            self.session.send(*commands)
+        self.band, self.level = band, level
+        if step > 2 * osc.LARGE_STEP:
+            return 1.5 * osc.LARGE_SETTLE + 1e-9
+        if step > osc.LARGE_STEP:
+            return osc.LARGE_SETTLE + 1e-9
+        if step > 0:
+            return osc.LEVEL_SETTLE + 1e-9
+        return osc.MANY_BITS_SETTLE if flipped > 2 else osc.BAND_SETTLE
+
+    def read(self, band, level, settle=0.0):
+        """Return the frequency at a band and vctrl level, read at the fine step after it has settled."""
+        stop = self.now + max(self.move(band, level), settle) + osc.MEASURE
+        self.session.run_until(stop - osc.MEASURE - osc.FINE_LEAD)
+        self.session.send("alter vfine dc = 1")
+        self.session.run_until(stop)
+        self.session.send("alter vfine dc = 0")
+        table = self.table()
+        self.now = float(table["time"][-1])
+        inside = table["time"] >= stop - osc.MEASURE
+        differential = table["gp"][inside] - table["gn"][inside]
+        if np.ptp(differential) / 2 < osc.MIN_SWING:
+            raise melbench.BenchError(f"band {band} at {level:.3f} V does not oscillate")
+        return measure.frequency(table["time"][inside], differential, 0.0, minimum_cycles=osc.MEASURE_CYCLES)
+
+    def control_input(self, level, step=CONTROL_STEP):
+        """Return the control input at a vctrl level: dict c (F), tau (s) and leak (A).
+
+        vctrl moves to level, settles, and steps by step; a capacitance behind a resistor is fitted
+        to the voltage and the pin's current, and the DC current is the mean over CONTROL_QUIET before.
+        """
+        settle = max(self.move(self.band, level), CONTROL_SETTLE)
+        step_at = self.now + settle + CONTROL_QUIET
+        self.session.send(f"alter @vctl[pulse] = {pulse(self.vdd, step_at + 50e-12, PARKED, 2 * PARKED, low=level, high=level + step)}")
+        self.level = level + step
+        self.session.run_until(step_at + CONTROL_SPAN)
+        table = self.table()
+        self.now = float(table["time"][-1])
+        c, tau, leak = measure.control_input_fit(table["time"], table["vctrl"], table["current"], step_at,
+                                                 CONTROL_SPAN, CONTROL_QUIET, CONTROL_TAUS, lead=1e-9)
+        return dict(c=c, tau=tau, leak=leak)
+
+    def close(self):
+        self.session.close()
+
+
+def band_search(oscillator, mid):
+    """Return the band that the logic's search picks at mid-rail: four binary decisions on whether the
+    band runs slow, then the nearer of the last band and its neighbour on the far side of the target."""
+    band = 8
+    readings = {}
+    for bit in (3, 2, 1, 0):
+        readings[band] = oscillator.read(band, mid, SEARCH_SETTLE)
+        print(f"loop: band {band:2d} at mid-rail {readings[band] / 1e9:.4f} GHz", flush=True)
+        if bit:
+            band = (band & ~(1 << bit) | (readings[band] < TARGET) << bit) | 1 << (bit - 1)
+    slow = readings[band] < TARGET
+    neighbour = band + 1 if slow and band != osc.BANDS - 1 else band - 1
+    readings[neighbour] = oscillator.read(neighbour, mid, SEARCH_SETTLE)
+    print(f"loop: band {neighbour:2d} at mid-rail {readings[neighbour] / 1e9:.4f} GHz", flush=True)
+    return neighbour if abs(readings[neighbour] - TARGET) < abs(readings[band] - TARGET) else band
+
+
+def tuning(folder, vdd, stages, presets):
+    """Pick the band as the logic's search would, take its tuning curve at MAP_STEP, and read the
+    control input at each preset, a function of the levels and the curve.
+
+    Return the band, levels, curve, lock point and the control input at each preset.
+    """
+    mid = vdd / 2
+    oscillator = Oscillator(folder, vdd, 8, mid)
+    try:
+        started = oscillator.start()
+        print(f"loop: oscillator settled {started * 1e9:.0f} ns after en", flush=True)
+        band = band_search(oscillator, mid)
+        stages.end("band search", oscillator.session.process)
+
+        # Walk the levels up from mid-rail, then down from the lowest, so that only one step is large
+        levels = window_levels(vdd)
+        order = [2, 3, 4, 1, 0]
+        curve = np.zeros(len(levels))
+        for index in order:
+            curve[index] = oscillator.read(band, levels[index], SEARCH_SETTLE if index == order[0] else 0.0)
+        for level, value in zip(levels, curve):
+            print(f"loop: band {band} vctrl {level:.3f} V {value / 1e9:.4f} GHz", flush=True)
+        if not curve.min() <= TARGET <= curve.max():
+            raise melbench.BenchError(f"band {band} does not reach {TARGET / 1e9:.4f} GHz")
+        if np.any(np.diff(curve) <= 0):
+            raise melbench.BenchError(f"band {band} tuning curve is not monotonic")
+        vlock = float(np.interp(TARGET, curve, levels))
+        stages.end("tuning curve", oscillator.session.process)
+
+        controls = []
+        for preset in presets:
+            level = preset(np.array(levels), curve)
+            controls.append(oscillator.control_input(level))
+            print(f"loop: control input at {level:.4f} V: {controls[-1]['c'] * 1e12:.3f} pF, "
+                  f"{controls[-1]['tau'] * 1e9:.2f} ns, {controls[-1]['leak'] * 1e6:.3f} uA", flush=True)
+        stages.end("control input", oscillator.session.process)
+    finally:
+        oscillator.close()
+    return band, np.array(levels), curve, vlock, controls
 
 
 def pump_currents(folder, vdd, vlock, select=PUMP_SELECT):
@@ -109,7 +281,7 @@ def pump_currents(folder, vdd, vlock, select=PUMP_SELECT):
     if select not in range(4):
         raise ValueError(f"pump setting {select} outside 0..3")
     width = 3e-9
-    starts = {"up": 400e-9, "dn": 700e-9}
+    starts = PUMP_PULSES
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = melbench.preamble(folder, f"melclk loop bench: pump currents, setting {select}")
@@ -125,11 +297,12 @@ def pump_currents(folder, vdd, vlock, select=PUMP_SELECT):
     deck += "xcp up upb dn dnb vcp hold sel0 sel1 icp vdd vss cp\n"
     deck += f"vcp vcp vss {vlock}\n"
     deck += f".ic v(vcp)={vlock}\n"
-    deck += OPTIONS + ".tran 10p 720n 0 20p uic\n"
+    up, dn = starts["up"], starts["dn"]
+    deck += OPTIONS + f".tran 10p {dn + 20e-9:.4e} 0 20p uic\n"
     deck += ".control\nrun\n"
-    deck += "meas tran qidle integ i(vcp) from=380n to=390n\n"
-    deck += "meas tran qup integ i(vcp) from=399n to=409n\n"
-    deck += "meas tran qdn integ i(vcp) from=699n to=709n\n"
+    deck += f"meas tran qidle integ i(vcp) from={up - 20e-9:.4e} to={up - 10e-9:.4e}\n"
+    deck += f"meas tran qup integ i(vcp) from={up - 1e-9:.4e} to={up + 9e-9:.4e}\n"
+    deck += f"meas tran qdn integ i(vcp) from={dn - 1e-9:.4e} to={dn + 9e-9:.4e}\n"
     deck += f"let iup = (qup - qidle) / {width}\nlet idn = (qidle - qdn) / {width}\nprint iup idn\n"
     deck += ".endc\n.end\n"
     figures = melbench.run(deck, folder, f"pump{select}")
@@ -157,41 +330,9 @@ def filter_values(folder, vdd):
     return measure.fit_filter(freq, data[:, 1] + 1j * data[:, 2], vcp_impedance=data[:, 4] + 1j * data[:, 5])
 
 
-def control_input(folder, vdd, band, vctrl, step=0.05, max_step=None):
-    """Return the oscillator's control input as seen from vctrl: dict c (F), tau (s), leak (A).
-
-    The oscillator runs with its buffer and divider, started through en, with vctrl on a source
-    that steps by step at INPUT_STEP_AT; the charge that the input takes after the step gives c
-    and tau, and the source's current before it the DC current that the input draws.
-    """
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    max_step = FINE_STEP if max_step is None else max_step
-    deck = melbench.preamble(folder, "melclk loop bench: oscillator control input")
-    deck += f"vdd vdd vss {vdd}\nvss vss 0 0\n"
-    pins = {f"b{index}": bit for index, bit in enumerate(bits(band, 4))}
-    pins.update({f"p{index}": bit for index, bit in enumerate(bits(N - 16, 4))})
-    deck += static_inputs(pins, vdd) + enable_input(vdd)
-    deck += """xbias en itail icp vdd vss bias
-ricp icp vss 5k
-xvco gp gn vctrl b0 b1 b2 b3 itail vdd vss vco
-xbuf gp gn clk_out clkd vdd vss cml2cmos
-xdiv clkd p0 p1 p2 p3 fb fb_div2 vdd vss divider
-cw_gp gp vss 8f
-cw_gn gn vss 8f
-cw_clkd clkd vss 10f
-cw_fb fb vss 15f
-cw_vctrl vctrl vss 20f
-""" + OUTPUT_LOAD
-    edge = INPUT_STEP_AT + 100e-12
-    deck += f"vctl vctrl vss pwl(0 {vctrl} {INPUT_STEP_AT:.4e} {vctrl} {edge:.4e} {vctrl + step})\n"
-    deck += "".join(f".ic v({pin})={vdd * level:.6f}\n" for pin, level in pins.items()) + ".ic v(en)=0\n"
-    deck += OPTIONS + f".tran 10p {INPUT_STEP_AT + INPUT_SPAN:.4e} 0 {max_step:.4e} uic\n"
-    deck += ".control\nsave i(vctl)\nrun\nwrdata input.txt i(vctl)\n.endc\n.end\n"
-    melbench.run(deck, folder, "input")
-    table = melbench.read_table(folder / "input.txt", ["current"])
-    c, tau, leak = measure.control_input(table["time"], -table["current"], INPUT_STEP_AT, step, INPUT_SPAN)
-    return dict(c=c, tau=tau, leak=leak)
+def filter_capacitance(elements, control):
+    """Return the capacitance that a charge on vcp settles on: the filter, the control input and the wires."""
+    return elements["c1"] + elements["c2"] + elements["c3"] + control["c"] + WIRES
 
 
 def trap_factor(step, frequency=TARGET):
@@ -269,11 +410,12 @@ def pulse(vdd, start, width, period, low=0.0, high=None, edge=100e-12):
     return f"[ {low} {high} {start - edge / 2:.12e} {edge:.3e} {edge:.3e} {width - edge:.12e} {period:.12e} ]"
 
 
-def loop_deck(folder, vdd, band, vlock, stop, max_step):
+def loop_deck(folder, vdd, band, vlock, stop, max_step, fine_step=None):
     """Return the whole transistor loop deck, started through en from preset voltages.
 
-    The hold, the first reference edge and the reference train are pulse sources parked
-    beyond the run, which the bench moves once it has seen the divider's phase.
+    The hold, the first reference edge, the reference train and a trim current into vcp are
+    pulse sources parked beyond the run, which the bench moves while the run is stopped. With
+    fine_step the run keeps max_step until the bench switches the step limit to fine_step.
     """
     deck = melbench.preamble(folder, "melclk loop bench: transistor loop")
     deck += f"vdd vdd vss {vdd}\nvss vss 0 0\n"
@@ -287,6 +429,7 @@ def loop_deck(folder, vdd, band, vlock, stop, max_step):
     deck += f"vprime refprime vss pulse({pulse(vdd, PARKED, PERIOD / 2, 2 * PARKED)[2:-2]})\n"
     deck += f"vtrain refsrc refprime pulse({pulse(vdd, PARKED, PERIOD / 2, PERIOD)[2:-2]})\n"
     deck += "rref refsrc ref_in 50\n"
+    deck += f"itrim vss xana.vcp pulse({pulse(vdd, PARKED, TRIM_PULSE, 2 * PARKED, high=0.0)[2:-2]})\n"
     deck += ("xana vdd vss ref_in clk_out clk_ctrl fb_div2 phase_wide b0 b1 b2 b3 p0 p1 p2 p3"
              " hold park sel0 sel1 en win_clr melclk_analog\n")
     deck += OUTPUT_LOAD
@@ -295,29 +438,62 @@ def loop_deck(folder, vdd, band, vlock, stop, max_step):
     levels = {pin: vdd * level for pin, level in pins.items()}
     levels.update({"hold": vdd, "en": 0.0, "xana.vctrl": vlock, "xana.vcp": vlock, "xana.xlpf.vc1": vlock})
     deck += "".join(f".ic v({node})={value:.6f}\n" for node, value in levels.items())
-    deck += OPTIONS + f".tran 10p {stop:.6e} 0 {max_step:.4e} uic\n.end\n"
-    return deck
+    deck += OPTIONS + f".tran 10p {stop:.6e} 0 {max_step:.4e} uic\n"
+    if fine_step is not None:
+        deck += f"vfine fine vss 0\nnstep fine vss loop_step\n"
+        deck += f".model loop_step step_window coarse={max_step:.4e} fine={fine_step:.4e}\n"
+        deck += f".control\npre_osdi {model_loop.OSDI / 'step_window.osdi'}\n.endc\n"
+    return deck + ".end\n"
 
 
 HELD_VECTORS = ["v(xana.refb)", "v(xana.fb)", "v(xana.clkd)"]
 
 
-def held_start(folder, vdd, band, vlock, stop, max_step, vectors, name):
-    """Start the loop run and run it with the pump held and no reference to HOLD_OFF.
-
-    Return the session, the oscillator's frequency at the end of the hold and the divider edges.
-    """
-    session = melbench.Session(loop_deck(folder, vdd, band, vlock, stop, max_step), folder, name)
-    session.save(vectors)
-    session.run_until(HOLD_OFF, first=True)
+def held_frequency(session, vdd, at, name):
+    """Return the oscillator's frequency over AVERAGE_SPAN before at, and the run's held table."""
     table = session.table("held.txt", HELD_VECTORS, ["ref", "fb", "clkd"])
     clock = measure.crossings(table["time"], table["clkd"], vdd / 2)
-    late = clock[(clock > HOLD_OFF - AVERAGE_SPAN) & (clock <= HOLD_OFF)]
+    late = clock[(clock > at - AVERAGE_SPAN) & (clock <= at)]
     if late.size < 20:
         session.close()
-        raise melbench.BenchError(f"{name}: the oscillator gave {late.size} cycles at the end of the hold")
-    frequency = (late.size - 1) / (late[-1] - late[0])
-    return session, frequency, measure.crossings(table["time"], table["fb"], vdd / 2)
+        raise melbench.BenchError(f"{name}: the oscillator gave {late.size} cycles at {at * 1e9:.0f} ns")
+    return (late.size - 1) / (late[-1] - late[0]), table
+
+
+def held_start(folder, vdd, band, vlock, stop, max_step, vectors, name, fine_step=None, trim=None):
+    """Start the loop run and run it with the pump held and no reference to HOLD_OFF.
+
+    With fine_step the run switches to it FINE_LEAD before HOLD_OFF. trim, a dict of the charge
+    node's capacitance, the oscillator's gain at max_step and the frequency to reach at max_step,
+    puts a charge on vcp at TRIM_AT that moves vctrl by the frequency error over the gain.
+    Return the session, the divider edges and the held readings, (vctrl shift, frequency) pairs
+    of which the last is the one at the end of the hold.
+    """
+    session = melbench.Session(loop_deck(folder, vdd, band, vlock, stop, max_step, fine_step), folder, name)
+    session.save(vectors)
+    readings = []
+    shift = 0.0
+    if trim is not None:
+        session.run_until(TRIM_AT, first=True)
+        early, _ = held_frequency(session, vdd, TRIM_AT, name)
+        readings.append((0.0, early))
+        shift = (trim["target"] - early) / trim["gain"]
+        if abs(trim["target"] - early) > FREQUENCY_TOLERANCE / 2:
+            current = shift * trim["capacitance"] / TRIM_PULSE
+            session.send(f"alter @itrim[pulse] = {pulse(vdd, TRIM_AT + 1e-9, TRIM_PULSE, 2 * PARKED, high=current)}")
+        else:
+            shift = 0.0
+        print(f"loop: {name} at {TRIM_AT * 1e9:.0f} ns runs at {early / 1e9:.5f} GHz, vctrl trimmed by "
+              f"{shift * 1e3:+.2f} mV", flush=True)
+    if fine_step is not None:
+        session.run_until(HOLD_OFF - FINE_LEAD, first=trim is None)
+        session.send("alter vfine dc = 1")
+        session.run_until(HOLD_OFF)
+    else:
+        session.run_until(HOLD_OFF, first=trim is None)
+    frequency, table = held_frequency(session, vdd, HOLD_OFF, name)
+    readings.append((shift, frequency))
+    return session, measure.crossings(table["time"], table["fb"], vdd / 2), readings
 
 
 def join_reference(session, vdd, fb_edges, offset, stop, step_at=None, step=0.0):
@@ -360,23 +536,34 @@ def join_reference(session, vdd, fb_edges, offset, stop, step_at=None, step=0.0)
     return np.concatenate(([first], train[train < stop - 1e-9])), release
 
 
-def trim(folder, vdd, band, levels, curve, vectors):
+def stepped_preset(levels, curve, step):
+    """Return the lock point of the tuning curve for a run at a given maximum step, from the trap factor."""
+    factor = trap_factor(step) / trap_factor(MAP_STEP)
+    if not curve[0] * factor <= TARGET <= curve[-1] * factor:
+        raise melbench.BenchError(f"the band does not reach {TARGET / 1e9:.4f} GHz at a {step * 1e12:.1f} ps step")
+    return float(np.interp(TARGET, curve * factor, levels))
+
+
+def trim(folder, vdd, band, levels, curve, vectors, capacitance):
     """Start the loop runs with the pump held until the oscillator runs at the target at the release.
 
-    The first preset comes from the 50-point map corrected by the trap factor of the coarse step.
-    A run whose held frequency is off ends at the release and the next starts from a trimmed preset.
+    The first preset comes from the 50-point map corrected by the trap factor of the coarse step,
+    and each run trims vctrl once while it is held. A run whose held frequency is still off ends at
+    the release and the next starts from a trimmed preset.
     """
     factor = trap_factor(COARSE_STEP) / trap_factor(MAP_STEP)
-    if not curve[0] * factor <= TARGET <= curve[-1] * factor:
-        raise melbench.BenchError(f"the band does not reach {TARGET / 1e9:.4f} GHz at 16 points a cycle")
-    vlock = float(np.interp(TARGET, curve * factor, levels))
+    vlock = stepped_preset(levels, curve, COARSE_STEP)
     kvco = np.gradient(curve, levels)
     trials = []
     for attempt in range(1, TRIMS + 1):
-        session, frequency, fb_edges = held_start(folder, vdd, band, vlock, STOP, COARSE_STEP, vectors,
-                                                  f"loop{attempt}")
-        trials.append((vlock, frequency))
-        print(f"loop: trial {attempt}: preset {vlock:.4f} V, held loop at {frequency / 1e9:.5f} GHz", flush=True)
+        gain = float(np.interp(vlock, levels, kvco)) * factor
+        session, fb_edges, readings = held_start(folder, vdd, band, vlock, STOP, COARSE_STEP, vectors,
+                                                 f"loop{attempt}", trim=dict(capacitance=capacitance, gain=gain,
+                                                                             target=TARGET))
+        trials += [(vlock + shift, frequency) for shift, frequency in readings]
+        vlock, frequency = trials[-1]
+        print(f"loop: trial {attempt}: preset {vlock:.4f} V after the trim, held loop at {frequency / 1e9:.5f} GHz",
+              flush=True)
         if abs(frequency - TARGET) < FREQUENCY_TOLERANCE:
             break
         if attempt == TRIMS:
@@ -393,10 +580,11 @@ def trim(folder, vdd, band, levels, curve, vectors):
     return session, vlock, fb_edges, trials
 
 
-def whole_loop(folder, vdd, band, levels, curve):
+def whole_loop(folder, vdd, band, levels, curve, capacitance, stages):
     """Run the whole transistor loop with its phase step and return its figures and error record."""
     vectors = ["v(xana.refb)", "v(xana.fb)", "v(xana.clkd)", "v(xana.vcp)", "i(vdd)"]
-    session, vlock, fb_edges, trials = trim(folder, vdd, band, levels, curve, vectors)
+    session, vlock, fb_edges, trials = trim(folder, vdd, band, levels, curve, vectors, capacitance)
+    stages.end("held trials", session.process)
     held_frequency = trials[-1][1]
     mapped = float(np.interp(vlock, levels, curve))
     print(f"loop: whole loop preset {vlock:.4f} V, where the 50-point map gives {mapped / 1e9:.5f} GHz "
@@ -417,6 +605,7 @@ def whole_loop(folder, vdd, band, levels, curve):
         table = session.table("loop.txt", vectors, ["ref", "fb", "clkd", "vcp", "ivdd"])
     finally:
         session.close()
+    stages.end("whole loop")
     ref_seen = measure.crossings(table["time"], table["ref"], vdd / 2)
     fb_seen = measure.crossings(table["time"], table["fb"], vdd / 2)
     clock = measure.crossings(table["time"], table["clkd"], vdd / 2)
@@ -506,7 +695,7 @@ ritail itail vss 5k
     return deck
 
 
-def settling_run(folder, vdd, levels, curve, vlock, control):
+def settling_run(folder, vdd, levels, curve, vlock, control, stages):
     """Run the settling run with its phase step and return its error record and the model's setting."""
     folder.mkdir(parents=True, exist_ok=True)
     model_loop.compile_models()
@@ -539,11 +728,13 @@ def settling_run(folder, vdd, levels, curve, vlock, control):
     fb_edges = measure.crossings(table["time"], table["fb"], vdd / 2)
     delay = buffer_delay([probe], measure.crossings(table["time"], table["ref"], vdd / 2))
     print(f"loop: settling run reference buffer {delay * 1e12:.1f} ps", flush=True)
+    stages.end("settling holds")
 
     # Run the step
     edges, release = reference_after(fb_edges[fb_edges < probe], HOLD_OFF, delay, 0.0, STOP, STEP_AT, STEP)
     melbench.run(settling_deck(folder, vdd, values, preset, edges, STOP, release, control), folder, "settling")
     table = melbench.read_table(folder / "settling.txt", ["ref", "fb", "vctrl"])
+    stages.end("settling run")
     ref_seen = measure.crossings(table["time"], table["ref"], vdd / 2)
     fb_seen = measure.crossings(table["time"], table["fb"], vdd / 2)
     ref_seen = ref_seen[ref_seen > release]
@@ -563,13 +754,26 @@ def settling_run(folder, vdd, levels, curve, vlock, control):
 
 # Two-run form: ten reference cycles on transistors
 
-def ten_cycles(folder, vdd, band, vlock):
+def ten_cycles(folder, vdd, band, levels, curve, capacitance, stages):
     """Run ten reference cycles of the whole transistor loop at 50 points a cycle, started in lock
-    with the divider TEN_OFFSET behind the reference, and return the count and sign figures."""
+    with the divider TEN_OFFSET behind the reference, and return the count and sign figures.
+
+    The hold runs at the coarse step and is trimmed there to the frequency that the fine step
+    turns into the target, and the last FINE_LEAD of it runs at the fine step.
+    """
     folder.mkdir(parents=True, exist_ok=True)
     vectors = ["v(xana.refb)", "v(xana.fb)", "v(xana.clkd)", "v(xana.vcp)"]
     stop = HOLD_OFF + (TEN_CYCLES + 4) * PERIOD
-    session, _, fb_edges = held_start(folder, vdd, band, vlock, stop, FINE_STEP, vectors, "ten")
+    vlock = stepped_preset(levels, curve, FINE_STEP)
+    factor = trap_factor(COARSE_STEP) / trap_factor(MAP_STEP)
+    trim = dict(capacitance=capacitance, gain=float(np.interp(vlock, levels, np.gradient(curve, levels))) * factor,
+                target=TARGET * trap_factor(COARSE_STEP) / trap_factor(FINE_STEP))
+    session, fb_edges, readings = held_start(folder, vdd, band, vlock, stop, COARSE_STEP, vectors, "ten",
+                                             fine_step=FINE_STEP, trim=trim)
+    shift, held = readings[-1]
+    stages.end("ten-cycle hold", session.process)
+    print(f"loop: ten-cycle run preset {vlock:.4f} V, trimmed by {shift * 1e3:+.2f} mV, held at "
+          f"{held / 1e9:.5f} GHz at {FINE_STEP * 1e12:.2f} ps", flush=True)
 
     # Release the pump after the first reference edge and record ten cycles
     try:
@@ -609,6 +813,28 @@ def model_step(folder, vdd, model, pump, elements):
     return model_errors, int(np.searchsorted(model_ref, STEP_AT))
 
 
+class Stages:
+    """Print the CPU minutes of the ngspice runs of each stage as it ends."""
+
+    def __init__(self):
+        self.mark = self.used()
+
+    @staticmethod
+    def used(process=None):
+        """Return the CPU minutes of the ended runs, and of a running one if given."""
+        cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+        minutes = (cpu.ru_utime + cpu.ru_stime) / 60
+        if process is not None and process.poll() is None:
+            fields = Path(f"/proc/{process.pid}/stat").read_text().rsplit(")", 1)[1].split()
+            minutes += (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK") / 60
+        return minutes
+
+    def end(self, name, process=None):
+        now = self.used(process)
+        print(f"loop: cpu of the {name} stage {now - self.mark:.2f} min", flush=True)
+        self.mark = now
+
+
 def report(run, description, figures, checks=None):
     """Print a run's figures under the name of the run that made them."""
     print(f"loop: figures of the {run} run ({description}):", flush=True)
@@ -636,25 +862,33 @@ def main(forms):
           flush=True)
 
     # Measure the oscillator, pump and filter at this corner
-    band, levels, curve, vlock = tuning(folder, vdd)
+    stages = Stages()
+    presets = []
+    if whole or forms:
+        presets.append(lambda levels, curve: stepped_preset(levels, curve, COARSE_STEP))
+    if not whole or forms:
+        presets.append(lambda levels, curve: float(np.interp(TARGET, curve, levels)))
+    band, levels, curve, vlock, controls = tuning(folder / "oscillator", vdd, stages, presets)
     kvco = float(np.interp(vlock, levels[:-1] + np.diff(levels) / 2, np.diff(curve) / np.diff(levels)))
     print(f"loop: band {band}, vctrl {vlock:.4f} V on the 50-point map, Kvco {kvco / 1e6:.1f} MHz/V", flush=True)
     pump = pump_currents(folder / "pump", vdd, vlock)
     print(f"loop: pump up {pump[0] * 1e6:.1f} uA, dn {pump[1] * 1e6:.1f} uA", flush=True)
+    stages.end("pump")
     elements = filter_values(folder / "filter", vdd)
     print("loop: filter " + ", ".join(f"{key} {value:.4g}" for key, value in elements.items()), flush=True)
+    stages.end("filter")
     ok = True
 
     # Run the whole transistor loop at the corners where it fits its time
     if whole or forms:
-        figures, checks, errors, index, model = whole_loop(folder, vdd, band, levels, curve)
+        figures, checks, errors, index, model = whole_loop(folder, vdd, band, levels, curve,
+                                                           filter_capacitance(elements, controls[0]), stages)
 
-        # Give the model the oscillator's control input as the whole loop simulates it
-        control = control_input(folder / "control", vdd, band, model["v0"], max_step=COARSE_STEP)
-        print(f"loop: control input at {model['v0']:.4f} V: {control['c'] * 1e12:.3f} pF, "
-              f"{control['tau'] * 1e9:.2f} ns, {control['leak'] * 1e6:.3f} uA", flush=True)
+        # Give the model the oscillator's control input at the whole loop's first preset
+        control = controls[0]
         model.update(control_cap=control["c"], control_tau=control["tau"], control_leak=control["leak"])
         model_errors, model_index = model_step(folder, vdd, model, pump, elements)
+        stages.end("model step")
         figures["step_error_pct"] = measure.step_error_pct(errors, model_errors, STEP, index, model_index)
         figures["icp_ua"] = (pump[0] + pump[1]) / 2e-6
         prefix = "whole_" if forms else ""
@@ -664,16 +898,17 @@ def main(forms):
 
     # Run the two-run form elsewhere
     if not whole or forms:
-        control = control_input(folder / "control", vdd, band, vlock, max_step=COARSE_STEP)
-        print(f"loop: control input at {vlock:.4f} V: {control['c'] * 1e12:.3f} pF, "
-              f"{control['tau'] * 1e9:.2f} ns, {control['leak'] * 1e6:.3f} uA", flush=True)
-        figures, checks, errors, index, model = settling_run(folder / "settling", vdd, levels, curve, vlock, control)
+        control = controls[-1]
+        figures, checks, errors, index, model = settling_run(folder / "settling", vdd, levels, curve, vlock, control,
+                                                             stages)
         model_errors, model_index = model_step(folder / "settling", vdd, model, pump, elements)
+        stages.end("model step")
         figures["step_error_pct"] = measure.step_error_pct(errors, model_errors, STEP, index, model_index)
         prefix = "settling_" if forms else ""
         ok &= report("settling", "behavioural oscillator and dividers, bias, detector, pump and filter on "
                      "transistors", {prefix + name: value for name, value in figures.items()}, checks)
-        ten = ten_cycles(folder / "ten", vdd, band, vlock)
+        ten = ten_cycles(folder / "ten", vdd, band, levels, curve, filter_capacitance(elements, control), stages)
+        stages.end("ten cycles")
         prefix = "ten_" if forms else ""
         ok &= report("ten-cycle", "every block on transistors, 50 points a cycle, started in lock",
                      {prefix + name: value for name, value in ten.items()})

@@ -143,11 +143,35 @@ def mean_power(time, current, vdd, start, stop):
 FILTER_GUESS = dict(r1=11e3, c1=45e-12, c2=1.1e-12, r3=5e3, c3=1e-12)
 
 
-def filter_transimpedance(freq, r1, c1, c2, r3, c3, node="vctrl"):
-    """Return vctrl/icp (or vcp/icp with node="vcp") of the third-order filter."""
+FILTER_NODES = ("vcp", "vctrl", "tuning")
+
+
+def filter_polynomials(r1, c1, c2, r3, c3, control_cap=0.0, control_tau=0.0, node="vctrl"):
+    """Return (numerator, shunt) in s, with the filter's node at numerator/(s shunt(s)) per amp of pump.
+
+    The oscillator's control input loads vctrl with control_cap behind a resistor of time constant
+    control_tau, and node "tuning" is that capacitor's node, which the oscillator follows. Without the
+    input, shunt reduces to C2 (1 + s R1 C1)(1 + s R3 C3) + C1 (1 + s R3 C3) + C3 (1 + s R1 C1), and
+    vctrl and tuning are the same node.
+    """
+    if node not in FILTER_NODES:
+        raise MeasureError(f"unknown filter node {node!r}")
+    zero = np.array([r1 * c1, 1.0])
+
+    # vctrl to ground, divided by s: C3 (1 + s tau) + cap, over (1 + s tau)
+    load = np.array([c3 * control_tau, c3 + control_cap])
+    branch = np.polyadd(r3 * np.polymul([1.0, 0.0], load), [control_tau, 1.0])
+    shunt = np.polyadd(np.polyadd(c2 * np.polymul(zero, branch), c1 * branch), np.polymul(load, zero))
+    numerator = {"vcp": np.polymul(zero, branch), "vctrl": np.polymul(zero, [control_tau, 1.0]),
+                 "tuning": zero}[node]
+    return np.trim_zeros(numerator, "f"), np.trim_zeros(shunt, "f")
+
+
+def filter_transimpedance(freq, r1, c1, c2, r3, c3, node="vctrl", control_cap=0.0, control_tau=0.0):
+    """Return the transimpedance node/icp of the third-order filter: vctrl, vcp or the tuning node."""
     s = 2j * np.pi * np.asarray(freq, dtype=float)
-    vcp = 1 / (s * c2 + 1 / (r1 + 1 / (s * c1)) + 1 / (r3 + 1 / (s * c3)))
-    return vcp if node == "vcp" else vcp / (1 + s * r3 * c3)
+    numerator, shunt = filter_polynomials(r1, c1, c2, r3, c3, control_cap, control_tau, node)
+    return np.polyval(numerator, s) / (s * np.polyval(shunt, s))
 
 
 def complex_series(values, name, shape):
@@ -235,33 +259,6 @@ def correction_sign_ok(errors, control_change, minimum=20e-12):
     if abs(first) < minimum:
         raise MeasureError(f"the first error {first * 1e12:.1f} ps is no imposed offset")
     return bool(np.sign(change) == np.sign(first) and abs(values[-1]) < abs(first))
-
-
-def control_input(time, current, step_at, step, span):
-    """Return the capacitance, time constant and DC current of a control input from a voltage step.
-
-    current flows into the input. The DC current is its mean over span before the step. The
-    charge taken after the step, less that DC current, rises to C * step as a first-order
-    network charges; the time constant is where it reaches 1 - 1/e of its final value, which is
-    the mean over the last quarter of span.
-    """
-    time, current = waveform(time, current, "current")
-    step_at, step, span = scalar(step_at, "step_at"), scalar(step, "step"), scalar(span, "span")
-    if step == 0 or span <= 0:
-        raise MeasureError("step must be non-zero and span positive")
-    if step_at - span < time[0] or step_at + span > time[-1]:
-        raise MeasureError("the record does not hold a span either side of the step")
-    before = (time >= step_at - span) & (time < step_at)
-    leak = np.trapezoid(current[before], time[before]) / (time[before][-1] - time[before][0])
-    after = (time >= step_at) & (time <= step_at + span)
-    t = time[after] - step_at
-    charge = np.concatenate(([0.0], np.cumsum(np.diff(t) * 0.5 * (current[after][1:] + current[after][:-1] - 2 * leak))))
-    final = float(np.mean(charge[t >= 0.75 * span]))
-    if final / step <= 0:
-        raise MeasureError("the input took no charge in the direction of the step")
-    reach = np.nonzero(charge / final >= 1 - np.exp(-1))[0]
-    tau = float(t[reach[0]])
-    return final / step, tau, float(leak)
 
 
 def control_input_fit(time, voltage, current, step_at, span, quiet, taus, lead=0.0):

@@ -1,6 +1,7 @@
 """Bench helpers shared by the melclk benches."""
 import os
 import re
+import resource
 import subprocess
 import time
 from pathlib import Path
@@ -246,3 +247,23 @@ class Session:
                 pass
             self.process.wait()
         self.log.close()
+
+
+class CpuClock:
+    """CPU time of a bench and of its finished child processes, printed stage by stage."""
+
+    def __init__(self, prefix):
+        self.prefix = prefix
+        self.last = self.now()
+
+    @staticmethod
+    def now():
+        own = resource.getrusage(resource.RUSAGE_SELF)
+        children = resource.getrusage(resource.RUSAGE_CHILDREN)
+        return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+    def stage(self, name):
+        """Print the CPU minutes since the last stage and start the next."""
+        now = self.now()
+        print(f"{self.prefix}: cpu {(now - self.last) / 60:.2f} min in {name}", flush=True)
+        self.last = now

@@ -219,7 +219,7 @@ def dynamics(n, gain, currents, elements, control):
     return response.bandwidth, response.phase_margin
 
 
-def jitter_budget(folder, vdd, corner, n, band, vlock, gain, currents, elements, isf):
+def jitter_budget(folder, vdd, corner, n, band, vlock, gain, currents, elements, isf, clock):
     """Estimate the integrated jitter at one lock point from its kick run and print each term."""
     print(f"model: jitter at N = {n}, band {band}, vctrl {vlock:.3f} V; {jitter.ESTIMATE_NOTE}", flush=True)
     carrier = isf["frequency"]
@@ -230,6 +230,7 @@ def jitter_budget(folder, vdd, corner, n, band, vlock, gain, currents, elements,
     weights = jitter.fourier_value(isf["coefficients"], isf["points"])
     freq, thermal, low = jitter.oscillator_noise(folder / "osc_noise", vdd, band, vlock, isf["bias"], carrier)
     white, flicker = jitter.oscillator_phase_noise(freq, weights, thermal, low)
+    clock.stage("oscillator noise")
 
     # Pump noise, on for the reset overlap of each cycle and off for the rest
     on, off = jitter.pump_noise(folder / "pump_noise", vdd, vlock, RESET_SETTING, freq)
@@ -237,6 +238,7 @@ def jitter_budget(folder, vdd, corner, n, band, vlock, gain, currents, elements,
     icp = 0.5 * (currents[0] + currents[1])
     duty = 150e-12 * FREF
     pump = (2 * np.pi / icp) ** 2 * (duty * on + (1 - duty) * off)
+    clock.stage("pump noise")
 
     # Filter resistors at vctrl, checked against the hand values of the fitted elements
     filter_noise = jitter.filter_noise_simulated(folder / "filter_noise", vdd, freq)
@@ -245,6 +247,7 @@ def jitter_budget(folder, vdd, corner, n, band, vlock, gain, currents, elements,
           f"{np.sqrt(hand['r1'][0] + hand['r3'][0]) * 1e9:.2f} nV/rtHz from 4kTR of the fitted R1 and R3",
           flush=True)
     filter_phase = (gain / freq) ** 2 * filter_noise
+    clock.stage("filter noise")
 
     # Edge noise of the buffer, and the divider and detector scaled from it per stage
     slope = 2 * np.pi * carrier * isf["swing"]
@@ -252,6 +255,7 @@ def jitter_budget(folder, vdd, corner, n, band, vlock, gain, currents, elements,
     edges = jitter.buffer_edge_jitter(folder / "buffer_noise", vdd, common_mode, slope, carrier)
     stage = edges["clkd"] if "clkd" in edges else edges["clk_out"]
     output_stage = edges["clk_out"] if "clk_out" in edges else edges["clkd"]
+    clock.stage("buffer noise")
     print("model: buffer edge jitter " + ", ".join(f"{node} {value * 1e15:.1f} fs" for node, value in edges.items())
           + f"; divider and detector edges are taken as {jitter.DIVIDER_STAGES} and "
           f"{jitter.DETECTOR_INPUTS} stages of the buffer's figure, because their dynamic cells have no "
@@ -285,6 +289,7 @@ def jitter_budget(folder, vdd, corner, n, band, vlock, gain, currents, elements,
                header="frequency " + ",".join(terms))
     jitter.plot(freq, terms, folder / "phase_noise.png",
                 f"Phase noise by source at {corner['name']}, N = {n} (estimate)")
+    clock.stage("jitter budget")
     return float(np.sqrt(total))
 
 
@@ -398,6 +403,7 @@ def drift():
 
 def main():
     started = time.time()
+    clock = melbench.CpuClock("model")
     corner = melbench.corner()
     vdd = corner["vdd"]
     folder = melbench.work_dir("model")
@@ -405,11 +411,13 @@ def main():
     print(f"model: corner {corner['name']}, vdd {vdd} V, {corner['temp']} C", flush=True)
 
     # Measure the band map at mid-rail and the curves of the bands nearest the targets
-    map_mid = osc.tuning_map(folder / "map", vdd, list(range(16)), [middle])[:, 0]
+    map_mid = osc.tuning_map(folder / "map", vdd, list(range(16)), [middle], start_steps="coarse")[:, 0]
     print("model: band map at mid-rail (GHz): " + " ".join(f"{f / 1e9:.4f}" for f in map_mid), flush=True)
+    clock.stage("band map")
     nearest = sorted({int(np.argmin(np.abs(map_mid - target))) for target in TARGETS.values()})
     levels = window_levels(vdd)
-    curves = osc.tuning_map(folder / "curves", vdd, nearest, levels)
+    curves = osc.tuning_map(folder / "curves", vdd, nearest, levels, start_steps="coarse")
+    clock.stage("tuning curves")
     for band, curve in zip(nearest, curves):
         print(f"model: band {band} over {', '.join(f'{v:.2f}' for v in levels)} V: "
               + " ".join(f"{f / 1e9:.4f}" for f in curve) + " GHz", flush=True)
@@ -435,10 +443,12 @@ def main():
 
     # Measure the pump at every setting and the filter
     currents = pump_currents(folder / "pump", vdd, nominal_vlock)
+    clock.stage("pump currents")
     for select in SETTINGS:
         print(f"model: pump setting {select}: up {currents[select][0] * 1e6:.1f} uA, "
               f"dn {currents[select][1] * 1e6:.1f} uA", flush=True)
     elements = loop_bench.filter_values(folder / "filter", vdd)
+    clock.stage("filter")
     print("model: filter " + ", ".join(f"{key} {value:.4g}" for key, value in elements.items()), flush=True)
 
     # Measure the impulse sensitivity and the control input at the N = 25 lock point of the search's band,
@@ -448,6 +458,7 @@ def main():
     low = lowest if lowest < nominal_vlock - CONTROL_SPREAD else None
     isf = jitter.oscillator_isf(folder / "isf", vdd, reference_band, nominal_vlock, low)
     control = isf["control"]
+    clock.stage("kick run")
     for reading in isf["controls"]:
         print(f"model: oscillator control input at band {reference_band}, {reading['vctrl']:.3f} V: "
               f"{reading['cap'] * 1e12:.3f} pF behind {reading['tau'] * 1e9:.2f} ns, "
@@ -468,7 +479,7 @@ def main():
     # A failed estimate still lets the cold starts run, and the bench then fails at the end
     try:
         total = jitter_budget(folder, vdd, corner, 25, reference_band, nominal_vlock, gain25,
-                              currents[RESET_SETTING], elements, isf)
+                              currents[RESET_SETTING], elements, isf, clock)
         print(f"jitter_ps = {total * 1e12:.4f}")
         estimated = True
     except (melbench.BenchError, measure.MeasureError, jitter.JitterError) as error:
@@ -478,6 +489,7 @@ def main():
     # Cold starts with the logic
     ok = cold_starts(folder, corner, map_mid, fref_band, tuning, middle, low, high, currents[RESET_SETTING],
                      elements, control) and estimated
+    clock.stage("cold starts")
 
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu_minutes = (cpu.ru_utime + cpu.ru_stime) / 60

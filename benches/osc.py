@@ -38,6 +38,13 @@ MIN_POINTS = 50
 # Waits between readings run at a coarser step, and the step returns to STEP FINE_LEAD before each reading
 COARSE_STEP = 20e-12
 FINE_LEAD = 2e-9
+# Steps of the start: "fine" holds STEP from en to the first check. "resolved" holds it until START_RESOLVE
+# after the swing first passes START_LEVEL, which lies well after the start-up edge, and "coarse", for a run
+# that times no start, from en on. Both then run at COARSE_STEP until START_FINE before the first check.
+START_STEPS = ("fine", "resolved", "coarse")
+START_LEVEL = 0.25
+START_RESOLVE = 20e-9
+START_FINE = 40e-9
 STEP_LIMIT = Path(__file__).resolve().parents[1] / "model/step_window.va"
 LOW_RESISTANCE = "resistance too low or not given"
 
@@ -111,12 +118,37 @@ def compile_step_limit(folder):
     return melbench.compile_va(folder, STEP_LIMIT)
 
 
-def deck_text(folder, vdd, plan):
+def start_control(plan, start_steps):
+    """Return the control lines that run the start up to the first check, for the given start steps."""
+    first_check = plan[0][3]
+    if start_steps != "resolved":
+        return f"stop when time > {first_check:.9g}\nrun\n"
+    coarse_until = first_check - START_FINE
+    return f"""stop when v(absdiff) > {START_LEVEL:g}
+stop when time > {coarse_until:.9g}
+run
+let now = time[length(time) - 1]
+delete all
+if now < {coarse_until - START_RESOLVE:.9g}
+  let coarse_from = now + {START_RESOLVE:g}
+  stop when time > $&coarse_from
+  resume
+  alter vstart dc = 0
+  delete all
+end
+stop when time > {first_check:.9g}
+resume
+"""
+
+
+def deck_text(folder, vdd, plan, start_steps="fine"):
     """Return the deck for one run: bias and oscillator started through en, with the buffer and divider as loads.
 
     plan[0] is the start segment up to the first check. The band and level schedule is held by v(shift)
-    until a check finds the swing settled, and then begins at that time.
+    until a check finds the swing settled, and then begins at that time. start_steps is one of START_STEPS.
     """
+    if start_steps not in START_STEPS:
+        raise ValueError(f"start steps {start_steps!r} not in {START_STEPS}")
     starts = [segment[2] for segment in plan]
     origin, stop = plan[0][3], plan[-1][3]
     first_check = origin
@@ -164,13 +196,16 @@ Xbuf gp gn clk clkd vddl 0 cml2cmos
 Cout clk 0 107f
 Cdiv clkd 0 50f
 
-* step limit: STEP from en through the start and in every reading, COARSE_STEP while a band or level settles
-Bfine fine 0 V = pwl(time - v(shift), {fine_pwl(plan)})
+* step limit: STEP through the start as start_steps sets it and in every reading, COARSE_STEP while a band or level
+* settles
+Vstart start 0 dc {0 if start_steps == "coarse" else 1}
+Babsdiff absdiff 0 V = abs(v(gp) - v(gn))
+Bfine fine 0 V = time < v(shift) ? max(v(start), time > {origin - START_FINE:.9g} ? 1 : 0) : pwl(time - v(shift), {fine_pwl(plan)})
 Nstep fine 0 osc_step
 .model osc_step step_window coarse={COARSE_STEP:g} fine={STEP:g}
 
 * keep only what the bench reads, because storing every node costs run time
-.save v(gp) v(gn) i(vdd) i(vddb) v(shift)
+.save v(gp) v(gn) i(vdd) i(vddb) v(shift) v(absdiff)
 
 .option klu method=trap
 .tran {STEP:g} {last_check + schedule + 2e-9:.9g} 0 {COARSE_STEP:g}
@@ -180,10 +215,8 @@ set num_threads=1
 set wr_singlescale
 set numdgt=15
 
-* check the swing from the first window on
-stop when time > {first_check:.9g}
-run
-let checks = 0
+* run the start, then check the swing from the first window on
+{start_control(plan, start_steps)}let checks = 0
 let ready = 0
 while checks le {START_CHECKS}
   let swing = abs(v(gp) - v(gn))
@@ -258,17 +291,18 @@ def start_failure(name, band, level, time, differential):
                                 f"({before:.3f} then {last:.3f} V peak over {SETTLE_SPAN * 1e9:.0f} ns)")
 
 
-def simulate(folder, name, vdd, start, points, window=START_WINDOW):
+def simulate(folder, name, vdd, start, points, window=START_WINDOW, start_steps="fine"):
     """Run one transient from en and return the start-up time and, per point, frequency, swing, cm_ratio and power.
 
     The schedule of points begins at the first check, from window after en on, that finds the swing settled.
+    With coarse start steps the start-up time is None.
     """
     if window < 2 * SETTLE_SPAN:
         raise ValueError(f"first check {window * 1e9:.0f} ns after en is shorter than two settling spans")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     plan = segments(start, points, window)
-    melbench.run(deck_text(folder, vdd, plan), folder, name)
+    melbench.run(deck_text(folder, vdd, plan, start_steps), folder, name)
     check_log(folder, name)
     data = np.loadtxt(folder / "wave.txt", ndmin=2)
     if data.shape[1] != 6:
@@ -298,8 +332,18 @@ def simulate(folder, name, vdd, start, points, window=START_WINDOW):
                             freq=measure.frequency(time[inside], differential[inside], 0.0, minimum_cycles=MEASURE_CYCLES),
                             swing=swing, cm_ratio=np.ptp(common[inside]) / (2 * swing),
                             power=-vdd * (supply[inside].mean() + supply_bias[inside].mean())))
+    if start_steps == "coarse":
+        return None, results
     first = plan[0][3]
     startup = startup_time(time, differential, (first - MEASURE, first), EN_TIME)
+
+    # Fail where the start-up edge came after the step had gone coarse
+    if start_steps == "resolved":
+        passed = np.nonzero(np.abs(differential) > START_LEVEL)[0]
+        if passed.size and time[passed[0]] < first - START_FINE - START_RESOLVE:
+            if startup + EN_TIME > time[passed[0]] + START_RESOLVE:
+                raise measure.MeasureError(f"{name}: start-up edge {startup * 1e9:.1f} ns after en came after the "
+                                           "step had gone coarse")
     return startup, results
 
 
@@ -322,11 +366,11 @@ def sweep_order(bands, levels):
     return points
 
 
-def tuning_map(folder, vdd, bands, levels, window=START_WINDOW):
+def tuning_map(folder, vdd, bands, levels, window=START_WINDOW, start_steps="fine"):
     """Return the frequencies (Hz) of the given bands at the given vctrl levels, shape (bands, levels).
 
     One transistor run at the corner of the environment, started through en with the first band at the first level.
-    The swing is first checked window after en.
+    The swing is first checked window after en, and start_steps sets the steps of the start (see START_STEPS).
     """
     bands = [int(band) for band in bands]
     levels = [float(level) for level in levels]
@@ -335,7 +379,7 @@ def tuning_map(folder, vdd, bands, levels, window=START_WINDOW):
     for band in bands:
         band_bits(band)
     points = sweep_order(bands, levels)
-    _, results = simulate(folder, "tuning_map", vdd, points[0], points, window)
+    _, results = simulate(folder, "tuning_map", vdd, points[0], points, window, start_steps)
     table = np.full((len(bands), len(levels)), np.nan)
     for result in results[1:]:
         table[bands.index(result["band"]), levels.index(result["level"])] = result["freq"]
@@ -415,6 +459,7 @@ def central_band(middle):
 
 
 def main():
+    clock = melbench.CpuClock("osc")
     values = melbench.corner()
     vdd = values["vdd"]
     levels = window_levels(vdd)
@@ -427,8 +472,9 @@ def main():
     # Map every band from the lowest band's start
     bands = list(range(BANDS))
     points = sweep_order(bands, [middle_level, low_level, high_level])
-    startup_low, results = simulate(folder, "map", vdd, (0, middle_level), points)
+    startup_low, results = simulate(folder, "map", vdd, (0, middle_level), points, start_steps="resolved")
     print(f"band map run done, band 0 started in {startup_low * 1e9:.1f} ns", flush=True)
+    clock.stage("band map run")
     table = {(result["band"], result["level"]): result for result in results[1:]}
     low = np.array([table[band, low_level]["freq"] for band in bands])
     middle = np.array([table[band, middle_level]["freq"] for band in bands])
@@ -440,8 +486,9 @@ def main():
     central = central_band(middle)
     curve_levels = levels[1:-1]
     startup_high, curve = simulate(folder, "curve", vdd, (BANDS - 1, middle_level),
-                                   [(central, level) for level in curve_levels], HIGH_BAND_WINDOW)
+                                   [(central, level) for level in curve_levels], HIGH_BAND_WINDOW, "resolved")
     print(f"gain curve run done, band {BANDS - 1} started in {startup_high * 1e9:.1f} ns", flush=True)
+    clock.stage("gain curve run")
     by_level = {result["level"]: result for result in curve[1:]}
     freqs = [by_level[level]["freq"] for level in curve_levels]
     centres, slopes = kvco_curve(curve_levels, freqs)

@@ -19,6 +19,7 @@ FREF = 125e6
 OFFSETS_PS = (-200, -100, -50, -20, -10, -5, -2, 0, 2, 5, 10, 20, 50, 100, 200)
 FILTER = dict(r1=6.26e3, c1=74.3e-12, c2=0.25e-12, r3=1.03e3, c3=0.25e-12)
 SETTLE_TOLERANCE = 5e-3
+PUMP_UNITS = (7.72, 8.22, 8.72, 9.22)
 EN_TIME = 5e-9
 
 # pump bench schedule, after the replica servo has started, then within each vcp step
@@ -459,7 +460,7 @@ OSC_DWELL = 90e-9
 OSC_COARSE_STEP = 100e-12
 OSC_FINE_LEAD = 30e-9
 OSC_HIGH_LEAD = 10e-9
-STEP_WINDOWS = Path(__file__).resolve().parent / "step_windows.va"
+STEP_LIMIT = melbench.ROOT / "build/model/step_limit.osdi"
 
 # The low-level frequency keeps creeping for about 150 ns after the swing is up (0.8 MHz in 10 ns
 # at 180 ns at tt and ss), so two windows before the vctrl step must agree within 1% of the step's
@@ -504,10 +505,13 @@ def row_osc_deck(folder, vdd, step_limit, start=OSC_START):
     text += "Xbuf gp gn clk_out clkd vdd vss cml2cmos\n"
     text += "Cout clk_out vss 150f\n"
     text += "Cdiv clkd vss 25f\n"
-    text += "Nstep vss step_windows\n"
-    text += (f".model step_windows step_windows coarse={OSC_COARSE_STEP:g} fine={OSC_STEP:g}"
-             f" first_from={start - OSC_FINE_LEAD:.6g} first_to={switch:.6g}"
-             f" second_from={stop - OSC_MEASURE - OSC_HIGH_LEAD:.6g}\n")
+
+    # Take the smaller bound of two step limits, one fine over each window
+    text += "Nstep_low vss step_low\nNstep_high vss step_high\n"
+    text += (f".model step_low step_limit coarse={OSC_COARSE_STEP:g} fine={OSC_STEP:g}"
+             f" fine_from={start - OSC_FINE_LEAD:.6g} fine_to={switch:.6g}\n")
+    text += (f".model step_high step_limit coarse={OSC_COARSE_STEP:g} fine={OSC_STEP:g}"
+             f" fine_from={stop - OSC_MEASURE - OSC_HIGH_LEAD:.6g} fine_to={stop:.6g}\n")
     text += f".option method=trap klu\n.tran {OSC_STEP:g} {stop:.6g} 0 {OSC_COARSE_STEP:g}\n"
     text += f".control\npre_osdi {step_limit}\nrun\nset numdgt=15\nwrdata osc.dat v(gp)-v(gn)\n"
     text += "wrdata pin.dat v(vctrl) i(Vpin)\n.endc\n.end\n"
@@ -537,11 +541,6 @@ def row_osc_creep(table, windows):
     early = frequency(table["time"][before], table["vd"][before], 0.0, minimum_cycles=20)
     late = frequency(table["time"][inside], table["vd"][inside], 0.0, minimum_cycles=20)
     return late - early
-
-
-def compile_step_windows(folder):
-    """Compile the step limit of the gain deck into the run folder and return its library."""
-    return melbench.compile_va(folder, STEP_WINDOWS)
 
 
 def row_osc(folder, vdd, step_limit):
@@ -641,11 +640,13 @@ def row_main():
     osdi = melbench.ROOT / "build/model/vco.osdi"
     if not osdi.exists():
         raise melbench.BenchError("no build/model/vco.osdi: run make models")
+    if not STEP_LIMIT.exists():
+        raise melbench.BenchError("no build/model/step_limit.osdi: run make models")
     folder = melbench.work_dir("pump/row")
-    step_limit = compile_step_windows(folder)
 
     print(f"simulating the oscillator at band {ROW_BAND} about mid-rail", flush=True)
-    freqs, gain, creep, control = row_osc(folder, vdd, step_limit)
+    freqs, gain, creep, control = row_osc(folder, vdd, STEP_LIMIT)
+    osc_cpu = children_cpu()
     print(f"osc_creep_mhz = {creep / 1e6:.3f}")
     print(f"osc_low_ghz = {freqs[0] / 1e9:.4f}")
     print(f"osc_high_ghz = {freqs[1] / 1e9:.4f}")
@@ -672,8 +673,9 @@ def row_main():
     print(f"tune_ripple_uv = {figures['tune'] * 1e6:.3f}")
     print("spur from the reference tone behind the control input and the measured gain, narrowband FM")
     print(f"spur_dbc = {figures['spur']:.2f}")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    print(f"cpu_osc_s = {osc_cpu:.1f}")
+    print(f"cpu_loop_s = {children_cpu() - osc_cpu:.1f}")
+    print(f"cpu_s = {children_cpu():.1f}")
     failures = []
     if abs(figures["drift"]) > ROW_DRIFT:
         failures.append(f"phase error still moves by {figures['drift'] * 1e12:.2f} ps across the window")
@@ -683,6 +685,12 @@ def row_main():
 
 
 # runs
+
+def children_cpu():
+    """Return the CPU seconds of the simulations run so far."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
 
 def run_deck(job):
     name, text = job
@@ -742,7 +750,7 @@ def report_cp(folders, vdd):
     for sel in range(4):
         table = melbench.read_table(folders[f"cp-sel{sel}"] / "cp.dat", ["icp", "vdum", "trim"])
         rows = cp_figures(table, vdd)
-        nominal = (6 + sel) * 25e-6
+        nominal = PUMP_UNITS[sel] * 25e-6
         for row in rows:
             tag = f"sel{sel}_vcp{int(round(row['vcp'] * 1000)):04d}"
             print(f"icp_up_ua_{tag} = {row['up'] * 1e6:.2f}")

@@ -33,14 +33,13 @@ DRIFT_LIMIT = 0.5e-3
 # the sine.
 START = 1 / RIPPLE_FREQUENCY
 
-# Band check: flat supply, 50 points a cycle, frequency read after the kick has settled
-CHECK_POINTS = 50
+# Band check: flat supply, the oscillator bench's step, frequency read after the kick has settled
 CHECK_SETTLE = 15e-9
 CHECK_STOP = 40e-9
 
-# Mid-rail frequencies of bands 0 and 15 from the oscillator bench, used only to pick the first band
-# to check and the time step of the checks
-BAND_ENDS = {"tt": (2.7385e9, 3.3769e9), "ss": (2.5535e9, 3.1775e9), "ff": (2.9530e9, 3.5959e9)}
+# A checked band this close to the target, in band steps, is the nearest without a check of its
+# neighbour, because the bank's steps differ from their mean by much less than a third
+ACCEPT_STEPS = 1 / 3
 
 
 def tie(edges):
@@ -114,17 +113,26 @@ def tone_pp(time, value, frequency, start, stop):
     return tone_fit(time, value, frequency, start, stop)[0]
 
 
-def expected_band(corner_name, target=TARGET):
-    """Return the band nearest the target from the count of bank units, or None for an unknown corner.
+def expected_band(first, second, target=TARGET):
+    """Return the band nearest the target on the line through two checked (band, frequency) pairs.
 
     The switched bank capacitance grows by one unit a code step down, so 1/f^2 is linear in the code.
     """
-    if corner_name not in BAND_ENDS:
-        return None
-    low, high = BAND_ENDS[corner_name]
-    per_code = (low ** -2 - high ** -2) / (osc.BANDS - 1)
-    code = (osc.BANDS - 1) - (target ** -2 - high ** -2) / per_code
+    (band_a, frequency_a), (band_b, frequency_b) = first, second
+    if band_a == band_b or not np.all(np.isfinite([frequency_a, frequency_b])):
+        raise MeasureError("need two distinct bands with finite frequencies")
+    per_code = (frequency_b ** -2 - frequency_a ** -2) / (band_b - band_a)
+    if per_code >= 0:
+        raise MeasureError(f"band {max(band_a, band_b)} is not above band {min(band_a, band_b)} in frequency")
+    code = band_a + (target ** -2 - frequency_a ** -2) / per_code
     return int(np.clip(round(code), 0, osc.BANDS - 1))
+
+
+def band_step(first, second, target=TARGET):
+    """Return the frequency step of one band at the target on the line through two checked pairs."""
+    (band_a, frequency_a), (band_b, frequency_b) = first, second
+    per_code = (frequency_b ** -2 - frequency_a ** -2) / (band_b - band_a)
+    return float(-0.5 * per_code * target ** 3)
 
 
 def straddles(bands, middle, target=TARGET):
@@ -143,8 +151,7 @@ def band_frequency(folder, vdd, band):
     folder = Path(folder)
     name = f"band{band}"
     kick = operating_point(folder, vdd, band, name)
-    highest = 1.1 * max(BAND_ENDS.get(melbench.corner()["name"], (TARGET, TARGET)))
-    deck = ripple_deck(folder, vdd, band, highest, kick, ripple=0.0, points=CHECK_POINTS, stop=CHECK_STOP,
+    deck = ripple_deck(folder, vdd, band, TARGET, kick, ripple=0.0, step=osc.STEP, stop=CHECK_STOP,
                        output=f"{name}.txt")
     (folder / f"{name}.txt").unlink(missing_ok=True)
     melbench.run(deck, folder, name, timeout=3600)
@@ -154,29 +161,53 @@ def band_frequency(folder, vdd, band):
     return mean_frequency(table["time"][keep], table["differential"][keep], 0.0, settle=CHECK_SETTLE)
 
 
-def choose_band(folder, vdd, corner_name):
+def nearest_band(checked, step=0.0, target=TARGET):
+    """Return the checked band nearest the target, or None while that is still open.
+
+    A band within ACCEPT_STEPS of a band step is taken at once. Otherwise the bands on both sides of
+    the target must be checked.
+    """
+    bands = sorted(checked)
+    if not straddles(bands, [checked[band] for band in bands], target):
+        return None
+    closest = min(bands, key=lambda band: abs(checked[band] - target))
+    if abs(checked[closest] - target) <= ACCEPT_STEPS * step:
+        return closest
+    below = [band for band in bands if checked[band] <= target] or [0]
+    above = [band for band in bands if checked[band] >= target] or [osc.BANDS - 1]
+    low, high = max(below), min(above)
+    if high - low > 1:
+        return None
+    return min({low, high}, key=lambda band: abs(checked[band] - target))
+
+
+def choose_band(folder, vdd):
     """Return the band whose mid-rail frequency is nearest the target, with that frequency.
 
-    The check starts at the band that the unit count expects and walks towards the target until two
-    checked bands hold it between them or an end band is reached.
+    The middle band and the end band on the target's side are checked first, and the line through
+    them gives the band step. Each further check takes the band that the line through the two checks
+    around the target expects.
     """
-    guess = expected_band(corner_name)
-    band = osc.BANDS // 2 if guess is None else guess
     checked = {}
-    while True:
+
+    def check(band):
         checked[band] = band_frequency(folder, vdd, band)
         print(f"band {band}: {checked[band] / 1e9:.4f} GHz at mid-rail", flush=True)
-        bands = sorted(checked)
-        if straddles(bands, [checked[item] for item in bands]) and len(bands) > 1:
-            break
-        if checked[band] < TARGET and band < osc.BANDS - 1:
-            band = max(bands) + 1
-        elif checked[band] > TARGET and band > 0:
-            band = min(bands) - 1
-        else:
-            break
-    nearest = min(checked, key=lambda item: abs(checked[item] - TARGET))
-    return nearest, checked[nearest]
+
+    # Check the middle band, then the end band on the target's side
+    middle = osc.BANDS // 2
+    check(middle)
+    end = osc.BANDS - 1 if checked[middle] < TARGET else 0
+    check(end)
+    step = band_step((middle, checked[middle]), (end, checked[end]))
+
+    # Narrow the bracket around the target
+    while (band := nearest_band(checked, step)) is None:
+        low = max(item for item in checked if checked[item] <= TARGET)
+        high = min(item for item in checked if checked[item] >= TARGET)
+        guess = expected_band((low, checked[low]), (high, checked[high]))
+        check(int(np.clip(guess, low + 1, high - 1)))
+    return band, checked[band]
 
 
 def operating_point(folder, vdd, band, name):
@@ -188,13 +219,15 @@ def operating_point(folder, vdd, band, name):
     return {"gp": figures["gp0"] + KICK, "gn": figures["gn0"] - KICK}
 
 
-def ripple_deck(folder, vdd, band, frequency, kick, ripple=RIPPLE_PP, points=POINTS_PER_CYCLE, stop=None,
+def ripple_deck(folder, vdd, band, frequency, kick, ripple=RIPPLE_PP, step=None, stop=None,
                 output="ripple.txt", analysis="tran"):
     """Return the open-loop deck: bias, oscillator, buffer and first divider cell on a rippled supply.
 
-    The deck starts enabled from its operating point, with the kick given as tank voltages.
+    The deck starts enabled from its operating point, with the kick given as tank voltages. The step
+    defaults to POINTS_PER_CYCLE points a cycle of the frequency.
     """
-    step = 1 / (points * frequency)
+    if step is None:
+        step = 1 / (POINTS_PER_CYCLE * frequency)
     if stop is None:
         stop = START + PERIODS / RIPPLE_FREQUENCY + 2e-9
     bits = osc.band_bits(band)
@@ -256,7 +289,7 @@ def main():
     # Pick the lock band from short mid-rail runs
     band_folder = folder / "bands"
     band_folder.mkdir(parents=True, exist_ok=True)
-    band, frequency = choose_band(band_folder, vdd, corner["name"])
+    band, frequency = choose_band(band_folder, vdd)
     print(f"lock band {band} at {frequency / 1e9:.4f} GHz", flush=True)
 
     # Run the rippled oscillator and buffer from the enabled operating point

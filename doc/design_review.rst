@@ -118,13 +118,12 @@ Second review
      - Bandwidth follows the pump current, so the 100 µA setting gives about 0.85 MHz at tt, below the
        1.0 MHz floor, while the row is judged only at the reset setting.
      - serious
-     - The four settings are 150, 175, 200 and 225 µA. For the oscillator's gain and its control
-       input (about 1.2 pF behind 6 to 12 ns, CR-1) the filter is R1 6.26 kΩ, C1 74.3 pF, C2 0.25 pF,
-       R3 1.03 kΩ and C3 0.25 pF.
+     - The four settings are 7.72, 8.22, 8.72 and 9.22 units of 25 µA (about 201, 213, 226 and 239 µA
+       at tt), so that they span 1.19:1 and leave room for the oscillator's gain spread over the lock
+       points (CR-8). For the oscillator's gain and its control input (about 1.2 pF behind 6 to 12 ns,
+       CR-1) the filter is R1 6.26 kΩ, C1 74.3 pF, C2 0.25 pF, R3 1.03 kΩ and C3 0.25 pF.
      - ``model`` bench at both end bands of each target, both N and every setting, with the control
-       input measured at each corner: tt 0.857 to 2.70 MHz and at least 62.3°, ss 1.05 to 2.82 MHz
-       and at least 57.9°, ff 0.821 to 1.93 MHz and at least 56.4°. Bandwidth stays open at tt and
-       ff, where the gain falls at the top of the window (CR-8).
+       input measured at each corner (figures in the README's results table).
 
 Review of the first loop
 ------------------------
@@ -252,8 +251,8 @@ decks were read against each other.
      - serious
      - The centre tap is fed with 0.5 V of headroom from a cascoded string, and the varactor gate
        bias comes from its own branch into two stacked nfet diodes.
-     - ``runs/pushing-attempts.txt``: +19, -6 and +19 MHz/V at tt, ss and ff. ``ripple`` bench: 4.97,
-       5.47 and 4.12 ps; open at ss, where the ripple now reaches vctrl through the varactor network.
+     - ``runs/pushing-attempts.txt``: +19, -6 and +19 MHz/V at tt, ss and ff. ``ripple`` bench, with the
+       buffer's bias filtered as well (CR-11): 4.22, 4.07 and 3.78 ps at tt, ss and ff.
    * - CR-4
      - At ff, 1.71 V and -40 °C the bias cell stayed in its start-up state (vp tied to vn at 0.63 V),
        so the oscillator never started.
@@ -277,12 +276,44 @@ decks were read against each other.
      - The ten-cycle run starts from the map's lock point without a trim on its held frequency, 11.7
        and 15 MHz slow at ss and ff, so the imposed 300 ps lag grows before the pump turns it.
      - moderate
-     - Open: trim the ten-cycle preset on its held frequency, as the whole loop at tt does.
-     - correction_sign in ``signoff/pending``.
+     - The bench reads its band, curve and control input with the top level's 8 fF on each tank
+       node, and the ten-cycle run trims vctrl inside its own hold by a 1 ns charge on vcp before it
+       switches to the fine step.
+     - ``loop`` bench at ss and ff: correction_sign 1, the 300 ps lag falling to +77 and +92 ps.
    * - CR-8
      - The gain falls near the top of the pump window (113 MHz/V at 1.39 V at ff, 126 MHz/V at 1.49 V
        at tt), where the end-band lock points lie, so the lowest pump settings miss the 1.0 MHz floor.
      - serious
-     - Open: a flatter varactor curve at the top of the window. Three filters were tried
-       (``runs/model-attempts.txt``).
-     - bandwidth, gain_flatness and review_pump_settings in ``signoff/pending``.
+     - The pump's settings were drawn closer together (1.19:1 instead of 1.5:1, SR-2), so the gain's
+       spread over the lock points fits the row. The gain still falls at the top of the window.
+     - ``model`` bench: bandwidth at every corner, lock point and setting (README results table).
+   * - CR-9
+     - Device bypass (``.option bypass=1``) in the loop bench's decks made the oscillator's control
+       input draw a false 0.5 to 0.9 µA from vctrl, against under 0.05 µA without it.
+     - moderate
+     - The loop bench reads the oscillator (band, curve and control input) without bypass. The
+       transistor loop decks keep it for about 30% of their CPU time, so about 20 ps of false static
+       lag stays in the whole loop at tt.
+     - ``loop_bypass_current`` in ``signoff/pending``.
+   * - CR-10
+     - At ff, 125 °C and 1.71 V the pump's up and dn currents matched only to 2.95% at vcp 0.3 V: the
+       source units alone gave more than the sink, so the servo's trim sat at the rail.
+     - moderate
+     - Source units at 77.5% of a unit instead of 85%.
+     - ``make crossings``: -0.81% there; block bench 1.70%, 1.33% and -0.60% at tt, ss and ff.
+   * - CR-11
+     - At ff, 125 °C and 1.71 V the buffer's duty was 0.555. Its reference followed vdd by 95%/V and
+       added about 1 ps to ripple_jitter at ss.
+     - moderate
+     - Output pull-down widened to 14 µm. The mirror gates take the reference through 17 kΩ with
+       1.6 pF to vss; a 51 kΩ, 3.2 pF filter started the buffer only 300 to 400 ns after power-up,
+       after the loop's hold.
+     - ``make crossings``: duty 0.474 to 0.525 at the four crossings; ``buffer`` bench at tt, ss and
+       ff; the loop bench starts at every corner.
+   * - CR-12
+     - The divider bench stopped at ss with res and cap low: from a random start state the first
+       divider edge came 0.27 of an input period late, and the bench read that as a wrong count.
+     - minor
+     - The bench takes a period more than a quarter of an input period from a whole number as not yet
+       settled, and still needs three settled whole periods.
+     - ``make crossings``: the first cell reaches 3.6 GHz there, as at ss.

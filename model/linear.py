@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 
+import measure  # noqa: E402
 from model import loop  # noqa: E402
 
 
@@ -28,30 +29,18 @@ def loop_constant(values):
     return icp * kvco / values["n"], kvco
 
 
-def filter_polynomials(values):
-    """Return (zero, shunt) with the oscillator's tuning node at (1 + s R1 C1)/(s shunt(s)) per amp of pump.
-
-    The oscillator's control input loads vctrl with control_cap behind a resistor of time constant
-    control_tau, and the oscillator follows that capacitor's node. Without it shunt reduces to
-    C2 (1 + s R1 C1)(1 + s R3 C3) + C1 (1 + s R3 C3) + C3 (1 + s R1 C1).
-    """
-    r1, c1, c2, r3, c3 = (values[key] for key in ("r1", "c1", "c2", "r3", "c3"))
-    cap, tau = values.get("control_cap", 0.0), values.get("control_tau", 0.0)
-    zero = np.array([r1 * c1, 1.0])
-
-    # vctrl to ground, divided by s: C3 (1 + s tau) + cap, over (1 + s tau)
-    load = np.array([c3 * tau, c3 + cap])
-    branch = np.polyadd(r3 * np.polymul([1.0, 0.0], load), [tau, 1.0])
-    shunt = np.polyadd(np.polyadd(c2 * np.polymul(zero, branch), c1 * branch), np.polymul(load, zero))
-    return zero, np.trim_zeros(shunt, "f")
+def filter_elements(values):
+    """Return the filter's elements and the oscillator's control input from a parameter set."""
+    elements = {key: values[key] for key in ("r1", "c1", "c2", "r3", "c3")}
+    return dict(elements, control_cap=values.get("control_cap", 0.0), control_tau=values.get("control_tau", 0.0))
 
 
 def open_loop(values, freq):
     """Return the open-loop gain Icp*Z(s)*Kvco/(N*s) at the given frequencies."""
     constant, _ = loop_constant(values)
-    s = 2j * np.pi * np.asarray(freq, dtype=float)
-    zero, shunt = filter_polynomials(values)
-    return constant * np.polyval(zero, s) / (s ** 2 * np.polyval(shunt, s))
+    freq = np.asarray(freq, dtype=float)
+    impedance = measure.filter_transimpedance(freq, **filter_elements(values), node="tuning")
+    return constant * impedance / (2j * np.pi * freq)
 
 
 def error_system(values):
@@ -59,7 +48,7 @@ def error_system(values):
     constant, _ = loop_constant(values)
 
     # G = K (1 + s R1 C1)/(s^2 shunt(s))
-    zero, shunt = filter_polynomials(values)
+    zero, shunt = measure.filter_polynomials(**filter_elements(values), node="tuning")
     plant = np.polymul([1.0, 0.0, 0.0], shunt)
     forward = constant * zero
     return signal.TransferFunction(plant, np.polyadd(plant, forward))

@@ -6,7 +6,8 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-from divider import duty_cycle, highest_passing, period_ratios, settle_period, whole_periods  # noqa: E402
+from divider import (duty_cycle, highest_passing, period_ratios, settle_period, settled_counts,  # noqa: E402
+                     whole_periods)
 from measure import MeasureError  # noqa: E402
 
 
@@ -66,6 +67,19 @@ def test_settle_period_finds_the_last_wrong_count():
     print("start-up counts 17, 26, 24, then 24 steadily settle from period 2")
     assert settle_period([17, 26, 24, 24, 24, 24], 24) == 2
     assert settle_period([24, 24, 24], 24) == 0
+
+
+def test_a_start_up_period_that_is_not_whole_counts_as_settling():
+    # First fb period of the 3.6 GHz sweep at ss_rc_low, from a random start state
+    ratios = [24.73, 25.005, 24.996, 25.004, 24.996, 25.004]
+    assert settled_counts(ratios).tolist() == [0, 25, 25, 25, 25, 25]
+    assert settle_period(settled_counts(ratios), 25) == 1
+    assert whole_periods(ratios[1:]).tolist() == [25] * 5
+
+
+def test_a_late_period_that_is_not_whole_still_fails():
+    with pytest.raises(MeasureError):
+        settle_period(settled_counts([25.0, 25.0, 25.0, 25.0, 24.7, 25.0]), 25)
 
 
 def test_settle_period_fails_on_a_late_slip_or_a_wrong_ratio():

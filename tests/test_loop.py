@@ -122,3 +122,45 @@ def test_pulse_centres_its_rising_edge_and_keeps_half_a_period_high():
     assert delay + rise / 2 == pytest.approx(10e-9)
     assert delay + rise + width + fall / 2 == pytest.approx(14e-9)
     assert period == pytest.approx(8e-9)
+
+
+# Band search and presets
+
+class MapOscillator:
+    """Stand-in for loop.Oscillator that reads a monotonic band map and records the bands read."""
+
+    def __init__(self, middle):
+        self.middle = middle
+        self.read_bands = []
+
+    def read(self, band, level, settle=0.0):
+        self.read_bands.append(band)
+        return self.middle[band]
+
+
+@pytest.mark.parametrize("target", [2.70e9, 2.9e9, 3.125e9, 3.2e9, 3.31e9, 3.5e9])
+def test_band_search_picks_the_nearest_band_in_five_readings(target, monkeypatch):
+    middle = 2.7e9 + 40e6 * np.arange(16) + 0.3e6 * np.arange(16) ** 2
+    monkeypatch.setattr(loop, "TARGET", target)
+    oscillator = MapOscillator(middle)
+    band = loop.band_search(oscillator, 0.9)
+    print(f"target {target / 1e9:.3f} GHz: band {band}, read {oscillator.read_bands}")
+    assert band == int(np.argmin(np.abs(middle - target)))
+    assert len(oscillator.read_bands) == 5
+    assert oscillator.read_bands[0] == 8
+
+
+def test_stepped_preset_moves_up_for_a_coarser_step():
+    levels = np.array([0.3, 0.6, 0.9, 1.2, 1.5])
+    curve = np.array([2.96e9, 3.04e9, 3.12e9, 3.19e9, 3.24e9])
+    fine = loop.stepped_preset(levels, curve, loop.MAP_STEP)
+    assert fine == pytest.approx(np.interp(loop.TARGET, curve, levels))
+    assert loop.stepped_preset(levels, curve, loop.FINE_STEP) > fine
+    assert loop.stepped_preset(levels, curve, loop.COARSE_STEP) > loop.stepped_preset(levels, curve, loop.FINE_STEP)
+    with pytest.raises(loop.melbench.BenchError):
+        loop.stepped_preset(levels, curve * 0.95, loop.COARSE_STEP)
+
+
+def test_filter_capacitance_adds_the_control_input_and_wires():
+    elements = dict(r1=6e3, c1=75e-12, c2=0.25e-12, r3=1e3, c3=0.25e-12)
+    assert loop.filter_capacitance(elements, dict(c=1.2e-12, tau=8e-9, leak=0.0)) == pytest.approx(76.73e-12)

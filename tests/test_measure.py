@@ -460,41 +460,6 @@ def test_every_run_refuses_a_resistor_of_negative_length(tmp_path):
     melbench.run(deck.replace("l=-0.5u", "l=5u"), tmp_path, "long")
 
 
-# Control input from a voltage step
-
-def network_current(c=1.2e-12, r=6.7e3, leak=0.85e-6, step=0.05, step_at=200e-9):
-    time = np.linspace(0, 400e-9, 40001)
-    current = np.full(time.size, leak)
-    after = time >= step_at
-    current[after] += step / r * np.exp(-(time[after] - step_at) / (r * c))
-    return time, current
-
-
-@pytest.mark.parametrize("step", [0.05, -0.02])
-def test_control_input_recovers_a_series_network(step):
-    time, current = network_current(step=step)
-    c, tau, leak = measure.control_input(time, current, 200e-9, step, 120e-9)
-    print(f"C {c * 1e12:.3f} pF, tau {tau * 1e9:.2f} ns, leak {leak * 1e6:.3f} uA")
-    assert c == pytest.approx(1.2e-12, rel=0.01)
-    assert tau == pytest.approx(6.7e3 * 1.2e-12, rel=0.02)
-    assert leak == pytest.approx(0.85e-6, rel=1e-6)
-
-
-def test_control_input_tells_a_larger_capacitance():
-    time, current = network_current(c=2.4e-12, r=3.35e3)
-    c, tau, _ = measure.control_input(time, current, 200e-9, 0.05, 120e-9)
-    assert c == pytest.approx(2.4e-12, rel=0.01)
-    assert tau == pytest.approx(8.04e-9, rel=0.02)
-
-
-@pytest.mark.parametrize("step_at, step, span", [(200e-9, 0.0, 120e-9), (350e-9, 0.05, 120e-9),
-                                                 (200e-9, -0.05, 120e-9), (200e-9, 0.05, float("nan"))])
-def test_control_input_refuses_bad_input(step_at, step, span):
-    time, current = network_current()
-    with pytest.raises(measure.MeasureError):
-        measure.control_input(time, current, step_at, step, span)
-
-
 # Interactive runs
 
 SESSION_DECK = ("* session\nvp a 0 pulse(0 1 1 100p 100p 1n 4n)\nr1 a b 1k\nc1 b 0 10f\nr2 a c 1k\nc2 c 0 10f\n"

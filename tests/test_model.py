@@ -131,6 +131,30 @@ def test_linear_control_input_matches_nodal_analysis():
     assert margins[0] > margins[1] > margins[2]
 
 
+def test_filter_nodes_with_control_input_match_nodal_analysis():
+    elements = dict(r1=6.3e3, c1=74e-12, c2=0.25e-12, r3=1.0e3, c3=0.25e-12)
+    cap, tau = 1.2e-12, 8e-9
+    freq = np.logspace(4, 9, 50)
+    s = 2j * np.pi * freq
+
+    # Solve vcp, vctrl and the input's inner node for a unit pump current
+    resistor = tau / cap
+    inner = 1 / (s * elements["c3"] + 1 / (resistor + 1 / (s * cap)))
+    vcp = 1 / (s * elements["c2"] + 1 / (elements["r1"] + 1 / (s * elements["c1"])) + 1 / (elements["r3"] + inner))
+    vctrl = vcp * inner / (elements["r3"] + inner)
+    expected = dict(vcp=vcp, vctrl=vctrl, tuning=vctrl / (1 + s * tau))
+    for node, value in expected.items():
+        z = measure.filter_transimpedance(freq, **elements, node=node, control_cap=cap, control_tau=tau)
+        print(f"{node}: worst relative difference {np.max(np.abs(z / value - 1)):.2e}")
+        assert np.allclose(z, value, rtol=1e-9)
+
+    # Without the input, vctrl and the tuning node are the same
+    plain = measure.filter_transimpedance(freq, **elements)
+    assert np.allclose(plain, measure.filter_transimpedance(freq, **elements, node="tuning"), rtol=1e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.filter_polynomials(**elements, node="vc1")
+
+
 def test_linear_step_starts_at_the_step_and_decays():
     response = linear.linear_response()
     first = np.searchsorted(response.ref_edges, 0.5e-6)

@@ -237,3 +237,24 @@ def test_fine_pwl_holds_the_fine_step_through_the_start_and_each_reading():
         assert gate(start - origin + 1e-9) == 0.0
         assert gate(stop - origin - osc.MEASURE - osc.FINE_LEAD + 0.2e-9) == 1.0
         assert gate(stop - origin - 1e-12) == 1.0
+
+
+def test_start_control_runs_the_start_as_its_steps_ask():
+    plan = osc.segments((0, 0.9), [(0, 0.9), (1, 0.9)], 320e-9)
+    check = plan[0][3]
+    for steps in ("fine", "coarse"):
+        text = osc.start_control(plan, steps)
+        assert text.splitlines() == [f"stop when time > {check:.9g}", "run"]
+
+    # Resolved: fine until START_RESOLVE after the swing passes START_LEVEL, coarse until START_FINE before the check
+    lines = osc.start_control(plan, "resolved").splitlines()
+    assert lines[0] == f"stop when v(absdiff) > {osc.START_LEVEL:g}"
+    assert lines[1] == f"stop when time > {check - osc.START_FINE:.9g}"
+    assert "alter vstart dc = 0" in [line.strip() for line in lines]
+    assert lines[-2:] == [f"stop when time > {check:.9g}", "resume"]
+
+
+def test_deck_refuses_unknown_start_steps(tmp_path):
+    plan = osc.segments((0, 0.9), [(0, 0.9)], 320e-9)
+    with pytest.raises(ValueError):
+        osc.deck_text(tmp_path, 1.8, plan, "medium")

@@ -290,14 +290,17 @@ def test_row_osc_creep_needs_a_record_before_the_window():
 def test_row_osc_deck_reads_both_levels_at_the_fine_step(monkeypatch):
     monkeypatch.setattr(pfdcp.melbench, "preamble", lambda folder, title: "")
     for start in (pfdcp.OSC_START, 1.5 * pfdcp.OSC_START):
-        text, levels, windows = pfdcp.row_osc_deck(Path("."), 1.8, "step_windows.osdi", start)
-        model = text.split(".model step_windows step_windows")[1].splitlines()[0]
-        values = {key: float(value) for key, value in (item.split("=") for item in model.split())}
+        text, levels, windows = pfdcp.row_osc_deck(Path("."), 1.8, "step_limit.osdi", start)
+        low, high = ({key: float(value) for key, value in
+                      (item.split("=") for item in text.split(f".model {name} step_limit")[1].splitlines()[0].split())}
+                     for name in ("step_low", "step_high"))
         creep_start = 2 * windows[0][0] - windows[0][1]
-        assert values["first_from"] < creep_start < windows[0][1] <= values["first_to"]
-        assert values["first_to"] < values["second_from"] < windows[1][0]
+        assert low["fine_from"] < creep_start < windows[0][1] <= low["fine_to"]
+        assert low["fine_to"] < high["fine_from"] < windows[1][0]
+        assert windows[1][1] <= high["fine_to"]
         assert windows[1][0] - windows[0][1] >= 59e-9
-        assert 1 / (values["fine"] * 3.3e9) >= 50
+        assert 1 / (low["fine"] * 3.3e9) >= 50 and 1 / (high["fine"] * 3.3e9) >= 50
+        assert "Nstep_low vss step_low" in text and "Nstep_high vss step_high" in text
         assert levels[1] - levels[0] == pytest.approx(2 * pfdcp.ROW_SWING)
 
 

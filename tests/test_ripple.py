@@ -146,12 +146,24 @@ def test_tone_fit_of_a_settled_level_has_no_drift():
 
 # band candidates
 
-def test_expected_band_from_the_unit_count():
-    print("the oscillator bench maps put 3.125 GHz nearest band 10 at tt, 14 at ss and 5 at ff")
-    assert expected_band("tt") == 10
-    assert expected_band("ss") == 14
-    assert expected_band("ff") == 5
-    assert expected_band("ss_cold_hv") is None
+def bank_map(low, high):
+    return lambda band: (low ** -2 + (high ** -2 - low ** -2) * band / 15) ** -0.5
+
+
+def test_expected_band_from_two_checks():
+    print("a 1/f^2 line through bands 8 and 15 of the tt map puts 3.125 GHz nearest band 10")
+    frequency = bank_map(2.7385e9, 3.3769e9)
+    assert expected_band((8, frequency(8)), (15, frequency(15))) == 10
+    assert expected_band((15, frequency(15)), (8, frequency(8))) == 10
+    assert expected_band((8, frequency(8)), (15, frequency(15)), target=4e9) == 15
+
+
+def test_expected_band_rejects_a_map_that_does_not_rise():
+    print("two checks on one band, or a higher band at a lower frequency, must fail")
+    with pytest.raises(MeasureError):
+        expected_band((8, 3.1e9), (15, 3.0e9))
+    with pytest.raises(MeasureError):
+        expected_band((8, 3.1e9), (8, 3.2e9))
 
 
 def test_straddle_needs_bands_on_both_sides_of_the_target():
@@ -181,26 +193,40 @@ def linear_map(low, step):
 def test_choose_band_walks_to_the_nearest_band(monkeypatch):
     print("a 40 MHz-a-band map from 2.7 GHz puts 3.125 GHz nearest band 11, from either side")
     monkeypatch.setattr(ripple, "band_frequency", linear_map(2.7e9, 40e6))
-    monkeypatch.setattr(ripple, "expected_band", lambda name: 6)
-    assert ripple.choose_band(".", 1.8, "tt") == (11, pytest.approx(3.14e9))
-    monkeypatch.setattr(ripple, "expected_band", lambda name: 15)
-    assert ripple.choose_band(".", 1.8, "tt")[0] == 11
+    assert ripple.choose_band(".", 1.8) == (11, pytest.approx(3.14e9))
     monkeypatch.setattr(ripple, "band_frequency", linear_map(2.7e9 - 30e6, 40e6))
-    assert ripple.choose_band(".", 1.8, "tt")[0] == 11
+    assert ripple.choose_band(".", 1.8)[0] == 11
+    monkeypatch.setattr(ripple, "band_frequency", linear_map(2.9e9, 40e6))
+    assert ripple.choose_band(".", 1.8)[0] == 6
+
+
+def test_choose_band_checks_few_bands_on_the_corner_maps(monkeypatch):
+    print("the oscillator bench's maps put 3.125 GHz nearest band 10 at tt, 14 at ss and 5 at ff, in three checks")
+    for (low, high), expected in [((2.7385e9, 3.3769e9), 10), ((2.5535e9, 3.1775e9), 14), ((2.9530e9, 3.5959e9), 5)]:
+        frequency = bank_map(low, high)
+        calls = []
+        monkeypatch.setattr(ripple, "band_frequency", lambda folder, vdd, band: calls.append(band) or frequency(band))
+        assert ripple.choose_band(".", 1.8)[0] == expected
+        assert len(calls) == 3
+
+
+def test_band_step_from_two_checks():
+    print("the line through bands 8 and 15 of the tt map gives a step of about 46 MHz at 3.125 GHz")
+    frequency = bank_map(2.7385e9, 3.3769e9)
+    step = ripple.band_step((8, frequency(8)), (15, frequency(15)))
+    assert step == pytest.approx(frequency(10.5) - frequency(9.5), rel=0.02)
 
 
 def test_choose_band_stops_at_an_end_band(monkeypatch):
     print("a map entirely below the target ends at band 15, one entirely above at band 0")
-    monkeypatch.setattr(ripple, "expected_band", lambda name: 13)
     monkeypatch.setattr(ripple, "band_frequency", linear_map(2.0e9, 40e6))
-    assert ripple.choose_band(".", 1.8, "tt")[0] == 15
+    assert ripple.choose_band(".", 1.8)[0] == 15
     monkeypatch.setattr(ripple, "band_frequency", linear_map(3.5e9, 40e6))
-    assert ripple.choose_band(".", 1.8, "tt")[0] == 0
+    assert ripple.choose_band(".", 1.8)[0] == 0
 
 
 def test_choose_band_fails_on_a_garbled_check(monkeypatch):
     print("a band check that returns no number must fail")
-    monkeypatch.setattr(ripple, "expected_band", lambda name: 11)
     monkeypatch.setattr(ripple, "band_frequency", lambda folder, vdd, band: float("nan"))
     with pytest.raises(MeasureError):
-        ripple.choose_band(".", 1.8, "tt")
+        ripple.choose_band(".", 1.8)

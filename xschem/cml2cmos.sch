@@ -54,7 +54,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 620 -30 0 1 {name=l8 lab=tail1}
-C {devices/lab_pin.sym} 580 0 0 1 {name=l9 lab=nb}
+C {devices/lab_pin.sym} 580 0 0 1 {name=l9 lab=nbf}
 C {devices/lab_pin.sym} 620 30 0 1 {name=l10 lab=vss}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l11 lab=vss}
 T {3x, 280 uA first tail} 640 40 0 0 0.2 0.2 {}
@@ -179,7 +179,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 320 470 0 1 {name=l42 lab=tail2}
-C {devices/lab_pin.sym} 280 500 0 1 {name=l43 lab=nb}
+C {devices/lab_pin.sym} 280 500 0 1 {name=l43 lab=nbf}
 C {devices/lab_pin.sym} 320 530 0 1 {name=l44 lab=vss}
 C {devices/lab_pin.sym} 320 500 0 1 {name=l45 lab=vss}
 T {6.7x, 620 uA second tail} 340 540 0 0 0.2 0.2 {}
@@ -256,7 +256,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 720 0 1 {name=l60 lab=pb}
-C {devices/lab_pin.sym} -20 750 0 1 {name=l61 lab=nb}
+C {devices/lab_pin.sym} -20 750 0 1 {name=l61 lab=nbf}
 C {devices/lab_pin.sym} 20 780 0 1 {name=l62 lab=vss}
 C {devices/lab_pin.sym} 20 750 0 1 {name=l63 lab=vss}
 T {93 uA to the n replica} 40 790 0 0 0.2 0.2 {}
@@ -332,7 +332,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1220 720 0 1 {name=l76 lab=vbp}
-C {devices/lab_pin.sym} 1180 750 0 1 {name=l77 lab=nb}
+C {devices/lab_pin.sym} 1180 750 0 1 {name=l77 lab=nbf}
 C {devices/lab_pin.sym} 1220 780 0 1 {name=l78 lab=vss}
 C {devices/lab_pin.sym} 1220 750 0 1 {name=l79 lab=vss}
 T {93 uA into the p replica} 1240 790 0 0 0.2 0.2 {}
@@ -458,7 +458,7 @@ C {devices/lab_pin.sym} 1500 1280 0 1 {name=l114 lab=vbp}
 C {devices/lab_pin.sym} 1480 1250 0 1 {name=l115 lab=vss}
 T {51 k from the p replica} 1540 1290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1500 0 0 {name=M16
-W=12
+W=14
 L=0.15
 nf=4
 mult=1
@@ -475,7 +475,7 @@ C {devices/lab_pin.sym} 20 1470 0 1 {name=l116 lab=clk}
 C {devices/lab_pin.sym} -20 1500 0 1 {name=l117 lab=fn}
 C {devices/lab_pin.sym} 20 1530 0 1 {name=l118 lab=vss}
 C {devices/lab_pin.sym} 20 1500 0 1 {name=l119 lab=vss}
-T {output driver, clkbuf_16 plus 100 fF} 40 1540 0 0 0.2 0.2 {}
+T {output driver, clkbuf_16 plus 100 fF, 14 um centres the duty between ff hot 1.71 V and ss cold 1.89 V} 40 1540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 1500 0 0 {name=M17
 W=32
 L=0.15
@@ -494,7 +494,7 @@ C {devices/lab_pin.sym} 320 1470 0 1 {name=l120 lab=vdd}
 C {devices/lab_pin.sym} 280 1500 0 1 {name=l121 lab=fp}
 C {devices/lab_pin.sym} 320 1530 0 1 {name=l122 lab=clk}
 C {devices/lab_pin.sym} 320 1500 0 1 {name=l123 lab=vdd}
-T {output driver, p to n of 2.7 for equal edges} 340 1540 0 0 0.2 0.2 {}
+T {output driver, p to n of 2.3} 340 1540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1500 0 0 {name=C9 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 1470 0 1 {name=l124 lab=qp}
 C {devices/lab_pin.sym} 600 1530 0 1 {name=l125 lab=bn}
@@ -677,3 +677,17 @@ C {devices/capa.sym} 900 2250 0 0 {name=CW10 m=1 value=5f footprint=1206 device=
 C {devices/lab_pin.sym} 900 2220 0 1 {name=l176 lab=clk}
 C {devices/lab_pin.sym} 900 2280 0 1 {name=l177 lab=vss}
 T {wire load estimate inside the cell} 940 2290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 2500 0 0 {name=R16
+W=0.35
+L=17
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 0 2470 0 1 {name=l178 lab=nb}
+C {devices/lab_pin.sym} 0 2530 0 1 {name=l179 lab=nbf}
+C {devices/lab_pin.sym} -20 2500 0 1 {name=l180 lab=vss}
+T {17 k into the mirror gates, with C11 a 6 MHz corner: 10 MHz ripple on the reference reaches the tails halved, and the buffer runs 0.1 us after power-up} 40 2540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 2500 0 0 {name=C11 model=cap_mim_m3_1 W=28 L=28 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 300 2470 0 1 {name=l181 lab=nbf}
+C {devices/lab_pin.sym} 300 2530 0 1 {name=l182 lab=vss}
+T {1.6 pF, holds the mirror gates} 340 2540 0 0 0.2 0.2 {}

@@ -66,13 +66,13 @@ Block figures from the same runs and from the block benches:
 
 The loop filter is R1 6.26 kΩ, C1 74.3 pF, C2 0.25 pF, R3 1.03 kΩ and C3 0.25 pF. vctrl reaches the varactors through R5 and R6 of `vco_core`, so the oscillator follows a node about 1.0 to 1.4 pF behind 6 to 12 ns, and that pole is part of the loop: the model, the `pfdcp` bench and the settling run of the `loop` bench each measure it at their corner and carry it, and the filter's own C2 and C3 are small because the control input does their shunting. The model's step response agrees with its linear model to 0.17% of the step with the control input and 13.4% without it.
 
-The loop bench takes its band and preset from the oscillator's tuning map at 50 points a cycle. The whole transistor loop at tt runs at 16 points a cycle, which slows the simulated tank by 1.53% against that map (`oscillator_offset_pct` of the `loop` bench at tt), so its preset is trimmed on the loop deck with the pump held. At ss and ff the bench uses the specification's two-run form: a settling run with the behavioural oscillator and dividers fitted at that corner (preset at the fitted curve's own lock point and trimmed by short held runs) and the bias, detector, pump and filter on transistors, and ten reference cycles of the whole transistor loop at 50 points a cycle started with the divider 300 ps late, which print the divider count of every cycle and the sign of the pump's correction. `make loop-forms` runs both forms at tt. Its last recorded run (`runs/loop-forms-tt.txt`) was on the cells of the day before, before the oscillator's control input was modelled, and was stopped during its ten-cycle part, so the agreement of the two forms on this release's cells is not recorded.
+The loop bench finds its band as the control logic does, by four binary decisions from band 8 and one comparison with the neighbour, on its own oscillator run at 50 points a cycle with the top level's wire loads on the tank, and reads the tuning curve and the control input in the same run. The whole transistor loop at tt runs at 16 points a cycle, which slows the simulated tank against that map (`oscillator_offset_pct` of the `loop` bench at tt), so its preset is trimmed while the pump is held: the frequency is read 110 ns before the release and a 1 ns charge on vcp moves vctrl by the error over the gain. At ss and ff the bench uses the specification's two-run form: a settling run with the behavioural oscillator and dividers fitted at that corner (preset at the fitted curve's own lock point and trimmed by short held runs) and the bias, detector, pump and filter on transistors, and ten reference cycles of the whole transistor loop at 50 points a cycle, started with the divider 300 ps late after the same in-run trim, which print the divider count of every cycle and the sign of the pump's correction. The transistor loop decks run with device bypass, which puts a false DC current of 0.5 to 1.5 µA on the oscillator's control input and about 20 ps of static lag into the whole loop at tt; the oscillator readings run without it (`loop_bypass_current` in `signoff/pending`). `make loop-forms` runs both forms at tt. Its last recorded run (`runs/loop-forms-tt.txt`) was on cells from before the oscillator's control input was modelled, and was stopped during its ten-cycle part, so the agreement of the two forms on this release's cells is not recorded.
 
-The open rows and items, each with its best figure, are in `signoff/pending`. Bandwidth misses its 1.0 MHz floor at tt and ff at the lowest pump settings, because the oscillator's gain falls near the top of the pump window (125.6 MHz/V at 1.486 V at tt, 113.1 MHz/V at 1.386 V at ff), and the lock points, the lowest and highest band that reach each N anywhere in the window, lie there. With the pump's 1.5:1 spread of settings the bandwidth spread is then 3.2 to 3.4:1 against the 3:1 of the row, so no filter holds every lock point; the three filters tried are in `runs/model-attempts.txt`. ripple_jitter misses at ss (5.47 ps), where 2.8 mV of the 10 MHz reaches vctrl through the varactor network now that the supply pushing is small. correction_sign misses at ss and ff because the ten-cycle run starts untrimmed, 11.7 and 15 MHz slow, so the imposed 300 ps lag grows before the pump, which moves vcp the right way, turns it. The loop bench and the model disagree on the DC current that the control input draws from vctrl (0.5 to 0.9 µA against under 0.05 µA), and the cause is not found.
+The open rows and items, each with its best figure, are in `signoff/pending`. The oscillator's gain falls near the top of the pump window (125.6 MHz/V at 1.486 V at tt, 113.2 MHz/V at 1.387 V at ff, against about 250 MHz/V at mid-rail), and the lock points, the lowest and highest band that reach each N anywhere in the window, lie there. The bandwidth row therefore rests on the pump's settings, which are drawn 1.19:1 apart (7.72, 8.22, 8.72 and 9.22 units of 25 µA) instead of 1.5:1, so that the gain's spread of about 2.2:1 over the lock points fits the 3:1 of the row; the margins are narrow at the ends (setting 0 at ff near the 1.0 MHz floor, setting 3 at ss near 3.0 MHz). The first filters tried for the wider settings are in `runs/model-attempts.txt`, and the settings' currents in `runs/pump-settings.txt`.
 
 The three planted faults of `signoff/melclk.toml` are the bank's MSB units drawn too large (aimed at band_overlap), the filter's R1 drawn at half its length (aimed at phase_margin in the `model` bench) and lock detection that ignores phase_wide (aimed at logic_bench). The bank fault draws the MSB units at 5.3 µm instead of 4.45 µm, so bit 3 switches about 1.4 times its weight, and cuts band_overlap to 0.170, 0.167 and 0.194 at tt, ss and ff; at ss band 0 then starts only after 878 ns (`runs/osc-fault-*.txt`). The filter fault moves phase_margin to 40.6° and bandwidth to 0.62 MHz at tt (`build/signoff-model-fault-tt3`). The logic fault gives failures = 4.
 
-`make crossings` runs each block's shortest bench once at the crossings that the specification's ranges allow (`runs/crossings-summary.txt`): ss at -40 °C and 1.89 V, ff at 125 °C and 1.71 V, ss with res and cap low, ff with res and cap high. Bias, lock window, filter and detector pass at all four. The misses are the pump's match at ff, 125 °C and 1.71 V (2.95% at vcp 0.3 V), the buffer's duty there (0.5553), the oscillator's fine range (4.49 and 4.27 band steps) and gain spread at the two cold crossings with the resistors high, and the divider bench's sweep at ss with res and cap low, which stops on its start-up edge although the counts are right. `make drift` (design review case DR-6) now locks N = 24 in band 2 at ff, 1.71 V and -40 °C, and lock holds while the die warms to 125 °C, with vctrl inside 0.892 to 0.989 V (`runs/model-drift.txt`).
+`make crossings` runs each block's shortest bench once at the crossings that the specification's ranges allow (`runs/crossings-summary.txt`): ss at -40 °C and 1.89 V, ff at 125 °C and 1.71 V, ss with res and cap low, ff with res and cap high. Bias, buffer, divider, pump, lock window, filter and detector pass at all four. The pump's match at ff, 125 °C and 1.71 V (2.95% at vcp 0.3 V) was mended by cutting the source units to 77.5% of a unit, the buffer's duty there (0.555) by a wider output pull-down, and the divider bench's stop at ss with res and cap low was the bench misreading a start-up edge. The misses left are the oscillator's fine range (4.49 and 4.27 band steps) and gain spread (2.50:1 and 4.00:1) at the two cold crossings with the resistors high. `make drift` (design review case DR-6) locks N = 24 in band 2 at ff, 1.71 V and -40 °C, and lock holds while the die warms to 125 °C, with vctrl inside 0.892 to 0.989 V (`runs/model-drift.txt`, on the cells of the release before this one).
 
 `.ci/run` in a clean clone of this release with an empty HOME took 78 minutes of wall time and 247 CPU minutes (user 14582 s, system 238 s) on 8 cores, and ended with SIGNOFF OPEN: the spec check passed 16 of 22 items in 3505 s, every miss on the pending list, and the faults check caught all three faults in 1124 s. The CPU time is over the 180 minutes that a 2-core machine allows within CI's two hours. CPU minutes a corner in that run: `loop` 48.7 at tt (the whole transistor loop, which sets the wall time) and 21.5 and 26.2 at ss and ff (two-run form), `model` 7.9, 9.2 and 10.8, `ripple` 6.6, 6.3 and 6.4, `osc` about 5, and `pfdcp` 52 to 90 s a mismatch sample (30 samples). The faults rerun `osc` and `model` at every corner (8.5 to 9.3 CPU minutes a `model` run).
 
@@ -140,7 +140,7 @@ Set `MELCLK_CORNER=ss` or `ff` to run a block bench at another corner.
 | p0 to p3 | in | divider program, N = 16 + p (1000 for 24, 1001 for 25) |
 | hold | in | turns the pump off |
 | park | in | clamps the filter to mid-rail |
-| sel0, sel1 | in | pump current, (6 + sel0 + 2·sel1) × 25 µA |
+| sel0, sel1 | in | pump current, (7.72 + 0.5·sel0 + sel1) × 25 µA nominal |
 | en | in | enables the bias and so the oscillator |
 | win_clr | in | clears phase_wide |
 
@@ -155,7 +155,7 @@ The band search holds the pump off and parks the filter at mid-rail together. Th
 | 0x0 | CTRL | bit 0 enable (0), bit 1 band_override (0), bit 2 auto_recal (1), bit 3 restart (self-clearing) |
 | 0x1 | DIV | N, 5 bits (24); only 24 and 25 are accepted, any other write answers pslverr and changes nothing; a write restarts calibration |
 | 0x2 | BAND | override band (write), active band (read) |
-| 0x3 | PUMP | icp_sel, 2 bits (2, 200 µA) |
+| 0x3 | PUMP | icp_sel, 2 bits (2, 218 µA nominal) |
 | 0x4 | STATUS | bit 0 lock, bit 1 loss_of_lock (sticky, write 1 to clear), bit 2 cal_done, bit 3 cal_fail, bit 4 ref_lost |
 
 The register port is APB3 on pclk with an 8-bit data bus and the register index in paddr[2:0], and its fields cross into clk_ctrl through two-flop synchronisers, so a status read completes without a reference. Reset (rst_n) is asynchronous and active low, with a synchronised release in each clock domain.

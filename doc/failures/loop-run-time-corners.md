@@ -10,4 +10,4 @@ Most of the time goes to three things:
 
 The preset trim now needs one or two held runs, because the first preset is the map's corrected by the trap factor of the 16-point step, and the reference joins the divider after the held run instead of in extra alignment runs.
 
-Possible cuts, none made yet: continue the ten-cycle run from its held run in one ngspice session (stop, then add the reference and resume) instead of simulating the start-up twice, and take the tuning curve in the same `tuning_map` call as the band map.
+Since then the ten-cycle run continues from its held run in one ngspice session and trims itself there, and the band search, the tuning curve and the control input come from one oscillator run with the logic's binary search. The bench took 43.2, 17.6 and 20.3 CPU minutes at tt, ss and ff after those cuts (`runs/loop-speed.txt`), still over the budgets. What remains is the transistor loop itself: the whole loop after the release at tt (about 36 minutes), the ten-cycle run's 0.3 µs hold and ten cycles at ss and ff (8.7 to 9.9), and the settling run (3.9 to 4.7).

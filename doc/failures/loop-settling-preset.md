@@ -6,7 +6,7 @@ The behavioural oscillator of the settling run takes its tuning from a cubic fit
 
 The bench now presets the settling run at the fitted curve's own lock point, less the shift that a held run measures. One to three held runs of 0.32 µs each (about 20 s each) bring the held vctrl to within 0.5 mV of the lock point, which is under 0.2 MHz at the ss gain. With that, the phase error is flat from the release. At ff the two windows before the step differ by 0.1 ps, and at ss by 1.2 ps at 48 cycles. The step therefore moved from 0.9 to 0.7 µs and the run ends at 2.7 µs.
 
-The whole transistor loop at tt trims its preset on the held frequency itself, so the start charge is already inside its trim. It has a different slow start: the oscillator draws about 1 µA of DC current from vctrl, so the error rises from 0 to its static value of about +20 ps over the first 15 cycles after the release.
+The whole transistor loop at tt trims its preset on the held frequency itself, so the start charge is already inside its trim. It has a different slow start: device bypass in the loop deck puts a false DC current of about 1 µA on the oscillator's control input (see the note on the control input's DC current from device bypass), so the error rises from 0 to its static value of about +20 ps over the first 15 cycles after the release.
 
 The behavioural oscillator of the settling run now also carries the oscillator's control input as `control_input` measures it at the lock point (a capacitance behind a resistor, tuned from the capacitor node, and the DC current). The held runs absorb the DC current's droop during the hold in the same preset correction.
 

@@ -4,6 +4,6 @@ The ten-cycle run of the two-run form must start in lock, with only the divider 
 
 The run presets vctrl at the lock point of the 50-point tuning map, and nothing checks the held frequency before the release. On the earlier cells the same preset gave 3.1304 GHz (5.4 MHz fast), which helped the check pass. The 16-point whole loop at tt does not have this problem because it trims its preset on the held frequency.
 
-The fix is to trim the ten-cycle run's preset the same way: the interactive run stops at the end of the hold, and when the held frequency is more than 0.5 MHz from the target it ends and a second run starts from the corrected preset. This costs one more held start of 0.3 µs at 50 points a cycle (about 10 minutes at ff under load). It is not in the bench yet, so correction_sign at ss and ff stays open. The ss run shows the same start: 3.1133 GHz held, 11.7 MHz slow, error +298 to +352 and back to +325 ps, vcp up by 823 mV (`runs/loop-ss.txt`).
+The fix is to trim the ten-cycle run's preset the same way: the interactive run stops at the end of the hold, and when the held frequency is more than 0.5 MHz from the target it ends and a second run starts from the corrected preset. This costs one more held start of 0.3 µs at 50 points a cycle (about 10 minutes at ff under load). The bench now trims the held loop inside the same run instead (see the note on the ten-cycle run trimmed to the target before the release), and correction_sign is met at ss and ff. The ss run shows the same start: 3.1133 GHz held, 11.7 MHz slow, error +298 to +352 and back to +325 ps, vcp up by 823 mV (`runs/loop-ss.txt`).
 
 Runs: `build/signoff-loop-ff4/spec/loop/ff/ten` and `build/signoff-loop-ss4/spec/loop/ss/ten` (held frequency from `held.txt`).

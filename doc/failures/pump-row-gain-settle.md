@@ -4,4 +4,4 @@ The `pfdcp` row bench measures the oscillator's gain on transistors (band 8, vct
 
 The same loop drove the Verilog-A oscillator straight from vctrl with 20 fF of load, so the control input's R-C, which the filter now counts on as its last shunt, was missing from the loop.
 
-Fix: the high level is read 80 to 90 ns after the step, which is within 0.1 MHz of a reading 110 to 120 ns after it at ss. To keep the run short, the step limit is 6 ps only from 30 ns before the low-level windows to the step and from 10 ns before the high-level window, and 100 ps elsewhere (`benches/step_windows.va`, compiled into the run folder). The gain moves by 0.1% against 6 ps throughout. The same run records the current into the oscillator's vctrl pin, and an R-C fitted to its step (1.13 pF and 8.2 ns at tt, 1.28 pF and 10.8 ns at ss, 1.01 pF and 6.4 ns at ff) loads vctrl in the locked loop. The Verilog-A oscillator is tuned from the capacitor node, and ref_spur is taken from the reference tone there. The runs are listed in `runs/pfdcp-speed.txt`.
+Fix: the high level is read 80 to 90 ns after the step, which is within 0.1 MHz of a reading 110 to 120 ns after it at ss. To keep the run short, the step limit is 6 ps only from 30 ns before the low-level windows to the step and from 10 ns before the high-level window, and 100 ps elsewhere (two instances of `model/step_limit.va`, compiled under `build/model` by `make models`). The gain moves by 0.1% against 6 ps throughout. The same run records the current into the oscillator's vctrl pin, and an R-C fitted to its step (1.13 pF and 8.2 ns at tt, 1.28 pF and 10.8 ns at ss, 1.01 pF and 6.4 ns at ff) loads vctrl in the locked loop. The Verilog-A oscillator is tuned from the capacitor node, and ref_spur is taken from the reference tone there. The runs are listed in `runs/pfdcp-speed.txt`.

@@ -16,4 +16,4 @@ The bench also times the tank's own zero crossings in the same record. Most of t
 
 ## Fix
 
-Open. The oscillator needs less pushing and less coupling from vdd into vctrl (its varactor bias network and the filter's park switches are the candidates). The bench prints `tank_dj_pp_ps` and `vctrl_ripple_uv` beside `dj_pp_ps` so that each share can be followed.
+The varactor bias string stopped following vdd, which took the pushing to +19, -6 and +19 MHz/V at tt, ss and ff, and the buffer's mirror gates were filtered against the supply (see the note on supply ripple through the buffer's bias). The bench prints `tank_dj_pp_ps` and `vctrl_ripple_uv` beside `dj_pp_ps` so that each share can be followed.
