@@ -472,6 +472,7 @@ ROW_FB_DELAY = 25e-12
 ROW_RELEASE = 6e-9
 ROW_CYCLES = 20
 ROW_STOPS = (0.27e-6, 0.54e-6)
+ROW_SOLVERS = ("klu", "")
 ROW_DRIFT = 2e-12
 ROW_MAX_STEP = 500e-12
 
@@ -571,7 +572,7 @@ def row_window(stop):
     return end - ROW_CYCLES / FREF, end
 
 
-def row_loop_deck(folder, vdd, gain, control, osdi, stop):
+def row_loop_deck(folder, vdd, gain, control, osdi, stop, solver=""):
     """PFD, pump, window and filter on transistors around the oscillator model, locked at mid-rail."""
     middle = vdd / 2
     period = 1 / FREF
@@ -611,7 +612,7 @@ def row_loop_deck(folder, vdd, gain, control, osdi, stop):
     text += f"Rtune vctrl tune {tau / capacitance:.6g}\nCtune tune vss {capacitance:.6g}\n"
     text += f".ic v(vcp)={middle} v(xlpf.vc1)={middle} v(vctrl)={middle} v(tune)={middle}\n"
     # Leave bypass off here: it saves a tenth of the run but moves the reference tone on vctrl by about 2 dB
-    text += f".option method=trap klu reltol={ROW_RELTOL:g}\n.tran 10p {stop:g} 0 {ROW_MAX_STEP:g}\n"
+    text += f".option method=trap {solver} reltol={ROW_RELTOL:g}\n.tran 10p {stop:g} 0 {ROW_MAX_STEP:g}\n"
     text += f".control\npre_osdi {osdi}\nrun\nset numdgt=15\nwrdata loop.dat v(ref) v(fb) v(vctrl) v(tune)\n.endc\n.end\n"
     return text
 
@@ -658,7 +659,16 @@ def row_main():
     # Run longer only when the phase error still moves at the end of the short run
     for attempt, stop in enumerate(ROW_STOPS, start=1):
         print(f"simulating the detector, pump and filter locked at N = {ROW_N} for {stop * 1e6:g} us", flush=True)
-        melbench.run(row_loop_deck(folder, vdd, gain, control, osdi, stop), folder, "row-loop")
+        # Solve the operating point with KLU, and with the sparse solver where that fails. The deck's
+        # operating point is marginal, each solver failed it for one ff mismatch sample, and ngspice
+        # then goes on from an unsolved state instead of the preset.
+        for solver in ROW_SOLVERS:
+            melbench.run(row_loop_deck(folder, vdd, gain, control, osdi, stop, solver), folder, "row-loop")
+            if "source stepping failed" not in (folder / "row-loop.log").read_text():
+                break
+            print(f"the loop's operating point failed with the {solver or 'sparse'} solver", flush=True)
+        else:
+            raise MeasureError("the loop's operating point failed with every solver")
         table = melbench.read_table(folder / "loop.dat", ["ref", "fb", "vctrl", "tune"])
         figures = row_loop_figures(table, vdd, gain, row_window(stop))
         if abs(figures["drift"]) <= ROW_DRIFT:

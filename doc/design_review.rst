@@ -317,3 +317,11 @@ decks were read against each other.
      - The bench takes a period more than a quarter of an input period from a whole number as not yet
        settled, and still needs three settled whole periods.
      - ``make crossings``: the first cell reaches 3.6 GHz there, as at ss.
+   * - CR-13
+     - The ``pfdcp`` loop deck's operating point is marginal: with KLU every stepping method failed for
+       one ff mismatch sample, ngspice went on from vctrl at 0.31 V, and the sample stopped unlocked,
+       which failed the spec check of the clean-clone run.
+     - serious
+     - The deck is solved again with the sparse solver when source stepping fails, and the bench stops
+       when both fail.
+     - ``pfdcp`` bench at ff, all ten samples, after the change; not yet a whole CI run.

@@ -17,27 +17,27 @@ ref_in --> TSPC /2 --> clk_ctrl                     band, div_p, hold, park, icp
 
 ## Results
 
-This release runs every row of the specification at tt, ss and ff on the transistor cells, with the control logic in SystemVerilog and the behavioural loop model. "Schematic" means the transistor netlists of the xschem cells with junction areas and estimated wire loads. Nothing is drawn or extracted yet, so the band bank is still its schematic, with its expected wiring estimated (15 fF a side on the bank buses and 1 fF a unit on each bottom plate). "Model" means the behavioural loop fitted to block runs at that corner. Unless a row says otherwise, the figures come from `signoff run signoff/melclk.toml` as `.ci/run` ran it in a clean clone of this release (its run folders are `build/signoff/melclk/spec/BENCH/CORNER`), and the worst value at each corner is shown. The same benches run one at a time through `signoff sim` are recorded under `runs/`.
+This release runs every row of the specification at tt, ss and ff on the transistor cells, with the control logic in SystemVerilog and the behavioural loop model. "Schematic" means the transistor netlists of the xschem cells with junction areas and estimated wire loads. Nothing is drawn or extracted yet, so the band bank is still its schematic, with its expected wiring estimated (15 fF a side on the bank buses and 1 fF a unit on each bottom plate). "Model" means the behavioural loop fitted to block runs at that corner. Unless a row says otherwise, the figures come from `signoff run signoff/melclk.toml` as `.ci/run` ran it in a clean clone of commit 6d760de (its run folders are `build/signoff/melclk/spec/BENCH/CORNER`), and the worst value at each corner is shown. That run failed on one `pfdcp` sample at ff, whose loop deck started from an unsolved operating point; the bench change that followed is described below and was checked on the `pfdcp` bench at ff alone, not by a second whole run. The same benches run one at a time through `signoff sim` are recorded under `runs/`.
 
 | Row | Limit | tt | ss | ff | Source | Bench |
 | --- | --- | --- | --- | --- | --- | --- |
-| range_low, lowest frequency | at most 3.0 GHz | 2.6401, met | 2.4634, met | 2.8425, met | schematic, bank not extracted | `osc` |
-| range_high, highest frequency | at least 3.125 GHz | 3.5263, met | 3.3188, met | 3.7631, met | schematic, bank not extracted | `osc` |
+| range_low, lowest frequency | at most 3.0 GHz | 2.6401, met | 2.4634, met | 2.8424, met | schematic, bank not extracted | `osc` |
+| range_high, highest frequency | at least 3.125 GHz | 3.5263, met | 3.3188, met | 3.7630, met | schematic, bank not extracted | `osc` |
 | band_overlap | at least 0.25 of a band's range | 0.784, met | 0.775, met | 0.798, met | schematic, bank not extracted | `osc` |
-| common_mode (project row), cm to differential ratio | at most 0.15 | 0.0741, met | 0.0724, met | 0.0818, met | schematic | `osc` |
-| lock_time, cold start with band search | at most 20 µs | 14.50, met | 14.50, met | 14.24, met | model | `model` |
-| bandwidth, every lock point and pump setting | 1.0 to 3.0 MHz | 0.864 to 2.71, not met | 1.03 to 2.83, met | 0.823 to 1.93, not met | model | `model` |
-| phase_margin, every lock point and pump setting | at least 55° | 62.4, met | 58.0, met | 56.5, met | model | `model` |
-| jitter, 10 kHz to 40 MHz | at most 1.5 ps rms (stretch 1.2) | 0.39, met | 0.62, met | 0.33, met | estimate from simulated sensitivities and device noise | `model` |
-| ref_spur, 10 mismatch samples | at most -40 dBc | -83.4, met | -82.8, met | -82.9, met | schematic, with a Verilog-A oscillator of the measured gain behind the measured control input | `pfdcp` |
-| static_phase_error, 10 mismatch samples | at most 30 ps | 11.0, met | 19.5, met | 7.5, met | schematic, with a Verilog-A oscillator of the measured gain behind the measured control input | `pfdcp` |
-| ripple_jitter, 20 mV of 10 MHz on vdd | at most 5 ps peak-to-peak | 4.96, met | 5.47, not met | 4.12, met | schematic, open loop | `ripple` |
-| power in lock, N = 25 | at most 30 mW | 15.71, met | | | schematic, whole loop | `loop` |
-| lock_tt, phase error over the last 20 cycles after a 0.5 ns step | at most 50 ps | 26.17, met | | | schematic, whole loop | `loop` |
-| lock, the same at every corner | at most 50 ps | 26.17, met | 38.29, met | 17.85, met | tt whole loop, ss and ff settling run of the two-run form | `loop` |
-| model_agreement, step response | at most 20% | 7.23, met | 7.84, met | 5.78, met | schematic against model | `loop` |
+| common_mode (project row), cm to differential ratio | at most 0.15 | 0.0740, met | 0.0722, met | 0.0818, met | schematic | `osc` |
+| lock_time, cold start with band search | at most 20 µs | 14.37, met | 14.50, met | 13.98, met | model | `model` |
+| bandwidth, every lock point and pump setting | 1.0 to 3.0 MHz | 1.075 to 2.77, met | 1.31 to 2.88, met | 1.012 to 1.97, met | model | `model` |
+| phase_margin, every lock point and pump setting | at least 55° | 62.9, met | 57.8, met | 60.2, met | model | `model` |
+| jitter, 10 kHz to 40 MHz | at most 1.5 ps rms (stretch 1.2) | 0.39, met | 0.61, met | 0.32, met | estimate from simulated sensitivities and device noise | `model` |
+| ref_spur, 10 mismatch samples | at most -40 dBc | -82.7, met | -82.2, met | -82.4 over 9 samples, sample 7 stopped (error); -82.4 over 10 after the bench fix (`runs/pfdcp-row-ff.txt`) | schematic, with a Verilog-A oscillator of the measured gain behind the measured control input | `pfdcp` |
+| static_phase_error, 10 mismatch samples | at most 30 ps | 10.7, met | 18.9, met | 6.4 over 9 samples, sample 7 stopped (error); 7.4 over 10 after the bench fix | schematic, with a Verilog-A oscillator of the measured gain behind the measured control input | `pfdcp` |
+| ripple_jitter, 20 mV of 10 MHz on vdd | at most 5 ps peak-to-peak | 4.22, met | 4.07, met | 3.78, met | schematic, open loop | `ripple` |
+| power in lock, N = 25 | at most 30 mW | 15.84, met | | | schematic, whole loop | `loop` |
+| lock_tt, phase error over the last 20 cycles after a 0.5 ns step | at most 50 ps | 26.25, met | | | schematic, whole loop | `loop` |
+| lock, the same at every corner | at most 50 ps | 26.25, met | 25.16, met | 15.80, met | tt whole loop, ss and ff settling run of the two-run form | `loop` |
+| model_agreement, step response | at most 20% | 6.04, met | 8.42, met | 7.90, met | schematic against model | `loop` |
 | divider_count (project row), cycles not counting N | 0 | 0, met | 0, met | 0, met | schematic, whole loop (tt) and ten-cycle run (ss, ff) | `loop` |
-| correction_sign (project row) | 1 | 1, met | 0, not met | 0, not met | schematic, whole loop (tt) and ten-cycle run (ss, ff) | `loop` |
+| correction_sign (project row) | 1 | 1, met | 1, met | 1, met | schematic, whole loop (tt) and ten-cycle run (ss, ff) | `loop` |
 | logic_bench, failed checks | 0 | 0, met | | | RTL in Verilator around the logic bench's model | `logic` |
 | logic_reset, unknown outputs after reset | 0 | 0, met | | | RTL in Icarus | `logic` |
 | logic_setup_slack, logic_hold_slack, logic_route | no negative slack, no violation | not run | | | the OpenROAD flow is not built | |
@@ -56,11 +56,12 @@ Block figures from the same runs and from the block benches:
 | Start-up of band 0 and band 15 | 141, 93 ns | 232, 105 ns | 104, 78 ns | at most 0.3 µs at ss | schematic, `runs/osc-*.txt` |
 | Smallest swing, core and bias power | 0.528 V, 7.26 mW | 0.359 V, 7.39 mW | 0.617 V, 7.33 mW | | schematic, `runs/osc-*.txt` |
 | Icp·R1 against tt | 0.1880 V | -4.0% | +4.4% | within ±10% | schematic, `runs/bias-*.txt` |
-| Buffer delay supply sensitivity, rise and fall | -59.6, -24.3 ps/V | -66.5, -23.6 | -52.3, -25.7 | at most 100 ps/V | schematic, `runs/buffer-*.txt` |
-| Buffer duty from 0.5 to 2.4 V of input | 0.518 to 0.523 | 0.511 to 0.517 | 0.514 to 0.518 | 45 to 55% | schematic, `runs/buffer-*.txt` |
-| Up current moved by one 0.5 ns dn pulse over 2 µs | -0.019% | -0.019% | -0.021% | less than 0.5% | schematic, `runs/pfdcp-block-*.txt` |
-| Pump up and dn match over 0.3 V to VDD - 0.3 V, both on | 1.95% | 1.37% | -1.43% | at most 2% | schematic, `runs/pfdcp-block-*.txt` |
-| Replica servo settled after en | 219 ns | 269 ns | 168 ns | | schematic, `runs/pfdcp-block-*.txt` |
+| Buffer delay supply sensitivity, rise and fall | -59.9, -23.2 ps/V | -69.6, -21.7 | -52.3, -24.6 | at most 100 ps/V | schematic, `runs/buffer-*.txt` |
+| Buffer duty from 0.5 to 2.4 V of input, supply within 50 mV | 0.491 to 0.506 | 0.470 to 0.491 | 0.491 to 0.501 | 45 to 55% | schematic, `runs/buffer-*.txt` |
+| Up current moved by one 0.5 ns dn pulse over 2 µs | -0.012% | -0.010% | -0.014% | less than 0.5% | schematic, `runs/pfdcp-block-*.txt` |
+| Pump up and dn match over 0.3 V to VDD - 0.3 V, both on | 1.70% | 1.33% | -0.60% | at most 2% | schematic, `runs/pfdcp-block-*.txt` |
+| Pump settings 0 to 3, up current at the nominal lock voltage | 201 to 239 µA | 164 to 194 µA | 247 to 294 µA | settings 1.19:1 apart | schematic, `runs/pump-settings.txt` |
+| Replica servo settled after en | 201 ns | 248 ns | 154 ns | at most 250 ns | schematic, `runs/pfdcp-block-*.txt` |
 | Lock window threshold | 0.55 ns | 0.90 ns | 0.35 ns | flags 1.5 ns, ignores 200 ps | schematic, `runs/lockwin-*.txt` |
 | First divider cell, highest input | | 3.6 GHz in both moduli | | at least 3.6 GHz at ss | schematic, `runs/divider-ss.txt` |
 
@@ -70,11 +71,11 @@ The loop bench finds its band as the control logic does, by four binary decision
 
 The open rows and items, each with its best figure, are in `signoff/pending`. The oscillator's gain falls near the top of the pump window (125.6 MHz/V at 1.486 V at tt, 113.2 MHz/V at 1.387 V at ff, against about 250 MHz/V at mid-rail), and the lock points, the lowest and highest band that reach each N anywhere in the window, lie there. The bandwidth row therefore rests on the pump's settings, which are drawn 1.19:1 apart (7.72, 8.22, 8.72 and 9.22 units of 25 µA) instead of 1.5:1, so that the gain's spread of about 2.2:1 over the lock points fits the 3:1 of the row; the margins are narrow at the ends (setting 0 at ff near the 1.0 MHz floor, setting 3 at ss near 3.0 MHz). The first filters tried for the wider settings are in `runs/model-attempts.txt`, and the settings' currents in `runs/pump-settings.txt`.
 
-The three planted faults of `signoff/melclk.toml` are the bank's MSB units drawn too large (aimed at band_overlap), the filter's R1 drawn at half its length (aimed at phase_margin in the `model` bench) and lock detection that ignores phase_wide (aimed at logic_bench). The bank fault draws the MSB units at 5.3 µm instead of 4.45 µm, so bit 3 switches about 1.4 times its weight, and cuts band_overlap to 0.170, 0.167 and 0.194 at tt, ss and ff; at ss band 0 then starts only after 878 ns (`runs/osc-fault-*.txt`). The filter fault moves phase_margin to 40.6° and bandwidth to 0.62 MHz at tt (`build/signoff-model-fault-tt3`). The logic fault gives failures = 4.
+The three planted faults of `signoff/melclk.toml` are the bank's MSB units drawn too large (aimed at band_overlap), the filter's R1 drawn at half its length (aimed at phase_margin in the `model` bench) and lock detection that ignores phase_wide (aimed at logic_bench). In the clean-clone run the bank fault cut band_overlap to 0.170, 0.167 and 0.194 at tt, ss and ff, the filter fault moved phase_margin to 44.7°, 53.5° and 37.9°, and the logic fault gave failures = 4; the faults check caught all three in 1061 s.
 
 `make crossings` runs each block's shortest bench once at the crossings that the specification's ranges allow (`runs/crossings-summary.txt`): ss at -40 °C and 1.89 V, ff at 125 °C and 1.71 V, ss with res and cap low, ff with res and cap high. Bias, buffer, divider, pump, lock window, filter and detector pass at all four. The pump's match at ff, 125 °C and 1.71 V (2.95% at vcp 0.3 V) was mended by cutting the source units to 77.5% of a unit, the buffer's duty there (0.555) by a wider output pull-down, and the divider bench's stop at ss with res and cap low was the bench misreading a start-up edge. The misses left are the oscillator's fine range (4.49 and 4.27 band steps) and gain spread (2.50:1 and 4.00:1) at the two cold crossings with the resistors high. `make drift` (design review case DR-6) locks N = 24 in band 2 at ff, 1.71 V and -40 °C, and lock holds while the die warms to 125 °C, with vctrl inside 0.892 to 0.989 V (`runs/model-drift.txt`, on the cells of the release before this one).
 
-`.ci/run` in a clean clone of this release with an empty HOME took 78 minutes of wall time and 247 CPU minutes (user 14582 s, system 238 s) on 8 cores, and ended with SIGNOFF OPEN: the spec check passed 16 of 22 items in 3505 s, every miss on the pending list, and the faults check caught all three faults in 1124 s. The CPU time is over the 180 minutes that a 2-core machine allows within CI's two hours. CPU minutes a corner in that run: `loop` 48.7 at tt (the whole transistor loop, which sets the wall time) and 21.5 and 26.2 at ss and ff (two-run form), `model` 7.9, 9.2 and 10.8, `ripple` 6.6, 6.3 and 6.4, `osc` about 5, and `pfdcp` 52 to 90 s a mismatch sample (30 samples). The faults rerun `osc` and `model` at every corner (8.5 to 9.3 CPU minutes a `model` run).
+`.ci/run` in a clean clone of commit 6d760de with an empty HOME took 79 minutes of wall time and 253 CPU minutes (user 14912 s, system 263 s) on 8 cores, and ended with SIGNOFF FAIL and exit status 2: the spec check passed 17 of 22 items in 3614 s, with the flow rows open on the pending list and an error on ref_spur and static_phase_error, because sample 7 of the `pfdcp` bench at ff stopped unlocked; the faults check caught all three faults. That sample's loop deck failed its operating point with KLU and ngspice went on from vctrl at 0.31 V. The bench now solves that deck again with the sparse solver when source stepping fails, and stops when both fail; all ten ff samples were run again through `signoff sim` after the change, and all ten met, with ref_spur at most -82.4 dBc and static_phase_error at most 7.4 ps (`runs/pfdcp-row-ff.txt`). The CPU time is over the 180 minutes that a 2-core machine allows within CI's two hours. CPU minutes a corner in that run: `loop` 44.5 at tt (the whole transistor loop, which sets the wall time; 31.8 when run alone) and 14.9 and 17.3 at ss and ff (two-run form), `model` 8.6, 9.4 and 10.9, `ripple` 8.6, 8.5 and 8.4, `osc` about 6, and `pfdcp` about 90 s a mismatch sample under load (45 minutes for 30 samples). The faults rerun `osc` and `model` at every corner (8.0 to 9.4 CPU minutes a `model` run). For the first 20 minutes of the run four block benches of this round ran beside it on the same machine.
 
 ![Phase error of the transistor loop and the behavioural model around the 0.5 ns step](doc/plots/lock.png)
 
