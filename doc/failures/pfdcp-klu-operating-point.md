@@ -10,4 +10,4 @@ The loop deck's operating point failed. With `.option klu`, dynamic gmin steppin
 
 ## Fix
 
-The row bench solves the loop deck's operating point with KLU, as before, and runs the deck again with the sparse solver when the log shows that source stepping failed; when both fail it stops with its own message instead of measuring a run that did not start from its preset. Running without KLU alone was tried first: sample 7 at ff then started from the preset, but sample 1, which KLU solves, failed its operating point instead (`build/signoff-lead-pfdcp-ff`). The ff row bench was run again on all ten samples with the fallback: sample 7 fell back to the sparse solver, and all ten met, with ref_spur at most -82.4 dBc and static_phase_error at most 7.4 ps (`runs/pfdcp-row-ff.txt`). The other benches keep KLU; their logs were not searched for failed operating points in this round.
+The row bench solves the loop deck's operating point with KLU, as before, and runs the deck again with the sparse solver when the log shows that source stepping failed; when both fail it stops with its own message instead of measuring a run that did not start from its preset. Running without KLU alone was tried first: sample 7 at ff then started from the preset, but sample 1, which KLU solves, failed its operating point instead (`build/signoff-lead-pfdcp-ff`). The ff row bench was run again on all ten samples with the fallback: sample 7 fell back to the sparse solver, and all ten met, with ref_spur at most -82.4 dBc and static_phase_error at most 7.4 ps (`runs/pfdcp-row-ff.txt`). The other benches keep KLU. Every ngspice log of the clean-clone run of 6d760de, faults included, was searched for "source stepping failed", and only this sample's loop deck had it.
