@@ -171,13 +171,11 @@ nstep fine vss tuning_step
         if commands:
             self.session.send(*commands)
         self.band, self.level = band, level
+
+        # A level change starts 1 ns from now, and a step of twice the large one takes half as long again
         if step > 2 * osc.LARGE_STEP:
             return 1.5 * osc.LARGE_SETTLE + 1e-9
-        if step > osc.LARGE_STEP:
-            return osc.LARGE_SETTLE + 1e-9
-        if step > 0:
-            return osc.LEVEL_SETTLE + 1e-9
-        return osc.MANY_BITS_SETTLE if flipped > 2 else osc.BAND_SETTLE
+        return osc.settle_time(step, flipped) + (1e-9 if step > 0 else 0.0)
 
     def read(self, band, level, settle=0.0):
         """Return the frequency at a band and vctrl level, read at the fine step after it has settled."""
@@ -822,12 +820,7 @@ class Stages:
     @staticmethod
     def used(process=None):
         """Return the CPU minutes of the ended runs, and of a running one if given."""
-        cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-        minutes = (cpu.ru_utime + cpu.ru_stime) / 60
-        if process is not None and process.poll() is None:
-            fields = Path(f"/proc/{process.pid}/stat").read_text().rsplit(")", 1)[1].split()
-            minutes += (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK") / 60
-        return minutes
+        return melbench.children_cpu(process) / 60
 
     def end(self, name, process=None):
         now = self.used(process)

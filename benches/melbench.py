@@ -249,6 +249,16 @@ class Session:
         self.log.close()
 
 
+def children_cpu(process=None):
+    """Return the CPU seconds of the ended child processes, and of a running one if given."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    seconds = usage.ru_utime + usage.ru_stime
+    if process is not None and process.poll() is None:
+        fields = Path(f"/proc/{process.pid}/stat").read_text().rsplit(")", 1)[1].split()
+        seconds += (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+    return seconds
+
+
 class CpuClock:
     """CPU time of a bench and of its finished child processes, printed stage by stage."""
 
@@ -259,8 +269,7 @@ class CpuClock:
     @staticmethod
     def now():
         own = resource.getrusage(resource.RUSAGE_SELF)
-        children = resource.getrusage(resource.RUSAGE_CHILDREN)
-        return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+        return own.ru_utime + own.ru_stime + children_cpu()
 
     def stage(self, name):
         """Print the CPU minutes since the last stage and start the next."""

@@ -63,6 +63,15 @@ def band_bits(band):
     return [(band >> bit) & 1 for bit in range(4)]
 
 
+def settle_time(step, flipped, after_start=False):
+    """Return the wait after a vctrl step of step volts and a band change of flipped bits."""
+    if step > LARGE_STEP or (flipped and after_start):
+        return LARGE_SETTLE
+    if step > 0:
+        return LEVEL_SETTLE
+    return MANY_BITS_SETTLE if flipped > 2 else BAND_SETTLE
+
+
 def segments(start, points, start_window):
     """Return (band, level, start, stop) segments: the start-up one, then one per point.
 
@@ -75,14 +84,7 @@ def segments(start, points, start_window):
     for band, level in points:
         step = abs(level - result[-1][1])
         flipped = bin(band ^ result[-1][0]).count("1")
-        if step > LARGE_STEP or (flipped and len(result) == 1):
-            settle = LARGE_SETTLE
-        elif step > 0:
-            settle = LEVEL_SETTLE
-        elif flipped > 2:
-            settle = MANY_BITS_SETTLE
-        else:
-            settle = BAND_SETTLE
+        settle = settle_time(step, flipped, after_start=len(result) == 1)
         result.append((band, level, time, time + settle + MEASURE))
         time += settle + MEASURE
     return result

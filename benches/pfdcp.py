@@ -2,7 +2,6 @@
 import argparse
 import math
 import os
-import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -647,7 +646,7 @@ def row_main():
 
     print(f"simulating the oscillator at band {ROW_BAND} about mid-rail", flush=True)
     freqs, gain, creep, control = row_osc(folder, vdd, STEP_LIMIT)
-    osc_cpu = children_cpu()
+    osc_cpu = melbench.children_cpu()
     print(f"osc_creep_mhz = {creep / 1e6:.3f}")
     print(f"osc_low_ghz = {freqs[0] / 1e9:.4f}")
     print(f"osc_high_ghz = {freqs[1] / 1e9:.4f}")
@@ -684,8 +683,8 @@ def row_main():
     print("spur from the reference tone behind the control input and the measured gain, narrowband FM")
     print(f"spur_dbc = {figures['spur']:.2f}")
     print(f"cpu_osc_s = {osc_cpu:.1f}")
-    print(f"cpu_loop_s = {children_cpu() - osc_cpu:.1f}")
-    print(f"cpu_s = {children_cpu():.1f}")
+    print(f"cpu_loop_s = {melbench.children_cpu() - osc_cpu:.1f}")
+    print(f"cpu_s = {melbench.children_cpu():.1f}")
     failures = []
     if abs(figures["drift"]) > ROW_DRIFT:
         failures.append(f"phase error still moves by {figures['drift'] * 1e12:.2f} ps across the window")
@@ -695,12 +694,6 @@ def row_main():
 
 
 # runs
-
-def children_cpu():
-    """Return the CPU seconds of the simulations run so far."""
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
 
 def run_deck(job):
     name, text = job

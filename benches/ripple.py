@@ -113,26 +113,30 @@ def tone_pp(time, value, frequency, start, stop):
     return tone_fit(time, value, frequency, start, stop)[0]
 
 
-def expected_band(first, second, target=TARGET):
-    """Return the band nearest the target on the line through two checked (band, frequency) pairs.
+def per_code(first, second):
+    """Return the change of 1/f^2 a band code on the line through two checked (band, frequency) pairs.
 
     The switched bank capacitance grows by one unit a code step down, so 1/f^2 is linear in the code.
     """
     (band_a, frequency_a), (band_b, frequency_b) = first, second
     if band_a == band_b or not np.all(np.isfinite([frequency_a, frequency_b])):
         raise MeasureError("need two distinct bands with finite frequencies")
-    per_code = (frequency_b ** -2 - frequency_a ** -2) / (band_b - band_a)
-    if per_code >= 0:
+    slope = (frequency_b ** -2 - frequency_a ** -2) / (band_b - band_a)
+    if slope >= 0:
         raise MeasureError(f"band {max(band_a, band_b)} is not above band {min(band_a, band_b)} in frequency")
-    code = band_a + (target ** -2 - frequency_a ** -2) / per_code
+    return slope
+
+
+def expected_band(first, second, target=TARGET):
+    """Return the band nearest the target on the line through two checked (band, frequency) pairs."""
+    band_a, frequency_a = first
+    code = band_a + (target ** -2 - frequency_a ** -2) / per_code(first, second)
     return int(np.clip(round(code), 0, osc.BANDS - 1))
 
 
 def band_step(first, second, target=TARGET):
     """Return the frequency step of one band at the target on the line through two checked pairs."""
-    (band_a, frequency_a), (band_b, frequency_b) = first, second
-    per_code = (frequency_b ** -2 - frequency_a ** -2) / (band_b - band_a)
-    return float(-0.5 * per_code * target ** 3)
+    return float(-0.5 * per_code(first, second) * target ** 3)
 
 
 def straddles(bands, middle, target=TARGET):
