@@ -51,7 +51,7 @@ Block figures from the same runs and from the block benches:
 | Fine range | 5.49 band steps | 5.21 | 5.83 | at least 4.5 | schematic, `runs/osc-*.txt` |
 | Reach below and above mid-rail | 3.05, 2.42 steps | 2.89, 2.31 | 3.24, 2.58 | | schematic, `runs/osc-*.txt` |
 | Gain at mid-rail, and its spread over five levels in the middle 75% of the window | 249.6 MHz/V, 1.34:1 | 292.2, 1.41:1 | 231.6, 1.50:1 | within 1.5:1 | schematic, `runs/osc-*.txt` |
-| Control input of the oscillator seen from vctrl, at the nominal lock point | 1.12 pF behind 8.3 ns | 1.26 pF, 10.8 ns | 1.02 pF, 6.5 ns | | schematic, `runs/model-*.txt` |
+| Control input of the oscillator seen from vctrl, at the nominal lock point | 1.13 pF behind 8.3 ns | 1.27 pF, 10.7 ns | 1.00 pF, 6.6 ns | | schematic, `model` bench of the clean-clone run, `runs/model-*.txt` |
 | Supply pushing at mid-rail (core, bank, bias) | +19 MHz/V | -6 MHz/V | +19 MHz/V | 25 MHz/V | schematic, `runs/pushing-attempts.txt` |
 | Start-up of band 0 and band 15 | 141, 93 ns | 232, 105 ns | 104, 78 ns | at most 0.3 µs at ss | schematic, `runs/osc-*.txt` |
 | Smallest swing, core and bias power | 0.528 V, 7.26 mW | 0.359 V, 7.39 mW | 0.617 V, 7.33 mW | | schematic, `runs/osc-*.txt` |
