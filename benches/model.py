@@ -298,19 +298,27 @@ def cold_starts(folder, corner, map_mid, fref_band, tuning, middle, low, high, c
     ok = True
     for n in TARGETS:
         count = PHASES if (corner["name"], n) in WORST_CASES else 1
-        for index in range(count):
-            delay = 2e-9 + index / count / FREF
+        sequences, phases = set(), []
+        for index, start_phase in enumerate(model_loop.start_phases(count)):
             params = dict(fref=FREF, n=n, bands=tuple(map_mid), fref_band=fref_band, v0=middle, tuning=tuning,
                           vmin=low, vmax=high, icp_up=currents[0], icp_dn=currents[1], vdd=corner["vdd"],
-                          reference_delay=delay, max_step=1e-9, hold_after_lock=COLD_HOLD, **elements,
+                          start_phase=start_phase, max_step=1e-9, hold_after_lock=COLD_HOLD, **elements,
                           **control_params(control))
-            name = f"N = {n}, reference phase {index}/{count}"
+            name = f"N = {n}, oscillator phase {index}/{count}"
             try:
                 run = model_loop.run_cold_start(params, folder / f"cold{n}_{index}")
             except (melbench.BenchError, measure.MeasureError) as error:
                 print(f"model: cold start {name} failed: {error}", flush=True)
                 ok = False
                 continue
+            search = run.search
+            sequences.add(search.counts)
+            phases.append(search.phase)
+            print(f"model: cold start {name}: fb_div2 at {search.phase:.1f} deg of its period at the reference "
+                  f"edge that opens the first count window ({(search.opening - run.started) * 1e6:.3f} us after "
+                  f"the enable write); counts " + ", ".join(f"{value} on band {band}" for value, band
+                                                            in zip(search.counts, search.bands))
+                  + f" (target {model_loop.SEARCH_TARGET})", flush=True)
             if run.lock is None:
                 print(f"model: cold start {name}: no lock within {model_loop.COLD_DEFAULTS['stop'] * 1e6:.0f} us",
                       flush=True)
@@ -326,6 +334,16 @@ def cold_starts(folder, corner, map_mid, fref_band, tuning, middle, low, high, c
                 ok = False
             if not run.lock_held:
                 print(f"model: cold start {name}: lock fell again after it was declared", flush=True)
+                ok = False
+
+        # Check that the starting phases cover the fb_div2 period
+        if count > 1 and phases:
+            ordered = np.sort(phases)
+            gap = float(np.max(np.diff(np.append(ordered, ordered[0] + 360))))
+            print(f"model: N = {n}: {len(phases)} starts at fb_div2 phases {ordered[0]:.1f} to {ordered[-1]:.1f} "
+                  f"deg, widest gap {gap:.1f} deg, {len(sequences)} different count sequences", flush=True)
+            if gap > 90:
+                print(f"model: N = {n}: the starting phases leave {gap:.1f} deg of fb_div2 uncovered", flush=True)
                 ok = False
     return ok
 

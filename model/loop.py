@@ -333,6 +333,7 @@ COLD_DEFAULTS = dict(
     park_resistance=2.2e3,
     vdd=1.8,
     reference_delay=2e-9,
+    start_phase=0.0,
     reset_release=50e-9,
     pclk_period=20e-9,
     stop=21e-6,
@@ -347,6 +348,23 @@ COLD_DEFAULTS = dict(
     control_leak=0.0,
 )
 
+# Divider phase of the oscillator model before it starts, in periods of div
+DIVIDER_PHASE = 0.75
+
+# Band search of the logic: a window's edges pass the two-flop synchroniser and the edges register,
+# so each window counts the edges that clk_ctrl sampled from 131 to 3 cycles before its decision
+SEARCH_WINDOWS = 5
+SEARCH_TARGET = 256
+WINDOW_CYCLES = 128
+SYNC_CYCLES = 3
+
+
+class SearchReading(NamedTuple):
+    opening: float
+    phase: float
+    counts: tuple
+    bands: tuple
+
 
 class ColdStart(NamedTuple):
     started: float
@@ -358,6 +376,7 @@ class ColdStart(NamedTuple):
     errors: np.ndarray
     seconds: float
     vctrl_after_lock: tuple
+    search: SearchReading
 
 
 def build_cosim(rebuild=False):
@@ -400,7 +419,20 @@ def cold_settings(params=None):
     values["tuning"] = tuning + (0.0,) * (3 - len(tuning))
     if values["n"] not in (24, 25):
         raise ValueError("the logic accepts N = 24 or 25 only")
+    if not 0 <= values["start_phase"] < 1:
+        raise ValueError("start_phase is a fraction of a fb_div2 period, from 0 up to 1")
+    values["phase0"] = DIVIDER_PHASE + 2 * values["start_phase"]
     return values
+
+
+def start_phases(count):
+    """Return count starting phases of the oscillator in fb_div2 periods, spread over one period.
+
+    The search counts both edges of fb_div2, so a start half a period away rounds every count the
+    same way. Every second phase is therefore moved by half a period, which leaves the phases
+    spread over the whole period and distinct within each half.
+    """
+    return [(index / count + index % 2) / 2 for index in range(count)]
 
 
 def cold_deck(values, library):
@@ -464,7 +496,7 @@ def cold_deck(values, library):
         f".model oscillator vco_bands {bands}",
         f"+ fref_band={values['fref_band']:.6e} v0={values['v0']:.6f} k1={k1:.6e} k2={k2:.6e} k3={k3:.6e}",
         f"+ vmin={values['vmin']:.6f} vmax={values['vmax']:.6f} start_delay={values['start_delay']:.6e}"
-        f" vth={vdd / 2} n={int(values['n'])} vhigh={vdd} sharpness=1",
+        f" vth={vdd / 2} n={int(values['n'])} phase0={values['phase0']:.9f} vhigh={vdd} sharpness=1",
     ]
 
     # Stop once lock has been held for hold_after_lock, if it is set, else at stop
@@ -513,6 +545,76 @@ def settle_time(ref_edges, errors, tolerance, minimum=20):
     return float(ref_edges[first])
 
 
+def search_reading(sim_time, divided, codes, ref_edges):
+    """Return the first count window's opening, the fb_div2 phase there and every window's count.
+
+    divided is the oscillator phase in div periods, so fb_div2 rises at its even whole numbers and
+    falls at its odd ones, and the search counts both. codes is the band code of each time point.
+    The phase is in degrees of fb_div2 from its rising edge, at the clk_ctrl edge that opens the
+    window. The counts are checked against the band that the logic chose after each window.
+    """
+    sim_time, divided = measure.waveform(sim_time, divided, "divided phase")
+    codes = measure.series(codes, "band codes", sim_time.size)
+    if codes.size != sim_time.size or np.any((codes < 0) | (codes > 15) | (codes != np.round(codes))):
+        raise measure.MeasureError("band codes must be whole numbers 0 to 15, one per time point")
+    clock = measure.edge_times(ref_edges, "reference edges")[0::2]
+    if clock.size < 2:
+        raise measure.MeasureError("too few reference edges to time the search")
+    period = float(np.median(np.diff(clock)))
+
+    # Put each band change on the clk_ctrl edge that made it
+    changes = np.nonzero(np.diff(codes))[0] + 1
+    decisions, bands = [], []
+    for index in changes:
+        edge = clock[max(np.searchsorted(clock, sim_time[index]) - 1, 0)]
+        if not 0 <= sim_time[index] - edge < 0.1 * period:
+            raise measure.MeasureError(f"band change at {sim_time[index] * 1e9:.3f} ns is not on a clk_ctrl edge")
+        if decisions and edge == decisions[-1]:
+            bands[-1] = int(codes[index])
+        else:
+            decisions.append(float(edge))
+            bands.append(int(codes[index]))
+    if len(decisions) < SEARCH_WINDOWS or bands[0] != 8:
+        raise measure.MeasureError(f"the search made {len(decisions)} band changes, from band "
+                                   f"{bands[0] if bands else 'none'}; it needs {SEARCH_WINDOWS} from band 8")
+
+    # Take the windows between the start and each decision, the last of which may keep the band
+    spacing = decisions[1] - decisions[0]
+    schedule = decisions[0] + spacing * np.arange(SEARCH_WINDOWS + 1)
+    if spacing < (WINDOW_CYCLES + SYNC_CYCLES) * period or \
+            np.any(np.abs(np.array(decisions[:SEARCH_WINDOWS]) - schedule[:SEARCH_WINDOWS]) > 0.1 * period):
+        raise measure.MeasureError("the search windows do not follow one another at equal spacing")
+    if sim_time[-1] < schedule[-1] + 0.5 * period:
+        raise measure.MeasureError("the run ends before the last search window")
+    bands = bands[:SEARCH_WINDOWS] + [int(codes[np.searchsorted(sim_time, schedule[-1] + 0.5 * period)])]
+
+    # Count both edges of fb_div2 in each window
+    # The bridges see an edge only at the first time point after it, and fb_div2 passes one gate
+    # fewer than clk_ctrl, so an edge seen at the same point as the clk_ctrl edge is sampled by it.
+    closes = schedule[1:] - SYNC_CYCLES * period
+    opens = closes - WINDOW_CYCLES * period
+    if opens[0] < sim_time[0]:
+        raise measure.MeasureError("the first count window opens before the record")
+    seen = np.searchsorted(sim_time, np.concatenate((opens, closes)))
+    turns = np.floor(divided[seen])
+    counts = tuple(int(count) for count in turns[SEARCH_WINDOWS:] - turns[:SEARCH_WINDOWS])
+    phase = float(np.mod(np.interp(opens[0], sim_time, divided), 2) * 180)
+
+    # Check each count against the logic's choice
+    errors = [count - SEARCH_TARGET for count in counts]
+    for window, bit in enumerate((3, 2, 1)):
+        if bool(bands[window + 1] >> bit & 1) != (counts[window] < SEARCH_TARGET):
+            raise measure.MeasureError(f"window {window + 1} counts {counts[window]} on band {bands[window]}, "
+                                       f"but the logic chose band {bands[window + 1]}")
+    trial = bands[3]
+    neighbour = trial + 1 if counts[3] < SEARCH_TARGET and trial != 15 else trial - 1
+    kept = bands[4] if abs(errors[4]) < abs(errors[3]) else trial
+    if bands[4] != neighbour or bands[5] != kept:
+        raise measure.MeasureError(f"windows 4 and 5 count {counts[3]} on band {trial} and {counts[4]} on band "
+                                   f"{bands[4]}, but the logic chose bands {bands[4]} and {bands[5]}")
+    return SearchReading(float(opens[0]), phase, counts, tuple(bands[:SEARCH_WINDOWS]))
+
+
 def run_cold_start(params, folder):
     """Run a cold start with the logic and return when it started, locked and settled."""
     values = cold_settings(params)
@@ -551,11 +653,15 @@ def run_cold_start(params, folder):
         raise melbench.BenchError("the register writes never completed")
     lock = first_rise(sim_time, trace["lock"], level)
     ref_edges = measure.crossings(sim_time, trace["ref"], level)
-    fb_edges = whole_crossings(sim_time, trace["phase"] / values["n"] + 0.75)
+    divided = trace["phase"] / values["n"] + values["phase0"]
+    fb_edges = whole_crossings(sim_time, divided)
     errors = measure.phase_errors(ref_edges, fb_edges) if fb_edges.size > 1 else np.full(ref_edges.size, np.inf)
     settled = settle_time(ref_edges, errors, values["settle_tolerance"])
     band = final["b0"] + 2 * final["b1"] + 4 * final["b2"] + 8 * final["b3"]
     lock_held = lock is not None and bool(np.all(trace["lock"][sim_time > lock + 1e-9] > level))
     after = trace["vctrl"][sim_time > lock] if lock is not None else trace["vctrl"][-1:]
     vctrl_after_lock = (float(after.min()), float(after.max()), float(after[-1]))
-    return ColdStart(started, lock, settled, band, lock_held, ref_edges, errors, seconds, vctrl_after_lock)
+    codes = sum((trace[f"b{bit}"] > level).astype(int) << bit for bit in range(4))
+    search = search_reading(sim_time, divided, codes, ref_edges)
+    return ColdStart(started, lock, settled, band, lock_held, ref_edges, errors, seconds, vctrl_after_lock,
+                     search)

@@ -280,6 +280,9 @@ def test_cold_start_search_then_lock(tmp_path):
     assert 8 < lock < 20
     assert run.lock_held
     assert 1.95 < held < 2.05
+    print(f"search counts {run.search.counts} on bands {run.search.bands}, phase {run.search.phase:.1f} deg")
+    assert len(run.search.counts) == 5 and run.search.bands[0] == 8
+    assert run.search.bands[-1] in (run.band, run.band + 1, run.band - 1)
 
 
 def test_cold_deck_stops_only_when_asked():
@@ -309,6 +312,112 @@ def test_cold_settings_refuse_bad_maps():
         loop.cold_settings(dict(n=26))
     with pytest.raises(KeyError):
         loop.cold_settings(dict(band=3))
+
+
+def test_cold_settings_place_the_starting_phase():
+    assert loop.cold_settings()["phase0"] == pytest.approx(loop.DIVIDER_PHASE)
+    assert loop.cold_settings(dict(start_phase=0.3))["phase0"] == pytest.approx(loop.DIVIDER_PHASE + 0.6)
+    deck = loop.cold_deck(loop.cold_settings(dict(start_phase=0.3)), Path("cosim.so"))
+    assert f"phase0={loop.DIVIDER_PHASE + 0.6:.9f}" in deck
+    for wrong in (1.0, -0.1):
+        with pytest.raises(ValueError):
+            loop.cold_settings(dict(start_phase=wrong))
+
+
+def test_start_phases_cover_fb_div2_and_differ_in_each_half():
+    phases = np.array(loop.start_phases(8))
+    ordered = np.sort(phases)
+    gaps = np.diff(np.append(ordered, ordered[0] + 1))
+    print(f"phases {np.round(phases * 360, 1)} deg, widest gap {gaps.max() * 360:.1f} deg")
+    assert np.all((phases >= 0) & (phases < 1))
+    assert gaps.max() <= 0.25
+    assert np.allclose(np.sort(np.mod(2 * phases, 1)), np.arange(8) / 8)
+    assert loop.start_phases(1) == [0.0]
+
+
+# Search windows read from a cold start's record
+
+CLOCK = 16e-9
+
+
+def search_record(bands=(8, 12, 14, 13, 14, 13), opening_phase=100.0, spacing=133, late=0, tail=400e-9,
+                  counts=lambda band: 202 + 4 * band):
+    """Return a record whose fb_div2 gives counts(band) edges a window on each band.
+
+    The band changes land 50 ps after clk_ctrl edges 133 cycles apart, and the late-th change one cycle
+    later. fb_div2 stands at opening_phase degrees when the first window opens, two cycles after the start.
+    """
+    ref_edges = 2.05e-9 + 8e-9 * np.arange(2000)
+    decisions = ref_edges[160] + spacing * CLOCK * np.arange(len(bands))
+    if late:
+        decisions[late:] += CLOCK
+    sim_time = np.arange(0.0, decisions[-1] + tail, 0.1e-9)
+    codes = np.zeros(sim_time.size)
+    for decision, band in zip(decisions, bands):
+        codes[sim_time >= decision + 50e-12] = band
+
+    # Integrate the divided phase band by band from the first window's opening
+    rates = counts(codes) / (128 * CLOCK)
+    steps = np.diff(sim_time) * rates[:-1]
+    divided = np.concatenate(([0.0], np.cumsum(steps)))
+    opening = decisions[0] + 2 * CLOCK
+    divided += 10 + opening_phase / 180 - np.interp(opening, sim_time, divided)
+    return sim_time, divided, codes, ref_edges[ref_edges < sim_time[-1]]
+
+
+def test_search_reading_of_a_known_search():
+    reading = loop.search_reading(*search_record())
+    print(reading)
+    assert reading.phase == pytest.approx(100.0, abs=0.5)
+    assert reading.counts == (234, 250, 258, 254, 258)
+    assert reading.bands == (8, 12, 14, 13, 14)
+    assert reading.opening == pytest.approx(2.05e-9 + 8e-9 * 160 + 2 * CLOCK)
+
+    # The phase wraps over a whole fb_div2 period, not over half of it
+    assert loop.search_reading(*search_record(opening_phase=300.0)).phase == pytest.approx(300.0, abs=0.5)
+
+    # A last window that keeps its band still ends on schedule
+    kept = loop.search_reading(*search_record(bands=(8, 12, 14, 13, 14), tail=2.6e-6, counts=lambda band: 200 + 4 * band))
+    assert kept.counts == (232, 248, 256, 252, 256)
+
+
+def test_search_reading_counts_an_edge_seen_with_the_clock_edge():
+    # The reference crosses mid-rail 50 ps before the record's next time point
+    sim_time, divided, codes, ref_edges = search_record(counts=lambda band: 202 + 4 * band + 0.5 * (band == 8))
+    close = ref_edges[160] + 130 * CLOCK
+    for delay, expected in ((20e-12, 235), (70e-12, 234)):
+        moment = np.interp(close + delay, sim_time, divided)
+        shifted = divided + np.ceil(moment) - moment
+        assert loop.search_reading(sim_time, shifted, codes, ref_edges).counts[0] == expected
+
+
+def test_search_reading_refuses_garbled_or_missing_records():
+    sim_time, divided, codes, ref_edges = search_record()
+
+    # A logic choice that the counts do not give
+    for bands in ((8, 4, 6, 7, 8, 7), (8, 12, 14, 15, 14, 15), (8, 12, 14, 13, 14, 14)):
+        with pytest.raises(measure.MeasureError):
+            loop.search_reading(*search_record(bands=bands))
+
+    # Windows off their schedule, a change off a clk_ctrl edge, and a record cut short
+    with pytest.raises(measure.MeasureError):
+        loop.search_reading(*search_record(late=3))
+    with pytest.raises(measure.MeasureError):
+        loop.search_reading(sim_time, divided, codes, ref_edges[1:])
+    with pytest.raises(measure.MeasureError):
+        loop.search_reading(*search_record(tail=5e-9))
+
+    # No search, a missing or garbled trace
+    with pytest.raises(measure.MeasureError):
+        loop.search_reading(sim_time, divided, np.zeros(sim_time.size), ref_edges)
+    with pytest.raises(measure.MeasureError):
+        loop.search_reading(sim_time, divided, codes, None)
+    with pytest.raises(measure.MeasureError):
+        loop.search_reading(sim_time, divided, codes[:-5], ref_edges)
+    with pytest.raises(measure.MeasureError):
+        loop.search_reading(sim_time, np.where(sim_time > 3e-6, np.nan, divided), codes, ref_edges)
+    with pytest.raises(measure.MeasureError):
+        loop.search_reading(sim_time, divided, codes + 0.5, ref_edges)
 
 
 # Lock points of the model bench
