@@ -18,7 +18,7 @@ A first version of the reading counted an ff start's last window one edge short,
 
 ## Runs
 
-`runs/model-starts-ss.txt` and `runs/model-starts-ff.txt` hold the model bench at ss and ff of commit e901f95.
+`runs/model-starts-ss.txt` and `runs/model-starts-ff.txt` hold the model bench at ss and ff of commit e901f95, and `runs/model-starts-tt.txt` the same bench at tt, where each N has one start at the old phase and locks at the same times as before.
 
 | Corner, N | fb_div2 phases at the first window | Widest gap | Count sequences | Bands chosen | Lock times |
 | --- | --- | --- | --- | --- | --- |
