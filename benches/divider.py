@@ -111,6 +111,49 @@ def highest_passing(results):
     return best
 
 
+def sweep_first_cell(run_point, frequencies=SWEEP_GHZ, moduli=MODULI):
+    """Return {n: [(ghz, passed), ...]} of an upward sweep that stops each modulus at its first failure.
+
+    run_point(ghz, n, p0) returns None for a right division and the reason of a wrong one.
+    """
+    results = {n: [] for n, _, _ in moduli}
+    for ghz in sorted(frequencies):
+        for n, _, p0 in moduli:
+            if results[n] and not results[n][-1][1]:
+                continue
+            reason = run_point(ghz, n, p0)
+            results[n].append((ghz, reason is None))
+            if reason is not None:
+                print(f"first cell fails to divide by {n} at {ghz:g} GHz: {reason}", flush=True)
+        if all(points and not points[-1][1] for points in results.values()):
+            break
+    return results
+
+
+def sweep_figures(results):
+    """Return the figures of a first-cell sweep: each modulus's highest pass and first failure.
+
+    fmax_first_ghz, the highest frequency at which every modulus divides right, is given only
+    when every modulus passes the lowest point of the sweep.
+    """
+    if not results or not all(results.values()):
+        raise MeasureError("sweep has a modulus with no points")
+    figures = {}
+    for n, points in sorted(results.items()):
+        points = sorted(points)
+        failed = [ghz for ghz, passed in points if not passed]
+        if points[0][1]:
+            figures[f"fmax_n{n}_ghz"] = highest_passing(points)
+        else:
+            print(f"divide by {n} fails at the lowest sweep point, {points[0][0]:g} GHz", flush=True)
+        if failed:
+            figures[f"fail_n{n}_ghz"] = failed[0]
+    highest = [figures.get(f"fmax_n{n}_ghz") for n in results]
+    if None not in highest:
+        figures["fmax_first_ghz"] = min(highest)
+    return figures
+
+
 def random_state(seed, vdd):
     """Return .ic lines that put every dynamic divider node at a random rail."""
     generator = np.random.default_rng(seed)
@@ -234,22 +277,17 @@ def main():
         figures["buf_power_mw"] = mean_power(time, table["i_buf"], vdd, start, stop)
     figures["settle_periods_max"] = settle
 
-    # Sweep the first cell upward until one modulus fails
-    results = []
-    for ghz in SWEEP_GHZ:
-        sweep = [(f"b-div-{tag}-sweep-{ghz:g}-p{p0}", n, ghz * 1e9, p0, SEEDS[0]) for n, _, p0 in MODULI]
-        tables = [simulate(name, frequency, p0, seed, 7) for name, _, frequency, p0, seed in sweep]
-        passed = True
-        for (name, n, _, _, _), table in zip(sweep, tables):
-            try:
-                ratio_check(table, n, vdd)
-            except MeasureError as error:
-                print(f"{name}: {error}", flush=True)
-                passed = False
-        results.append((ghz, passed))
-        if not passed:
-            break
-    figures["fmax_first_ghz"] = highest_passing(results)
+    # Sweep the first cell upward in each modulus until it fails
+    def sweep_point(ghz, n, p0):
+        name = f"b-div-{tag}-sweep-{ghz:g}-p{p0}"
+        table = simulate(name, ghz * 1e9, p0, SEEDS[0], 7)
+        try:
+            ratio_check(table, n, vdd)
+        except MeasureError as error:
+            return f"{name}: {error}"
+        return None
+
+    figures.update(sweep_figures(sweep_first_cell(sweep_point)))
 
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["cpu_s"] = (after.ru_utime + after.ru_stime) - (usage.ru_utime + usage.ru_stime)

@@ -7,7 +7,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 from divider import (duty_cycle, highest_passing, period_ratios, settle_period, settled_counts,  # noqa: E402
-                     whole_periods)
+                     sweep_figures, sweep_first_cell, whole_periods)
 from measure import MeasureError  # noqa: E402
 
 
@@ -132,3 +132,68 @@ def test_highest_passing_fails_when_the_lowest_point_fails():
         highest_passing([(3.5, False), (4.0, True)])
     with pytest.raises(MeasureError):
         highest_passing([])
+
+
+# first-cell sweep
+
+def fake_cell(limits):
+    calls = []
+
+    def run_point(ghz, n, p0):
+        calls.append((ghz, n))
+        return None if ghz <= limits[n] else f"division by {n} not settled"
+    return run_point, calls
+
+
+def test_a_failure_at_the_first_sweep_point_is_a_figure():
+    print("divide by 25 failing at 3.6 GHz gives fail_n25_ghz = 3.6, and divide by 24 sweeps on to 4.0 GHz")
+    run_point, calls = fake_cell({24: 4.0, 25: 3.5})
+    results = sweep_first_cell(run_point)
+    figures = sweep_figures(results)
+    assert figures == {"fmax_n24_ghz": 4.0, "fail_n24_ghz": 4.25, "fail_n25_ghz": 3.6}
+    assert (3.6, 25) in calls and (3.8, 25) not in calls
+    assert calls[-1] == (4.25, 24)
+
+
+def test_sweep_figures_in_both_orders_of_the_moduli():
+    print("the lower highest pass sets fmax_first_ghz, whichever modulus fails first")
+    for limits in ({24: 4.5, 25: 4.25}, {24: 4.25, 25: 4.5}):
+        run_point, _ = fake_cell(limits)
+        figures = sweep_figures(sweep_first_cell(run_point))
+        assert figures["fmax_first_ghz"] == 4.25
+        assert figures["fmax_n24_ghz"] == limits[24] and figures["fmax_n25_ghz"] == limits[25]
+        low = min(limits, key=limits.get)
+        assert figures[f"fail_n{low}_ghz"] == 4.5
+
+
+def test_a_cell_that_passes_the_whole_sweep_has_no_failure_figure():
+    print("both moduli right up to 5 GHz give fmax 5 GHz and no fail figure")
+    run_point, calls = fake_cell({24: 9.0, 25: 9.0})
+    figures = sweep_figures(sweep_first_cell(run_point))
+    assert figures == {"fmax_n24_ghz": 5.0, "fmax_n25_ghz": 5.0, "fmax_first_ghz": 5.0}
+    assert len(calls) == 2 * 7
+
+
+def test_sweep_stops_when_both_moduli_fail():
+    print("both moduli failing at 3.6 GHz run no further point")
+    run_point, calls = fake_cell({24: 3.0, 25: 3.0})
+    figures = sweep_figures(sweep_first_cell(run_point))
+    assert figures == {"fail_n24_ghz": 3.6, "fail_n25_ghz": 3.6}
+    assert len(calls) == 2
+
+
+def test_sweep_figures_reject_an_empty_sweep():
+    print("a sweep with no points, or a modulus with none, must fail")
+    with pytest.raises(MeasureError):
+        sweep_figures({})
+    with pytest.raises(MeasureError):
+        sweep_figures({24: [(3.6, True)], 25: []})
+
+
+def test_a_simulation_error_in_the_sweep_is_not_a_failed_point():
+    print("an error raised by a sweep run stops the sweep instead of reading as a wrong division")
+
+    def broken(ghz, n, p0):
+        raise RuntimeError("ngspice failed")
+    with pytest.raises(RuntimeError):
+        sweep_first_cell(broken)
