@@ -1,5 +1,4 @@
 """Ripple bench: deterministic jitter at clk_out from supply ripple."""
-import resource
 import sys
 from pathlib import Path
 
@@ -30,12 +29,19 @@ DRIFT_LIMIT = 0.5e-3
 
 # The window opens a whole number of ripple periods after the start, because dj_pp over one period
 # moves by about 0.6 ps with the ripple's phase at the window: the straight-line fit takes up part of
-# the sine.
+# the sine. No reading is taken before it, so the run settles at the oscillator bench's coarse step.
+# Going back to POINTS_PER_CYCLE lifts the swing by 0.3% and pulls vctrl down by about 0.15 mV, which
+# recovers in about 5 ns, so the fine step starts FINE_LEAD before the window.
 START = 1 / RIPPLE_FREQUENCY
+FINE_LEAD = 10e-9
+TAIL = 1e-9
 
-# Band check: flat supply, the oscillator bench's step, frequency read after the kick has settled
-CHECK_SETTLE = 15e-9
-CHECK_STOP = 40e-9
+# Band check: flat supply, the oscillator bench's step, frequency read after the kick has settled.
+# The swing is full within 5 ns of the kick, and the frequency read over 6 to 11 ns lies 2 to 4 MHz
+# above a reading over 15 to 40 ns, against band steps of about 45 MHz.
+CHECK_SETTLE = 6e-9
+CHECK_STOP = 11e-9
+CHECK_POINTS = 50
 
 # A checked band this close to the target, in band steps, is the nearest without a check of its
 # neighbour, because the bank's steps differ from their mean by much less than a third
@@ -62,6 +68,22 @@ def dj_pp(edges, minimum_edges=MINIMUM_EDGES):
     if edges.size < minimum_edges:
         raise MeasureError(f"only {edges.size} edges, need {minimum_edges}")
     return float(np.ptp(tie(edges)))
+
+
+def tie_parts(edges, frequency, start, span):
+    """Return the peak-to-peak of the TIE's tone at frequency and the signed peak-to-peak of its bend.
+
+    The bend is the quadratic part of the TIE across the window, which a slow drift of the
+    oscillator's frequency leaves after the straight-line fit, counted as the 1/4 of its end value
+    that remains after that fit.
+    """
+    edges = edge_times(edges, "edges")
+    errors = tie(edges)
+    x = (edges - start) / span
+    phase = 2 * np.pi * frequency * edges
+    basis = np.column_stack([np.cos(phase), np.sin(phase), np.ones_like(x), x, x * x])
+    solution = np.linalg.lstsq(basis, errors, rcond=None)[0]
+    return float(2 * np.hypot(solution[0], solution[1])), float(solution[4] / 4)
 
 
 def window_edges(edges, start, span):
@@ -162,7 +184,18 @@ def band_frequency(folder, vdd, band):
     osc.check_log(folder, name)
     table = melbench.read_table(folder / f"{name}.txt", ["clk", "differential", "vdd", "vctrl"])
     keep = np.concatenate(([True], np.diff(table["time"]) > 0))
-    return mean_frequency(table["time"][keep], table["differential"][keep], 0.0, settle=CHECK_SETTLE)
+    frequency = mean_frequency(table["time"][keep], table["differential"][keep], 0.0, settle=CHECK_SETTLE)
+    return checked_points(frequency, osc.STEP)
+
+
+def checked_points(frequency, step, minimum=CHECK_POINTS):
+    """Return the frequency of a reading, failing when its step gives fewer than minimum points a cycle."""
+    if not np.isfinite(frequency) or frequency <= 0:
+        raise MeasureError(f"band reading gave no frequency ({frequency})")
+    if 1 / (frequency * step) < minimum:
+        raise MeasureError(f"{frequency / 1e9:.4f} GHz read at {1 / (frequency * step):.1f} points a cycle, "
+                           f"need {minimum}")
+    return frequency
 
 
 def nearest_band(checked, step=0.0, target=TARGET):
@@ -223,17 +256,36 @@ def operating_point(folder, vdd, band, name):
     return {"gp": figures["gp0"] + KICK, "gn": figures["gn0"] - KICK}
 
 
+def record_stop():
+    """Return the end of the ripple run: whole ripple periods from START, and TAIL."""
+    return START + PERIODS / RIPPLE_FREQUENCY + TAIL
+
+
+def step_limit(folder, step):
+    """Return the deck lines and the control line that hold COARSE_STEP until FINE_LEAD before START."""
+    fine_from = START - FINE_LEAD
+    lines = (f"Vfine fine 0 pwl(0 0 {fine_from:.9g} 0 {fine_from + 100e-12:.9g} 1)\n"
+             f"Nstep fine 0 ripple_step\n"
+             f".model ripple_step step_window coarse={osc.COARSE_STEP:g} fine={step:.4g}\n")
+    return lines, f"pre_osdi {osc.compile_step_limit(folder)}\n"
+
+
 def ripple_deck(folder, vdd, band, frequency, kick, ripple=RIPPLE_PP, step=None, stop=None,
                 output="ripple.txt", analysis="tran"):
-    """Return the open-loop deck: bias, oscillator, buffer and first divider cell on a rippled supply.
+    """Return the open-loop deck: bias, oscillator and buffer on a rippled supply, with the buffer's loads.
 
-    The deck starts enabled from its operating point, with the kick given as tank voltages. The step
-    defaults to POINTS_PER_CYCLE points a cycle of the frequency.
+    The deck starts enabled from its operating point, with the kick given as tank voltages. Without
+    a step, the run settles at the coarse step and records at POINTS_PER_CYCLE points a cycle of the
+    frequency from FINE_LEAD before START. A given step holds for the whole run.
     """
+    limit, library = "", ""
     if step is None:
         step = 1 / (POINTS_PER_CYCLE * frequency)
+        if analysis == "tran":
+            limit, library = step_limit(folder, step)
     if stop is None:
-        stop = START + PERIODS / RIPPLE_FREQUENCY + 2e-9
+        stop = record_stop()
+    largest = osc.COARSE_STEP if limit else step
     bits = osc.band_bits(band)
     sources = "".join(f"Rb{bit} b{bit} {'vdd' if value else '0'} 1k\n" for bit, value in enumerate(bits))
     middle = vdd / 2
@@ -241,8 +293,8 @@ def ripple_deck(folder, vdd, band, frequency, kick, ripple=RIPPLE_PP, step=None,
     if analysis == "op":
         analysis_lines = ".control\nset num_threads=1\nop\nlet gp0 = v(gp)\nlet gn0 = v(gn)\nprint gp0 gn0\n.endc"
     else:
-        analysis_lines = (f".tran {step:.4g} {stop:.6g} 0 {step:.4g}\n.control\nset num_threads=1\nset numdgt=15\nrun\n"
-                          f"wrdata {output} v(clk) v(gp,gn) v(vdd) v(vctrl)\n.endc")
+        analysis_lines = (f".tran {step:.4g} {stop:.6g} 0 {largest:.4g}\n.control\n{library}set num_threads=1\n"
+                          f"set numdgt=15\nrun\nwrdata {output} v(clk) v(gp,gn) v(vdd) v(vctrl)\n.endc")
     return melbench.preamble(folder, f"ripple bench, band {band}") + f"""
 * supply with 10 MHz ripple through a real source impedance
 Vsup vsup 0 sin({vdd:g} {ripple / 2:g} {RIPPLE_FREQUENCY:g} 0 0 0)
@@ -267,12 +319,14 @@ Xlpf vcp vctrl 0 vdd 0 lpf
 Xv gp gn vctrl b0 b1 b2 b3 itail vdd 0 vco
 Cseed gp 0 1f
 
-* buffer with its output load and the first divider cell
+* buffer, its loads as their input capacitance
+* clk: input of clkbuf_16 (7.4 fF in its Liberty) and 100 fF of wire. clkd: the 21 um of clock gates
+* of div23_tspc. Their transistors took 46% of each step, and clk and clkd are driven by separate
+* inverters of the buffer.
 Xbuf gp gn clk clkd vdd 0 cml2cmos
-Xout clk 0 0 vddl vddl clk_out sky130_fd_sc_hd__clkbuf_16
-Cout clk 0 100f
-Xdiv clkd 0 0 div_out div_mod vdd 0 div23_tspc
-
+Cout clk 0 107f
+Cdiv clkd 0 40f
+{limit}
 {start_state}
 .save v(clk) v(gp) v(gn) v(vdd) v(vctrl)
 * bypass stays off: with it the held vctrl drifted by about 2 mV every 100 ns at tt
@@ -282,8 +336,69 @@ Xdiv clkd 0 0 div_out div_mod vdd 0 div23_tspc
 """
 
 
+def read_record(path):
+    """Return the ripple run's table with the repeated time points dropped."""
+    table = melbench.read_table(path, ["clk", "differential", "vdd", "vctrl"])
+    keep = np.concatenate(([True], np.diff(table["time"]) > 0))
+    return {key: values[keep] for key, values in table.items()}
+
+
+def fine_window(time, start, stop, step):
+    """Fail unless every time step inside start..stop is at most step, the record's resolution."""
+    time = np.asarray(time, dtype=float)
+    inside = time[(time >= start) & (time <= stop)]
+    if inside.size < 2 or inside[0] - start > step * 1.001 or stop - inside[-1] > step * 1.001:
+        raise MeasureError(f"record does not cover {start:g} to {stop:g} s")
+    largest = np.max(np.diff(inside))
+    if largest > step * 1.001:
+        raise MeasureError(f"step of {largest * 1e12:.2f} ps in the window, limit {step * 1e12:.3f} ps")
+
+
+def measure_record(table, vdd, step):
+    """Return the figures of a ripple run over whole ripple periods from START."""
+    time = table["time"]
+    span = PERIODS / RIPPLE_FREQUENCY
+    fine_window(time, START, START + span, step)
+
+    # Measure over whole ripple periods after start-up
+    early, late = settled_swing(time, table["differential"], START, START + span)
+    print(f"differential swing {early:.3f} V at the start of the window, {late:.3f} V at its end", flush=True)
+    ripple_pp = tone_pp(time, table["vdd"], RIPPLE_FREQUENCY, START, START + span)
+    edges = window_edges(crossings(time, table["clk"], vdd / 2), START, span)
+    errors = tie(edges)
+    print(f"{edges.size} clk_out edges, TIE from {errors.min() * 1e12:+.2f} to {errors.max() * 1e12:+.2f} ps",
+          flush=True)
+
+    # Split the tank's share from the buffer's
+    tone, bend = tie_parts(edges, RIPPLE_FREQUENCY, START, span)
+    print(f"TIE tone {tone * 1e12:.2f} ps peak to peak, bend {bend * 1e12:+.2f} ps from a slow frequency drift",
+          flush=True)
+    tank = window_edges(crossings(time, table["differential"], 0.0, rising=False), START, span)
+    vctrl_pp, vctrl_drift = tone_fit(time, table["vctrl"], RIPPLE_FREQUENCY, START, START + span)
+    print(f"tank TIE {dj_pp(tank) * 1e12:.2f} ps peak to peak, vctrl ripple {vctrl_pp * 1e6:.1f} uV, "
+          f"drift {vctrl_drift * 1e6:+.1f} uV across the window", flush=True)
+
+    # Refuse a window on a filter that still settles
+    if abs(vctrl_drift) > DRIFT_LIMIT:
+        raise MeasureError(f"vctrl still moves by {vctrl_drift * 1e3:.2f} mV across the window "
+                           f"(limit {DRIFT_LIMIT * 1e3:g} mV)")
+
+    return dict(
+        f_run_ghz=(edges.size - 1) / (edges[-1] - edges[0]) / 1e9,
+        ripple_pp_mv=ripple_pp * 1e3,
+        swing_v=late,
+        vctrl_ripple_uv=vctrl_pp * 1e6,
+        vctrl_drift_uv=vctrl_drift * 1e6,
+        tank_dj_pp_ps=dj_pp(tank) * 1e12,
+        tie_tone_pp_ps=tone * 1e12,
+        tie_bend_ps=bend * 1e12,
+        dj_pp_ps=dj_pp(edges) * 1e12,
+    )
+
+
 def main():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    clock = melbench.CpuClock("ripple")
+    started = clock.last
     corner = melbench.corner()
     vdd = corner["vdd"]
     folder = melbench.work_dir(f"b-ripple-{corner['name']}")
@@ -295,52 +410,21 @@ def main():
     band_folder.mkdir(parents=True, exist_ok=True)
     band, frequency = choose_band(band_folder, vdd)
     print(f"lock band {band} at {frequency / 1e9:.4f} GHz", flush=True)
+    clock.stage("band search")
 
     # Run the rippled oscillator and buffer from the enabled operating point
     (folder / "ripple.txt").unlink(missing_ok=True)
     kick = operating_point(folder, vdd, band, "ripple")
-    print(f"running {PERIODS} ripple periods at {POINTS_PER_CYCLE} points a cycle", flush=True)
+    print(f"running {START * 1e9:g} ns at {osc.COARSE_STEP * 1e12:g} ps, then {PERIODS} ripple periods at "
+          f"{POINTS_PER_CYCLE} points a cycle", flush=True)
     melbench.run(ripple_deck(folder, vdd, band, frequency, kick), folder, "ripple", timeout=7200)
     osc.check_log(folder, "ripple")
-    table = melbench.read_table(folder / "ripple.txt", ["clk", "differential", "vdd", "vctrl"])
-    keep = np.concatenate(([True], np.diff(table["time"]) > 0))
-    table = {key: values[keep] for key, values in table.items()}
-    time = table["time"]
-
-    # Measure over whole ripple periods after start-up
-    span = PERIODS / RIPPLE_FREQUENCY
-    early, late = settled_swing(time, table["differential"], START, START + span)
-    print(f"differential swing {early:.3f} V at the start of the window, {late:.3f} V at its end", flush=True)
-    ripple_pp = tone_pp(time, table["vdd"], RIPPLE_FREQUENCY, START, START + span)
-    edges = window_edges(crossings(time, table["clk"], vdd / 2), START, span)
-    errors = tie(edges)
-    print(f"{edges.size} clk_out edges, TIE from {errors.min() * 1e12:+.2f} to {errors.max() * 1e12:+.2f} ps",
-          flush=True)
-
-    # Split the tank's share from the buffer's
-    tank = window_edges(crossings(time, table["differential"], 0.0, rising=False), START, span)
-    vctrl_pp, vctrl_drift = tone_fit(time, table["vctrl"], RIPPLE_FREQUENCY, START, START + span)
-    print(f"tank TIE {dj_pp(tank) * 1e12:.2f} ps peak to peak, vctrl ripple {vctrl_pp * 1e6:.1f} uV, "
-          f"drift {vctrl_drift * 1e6:+.1f} uV across the window", flush=True)
-
-    # Refuse a window on a filter that still settles
-    if abs(vctrl_drift) > DRIFT_LIMIT:
-        raise MeasureError(f"vctrl still moves by {vctrl_drift * 1e3:.2f} mV across the window "
-                           f"(limit {DRIFT_LIMIT * 1e3:g} mV)")
-
-    figures = dict(
-        band=band,
-        f_mid_ghz=frequency / 1e9,
-        f_run_ghz=(edges.size - 1) / (edges[-1] - edges[0]) / 1e9,
-        ripple_pp_mv=ripple_pp * 1e3,
-        swing_v=late,
-        vctrl_ripple_uv=vctrl_pp * 1e6,
-        vctrl_drift_uv=vctrl_drift * 1e6,
-        tank_dj_pp_ps=dj_pp(tank) * 1e12,
-        dj_pp_ps=dj_pp(edges) * 1e12,
-    )
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures["cpu_s"] = (after.ru_utime + after.ru_stime) - (usage.ru_utime + usage.ru_stime)
+    clock.stage("ripple run")
+    table = read_record(folder / "ripple.txt")
+    figures = dict(band=band, f_mid_ghz=frequency / 1e9)
+    figures.update(measure_record(table, vdd, 1 / (POINTS_PER_CYCLE * frequency)))
+    clock.stage("measurement")
+    figures["cpu_s"] = clock.last - started
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")
 

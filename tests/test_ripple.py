@@ -230,3 +230,124 @@ def test_choose_band_fails_on_a_garbled_check(monkeypatch):
     monkeypatch.setattr(ripple, "band_frequency", lambda folder, vdd, band: float("nan"))
     with pytest.raises(MeasureError):
         ripple.choose_band(".", 1.8)
+
+
+# record checks
+
+def synthetic_record(amplitude=2e-12, step=1.6e-12, drift=0.0, coarse_until=None):
+    stop = ripple.record_stop()
+    if coarse_until is None:
+        time = np.arange(0, stop, step)
+    else:
+        time = np.concatenate((np.arange(0, coarse_until, 20e-12), np.arange(coarse_until, stop, step)))
+    phase = 2 * np.pi * 3.12e9 * (time + amplitude * np.cos(2 * np.pi * 10e6 * time))
+    return dict(
+        time=time,
+        clk=0.9 + 0.9 * np.sin(phase),
+        differential=0.8 * np.sin(phase),
+        vdd=1.8 + 0.01 * np.sin(2 * np.pi * 10e6 * time),
+        vctrl=0.9 + 1e-3 * np.sin(2 * np.pi * 10e6 * time) + drift * (time - ripple.START) * 10e6,
+    )
+
+
+def test_record_of_known_phase_modulation():
+    print("2 ps of 10 MHz phase modulation on a record coarse until the lead reads 4 ps at clk and tank")
+    step = 1 / (200 * 3.12e9)
+    table = synthetic_record(step=step, coarse_until=ripple.START - ripple.FINE_LEAD)
+    figures = ripple.measure_record(table, 1.8, step)
+    assert figures["dj_pp_ps"] == pytest.approx(4.0, rel=0.03)
+    assert figures["tank_dj_pp_ps"] == pytest.approx(4.0, rel=0.03)
+    assert figures["ripple_pp_mv"] == pytest.approx(20.0, rel=0.02)
+    assert figures["vctrl_ripple_uv"] == pytest.approx(2000, rel=0.02)
+    assert figures["f_run_ghz"] == pytest.approx(3.12, rel=1e-3)
+    assert figures["tie_tone_pp_ps"] == pytest.approx(4.0, rel=0.03) and abs(figures["tie_bend_ps"]) < 0.05
+    larger = ripple.measure_record(synthetic_record(amplitude=3e-12, step=step), 1.8, step)
+    assert larger["dj_pp_ps"] > figures["dj_pp_ps"]
+
+
+def test_record_coarse_inside_the_window_fails():
+    print("a record still at the coarse step after the window opens must fail")
+    step = 1 / (200 * 3.12e9)
+    table = synthetic_record(step=step, coarse_until=ripple.START + 5e-9)
+    with pytest.raises(MeasureError):
+        ripple.measure_record(table, 1.8, step)
+
+
+def test_record_with_a_settling_filter_fails():
+    print("vctrl moving 1 mV across the window must fail, in either direction")
+    step = 1 / (200 * 3.12e9)
+    for drift in (1e-3, -1e-3):
+        with pytest.raises(MeasureError):
+            ripple.measure_record(synthetic_record(step=step, drift=drift), 1.8, step)
+
+
+def test_record_that_ends_early_fails():
+    print("a record that stops before the end of the window must fail")
+    step = 1 / (200 * 3.12e9)
+    table = synthetic_record(step=step)
+    short = {key: values[table["time"] < ripple.START + 50e-9] for key, values in table.items()}
+    with pytest.raises(MeasureError):
+        ripple.measure_record(short, 1.8, step)
+
+
+# ripple deck
+
+def test_deck_settles_coarse_and_records_fine(monkeypatch, tmp_path):
+    print("the ripple run holds the coarse step until the lead and 200 points a cycle after it")
+    monkeypatch.setattr(ripple.melbench, "preamble", lambda folder, title: f"* {title}\n")
+    monkeypatch.setattr(ripple.osc, "compile_step_limit", lambda folder: tmp_path / "step_window.osdi")
+    deck = ripple.ripple_deck(tmp_path, 1.8, 10, 3.125e9, {"gp": 1.2, "gn": 1.1})
+    fine_from = ripple.START - ripple.FINE_LEAD
+    assert f"pwl(0 0 {fine_from:.9g} 0" in deck
+    assert "fine=1.6e-12" in deck and f"coarse={ripple.osc.COARSE_STEP:g}" in deck
+    assert f".tran 1.6e-12 {ripple.record_stop():.6g} 0 {ripple.osc.COARSE_STEP:.4g}" in deck
+    assert deck.index("pre_osdi") < deck.index("\nrun\n")
+    assert ripple.record_stop() - ripple.START >= ripple.PERIODS / ripple.RIPPLE_FREQUENCY
+
+
+def test_band_check_deck_holds_one_step(monkeypatch, tmp_path):
+    print("a band check runs at the oscillator bench's step from the start, with no step limit")
+    monkeypatch.setattr(ripple.melbench, "preamble", lambda folder, title: f"* {title}\n")
+    deck = ripple.ripple_deck(tmp_path, 1.8, 8, ripple.TARGET, None, ripple=0.0, step=ripple.osc.STEP,
+                              stop=ripple.CHECK_STOP)
+    assert "Nstep" not in deck and "pre_osdi" not in deck
+    assert f".tran 5e-12 {ripple.CHECK_STOP:.6g} 0 5e-12" in deck
+
+
+def test_band_reading_needs_50_points_a_cycle():
+    print("3.9 GHz at a 5 ps step passes with 51 points, 4.1 GHz fails with 49, and no frequency fails")
+    assert ripple.checked_points(3.9e9, 5e-12) == 3.9e9
+    with pytest.raises(MeasureError):
+        ripple.checked_points(4.1e9, 5e-12)
+    with pytest.raises(MeasureError):
+        ripple.checked_points(float("nan"), 5e-12)
+
+
+# tie_parts
+
+def test_tie_parts_split_a_tone_from_a_bend():
+    print("3 ps of tone and a bend of +1 ps or -1 ps read back apart, over one ripple period")
+    index = np.arange(313)
+    ideal = 100e-9 + index * PERIOD
+    x = (ideal - 100e-9) / 100e-9
+    for sign in (1, -1):
+        edges = ideal + 1.5e-12 * np.cos(2 * np.pi * 10e6 * ideal + 0.7) + sign * 4e-12 * x * x
+        tone, bend = ripple.tie_parts(edges, 10e6, 100e-9, 100e-9)
+        assert tone == pytest.approx(3e-12, rel=0.02)
+        assert bend == pytest.approx(sign * 1e-12, rel=0.02)
+
+
+def test_tie_parts_of_a_pure_tone_has_no_bend():
+    print("a pure 10 MHz tone leaves no bend")
+    ideal = 100e-9 + np.arange(313) * PERIOD
+    tone, bend = ripple.tie_parts(ideal + 2e-12 * np.sin(2 * np.pi * 10e6 * ideal), 10e6, 100e-9, 100e-9)
+    assert tone == pytest.approx(4e-12, rel=0.02) and abs(bend) < 0.01e-12
+
+
+def test_tie_parts_fail_on_a_garbled_record():
+    print("unsorted edges or a missing edge must fail")
+    ideal = 100e-9 + np.arange(313) * PERIOD
+    with pytest.raises(MeasureError):
+        ripple.tie_parts(ideal[::-1], 10e6, 100e-9, 100e-9)
+    with pytest.raises(MeasureError):
+        ripple.tie_parts(np.delete(ideal, 100), 10e6, 100e-9, 100e-9)
