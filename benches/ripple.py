@@ -33,8 +33,8 @@ DRIFT_LIMIT = 0.5e-3
 # Going back to POINTS_PER_CYCLE lifts the swing by 0.3% and pulls vctrl down by about 0.15 mV, which
 # recovers in about 5 ns, so the fine step starts FINE_LEAD before the window.
 START = 1 / RIPPLE_FREQUENCY
-FINE_LEAD = 10e-9
-TAIL = 1e-9
+FINE_LEAD = 5e-9
+TAIL = 0.5e-9
 
 # Band check: flat supply, the oscillator bench's step, frequency read after the kick has settled.
 # The swing is full within 5 ns of the kick, and the frequency read over 6 to 11 ns lies 2 to 4 MHz
