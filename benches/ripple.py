@@ -74,8 +74,8 @@ def tie_parts(edges, frequency, start, span):
     """Return the peak-to-peak of the TIE's tone at frequency and the signed peak-to-peak of its bend.
 
     The bend is the quadratic part of the TIE across the window, which a slow drift of the
-    oscillator's frequency leaves after the straight-line fit, counted as the 1/4 of its end value
-    that remains after that fit.
+    oscillator's frequency leaves after the straight-line fit. It is given as a quarter of its value
+    at the end of the window, the peak-to-peak that remains after that fit.
     """
     edges = edge_times(edges, "edges")
     errors = tie(edges)
@@ -369,10 +369,12 @@ def measure_record(table, vdd, step):
     print(f"{edges.size} clk_out edges, TIE from {errors.min() * 1e12:+.2f} to {errors.max() * 1e12:+.2f} ps",
           flush=True)
 
-    # Split the tank's share from the buffer's
+    # Split the ripple's tone from the bend of a slow drift
     tone, bend = tie_parts(edges, RIPPLE_FREQUENCY, START, span)
     print(f"TIE tone {tone * 1e12:.2f} ps peak to peak, bend {bend * 1e12:+.2f} ps from a slow frequency drift",
           flush=True)
+
+    # Split the tank's share from the buffer's
     tank = window_edges(crossings(time, table["differential"], 0.0, rising=False), START, span)
     vctrl_pp, vctrl_drift = tone_fit(time, table["vctrl"], RIPPLE_FREQUENCY, START, START + span)
     print(f"tank TIE {dj_pp(tank) * 1e12:.2f} ps peak to peak, vctrl ripple {vctrl_pp * 1e6:.1f} uV, "
@@ -415,8 +417,8 @@ def main():
     # Run the rippled oscillator and buffer from the enabled operating point
     (folder / "ripple.txt").unlink(missing_ok=True)
     kick = operating_point(folder, vdd, band, "ripple")
-    print(f"running {START * 1e9:g} ns at {osc.COARSE_STEP * 1e12:g} ps, then {PERIODS} ripple periods at "
-          f"{POINTS_PER_CYCLE} points a cycle", flush=True)
+    print(f"running {(START - FINE_LEAD) * 1e9:g} ns at {osc.COARSE_STEP * 1e12:g} ps, then {PERIODS} ripple "
+          f"periods at {POINTS_PER_CYCLE} points a cycle from {FINE_LEAD * 1e9:g} ns before the window", flush=True)
     melbench.run(ripple_deck(folder, vdd, band, frequency, kick), folder, "ripple", timeout=7200)
     osc.check_log(folder, "ripple")
     clock.stage("ripple run")
