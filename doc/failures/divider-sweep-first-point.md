@@ -20,4 +20,4 @@ The sweep now runs each modulus upward on its own until that modulus fails, and 
 
 A modulus that fails at the lowest point gets no `fmax` figure and a printed line that says so, and `fmax_first_ghz` is then left out. An ngspice error in a sweep run still stops the bench, because it is not a measured division. The divider itself is unchanged. The sweep's frequencies (3.6 to 5.0 GHz) are also unchanged, so they still start above the 3.33 GHz where the cell fails at the cold crossing.
 
-The unit tests in `tests/test_divider.py` run the sweep on a stand-in cell: a first-point failure of divide by 25, the two moduli failing in both orders, a cell that passes the whole sweep, both moduli failing at once, an empty sweep and a simulation error. The run at tt after the change is `runs/divider-tt.txt`.
+The unit tests in `tests/test_divider.py` run the sweep on a stand-in cell: a first-point failure of divide by 25, the two moduli failing in both orders, a cell that passes the whole sweep, both moduli failing at once, an empty sweep and a simulation error. At tt after the change (`runs/divider-tt.txt`) divide by 25 fails at 4.5 GHz on counts of 26 and 27, and divide by 24 then runs on and passes the whole sweep: `fmax_n24_ghz` 5, `fmax_n25_ghz` 4.25, `fail_n25_ghz` 4.5 and `fmax_first_ghz` 4.25, as before the change. No run was made at ss or at the crossings.
