@@ -18,14 +18,18 @@ BOLTZMANN = 1.380649e-23
 CELSIUS = 273.15
 
 # Oscillator kicks and bias points
-KICKS = 20
+# Twelve kicks spaced by a golden-ratio fraction of a cycle spread over the whole cycle, enough for a
+# three-harmonic fit with five samples to spare.
+KICKS = 12
 KICK_CHARGE = 10e-15
 KICK_WIDTH = 4e-12
 KICK_SPACING_CYCLES = 8.618
-KICK_START = 400e-9
+KICK_START = 320e-9
 KICK_SETTLE = 1.0e-9
 COARSE_STEP = 20e-12
 POINTS_PER_CYCLE = 200
+# The kick step is set for a carrier this much above the expected one
+CARRIER_MARGIN = 1.03
 
 # Control input steps after the kicks: size, delay after the last kick and span either side. A second
 # step at a lower vctrl follows a move there and its settling; its DC current is read over CONTROL_QUIET.
@@ -322,9 +326,17 @@ def control_source(steps):
     return "pwl(" + " ".join(f"{time:.6e} {value:.5f}" for time, value in points) + ")"
 
 
-def isf_deck(folder, vdd, band, vctrl, times, low=None):
+def kick_step(carrier=None):
+    """Return the step over the kicks: POINTS_PER_CYCLE a cycle of the expected carrier with a margin."""
+    highest = NOMINAL_FREQUENCY * 1.15 if carrier is None else carrier * CARRIER_MARGIN
+    if not highest > 0:
+        raise JitterError("the expected carrier must be positive")
+    return 1 / (POINTS_PER_CYCLE * highest)
+
+
+def isf_deck(folder, vdd, band, vctrl, times, low=None, carrier=None):
     """Return the oscillator deck with its loads, the differential charge kicks and vctrl steps after them."""
-    fine = 1 / (POINTS_PER_CYCLE * NOMINAL_FREQUENCY * 1.15)
+    fine = kick_step(carrier)
     fine_to = times[-1] + 6e-9
     steps = control_steps(times, vctrl, low)
     stop = steps[-1][1] + CONTROL_SPAN
@@ -338,7 +350,8 @@ def isf_deck(folder, vdd, band, vctrl, times, low=None):
     deck += "nstep vss step_limit\n"
     deck += (f".model step_limit step_limit fine_from={times[0] - 4e-9:.6e} fine_to={fine_to:.6e}"
              f" coarse={COARSE_STEP:.3e} fine={fine:.3e}\n")
-    deck += f".option klu method=trap\n.tran {fine:.3e} {stop:.6e} 0 {COARSE_STEP:.3e}\n"
+    # Run 1 ps past the last span, because the stop time is printed to 0.1 ps and may round below it
+    deck += f".option klu method=trap\n.tran {fine:.3e} {stop + 1e-12:.6e} 0 {COARSE_STEP:.3e}\n"
     deck += ".control\n"
     deck += f"pre_osdi {loop.OSDI / 'step_limit.osdi'}\n"
     deck += "set numdgt=15\nset wr_singlescale\nsave v(gp) v(gn) v(vctrl) i(vinput)\nrun\n"
@@ -346,15 +359,16 @@ def isf_deck(folder, vdd, band, vctrl, times, low=None):
     return deck, stop
 
 
-def oscillator_isf(folder, vdd, band, vctrl, low=None):
+def oscillator_isf(folder, vdd, band, vctrl, low=None, carrier=None):
     """Run the kick transient and return the sensitivity fit, bias points, carrier, swing and control input.
 
-    The control input is read at vctrl and, if low is given, at that lower level as well.
+    The control input is read at vctrl and, if low is given, at that lower level as well. carrier, the
+    expected frequency, sets the step over the kicks.
     """
     folder = run_folder(folder)
     loop.compile_models()
     times = kick_times(KICK_START)
-    deck, _ = isf_deck(folder, vdd, band, vctrl, times, low)
+    deck, _ = isf_deck(folder, vdd, band, vctrl, times, low, carrier)
     melbench.run(deck, folder, "isf")
     return analyse_isf(Path(folder) / "isf.txt", times, control_steps(times, vctrl, low))
 
@@ -390,6 +404,13 @@ def analyse_isf(path, times, steps):
         raise JitterError("the oscillator does not oscillate before the kicks")
     if abs(np.ptp(differential[early]) / 2 / swing - 1) > 0.03:
         raise JitterError("the oscillator swing is still settling when the kicks begin")
+
+    # Fail where the kicks ran at fewer than POINTS_PER_CYCLE points a cycle
+    kicked = (time >= times[0]) & (time <= times[-1] + 3e-9)
+    period = 1 / measure.frequency(time[kicked], differential[kicked], 0.0)
+    largest = np.max(np.diff(time[kicked]))
+    if largest > period / POINTS_PER_CYCLE * 1.001:
+        raise JitterError(f"kick steps up to {largest * 1e12:.3f} ps, {period / largest:.0f} points a cycle")
 
     charges = KICK_CHARGE * np.where(np.arange(times.size) % 2 == 0, 1.0, -1.0)
     phases, sensitivity = isf_samples(time, differential, times, charges)

@@ -162,9 +162,9 @@ def test_oscillator_phase_noise_from_bias_points():
 
 # Impulse sensitivity
 
-def synthetic_kicks(sensitivity, frequency=3e9, charge=1e-14):
+def synthetic_kicks(sensitivity, frequency=3e9, charge=1e-14, count=12):
     """Return a sine whose phase jumps by sensitivity(phase) * charge at each kick."""
-    times = jitter.kick_times(20e-9, count=12, frequency=frequency)
+    times = jitter.kick_times(20e-9, count=count, frequency=frequency)
     charges = charge * np.where(np.arange(times.size) % 2 == 0, 1.0, -1.0)
     time = np.arange(0, times[-1] + 6e-9, 1 / (200 * frequency))
     phase = 2 * np.pi * frequency * time
@@ -190,6 +190,57 @@ def test_isf_samples_recover_a_known_sensitivity():
     coefficients = jitter.fourier_fit(phases, measured)
     assert coefficients[0] == pytest.approx(2e11, rel=0.02)
     assert coefficients[1] == pytest.approx(1e12, rel=0.01)
+
+
+def test_fewer_kicks_give_the_same_sensitivity_estimate():
+    # Three fitted harmonics and a small fifth that the fit cannot follow, as a real tank's edges give
+    def sensitivity(cycle):
+        angle = 2 * np.pi * cycle
+        return (2e11 + 1.5e12 * np.cos(angle) - 4e11 * np.sin(angle) + 2e11 * np.cos(2 * angle)
+                + 8e10 * np.sin(3 * angle) + 3e10 * np.cos(5 * angle))
+
+    estimates = {}
+    for count in (20, jitter.KICKS):
+        time, wave, times, charges = synthetic_kicks(sensitivity, frequency=3.125e9, count=count)
+        phases, measured = jitter.isf_samples(time, wave, times, charges)
+        coefficients = jitter.fourier_fit(phases, measured)
+        weights = jitter.fourier_value(coefficients, np.arange(jitter.BIAS_POINTS) / jitter.BIAS_POINTS)
+        estimates[count] = coefficients, weights
+    (full, full_weights), (short, short_weights) = estimates[20], estimates[jitter.KICKS]
+    truth = np.array([2e11, 1.5e12, -4e11, 2e11, 0.0, 0.0, 8e10])
+    rms = lambda c: np.sqrt(c[0] ** 2 + 0.5 * np.sum(c[1:] ** 2))  # noqa: E731
+    white = lambda w: np.mean(w ** 2)  # noqa: E731
+    print(f"{jitter.KICKS} kicks against 20: rms {rms(short):.4e} against {rms(full):.4e} rad/C, "
+          f"white weight ratio {white(short_weights) / white(full_weights):.4f}, "
+          f"worst coefficient difference {np.max(np.abs(short - full)) / 1e12 * 100:.2f}% of 1e12")
+    assert jitter.KICKS < 20
+    assert rms(short) == pytest.approx(rms(full), rel=0.01)
+    assert white(short_weights) == pytest.approx(white(full_weights), rel=0.02)
+    assert np.max(np.abs(short - full)) < 0.03e12
+    assert np.max(np.abs(short - truth)) < 0.05e12
+
+    # Doubling the sensitivity or swapping its sign shows in the estimate
+    time, wave, times, charges = synthetic_kicks(lambda cycle: -2 * sensitivity(cycle), frequency=3.125e9,
+                                                 count=jitter.KICKS)
+    phases, measured = jitter.isf_samples(time, wave, times, charges)
+    assert jitter.fourier_fit(phases, measured)[1] == pytest.approx(-2 * short[1], rel=0.02)
+
+
+def test_kick_step_holds_the_points_a_cycle():
+    assert 1 / (jitter.kick_step(3.125e9) * 3.125e9 * jitter.CARRIER_MARGIN) == pytest.approx(200)
+    assert jitter.kick_step() == pytest.approx(1 / (200 * 3.06e9 * 1.15))
+    with pytest.raises(jitter.JitterError):
+        jitter.kick_step(0.0)
+
+
+def test_analyse_isf_refuses_kicks_at_too_few_points(tmp_path):
+    times = jitter.kick_times(300e-9, count=jitter.KICKS)
+    time = np.arange(0, times[-1] + 400e-9, 2e-12)
+    wave = 0.4 * np.sin(2 * np.pi * 3.125e9 * time)
+    table = np.column_stack([time, wave / 2 + 0.9, -wave / 2 + 0.9, np.full(time.size, 0.9), np.zeros(time.size)])
+    np.savetxt(tmp_path / "isf.txt", table)
+    with pytest.raises(jitter.JitterError, match="points a cycle"):
+        jitter.analyse_isf(tmp_path / "isf.txt", times, jitter.control_steps(times, 0.9))
 
 
 def test_isf_samples_refuse_missing_kicks():
