@@ -23,13 +23,14 @@ CROSSINGS = {
 PASSIVE_CROSSINGS = ("ss_rc_low", "ff_rc_high")
 DETECTOR_PART = "pfd"
 
-# Run the oscillator last
+# Run the oscillator and the loop model last
 BLOCKS = {
     "bias": ["benches/bias.py"],
     "buffer": ["benches/buffer.py"],
     "divider": ["benches/divider.py"],
     "pfdcp": ["benches/pfdcp.py", "cp", "servo", "pfd", "win", "lpf"],
     "osc": ["benches/osc.py"],
+    "model": ["benches/model.py"],
 }
 
 

@@ -61,5 +61,6 @@ def test_detector_sweep_runs_only_at_the_supply_and_temperature_crossings():
     assert "pfd" not in crossings.bench_arguments("pfdcp", "ff_rc_high")
     assert "cp" in crossings.bench_arguments("pfdcp", "ss_rc_low")
     assert crossings.bench_arguments("osc", "ss_rc_low") == ["benches/osc.py"]
+    assert crossings.bench_arguments("model", "ff_rc_high") == ["benches/model.py"]
     with pytest.raises(melbench.BenchError):
         crossings.bench_arguments("pump", "ss_rc_low")
