@@ -32,7 +32,8 @@ PUMP_EDGE = 100e-12
 # Fine steps only around each pulse and the idle charge before it, coarse ones while the servo settles
 PUMP_FINE_STEP = 20e-12
 PUMP_COARSE_STEP = 100e-12
-PUMP_FINE_BEFORE = 22e-9
+PUMP_IDLE = (12e-9, 2e-9)
+PUMP_FINE_BEFORE = 14e-9
 PUMP_FINE_AFTER = 10e-9
 
 # Eight starting phases where the target sits nearest its end band (DR-4), one elsewhere
@@ -50,10 +51,14 @@ DRIFT_TEMPERATURES = (-40, 125)
 DRIFT_N = 24
 
 
+def pump_window(vdd):
+    """Return the bottom and top of the pump window."""
+    return 0.3, vdd - 0.3
+
+
 def window_levels(vdd):
     """Return the vctrl levels of the tuning curves: the pump window ends, mid-rail and between."""
-    low, high = 0.3, vdd - 0.3
-    return list(np.linspace(low, high, 5))
+    return list(np.linspace(*pump_window(vdd), 5))
 
 
 def fit_shape(levels, curve, middle):
@@ -84,13 +89,13 @@ def band_gain(fmid, shape, vctrl):
     return (fmid / reference) ** 3 * np.interp(vctrl, centres, slopes)
 
 
-def lock_points(map_mid, shape, low, high):
-    """Return, per N, the lowest and highest bands that reach the target inside the window.
+def lock_points(map_mid, shape, bottom, top):
+    """Return, per N, every band that reaches the target inside the window, at its own lock voltage.
 
-    Each entry is (N, band, vctrl, gain in Hz/V).
+    Each entry is (N, band, vctrl, gain in Hz/V), bands rising within each N.
     """
     points = []
-    grid = np.linspace(low, high, 241)
+    grid = np.linspace(bottom, top, 241)
     for n, target in TARGETS.items():
         reach = []
         for band, fmid in enumerate(map_mid):
@@ -100,8 +105,30 @@ def lock_points(map_mid, shape, low, high):
                 reach.append((n, band, vlock, float(band_gain(fmid, shape, vlock))))
         if not reach:
             raise measure.MeasureError(f"no band reaches {target / 1e9:.4f} GHz inside the pump window")
-        points += [reach[0]] if len(reach) == 1 else [reach[0], reach[-1]]
+        points += reach
     return points
+
+
+def second_control_level(points, nominal):
+    """Return the lowest lock point's vctrl where it lies more than CONTROL_SPREAD below nominal, else None."""
+    lowest = min(vlock for _, _, vlock, _ in points)
+    return lowest if lowest < nominal - CONTROL_SPREAD else None
+
+
+def worst_dynamics(results):
+    """Return the entries of the lowest and highest bandwidth and of the lowest phase margin.
+
+    Each entry is a dict with n, band, setting, gain, bandwidth and margin.
+    """
+    if not results:
+        raise measure.MeasureError("no lock point to judge")
+    for entry in results:
+        if not (np.isfinite(entry["bandwidth"]) and np.isfinite(entry["margin"])):
+            raise measure.MeasureError(f"N = {entry['n']}, band {entry['band']}, setting {entry['setting']}: "
+                                       "bandwidth or phase margin is not finite")
+    return dict(lowest_bandwidth=min(results, key=lambda entry: entry["bandwidth"]),
+                highest_bandwidth=max(results, key=lambda entry: entry["bandwidth"]),
+                lowest_margin=min(results, key=lambda entry: entry["margin"]))
 
 
 def pump_schedule():
@@ -181,7 +208,7 @@ def pump_currents(folder, vdd, vlock):
     model_loop.compile_models()
     deck += f".control\npre_osdi {model_loop.OSDI / 'step_window.osdi'}\nrun\n"
     for select, _, up, dn in schedule:
-        deck += f"meas tran qidle{select} integ i(vcp) from={up - 20e-9:.6e} to={up - 10e-9:.6e}\n"
+        deck += f"meas tran qidle{select} integ i(vcp) from={up - PUMP_IDLE[0]:.6e} to={up - PUMP_IDLE[1]:.6e}\n"
         deck += f"meas tran qup{select} integ i(vcp) from={up - 1e-9:.6e} to={up + 9e-9:.6e}\n"
         deck += f"meas tran qdn{select} integ i(vcp) from={dn - 1e-9:.6e} to={dn + 9e-9:.6e}\n"
         deck += (f"let iup{select} = (qup{select} - qidle{select}) / {PUMP_PULSE}\n"
@@ -407,13 +434,16 @@ def main():
     corner = melbench.corner()
     vdd = corner["vdd"]
     folder = melbench.work_dir("model")
-    middle, low, high = vdd / 2, 0.3, vdd - 0.3
+    middle = vdd / 2
+    window_bottom, window_top = pump_window(vdd)
     print(f"model: corner {corner['name']}, vdd {vdd} V, {corner['temp']} C", flush=True)
 
-    # Measure the band map at mid-rail and the curves of the bands nearest the targets
+    # Measure the band map at mid-rail
     map_mid = osc.tuning_map(folder / "map", vdd, list(range(16)), [middle], start_steps="coarse")[:, 0]
     print("model: band map at mid-rail (GHz): " + " ".join(f"{f / 1e9:.4f}" for f in map_mid), flush=True)
     clock.stage("band map")
+
+    # Measure the curves of the bands nearest the targets
     nearest = sorted({int(np.argmin(np.abs(map_mid - target))) for target in TARGETS.values()})
     levels = window_levels(vdd)
     curves = osc.tuning_map(folder / "curves", vdd, nearest, levels, start_steps="coarse")
@@ -433,13 +463,14 @@ def main():
         print(f"model: band {band} scaled from band {reference_band}, worst error "
               f"{np.max(np.abs(scaled - curve)) / 1e6:.1f} MHz", flush=True)
 
-    # Find the lock points at the ends of each target's bands
-    points = lock_points(map_mid, shape, low, high)
+    # Find the lock point of every band that reaches each target
+    points = lock_points(map_mid, shape, window_bottom, window_top)
     for n, band, vlock, gain in points:
         print(f"model: lock point N = {n}, band {band}, vctrl {vlock:.3f} V, gain {gain / 1e6:.1f} MHz/V",
               flush=True)
-    grid = np.linspace(low, high, 241)
+    grid = np.linspace(window_bottom, window_top, 241)
     nominal_vlock = float(np.interp(TARGETS[25], band_curve(map_mid[reference_band], shape, grid), grid))
+    carrier = float(band_curve(map_mid[reference_band], shape, nominal_vlock))
 
     # Measure the pump at every setting and the filter
     currents = pump_currents(folder / "pump", vdd, nominal_vlock)
@@ -454,9 +485,8 @@ def main():
     # Measure the impulse sensitivity and the control input at the N = 25 lock point of the search's band,
     # and the control input again at the lowest lock point, where it is slowest
     gain25 = float(band_gain(map_mid[reference_band], shape, nominal_vlock))
-    lowest = min(vlock for _, _, vlock, _ in points)
-    low = lowest if lowest < nominal_vlock - CONTROL_SPREAD else None
-    isf = jitter.oscillator_isf(folder / "isf", vdd, reference_band, nominal_vlock, low)
+    lowest_lock = second_control_level(points, nominal_vlock)
+    isf = jitter.oscillator_isf(folder / "isf", vdd, reference_band, nominal_vlock, lowest_lock, carrier)
     control = isf["control"]
     clock.stage("kick run")
     for reading in isf["controls"]:
@@ -467,13 +497,19 @@ def main():
         print(f"control_tau_ns = {reading['tau'] * 1e9:.3f}")
 
     # Bandwidth and phase margin at every lock point and setting
+    results = []
     for n, band, vlock, gain in points:
         for select in SETTINGS:
             bandwidth, margin = dynamics(n, gain, currents[select], elements, control_at(isf["controls"], vlock))
+            results.append(dict(n=n, band=band, setting=select, gain=gain, bandwidth=bandwidth, margin=margin))
             print(f"model: N = {n}, band {band}, {gain / 1e6:.1f} MHz/V, setting {select}: "
                   f"{bandwidth / 1e6:.3f} MHz, {margin:.1f} deg", flush=True)
             print(f"bandwidth_mhz = {bandwidth / 1e6:.4f}")
             print(f"phase_margin_deg = {margin:.2f}")
+    for name, entry in worst_dynamics(results).items():
+        print(f"model: {name.replace('_', ' ')} over {len(results)} lock points and settings: "
+              f"{entry['bandwidth'] / 1e6:.3f} MHz, {entry['margin']:.1f} deg at N = {entry['n']}, "
+              f"band {entry['band']}, setting {entry['setting']}, {entry['gain'] / 1e6:.1f} MHz/V", flush=True)
 
     # Estimate the jitter at the N = 25 lock point of the search's band
     # A failed estimate still lets the cold starts run, and the bench then fails at the end
@@ -486,9 +522,9 @@ def main():
         print(f"model: jitter estimate failed: {error}", flush=True)
         estimated = False
 
-    # Cold starts with the logic
-    ok = cold_starts(folder, corner, map_mid, fref_band, tuning, middle, low, high, currents[RESET_SETTING],
-                     elements, control) and estimated
+    # Cold starts with the logic, inside the whole pump window
+    ok = cold_starts(folder, corner, map_mid, fref_band, tuning, middle, window_bottom, window_top,
+                     currents[RESET_SETTING], elements, control) and estimated
     clock.stage("cold starts")
 
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -333,21 +333,86 @@ def test_band_gain_scales_the_reference_slopes():
     assert bench.band_curve(3.41e9, shape, 1.5) == pytest.approx(3.41e9 + 90e6 * 1.1 ** 3)
 
 
-def test_lock_points_take_the_end_bands_of_each_target():
+def test_lock_points_take_every_band_of_each_target():
     bench = model_bench()
     levels = np.array([0.3, 0.6, 0.9, 1.2, 1.5])
     shape = (levels, 3.1e9 + 150e6 * (levels - 0.9), 3.1e9)
     map_mid = 2.75e9 + 40e6 * np.arange(16)
     points = bench.lock_points(map_mid, shape, 0.3, 1.5)
-    bands = {(n, band) for n, band, _, _ in points}
+    bands = [(n, band) for n, band, _, _ in points]
     print("lock points " + ", ".join(f"N {n} band {band} at {v:.3f} V" for n, band, v, _ in points))
-    assert bands == {(24, 5), (24, 8), (25, 8), (25, 11)}
+    assert bands == [(24, 5), (24, 6), (24, 7), (24, 8), (25, 8), (25, 9), (25, 10), (25, 11)]
     for n, band, vctrl, gain in points:
         target = bench.TARGETS[n]
         assert bench.band_curve(map_mid[band], shape, vctrl) == pytest.approx(target, rel=1e-9)
-    assert points[0][2] > points[1][2]
+        assert gain == pytest.approx(bench.band_gain(map_mid[band], shape, vctrl))
+    for n in bench.TARGETS:
+        voltages = [vctrl for entry_n, _, vctrl, _ in points if entry_n == n]
+        assert np.all(np.diff(voltages) < 0)
     with pytest.raises(measure.MeasureError):
         bench.lock_points(map_mid - 1e9, shape, 0.3, 1.5)
+
+
+def test_every_band_sees_the_gain_at_its_own_lock_voltage():
+    # Gain peaks at mid-rail, so a middle band must show more gain than either end band
+    bench = model_bench()
+    levels = np.array([0.3, 0.6, 0.9, 1.2, 1.5])
+    curve = 3.1e9 + np.array([-75e6, -45e6, 0, 45e6, 75e6])
+    shape = (levels, curve, 3.1e9)
+    map_mid = 2.9e9 + 30e6 * np.arange(16)
+    points = [entry for entry in bench.lock_points(map_mid, shape, 0.3, 1.5) if entry[0] == 25]
+    gains = [gain for _, _, _, gain in points]
+    print("N = 25 gains (MHz/V): " + ", ".join(f"band {band} {gain / 1e6:.1f}" for _, band, _, gain in points))
+    assert len(points) >= 3
+    assert max(gains[1:-1]) > max(gains[0], gains[-1]) * 1.2
+
+
+def test_worst_dynamics_picks_each_worst_in_either_order():
+    bench = model_bench()
+    low = dict(n=24, band=5, setting=0, gain=120e6, bandwidth=1.1e6, margin=66.0)
+    high = dict(n=25, band=12, setting=3, gain=330e6, bandwidth=2.8e6, margin=57.5)
+    middle = dict(n=25, band=9, setting=1, gain=250e6, bandwidth=2.0e6, margin=61.0)
+    for order in ([low, middle, high], [high, middle, low]):
+        worst = bench.worst_dynamics(order)
+        assert worst["lowest_bandwidth"] is low
+        assert worst["highest_bandwidth"] is high
+        assert worst["lowest_margin"] is high
+    with pytest.raises(measure.MeasureError):
+        bench.worst_dynamics([])
+    with pytest.raises(measure.MeasureError):
+        bench.worst_dynamics([low, dict(middle, margin=float("nan"))])
+
+
+def cold_start_vmins(bench, monkeypatch, window_bottom, window_top):
+    """Run the bench's cold starts on a stub that writes each deck, and return every vmin it was given."""
+    seen = []
+
+    def stub(params, folder):
+        values = loop.cold_settings(params)
+        deck = loop.cold_deck(values, Path("cosim.so"))
+        assert f"vmin={window_bottom:.6f}" in deck
+        seen.append(values["vmin"])
+        return type("Run", (), dict(lock=None))()
+
+    monkeypatch.setattr(bench.model_loop, "run_cold_start", stub)
+    corner = dict(name="tt", vdd=1.8)
+    control = dict(cap=1.2e-12, tau=8e-9, leak=0.0)
+    elements = dict(r1=6.3e3, c1=74e-12, c2=0.25e-12, r3=1.0e3, c3=0.25e-12)
+    bench.cold_starts(Path("unused"), corner, 2.75e9 + 40e6 * np.arange(16), 3.1e9, (150e6,), 0.9,
+                      window_bottom, window_top, (200e-6, 200e-6), elements, control)
+    return seen
+
+
+@pytest.mark.parametrize("lowest, expected", [(0.3235, 0.3235), (0.87, None)])
+def test_lowest_lock_point_is_kept_apart_from_the_window_bottom(monkeypatch, capsys, lowest, expected):
+    bench = model_bench()
+    window_bottom, window_top = bench.pump_window(1.8)
+    assert (window_bottom, window_top) == pytest.approx((0.3, 1.5))
+    points = [(24, 11, lowest, 280e6), (25, 10, 0.937, 250e6), (25, 8, 1.4, 140e6)]
+    assert bench.second_control_level(points, 0.937) == expected
+    vmins = cold_start_vmins(bench, monkeypatch, window_bottom, window_top)
+    print(f"lowest lock point {lowest} V: second control reading {expected}, cold start vmin {vmins}")
+    assert vmins == [pytest.approx(0.3)] * len(bench.TARGETS)
 
 
 def test_fit_shape_is_exact_on_a_cubic_and_refuses_a_falling_curve():
@@ -401,8 +466,10 @@ def test_fine_windows_cover_every_charge_measurement():
     times, levels = np.array(values[0::2]), np.array(values[1::2])
     assert np.all(np.diff(times) > 0)
     fine = lambda moment: np.interp(moment, times, levels) > 0.5  # noqa: E731
+    idle = bench.PUMP_IDLE
+    assert idle[0] - idle[1] == pytest.approx(10e-9)
     for _, change, up, dn in schedule:
-        for start, end in ((up - 20e-9, up - 10e-9), (up - 1e-9, up + 9e-9), (dn - 1e-9, dn + 9e-9)):
+        for start, end in ((up - idle[0], up - idle[1]), (up - 1e-9, up + 9e-9), (dn - 1e-9, dn + 9e-9)):
             assert all(fine(moment) for moment in np.linspace(start, end, 41))
         assert not fine((change + up - bench.PUMP_FINE_BEFORE) / 2)
         assert not fine((up + dn) / 2)
