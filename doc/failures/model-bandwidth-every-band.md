@@ -10,6 +10,15 @@ The `model` bench took bandwidth and phase margin at two lock points for each N,
 | ss | 40 | 1.304 MHz (N = 25, band 12, setting 0, 172.4 MHz/V) | 2.883 MHz (N = 24, band 15, setting 3, 337.6 MHz/V) | 57.9° (same point) |
 | ff | 48 | 1.012 MHz (N = 25, band 3, setting 0, 113.2 MHz/V) | 2.477 MHz (N = 25, band 6, setting 3, 256.4 MHz/V) | 60.2° (N = 25, band 3, setting 0) |
 
-At tt and ss the gain is highest near the bottom of the window, so the end bands already held the worst points. At ff the highest bandwidth rose from 1.97 MHz at the end band (band 8, 200.4 MHz/V) to 2.48 MHz at band 6, inside the row. The runs are `runs/model-tt.txt`, `runs/model-ss.txt` and `runs/model-ff.txt`. The crossings are in `runs/crossings-model-*.txt`, and those that miss are listed in the report of this change.
+At tt and ss the gain is highest near the bottom of the window, so the end bands already held the worst points. At ff the highest bandwidth rose from 1.97 MHz at the end band (band 8, 200.4 MHz/V) to 2.48 MHz at band 6, inside the row. The runs are `runs/model-tt.txt`, `runs/model-ss.txt` and `runs/model-ff.txt`. The bench was also run once at each crossing of `make crossings`, outside CI:
 
-The gains between the measured curves come from scaling one band's curve, which the bench checks on the second measured band (5.2 to 6.0 MHz worst error at tt). The gain near the bottom of the window also depends on the direction of the sweep by about 11% (`model-curve-sweep-order.md`).
+| Crossing | Lock points and settings | Bandwidth | Lowest phase margin | Outside 1.0 to 3.0 MHz |
+| --- | --- | --- | --- | --- |
+| ss, -40 °C, 1.89 V, res and cap high | 36 | 0.981 to 3.424 MHz | 57.2° | 0.981 MHz (N = 24, band 9, setting 0, 111.2 MHz/V) and five above 3.0 MHz, the highest at N = 25, band 14, setting 3, 387.9 MHz/V |
+| ff, 125 °C, 1.71 V, res and cap low | 56 | 1.064 to 2.564 MHz | 62.1° | none |
+| ss, res and cap low | 56 | 1.052 to 2.270 MHz | 61.5° | none |
+| ff, res and cap high | 40 | 1.315 to 3.555 MHz | 55.9° | ten above 3.0 MHz, the highest at N = 25, band 13, setting 3, 403.8 MHz/V |
+
+The two crossings with resistors high miss the bandwidth row at mid-window bands, as the design review estimated, and their phase margin stays above 55° by 0.9 and 2.2°. Those misses are left to a design change of the oscillator's gain and the pump current, which this change does not make.
+
+The gains between the measured curves come from scaling one band's curve, which the bench checks on the second measured band (6.0 MHz worst error at tt). The gain near the bottom of the window also depends on the direction of the sweep by about 11% (`model-curve-sweep-order.md`).
