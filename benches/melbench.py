@@ -107,12 +107,16 @@ def preamble(folder, title):
     """Return a deck's first lines: title, corner header, leaf cells and the levels above."""
     lines = [f"* {title}", f".include {header(folder)}", f".include {netlist(folder)}"]
     lines += [f".include {path}" for path in sorted((ROOT / "spice").glob("*.spice"))]
-    lines += [f".include {ROOT / 'models/coil.spice'}"]
+    lines += [f".include {ROOT / 'models/coil.spice'}", f".include {kit_cells()}"]
+    return "\n".join(lines) + "\n"
+
+
+def kit_cells():
+    """Return the file of the few kit standard cells that the benches use."""
     kit = ROOT / "build/kitcells.spice"
     if not kit.exists():
         raise BenchError("no build/kitcells.spice: run make")
-    lines += [f".include {kit}"]
-    return "\n".join(lines) + "\n"
+    return kit
 
 
 def failures(text):

@@ -202,7 +202,7 @@ def control_input_fit(time, voltage, current, step_at, span, quiet, taus=np.geom
 
 def deck_head(folder, title):
     return (f"* {title}\n.include {melbench.header(folder)}\n.include {melbench.netlist(folder)}\n"
-            f".include {melbench.STDCELLS}\n")
+            f".include {melbench.kit_cells()}\n")
 
 
 def buffered(name, source_node, node):
@@ -442,10 +442,17 @@ ROW_N = 25
 ROW_BAND = 8
 ROW_SWING = 0.15
 OSC_STEP = 6e-12
-OSC_EN = 5e-9
 
-OSC_START = 240e-9
-OSC_MEASURE = 10e-9
+# Start the oscillator from its operating point, with en already high and a kick of about 0.1 pC on
+# gp. Started through en it oscillated only after about 85 ns at ss and then crept for another
+# 150 ns. From the operating point the frequency moves by less than 0.06 MHz in 10 ns after 60 ns,
+# but the current into vctrl, which the control input fit takes as its DC level, decays from
+# 0.5 uA with about 35 ns, so the step comes at 120 ns.
+OSC_KICK = 1e-3
+OSC_START = 120e-9
+OSC_MEASURE = 6e-9
+OSC_CYCLES = 15
+OSC_QUIET = 10e-9
 OSC_TRIES = 2
 
 # The control input reaches the varactors through about 6 kohm and 1 pF and then settles with a
@@ -453,26 +460,28 @@ OSC_TRIES = 2
 # it, the gain came out 23 to 34% low at tt, ss and ff; read 60 to 70 ns after it, 1% low at ss.
 OSC_DWELL = 90e-9
 
-# The tank runs at 6 ps (over 50 points a cycle) only from 30 ns before the low-level windows to the
-# step and from 10 ns before the high-level window, and at up to 100 ps elsewhere. At tt, ss and ff
-# this moves the gain by 0.5% at most against a 6 ps step throughout.
+# The tank runs at 6 ps (over 50 points a cycle) only from a short lead before the two low-level
+# windows to the step and before the high-level window, and at up to 100 ps elsewhere.
 OSC_COARSE_STEP = 100e-12
-OSC_FINE_LEAD = 30e-9
-OSC_HIGH_LEAD = 10e-9
+OSC_FINE_LEAD = 3e-9
 STEP_LIMIT = melbench.ROOT / "build/model/step_limit.osdi"
 
-# The low-level frequency keeps creeping for about 150 ns after the swing is up (0.8 MHz in 10 ns
-# at 180 ns at tt and ss), so two windows before the vctrl step must agree within 1% of the step's
-# frequency change, else the start window is made 1.5 times longer.
+# Two windows before the vctrl step must agree within 1% of the step's frequency change, else the
+# start window is made 1.5 times longer.
 OSC_SETTLE = 0.01
 
 ROW_FIRST_EDGE = 2e-9
 ROW_FB_DELAY = 25e-12
 ROW_RELEASE = 6e-9
-ROW_CYCLES = 20
-ROW_STOPS = (0.27e-6, 0.54e-6)
 ROW_SOLVERS = ("klu", "")
-ROW_DRIFT = 2e-12
+
+# The loop reaches its lock point within about 0.3 ps some 100 ns after the pump is released, so the
+# figures are read over the last 8 of 20 reference edges, and over the last 8 of 40 when the two
+# halves of that window still differ. The bound on that drift keeps the former 0.2 ps a cycle.
+ROW_CYCLES = 8
+ROW_EDGES = (20, 40)
+ROW_DRIFT = 0.8e-12
+ROW_QUIET = 6e-9
 ROW_MAX_STEP = 500e-12
 
 ROW_SHARPNESS = 80
@@ -485,7 +494,7 @@ ROW_RELTOL = 1e-4
 
 
 def row_osc_deck(folder, vdd, step_limit, start=OSC_START):
-    """Oscillator with bias and buffer, started through en, at the gain points about mid-rail."""
+    """Oscillator with bias and buffer, kicked from its operating point, at the gain points about mid-rail."""
     middle = vdd / 2
     low, high = middle - ROW_SWING, middle + ROW_SWING
     switch = start
@@ -493,7 +502,7 @@ def row_osc_deck(folder, vdd, step_limit, start=OSC_START):
     bits = [(ROW_BAND >> bit) & 1 for bit in range(4)]
     text = melbench.preamble(folder, f"oscillator gain, band {ROW_BAND}")
     text += f"Vdd vdd 0 {vdd}\nVss vss 0 0\n"
-    text += f"Ven en_src 0 pwl(0 0 {OSC_EN:g} 0 {OSC_EN + 50e-12:g} {vdd})\n" + buffered("en", "en_src", "en")
+    text += f"Ven en_src 0 {vdd}\n" + buffered("en", "en_src", "en")
     text += "Xbias en itail icp vdd vss bias\n"
     text += "Xicp icp icp vss vss sky130_fd_pr__nfet_01v8 W=30 L=1 nf=1\n"
     text += f"Vc vctrl_src 0 pwl(0 {low} {switch:g} {low} {switch + 1e-9:g} {high})\n"
@@ -505,15 +514,17 @@ def row_osc_deck(folder, vdd, step_limit, start=OSC_START):
     text += "Xbuf gp gn clk_out clkd vdd vss cml2cmos\n"
     text += "Cout clk_out vss 150f\n"
     text += "Cdiv clkd vss 25f\n"
+    text += f"Ikick vss gp pulse(0 {OSC_KICK:g} 0 10p 10p 80p 1)\n"
 
     # Take the smaller bound of two step limits, one fine over each window
     text += "Nstep_low vss step_low\nNstep_high vss step_high\n"
     text += (f".model step_low step_limit coarse={OSC_COARSE_STEP:g} fine={OSC_STEP:g}"
-             f" fine_from={start - OSC_FINE_LEAD:.6g} fine_to={switch:.6g}\n")
+             f" fine_from={switch - 2 * OSC_MEASURE - OSC_FINE_LEAD:.6g} fine_to={switch:.6g}\n")
     text += (f".model step_high step_limit coarse={OSC_COARSE_STEP:g} fine={OSC_STEP:g}"
-             f" fine_from={stop - OSC_MEASURE - OSC_HIGH_LEAD:.6g} fine_to={stop:.6g}\n")
+             f" fine_from={stop - OSC_MEASURE - OSC_FINE_LEAD:.6g} fine_to={stop:.6g}\n")
     text += f".option method=trap klu\n.tran {OSC_STEP:g} {stop:.6g} 0 {OSC_COARSE_STEP:g}\n"
-    text += f".control\npre_osdi {step_limit}\nrun\nset numdgt=15\nwrdata osc.dat v(gp)-v(gn)\n"
+    text += f".control\npre_osdi {step_limit}\nsave v(gp) v(gn) v(vctrl) i(Vpin)\nrun\n"
+    text += "set numdgt=15\nwrdata osc.dat v(gp)-v(gn)\n"
     text += "wrdata pin.dat v(vctrl) i(Vpin)\n.endc\n.end\n"
     windows = [(switch - OSC_MEASURE, switch), (stop - OSC_MEASURE, stop)]
     return text, (low, high), windows
@@ -524,7 +535,7 @@ def row_osc_figures(table, levels, windows):
     freqs = []
     for start, stop in windows:
         inside = (table["time"] >= start) & (table["time"] <= stop)
-        freqs.append(frequency(table["time"][inside], table["vd"][inside], 0.0, minimum_cycles=20))
+        freqs.append(frequency(table["time"][inside], table["vd"][inside], 0.0, minimum_cycles=OSC_CYCLES))
     gain = (freqs[1] - freqs[0]) / (levels[1] - levels[0])
     if gain <= 0:
         raise MeasureError(f"oscillator gain {gain / 1e6:.1f} MHz/V is not positive")
@@ -538,8 +549,8 @@ def row_osc_creep(table, windows):
     inside = (table["time"] >= start) & (table["time"] <= stop)
     if np.count_nonzero(before) < 2:
         raise MeasureError("no record before the low-level window")
-    early = frequency(table["time"][before], table["vd"][before], 0.0, minimum_cycles=20)
-    late = frequency(table["time"][inside], table["vd"][inside], 0.0, minimum_cycles=20)
+    early = frequency(table["time"][before], table["vd"][before], 0.0, minimum_cycles=OSC_CYCLES)
+    late = frequency(table["time"][inside], table["vd"][inside], 0.0, minimum_cycles=OSC_CYCLES)
     return late - early
 
 
@@ -554,7 +565,7 @@ def row_osc(folder, vdd, step_limit):
         creep = row_osc_creep(table, windows)
         pin = melbench.read_table(folder / "pin.dat", ["vctrl", "current"])
         control = control_input_fit(pin["time"], pin["vctrl"], pin["current"], windows[0][1],
-                                     OSC_DWELL - 1e-9, OSC_FINE_LEAD)
+                                     OSC_DWELL - 1e-9, OSC_QUIET)
         print(f"low-level frequency moves {creep / 1e6:+.3f} MHz over the last {OSC_MEASURE * 1e9:g} ns "
               f"before the step", flush=True)
         if abs(creep) <= OSC_SETTLE * (freqs[1] - freqs[0]):
@@ -562,13 +573,16 @@ def row_osc(folder, vdd, step_limit):
         if attempt < OSC_TRIES:
             start *= 1.5
             print(f"oscillator not settled, start window made {start * 1e9:.0f} ns", flush=True)
-    raise MeasureError(f"oscillator frequency still creeps by {creep / 1e6:.3f} MHz {start * 1e9:.0f} ns after en")
+    raise MeasureError(f"oscillator frequency still creeps by {creep / 1e6:.3f} MHz {start * 1e9:.0f} ns after the start")
 
 
-def row_window(stop):
-    """Return the measurement window: the last whole reference cycles before the end of a run."""
-    end = stop - 10e-9
-    return end - ROW_CYCLES / FREF, end
+def row_window(edges):
+    """Return the measurement window over the last reference edges of a run, and the run's stop time.
+
+    The window opens and closes between edges, where the detector and pump are idle.
+    """
+    end = ROW_FIRST_EDGE + (edges - 1) / FREF + ROW_QUIET
+    return (end - ROW_CYCLES / FREF, end), end + 0.5e-9
 
 
 def row_loop_deck(folder, vdd, gain, control, osdi, stop, solver=""):
@@ -610,9 +624,12 @@ def row_loop_deck(folder, vdd, gain, control, osdi, stop, solver=""):
     capacitance, tau = control[:2]
     text += f"Rtune vctrl tune {tau / capacitance:.6g}\nCtune tune vss {capacitance:.6g}\n"
     text += f".ic v(vcp)={middle} v(xlpf.vc1)={middle} v(vctrl)={middle} v(tune)={middle}\n"
+    # Keep only the probed vectors, a tenth faster than keeping every node
+    probes = "v(ref) v(fb) v(vctrl) v(tune)"
+
     # Leave bypass off here: it saves a tenth of the run but moves the reference tone on vctrl by about 2 dB
     text += f".option method=trap {solver} reltol={ROW_RELTOL:g}\n.tran 10p {stop:g} 0 {ROW_MAX_STEP:g}\n"
-    text += f".control\npre_osdi {osdi}\nrun\nset numdgt=15\nwrdata loop.dat v(ref) v(fb) v(vctrl) v(tune)\n.endc\n.end\n"
+    text += f".control\npre_osdi {osdi}\nsave {probes}\nrun\nset numdgt=15\nwrdata loop.dat {probes}\n.endc\n.end\n"
     return text
 
 
@@ -656,7 +673,8 @@ def row_main():
     print(f"control_leak_ua = {control[2] * 1e6:.3f}", flush=True)
 
     # Run longer only when the phase error still moves at the end of the short run
-    for attempt, stop in enumerate(ROW_STOPS, start=1):
+    for attempt, edges in enumerate(ROW_EDGES, start=1):
+        window, stop = row_window(edges)
         print(f"simulating the detector, pump and filter locked at N = {ROW_N} for {stop * 1e6:g} us", flush=True)
         # Solve the operating point with KLU, and with the sparse solver where that fails. The deck's
         # operating point is marginal, each solver failed it for one ff mismatch sample, and ngspice
@@ -669,7 +687,7 @@ def row_main():
         else:
             raise MeasureError("the loop's operating point failed with every solver")
         table = melbench.read_table(folder / "loop.dat", ["ref", "fb", "vctrl", "tune"])
-        figures = row_loop_figures(table, vdd, gain, row_window(stop))
+        figures = row_loop_figures(table, vdd, gain, window)
         if abs(figures["drift"]) <= ROW_DRIFT:
             break
         print(f"phase error still moves by {figures['drift'] * 1e12:.2f} ps after run {attempt}", flush=True)

@@ -259,10 +259,47 @@ def test_servo_start_and_idle_mismatch():
     assert figures["idle"] == pytest.approx(100 * 1e-6 / 199.5e-6, rel=1e-3)
 
 
-def test_row_window_holds_whole_cycles_before_the_end():
-    start, stop = pfdcp.row_window(0.49e-6)
-    assert stop < 0.49e-6
-    assert (stop - start) * pfdcp.FREF == pytest.approx(pfdcp.ROW_CYCLES)
+def test_row_window_holds_the_last_edges_between_idle_times():
+    for edges in pfdcp.ROW_EDGES:
+        (start, end), stop = pfdcp.row_window(edges)
+        reference = pfdcp.ROW_FIRST_EDGE + np.arange(edges) / pfdcp.FREF
+        inside = reference[(reference > start) & (reference < end)]
+        assert inside.size == pfdcp.ROW_CYCLES
+        assert inside[-1] == pytest.approx(reference[-1])
+        assert (end - start) * pfdcp.FREF == pytest.approx(pfdcp.ROW_CYCLES)
+        assert np.min(np.abs(np.concatenate((reference - start, reference - end)))) >= 1.5e-9
+        assert end < stop < reference[-1] + 1 / pfdcp.FREF
+        middle = 0.5 * (start + end)
+        assert np.count_nonzero(inside < middle) == np.count_nonzero(inside > middle)
+
+
+def locked_table(errors, vdd=1.8, step=2e-12):
+    """Return a loop record whose feedback edges follow the reference edges by the given errors."""
+    time = np.arange(0, pfdcp.ROW_FIRST_EDGE + len(errors) / pfdcp.FREF, step)
+    phase = (time - pfdcp.ROW_FIRST_EDGE) * pfdcp.FREF
+    cycle = np.floor(phase + 0.5).astype(int)
+    delay = np.asarray(errors)[np.clip(cycle, 0, len(errors) - 1)] * pfdcp.FREF
+    ref = 0.5 * vdd * (1 + np.tanh(8 * np.sin(2 * math.pi * phase)))
+    fb = 0.5 * vdd * (1 + np.tanh(8 * np.sin(2 * math.pi * (phase - delay))))
+    tone = 0.9 + 1e-3 * np.sin(2 * math.pi * pfdcp.FREF * time)
+    return dict(time=time, ref=ref, fb=fb, vctrl=tone, tune=tone)
+
+
+def test_row_loop_figures_known_error_and_drift_sign():
+    (start, end), _ = pfdcp.row_window(20)
+    for sign in (1, -1):
+        errors = sign * np.linspace(10e-12, 29e-12, 20)
+        figures = pfdcp.row_loop_figures(locked_table(errors), 1.8, 250e6, (start, end))
+        assert figures["cycles"] == pfdcp.ROW_CYCLES
+        assert figures["error"] == pytest.approx(sign * 25.5e-12, abs=0.2e-12)
+        assert figures["drift"] == pytest.approx(sign * 4e-12, abs=0.2e-12)
+        assert figures["tune"] == pytest.approx(1e-3, rel=0.01)
+
+
+def test_row_loop_figures_refuse_a_record_that_ends_early():
+    (start, end), _ = pfdcp.row_window(20)
+    with pytest.raises(MeasureError):
+        pfdcp.row_loop_figures(locked_table(np.full(15, 10e-12)), 1.8, 250e6, (start, end))
 
 
 def oscillator_table(early, late, switch=180e-9):
@@ -302,6 +339,8 @@ def test_row_osc_deck_reads_both_levels_at_the_fine_step(monkeypatch):
         assert 1 / (low["fine"] * 3.3e9) >= 50 and 1 / (high["fine"] * 3.3e9) >= 50
         assert "Nstep_low vss step_low" in text and "Nstep_high vss step_high" in text
         assert levels[1] - levels[0] == pytest.approx(2 * pfdcp.ROW_SWING)
+        assert windows[0][0] - pfdcp.OSC_QUIET > 3 * pfdcp.OSC_MEASURE
+        assert "Ven en_src 0 1.8\n" in text and "Ikick vss gp pulse(0 " in text
 
 
 def control_record(capacitance, tau, step, leak=0.0):
