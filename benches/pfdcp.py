@@ -450,8 +450,8 @@ OSC_STEP = 6e-12
 # 0.5 uA with about 35 ns, so the step comes at 120 ns.
 OSC_KICK = 1e-3
 OSC_START = 120e-9
-OSC_MEASURE = 6e-9
-OSC_CYCLES = 15
+OSC_MEASURE = 5e-9
+OSC_CYCLES = 12
 OSC_QUIET = 10e-9
 OSC_TRIES = 2
 
@@ -463,7 +463,7 @@ OSC_DWELL = 90e-9
 # The tank runs at 6 ps (over 50 points a cycle) only from a short lead before the two low-level
 # windows to the step and before the high-level window, and at up to 100 ps elsewhere.
 OSC_COARSE_STEP = 100e-12
-OSC_FINE_LEAD = 3e-9
+OSC_FINE_LEAD = 2e-9
 STEP_LIMIT = melbench.ROOT / "build/model/step_limit.osdi"
 
 # Two windows before the vctrl step must agree within 1% of the step's frequency change, else the
@@ -472,10 +472,13 @@ OSC_SETTLE = 0.01
 
 ROW_FIRST_EDGE = 2e-9
 ROW_FB_DELAY = 25e-12
-ROW_RELEASE = 6e-9
+
+# Release the pump before the first reference edge, so that the loop works from the first cycle
+ROW_RELEASE = 1e-9
+
 ROW_SOLVERS = ("klu", "")
 
-# The loop reaches its lock point within about 0.3 ps some 100 ns after the pump is released, so the
+# The loop reaches its lock point within about 0.3 ps some 110 ns after the pump is released, so the
 # figures are read over the last 8 of 20 reference edges, and over the last 8 of 40 when the two
 # halves of that window still differ. The bound on that drift keeps the former 0.2 ps a cycle.
 ROW_CYCLES = 8

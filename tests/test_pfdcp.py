@@ -273,6 +273,20 @@ def test_row_window_holds_the_last_edges_between_idle_times():
         assert np.count_nonzero(inside < middle) == np.count_nonzero(inside > middle)
 
 
+def test_row_loop_deck_pumps_from_the_first_edge_and_keeps_the_probes(monkeypatch):
+    monkeypatch.setattr(pfdcp, "deck_head", lambda folder, title: "")
+    _, stop = pfdcp.row_window(pfdcp.ROW_EDGES[0])
+    text = pfdcp.row_loop_deck(Path("."), 1.8, 240e6, (1.1e-12, 8e-9, 0.0), "vco.osdi", stop, "klu")
+    hold = [line for line in text.splitlines() if line.startswith("Vhold")][0]
+    assert float(hold.split()[-2]) < pfdcp.ROW_FIRST_EDGE
+    grid = [float(value) for value in
+            [line for line in text.splitlines() if line.startswith("Vgrid")][0].split("pwl(")[1].rstrip(")").split()[::2]]
+    last_edge = pfdcp.ROW_FIRST_EDGE + (pfdcp.ROW_EDGES[0] - 1) / pfdcp.FREF
+    assert max(grid) == pytest.approx(last_edge + max(pfdcp.ROW_GRID))
+    assert "save v(ref) v(fb) v(vctrl) v(tune)\nrun\n" in text
+    assert f".tran 10p {stop:g} " in text and "klu" in text
+
+
 def locked_table(errors, vdd=1.8, step=2e-12):
     """Return a loop record whose feedback edges follow the reference edges by the given errors."""
     time = np.arange(0, pfdcp.ROW_FIRST_EDGE + len(errors) / pfdcp.FREF, step)
