@@ -478,9 +478,10 @@ ROW_RELEASE = 1e-9
 
 ROW_SOLVERS = ("klu", "")
 
-# The loop reaches its lock point within about 0.3 ps some 110 ns after the pump is released, so the
-# figures are read over the last 8 of 20 reference edges, and over the last 8 of 40 when the two
-# halves of that window still differ. The bound on that drift keeps the former 0.2 ps a cycle.
+# From its preset the loop moves the phase error by up to about 19 ps (ss sample 3). Where it moves
+# by 15 ps or less, the last 8 of 20 reference edges read within about 0.4 ps of its lock point.
+# The figures are read there, or over the last 8 of 40 edges when the two halves of that window
+# still differ by more than the former bound of 0.2 ps a cycle.
 ROW_CYCLES = 8
 ROW_EDGES = (20, 40)
 ROW_DRIFT = 0.8e-12
