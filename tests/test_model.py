@@ -2,6 +2,7 @@
 import sys
 import time
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -501,7 +502,8 @@ def cold_start_vmins(bench, monkeypatch, window_bottom, window_top):
         deck = loop.cold_deck(values, Path("cosim.so"))
         assert f"vmin={window_bottom:.6f}" in deck
         seen.append(values["vmin"])
-        return type("Run", (), dict(lock=None))()
+        search = SimpleNamespace(counts=(256,) * 5, bands=(8, 12, 14, 13, 14), phase=0.0, opening=0.0)
+        return SimpleNamespace(lock=None, started=0.0, search=search)
 
     monkeypatch.setattr(bench.model_loop, "run_cold_start", stub)
     corner = dict(name="tt", vdd=1.8)
