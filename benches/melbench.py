@@ -272,7 +272,9 @@ class CpuClock:
         return own.ru_utime + own.ru_stime + children_cpu()
 
     def stage(self, name):
-        """Print the CPU minutes since the last stage and start the next."""
+        """Print the CPU minutes since the last stage, start the next, and return the minutes."""
         now = self.now()
-        print(f"{self.prefix}: cpu {(now - self.last) / 60:.2f} min in {name}", flush=True)
+        minutes = (now - self.last) / 60
+        print(f"{self.prefix}: cpu {minutes:.2f} min in {name}", flush=True)
         self.last = now
+        return minutes

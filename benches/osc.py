@@ -35,16 +35,23 @@ MEASURE = 4e-9
 MEASURE_CYCLES = 8
 TARGETS = (3.0e9, 3.125e9)
 MIN_POINTS = 50
-# Waits between readings run at a coarser step, and the step returns to STEP FINE_LEAD before each reading
+# Waits between readings run at a coarser step. The step returns to STEP READ_LEAD before each reading of this
+# bench, and FINE_LEAD before each reading of the loop bench's oscillator runs.
 COARSE_STEP = 20e-12
 FINE_LEAD = 2e-9
+READ_LEAD = 0.5e-9
 # Steps of the start: "fine" holds STEP from en to the first check. "resolved" holds it until START_RESOLVE
 # after the swing first passes START_LEVEL, which lies well after the start-up edge, and "coarse", for a run
-# that times no start, from en on. Both then run at COARSE_STEP until START_FINE before the first check.
+# that times no start, from en on. Both then run at the coarse step until START_FINE before the first check,
+# which leaves the two settling spans and the lead at STEP. The tank's growth from the seed stays at STEP,
+# because a coarse step there moved the start-up of band 0 by 3 ns.
 START_STEPS = ("fine", "resolved", "coarse")
 START_LEVEL = 0.25
 START_RESOLVE = 20e-9
-START_FINE = 40e-9
+START_FINE = 2 * SETTLE_SPAN + READ_LEAD
+# The start-up edge must lie at STEP from where the swing peak, taken over EDGE_SPAN, was last under EDGE_FLOOR
+EDGE_FLOOR = 1e-3
+EDGE_SPAN = 0.5e-9
 STEP_LIMIT = Path(__file__).resolve().parents[1] / "model/step_window.va"
 LOW_RESISTANCE = "resistance too low or not given"
 
@@ -110,7 +117,7 @@ def fine_pwl(plan):
     origin = plan[0][3]
     points = [(-origin, 1.0), (0.0, 1.0), (100e-12, 0.0)]
     for _, _, _, stop in plan[1:]:
-        begin = stop - MEASURE - FINE_LEAD - origin
+        begin = stop - MEASURE - READ_LEAD - origin
         points += [(begin, 0.0), (begin + 100e-12, 1.0), (stop - origin, 1.0), (stop - origin + 100e-12, 0.0)]
     return ", ".join(f"{time:.9g}, {value:g}" for time, value in points)
 
@@ -143,7 +150,7 @@ resume
 """
 
 
-def deck_text(folder, vdd, plan, start_steps="fine"):
+def deck_text(folder, vdd, plan, start_steps="fine", name="run"):
     """Return the deck for one run: bias and oscillator started through en, with the buffer and divider as loads.
 
     plan[0] is the start segment up to the first check. The band and level schedule is held by v(shift)
@@ -249,10 +256,42 @@ if ready
   stop when time > $&finish
   resume
 end
-wrdata wave.txt v(gp) v(gn) i(vdd) i(vddb) v(shift)
+wrdata {wave_name(name)} v(gp) v(gn) i(vdd) i(vddb) v(shift)
+rusage all
 .endc
 .end
 """
+
+
+def wave_name(name):
+    """Return the record that the run called name writes, so that no run overwrites another."""
+    return f"{name}-wave.txt"
+
+
+def time_points(record):
+    """Return the time points of a run record, at STEP and coarser, before and after its schedule begins."""
+    data = np.loadtxt(record, ndmin=2)
+    if data.shape[0] < 2 or data.shape[1] != 6:
+        raise melbench.BenchError(f"{Path(record).name}: not a record of this bench")
+    time, begin = data[:, 0], data[-1, 5]
+    widths = np.diff(time)
+    fine = widths <= STEP * 1.01
+    before = time[1:] <= begin
+    return {"start fine": int(np.sum(fine & before)), "start coarse": int(np.sum(~fine & before)),
+            "schedule fine": int(np.sum(fine & ~before)), "schedule coarse": int(np.sum(~fine & ~before))}
+
+
+def print_time_points(folder, name):
+    counts = time_points(Path(folder) / wave_name(name))
+    print(f"{name} run: {sum(counts.values())} time points, "
+          + ", ".join(f"{part} {count}" for part, count in counts.items()), flush=True)
+
+
+def smallest_swing(results):
+    """Return the result with the smallest swing, which names its run, band and level."""
+    if not results:
+        raise measure.MeasureError("no readings to take the smallest swing from")
+    return min(results, key=lambda result: result["swing"])
 
 
 def check_log(folder, name):
@@ -304,11 +343,14 @@ def simulate(folder, name, vdd, start, points, window=START_WINDOW, start_steps=
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     plan = segments(start, points, window)
-    melbench.run(deck_text(folder, vdd, plan, start_steps), folder, name)
+    melbench.run(deck_text(folder, vdd, plan, start_steps, name), folder, name)
     check_log(folder, name)
-    data = np.loadtxt(folder / "wave.txt", ndmin=2)
-    if data.shape[1] != 6:
-        raise melbench.BenchError(f"{name}: expected 6 columns in wave.txt, found {data.shape[1]}")
+    record = folder / wave_name(name)
+    if not record.exists():
+        raise melbench.BenchError(f"{name}: ngspice wrote no {record.name}")
+    data = np.loadtxt(record, ndmin=2)
+    if data.ndim != 2 or data.shape[1] != 6:
+        raise melbench.BenchError(f"{name}: expected 6 columns in {record.name}, found {data.shape[-1]}")
     time, gp, gn, supply, supply_bias, shift = data.T
     differential = gp - gn
     begin = shift[-1]
@@ -330,7 +372,7 @@ def simulate(folder, name, vdd, start, points, window=START_WINDOW, start_steps=
         swing = np.ptp(differential[inside]) / 2
         if swing < MIN_SWING:
             raise measure.MeasureError(f"{name}: band {band} at {level:.3g} V does not oscillate")
-        results.append(dict(band=band, level=level,
+        results.append(dict(run=name, band=band, level=level,
                             freq=measure.frequency(time[inside], differential[inside], 0.0, minimum_cycles=MEASURE_CYCLES),
                             swing=swing, cm_ratio=np.ptp(common[inside]) / (2 * swing),
                             power=-vdd * (supply[inside].mean() + supply_bias[inside].mean())))
@@ -339,14 +381,33 @@ def simulate(folder, name, vdd, start, points, window=START_WINDOW, start_steps=
     first = plan[0][3]
     startup = startup_time(time, differential, (first - MEASURE, first), EN_TIME)
 
-    # Fail where the start-up edge came after the step had gone coarse
-    if start_steps == "resolved":
-        passed = np.nonzero(np.abs(differential) > START_LEVEL)[0]
-        if passed.size and time[passed[0]] < first - START_FINE - START_RESOLVE:
-            if startup + EN_TIME > time[passed[0]] + START_RESOLVE:
-                raise measure.MeasureError(f"{name}: start-up edge {startup * 1e9:.1f} ns after en came after the "
-                                           "step had gone coarse")
+    # Fail where any part of the start-up edge was taken at a coarse step
+    widest = edge_step(time, differential, startup + EN_TIME)
+    if widest > STEP * 1.01:
+        raise measure.MeasureError(f"{name}: start-up edge {startup * 1e9:.1f} ns after en holds a step of "
+                                   f"{widest * 1e12:.1f} ps")
     return startup, results
+
+
+def edge_step(time, differential, edge):
+    """Return the widest time step from where the swing peak was last under EDGE_FLOOR up to the edge at time edge.
+
+    The peak is taken over spans of EDGE_SPAN counted back from the edge, so the zero crossings of a grown swing
+    do not count as a small swing.
+    """
+    magnitude = np.abs(differential)
+    end = edge
+    while end - EDGE_SPAN >= time[0]:
+        inside = (time > end - EDGE_SPAN) & (time <= end)
+        if inside.any() and magnitude[inside].max() < EDGE_FLOOR:
+            break
+        end -= EDGE_SPAN
+    else:
+        raise measure.MeasureError(f"swing never under {EDGE_FLOOR * 1e3:g} mV before the edge at {edge * 1e9:.1f} ns")
+    inside = (time >= end) & (time <= edge)
+    if np.count_nonzero(inside) < 2:
+        raise measure.MeasureError(f"no time points on the edge at {edge * 1e9:.1f} ns")
+    return float(np.max(np.diff(time[inside])))
 
 
 def startup_time(time, differential, first_window, enable_time):
@@ -476,7 +537,8 @@ def main():
     points = sweep_order(bands, [middle_level, low_level, high_level])
     startup_low, results = simulate(folder, "map", vdd, (0, middle_level), points, start_steps="resolved")
     print(f"band map run done, band 0 started in {startup_low * 1e9:.1f} ns", flush=True)
-    clock.stage("band map run")
+    spent = {"band map run": clock.stage("band map run")}
+    print_time_points(folder, "map")
     table = {(result["band"], result["level"]): result for result in results[1:]}
     low = np.array([table[band, low_level]["freq"] for band in bands])
     middle = np.array([table[band, middle_level]["freq"] for band in bands])
@@ -490,7 +552,8 @@ def main():
     startup_high, curve = simulate(folder, "curve", vdd, (BANDS - 1, middle_level),
                                    [(central, level) for level in curve_levels], HIGH_BAND_WINDOW, "resolved")
     print(f"gain curve run done, band {BANDS - 1} started in {startup_high * 1e9:.1f} ns", flush=True)
-    clock.stage("gain curve run")
+    spent["gain curve run"] = clock.stage("gain curve run")
+    print_time_points(folder, "curve")
     by_level = {result["level"]: result for result in curve[1:]}
     freqs = [by_level[level]["freq"] for level in curve_levels]
     centres, slopes = kvco_curve(curve_levels, freqs)
@@ -500,6 +563,9 @@ def main():
 
     every = results + curve
     swings = np.array([result["swing"] for result in every])
+    smallest = smallest_swing(every)
+    print(f"smallest swing {smallest['swing']:.3f} V in band {smallest['band']} at {smallest['level']:.3f} V "
+          f"({smallest['run']} run, {wave_name(smallest['run'])})", flush=True)
     points_per_cycle = least_points(every, STEP)
     up, down = reach_steps(low, middle, high)
 
@@ -522,6 +588,9 @@ def main():
     print(f"power_mw = {max(result['power'] for result in every) * 1e3:.3f}")
     print(f"cm_ratio = {max(results[0]['cm_ratio'], curve[0]['cm_ratio']):.4f}")
     print(f"points_per_cycle = {points_per_cycle:.1f}")
+    spent["figures"] = clock.stage("figures")
+    print("osc: cpu by stage: " + ", ".join(f"{stage} {minutes:.2f} min" for stage, minutes in spent.items())
+          + f", total {sum(spent.values()):.2f} min", flush=True)
     return 0
 
 

@@ -235,7 +235,8 @@ def test_fine_pwl_holds_the_fine_step_through_the_start_and_each_reading():
     assert gate(-50e-9) == 1.0
     for _, _, start, stop in plan[1:]:
         assert gate(start - origin + 1e-9) == 0.0
-        assert gate(stop - origin - osc.MEASURE - osc.FINE_LEAD + 0.2e-9) == 1.0
+        assert gate(stop - origin - osc.MEASURE - osc.READ_LEAD - 0.2e-9) == 0.0
+        assert gate(stop - origin - osc.MEASURE - osc.READ_LEAD + 0.2e-9) == 1.0
         assert gate(stop - origin - 1e-12) == 1.0
 
 
@@ -254,7 +255,82 @@ def test_start_control_runs_the_start_as_its_steps_ask():
     assert lines[-2:] == [f"stop when time > {check:.9g}", "resume"]
 
 
+def test_start_fine_covers_both_settling_spans_and_the_lead():
+    assert osc.START_FINE >= 2 * osc.SETTLE_SPAN + osc.READ_LEAD
+    assert osc.EDGE_FLOOR < osc.MIN_SWING
+
+
+def deck_lines(tmp_path, monkeypatch, *args):
+    monkeypatch.setattr(osc.melbench, "preamble", lambda folder, title: f"* {title}\n")
+    monkeypatch.setattr(osc.melbench, "compile_va", lambda folder, source: tmp_path / "step.osdi")
+    plan = osc.segments((0, 0.9), [(0, 0.9)], 320e-9)
+    return osc.deck_text(tmp_path, 1.8, plan, *args).splitlines()
+
+
+def test_deck_starts_fine_unless_its_start_is_coarse(tmp_path, monkeypatch):
+    levels = {}
+    for steps in osc.START_STEPS:
+        lines = deck_lines(tmp_path, monkeypatch, steps, "map")
+        levels[steps] = [line for line in lines if line.startswith("Vstart")][0].split()[-1]
+        assert any(line.startswith("wrdata map-wave.txt ") for line in lines)
+    assert levels == {"fine": "1", "resolved": "1", "coarse": "0"}
+
+
+def growing_start(step_before, step_after, switch):
+    """Return a start whose swing grows 1e-7 to 1 V from 80 ns, sampled at step_before up to switch."""
+    coarse = np.arange(0.0, switch, step_before)
+    fine = np.arange(switch, 150e-9, step_after)
+    time = np.concatenate([coarse, fine])
+    envelope = np.minimum(1.0, 1e-7 * np.exp(np.maximum(time - 80e-9, 0.0) / 1e-9))
+    return time, envelope * np.sin(2 * np.pi * 3e9 * time)
+
+
+def test_edge_step_reads_the_steps_from_the_small_swing_to_the_edge():
+    # fine from 85 ns, where the swing is about 1.5e-5 V: the edge near 96 ns is all at 5 ps
+    time, wave = growing_start(20e-12, 5e-12, 85e-9)
+    assert osc.edge_step(time, wave, 96e-9) == pytest.approx(5e-12, rel=1e-3)
+
+    # fine only from 93 ns, where the swing is about 0.04 V: a coarse step lies on the edge
+    time, wave = growing_start(20e-12, 5e-12, 93e-9)
+    assert osc.edge_step(time, wave, 96e-9) == pytest.approx(20e-12, rel=1e-3)
+
+
+def test_edge_step_refuses_a_swing_that_was_never_small():
+    time = np.arange(0.0, 50e-9, 5e-12)
+    with pytest.raises(measure.MeasureError):
+        osc.edge_step(time, 0.5 * np.sin(2 * np.pi * 3e9 * time), 40e-9)
+
+
+def test_wave_name_keeps_each_run_apart():
+    assert osc.wave_name("map") != osc.wave_name("curve")
+    assert osc.wave_name("curve").startswith("curve")
+
+
+def test_smallest_swing_names_band_level_and_run_in_any_order():
+    results = [dict(run="map", band=0, level=0.3, swing=0.53), dict(run="curve", band=9, level=1.35, swing=0.61),
+               dict(run="map", band=15, level=1.5, swing=1.03)]
+    for order in (results, results[::-1]):
+        smallest = osc.smallest_swing(order)
+        assert (smallest["run"], smallest["band"], smallest["level"]) == ("map", 0, 0.3)
+    with pytest.raises(measure.MeasureError):
+        osc.smallest_swing([])
+
+
 def test_deck_refuses_unknown_start_steps(tmp_path):
     plan = osc.segments((0, 0.9), [(0, 0.9)], 320e-9)
     with pytest.raises(ValueError):
         osc.deck_text(tmp_path, 1.8, plan, "medium")
+
+
+def test_time_points_split_the_record_by_step_and_schedule(tmp_path):
+    # 5 ps steps to 10 ns, 20 ps steps to 20 ns, schedule from just after 15 ns
+    time = np.concatenate([np.arange(2000) * 5e-12, 10e-9 + np.arange(501) * 20e-12])
+    data = np.zeros((time.size, 6))
+    data[:, 0] = time
+    data[:, 5] = 15.01e-9
+    np.savetxt(tmp_path / "map-wave.txt", data)
+    counts = osc.time_points(tmp_path / "map-wave.txt")
+    assert counts == {"start fine": 2000, "start coarse": 250, "schedule fine": 0, "schedule coarse": 250}
+    np.savetxt(tmp_path / "short-wave.txt", data[:, :5])
+    with pytest.raises(osc.melbench.BenchError):
+        osc.time_points(tmp_path / "short-wave.txt")
