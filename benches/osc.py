@@ -35,11 +35,10 @@ MEASURE = 4e-9
 MEASURE_CYCLES = 8
 TARGETS = (3.0e9, 3.125e9)
 MIN_POINTS = 50
-# Waits between readings run at a coarser step. The step returns to STEP READ_LEAD before each reading of this
-# bench, and FINE_LEAD before each reading of the loop bench's oscillator runs.
+# Waits between readings run at a coarser step, and the step returns to STEP FINE_LEAD before each reading.
+# A lead of 0.5 ns read the band map 0.1 to 0.2 MHz low at ff.
 COARSE_STEP = 20e-12
 FINE_LEAD = 2e-9
-READ_LEAD = 0.5e-9
 # Steps of the start: "fine" holds STEP from en to the first check. "resolved" holds it until START_RESOLVE
 # after the swing first passes START_LEVEL, which lies well after the start-up edge, and "coarse", for a run
 # that times no start, from en on. Both then run at the coarse step until START_FINE before the first check,
@@ -48,7 +47,7 @@ READ_LEAD = 0.5e-9
 START_STEPS = ("fine", "resolved", "coarse")
 START_LEVEL = 0.25
 START_RESOLVE = 20e-9
-START_FINE = 2 * SETTLE_SPAN + READ_LEAD
+START_FINE = 2 * SETTLE_SPAN + FINE_LEAD
 # The start-up edge must lie at STEP from where the swing peak, taken over EDGE_SPAN, was last under EDGE_FLOOR
 EDGE_FLOOR = 1e-3
 EDGE_SPAN = 0.5e-9
@@ -117,7 +116,7 @@ def fine_pwl(plan):
     origin = plan[0][3]
     points = [(-origin, 1.0), (0.0, 1.0), (100e-12, 0.0)]
     for _, _, _, stop in plan[1:]:
-        begin = stop - MEASURE - READ_LEAD - origin
+        begin = stop - MEASURE - FINE_LEAD - origin
         points += [(begin, 0.0), (begin + 100e-12, 1.0), (stop - origin, 1.0), (stop - origin + 100e-12, 0.0)]
     return ", ".join(f"{time:.9g}, {value:g}" for time, value in points)
 

@@ -235,8 +235,8 @@ def test_fine_pwl_holds_the_fine_step_through_the_start_and_each_reading():
     assert gate(-50e-9) == 1.0
     for _, _, start, stop in plan[1:]:
         assert gate(start - origin + 1e-9) == 0.0
-        assert gate(stop - origin - osc.MEASURE - osc.READ_LEAD - 0.2e-9) == 0.0
-        assert gate(stop - origin - osc.MEASURE - osc.READ_LEAD + 0.2e-9) == 1.0
+        assert gate(stop - origin - osc.MEASURE - osc.FINE_LEAD - 0.2e-9) == 0.0
+        assert gate(stop - origin - osc.MEASURE - osc.FINE_LEAD + 0.2e-9) == 1.0
         assert gate(stop - origin - 1e-12) == 1.0
 
 
@@ -256,7 +256,7 @@ def test_start_control_runs_the_start_as_its_steps_ask():
 
 
 def test_start_fine_covers_both_settling_spans_and_the_lead():
-    assert osc.START_FINE >= 2 * osc.SETTLE_SPAN + osc.READ_LEAD
+    assert osc.START_FINE >= 2 * osc.SETTLE_SPAN + osc.FINE_LEAD
     assert osc.EDGE_FLOOR < osc.MIN_SWING
 
 
