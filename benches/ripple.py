@@ -319,13 +319,11 @@ Xlpf vcp vctrl 0 vdd 0 lpf
 Xv gp gn vctrl b0 b1 b2 b3 itail vdd 0 vco
 Cseed gp 0 1f
 
-* buffer, its loads as their input capacitance
-* clk: input of clkbuf_16 (7.4 fF in its Liberty) and 100 fF of wire. clkd: the 21 um of clock gates
-* of div23_tspc. Their transistors took 46% of each step, and clk and clkd are driven by separate
-* inverters of the buffer.
+* buffer with its output load and the first divider cell
 Xbuf gp gn clk clkd vdd 0 cml2cmos
-Cout clk 0 107f
-Cdiv clkd 0 40f
+Xout clk 0 0 vddl vddl clk_out sky130_fd_sc_hd__clkbuf_16
+Cout clk 0 100f
+Xdiv clkd 0 0 div_out div_mod vdd 0 div23_tspc
 {limit}
 {start_state}
 .save v(clk) v(gp) v(gn) v(vdd) v(vctrl)
