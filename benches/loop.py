@@ -20,6 +20,8 @@ N = 25
 TARGET = N * FREF
 PUMP_SELECT = 2
 PUMP_PULSES = {"up": 400e-9, "dn": 700e-9}
+# The pump's currents at a 60 ps step limit lie within 0.3% of those at 20 ps, in a third of the time
+PUMP_STEP = 60e-12
 EN_AT = 1e-9
 HOLD_OFF = 0.3e-6
 STEP_AT = 0.7e-6
@@ -28,8 +30,9 @@ STOP = STEP_AT + 2.0e-6
 WINDOW = 20
 SETTLE_TOLERANCE = 5e-12
 HELD_TOLERANCE = 0.5e-3
-HELD_TRIALS = 3
-WHOLE_LOOP_CORNERS = ("tt",)
+# The settling run reads vctrl once the pump's start has settled and trims C1 there, which the
+# filter's small capacitors follow within about 40 ns
+SETTLING_TRIM_AT = 240e-9
 
 # The whole loop runs at 16 points a cycle, which slows the simulated tank by about 1.3%, so its
 # preset is trimmed on the loop deck itself. The ten-cycle run gets 50 points a cycle.
@@ -44,7 +47,6 @@ SETTLING_STEP = 50e-12
 TRIMS = 4
 FREQUENCY_TOLERANCE = 0.5e6
 AVERAGE_SPAN = 20e-9
-LOOK_AHEAD = 20e-9
 PRIME = 0.5e-9
 PARKED = 1.0
 PREDICTION_TOLERANCE = 20e-12
@@ -67,6 +69,10 @@ CONTROL_QUIET = 30e-9
 CONTROL_SPAN = 100e-9
 CONTROL_TAUS = np.geomspace(0.5e-9, 60e-9, 400)
 TEN_OFFSET = 0.3e-9
+# The ten-cycle run starts the bias, the oscillator and the divider at 8 points a cycle, and from
+# START_UNTIL on its hold keeps the coarse step, so the trim reads a tank that has run 70 ns at it
+START_STEP = 40e-12
+START_UNTIL = 120e-9
 OUTPUT_LOAD = "xload clk_out vss vss vdd vdd clk_out_load sky130_fd_sc_hd__clkbuf_16\ncload clk_out vss 100f\n"
 
 
@@ -87,12 +93,6 @@ def static_inputs(levels, vdd):
 def enable_input(vdd, at=EN_AT, edge=100e-12):
     """Return an en source that is low at first and steps high with a real edge."""
     return f"vset_en set_en vss pwl(0 0 {at:.4e} 0 {at + edge:.4e} {vdd})\nrset_en set_en en 1k\n"
-
-
-def hold_input(vdd, until):
-    """Return a hold source that keeps the pump off until a given time."""
-    return (f"vset_hold set_hold vss pwl(0 {vdd} {until:.6e} {vdd} {until + 50e-12:.6e} 0)\n"
-            "rset_hold set_hold hold 1k\n")
 
 
 def window_levels(vdd, count=5):
@@ -296,7 +296,7 @@ def pump_currents(folder, vdd, vlock, select=PUMP_SELECT):
     deck += f"vcp vcp vss {vlock}\n"
     deck += f".ic v(vcp)={vlock}\n"
     up, dn = starts["up"], starts["dn"]
-    deck += OPTIONS + f".tran 10p {dn + 20e-9:.4e} 0 20p uic\n"
+    deck += OPTIONS + f".tran 10p {dn + 20e-9:.4e} 0 {PUMP_STEP:.4e} uic\n"
     deck += ".control\nrun\n"
     deck += f"meas tran qidle integ i(vcp) from={up - 20e-9:.4e} to={up - 10e-9:.4e}\n"
     deck += f"meas tran qup integ i(vcp) from={up - 1e-9:.4e} to={up + 9e-9:.4e}\n"
@@ -339,36 +339,6 @@ def trap_factor(step, frequency=TARGET):
     return float(np.arctan(x) / x)
 
 
-def reference_source(edges, vdd, edge=100e-12):
-    """Return a PWL reference with real edges, high for half a period after each rising edge."""
-    half = 0.5 * PERIOD
-    points = [(0.0, 0.0)]
-    for rise in edges:
-        points += [(rise - edge / 2, 0.0), (rise + edge / 2, vdd), (rise + half - edge / 2, vdd),
-                   (rise + half + edge / 2, 0.0)]
-    text = "\n+ ".join(f"{t:.9e} {v}" for t, v in points)
-    return f"vrefsrc refsrc vss pwl(\n+ {text})\nrref refsrc ref_in 50\n"
-
-
-def reference_after(fb_edges, hold_off, delay, offset, stop, step_at=None, step=0.0, prime=0.5e-9):
-    """Return reference edges that follow the divider from the first edge after hold_off.
-
-    The detector holds a dn state from the divider edges that came while the reference was
-    withheld, so the first reference edge comes prime after a divider edge to clear it with the
-    pump still held. The edges after it reach the detector offset before the divider's.
-    """
-    edges = measure.edge_times(fb_edges, "feedback edges")
-    after = edges[edges > hold_off + 1e-9]
-    if after.size < 2:
-        raise measure.MeasureError("fewer than two divider edges after the hold")
-    first = after[0] + prime - delay
-    train = after[1] - delay - offset + PERIOD * np.arange(int((stop - after[1]) / PERIOD) + 1)
-    if step_at is not None:
-        train = np.where(train >= step_at, train + step, train)
-    train = train[train < stop - 1e-9]
-    return np.concatenate(([first], train)), first + 2e-9
-
-
 def buffer_delay(ref_source_edges, ref_seen):
     """Return the delay from each reference source edge to the detector input, on average."""
     delays = [seen - edge for edge in ref_source_edges
@@ -408,12 +378,24 @@ def pulse(vdd, start, width, period, low=0.0, high=None, edge=100e-12):
     return f"[ {low} {high} {start - edge / 2:.12e} {edge:.3e} {edge:.3e} {width - edge:.12e} {period:.12e} ]"
 
 
+def parked_sources(vdd, charge_node):
+    """Return the hold, the first reference edge, the reference train and the trim current into
+    charge_node, each a pulse source parked beyond the run."""
+    return (f"vhold set_hold vss pulse({pulse(vdd, PARKED, PARKED, 2 * PARKED, low=vdd, high=0.0, edge=50e-12)[2:-2]})\n"
+            "rset_hold set_hold hold 1k\n"
+            f"vprime refprime vss pulse({pulse(vdd, PARKED, PERIOD / 2, 2 * PARKED)[2:-2]})\n"
+            f"vtrain refsrc refprime pulse({pulse(vdd, PARKED, PERIOD / 2, PERIOD)[2:-2]})\n"
+            "rref refsrc ref_in 50\n"
+            f"itrim vss {charge_node} pulse({pulse(vdd, PARKED, TRIM_PULSE, 2 * PARKED, high=0.0)[2:-2]})\n")
+
+
 def loop_deck(folder, vdd, band, vlock, stop, max_step, fine_step=None):
     """Return the whole transistor loop deck, started through en from preset voltages.
 
     The hold, the first reference edge, the reference train and a trim current into vcp are
     pulse sources parked beyond the run, which the bench moves while the run is stopped. With
-    fine_step the run keeps max_step until the bench switches the step limit to fine_step.
+    fine_step the run starts at START_STEP, and keeps max_step from START_UNTIL until the bench
+    switches the step limit to fine_step.
     """
     deck = melbench.preamble(folder, "melclk loop bench: transistor loop")
     deck += f"vdd vdd vss {vdd}\nvss vss 0 0\n"
@@ -422,12 +404,7 @@ def loop_deck(folder, vdd, band, vlock, stop, max_step, fine_step=None):
     pins.update({f"p{index}": bit for index, bit in enumerate(bits(N - 16, 4))})
     deck += static_inputs(pins, vdd)
     deck += enable_input(vdd)
-    deck += f"vhold set_hold vss pulse({pulse(vdd, PARKED, PARKED, 2 * PARKED, low=vdd, high=0.0, edge=50e-12)[2:-2]})\n"
-    deck += "rset_hold set_hold hold 1k\n"
-    deck += f"vprime refprime vss pulse({pulse(vdd, PARKED, PERIOD / 2, 2 * PARKED)[2:-2]})\n"
-    deck += f"vtrain refsrc refprime pulse({pulse(vdd, PARKED, PERIOD / 2, PERIOD)[2:-2]})\n"
-    deck += "rref refsrc ref_in 50\n"
-    deck += f"itrim vss xana.vcp pulse({pulse(vdd, PARKED, TRIM_PULSE, 2 * PARKED, high=0.0)[2:-2]})\n"
+    deck += parked_sources(vdd, "xana.vcp")
     deck += ("xana vdd vss ref_in clk_out clk_ctrl fb_div2 phase_wide b0 b1 b2 b3 p0 p1 p2 p3"
              " hold park sel0 sel1 en win_clr melclk_analog\n")
     deck += OUTPUT_LOAD
@@ -436,11 +413,14 @@ def loop_deck(folder, vdd, band, vlock, stop, max_step, fine_step=None):
     levels = {pin: vdd * level for pin, level in pins.items()}
     levels.update({"hold": vdd, "en": 0.0, "xana.vctrl": vlock, "xana.vcp": vlock, "xana.xlpf.vc1": vlock})
     deck += "".join(f".ic v({node})={value:.6f}\n" for node, value in levels.items())
-    deck += OPTIONS + f".tran 10p {stop:.6e} 0 {max_step:.4e} uic\n"
-    if fine_step is not None:
-        deck += f"vfine fine vss 0\nnstep fine vss loop_step\n"
-        deck += f".model loop_step step_window coarse={max_step:.4e} fine={fine_step:.4e}\n"
-        deck += f".control\npre_osdi {model_loop.OSDI / 'step_window.osdi'}\n.endc\n"
+    if fine_step is None:
+        return deck + OPTIONS + f".tran 10p {stop:.6e} 0 {max_step:.4e} uic\n.end\n"
+    deck += OPTIONS + f".tran 10p {stop:.6e} 0 {START_STEP:.4e} uic\n"
+    deck += "vstarted started vss 0\nnstarted started vss start_step\n"
+    deck += f".model start_step step_window coarse={START_STEP:.4e} fine={max_step:.4e}\n"
+    deck += "vfine fine vss 0\nnstep fine vss loop_step\n"
+    deck += f".model loop_step step_window coarse={START_STEP:.4e} fine={fine_step:.4e}\n"
+    deck += f".control\npre_osdi {model_loop.OSDI / 'step_window.osdi'}\n.endc\n"
     return deck + ".end\n"
 
 
@@ -461,7 +441,8 @@ def held_frequency(session, vdd, at, name):
 def held_start(folder, vdd, band, vlock, stop, max_step, vectors, name, fine_step=None, trim=None):
     """Start the loop run and run it with the pump held and no reference to HOLD_OFF.
 
-    With fine_step the run switches to it FINE_LEAD before HOLD_OFF. trim, a dict of the charge
+    With fine_step the run starts at START_STEP, keeps max_step from START_UNTIL and switches to
+    fine_step FINE_LEAD before HOLD_OFF. trim, a dict of the charge
     node's capacitance, the oscillator's gain at max_step and the frequency to reach at max_step,
     puts a charge on vcp at TRIM_AT that moves vctrl by the frequency error over the gain.
     Return the session, the divider edges and the held readings, (vctrl shift, frequency) pairs
@@ -471,8 +452,13 @@ def held_start(folder, vdd, band, vlock, stop, max_step, vectors, name, fine_ste
     session.save(vectors)
     readings = []
     shift = 0.0
+    first = True
+    if fine_step is not None:
+        session.run_until(START_UNTIL, first=True)
+        session.send("alter vstarted dc = 1")
+        first = False
     if trim is not None:
-        session.run_until(TRIM_AT, first=True)
+        session.run_until(TRIM_AT, first=first)
         early, _ = held_frequency(session, vdd, TRIM_AT, name)
         readings.append((0.0, early))
         shift = (trim["target"] - early) / trim["gain"]
@@ -484,7 +470,7 @@ def held_start(folder, vdd, band, vlock, stop, max_step, vectors, name, fine_ste
         print(f"loop: {name} at {TRIM_AT * 1e9:.0f} ns runs at {early / 1e9:.5f} GHz, vctrl trimmed by "
               f"{shift * 1e3:+.2f} mV", flush=True)
     if fine_step is not None:
-        session.run_until(HOLD_OFF - FINE_LEAD, first=trim is None)
+        session.run_until(HOLD_OFF - FINE_LEAD, first=first and trim is None)
         session.send("alter vfine dc = 1")
         session.run_until(HOLD_OFF)
     else:
@@ -494,14 +480,15 @@ def held_start(folder, vdd, band, vlock, stop, max_step, vectors, name, fine_ste
     return session, measure.crossings(table["time"], table["fb"], vdd / 2), readings
 
 
-def join_reference(session, vdd, fb_edges, offset, stop, step_at=None, step=0.0):
+def join_reference(session, vdd, fb_edges, offset, stop, step_at=None, step=0.0, vectors=HELD_VECTORS[:2]):
     """Release the held loop onto the reference and run it to stop.
 
     The detector holds a dn state from the divider edges that came while the reference was
     withheld, so the first reference edge comes PRIME after the next divider edge to clear it with
     the pump still held; its passage through the reference buffer gives the buffer's delay. The
     train that follows reaches the detector offset before the divider's edges, and its edges from
-    step_at on come step later. Return the reference source's edges and the release time.
+    step_at on come step later. vectors are the detector's reference and divider inputs. Return the
+    reference source's edges and the release time.
     """
     predicted = predict_edges(fb_edges, HOLD_OFF + 1e-9)
     first = predicted[0] + PRIME
@@ -509,7 +496,7 @@ def join_reference(session, vdd, fb_edges, offset, stop, step_at=None, step=0.0)
     session.send(f"alter @vprime[pulse] = {pulse(vdd, first, PERIOD / 2, 2 * PARKED)}",
                  f"alter @vhold[pulse] = {pulse(vdd, release + 25e-12, PARKED, 2 * PARKED, low=vdd, high=0.0, edge=50e-12)}")
     session.run_until(first + 1e-9)
-    table = session.table("joined.txt", HELD_VECTORS, ["ref", "fb", "clkd"])
+    table = session.table("joined.txt", vectors, ["ref", "fb"])
     delay = buffer_delay([first], measure.crossings(table["time"], table["ref"], vdd / 2))
     seen = measure.crossings(table["time"], table["fb"], vdd / 2)
     seen = seen[seen > HOLD_OFF + 1e-9]
@@ -639,21 +626,21 @@ def whole_loop(folder, vdd, band, levels, curve, capacitance, stages):
 
 # Two-run form: settling run
 
-def settling_deck(folder, vdd, oscillator, vlock, edges, stop, release, control):
+def settling_deck(folder, vdd, oscillator, vlock, control):
     """Return the settling-run deck: behavioural oscillator and dividers, bias, detector, pump and
-    filter on transistors with the wire loads of the top level.
+    filter on transistors with the wire loads of the top level, started through en from presets.
 
     The behavioural oscillator carries the control input that control_input measured on the
     transistor oscillator: its capacitance behind a resistor, the oscillator tuned from the
-    capacitor node, and its DC current.
+    capacitor node, and its DC current. The hold, the reference and a trim current into C1 are
+    parked pulse sources, as in the whole loop's deck.
     """
     deck = melbench.preamble(folder, "melclk loop bench: settling run")
     deck += f"vdd vdd vss {vdd}\nvss vss 0 0\n"
     pins = {"park": 0, "win_clr": 0, "sel0": PUMP_SELECT & 1, "sel1": PUMP_SELECT >> 1}
     deck += static_inputs(pins, vdd)
     deck += enable_input(vdd)
-    deck += hold_input(vdd, release)
-    deck += reference_source(edges, vdd)
+    deck += parked_sources(vdd, "xlpf.vc1")
     deck += """xrefbuf ref_in vss vss vdd vdd refb sky130_fd_sc_hd__clkbuf_2
 xbias en itail icp vdd vss bias
 xpfd refb fb up upb dn dnb vdd vss pfd
@@ -686,52 +673,56 @@ ritail itail vss 5k
     levels = {pin: vdd * level for pin, level in pins.items()}
     levels.update({"hold": vdd, "en": 0.0, "vctrl": vlock, "vcp": vlock, "xlpf.vc1": vlock, node: vlock})
     deck += "".join(f".ic v({node})={value:.6f}\n" for node, value in levels.items())
-    deck += OPTIONS + f".tran 10p {stop:.6e} 0 {SETTLING_STEP:.4e} uic\n"
-    vectors = "v(refb) v(fb) v(vctrl)"
-    deck += (f".control\npre_osdi {model_loop.OSDI / 'vco.osdi'}\nsave {vectors}\nrun\n"
-             f"wrdata settling.txt {vectors}\n.endc\n.end\n")
-    return deck
+    deck += OPTIONS + f".tran 10p {STOP:.6e} 0 {SETTLING_STEP:.4e} uic\n"
+    return deck + f".control\npre_osdi {model_loop.OSDI / 'vco.osdi'}\n.endc\n.end\n"
 
 
-def settling_run(folder, vdd, levels, curve, vlock, control, stages):
+SETTLING_VECTORS = ["v(refb)", "v(fb)", "v(vctrl)"]
+
+
+def held_level(table, at, span=PERIOD):
+    """Return the mean vctrl over span before at, because the divider's edges kick it by a few tenths of a mV."""
+    grid = np.linspace(at - span, at, 201)
+    if grid[0] < table["time"][0] or at > table["time"][-1] + 1e-12:
+        raise measure.MeasureError(f"no vctrl over {span * 1e9:.0f} ns before {at * 1e9:.0f} ns")
+    return float(np.mean(np.interp(grid, table["time"], table["vctrl"])))
+
+
+def settling_run(folder, vdd, levels, curve, vlock, control, capacitance, stages):
     """Run the settling run with its phase step and return its error record and the model's setting."""
     folder.mkdir(parents=True, exist_ok=True)
     model_loop.compile_models()
     values = model_loop.settings(dict(fref=FREF, n=N, tuning=(list(levels), list(curve)), v0=vlock,
                                       vdd=vdd, reference_delay=PERIOD))
 
-    # Preset the filter so that it holds the fitted curve's lock point at the release. The pump's
-    # start through en puts a fixed charge on the filter, so the first held run measures the
-    # shift and the second, from the corrected preset, gives the divider's phase and the buffer's delay.
+    # Hold vctrl at the fitted curve's own lock point at the release. The pump's start through en
+    # puts a fixed charge on the filter, so the held run reads vctrl and a charge on C1 takes it
+    # back before the divider's period is read for the reference.
     lock = values["preset"]
-    preset = lock
-    probe = HOLD_OFF + LOOK_AHEAD - 2e-9
-    trials = []
-    for attempt in range(1, HELD_TRIALS + 1):
-        melbench.run(settling_deck(folder, vdd, values, preset, [probe], HOLD_OFF + LOOK_AHEAD, 1.0, control),
-                     folder, f"settling_hold{attempt}")
-        table = melbench.read_table(folder / "settling.txt", ["ref", "fb", "vctrl"])
-        held = float(np.interp(HOLD_OFF, table["time"], table["vctrl"]))
-        print(f"loop: settling hold {attempt}: preset {preset:.5f} V, held vctrl {held:.5f} V, lock point of the "
-              f"fitted curve {lock:.5f} V (map {vlock:.5f} V)", flush=True)
-        trials.append((preset, held))
-        if abs(held - lock) <= HELD_TOLERANCE:
-            break
-        slope = 1.0
-        if len(trials) > 1 and abs(trials[-1][0] - trials[-2][0]) > 1e-5:
-            slope = float(np.clip((trials[-1][1] - trials[-2][1]) / (trials[-1][0] - trials[-2][0]), 0.5, 2.0))
-        preset += (lock - held) / slope
-    if abs(held - lock) > HELD_TOLERANCE:
-        raise melbench.BenchError(f"settling run holds vctrl {(held - lock) * 1e3:+.2f} mV from the lock point")
-    fb_edges = measure.crossings(table["time"], table["fb"], vdd / 2)
-    delay = buffer_delay([probe], measure.crossings(table["time"], table["ref"], vdd / 2))
-    print(f"loop: settling run reference buffer {delay * 1e12:.1f} ps", flush=True)
-    stages.end("settling holds")
+    session = melbench.Session(settling_deck(folder, vdd, values, lock, control), folder, "settling")
+    try:
+        session.save(SETTLING_VECTORS)
+        session.run_until(SETTLING_TRIM_AT, first=True)
+        held = held_level(session.table("held.txt", SETTLING_VECTORS, ["ref", "fb", "vctrl"]), SETTLING_TRIM_AT)
+        shift = lock - held
+        current = shift * capacitance / TRIM_PULSE
+        session.send(f"alter @itrim[pulse] = {pulse(vdd, SETTLING_TRIM_AT + 1e-9, TRIM_PULSE, 2 * PARKED, high=current)}")
+        print(f"loop: settling run at {SETTLING_TRIM_AT * 1e9:.0f} ns holds vctrl {held:.5f} V, trimmed by "
+              f"{shift * 1e3:+.2f} mV to the lock point of the fitted curve {lock:.5f} V (map {vlock:.5f} V)", flush=True)
+        session.run_until(HOLD_OFF)
+        table = session.table("held.txt", SETTLING_VECTORS, ["ref", "fb", "vctrl"])
+        held = held_level(table, HOLD_OFF)
+        print(f"loop: settling run holds vctrl {held:.5f} V at the release", flush=True)
+        if abs(held - lock) > HELD_TOLERANCE:
+            raise melbench.BenchError(f"settling run holds vctrl {(held - lock) * 1e3:+.2f} mV from the lock point")
+        stages.end("settling hold", session.process)
 
-    # Run the step
-    edges, release = reference_after(fb_edges[fb_edges < probe], HOLD_OFF, delay, 0.0, STOP, STEP_AT, STEP)
-    melbench.run(settling_deck(folder, vdd, values, preset, edges, STOP, release, control), folder, "settling")
-    table = melbench.read_table(folder / "settling.txt", ["ref", "fb", "vctrl"])
+        # Release the loop onto the reference with the step
+        fb_edges = measure.crossings(table["time"], table["fb"], vdd / 2)
+        edges, release = join_reference(session, vdd, fb_edges, 0.0, STOP, STEP_AT, STEP, SETTLING_VECTORS[:2])
+        table = session.table("settling.txt", SETTLING_VECTORS, ["ref", "fb", "vctrl"])
+    finally:
+        session.close()
     stages.end("settling run")
     ref_seen = measure.crossings(table["time"], table["ref"], vdd / 2)
     fb_seen = measure.crossings(table["time"], table["fb"], vdd / 2)
@@ -754,13 +745,15 @@ def settling_run(folder, vdd, levels, curve, vlock, control, stages):
 
 def ten_cycles(folder, vdd, band, levels, curve, capacitance, stages):
     """Run ten reference cycles of the whole transistor loop at 50 points a cycle, started in lock
-    with the divider TEN_OFFSET behind the reference, and return the count and sign figures.
+    with the divider TEN_OFFSET behind the reference. Return the count, sign and power figures and
+    the error of each reference cycle.
 
-    The hold runs at the coarse step and is trimmed there to the frequency that the fine step
-    turns into the target, and the last FINE_LEAD of it runs at the fine step.
+    The hold starts at START_STEP, runs at the coarse step from START_UNTIL and is trimmed there to
+    the frequency that the fine step turns into the target, and the last FINE_LEAD of it runs at
+    the fine step.
     """
     folder.mkdir(parents=True, exist_ok=True)
-    vectors = ["v(xana.refb)", "v(xana.fb)", "v(xana.clkd)", "v(xana.vcp)"]
+    vectors = ["v(xana.refb)", "v(xana.fb)", "v(xana.clkd)", "v(xana.vcp)", "i(vdd)"]
     stop = HOLD_OFF + (TEN_CYCLES + 4) * PERIOD
     vlock = stepped_preset(levels, curve, FINE_STEP)
     factor = trap_factor(COARSE_STEP) / trap_factor(MAP_STEP)
@@ -778,7 +771,7 @@ def ten_cycles(folder, vdd, band, levels, curve, capacitance, stages):
         predicted = predict_edges(fb_edges, HOLD_OFF + 1e-9)
         end = predicted[1] + TEN_CYCLES * PERIOD + 2e-9
         edges, release = join_reference(session, vdd, fb_edges, TEN_OFFSET, end)
-        table = session.table("loop.txt", vectors, ["ref", "fb", "clkd", "vcp"])
+        table = session.table("loop.txt", vectors, ["ref", "fb", "clkd", "vcp", "ivdd"])
     finally:
         session.close()
     ref_seen = measure.crossings(table["time"], table["ref"], vdd / 2)
@@ -796,7 +789,44 @@ def ten_cycles(folder, vdd, band, levels, curve, capacitance, stages):
     kicks = pump_kicks(table["time"], table["vcp"], ref_seen[:TEN_CYCLES])
     sign_ok = measure.correction_sign_ok(errors, kicks)
     print(f"loop: ten-cycle run, the pump moved vcp by {kicks * 1e3:+.1f} mV at the ten reference edges", flush=True)
-    return dict(count_errors=int(np.sum(counts != N)), correction_sign_ok=int(sign_ok))
+
+    # Average the supply power over the ten whole reference cycles
+    power = measure.mean_power(table["time"], -table["ivdd"], vdd, ref_seen[0], ref_seen[TEN_CYCLES])
+    np.savetxt(folder / "errors.txt", np.column_stack([ref_seen[:TEN_CYCLES], errors]), header="t_ref error")
+    figures = dict(count_errors=int(np.sum(counts != N)), correction_sign_ok=int(sign_ok), power_mw=power)
+    return figures, errors
+
+
+def model_offset(folder, vdd, levels, curve, vlock, pump, elements, control):
+    """Run the behavioural loop from the ten-cycle run's start and return its first TEN_CYCLES errors.
+
+    The model starts at its own lock point with the divider TEN_OFFSET behind the reference, and its
+    pump is released before the first divider edge, so that no edge is latched while it is held.
+    """
+    icp_up, icp_dn = pump
+    first = 2e-9
+    stop = first + (TEN_CYCLES + 0.5) * PERIOD
+    model_ref, errors = model_loop.run_loop(dict(
+        fref=FREF, n=N, icp_up=icp_up, icp_dn=icp_dn, vdd=vdd, tuning=(list(levels), list(curve)), v0=vlock,
+        hold_until=first / 2, reference_delay=first, initial_error=TEN_OFFSET, step=0.0, step_at=stop,
+        stop=stop, control_cap=control["c"], control_tau=control["tau"], control_leak=control["leak"],
+        **elements), folder / "model")
+    np.savetxt(folder / "model_errors.txt", np.column_stack([model_ref, errors]), header="t_ref error")
+    return errors[:TEN_CYCLES]
+
+
+def offset_error_pct(transistor, model, offset, cycles=TEN_CYCLES):
+    """Return the largest difference of two responses to an imposed offset over cycles, in percent of it.
+
+    The offset is the input of the response, as the step is of step_error_pct, so the 20% limit
+    holds in the same sense. The response's own range is no denominator, because it shrinks when
+    the loop barely moves within the ten cycles and would then inflate every small difference.
+    """
+    a = measure.series(transistor, "transistor errors", cycles)
+    b = measure.series(model, "model errors", cycles)
+    if measure.scalar(offset, "offset") == 0:
+        raise measure.MeasureError("the offset must be non-zero")
+    return float(100 * np.max(np.abs(a[:cycles] - b[:cycles])) / abs(offset))
 
 
 # Comparison with the behavioural model
@@ -844,23 +874,20 @@ def main(forms):
     corner = melbench.corner()
     vdd = corner["vdd"]
     folder = melbench.work_dir("loop")
-    whole = corner["name"] in WHOLE_LOOP_CORNERS
 
     # Take one copy of the leaf netlists for every run, because a held run and the run that
     # follows it must simulate the same cells
     os.environ.setdefault("SIGNOFF_NETLIST", str(melbench.netlist(folder)))
     print(f"loop: corner {corner['name']}, N = {N}, target {TARGET / 1e9:.4f} GHz, "
-          f"{'both forms' if forms else 'whole loop' if whole else 'two-run form'}; pump held to "
+          f"{'both forms' if forms else 'two-run form'}; pump held to "
           f"{HOLD_OFF * 1e6:.2f} us, {STEP * 1e9:.1f} ns step at {STEP_AT * 1e6:.2f} us, stop {STOP * 1e6:.2f} us",
           flush=True)
 
     # Measure the oscillator, pump and filter at this corner
     stages = Stages()
-    presets = []
-    if whole or forms:
-        presets.append(lambda levels, curve: stepped_preset(levels, curve, COARSE_STEP))
-    if not whole or forms:
-        presets.append(lambda levels, curve: float(np.interp(TARGET, curve, levels)))
+    presets = [lambda levels, curve: float(np.interp(TARGET, curve, levels))]
+    if forms:
+        presets.insert(0, lambda levels, curve: stepped_preset(levels, curve, COARSE_STEP))
     band, levels, curve, vlock, controls = tuning(folder / "oscillator", vdd, stages, presets)
     kvco = float(np.interp(vlock, levels[:-1] + np.diff(levels) / 2, np.diff(curve) / np.diff(levels)))
     print(f"loop: band {band}, vctrl {vlock:.4f} V on the 50-point map, Kvco {kvco / 1e6:.1f} MHz/V", flush=True)
@@ -872,42 +899,55 @@ def main(forms):
     stages.end("filter")
     ok = True
 
-    # Run the whole transistor loop at the corners where it fits its time
-    if whole or forms:
-        figures, checks, errors, index, model = whole_loop(folder, vdd, band, levels, curve,
-                                                           filter_capacitance(elements, controls[0]), stages)
+    # Run the whole transistor loop only when both forms are asked for
+    if forms:
+        figures, checks, whole_errors, whole_index, model = whole_loop(
+            folder, vdd, band, levels, curve, filter_capacitance(elements, controls[0]), stages)
 
         # Give the model the oscillator's control input at the whole loop's first preset
         control = controls[0]
         model.update(control_cap=control["c"], control_tau=control["tau"], control_leak=control["leak"])
         model_errors, model_index = model_step(folder, vdd, model, pump, elements)
         stages.end("model step")
-        figures["step_error_pct"] = measure.step_error_pct(errors, model_errors, STEP, index, model_index)
+        figures["step_error_pct"] = measure.step_error_pct(whole_errors, model_errors, STEP, whole_index,
+                                                           model_index)
         figures["icp_ua"] = (pump[0] + pump[1]) / 2e-6
-        prefix = "whole_" if forms else ""
         ok &= report("whole-loop", "every block on transistors, 16 points a cycle",
-                     {prefix + name: value for name, value in figures.items()}, checks)
-        whole_errors, whole_index = errors, index
+                     {"whole_" + name: value for name, value in figures.items()}, checks)
+        whole_figures = figures
 
-    # Run the two-run form elsewhere
-    if not whole or forms:
-        control = controls[-1]
-        figures, checks, errors, index, model = settling_run(folder / "settling", vdd, levels, curve, vlock, control,
-                                                             stages)
-        model_errors, model_index = model_step(folder / "settling", vdd, model, pump, elements)
-        stages.end("model step")
-        figures["step_error_pct"] = measure.step_error_pct(errors, model_errors, STEP, index, model_index)
-        prefix = "settling_" if forms else ""
-        ok &= report("settling", "behavioural oscillator and dividers, bias, detector, pump and filter on "
-                     "transistors", {prefix + name: value for name, value in figures.items()}, checks)
-        ten = ten_cycles(folder / "ten", vdd, band, levels, curve, filter_capacitance(elements, control), stages)
-        stages.end("ten cycles")
-        prefix = "ten_" if forms else ""
-        ok &= report("ten-cycle", "every block on transistors, 50 points a cycle, started in lock",
-                     {prefix + name: value for name, value in ten.items()})
-        if forms:
-            report("whole-loop and settling", "the two forms' step responses",
-                   dict(forms_agreement_pct=measure.step_error_pct(whole_errors, errors, STEP, whole_index, index)))
+    # Settling run, with the model's step beside it
+    control = controls[-1]
+    figures, checks, errors, index, model = settling_run(folder / "settling", vdd, levels, curve, vlock, control,
+                                                         filter_capacitance(elements, control), stages)
+    model_errors, model_index = model_step(folder / "settling", vdd, model, pump, elements)
+    stages.end("model step")
+    figures["model_step_pct"] = measure.step_error_pct(errors, model_errors, STEP, index, model_index)
+    prefix = "settling_" if forms else ""
+    ok &= report("settling", "behavioural oscillator and dividers, bias, detector, pump and filter on "
+                 "transistors", {prefix + name: value for name, value in figures.items()}, checks)
+    settling_figures = figures
+
+    # Ten cycles on transistors, and the model from the same start
+    ten, ten_errors = ten_cycles(folder / "ten", vdd, band, levels, curve, filter_capacitance(elements, control),
+                                 stages)
+    stages.end("ten cycles")
+    offset_errors = model_offset(folder / "ten", vdd, levels, curve, vlock, pump, elements, control)
+    stages.end("model offset")
+    for cycle, (transistor, behavioural) in enumerate(zip(ten_errors, offset_errors), start=1):
+        print(f"loop: reference cycle {cycle:2d} after the {TEN_OFFSET * 1e12:.0f} ps offset: transistors "
+              f"{transistor * 1e12:+.1f} ps, model {behavioural * 1e12:+.1f} ps", flush=True)
+    ten["step_error_pct"] = offset_error_pct(ten_errors, offset_errors, TEN_OFFSET)
+    prefix = "ten_" if forms else ""
+    ok &= report("ten-cycle", "every block on transistors, 50 points a cycle, started in lock",
+                 {prefix + name: value for name, value in ten.items()})
+
+    # Compare the two forms
+    if forms:
+        report("whole-loop and two-run", "the whole loop against the settling run and the ten-cycle run", dict(
+            forms_agreement_pct=measure.step_error_pct(whole_errors, errors, STEP, whole_index, index),
+            forms_residual_difference_ps=settling_figures["residual_error_ps"] - whole_figures["residual_error_ps"],
+            forms_power_difference_pct=100 * (ten["power_mw"] - whole_figures["power_mw"]) / whole_figures["power_mw"]))
 
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu_minutes = (cpu.ru_utime + cpu.ru_stime) / 60

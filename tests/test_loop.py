@@ -11,41 +11,8 @@ sys.path.insert(0, str(ROOT))
 
 import loop  # noqa: E402
 
-# Reference edges
 
-def divider(first=301.3e-9, count=20):
-    return first + 8e-9 * np.arange(count)
-
-
-def test_reference_joins_on_the_divider_after_the_hold():
-    edges, release = loop.reference_after(divider(), 300e-9, 80e-12, 0.0, 400e-9, 350e-9, 0.5e-9)
-    print("edges (ns)", np.round(edges * 1e9, 3), "release", release * 1e9)
-    assert edges[0] == pytest.approx(301.3e-9 + 0.5e-9 - 80e-12)
-    assert release == pytest.approx(edges[0] + 2e-9)
-    train = edges[1:]
-    assert train[0] == pytest.approx(309.3e-9 - 80e-12)
-    before = train[train < 350e-9]
-    after = train[train >= 350e-9]
-    assert np.allclose(np.diff(before), 8e-9, rtol=0, atol=1e-15)
-    assert np.allclose(np.diff(after), 8e-9, rtol=0, atol=1e-15)
-    assert after[0] - before[-1] == pytest.approx(8.5e-9)
-    assert train[-1] < 400e-9
-
-
-@pytest.mark.parametrize("offset", [0.3e-9, -0.3e-9])
-def test_reference_offset_sets_the_first_error(offset):
-    fb = divider()
-    edges, _ = loop.reference_after(fb, 300e-9, 0.0, offset, 400e-9)
-    errors = fb[1:5] - edges[1:5]
-    assert np.allclose(errors, offset, rtol=0, atol=1e-15)
-
-
-def test_reference_needs_two_divider_edges_after_the_hold():
-    with pytest.raises(loop.measure.MeasureError):
-        loop.reference_after(divider(count=1), 300e-9, 0.0, 0.0, 400e-9)
-    with pytest.raises(loop.measure.MeasureError):
-        loop.reference_after([], 300e-9, 0.0, 0.0, 400e-9)
-
+# Reference buffer
 
 def test_buffer_delay_pairs_each_edge_with_the_next_crossing():
     assert loop.buffer_delay([10e-9, 18e-9], np.array([10.07e-9, 18.09e-9, 30e-9])) == pytest.approx(80e-12)
@@ -57,12 +24,6 @@ def test_trap_factor_slows_the_tank_by_the_known_amounts():
     print("16 points", 1 - loop.trap_factor(1 / (16 * 3.125e9)))
     assert 1 - loop.trap_factor(1 / (16 * 3.125e9)) == pytest.approx(0.0125, abs=0.001)
     assert 1 - loop.trap_factor(1 / (50 * 3.125e9)) == pytest.approx(0.0013, abs=0.0002)
-
-
-def test_reference_source_is_high_for_half_a_period():
-    text = loop.reference_source(np.array([10e-9]), 1.8)
-    times = [float(word) for word in text.split() if word.endswith("e-08") or word.endswith("e-09")]
-    assert times[:4] == pytest.approx([9.95e-9, 10.05e-9, 13.95e-9, 14.05e-9])
 
 
 # Figures under their run
@@ -164,3 +125,68 @@ def test_stepped_preset_moves_up_for_a_coarser_step():
 def test_filter_capacitance_adds_the_control_input_and_wires():
     elements = dict(r1=6e3, c1=75e-12, c2=0.25e-12, r3=1e3, c3=0.25e-12)
     assert loop.filter_capacitance(elements, dict(c=1.2e-12, tau=8e-9, leak=0.0)) == pytest.approx(76.73e-12)
+
+
+# Model against the ten-cycle run
+
+def offset_response(offset=0.3e-9, cycles=10):
+    return offset * np.exp(-np.arange(cycles) / 8.0)
+
+
+def test_offset_error_is_the_worst_cycle_in_percent_of_the_offset():
+    transistor = offset_response()
+    model = transistor.copy()
+    model[3] += 15e-12
+    print("transistor (ps)", np.round(transistor * 1e12, 1), "model (ps)", np.round(model * 1e12, 1))
+    assert loop.offset_error_pct(transistor, model, 0.3e-9) == pytest.approx(5.0, abs=1e-9)
+
+
+def test_offset_error_picks_the_worst_cycle_in_both_orders():
+    transistor = offset_response()
+    model = transistor.copy()
+    model[1] += 9e-12
+    model[6] -= 12e-12
+    assert loop.offset_error_pct(transistor, model, 0.3e-9) == pytest.approx(4.0, abs=1e-9)
+    assert loop.offset_error_pct(model, transistor, 0.3e-9) == pytest.approx(4.0, abs=1e-9)
+
+
+def test_offset_error_of_a_swapped_sign_is_twice_the_response():
+    transistor = offset_response()
+    figure = loop.offset_error_pct(transistor, -transistor, 0.3e-9)
+    print(f"swapped sign {figure:.1f}%")
+    assert figure == pytest.approx(200.0, abs=1e-9)
+    assert figure > 20
+
+
+def test_offset_error_uses_only_the_ten_cycles():
+    transistor = offset_response(cycles=12)
+    model = transistor.copy()
+    model[10:] += 100e-12
+    assert loop.offset_error_pct(transistor, model, 0.3e-9) == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("model", [offset_response(cycles=9), np.append(offset_response(cycles=9), np.nan), None,
+                                   "garbled"])
+def test_offset_error_refuses_a_missing_or_garbled_cycle(model):
+    with pytest.raises(loop.measure.MeasureError):
+        loop.offset_error_pct(offset_response(), model, 0.3e-9)
+    with pytest.raises(loop.measure.MeasureError):
+        loop.offset_error_pct(model, offset_response(), 0.3e-9)
+
+
+def test_offset_error_refuses_a_zero_offset():
+    with pytest.raises(loop.measure.MeasureError):
+        loop.offset_error_pct(offset_response(), offset_response(), 0.0)
+
+
+# Held vctrl
+
+def test_held_level_averages_the_divider_kicks_over_a_period():
+    time = np.linspace(0, 300e-9, 30001)
+    vctrl = 0.89 + 0.3e-3 * np.sin(2 * np.pi * 125e6 * time)
+    table = dict(time=time, vctrl=vctrl)
+    assert loop.held_level(table, 300e-9) == pytest.approx(0.89, abs=5e-6)
+    table["vctrl"] = np.where(time > 250e-9, 0.891, 0.889)
+    assert loop.held_level(table, 300e-9) == pytest.approx(0.891, abs=1e-9)
+    with pytest.raises(loop.measure.MeasureError):
+        loop.held_level(table, 320e-9)
