@@ -14,6 +14,18 @@ In CI the bench now runs the two-run form at every corner, tt included. Each fig
 
 power_mw is the supply power of the ten-cycle run at N = 25, averaged over its ten whole reference cycles. It comes from the same deck as the whole loop's figure, with the same vdd source, output load and bias. The loop is in lock there except for the 300 ps it corrects, which adds at most about 9 µA of pump current (227 µA for up to 300 ps of each 8 ns cycle at tt), under 0.02 mW. The whole loop at tt stays as `make loop-forms`, which runs both forms at tt and compares them (`runs/loop-forms-tt.txt`).
 
+`make loop-forms` ran both forms at tt on this code (`runs/loop-forms-tt.txt`, 48.5 CPU minutes beside other runs):
+
+| Figure | Whole loop | Two-run form |
+| --- | --- | --- |
+| residual_error_ps | 26.25 | 13.31 (settling run) |
+| power_mw | 15.84 (last 1 µs) | 15.87 (ten cycles) |
+| count_errors | 0 over 298 cycles | 0 over 10 cycles |
+| correction_sign_ok | 1 | 1 |
+| step_error_pct | 5.80 (step, against the model) | 7.20 (ten cycles, against the model) |
+
+The step responses of the whole loop and the settling run agree within 5.19% of the step. The two lock figures differ by 12.9 ps, mostly the static lag of about 20 ps that device bypass puts into the whole loop's control input (`loop-control-input-bypass.md`), which the settling run's behavioural oscillator does not have. lock_tt therefore reads 10 to 13 ps lower in CI than it did from the whole loop, and the whole loop's figure stays on record through `make loop-forms`.
+
 The bench was also cut where that leaves the evidence as it was:
 
 - The pump currents are read at a 60 ps step limit instead of 20 ps. At ss they move by 0.15% (up) and 0.30% (dn) in 38% of the CPU time.
