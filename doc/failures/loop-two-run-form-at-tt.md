@@ -36,16 +36,16 @@ Two further cuts were tried on the settling run and rejected, because they chang
 
 | Stage (CPU min) | tt before, alone | tt | ss before, alone | ss | ff before, alone | ff |
 | --- | --- | --- | --- | --- | --- | --- |
-| band search | 0.70 | 0.83 | 0.57 | 0.79 | | 1.12 |
-| tuning curve | 0.95 | 1.17 | 0.84 | 1.08 | | 1.40 |
-| control input | 0.54 | 0.74 | 0.51 | 0.86 | | 0.87 |
-| pump | 0.94 | 0.54 | 0.95 | 0.64 | | 0.50 |
-| settling holds and run | | 3.97 | 3.87 | 4.05 | | 4.62 |
+| band search | 0.70 | 0.88 | 0.57 | 0.79 | | 1.12 |
+| tuning curve | 0.95 | 1.01 | 0.84 | 1.08 | | 1.40 |
+| control input | 0.54 | 0.61 | 0.51 | 0.86 | | 0.87 |
+| pump | 0.94 | 0.39 | 0.95 | 0.64 | | 0.50 |
+| settling holds and run | | 3.06 | 3.87 | 4.05 | | 4.62 |
 | whole loop with its held trials | 28.6 | | | | | |
-| ten-cycle hold | | 4.51 | 3.85 | 3.54 | | 4.66 |
-| ten cycles | | 3.42 | 2.66 | 3.19 | | 2.87 |
-| total | 31.8 | 15.2 | 13.3 | 14.2 | 14.9 | 16.1 |
+| ten-cycle hold | | 3.88 | 3.85 | 3.54 | | 4.66 |
+| ten cycles | | 3.03 | 2.66 | 3.19 | | 2.87 |
+| total | 31.8 | 12.9 | 13.3 | 14.2 | 14.9 | 16.1 |
 
-The new runs ran beside `make loop-forms` with other work on the machine (load average about 6 on 8 cores), and the stages whose code did not change took 1.2 to 1.7 times their earlier time, so run alone the bench would take roughly 10 to 12 CPU minutes at each corner. That is over the 8 minutes aimed at. What is left is the transistor part itself: the ten cycles at 50 points a cycle (about 2.7 minutes alone), the ten-cycle hold (about 3.2), which must last until the pump's servo has settled 230 to 270 ns after en, and the settling run's 2.7 µs at a 50 ps step (about 3). A preset of the servo's state, taken from the bench's own pump run, would be the next cut for the hold.
+The tt run was the only one of this work on the machine (load average about 2 to 3 on 8 cores from other work) and took 12.9 CPU minutes, against 15.2 for the same run beside `make loop-forms` earlier. The ss and ff runs ran beside `make loop-forms` (load average about 6), and their stages whose code did not change took 1.2 to 1.7 times their earlier time, so run alone they would take roughly 10 to 12 CPU minutes. That is over the 8 minutes aimed at. What is left is the transistor part itself: the ten cycles at 50 points a cycle (about 2.7 minutes alone), the ten-cycle hold (about 3.2), which must last until the pump's servo has settled 230 to 270 ns after en, and the settling run's 2.7 µs at a 50 ps step (about 3). A preset of the servo's state, taken from the bench's own pump run, would be the next cut for the hold.
 
 Runs: `runs/loop-tt.txt`, `runs/loop-ss.txt`, `runs/loop-ff.txt`, `runs/loop-cuts.txt`.
