@@ -36,6 +36,10 @@ PUMP_IDLE = (12e-9, 2e-9)
 PUMP_FINE_BEFORE = 14e-9
 PUMP_FINE_AFTER = 10e-9
 
+# First swing check of the map and curve runs after en. The checks go on every 20 ns until the swing has
+# settled, which at tt it has by 140 to 160 ns, so a later first check only adds start-up.
+START_WINDOW = 160e-9
+
 # Eight starting phases where the target sits nearest its end band (DR-4), one elsewhere
 WORST_CASES = {("ss", 25), ("ff", 24)}
 
@@ -457,14 +461,14 @@ def main():
     print(f"model: corner {corner['name']}, vdd {vdd} V, {corner['temp']} C", flush=True)
 
     # Measure the band map at mid-rail
-    map_mid = osc.tuning_map(folder / "map", vdd, list(range(16)), [middle], start_steps="coarse")[:, 0]
+    map_mid = osc.tuning_map(folder / "map", vdd, list(range(16)), [middle], START_WINDOW, "coarse")[:, 0]
     print("model: band map at mid-rail (GHz): " + " ".join(f"{f / 1e9:.4f}" for f in map_mid), flush=True)
     clock.stage("band map")
 
     # Measure the curves of the bands nearest the targets
     nearest = sorted({int(np.argmin(np.abs(map_mid - target))) for target in TARGETS.values()})
     levels = window_levels(vdd)
-    curves = osc.tuning_map(folder / "curves", vdd, nearest, levels, start_steps="coarse")
+    curves = osc.tuning_map(folder / "curves", vdd, nearest, levels, START_WINDOW, "coarse")
     clock.stage("tuning curves")
     for band, curve in zip(nearest, curves):
         print(f"model: band {band} over {', '.join(f'{v:.2f}' for v in levels)} V: "

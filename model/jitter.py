@@ -24,12 +24,16 @@ KICKS = 12
 KICK_CHARGE = 10e-15
 KICK_WIDTH = 4e-12
 KICK_SPACING_CYCLES = 8.618
-KICK_START = 320e-9
+KICK_START = 160e-9
 KICK_SETTLE = 1.0e-9
 COARSE_STEP = 20e-12
 POINTS_PER_CYCLE = 200
 # The kick step is set for a carrier this much above the expected one
 CARRIER_MARGIN = 1.03
+# The tank starts from its operating point with en high, pushed by a differential pulse of about 0.1 pC.
+# Its swing is then within 0.1% of its final value from 60 ns on at tt, where a start through en took
+# about 160 ns, so the kicks can begin at 160 ns instead of 320 ns.
+START_PULSE = "pulse(0 1m 0 10p 10p 80p 1)"
 
 # Control input steps after the kicks: size, delay after the last kick and span either side. A second
 # step at a lower vctrl follows a move there and its settling; its DC current is read over CONTROL_QUIET.
@@ -340,10 +344,10 @@ def isf_deck(folder, vdd, band, vctrl, times, low=None, carrier=None):
     fine_to = times[-1] + 6e-9
     steps = control_steps(times, vctrl, low)
     stop = steps[-1][1] + CONTROL_SPAN
-    enable = f"pwl(0 0 5n 0 5.1n {vdd})"
     control = control_source(steps)
-    deck = oscillator_fixture(folder, "melclk jitter: oscillator impulse sensitivity", vdd, enable, band, vctrl,
+    deck = oscillator_fixture(folder, "melclk jitter: oscillator impulse sensitivity", vdd, f"{vdd}", band, vctrl,
                               control)
+    deck += f"istart gn gp {START_PULSE}\n"
     deck += f"ikick gn gp pwl({kick_source(times, KICK_CHARGE)})\n"
 
     # Keep coarse steps through start-up and the vctrl step, and fine ones over the kicks

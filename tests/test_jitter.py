@@ -243,6 +243,35 @@ def test_analyse_isf_refuses_kicks_at_too_few_points(tmp_path):
         jitter.analyse_isf(tmp_path / "isf.txt", times, jitter.control_steps(times, 0.9))
 
 
+def test_isf_deck_starts_the_tank_from_its_operating_point(tmp_path, monkeypatch):
+    monkeypatch.setattr(melbench, "preamble", lambda folder, title: f"* {title}\n")
+    times = jitter.kick_times(jitter.KICK_START)
+    deck, stop = jitter.isf_deck(tmp_path, 1.8, 10, 0.9, times, 0.4, 3.1e9)
+
+    # en is high from the operating point on, and one pulse of about 0.1 pC starts the tank
+    assert "ven en_src vss 1.8\n" in deck
+    assert "pwl(0 0 5n" not in deck and " uic" not in deck
+    assert deck.count("istart gn gp ") == 1
+    _, _, delay, rise, fall, width, _ = jitter.START_PULSE[len("pulse("):-1].split()
+    charge = 1e-3 * (float(width[:-1]) + 0.5 * (float(rise[:-1]) + float(fall[:-1]))) * 1e-12
+    assert 0.05e-12 < charge < 0.2e-12 and delay == "0"
+
+    # the fine steps open 4 ns before the first kick and the run ends after the second control span
+    assert f"fine_from={times[0] - 4e-9:.6e}" in deck
+    assert stop == pytest.approx(jitter.control_steps(times, 0.9, 0.4)[-1][1] + jitter.CONTROL_SPAN)
+
+
+def test_analyse_isf_refuses_a_swing_still_growing_at_the_kicks(tmp_path):
+    times = jitter.kick_times(jitter.KICK_START, count=jitter.KICKS)
+    time = np.arange(0, times[-1] + 400e-9, 1.5e-12)
+    growth = np.minimum(1.0, time / times[0])
+    wave = 0.4 * growth * np.sin(2 * np.pi * 3.125e9 * time)
+    table = np.column_stack([time, wave / 2 + 0.9, -wave / 2 + 0.9, np.full(time.size, 0.9), np.zeros(time.size)])
+    np.savetxt(tmp_path / "isf.txt", table)
+    with pytest.raises(jitter.JitterError, match="still settling"):
+        jitter.analyse_isf(tmp_path / "isf.txt", times, jitter.control_steps(times, 0.9))
+
+
 def test_isf_samples_refuse_missing_kicks():
     time, wave, times, charges = synthetic_kicks(lambda cycle: 1e12 + 0 * cycle)
     with pytest.raises(measure.MeasureError):

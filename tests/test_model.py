@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT))
 
 import measure  # noqa: E402
 import melbench  # noqa: E402
+import osc  # noqa: E402
 from model import linear, loop  # noqa: E402
 
 FILTER = dict(r1=11e3, c1=45e-12, c2=1.1e-12, r3=5e3, c3=1e-12)
@@ -429,6 +430,11 @@ def model_bench():
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
+
+
+def test_map_runs_check_the_swing_before_the_oscillator_bench_does():
+    bench = model_bench()
+    assert 2 * osc.SETTLE_SPAN <= bench.START_WINDOW < osc.START_WINDOW
 
 
 def test_band_gain_scales_the_reference_slopes():
