@@ -56,6 +56,6 @@ At ss and ff (the records before are 715a23c's, with one cold start each, so the
 | pump currents (unchanged) | 0.74 | 0.93 | 0.81 | 0.67 |
 | kick run | 1.82 | 1.74 | 2.43 | 1.95 |
 
-The unchanged pump deck moved by +26% and -17% between the two sets of runs, so these stage times carry that much noise. At ss the map's swing check first passed 240 ns after en, and the control input at 0.856 V read 1.252 pF behind 10.28 ns against 1.302 pF behind 11.05 ns. The rows at ss (lock_time 14.623 µs, bandwidth 1.311 to 2.8903 MHz, phase_margin 57.83°, jitter 0.6078 ps) and at ff (14.623 µs, 1.0139 to 2.4768 MHz, 60.19°, 0.3186 ps) are within 0.5% of the runs with the spread cold starts (`runs/model-starts-ss.txt`, `runs/model-starts-ff.txt`), and lock_time is the same.
+The unchanged pump deck moved by +26% and -17% between the two sets of runs, so these stage times carry that much noise. At ss the map's swing check first passed 240 ns after en, and the control input at 0.856 V read 1.252 pF behind 10.28 ns against 1.302 pF behind 11.05 ns. The rows at ss (lock_time 14.623 µs, bandwidth 1.311 to 2.8903 MHz, phase_margin 57.83°, jitter 0.6078 ps) and at ff (14.623 µs, 1.0139 to 2.4768 MHz, 60.19°, 0.3186 ps) are within 0.6% of 715a23c's bandwidth, phase margin and jitter, and lock_time is the same as in the runs with the spread cold starts (`runs/model-starts-ss.txt`, `runs/model-starts-ff.txt`).
 
 The cut is 1.35 CPU minutes at tt, short of the 2 minutes aimed for. Running the tuning curves in the same ngspice session as the map, which would save the curve run's start-up as well, was not done.
