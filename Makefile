@@ -63,9 +63,9 @@ lockwin: build
 	@mkdir -p runs
 	set -o pipefail; $(PYTHON) benches/pfdcp.py win 2>&1 | tee runs/lockwin-tt.txt
 
-# Redraw the plots from the recorded osc output and the last loop run
+# Redraw the plots from the recorded osc output, the last make loop-forms and the last signoff run's model bench
 plots:
-	$(PYTHON) benches/plots.py --loop build/signoff/melclk/spec/loop/tt --model build/signoff/melclk/spec/model/tt
+	$(PYTHON) benches/plots.py --loop build/runs/loop --model build/signoff/melclk/spec/model/tt
 
 clean:
 	rm -rf build

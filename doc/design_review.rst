@@ -50,8 +50,8 @@ First review
      - cal_fail only beyond the end band's reach, with an acquisition time-out, and end bands placed
        half a band beyond the targets.
      - ``osc`` bench at ss and ff: band 15 at 3.1597 GHz at ss and band 0 at 2.9737 GHz at ff, 8
-       and 12 MHz beyond the half-band margin. ``model`` bench: cold starts from eight reference
-       phases at ss (N = 25) and ff (N = 24) all lock. ``logic`` bench: 0.3% beyond an end band
+       and 12 MHz beyond the half-band margin. ``model`` bench: cold starts from eight oscillator
+       phases at ss (N = 25) and ff (N = 24) all lock (see TR-10). ``logic`` bench: 0.3% beyond an end band
        locks, 5% beyond sets cal_fail and parks.
    * - DR-5
      - A 0.3 µs settle and 1.2 µs after the step leave 36 to 40 ps of residual, and the step lands on
@@ -325,3 +325,77 @@ decks were read against each other.
      - The deck is solved again with the sparse solver when source stepping fails, and the bench stops
        when both fail.
      - ``pfdcp`` bench at ff, all ten samples, after the change; not yet a whole CI run.
+
+Review of the corners release
+-----------------------------
+
+The release that held every row at tt, ss and ff on the schematic was reviewed by reading its
+netlists, benches, logic and run records, by running the logic in Icarus and the linear loop model,
+and by a clean-clone CI run. This section holds the findings on run time and on the benches. TR-2,
+TR-4, TR-5 and TR-9 concern the divider and the control logic and are not repaired yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - TR-1
+     - A clean-clone ``.ci/run`` took 242 CPU minutes and 83.5 minutes of wall time on 8 cores, so a
+       2-core machine needs more than CI's 120 minutes before the bank and the flow are added.
+     - serious
+     - ``loop`` runs the two-run form at every corner, tt included, and the whole transistor loop at
+       tt is the recorded target ``make loop-forms``. ``pfdcp`` starts each sample's oscillator from
+       its operating point and reads the loop over 20 reference edges. ``ripple`` settles at the
+       coarse step and records one ripple period at 200 points a cycle. ``model`` takes its ISF from
+       12 kicks. ``osc`` runs a shorter fine lead at its start checks.
+     - CI_RUN_FIGURES
+   * - TR-3
+     - The ``model`` bench judged bandwidth and phase margin only at the lowest and highest band that
+       reach each N, while the oscillator's gain peaks inside the window.
+     - serious
+     - Every band that reaches each N is judged at its own lock voltage and every pump setting, and
+       the worst points are printed with N, band, setting and gain.
+     - ``model`` bench at tt, ss and ff: 1.073 to 2.765, 1.304 to 2.883 and 1.012 to 2.477 MHz,
+       at least 62.9°, 57.9° and 60.2° (``runs/model-*.txt``). At the crossings
+       (``runs/crossings-model-*.txt``) the two with resistors high miss: 0.981 to 3.424 MHz at ss,
+       -40 °C, 1.89 V and up to 3.555 MHz at ff. They stay open as ``bandwidth_crossings``.
+   * - TR-6
+     - At ss and ff model_agreement compared the model with the settling run, whose oscillator and
+       dividers are the model's own.
+     - moderate
+     - model_agreement compares the model with the ten-cycle transistor run, cycle by cycle, from the
+       same 300 ps divider offset, in percent of that offset. The settling run's comparison is still
+       printed as ``model_step_pct``.
+     - ``loop`` bench at tt, ss and ff: 7.11%, 1.65% and 4.92% (``runs/loop-*.txt``);
+       ``tests/test_loop.py``. ``make loop-forms`` at tt: the whole loop and the settling run agree
+       within 5.19% of the step (``runs/loop-forms-tt.txt``).
+   * - TR-7
+     - The ``model`` bench reused the name of the pump window's bottom for the lowest lock point,
+       so the cold starts clipped at 0.3235 V at tt, and a lowest lock point within 0.1 V of the
+       nominal one stopped the bench with a TypeError.
+     - moderate
+     - ``window_bottom`` and ``lowest_lock`` are kept apart, and the cold starts always get the
+       window bottom.
+     - ``tests/test_model.py``, both cases; ``model`` bench at tt, ss and ff with vmin 0.3 V.
+   * - TR-8
+     - The divider bench stopped with a traceback when its first sweep point failed, and the ``osc``
+       bench's gain curve run overwrote the band map's record.
+     - minor
+     - A failed sweep point is a figure for each modulus, and each oscillator run keeps its own
+       record, with the smallest swing printed with its band and level.
+     - ``tests/test_divider.py``, ``tests/test_osc.py``; ``runs/divider-tt.txt``,
+       ``runs/osc-*.txt``.
+   * - TR-10
+     - The ``model`` bench's eight cold starts differed only in the reference delay, so the
+       oscillator met the count windows at the same phase and the same start ran eight times.
+     - moderate
+     - The oscillator's divider starts at eight phases spread over a whole period of fb_div2, and
+       each start prints its phase at the first count window and its search counts.
+     - ``model`` bench at ss and ff: phases 26.6 to 341.7° and 17.8 to 355.3°, widest gap 67.5°,
+       6 and 7 different count sequences of 8; at ff five starts end in band 1 and three in band 2
+       (``runs/model-starts-*.txt``); ``tests/test_model.py``.
+
