@@ -58,4 +58,6 @@ At ss and ff (the records before are 715a23c's, with one cold start each, so the
 
 The unchanged pump deck moved by +26% and -17% between the two sets of runs, so these stage times carry that much noise. At ss the map's swing check first passed 240 ns after en, and the control input at 0.856 V read 1.252 pF behind 10.28 ns against 1.302 pF behind 11.05 ns. The rows at ss (lock_time 14.623 µs, bandwidth 1.311 to 2.8903 MHz, phase_margin 57.83°, jitter 0.6078 ps) and at ff (14.623 µs, 1.0139 to 2.4768 MHz, 60.19°, 0.3186 ps) are within 0.6% of 715a23c's bandwidth, phase margin and jitter, and lock_time is the same as in the runs with the spread cold starts (`runs/model-starts-ss.txt`, `runs/model-starts-ff.txt`).
 
-The cut is 1.35 CPU minutes at tt, short of the 2 minutes aimed for. Running the tuning curves in the same ngspice session as the map, which would save the curve run's start-up as well, was not done.
+The bench before the cut (a91b910), run at ss just after these runs (`runs/model-ss-before-start-cut.txt`), took 7.86 CPU minutes against 7.80 (band map 1.36, curves 1.57, pump 0.79, kick run 1.84, cold starts 2.42), so at ss the cut is within the noise. Its lock_time was 14.751 µs (13.983 to 14.751), one lock grid step above the 14.623 µs after the cut.
+
+The cut is 1.35 CPU minutes at tt and about 0.1 at ss, short of the 2 minutes a corner aimed for. Running the tuning curves in the same ngspice session as the map, which would save the curve run's start-up as well, was not done.
