@@ -352,7 +352,9 @@ TR-4, TR-5 and TR-9 concern the divider and the control logic and are not repair
        its operating point and reads the loop over 20 reference edges. ``ripple`` settles at the
        coarse step and records one ripple period at 200 points a cycle. ``model`` takes its ISF from
        12 kicks. ``osc`` runs a shorter fine lead at its start checks.
-     - CI_RUN_FIGURES
+     - Clean-clone ``.ci/run`` of 5d22fb6 pinned to two cores: 155.7 CPU minutes and 85.6 minutes
+       of wall time, SIGNOFF OPEN with only the flow rows open (``runs/ci-5d22fb6.txt``). Not yet
+       within the 140 minutes; ``ci_run_time`` and ``loop_run_time`` stay in the pending list.
    * - TR-3
      - The ``model`` bench judged bandwidth and phase margin only at the lowest and highest band that
        reach each N, while the oscillator's gain peaks inside the window.
