@@ -34,14 +34,19 @@ DRIFT_LIMIT = 0.5e-3
 # recovers in about 5 ns, so the fine step starts FINE_LEAD before the window.
 START = 1 / RIPPLE_FREQUENCY
 FINE_LEAD = 5e-9
-TAIL = 0.5e-9
+TAIL = 20e-12
 
-# Band check: flat supply, the oscillator bench's step, frequency read after the kick has settled.
+# Band check: flat supply, frequency read at the oscillator bench's step after the kick has settled.
 # The swing is full within 5 ns of the kick, and the frequency read over 6 to 11 ns lies 2 to 4 MHz
-# above a reading over 15 to 40 ns, against band steps of about 45 MHz.
+# above a reading over 15 to 40 ns, against band steps of about 45 MHz. The check runs at the coarse
+# step until 1 ns before the reading, which moved the tt reading by -0.04 MHz.
+CHECK_FINE_FROM = 5e-9
 CHECK_SETTLE = 6e-9
 CHECK_STOP = 11e-9
-CHECK_POINTS = 50
+
+# First guess of the bank, used only to pick the second band to check: one code step moves 1/f^2 by
+# this fraction of its value at the middle band (2.6 to 2.9% in the oscillator bench's maps)
+CODE_FRACTION = 0.028
 
 # A checked band this close to the target, in band steps, is the nearest without a check of its
 # neighbour, because the bank's steps differ from their mean by much less than a third
@@ -78,12 +83,21 @@ def tie_parts(edges, frequency, start, span):
     at the end of the window, the peak-to-peak that remains after that fit.
     """
     edges = edge_times(edges, "edges")
-    errors = tie(edges)
-    x = (edges - start) / span
-    phase = 2 * np.pi * frequency * edges
-    basis = np.column_stack([np.cos(phase), np.sin(phase), np.ones_like(x), x, x * x])
-    solution = np.linalg.lstsq(basis, errors, rcond=None)[0]
-    return float(2 * np.hypot(solution[0], solution[1])), float(solution[4] / 4)
+    tone, polynomial = fit_tone(edges, tie(edges), frequency, start, span, degree=2)
+    return tone, float(polynomial[2] / 4)
+
+
+def fit_tone(time, value, frequency, start, span, degree, weights=None):
+    """Return the peak-to-peak of one tone and the coefficients of a polynomial in (time - start) / span.
+
+    Both are fitted together by least squares, with the given weights a point.
+    """
+    x = (time - start) / span
+    phase = 2 * np.pi * frequency * time
+    basis = np.column_stack([np.cos(phase), np.sin(phase)] + [x ** power for power in range(degree + 1)])
+    scale = np.ones_like(time) if weights is None else np.sqrt(weights)
+    solution = np.linalg.lstsq(basis * scale[:, None], value * scale, rcond=None)[0]
+    return float(2 * np.hypot(solution[0], solution[1])), solution[2:]
 
 
 def window_edges(edges, start, span):
@@ -122,12 +136,8 @@ def tone_fit(time, value, frequency, start, stop):
     t, v = time[inside], value[inside]
     if np.any(np.diff(t) <= 0) or not np.all(np.isfinite(v)):
         raise MeasureError("waveform must be finite with time increasing")
-    phase = 2 * np.pi * frequency * t
-    ramp = (t - start) / (stop - start)
-    basis = np.column_stack([np.cos(phase), np.sin(phase), np.ones_like(t), ramp])
-    weights = np.gradient(t)
-    solution = np.linalg.lstsq(basis * weights[:, None] ** 0.5, v * weights ** 0.5, rcond=None)[0]
-    return float(2 * np.hypot(solution[0], solution[1])), float(solution[3])
+    tone, polynomial = fit_tone(t, v, frequency, start, stop - start, degree=1, weights=np.gradient(t))
+    return tone, float(polynomial[1])
 
 
 def tone_pp(time, value, frequency, start, stop):
@@ -172,44 +182,51 @@ def straddles(bands, middle, target=TARGET):
     return bool(below and above)
 
 
-def band_frequency(folder, vdd, band):
-    """Return the mid-rail frequency of one band on a flat supply, from its own short run."""
+def check_band(folder, vdd, band, library):
+    """Return the mid-rail frequency of one band on a flat supply, from its own short run, and its kick."""
     folder = Path(folder)
     name = f"band{band}"
     kick = operating_point(folder, vdd, band, name)
-    deck = ripple_deck(folder, vdd, band, TARGET, kick, ripple=0.0, step=osc.STEP, stop=CHECK_STOP,
-                       output=f"{name}.txt")
+    deck = ripple_deck(folder, vdd, band, kick, ripple=0.0, step=osc.STEP, fine_from=CHECK_FINE_FROM,
+                       stop=CHECK_STOP, output=f"{name}.txt", library=library)
     (folder / f"{name}.txt").unlink(missing_ok=True)
     melbench.run(deck, folder, name, timeout=3600)
     osc.check_log(folder, name)
-    table = melbench.read_table(folder / f"{name}.txt", ["clk", "differential", "vdd", "vctrl"])
-    keep = np.concatenate(([True], np.diff(table["time"]) > 0))
-    frequency = mean_frequency(table["time"][keep], table["differential"][keep], 0.0, settle=CHECK_SETTLE)
-    return checked_points(frequency, osc.STEP)
+    return band_reading(read_record(folder / f"{name}.txt")), kick
 
 
-def checked_points(frequency, step, minimum=CHECK_POINTS):
-    """Return the frequency of a reading, failing when its step gives fewer than minimum points a cycle."""
-    if not np.isfinite(frequency) or frequency <= 0:
-        raise MeasureError(f"band reading gave no frequency ({frequency})")
-    if 1 / (frequency * step) < minimum:
-        raise MeasureError(f"{frequency / 1e9:.4f} GHz read at {1 / (frequency * step):.1f} points a cycle, "
-                           f"need {minimum}")
+def band_reading(table):
+    """Return the frequency of a band check, failing unless it was read at the oscillator bench's step."""
+    fine_window(table["time"], CHECK_SETTLE, CHECK_STOP, osc.STEP)
+    frequency = mean_frequency(table["time"], table["differential"], 0.0, settle=CHECK_SETTLE)
+    osc.least_points([{"freq": frequency}], osc.STEP)
     return frequency
 
 
-def nearest_band(checked, step=0.0, target=TARGET):
+def second_band(middle, frequency, target=TARGET):
+    """Return the band that CODE_FRACTION expects nearest the target, never the middle band itself."""
+    if not np.isfinite(frequency) or frequency <= 0:
+        raise MeasureError(f"band {middle} gave no frequency ({frequency})")
+    code = middle + (1 - (frequency / target) ** 2) / CODE_FRACTION
+    band = int(np.clip(round(code), 0, osc.BANDS - 1))
+    if band == middle:
+        band += 1 if frequency < target else -1
+    return int(np.clip(band, 0, osc.BANDS - 1))
+
+
+def nearest_band(checked, step, target=TARGET):
     """Return the checked band nearest the target, or None while that is still open.
 
     A band within ACCEPT_STEPS of a band step is taken at once. Otherwise the bands on both sides of
     the target must be checked.
     """
     bands = sorted(checked)
-    if not straddles(bands, [checked[band] for band in bands], target):
-        return None
+    straddled = straddles(bands, [checked[band] for band in bands], target)
     closest = min(bands, key=lambda band: abs(checked[band] - target))
     if abs(checked[closest] - target) <= ACCEPT_STEPS * step:
         return closest
+    if not straddled:
+        return None
     below = [band for band in bands if checked[band] <= target] or [0]
     above = [band for band in bands if checked[band] >= target] or [osc.BANDS - 1]
     low, high = max(below), min(above)
@@ -218,38 +235,51 @@ def nearest_band(checked, step=0.0, target=TARGET):
     return min({low, high}, key=lambda band: abs(checked[band] - target))
 
 
-def choose_band(folder, vdd):
-    """Return the band whose mid-rail frequency is nearest the target, with that frequency.
+def next_band(checked, target=TARGET):
+    """Return the band to check next: inside the bracket around the target, or beyond the checked bands."""
+    bands = sorted(checked)
+    below = [band for band in bands if checked[band] <= target]
+    above = [band for band in bands if checked[band] >= target]
+    if below and above:
+        low, high = max(below), min(above)
+        guess = expected_band((low, checked[low]), (high, checked[high]), target)
+        return int(np.clip(guess, low + 1, high - 1))
+    nearest = sorted(bands, key=lambda band: abs(checked[band] - target))[:2]
+    guess = expected_band(*[(band, checked[band]) for band in nearest], target)
+    if below:
+        return int(np.clip(guess, max(below) + 1, osc.BANDS - 1))
+    return int(np.clip(guess, 0, min(above) - 1))
 
-    The middle band and the end band on the target's side are checked first, and the line through
-    them gives the band step. Each further check takes the band that the line through the two checks
-    around the target expects.
+
+def choose_band(folder, vdd, library=None):
+    """Return the band whose mid-rail frequency is nearest the target, its frequency and its kick.
+
+    The middle band is checked first, then the band that CODE_FRACTION expects, and the line through
+    the two gives the band step. Each further check takes the band that the line through the checks
+    nearest the target expects.
     """
-    checked = {}
+    checked, kicks = {}, {}
 
     def check(band):
-        checked[band] = band_frequency(folder, vdd, band)
+        checked[band], kicks[band] = check_band(folder, vdd, band, library)
         print(f"band {band}: {checked[band] / 1e9:.4f} GHz at mid-rail", flush=True)
 
-    # Check the middle band, then the end band on the target's side
+    # Check the middle band, then the band the first guess expects
     middle = osc.BANDS // 2
     check(middle)
-    end = osc.BANDS - 1 if checked[middle] < TARGET else 0
-    check(end)
-    step = band_step((middle, checked[middle]), (end, checked[end]))
+    second = second_band(middle, checked[middle])
+    check(second)
+    step = band_step((middle, checked[middle]), (second, checked[second]))
 
-    # Narrow the bracket around the target
+    # Narrow down to the nearest band
     while (band := nearest_band(checked, step)) is None:
-        low = max(item for item in checked if checked[item] <= TARGET)
-        high = min(item for item in checked if checked[item] >= TARGET)
-        guess = expected_band((low, checked[low]), (high, checked[high]))
-        check(int(np.clip(guess, low + 1, high - 1)))
-    return band, checked[band]
+        check(next_band(checked))
+    return band, checked[band], kicks[band]
 
 
 def operating_point(folder, vdd, band, name):
     """Return the .ic kick that starts the enabled oscillator: its tank pushed KICK apart on each side."""
-    deck = ripple_deck(folder, vdd, band, TARGET, None, ripple=0.0, analysis="op")
+    deck = ripple_deck(folder, vdd, band, None, ripple=0.0, analysis="op")
     figures = melbench.run(deck, folder, f"{name}_op", timeout=600)
     if "gp0" not in figures or "gn0" not in figures:
         raise MeasureError(f"{name}: operating point printed no tank voltages")
@@ -261,31 +291,26 @@ def record_stop():
     return START + PERIODS / RIPPLE_FREQUENCY + TAIL
 
 
-def step_limit(folder, step):
-    """Return the deck lines and the control line that hold COARSE_STEP until FINE_LEAD before START."""
-    fine_from = START - FINE_LEAD
+def step_limit(library, fine_from, step):
+    """Return the deck lines and the control line that hold COARSE_STEP until fine_from, then step."""
     lines = (f"Vfine fine 0 pwl(0 0 {fine_from:.9g} 0 {fine_from + 100e-12:.9g} 1)\n"
              f"Nstep fine 0 ripple_step\n"
              f".model ripple_step step_window coarse={osc.COARSE_STEP:g} fine={step:.4g}\n")
-    return lines, f"pre_osdi {osc.compile_step_limit(folder)}\n"
+    return lines, f"pre_osdi {library}\n"
 
 
-def ripple_deck(folder, vdd, band, frequency, kick, ripple=RIPPLE_PP, step=None, stop=None,
-                output="ripple.txt", analysis="tran"):
+def ripple_deck(folder, vdd, band, kick, ripple=RIPPLE_PP, step=None, fine_from=None, stop=None,
+                output="ripple.txt", analysis="tran", library=None):
     """Return the open-loop deck: bias, oscillator and buffer on a rippled supply, with the buffer's loads.
 
-    The deck starts enabled from its operating point, with the kick given as tank voltages. Without
-    a step, the run settles at the coarse step and records at POINTS_PER_CYCLE points a cycle of the
-    frequency from FINE_LEAD before START. A given step holds for the whole run.
+    The deck starts enabled from its operating point, with the kick given as tank voltages. A run
+    settles at the coarse step and goes to the given step at fine_from, through the step limit library.
     """
-    limit, library = "", ""
-    if step is None:
-        step = 1 / (POINTS_PER_CYCLE * frequency)
-        if analysis == "tran":
-            limit, library = step_limit(folder, step)
-    if stop is None:
-        stop = record_stop()
-    largest = osc.COARSE_STEP if limit else step
+    limit, control = "", ""
+    if analysis == "tran":
+        if step is None or fine_from is None or stop is None or library is None:
+            raise melbench.BenchError("a ripple run needs its step, fine_from, stop and step limit library")
+        limit, control = step_limit(library, fine_from, step)
     bits = osc.band_bits(band)
     sources = "".join(f"Rb{bit} b{bit} {'vdd' if value else '0'} 1k\n" for bit, value in enumerate(bits))
     middle = vdd / 2
@@ -293,7 +318,7 @@ def ripple_deck(folder, vdd, band, frequency, kick, ripple=RIPPLE_PP, step=None,
     if analysis == "op":
         analysis_lines = ".control\nset num_threads=1\nop\nlet gp0 = v(gp)\nlet gn0 = v(gn)\nprint gp0 gn0\n.endc"
     else:
-        analysis_lines = (f".tran {step:.4g} {stop:.6g} 0 {largest:.4g}\n.control\n{library}set num_threads=1\n"
+        analysis_lines = (f".tran {step:.4g} {stop:.6g} 0 {osc.COARSE_STEP:.4g}\n.control\n{control}set num_threads=1\n"
                           f"set numdgt=15\nrun\nwrdata {output} v(clk) v(gp,gn) v(vdd) v(vctrl)\n.endc")
     return melbench.preamble(folder, f"ripple bench, band {band}") + f"""
 * supply with 10 MHz ripple through a real source impedance
@@ -408,21 +433,23 @@ def main():
     # Pick the lock band from short mid-rail runs
     band_folder = folder / "bands"
     band_folder.mkdir(parents=True, exist_ok=True)
-    band, frequency = choose_band(band_folder, vdd)
+    band, frequency, kick = choose_band(band_folder, vdd, osc.compile_step_limit(band_folder))
     print(f"lock band {band} at {frequency / 1e9:.4f} GHz", flush=True)
     clock.stage("band search")
 
-    # Run the rippled oscillator and buffer from the enabled operating point
+    # Run the rippled oscillator and buffer from the band check's operating point, whose deck is the same
     (folder / "ripple.txt").unlink(missing_ok=True)
-    kick = operating_point(folder, vdd, band, "ripple")
+    step = 1 / (POINTS_PER_CYCLE * frequency)
     print(f"running {(START - FINE_LEAD) * 1e9:g} ns at {osc.COARSE_STEP * 1e12:g} ps, then {PERIODS} ripple "
           f"periods at {POINTS_PER_CYCLE} points a cycle from {FINE_LEAD * 1e9:g} ns before the window", flush=True)
-    melbench.run(ripple_deck(folder, vdd, band, frequency, kick), folder, "ripple", timeout=7200)
+    deck = ripple_deck(folder, vdd, band, kick, step=step, fine_from=START - FINE_LEAD, stop=record_stop(),
+                       library=osc.compile_step_limit(folder))
+    melbench.run(deck, folder, "ripple", timeout=7200)
     osc.check_log(folder, "ripple")
     clock.stage("ripple run")
     table = read_record(folder / "ripple.txt")
     figures = dict(band=band, f_mid_ghz=frequency / 1e9)
-    figures.update(measure_record(table, vdd, 1 / (POINTS_PER_CYCLE * frequency)))
+    figures.update(measure_record(table, vdd, step))
     clock.stage("measurement")
     figures["cpu_s"] = clock.last - started
     for key, value in figures.items():

@@ -186,28 +186,47 @@ def test_straddle_rejects_a_garbled_map():
 
 # band choice
 
+def checks(frequency, calls=None):
+    """Return a stand-in for check_band that reads a band map and lists the bands it was asked for."""
+    def check(folder, vdd, band, library):
+        if calls is not None:
+            calls.append(band)
+        return frequency(band), {"gp": 1.0 + band, "gn": 0.9}
+    return check
+
+
 def linear_map(low, step):
-    return lambda folder, vdd, band: low + step * band
+    return checks(lambda band: low + step * band)
 
 
 def test_choose_band_walks_to_the_nearest_band(monkeypatch):
     print("a 40 MHz-a-band map from 2.7 GHz puts 3.125 GHz nearest band 11, from either side")
-    monkeypatch.setattr(ripple, "band_frequency", linear_map(2.7e9, 40e6))
-    assert ripple.choose_band(".", 1.8) == (11, pytest.approx(3.14e9))
-    monkeypatch.setattr(ripple, "band_frequency", linear_map(2.7e9 - 30e6, 40e6))
+    monkeypatch.setattr(ripple, "check_band", linear_map(2.7e9, 40e6))
+    assert ripple.choose_band(".", 1.8) == (11, pytest.approx(3.14e9), {"gp": 12.0, "gn": 0.9})
+    monkeypatch.setattr(ripple, "check_band", linear_map(2.7e9 - 30e6, 40e6))
     assert ripple.choose_band(".", 1.8)[0] == 11
-    monkeypatch.setattr(ripple, "band_frequency", linear_map(2.9e9, 40e6))
+    monkeypatch.setattr(ripple, "check_band", linear_map(2.9e9, 40e6))
     assert ripple.choose_band(".", 1.8)[0] == 6
 
 
-def test_choose_band_checks_few_bands_on_the_corner_maps(monkeypatch):
-    print("the oscillator bench's maps put 3.125 GHz nearest band 10 at tt, 14 at ss and 5 at ff, in three checks")
-    for (low, high), expected in [((2.7385e9, 3.3769e9), 10), ((2.5535e9, 3.1775e9), 14), ((2.9530e9, 3.5959e9), 5)]:
-        frequency = bank_map(low, high)
+def test_choose_band_walks_past_a_wrong_first_guess(monkeypatch):
+    print("maps whose steps are half or twice the first guess still end at the nearest band, checked on both sides")
+    for step, expected in [(20e6, 15), (80e6, 8), (60e6, 10)]:
         calls = []
-        monkeypatch.setattr(ripple, "band_frequency", lambda folder, vdd, band: calls.append(band) or frequency(band))
+        monkeypatch.setattr(ripple, "check_band", checks(lambda band: 2.5e9 + step * band, calls))
+        band = ripple.choose_band(".", 1.8)[0]
+        nearest = min(range(16), key=lambda code: abs(2.5e9 + step * code - 3.125e9))
+        assert band == nearest == expected
+        assert len(calls) == len(set(calls))
+
+
+def test_choose_band_checks_two_bands_on_the_corner_maps(monkeypatch):
+    print("the oscillator bench's maps put 3.125 GHz nearest band 10 at tt, 14 at ss and 5 at ff, in two checks")
+    for (low, high), expected in [((2.7385e9, 3.3769e9), 10), ((2.5535e9, 3.1775e9), 14), ((2.9530e9, 3.5959e9), 5)]:
+        calls = []
+        monkeypatch.setattr(ripple, "check_band", checks(bank_map(low, high), calls))
         assert ripple.choose_band(".", 1.8)[0] == expected
-        assert len(calls) == 3
+        assert calls == [8, expected]
 
 
 def test_band_step_from_two_checks():
@@ -219,17 +238,45 @@ def test_band_step_from_two_checks():
 
 def test_choose_band_stops_at_an_end_band(monkeypatch):
     print("a map entirely below the target ends at band 15, one entirely above at band 0")
-    monkeypatch.setattr(ripple, "band_frequency", linear_map(2.0e9, 40e6))
+    monkeypatch.setattr(ripple, "check_band", linear_map(2.0e9, 40e6))
     assert ripple.choose_band(".", 1.8)[0] == 15
-    monkeypatch.setattr(ripple, "band_frequency", linear_map(3.5e9, 40e6))
+    monkeypatch.setattr(ripple, "check_band", linear_map(3.5e9, 40e6))
     assert ripple.choose_band(".", 1.8)[0] == 0
 
 
 def test_choose_band_fails_on_a_garbled_check(monkeypatch):
     print("a band check that returns no number must fail")
-    monkeypatch.setattr(ripple, "band_frequency", lambda folder, vdd, band: float("nan"))
+    monkeypatch.setattr(ripple, "check_band", checks(lambda band: float("nan")))
     with pytest.raises(MeasureError):
         ripple.choose_band(".", 1.8)
+
+
+def test_second_band_from_the_middle_band():
+    print("the first guess sends the second check to band 10 at tt, 14 at ss and 5 at ff, and never to band 8")
+    for (low, high), expected in [((2.7385e9, 3.3769e9), 10), ((2.5535e9, 3.1775e9), 14), ((2.9530e9, 3.5959e9), 5)]:
+        assert ripple.second_band(8, bank_map(low, high)(8)) == expected
+    assert ripple.second_band(8, 3.12e9) == 9
+    assert ripple.second_band(8, 3.13e9) == 7
+    assert ripple.second_band(8, 1.0e9) == 15 and ripple.second_band(8, 9.0e9) == 0
+    for garbled in (float("nan"), 0.0, -3e9):
+        with pytest.raises(MeasureError):
+            ripple.second_band(8, garbled)
+
+
+def test_near_band_taken_without_its_neighbour():
+    print("a band within a third of a step is taken before the target is straddled, a farther one is not")
+    assert ripple.nearest_band({8: 3.0337e9, 10: 3.1219e9}, 45e6) == 10
+    assert ripple.nearest_band({8: 3.0337e9, 10: 3.1000e9}, 45e6) is None
+    assert ripple.nearest_band({6: 3.2600e9, 5: 3.1281e9}, 45e6) == 5
+
+
+def test_next_band_goes_beyond_the_checked_bands():
+    print("with both checks below the target the next check lies above both, with both above it lies below")
+    assert ripple.next_band({8: 2.90e9, 10: 3.00e9}) == 12
+    assert ripple.next_band({8: 2.90e9, 9: 2.91e9}) == 15
+    assert ripple.next_band({8: 3.50e9, 6: 3.40e9}) == 0
+    assert ripple.next_band({8: 3.30e9, 7: 3.29e9}) == 0
+    assert ripple.next_band({8: 3.00e9, 15: 3.40e9}) == 10
 
 
 # record checks
@@ -295,9 +342,9 @@ def test_record_that_ends_early_fails():
 def test_deck_settles_coarse_and_records_fine(monkeypatch, tmp_path):
     print("the ripple run holds the coarse step until the lead and 200 points a cycle after it")
     monkeypatch.setattr(ripple.melbench, "preamble", lambda folder, title: f"* {title}\n")
-    monkeypatch.setattr(ripple.osc, "compile_step_limit", lambda folder: tmp_path / "step_window.osdi")
-    deck = ripple.ripple_deck(tmp_path, 1.8, 10, 3.125e9, {"gp": 1.2, "gn": 1.1})
     fine_from = ripple.START - ripple.FINE_LEAD
+    deck = ripple.ripple_deck(tmp_path, 1.8, 10, {"gp": 1.2, "gn": 1.1}, step=1 / (200 * 3.125e9),
+                              fine_from=fine_from, stop=ripple.record_stop(), library=tmp_path / "step_window.osdi")
     assert f"pwl(0 0 {fine_from:.9g} 0" in deck
     assert "fine=1.6e-12" in deck and f"coarse={ripple.osc.COARSE_STEP:g}" in deck
     assert f".tran 1.6e-12 {ripple.record_stop():.6g} 0 {ripple.osc.COARSE_STEP:.4g}" in deck
@@ -305,22 +352,47 @@ def test_deck_settles_coarse_and_records_fine(monkeypatch, tmp_path):
     assert ripple.record_stop() - ripple.START >= ripple.PERIODS / ripple.RIPPLE_FREQUENCY
 
 
-def test_band_check_deck_holds_one_step(monkeypatch, tmp_path):
-    print("a band check runs at the oscillator bench's step from the start, with no step limit")
+def test_band_check_deck_reads_at_the_oscillator_step(monkeypatch, tmp_path):
+    print("a band check runs coarse until 1 ns before its reading, then at the oscillator bench's step")
     monkeypatch.setattr(ripple.melbench, "preamble", lambda folder, title: f"* {title}\n")
-    deck = ripple.ripple_deck(tmp_path, 1.8, 8, ripple.TARGET, None, ripple=0.0, step=ripple.osc.STEP,
-                              stop=ripple.CHECK_STOP)
-    assert "Nstep" not in deck and "pre_osdi" not in deck
-    assert f".tran 5e-12 {ripple.CHECK_STOP:.6g} 0 5e-12" in deck
+    deck = ripple.ripple_deck(tmp_path, 1.8, 8, {"gp": 1.2, "gn": 1.1}, ripple=0.0, step=ripple.osc.STEP,
+                              fine_from=ripple.CHECK_FINE_FROM, stop=ripple.CHECK_STOP, library=tmp_path / "s.osdi")
+    assert "pwl(0 0 5e-09 0 5.1e-09 1)" in deck and "fine=5e-12" in deck
+    assert f".tran 5e-12 {ripple.CHECK_STOP:.6g} 0 2e-11" in deck
+    assert "sin(1.8 0 1e+07" in deck
+    assert ripple.CHECK_FINE_FROM + 100e-12 < ripple.CHECK_SETTLE
+
+
+def test_ripple_deck_refuses_a_run_without_its_step():
+    print("a transient deck without a step, a switch time, a stop or the step limit must fail")
+    with pytest.raises(ripple.melbench.BenchError):
+        ripple.ripple_deck(".", 1.8, 8, None, step=5e-12, stop=11e-9)
+
+
+def band_record(frequency, step, coarse_until=ripple.CHECK_FINE_FROM, stop=ripple.CHECK_STOP):
+    coarse = np.arange(0, coarse_until, 20e-12)
+    time = np.concatenate((coarse[coarse < coarse_until - step / 2], np.arange(coarse_until, stop + step / 2, step)))
+    return dict(time=time, differential=0.8 * np.sin(2 * np.pi * frequency * time))
 
 
 def test_band_reading_needs_50_points_a_cycle():
-    print("3.9 GHz at a 5 ps step passes with 51 points, 4.1 GHz fails with 49, and no frequency fails")
-    assert ripple.checked_points(3.9e9, 5e-12) == 3.9e9
+    print("3.9 GHz at a 5 ps step reads back with 51 points a cycle, 4.1 GHz fails with 49")
+    assert ripple.band_reading(band_record(3.9e9, 5e-12)) == pytest.approx(3.9e9, rel=1e-4)
+    assert ripple.band_reading(band_record(3.1e9, 5e-12)) == pytest.approx(3.1e9, rel=1e-4)
     with pytest.raises(MeasureError):
-        ripple.checked_points(4.1e9, 5e-12)
+        ripple.band_reading(band_record(4.1e9, 5e-12))
+
+
+def test_band_reading_fails_on_a_coarse_or_short_record():
+    print("a reading still at the coarse step, a record that stops early or a flat record must fail")
     with pytest.raises(MeasureError):
-        ripple.checked_points(float("nan"), 5e-12)
+        ripple.band_reading(band_record(3.1e9, 5e-12, coarse_until=ripple.CHECK_SETTLE + 1e-9))
+    with pytest.raises(MeasureError):
+        ripple.band_reading(band_record(3.1e9, 5e-12, stop=ripple.CHECK_STOP - 1e-9))
+    flat = band_record(3.1e9, 5e-12)
+    flat["differential"] = np.zeros_like(flat["time"])
+    with pytest.raises(MeasureError):
+        ripple.band_reading(flat)
 
 
 # tie_parts
