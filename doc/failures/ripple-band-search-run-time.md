@@ -32,7 +32,7 @@ The band reading now uses `read_record`, `fine_window` and `osc.least_points` in
 
 | Idea | Result |
 | --- | --- |
-| Shorter settling, with the ripple's phase moved so that the window still opens at its zero | vctrl still rises by 41 to 55 µV every 10 ns at ss before 100 ns, so a window opened at 70 ns reads about 0.5 mV of drift there, the limit. The settling was kept |
+| Shorter settling, with the ripple's phase moved so that the window still opens at its zero | with the window at 80 ns the vctrl drift read 382 µV at tt and 493 µV at ss (limit 500 µV), the bend grew to +0.77 and +1.23 ps, and dj_pp to 4.59 and 4.62 ps, for about 5 CPU seconds saved. The settling was kept |
 | Coarse step above 20 ps | the trap error already limits the step to 9 to 17 ps once a carrier cycle, and 25 to 40 ps took as many iterations over 40 ns |
 | Small-signal resonance (op and ac) as the first guess of the band | it lies 1.9% to 6.9% above the oscillating frequency, depending on corner and band, about two band steps of spread |
 | Checks started by a current pulse from their own operating point | one ngspice run a check instead of two, but the tt reading moved by +1.1 MHz, which changes the record's step |
