@@ -36,6 +36,14 @@ PUMP_IDLE = (12e-9, 2e-9)
 PUMP_FINE_BEFORE = 14e-9
 PUMP_FINE_AFTER = 10e-9
 
+# A reading is refused when the frequencies of the two halves of its window differ by more than this,
+# or their swings by more than osc.SETTLE_TOLERANCE. After the osc bench's waits the halves differ by up to
+# about 0.6 MHz at tt, and 30 ns after a change from band 15 to 7 by 10 MHz.
+READING_TOLERANCE = 2e6
+# Band and level changes of the map session start this long after the stop that ends a reading
+CHANGE_DELAY = 10e-12
+CHANGE_EDGE = 100e-12
+
 # First swing check of the map and curve runs after en. The checks go on every 20 ns until the swing has
 # settled, which at tt it has by 140 to 160 ns, so a later first check only adds start-up.
 START_WINDOW = 160e-9
@@ -227,6 +235,185 @@ def pump_currents(folder, vdd, vlock):
             raise melbench.BenchError(f"pump run printed no {', '.join(sorted(missing))}")
         currents[select] = (figures[f"iup{select}"], figures[f"idn{select}"])
     return currents
+
+
+def reading(time, differential, stop):
+    """Return the frequency and swing read over osc.MEASURE before stop, after a check that it has settled.
+
+    The check compares the frequency and swing of the window's two halves.
+    """
+    time, differential = measure.waveform(time, differential, "oscillator record")
+    inside = (time >= stop - osc.MEASURE) & (time <= stop)
+    if np.count_nonzero(inside) < 2 or time[inside][-1] < stop - osc.STEP:
+        raise measure.MeasureError(f"no record over the reading that ends at {stop * 1e9:.3f} ns")
+    swing = np.ptp(differential[inside]) / 2
+    if swing < osc.MIN_SWING:
+        raise measure.MeasureError(f"no oscillation in the reading that ends at {stop * 1e9:.3f} ns")
+    middle = stop - osc.MEASURE / 2
+    halves = []
+    for first, last in ((stop - osc.MEASURE, middle), (middle, stop)):
+        part = (time >= first) & (time <= last)
+        halves.append((measure.frequency(time[part], differential[part], 0.0, minimum_cycles=osc.MEASURE_CYCLES // 2),
+                       np.ptp(differential[part]) / 2))
+    drift = halves[1][0] - halves[0][0]
+    if abs(drift) > READING_TOLERANCE or abs(halves[1][1] - halves[0][1]) > osc.SETTLE_TOLERANCE * swing:
+        raise measure.MeasureError(f"reading at {stop * 1e9:.3f} ns not settled: halves {halves[0][0] / 1e9:.5f} "
+                                   f"and {halves[1][0] / 1e9:.5f} GHz, swing {halves[0][1]:.3f} and "
+                                   f"{halves[1][1]:.3f} V")
+    frequency = measure.frequency(time[inside], differential[inside], 0.0, minimum_cycles=osc.MEASURE_CYCLES)
+    return frequency, swing, drift
+
+
+def settle_after(previous, point):
+    """Return the osc bench's wait after a move from one (band, level) point to the next."""
+    return osc.settle_time(abs(point[1] - previous[1]), bin(point[0] ^ previous[0]).count("1"))
+
+
+class MapSession:
+    """The oscillator of the osc bench's runs in one interactive ngspice session.
+
+    The band map and the curves of the bands nearest the targets are read in the same run, so the
+    oscillator starts once. Band pins and vctrl are pulse sources that move between readings, and a
+    step limit holds osc.COARSE_STEP except over each reading's lead and window at osc.STEP.
+    """
+
+    VECTORS = ["v(gp)", "v(gn)"]
+
+    def __init__(self, folder, vdd, band, level):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.vdd = vdd
+        self.point = (band, level)
+        self.now = 0.0
+        self.worst_drift = 0.0
+        deck = melbench.preamble(self.folder, "melclk model bench: band map and tuning curves")
+        deck += f"Vdd vdd 0 {vdd:g}\nVddb vddb 0 {vdd:g}\nVddl vddl 0 {vdd:g}\n"
+        deck += f"Ven ens 0 pwl(0 0 {osc.EN_TIME:g} 0 {osc.EN_TIME + 100e-12:g} {vdd:g})\nRen ens en 1k\n"
+        deck += "Xbias en itail icp vddb 0 bias\nXcp icp icp 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1\n"
+        deck += f"Vc vcs 0 pulse({self.pulse(level, level, 1.0)[2:-2]})\nRc vcs vctrl 1k\nCc vctrl 0 2p\n"
+        for bit, value in enumerate(osc.band_bits(band)):
+            deck += f"Vb{bit} b{bit}s 0 pulse({self.pulse(value * vdd, value * vdd, 1.0)[2:-2]})\nRb{bit} b{bit}s b{bit} 1k\n"
+        deck += "Xv gp gn vctrl b0 b1 b2 b3 itail vdd 0 vco\nCseed gp 0 1f\n"
+        deck += "Xbuf gp gn clk clkd vddl 0 cml2cmos\nCout clk 0 107f\nCdiv clkd 0 50f\n"
+        deck += f"Vfine fine 0 dc 0\nNstep fine 0 osc_step\n"
+        deck += f".model osc_step step_window coarse={osc.COARSE_STEP:g} fine={osc.STEP:g}\n"
+        deck += f".option klu method=trap\n.tran {osc.STEP:g} 1 0 {osc.COARSE_STEP:g}\n"
+        deck += f".control\npre_osdi {osc.compile_step_limit(self.folder)}\n.endc\n.end\n"
+        self.session = melbench.Session(deck, self.folder, "map")
+        self.session.save(self.VECTORS)
+
+    @staticmethod
+    def pulse(low, high, start):
+        """Return a pulse vector that moves from low to high over CHANGE_EDGE from start and stays."""
+        return (f"[ {low:.6g} {high:.6g} {start:.12e} {CHANGE_EDGE:.3e} {CHANGE_EDGE:.3e} 1 2 ]")
+
+    def table(self):
+        table = self.session.table("map.txt", self.VECTORS, ["gp", "gn"])
+        keep = np.concatenate(([True], np.diff(table["time"]) > 0))
+        return table["time"][keep], (table["gp"] - table["gn"])[keep]
+
+    def start(self, window):
+        """Run from en until the swing has settled, as the osc bench's coarse start does; return its time."""
+        first_check = osc.EN_TIME + window
+        self.session.run_until(first_check - osc.START_FINE, first=True)
+        self.session.send("alter vfine dc = 1")
+        at = first_check
+        for _ in range(osc.START_CHECKS + 1):
+            self.session.run_until(at)
+            time, differential = self.table()
+            if osc.settled(time, differential, time[-1]):
+                self.session.send("alter vfine dc = 0")
+                self.now = float(time[-1])
+                return self.now - osc.EN_TIME
+            at += osc.CHECK_STEP
+        raise melbench.BenchError(f"map session: band {self.point[0]} did not settle {at * 1e9:.0f} ns after en")
+
+    def move(self, point):
+        """Move the band pins and vctrl to point from CHANGE_DELAY after now; return when the change starts."""
+        change = self.now + CHANGE_DELAY
+        band, level = point
+        commands = []
+        for bit, (new, old) in enumerate(zip(osc.band_bits(band), osc.band_bits(self.point[0]))):
+            if new != old:
+                commands.append(f"alter @vb{bit}[pulse] = {self.pulse(old * self.vdd, new * self.vdd, change)}")
+        if level != self.point[1]:
+            commands.append(f"alter @vc[pulse] = {self.pulse(self.point[1], level, change)}")
+        if commands:
+            self.session.send(*commands)
+        self.point = point
+        return change
+
+    def sweep(self, points):
+        """Run each point after its wait and over its lead and window at osc.STEP; return (point, stop) pairs."""
+        stops = []
+        for point in points:
+            settle = settle_after(self.point, point)
+            stop = self.move(point) + settle + osc.MEASURE
+            self.session.run_until(stop - osc.MEASURE - osc.FINE_LEAD)
+            self.session.send("alter vfine dc = 1")
+            self.session.run_until(stop)
+            self.session.send("alter vfine dc = 0")
+            self.now = stop
+            stops.append((point, stop))
+        return stops
+
+    def readings(self, stops):
+        """Return {(band, level): frequency} of the swept points, each after its settled check."""
+        time, differential = self.table()
+        values = {}
+        for point, stop in stops:
+            frequency, swing, drift = reading(time, differential, stop)
+            values[point] = frequency
+            self.worst_drift = max(self.worst_drift, abs(drift))
+        return values
+
+    def close(self):
+        self.session.close()
+
+
+class SessionClock(melbench.CpuClock):
+    """The bench's CPU clock, with the CPU of a running ngspice session counted as it goes."""
+
+    process = None
+
+    def now(self):
+        own = resource.getrusage(resource.RUSAGE_SELF)
+        return own.ru_utime + own.ru_stime + melbench.children_cpu(self.process)
+
+
+def map_and_curves(folder, vdd, middle, levels, clock):
+    """Read the band map at mid-rail and the curves of the bands nearest the targets in one session.
+
+    Return the map, the curve bands and their curves (bands, levels).
+    """
+    levels = [float(level) for level in levels]
+    session = MapSession(folder, vdd, 0, middle)
+    clock.process = session.session.process
+    try:
+        started = session.start(START_WINDOW)
+        if started > START_WINDOW * 1.001:
+            print(f"model: map session swing settled {started * 1e9:.0f} ns after en, after the first check at "
+                  f"{START_WINDOW * 1e9:.0f} ns", flush=True)
+        map_points = [(band, middle) for band in range(osc.BANDS)]
+        map_values = session.readings(session.sweep(map_points))
+        map_mid = np.array([map_values[point] for point in map_points])
+        clock.stage("band map")
+
+        # Sweep the curves in the order of the osc bench's runs. Their first move, from the map's last band to the
+        # lowest level, steps vctrl by more than osc.LARGE_STEP and so waits as long as a start's first band change.
+        nearest = sorted({int(np.argmin(np.abs(map_mid - target))) for target in TARGETS.values()})
+        curve_values = session.readings(session.sweep(osc.sweep_order(nearest, levels)))
+        curves = np.array([[curve_values[(band, level)] for level in levels] for band in nearest])
+        for band, curve in zip(nearest, curves):
+            print(f"model: band {band} at mid-rail {np.interp(middle, levels, curve) / 1e9:.4f} GHz in the curves, "
+                  f"{map_mid[band] / 1e9:.4f} GHz in the map", flush=True)
+        print(f"model: map session readings settled, halves within {session.worst_drift / 1e6:.3f} MHz", flush=True)
+    finally:
+        session.close()
+        clock.process = None
+    osc.check_log(folder, "map")
+    clock.stage("tuning curves")
+    return map_mid, nearest, curves
 
 
 def control_params(control):
@@ -452,7 +639,7 @@ def drift():
 
 def main():
     started = time.time()
-    clock = melbench.CpuClock("model")
+    clock = SessionClock("model")
     corner = melbench.corner()
     vdd = corner["vdd"]
     folder = melbench.work_dir("model")
@@ -460,16 +647,10 @@ def main():
     window_bottom, window_top = pump_window(vdd)
     print(f"model: corner {corner['name']}, vdd {vdd} V, {corner['temp']} C", flush=True)
 
-    # Measure the band map at mid-rail
-    map_mid = osc.tuning_map(folder / "map", vdd, list(range(16)), [middle], START_WINDOW, "coarse")[:, 0]
-    print("model: band map at mid-rail (GHz): " + " ".join(f"{f / 1e9:.4f}" for f in map_mid), flush=True)
-    clock.stage("band map")
-
-    # Measure the curves of the bands nearest the targets
-    nearest = sorted({int(np.argmin(np.abs(map_mid - target))) for target in TARGETS.values()})
+    # Measure the band map at mid-rail and the curves of the bands nearest the targets
     levels = window_levels(vdd)
-    curves = osc.tuning_map(folder / "curves", vdd, nearest, levels, START_WINDOW, "coarse")
-    clock.stage("tuning curves")
+    map_mid, nearest, curves = map_and_curves(folder / "map", vdd, middle, levels, clock)
+    print("model: band map at mid-rail (GHz): " + " ".join(f"{f / 1e9:.4f}" for f in map_mid), flush=True)
     for band, curve in zip(nearest, curves):
         print(f"model: band {band} over {', '.join(f'{v:.2f}' for v in levels)} V: "
               + " ".join(f"{f / 1e9:.4f}" for f in curve) + " GHz", flush=True)

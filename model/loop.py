@@ -500,7 +500,8 @@ def cold_deck(values, library):
     ]
 
     # Stop once lock has been held for hold_after_lock, if it is set, else at stop
-    stop_when = []
+    recorded = recorded_vectors()
+    stop_when, watched = [], []
     if values["hold_after_lock"] > 0:
         lines += [
             "",
@@ -510,6 +511,7 @@ def cold_deck(values, library):
             "rheld held 0 1e12",
         ]
         stop_when = [f"stop when v(held) > {values['hold_after_lock'] * 1e6:.6g}"]
+        watched = ["v(held)"]
     lines += [
         "",
         ".options method=trap",
@@ -517,16 +519,50 @@ def cold_deck(values, library):
         ".control",
         f"pre_osdi {OSDI / 'vco_bands.osdi'}",
         f"pre_osdi {OSDI / 'lpf.osdi'}",
-        "set numdgt=15",
-        "set wr_singlescale",
+        "set filetype=binary",
+        "save " + " ".join(recorded + watched),
         *stop_when,
         "run",
-        "wrdata cold.txt " + " ".join(f"v({name})" if name in ("ref", "phase", "vctrl") else f"v({name}_a)"
-                                      for name in RECORDED),
+        "write cold.raw " + " ".join(recorded),
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def recorded_vectors():
+    """Return the ngspice names of the recorded nodes, in the order of RECORDED."""
+    return [f"v({name})" if name in ("ref", "phase", "vctrl") else f"v({name}_a)" for name in RECORDED]
+
+
+def read_raw(path, names):
+    """Read a real binary ngspice raw file and return its points as rows of time and the named vectors."""
+    path = Path(path)
+    if not path.exists():
+        raise melbench.BenchError(f"missing simulation output {path}")
+    content = path.read_bytes()
+    marker = content.find(b"Binary:\n")
+    if marker < 0:
+        raise melbench.BenchError(f"{path.name}: no binary section")
+    header = content[:marker].decode(errors="replace").splitlines()
+    fields = {}
+    for line in header:
+        key, _, value = line.partition(":")
+        fields[key.strip()] = value.strip()
+    if fields.get("Flags") != "real":
+        raise melbench.BenchError(f"{path.name}: not a real raw file")
+    try:
+        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
+        start = header.index("Variables:") + 1
+        found = [header[start + index].split()[1] for index in range(count)]
+    except (KeyError, ValueError, IndexError) as error:
+        raise melbench.BenchError(f"{path.name}: garbled header") from error
+    if found != ["time"] + list(names):
+        raise melbench.BenchError(f"{path.name}: holds {', '.join(found)}, not time, {', '.join(names)}")
+    data = content[marker + len(b"Binary:\n"):]
+    if len(data) != 8 * count * points:
+        raise melbench.BenchError(f"{path.name}: {len(data)} bytes of data, expected {8 * count * points}")
+    return np.frombuffer(data, dtype="<f8").reshape(points, count)
 
 
 def first_rise(sim_time, value, level):
@@ -622,7 +658,7 @@ def run_cold_start(params, folder):
     library = build_cosim()
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    output = folder / "cold.txt"
+    output = folder / "cold.raw"
     output.unlink(missing_ok=True)
 
     # Simulate and read every recorded node
@@ -631,9 +667,7 @@ def run_cold_start(params, folder):
     seconds = time.perf_counter() - start
     if not output.exists():
         raise melbench.BenchError(f"ngspice wrote no {output}")
-    data = np.loadtxt(output, ndmin=2)
-    if data.shape[1] != len(RECORDED) + 1:
-        raise melbench.BenchError(f"{output}: expected {len(RECORDED) + 1} columns, found {data.shape[1]}")
+    data = read_raw(output, recorded_vectors())
     data = data[np.concatenate(([True], np.diff(data[:, 0]) > 0))]
     sim_time = data[:, 0]
     trace = {name: data[:, index + 1] for index, name in enumerate(RECORDED)}

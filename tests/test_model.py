@@ -605,3 +605,137 @@ def test_control_input_between_readings():
     assert bench.control_at(readings[:1], 1.0)["cap"] == pytest.approx(1.4e-12)
     with pytest.raises(measure.MeasureError):
         bench.control_at(readings[::-1], 0.6)
+
+
+# Records of the cold starts
+
+RAW_DECK = """* raw record test
+v1 a 0 pulse(0 1 1n 1n 1n 3n 10n)
+r1 a b 1k
+c1 b 0 1p
+.tran 0.1n 20n
+.control
+set filetype=binary
+set numdgt=15
+save v(a) v(b)
+run
+write rc.raw v(a) v(b)
+wrdata rc.txt v(a) v(b)
+.endc
+.end
+"""
+
+
+def test_raw_record_matches_the_text_record(tmp_path):
+    (tmp_path / "rc.sp").write_text(RAW_DECK)
+    melbench.run(RAW_DECK, tmp_path, "rc")
+    rows = loop.read_raw(tmp_path / "rc.raw", ["v(a)", "v(b)"])
+    text = np.loadtxt(tmp_path / "rc.txt")
+    print(f"{rows.shape[0]} points, v(b) at 20 ns {rows[-1, 2]:.6f} V")
+    assert rows.shape == (text.shape[0], 3)
+    assert np.allclose(rows[:, 0], text[:, 0], rtol=1e-12, atol=1e-22)
+    assert np.allclose(rows[:, 1:], text[:, [1, 3]], rtol=1e-12, atol=1e-15)
+
+    # The pulse is high from 2 to 5 ns, so v(b) peaks after 5 ns near 1 - exp(-3)
+    assert rows[np.searchsorted(rows[:, 0], 5e-9), 2] == pytest.approx(1 - np.exp(-3), abs=0.02)
+
+
+def test_raw_record_refuses_missing_garbled_or_other_records(tmp_path):
+    melbench.run(RAW_DECK, tmp_path, "rc")
+    raw = (tmp_path / "rc.raw").read_bytes()
+    with pytest.raises(melbench.BenchError):
+        loop.read_raw(tmp_path / "none.raw", ["v(a)", "v(b)"])
+    with pytest.raises(melbench.BenchError):
+        loop.read_raw(tmp_path / "rc.raw", ["v(b)", "v(a)"])
+    (tmp_path / "short.raw").write_bytes(raw[:-8])
+    with pytest.raises(melbench.BenchError):
+        loop.read_raw(tmp_path / "short.raw", ["v(a)", "v(b)"])
+    (tmp_path / "text.raw").write_bytes(raw.replace(b"Binary:\n", b"Values:\n"))
+    with pytest.raises(melbench.BenchError):
+        loop.read_raw(tmp_path / "text.raw", ["v(a)", "v(b)"])
+    (tmp_path / "count.raw").write_bytes(raw.replace(b"No. Variables: 3", b"No. Variables: x"))
+    with pytest.raises(melbench.BenchError):
+        loop.read_raw(tmp_path / "count.raw", ["v(a)", "v(b)"])
+
+
+def test_cold_deck_records_only_what_the_bench_reads():
+    deck = loop.cold_deck(loop.cold_settings(dict(hold_after_lock=3e-6)), Path("cosim.so"))
+    names = loop.recorded_vectors()
+    assert len(names) == len(loop.RECORDED) and names[0] == "v(ref)" and names[3] == "v(lock_a)"
+    assert "save " + " ".join(names + ["v(held)"]) + "\n" in deck
+    assert "write cold.raw " + " ".join(names) + "\n" in deck
+    assert deck.index("save ") < deck.index("\nrun\n")
+
+
+# Map session of the model bench
+
+def test_reading_of_a_known_carrier_and_a_drifting_one():
+    bench = model_bench()
+    time = np.arange(0, 20e-9, osc.STEP)
+    steady = 0.8 * np.sin(2 * np.pi * 3.1e9 * time)
+    frequency, swing, drift = bench.reading(time, steady, 18e-9)
+    print(f"steady: {frequency / 1e9:.6f} GHz, swing {swing:.3f} V, halves {drift:.0f} Hz apart")
+    assert frequency == pytest.approx(3.1e9, rel=1e-5)
+    assert swing == pytest.approx(0.8, rel=1e-3)
+    assert abs(drift) < 0.05e6
+
+    # A carrier still moving by 8 MHz over the window must be refused in either direction
+    for sign in (1, -1):
+        rate = 3.1e9 + sign * 8e6 * (time - 14e-9) / 4e-9
+        moving = 0.8 * np.sin(2 * np.pi * np.cumsum(rate) * osc.STEP)
+        with pytest.raises(measure.MeasureError, match="not settled"):
+            bench.reading(time, moving, 18e-9)
+
+    # A swing that still grows, a record that ends early and no oscillation must fail
+    growing = steady * (1 + 0.1 * (time - 14e-9) / 4e-9)
+    with pytest.raises(measure.MeasureError, match="not settled"):
+        bench.reading(time, growing, 18e-9)
+    with pytest.raises(measure.MeasureError):
+        bench.reading(time, steady, 25e-9)
+    with pytest.raises(measure.MeasureError):
+        bench.reading(time, 0.01 * steady, 18e-9)
+    with pytest.raises(measure.MeasureError):
+        bench.reading(time[::-1], steady, 18e-9)
+
+
+def test_settle_after_follows_the_oscillator_bench_in_both_directions():
+    bench = model_bench()
+    for first, second in (((12, 0.9), (14, 0.9)), ((14, 0.9), (12, 0.9)), ((5, 0.9), (6, 0.9))):
+        assert bench.settle_after(first, second) == osc.BAND_SETTLE
+    for first, second in (((7, 0.9), (10, 0.9)), ((10, 0.9), (7, 0.9)), ((7, 0.9), (8, 0.9))):
+        assert bench.settle_after(first, second) == osc.MANY_BITS_SETTLE
+    for first, second in (((10, 0.9), (10, 1.2)), ((10, 1.2), (7, 0.9))):
+        assert bench.settle_after(first, second) == osc.LEVEL_SETTLE
+    for first, second in (((15, 0.9), (7, 0.3)), ((7, 0.3), (15, 0.9))):
+        assert bench.settle_after(first, second) == osc.LARGE_SETTLE
+
+
+def test_sweep_waits_for_each_change_from_the_point_before():
+    bench = model_bench()
+
+    class Recorder:
+        def __init__(self):
+            self.stops, self.commands = [], []
+
+        def run_until(self, at, first=False):
+            self.stops.append(at)
+
+        def send(self, *commands):
+            self.commands += commands
+
+    session = bench.MapSession.__new__(bench.MapSession)
+    session.session, session.vdd, session.point, session.now = Recorder(), 1.8, (7, 0.9), 100e-9
+    points = [(8, 0.9), (9, 0.9), (9, 1.5), (9, 1.2)]
+    stops = session.sweep(points)
+    expected, now, previous = [], 100e-9, (7, 0.9)
+    for point in points:
+        now += bench.CHANGE_DELAY + bench.settle_after(previous, point) + osc.MEASURE
+        expected.append(now)
+        previous = point
+    print("stops (ns): " + ", ".join(f"{stop * 1e9:.3f}" for _, stop in stops))
+    assert [stop for _, stop in stops] == pytest.approx(expected)
+    assert stops[0][1] - 100e-9 == pytest.approx(bench.CHANGE_DELAY + osc.MANY_BITS_SETTLE + osc.MEASURE)
+    assert session.session.stops[1::2] == pytest.approx(expected)
+    assert session.session.stops[0::2] == pytest.approx([stop - osc.MEASURE - osc.FINE_LEAD for stop in expected])
+    assert sum("alter @vc[pulse]" in command for command in session.session.commands) == 2
+    assert session.session.commands.count("alter vfine dc = 1") == len(points)
