@@ -666,6 +666,10 @@ def test_cold_deck_records_only_what_the_bench_reads():
     assert "write cold.raw " + " ".join(names) + "\n" in deck
     assert deck.index("save ") < deck.index("\nrun\n")
 
+    # The drift run holds no lock timer, so it saves the recorded nodes alone
+    plain = loop.cold_deck(loop.cold_settings(), Path("cosim.so"))
+    assert "save " + " ".join(names) + "\n" in plain and "v(held)" not in plain
+
 
 # Map session of the model bench
 
