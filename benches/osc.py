@@ -39,12 +39,16 @@ MIN_POINTS = 50
 # A lead of 0.5 ns read the band map 0.1 to 0.2 MHz low at ff.
 COARSE_STEP = 20e-12
 FINE_LEAD = 2e-9
-# Steps of the start: "fine" holds STEP from en to the first check. "resolved" holds it until START_RESOLVE
-# after the swing first passes START_LEVEL, which lies well after the start-up edge, and "coarse", for a run
-# that times no start, from en on. Both then run at the coarse step until START_FINE before the first check,
-# which leaves the two settling spans and the lead at STEP. The tank's growth from the seed stays at STEP,
-# because a coarse step there moved the start-up of band 0 by 3 ns.
+# Steps of the start: "fine" holds STEP from en to the first check. "resolved" runs at the coarse step while the
+# bias comes up, holds STEP from where v(gp) first passes START_BIAS until START_RESOLVE after the swing first
+# passes START_LEVEL, which lies well after the start-up edge, and "coarse", for a run that times no start, runs
+# coarse from en on. Both then run at the coarse step until START_FINE before the first check, which leaves the
+# two settling spans and the lead at STEP.
+# The tank grows from a seed near 0.1 uV that the step sets, so the tank's growth and the 30 ns before it stay at
+# STEP: a coarse step there moved the start-up of band 0 by 3 ns. v(gp) passes START_BIAS 13 to 40 ns before the
+# growth begins.
 START_STEPS = ("fine", "resolved", "coarse")
+START_BIAS = 0.5
 START_LEVEL = 0.25
 START_RESOLVE = 20e-9
 START_FINE = 2 * SETTLE_SPAN + FINE_LEAD
@@ -132,9 +136,14 @@ def start_control(plan, start_steps):
     if start_steps != "resolved":
         return f"stop when time > {first_check:.9g}\nrun\n"
     coarse_until = first_check - START_FINE
-    return f"""stop when v(absdiff) > {START_LEVEL:g}
+    return f"""stop when v(gp) > {START_BIAS:g}
 stop when time > {coarse_until:.9g}
 run
+alter vstart dc = 1
+delete all
+stop when v(absdiff) > {START_LEVEL:g}
+stop when time > {coarse_until:.9g}
+resume
 let now = time[length(time) - 1]
 delete all
 if now < {coarse_until - START_RESOLVE:.9g}
@@ -206,7 +215,7 @@ Cdiv clkd 0 50f
 
 * step limit: STEP through the start as start_steps sets it and in every reading, COARSE_STEP while a band or level
 * settles
-Vstart start 0 dc {0 if start_steps == "coarse" else 1}
+Vstart start 0 dc {1 if start_steps == "fine" else 0}
 Babsdiff absdiff 0 V = abs(v(gp) - v(gn))
 Bfine fine 0 V = time < v(shift) ? max(v(start), time > {origin - START_FINE:.9g} ? 1 : 0) : pwl(time - v(shift), {fine_pwl(plan)})
 Nstep fine 0 osc_step

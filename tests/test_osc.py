@@ -247,11 +247,13 @@ def test_start_control_runs_the_start_as_its_steps_ask():
         text = osc.start_control(plan, steps)
         assert text.splitlines() == [f"stop when time > {check:.9g}", "run"]
 
-    # Resolved: fine until START_RESOLVE after the swing passes START_LEVEL, coarse until START_FINE before the check
+    # Resolved: coarse until v(gp) passes START_BIAS, fine until START_RESOLVE after the swing passes START_LEVEL,
+    # coarse until START_FINE before the check
     lines = osc.start_control(plan, "resolved").splitlines()
-    assert lines[0] == f"stop when v(absdiff) > {osc.START_LEVEL:g}"
-    assert lines[1] == f"stop when time > {check - osc.START_FINE:.9g}"
-    assert "alter vstart dc = 0" in [line.strip() for line in lines]
+    coarse_until = f"stop when time > {check - osc.START_FINE:.9g}"
+    assert lines[:5] == [f"stop when v(gp) > {osc.START_BIAS:g}", coarse_until, "run", "alter vstart dc = 1", "delete all"]
+    assert lines[5:8] == [f"stop when v(absdiff) > {osc.START_LEVEL:g}", coarse_until, "resume"]
+    assert [line.strip() for line in lines].index("alter vstart dc = 0") > 8
     assert lines[-2:] == [f"stop when time > {check:.9g}", "resume"]
 
 
@@ -273,7 +275,7 @@ def test_deck_starts_fine_unless_its_start_is_coarse(tmp_path, monkeypatch):
         lines = deck_lines(tmp_path, monkeypatch, steps, "map")
         levels[steps] = [line for line in lines if line.startswith("Vstart")][0].split()[-1]
         assert any(line.startswith("wrdata map-wave.txt ") for line in lines)
-    assert levels == {"fine": "1", "resolved": "1", "coarse": "0"}
+    assert levels == {"fine": "1", "resolved": "0", "coarse": "0"}
 
 
 def growing_start(step_before, step_after, switch):
