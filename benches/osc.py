@@ -44,9 +44,9 @@ FINE_LEAD = 2e-9
 # passes START_LEVEL, which lies well after the start-up edge, and "coarse", for a run that times no start, runs
 # coarse from en on. Both then run at the coarse step until START_FINE before the first check, which leaves the
 # two settling spans and the lead at STEP.
-# The tank grows from a seed near 0.1 uV that the step sets, so the tank's growth and the 30 ns before it stay at
-# STEP: a coarse step there moved the start-up of band 0 by 3 ns. v(gp) passes START_BIAS 13 to 40 ns before the
-# growth begins.
+# The tank grows from a seed near 0.1 uV that the step sets in the tens of ns before the growth, so the growth and
+# the end of the bias start stay at STEP: a coarse step until the swing passed 1 uV moved the start-up of band 0 by
+# 3 ns. v(gp) passes START_BIAS 13 ns (band 15 at ff) to about 65 ns before the growth begins.
 START_STEPS = ("fine", "resolved", "coarse")
 START_BIAS = 0.5
 START_LEVEL = 0.25
