@@ -476,7 +476,14 @@ ROW_FB_DELAY = 25e-12
 # Release the pump before the first reference edge, so that the loop works from the first cycle
 ROW_RELEASE = 1e-9
 
-ROW_SOLVERS = ("klu", "")
+# Solve the loop's operating point with KLU, stepping the sources in 100 fixed steps. KLU with the
+# default adaptive source stepping, or with 50 steps, failed it for ff sample 7, which then ran a
+# second time on the sparse solver. Samples whose operating point converges directly never step.
+ROW_SOLVERS = (("KLU", "klu srcsteps=100"), ("sparse", ""))
+
+# Stop at the pump release, an existing breakpoint, to read whether the operating point converged
+ROW_OP_CHECK = ROW_RELEASE
+ROW_PROBES = ("v(ref)", "v(fb)", "v(vctrl)", "v(tune)")
 
 # From its preset the loop moves the phase error by up to about 19 ps (ss sample 3). Where it moves
 # by 15 ps or less, the last 8 of 20 reference edges read within about 0.4 ps of its lock point.
@@ -589,7 +596,7 @@ def row_window(edges):
     return (end - ROW_CYCLES / FREF, end), end + 0.5e-9
 
 
-def row_loop_deck(folder, vdd, gain, control, osdi, stop, solver=""):
+def row_loop_deck(folder, vdd, gain, control, osdi, stop, options=""):
     """PFD, pump, window and filter on transistors around the oscillator model, locked at mid-rail."""
     middle = vdd / 2
     period = 1 / FREF
@@ -628,13 +635,46 @@ def row_loop_deck(folder, vdd, gain, control, osdi, stop, solver=""):
     capacitance, tau = control[:2]
     text += f"Rtune vctrl tune {tau / capacitance:.6g}\nCtune tune vss {capacitance:.6g}\n"
     text += f".ic v(vcp)={middle} v(xlpf.vc1)={middle} v(vctrl)={middle} v(tune)={middle}\n"
-    # Keep only the probed vectors, a tenth faster than keeping every node
-    probes = "v(ref) v(fb) v(vctrl) v(tune)"
-
     # Leave bypass off here: it saves a tenth of the run but moves the reference tone on vctrl by about 2 dB
-    text += f".option method=trap {solver} reltol={ROW_RELTOL:g}\n.tran 10p {stop:g} 0 {ROW_MAX_STEP:g}\n"
-    text += f".control\npre_osdi {osdi}\nsave {probes}\nrun\nset numdgt=15\nwrdata loop.dat {probes}\n.endc\n.end\n"
+    text += f".option method=trap {options} reltol={ROW_RELTOL:g}\n.tran 10p {stop:g} 0 {ROW_MAX_STEP:g}\n"
+    text += f".control\npre_osdi {osdi}\n.endc\n.end\n"
     return text
+
+
+def row_loop_session(folder, vdd, gain, control, osdi, stop):
+    """Start the loop deck and stop it after its operating point, with the sparse solver where KLU fails it.
+
+    The deck's operating point is marginal and ngspice goes on from an unsolved state instead of
+    the preset when it fails, so that run is ended there.
+    """
+    for name, options in ROW_SOLVERS:
+        session = melbench.Session(row_loop_deck(folder, vdd, gain, control, osdi, stop, options), folder, "row-loop")
+        # Keep only the probed vectors, a tenth faster than keeping every node
+        session.save(ROW_PROBES)
+        session.run_until(ROW_OP_CHECK, first=True)
+        if "source stepping failed" not in session.log_path.read_text():
+            return session
+        session.close()
+        print(f"the loop's operating point failed with the {name} solver", flush=True)
+    raise MeasureError("the loop's operating point failed with every solver")
+
+
+def row_loop(folder, vdd, gain, control, osdi):
+    """Run the loop to its first window, and resume it to the next while the phase error still moves."""
+    runs = [row_window(edges) for edges in ROW_EDGES]
+    session = row_loop_session(folder, vdd, gain, control, osdi, runs[-1][1])
+    try:
+        for window, stop in runs:
+            print(f"simulating the detector, pump and filter locked at N = {ROW_N} to {stop * 1e6:g} us", flush=True)
+            session.run_until(stop)
+            table = session.table("loop.dat", ROW_PROBES, ["ref", "fb", "vctrl", "tune"])
+            figures = row_loop_figures(table, vdd, gain, window)
+            if abs(figures["drift"]) <= ROW_DRIFT:
+                break
+            print(f"phase error still moves by {figures['drift'] * 1e12:.2f} ps after {stop * 1e6:g} us", flush=True)
+    finally:
+        session.close()
+    return figures
 
 
 def row_loop_figures(table, vdd, gain, window):
@@ -676,25 +716,7 @@ def row_main():
     print(f"control_tau_ns = {control[1] * 1e9:.2f}")
     print(f"control_leak_ua = {control[2] * 1e6:.3f}", flush=True)
 
-    # Run longer only when the phase error still moves at the end of the short run
-    for attempt, edges in enumerate(ROW_EDGES, start=1):
-        window, stop = row_window(edges)
-        print(f"simulating the detector, pump and filter locked at N = {ROW_N} for {stop * 1e6:g} us", flush=True)
-        # Solve the operating point with KLU, and with the sparse solver where that fails. The deck's
-        # operating point is marginal, each solver failed it for one ff mismatch sample, and ngspice
-        # then goes on from an unsolved state instead of the preset.
-        for solver in ROW_SOLVERS:
-            melbench.run(row_loop_deck(folder, vdd, gain, control, osdi, stop, solver), folder, "row-loop")
-            if "source stepping failed" not in (folder / "row-loop.log").read_text():
-                break
-            print(f"the loop's operating point failed with the {solver or 'sparse'} solver", flush=True)
-        else:
-            raise MeasureError("the loop's operating point failed with every solver")
-        table = melbench.read_table(folder / "loop.dat", ["ref", "fb", "vctrl", "tune"])
-        figures = row_loop_figures(table, vdd, gain, window)
-        if abs(figures["drift"]) <= ROW_DRIFT:
-            break
-        print(f"phase error still moves by {figures['drift'] * 1e12:.2f} ps after run {attempt}", flush=True)
+    figures = row_loop(folder, vdd, gain, control, osdi)
     print(f"lock_cycles = {figures['cycles']}")
     print(f"vctrl_lock_v = {figures['vctrl']:.4f}")
     print(f"static_error_signed_ps = {figures['error'] * 1e12:.3f}")

@@ -283,7 +283,7 @@ def test_row_loop_deck_pumps_from_the_first_edge_and_keeps_the_probes(monkeypatc
             [line for line in text.splitlines() if line.startswith("Vgrid")][0].split("pwl(")[1].rstrip(")").split()[::2]]
     last_edge = pfdcp.ROW_FIRST_EDGE + (pfdcp.ROW_EDGES[0] - 1) / pfdcp.FREF
     assert max(grid) == pytest.approx(last_edge + max(pfdcp.ROW_GRID))
-    assert "save v(ref) v(fb) v(vctrl) v(tune)\nrun\n" in text
+    assert ".control\npre_osdi vco.osdi\n.endc\n" in text and "\nrun\n" not in text
     assert f".tran 10p {stop:g} " in text and "klu" in text
 
 
@@ -314,6 +314,92 @@ def test_row_loop_figures_refuse_a_record_that_ends_early():
     (start, end), _ = pfdcp.row_window(20)
     with pytest.raises(MeasureError):
         pfdcp.row_loop_figures(locked_table(np.full(15, 10e-12)), 1.8, 250e6, (start, end))
+
+
+class FakeLoopSession:
+    """Stand-in for the loop's ngspice session: a log per solver and a record per stop."""
+
+    runs = []
+
+    def __init__(self, deck, folder, name):
+        self.options = deck.split(".option method=trap ")[1].split(" reltol")[0]
+        self.log_path = Path(folder) / "fake.log"
+        failed = self.options in self.failing
+        self.log_path.write_text("Warning: source stepping failed\n" if failed else "Note: Transient op finished\n")
+        self.stops = []
+        self.closed = False
+        FakeLoopSession.runs.append(self)
+
+    def save(self, vectors):
+        self.vectors = vectors
+
+    def run_until(self, at, first=False):
+        assert first == (not self.stops)
+        self.stops.append(at)
+
+    def table(self, name, vectors, columns):
+        edges = int(round((self.stops[-1] - pfdcp.ROW_FIRST_EDGE) * pfdcp.FREF + 0.5))
+        return locked_table(self.errors(edges))
+
+    def close(self):
+        self.closed = True
+
+
+def run_fake_loop(monkeypatch, tmp_path, errors, failing=()):
+    monkeypatch.setattr(pfdcp, "deck_head", lambda folder, title: "")
+    FakeLoopSession.runs = []
+    FakeLoopSession.errors = staticmethod(errors)
+    FakeLoopSession.failing = failing
+    monkeypatch.setattr(pfdcp.melbench, "Session", FakeLoopSession)
+    return pfdcp.row_loop(tmp_path, 1.8, 250e6, (1.1e-12, 8e-9, 0.0), "vco.osdi")
+
+
+def settled(edges):
+    return np.full(edges, 10e-12)
+
+
+def drifting_until_20(edges):
+    return np.concatenate((np.linspace(10e-12, 29e-12, 20), np.full(edges - 20, 30e-12)))
+
+
+def test_row_loop_reads_a_settled_run_at_20_edges(monkeypatch, tmp_path):
+    figures = run_fake_loop(monkeypatch, tmp_path, settled)
+    session, = FakeLoopSession.runs
+    assert session.options.startswith("klu")
+    assert session.stops == [pfdcp.ROW_OP_CHECK, pfdcp.row_window(20)[1]]
+    assert figures["error"] == pytest.approx(10e-12, abs=0.2e-12) and session.closed
+
+
+def test_row_loop_resumes_a_drifting_run_to_40_edges(monkeypatch, tmp_path):
+    figures = run_fake_loop(monkeypatch, tmp_path, drifting_until_20)
+    session, = FakeLoopSession.runs
+    assert session.stops == [pfdcp.ROW_OP_CHECK, pfdcp.row_window(20)[1], pfdcp.row_window(40)[1]]
+    assert figures["error"] == pytest.approx(30e-12, abs=0.2e-12)
+    assert abs(figures["drift"]) < 0.2e-12 and session.closed
+
+
+def test_row_loop_keeps_the_drift_that_never_settles(monkeypatch, tmp_path):
+    figures = run_fake_loop(monkeypatch, tmp_path, lambda edges: np.linspace(10e-12, 10e-12 + edges * 1e-12, edges))
+    assert len(FakeLoopSession.runs[0].stops) == 3
+    assert figures["drift"] == pytest.approx(4e-12, abs=0.2e-12)
+
+
+def test_row_loop_falls_back_to_sparse_when_klu_fails_the_operating_point(monkeypatch, tmp_path):
+    run_fake_loop(monkeypatch, tmp_path, settled, failing=(pfdcp.ROW_SOLVERS[0][1],))
+    klu, sparse = FakeLoopSession.runs
+    assert klu.closed and klu.stops == [pfdcp.ROW_OP_CHECK]
+    assert "klu" not in sparse.options and len(sparse.stops) == 2
+
+
+def test_row_loop_fails_when_every_solver_fails(monkeypatch, tmp_path):
+    with pytest.raises(MeasureError):
+        run_fake_loop(monkeypatch, tmp_path, settled, failing=tuple(options for _, options in pfdcp.ROW_SOLVERS))
+    assert all(session.closed for session in FakeLoopSession.runs)
+
+
+def test_row_op_check_sits_on_the_pump_release_before_the_first_edge():
+    assert pfdcp.ROW_OP_CHECK == pfdcp.ROW_RELEASE < pfdcp.ROW_FIRST_EDGE
+    assert "srcsteps=100" in pfdcp.ROW_SOLVERS[0][1] and pfdcp.ROW_SOLVERS[-1][1] == ""
 
 
 def oscillator_table(early, late, switch=180e-9):
