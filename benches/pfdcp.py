@@ -481,14 +481,14 @@ ROW_RELEASE = 1e-9
 # second time on the sparse solver. Samples whose operating point converges directly never step.
 ROW_SOLVERS = (("KLU", "klu srcsteps=100"), ("sparse", ""))
 
-# Stop at the pump release, an existing breakpoint, to read whether the operating point converged
-ROW_OP_CHECK = ROW_RELEASE
 ROW_PROBES = ("v(ref)", "v(fb)", "v(vctrl)", "v(tune)")
+ROW_COLUMNS = ["ref", "fb", "vctrl", "tune"]
 
 # From its preset the loop moves the phase error by up to about 19 ps (ss sample 3). Where it moves
 # by 15 ps or less, the last 8 of 20 reference edges read within about 0.4 ps of its lock point.
 # The figures are read there, or over the last 8 of 40 edges when the two halves of that window
-# still differ by more than the former bound of 0.2 ps a cycle.
+# still differ by more than the former bound of 0.2 ps a cycle. The same run then goes on to 40
+# edges, so the first 20 are not simulated twice.
 ROW_CYCLES = 8
 ROW_EDGES = (20, 40)
 ROW_DRIFT = 0.8e-12
@@ -641,37 +641,36 @@ def row_loop_deck(folder, vdd, gain, control, osdi, stop, options=""):
     return text
 
 
-def row_loop_session(folder, vdd, gain, control, osdi, stop):
-    """Start the loop deck and stop it after its operating point, with the sparse solver where KLU fails it.
-
-    The deck's operating point is marginal and ngspice goes on from an unsolved state instead of
-    the preset when it fails, so that run is ended there.
-    """
-    for name, options in ROW_SOLVERS:
-        session = melbench.Session(row_loop_deck(folder, vdd, gain, control, osdi, stop, options), folder, "row-loop")
-        # Keep only the probed vectors, a tenth faster than keeping every node
-        session.save(ROW_PROBES)
-        session.run_until(ROW_OP_CHECK, first=True)
-        if "source stepping failed" not in session.log_path.read_text():
-            return session
-        session.close()
-        print(f"the loop's operating point failed with the {name} solver", flush=True)
-    raise MeasureError("the loop's operating point failed with every solver")
-
-
 def row_loop(folder, vdd, gain, control, osdi):
     """Run the loop to its first window, and resume it to the next while the phase error still moves."""
     runs = [row_window(edges) for edges in ROW_EDGES]
-    session = row_loop_session(folder, vdd, gain, control, osdi, runs[-1][1])
+    (window, stop), later = runs[0], runs[1:]
+
+    # The deck's operating point is marginal, and ngspice goes on from an unsolved state instead of
+    # the preset when it fails, so that run is thrown away and the next solver runs
+    for name, options in ROW_SOLVERS:
+        session = melbench.Session(row_loop_deck(folder, vdd, gain, control, osdi, runs[-1][1], options),
+                                   folder, "row-loop")
+        # Keep only the probed vectors, a tenth faster than keeping every node
+        session.save(ROW_PROBES)
+        print(f"simulating the detector, pump and filter locked at N = {ROW_N} to {stop * 1e6:g} us", flush=True)
+        session.run_until(stop, first=True)
+        if "source stepping failed" not in session.log_path.read_text():
+            break
+        session.close()
+        print(f"the loop's operating point failed with the {name} solver", flush=True)
+    else:
+        raise MeasureError("the loop's operating point failed with every solver")
+
     try:
-        for window, stop in runs:
-            print(f"simulating the detector, pump and filter locked at N = {ROW_N} to {stop * 1e6:g} us", flush=True)
-            session.run_until(stop)
-            table = session.table("loop.dat", ROW_PROBES, ["ref", "fb", "vctrl", "tune"])
-            figures = row_loop_figures(table, vdd, gain, window)
+        figures = row_loop_figures(session.table("loop.dat", ROW_PROBES, ROW_COLUMNS), vdd, gain, window)
+        for window, stop in later:
             if abs(figures["drift"]) <= ROW_DRIFT:
                 break
-            print(f"phase error still moves by {figures['drift'] * 1e12:.2f} ps after {stop * 1e6:g} us", flush=True)
+            print(f"phase error still moves by {figures['drift'] * 1e12:.2f} ps, so the run goes on to "
+                  f"{stop * 1e6:g} us", flush=True)
+            session.run_until(stop)
+            figures = row_loop_figures(session.table("loop.dat", ROW_PROBES, ROW_COLUMNS), vdd, gain, window)
     finally:
         session.close()
     return figures

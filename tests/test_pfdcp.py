@@ -323,6 +323,7 @@ class FakeLoopSession:
 
     def __init__(self, deck, folder, name):
         self.options = deck.split(".option method=trap ")[1].split(" reltol")[0]
+        (Path(folder) / "deck.sp").write_text(deck)
         self.log_path = Path(folder) / "fake.log"
         failed = self.options in self.failing
         self.log_path.write_text("Warning: source stepping failed\n" if failed else "Note: Transient op finished\n")
@@ -366,29 +367,29 @@ def test_row_loop_reads_a_settled_run_at_20_edges(monkeypatch, tmp_path):
     figures = run_fake_loop(monkeypatch, tmp_path, settled)
     session, = FakeLoopSession.runs
     assert session.options.startswith("klu")
-    assert session.stops == [pfdcp.ROW_OP_CHECK, pfdcp.row_window(20)[1]]
+    assert session.stops == [pfdcp.row_window(20)[1]]
     assert figures["error"] == pytest.approx(10e-12, abs=0.2e-12) and session.closed
 
 
 def test_row_loop_resumes_a_drifting_run_to_40_edges(monkeypatch, tmp_path):
     figures = run_fake_loop(monkeypatch, tmp_path, drifting_until_20)
     session, = FakeLoopSession.runs
-    assert session.stops == [pfdcp.ROW_OP_CHECK, pfdcp.row_window(20)[1], pfdcp.row_window(40)[1]]
+    assert session.stops == [pfdcp.row_window(20)[1], pfdcp.row_window(40)[1]]
     assert figures["error"] == pytest.approx(30e-12, abs=0.2e-12)
     assert abs(figures["drift"]) < 0.2e-12 and session.closed
 
 
 def test_row_loop_keeps_the_drift_that_never_settles(monkeypatch, tmp_path):
     figures = run_fake_loop(monkeypatch, tmp_path, lambda edges: np.linspace(10e-12, 10e-12 + edges * 1e-12, edges))
-    assert len(FakeLoopSession.runs[0].stops) == 3
+    assert len(FakeLoopSession.runs[0].stops) == 2
     assert figures["drift"] == pytest.approx(4e-12, abs=0.2e-12)
 
 
 def test_row_loop_falls_back_to_sparse_when_klu_fails_the_operating_point(monkeypatch, tmp_path):
     run_fake_loop(monkeypatch, tmp_path, settled, failing=(pfdcp.ROW_SOLVERS[0][1],))
     klu, sparse = FakeLoopSession.runs
-    assert klu.closed and klu.stops == [pfdcp.ROW_OP_CHECK]
-    assert "klu" not in sparse.options and len(sparse.stops) == 2
+    assert klu.closed and klu.stops == [pfdcp.row_window(20)[1]]
+    assert "klu" not in sparse.options and sparse.stops == klu.stops
 
 
 def test_row_loop_fails_when_every_solver_fails(monkeypatch, tmp_path):
@@ -397,9 +398,15 @@ def test_row_loop_fails_when_every_solver_fails(monkeypatch, tmp_path):
     assert all(session.closed for session in FakeLoopSession.runs)
 
 
-def test_row_op_check_sits_on_the_pump_release_before_the_first_edge():
-    assert pfdcp.ROW_OP_CHECK == pfdcp.ROW_RELEASE < pfdcp.ROW_FIRST_EDGE
-    assert "srcsteps=100" in pfdcp.ROW_SOLVERS[0][1] and pfdcp.ROW_SOLVERS[-1][1] == ""
+def test_row_solvers_step_klu_sources_and_fall_back_to_plain_sparse():
+    assert "klu" in pfdcp.ROW_SOLVERS[0][1] and "srcsteps=100" in pfdcp.ROW_SOLVERS[0][1]
+    assert pfdcp.ROW_SOLVERS[-1][1] == ""
+
+
+def test_row_loop_deck_runs_to_the_longest_window(monkeypatch, tmp_path):
+    run_fake_loop(monkeypatch, tmp_path, settled)
+    deck = (tmp_path / "deck.sp").read_text()
+    assert f".tran 10p {pfdcp.row_window(pfdcp.ROW_EDGES[-1])[1]:g} " in deck
 
 
 def oscillator_table(early, late, switch=180e-9):
