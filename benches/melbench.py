@@ -192,8 +192,11 @@ class Session:
         self.process = subprocess.Popen(["ngspice", "-p", path.name], cwd=self.folder, stdin=subprocess.PIPE,
                                         stdout=self.log, stderr=subprocess.STDOUT, text=True)
 
-    def send(self, *commands):
-        """Send commands and wait until ngspice has carried them out."""
+    def send(self, *commands, give_up=None):
+        """Send commands and wait until ngspice has carried them out.
+
+        When the log shows the text give_up first, ngspice is ended there and False is returned.
+        """
         self.batches += 1
         flag = self.folder / f"{self.name}.flag{self.batches}"
         flag.unlink(missing_ok=True)
@@ -203,15 +206,21 @@ class Session:
             if self.process.poll() is not None:
                 self.close()
                 raise BenchError(f"{self.name}: ngspice ended before it finished: {' | '.join(commands)}")
+            if give_up is not None and give_up in self.log_path.read_text():
+                self.process.kill()
+                self.process.wait()
+                self.log.close()
+                return False
             time.sleep(self.POLL)
         flag.unlink()
         self.check()
+        return True
 
     def save(self, vectors):
         """Keep only the given vectors of the run."""
         self.send("save " + " ".join(vectors))
 
-    def run_until(self, at, first=False):
+    def run_until(self, at, first=False, give_up=None):
         """Run or resume the transient until the first time point after at.
 
         Only the last stop is deleted, by its number: `delete all` would also drop the save list,
@@ -226,7 +235,7 @@ class Session:
             self.close()
             raise BenchError(f"{self.name}: ngspice did not list the stop at {at:g} s")
         self.stop = int(numbers[-1])
-        self.send("run" if first else "resume")
+        return self.send("run" if first else "resume", give_up=give_up)
 
     def table(self, name, vectors, columns):
         """Write the vectors so far and return them as a table."""

@@ -476,11 +476,12 @@ ROW_FB_DELAY = 25e-12
 # Release the pump before the first reference edge, so that the loop works from the first cycle
 ROW_RELEASE = 1e-9
 
-# Solve the loop's operating point with KLU, stepping the sources in 100 fixed steps. KLU with the
-# default adaptive source stepping, or with 50 steps, failed it for ff sample 7, which then ran a
-# second time on the sparse solver. Samples whose operating point converges directly never step.
-ROW_SOLVERS = (("KLU", "klu srcsteps=100"), ("sparse", ""))
+# Solve the loop's operating point with KLU, then with KLU stepping the sources in 100 fixed steps,
+# then with the sparse solver. Every ff sample needs source stepping. The default adaptive stepping
+# fails with KLU only for ff sample 7, and 100 fixed steps fail samples 1, 3, 4, 5 and 6 instead.
+ROW_SOLVERS = (("KLU", "klu"), ("KLU with 100 source steps", "klu srcsteps=100"), ("sparse", ""))
 
+ROW_OP_FAILED = "source stepping failed"
 ROW_PROBES = ("v(ref)", "v(fb)", "v(vctrl)", "v(tune)")
 ROW_COLUMNS = ["ref", "fb", "vctrl", "tune"]
 
@@ -647,17 +648,16 @@ def row_loop(folder, vdd, gain, control, osdi):
     (window, stop), later = runs[0], runs[1:]
 
     # The deck's operating point is marginal, and ngspice goes on from an unsolved state instead of
-    # the preset when it fails, so that run is thrown away and the next solver runs
+    # the preset when it fails, so that run is ended and the next solver runs. A stop after the
+    # operating point would find the failure as well, but moves the time steps of the whole run.
     for name, options in ROW_SOLVERS:
         session = melbench.Session(row_loop_deck(folder, vdd, gain, control, osdi, runs[-1][1], options),
                                    folder, "row-loop")
         # Keep only the probed vectors, a tenth faster than keeping every node
         session.save(ROW_PROBES)
         print(f"simulating the detector, pump and filter locked at N = {ROW_N} to {stop * 1e6:g} us", flush=True)
-        session.run_until(stop, first=True)
-        if "source stepping failed" not in session.log_path.read_text():
+        if session.run_until(stop, first=True, give_up=ROW_OP_FAILED):
             break
-        session.close()
         print(f"the loop's operating point failed with the {name} solver", flush=True)
     else:
         raise MeasureError("the loop's operating point failed with every solver")

@@ -490,3 +490,20 @@ def test_session_fails_a_bad_command(tmp_path):
     session = melbench.Session(SESSION_DECK, tmp_path, "session")
     with pytest.raises(melbench.BenchError):
         session.table("none.txt", ["v(nothere)"], ["x"])
+
+
+def test_session_ends_ngspice_when_the_log_shows_the_give_up_text(tmp_path):
+    session = melbench.Session(SESSION_DECK.replace(".tran 10p 40n 0 20p", ".tran 10p 20u 0 20p"), tmp_path, "session")
+    session.save(["v(b)"])
+    assert session.send("shell echo the operating point gives up", "run", give_up="gives up") is False
+    assert session.process.poll() is not None
+    session.close()
+
+
+def test_session_runs_on_when_the_give_up_text_never_comes(tmp_path):
+    session = melbench.Session(SESSION_DECK, tmp_path, "session")
+    session.save(["v(b)"])
+    assert session.run_until(10e-9, first=True, give_up="source stepping failed") is True
+    table = session.table("early.txt", ["v(b)"], ["b"])
+    session.close()
+    assert 10e-9 < table["time"][-1] < 10.1e-9

@@ -324,9 +324,7 @@ class FakeLoopSession:
     def __init__(self, deck, folder, name):
         self.options = deck.split(".option method=trap ")[1].split(" reltol")[0]
         (Path(folder) / "deck.sp").write_text(deck)
-        self.log_path = Path(folder) / "fake.log"
-        failed = self.options in self.failing
-        self.log_path.write_text("Warning: source stepping failed\n" if failed else "Note: Transient op finished\n")
+        self.failed = self.options in self.failing
         self.stops = []
         self.closed = False
         FakeLoopSession.runs.append(self)
@@ -334,9 +332,12 @@ class FakeLoopSession:
     def save(self, vectors):
         self.vectors = vectors
 
-    def run_until(self, at, first=False):
-        assert first == (not self.stops)
+    def run_until(self, at, first=False, give_up=None):
+        assert first == (not self.stops) and give_up == (pfdcp.ROW_OP_FAILED if first else None)
         self.stops.append(at)
+        if self.failed:
+            self.closed = True
+        return not self.failed
 
     def table(self, name, vectors, columns):
         edges = int(round((self.stops[-1] - pfdcp.ROW_FIRST_EDGE) * pfdcp.FREF + 0.5))
@@ -385,11 +386,18 @@ def test_row_loop_keeps_the_drift_that_never_settles(monkeypatch, tmp_path):
     assert figures["drift"] == pytest.approx(4e-12, abs=0.2e-12)
 
 
-def test_row_loop_falls_back_to_sparse_when_klu_fails_the_operating_point(monkeypatch, tmp_path):
-    run_fake_loop(monkeypatch, tmp_path, settled, failing=(pfdcp.ROW_SOLVERS[0][1],))
-    klu, sparse = FakeLoopSession.runs
+def test_row_loop_steps_klu_sources_when_klu_fails_the_operating_point(monkeypatch, tmp_path):
+    figures = run_fake_loop(monkeypatch, tmp_path, settled, failing=(pfdcp.ROW_SOLVERS[0][1],))
+    klu, stepped = FakeLoopSession.runs
     assert klu.closed and klu.stops == [pfdcp.row_window(20)[1]]
-    assert "klu" not in sparse.options and sparse.stops == klu.stops
+    assert "srcsteps=100" in stepped.options and stepped.stops == klu.stops
+    assert figures["error"] == pytest.approx(10e-12, abs=0.2e-12)
+
+
+def test_row_loop_falls_back_to_sparse_when_both_klu_runs_fail(monkeypatch, tmp_path):
+    run_fake_loop(monkeypatch, tmp_path, settled, failing=tuple(options for _, options in pfdcp.ROW_SOLVERS[:2]))
+    assert [session.options for session in FakeLoopSession.runs] == [options for _, options in pfdcp.ROW_SOLVERS]
+    assert "klu" not in FakeLoopSession.runs[-1].options and len(FakeLoopSession.runs[-1].stops) == 1
 
 
 def test_row_loop_fails_when_every_solver_fails(monkeypatch, tmp_path):
@@ -398,9 +406,8 @@ def test_row_loop_fails_when_every_solver_fails(monkeypatch, tmp_path):
     assert all(session.closed for session in FakeLoopSession.runs)
 
 
-def test_row_solvers_step_klu_sources_and_fall_back_to_plain_sparse():
-    assert "klu" in pfdcp.ROW_SOLVERS[0][1] and "srcsteps=100" in pfdcp.ROW_SOLVERS[0][1]
-    assert pfdcp.ROW_SOLVERS[-1][1] == ""
+def test_row_solvers_try_plain_klu_first_and_plain_sparse_last():
+    assert [options for _, options in pfdcp.ROW_SOLVERS] == ["klu", "klu srcsteps=100", ""]
 
 
 def test_row_loop_deck_runs_to_the_longest_window(monkeypatch, tmp_path):
