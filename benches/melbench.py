@@ -214,6 +214,9 @@ class Session:
             time.sleep(self.POLL)
         flag.unlink()
         self.check()
+        if give_up is not None and give_up in self.log_path.read_text():
+            self.close()
+            return False
         return True
 
     def save(self, vectors):

@@ -507,3 +507,9 @@ def test_session_runs_on_when_the_give_up_text_never_comes(tmp_path):
     table = session.table("early.txt", ["v(b)"], ["b"])
     session.close()
     assert 10e-9 < table["time"][-1] < 10.1e-9
+
+
+def test_session_gives_up_when_the_text_comes_with_the_end_of_a_batch(tmp_path):
+    session = melbench.Session(SESSION_DECK, tmp_path, "session")
+    assert session.send("shell echo the operating point gives up", give_up="gives up") is False
+    assert session.process.poll() is not None
