@@ -517,7 +517,10 @@ def kvco_curve(levels, freqs):
 
 def least_points(results, step):
     """Return the points a cycle of the fastest result of a run, and fail below MIN_POINTS."""
-    fmax = max(result["freq"] for result in results)
+    freqs = [result["freq"] for result in results]
+    if not freqs or not all(np.isfinite(freq) and freq > 0 for freq in freqs):
+        raise measure.MeasureError("a reading gave no finite frequency to count points a cycle against")
+    fmax = max(freqs)
     points = 1 / (step * fmax)
     if points < MIN_POINTS:
         raise measure.MeasureError(f"only {points:.1f} points a cycle at {fmax / 1e9:.3f} GHz")

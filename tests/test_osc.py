@@ -222,6 +222,14 @@ def test_least_points_reads_the_fastest_point_in_any_order():
         osc.least_points(results, 5.2e-12)
 
 
+
+def test_least_points_fails_on_a_reading_with_no_frequency():
+    for bad in (float("nan"), float("inf"), 0.0):
+        with pytest.raises(measure.MeasureError):
+            osc.least_points([dict(freq=3.0e9), dict(freq=bad)], 5e-12)
+    with pytest.raises(measure.MeasureError):
+        osc.least_points([], 5e-12)
+
 def test_fine_pwl_holds_the_fine_step_through_the_start_and_each_reading():
     plan = osc.segments((0, 0.9), [(0, 0.9), (1, 0.9)], 100e-9)
     values = [float(item) for item in osc.fine_pwl(plan).split(",")]
