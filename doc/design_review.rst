@@ -349,20 +349,23 @@ TR-4, TR-5 and TR-9 concern the divider and the control logic and are not repair
      - serious
      - ``loop`` runs the two-run form at every corner, tt included, and the whole transistor loop at
        tt is the recorded target ``make loop-forms``. ``pfdcp`` starts each sample's oscillator from
-       its operating point and reads the loop over 20 reference edges. ``ripple`` settles at the
-       coarse step and records one ripple period at 200 points a cycle. ``model`` takes its ISF from
-       12 kicks. ``osc`` runs a shorter fine lead at its start checks.
-     - Clean-clone ``.ci/run`` of 5d22fb6 pinned to two cores: 155.7 CPU minutes and 85.6 minutes
-       of wall time, SIGNOFF OPEN with only the flow rows open (``runs/ci-5d22fb6.txt``). Not yet
-       within the 140 minutes; ``ci_run_time`` and ``loop_run_time`` stay in the pending list.
+       its operating point, reads the loop over 20 reference edges and continues a drifting sample
+       in the same run. ``ripple`` settles at the coarse step, records one ripple period at 200
+       points a cycle and finds its band in two checks. ``model`` takes its ISF from 12 kicks and
+       reads its band map and curves in one session. ``osc`` starts its bias at the coarse step.
+       Each circuit fault is aimed at a row of its figure at tt alone.
+     - Clean-clone ``.ci/run`` of d84fd1d pinned to two cores: 123.3 CPU minutes and 71.3 minutes
+       of wall time, SIGNOFF OPEN with only the flow rows open (``runs/ci-d84fd1d.txt``), against
+       155.7 for 5d22fb6 (``runs/ci-5d22fb6.txt``). The ``loop`` bench takes 38.2 of them, over
+       the 36 that the plan gave it.
    * - TR-3
      - The ``model`` bench judged bandwidth and phase margin only at the lowest and highest band that
        reach each N, while the oscillator's gain peaks inside the window.
      - serious
      - Every band that reaches each N is judged at its own lock voltage and every pump setting, and
        the worst points are printed with N, band, setting and gain.
-     - ``model`` bench at tt, ss and ff: 1.073 to 2.765, 1.304 to 2.883 and 1.012 to 2.477 MHz,
-       at least 62.9°, 57.9° and 60.2° (``runs/model-*.txt``). At the crossings
+     - ``model`` bench at tt, ss and ff: 1.071 to 2.760, 1.315 to 2.865 and 1.012 to 2.478 MHz,
+       at least 62.4°, 57.8° and 60.2° (``runs/model-*.txt``). At the crossings
        (``runs/crossings-model-*.txt``) the two with resistors high miss: 0.981 to 3.424 MHz at ss,
        -40 °C, 1.89 V and up to 3.555 MHz at ff. They stay open as ``bandwidth_crossings``.
    * - TR-6

@@ -17,21 +17,21 @@ ref_in --> TSPC /2 --> clk_ctrl                     band, div_p, hold, park, icp
 
 ## Results
 
-This release runs every row of the specification at tt, ss and ff on the transistor cells, with the control logic in SystemVerilog and the behavioural loop model. "Schematic" means the transistor netlists of the xschem cells with junction areas and estimated wire loads. Nothing is drawn or extracted yet, so the band bank is still its schematic, with its expected wiring estimated (15 fF a side on the bank buses and 1 fF a unit on each bottom plate). "Model" means the behavioural loop fitted to block runs at that corner. Unless a row says otherwise, the figures come from `signoff run signoff/melclk.toml` as `.ci/run` ran it in a clean clone of commit 5d22fb6 with an empty HOME, pinned to two cores with `taskset` to stand for a 2-core CI machine (its run folders are `build/signoff/melclk/spec/BENCH/CORNER`), and the worst value at each corner is shown. The commits after 5d22fb6 change only records, documents and plots. The same benches run one at a time through `signoff sim` are recorded under `runs/`.
+This release runs every row of the specification at tt, ss and ff on the transistor cells, with the control logic in SystemVerilog and the behavioural loop model. "Schematic" means the transistor netlists of the xschem cells with junction areas and estimated wire loads. Nothing is drawn or extracted yet, so the band bank is still its schematic, with its expected wiring estimated (15 fF a side on the bank buses and 1 fF a unit on each bottom plate). "Model" means the behavioural loop fitted to block runs at that corner. Unless a row says otherwise, the figures come from `signoff run signoff/melclk.toml` as `.ci/run` ran it in a clean clone of commit d84fd1d with an empty HOME, pinned to two cores with `taskset` to stand for a 2-core CI machine (its run folders are `build/signoff/melclk/spec/BENCH/CORNER`), and the worst value at each corner is shown. The commits after d84fd1d change only records, documents and the descriptions of two rows. The same benches run one at a time through `signoff sim` are recorded under `runs/`.
 
 | Row | Limit | tt | ss | ff | Source | Bench |
 | --- | --- | --- | --- | --- | --- | --- |
 | range_low, lowest frequency | at most 3.0 GHz | 2.6401, met | 2.4634, met | 2.8424, met | schematic, bank not extracted | `osc` |
 | range_high, highest frequency | at least 3.125 GHz | 3.5263, met | 3.3188, met | 3.7630, met | schematic, bank not extracted | `osc` |
 | band_overlap | at least 0.25 of a band's range | 0.784, met | 0.775, met | 0.798, met | schematic, bank not extracted | `osc` |
-| common_mode (project row), cm to differential ratio | at most 0.15 | 0.0740, met | 0.0722, met | 0.0818, met | schematic | `osc` |
+| common_mode (project row), cm to differential ratio | at most 0.15 | 0.0741, met | 0.0723, met | 0.0818, met | schematic | `osc` |
 | lock_time, cold start with band search | at most 20 µs | 14.37, met | 14.62, met | 14.62, met | model; eight oscillator phases at ss (N = 25) and ff (N = 24) | `model` |
-| bandwidth, every band that reaches each N, every pump setting | 1.0 to 3.0 MHz | 1.073 to 2.767, met | 1.313 to 2.897, met | 1.012 to 2.482, met | model | `model` |
-| phase_margin, the same points | at least 55° | 62.3, met | 57.8, met | 60.2, met | model | `model` |
+| bandwidth, every band that reaches each N, every pump setting | 1.0 to 3.0 MHz | 1.071 to 2.760, met | 1.315 to 2.865, met | 1.012 to 2.478, met | model | `model` |
+| phase_margin, the same points | at least 55° | 62.4, met | 57.8, met | 60.2, met | model | `model` |
 | jitter, 10 kHz to 40 MHz | at most 1.5 ps rms (stretch 1.2) | 0.39, met | 0.61, met | 0.32, met | estimate from simulated sensitivities and device noise | `model` |
 | ref_spur, 10 mismatch samples | at most -40 dBc | -82.5, met | -82.0, met | -82.1, met | schematic, with a Verilog-A oscillator of the measured gain behind the measured control input | `pfdcp` |
 | static_phase_error, 10 mismatch samples | at most 30 ps | 11.0, met | 18.8, met | 7.6, met | schematic, with a Verilog-A oscillator of the measured gain behind the measured control input | `pfdcp` |
-| ripple_jitter, 20 mV of 10 MHz on vdd | at most 5 ps peak-to-peak | 4.17, met | 4.04, met | 3.79, met | schematic, open loop | `ripple` |
+| ripple_jitter, 20 mV of 10 MHz on vdd | at most 5 ps peak-to-peak | 4.17, met | 4.04, met | 3.80, met | schematic, open loop | `ripple` |
 | power in lock, N = 25 | at most 30 mW | 15.83, met | | | schematic, ten-cycle run of the two-run form | `loop` |
 | lock_tt, phase error over the last 20 cycles after a 0.5 ns step | at most 50 ps | 16.05, met | | | settling run of the two-run form (behavioural oscillator and dividers, the rest schematic) | `loop` |
 | lock, the same at every corner | at most 50 ps | 16.05, met | 25.05, met | 16.34, met | settling run of the two-run form | `loop` |
@@ -51,7 +51,7 @@ Block figures from the same runs and from the block benches:
 | Fine range | 5.49 band steps | 5.21 | 5.83 | at least 4.5 | schematic, `runs/osc-*.txt` |
 | Reach below and above mid-rail | 3.05, 2.42 steps | 2.89, 2.31 | 3.24, 2.58 | | schematic, `runs/osc-*.txt` |
 | Gain at mid-rail, and its spread over five levels in the middle 75% of the window | 249.6 MHz/V, 1.34:1 | 292.2, 1.41:1 | 231.6, 1.50:1 | within 1.5:1 | schematic, `runs/osc-*.txt` |
-| Control input of the oscillator seen from vctrl, at the nominal lock point | 1.10 pF behind 8.2 ns | 1.26 pF, 10.3 ns | 1.02 pF, 6.5 ns | | schematic, `model` bench of the clean-clone run, `runs/model-*.txt` |
+| Control input of the oscillator seen from vctrl, at the nominal lock point | 1.10 pF behind 8.2 ns | 1.26 pF, 10.4 ns | 1.02 pF, 6.5 ns | | schematic, `model` bench of the clean-clone run, `runs/model-*.txt` |
 | Supply pushing at mid-rail (core, bank, bias) | +19 MHz/V | -6 MHz/V | +19 MHz/V | 25 MHz/V | schematic, `runs/pushing-attempts.txt` |
 | Start-up of band 0 and band 15 | 141, 93 ns | 232, 105 ns | 104, 78 ns | at most 0.3 µs at ss | schematic, `runs/osc-*.txt` |
 | Smallest swing (band 0 at 0.3 V at every corner), core and bias power | 0.528 V, 7.26 mW | 0.358 V, 7.43 mW | 0.617 V, 7.32 mW | | schematic, `runs/osc-*.txt` |
@@ -69,27 +69,27 @@ The loop filter is R1 6.26 kΩ, C1 74.3 pF, C2 0.25 pF, R3 1.03 kΩ and C3 0.25 
 
 The loop bench finds its band as the control logic does, by four binary decisions from band 8 and one comparison with the neighbour, on its own oscillator run at 50 points a cycle with the top level's wire loads on the tank, and reads the tuning curve and the control input in the same run. In CI it uses the specification's two-run form at every corner, tt included, because the whole transistor loop at tt took 31.8 CPU minutes run alone and 44.5 under CI's load, more than the 30 minutes a corner that the specification allows for it and more than the run-time budget has room for. The settling run holds the behavioural oscillator and dividers fitted at that corner and the bias, detector, pump and filter on transistors. It is one ngspice run, preset at the fitted curve's lock point and trimmed by a 1 ns charge on C1 while the pump is held, and it gives lock_tt and lock. The ten reference cycles of the whole transistor loop run at 50 points a cycle, started with the divider 300 ps late after an in-run trim of vctrl. They give the divider count of every cycle, the sign of the pump's correction and, at tt with N = 25, the power. model_agreement compares the model, started from the same 300 ps offset at its own lock point, with those ten transistor cycles, cycle by cycle, as the largest difference in percent of the offset; the settling run's agreement with the model is printed as `model_step_pct`. The transistor loop decks run with device bypass, which puts a false DC current of 0.5 to 1.5 µA on the oscillator's control input; the oscillator readings run without it (`loop_bypass_current` in `signoff/pending`). `make loop-forms` runs the whole transistor loop at tt (16 points a cycle, preset trimmed while the pump is held) beside the two-run form. Its run on this release's cells (`runs/loop-forms-tt.txt`, schematic) reads a lock residual of 26.25 ps for the whole loop against 13.31 ps for the settling run, power 15.84 mW against 15.87 mW, no count error in 298 and 10 cycles, and the right correction sign in both; the two step responses agree within 5.19% of the step. Most of the 13 ps between the lock figures is the whole loop's static lag of about 20 ps from bypass, which the settling run's behavioural oscillator does not have. The lock plot below is that whole-loop run.
 
-The open rows and items, each with its best figure, are in `signoff/pending`. The `model` bench judges bandwidth and phase margin at every band that reaches each N inside the pump window, each at its own lock voltage with the gain from the bench's own tuning curves, and at every pump setting: 52, 40 and 48 lock points and settings at tt, ss and ff. The oscillator's gain is highest near the bottom of the window at tt and ss and peaks between 0.6 and 0.9 V at ff, and it falls to 113 to 126 MHz/V near the top of the window. In the clean-clone run the lowest bandwidth is 1.073 MHz at tt (N = 24, band 5, setting 0, 125.7 MHz/V), 1.313 MHz at ss and 1.012 MHz at ff (N = 25, band 3, setting 0, 112.9 MHz/V), and the highest is 2.767 MHz at tt, 2.897 MHz at ss (N = 24, band 15, setting 3, 340.2 MHz/V) and 2.482 MHz at ff (band 6, inside the window, where the end bands alone gave 1.97 MHz). The bandwidth row therefore rests on the pump's settings, which are drawn 1.19:1 apart (7.72, 8.22, 8.72 and 9.22 units of 25 µA) instead of 1.5:1, so that the gain's spread over the lock points fits the 3:1 of the row, and the margins are narrow at the ends (setting 0 at ff near the 1.0 MHz floor, setting 3 at ss near 3.0 MHz). The first filters tried for the wider settings are in `runs/model-attempts.txt`, and the settings' currents in `runs/pump-settings.txt`.
+The open rows and items, each with its best figure, are in `signoff/pending`. The `model` bench judges bandwidth and phase margin at every band that reaches each N inside the pump window, each at its own lock voltage with the gain from the bench's own tuning curves, and at every pump setting: 52, 40 and 48 lock points and settings at tt, ss and ff. The oscillator's gain is highest near the bottom of the window at tt and ss and peaks between 0.6 and 0.9 V at ff, and it falls to 113 to 126 MHz/V near the top of the window. In the clean-clone run the lowest bandwidth is 1.071 MHz at tt (N = 24, band 5, setting 0, 125.6 MHz/V), 1.315 MHz at ss and 1.012 MHz at ff (N = 25, band 3, setting 0, 112.9 MHz/V), and the highest is 2.760 MHz at tt, 2.865 MHz at ss (N = 24, band 15, setting 3, 336.6 MHz/V) and 2.478 MHz at ff (band 6, inside the window, where the end bands alone gave 1.97 MHz). The bandwidth row therefore rests on the pump's settings, which are drawn 1.19:1 apart (7.72, 8.22, 8.72 and 9.22 units of 25 µA) instead of 1.5:1, so that the gain's spread over the lock points fits the 3:1 of the row, and the margins are narrow at the ends (setting 0 at ff near the 1.0 MHz floor, setting 3 at ss near 3.0 MHz). The first filters tried for the wider settings are in `runs/model-attempts.txt`, and the settings' currents in `runs/pump-settings.txt`.
 
-The three planted faults of `signoff/melclk.toml` are the bank's MSB units drawn too large (aimed at band_overlap in the `osc` bench), the filter's R1 drawn at half its length (aimed at phase_margin in the `model` bench) and lock detection that ignores phase_wide (aimed at logic_bench). In the clean-clone run the bank fault cut band_overlap to 0.170, 0.167 and 0.194 at tt, ss and ff, the filter fault moved the lowest phase margin to 44.7°, 53.6° and 37.9° (and the bandwidth to 0.73, 0.81 and 0.75 MHz at its lowest), and the logic fault gave failures = 4. The faults check caught all three in 1021 s.
+The three planted faults of `signoff/melclk.toml` are the bank's MSB units drawn too large, the filter's R1 drawn at half its length and lock detection that ignores phase_wide. Each circuit fault is aimed at a project row that holds its figure and limit at tt alone (`band_overlap_tt` in the `osc` bench and `phase_margin_tt` in the `model` bench), so that it reruns its bench at one corner; band_overlap and phase_margin still hold every corner. The logic fault is aimed at logic_bench. In the clean-clone run the bank fault cut band_overlap at tt to 0.170, the filter fault moved 17 of the 50 phase margins at tt below 55°, down to 44.7°, and the logic fault gave failures = 4. The faults check caught all three in 424 s. In the run of 5d22fb6, with each circuit fault run at every corner, the bank fault read 0.167 to 0.194 and the filter fault 37.9° at its lowest (at ff), so both fail their rows at every corner (`doc/failures/fault-runs-every-corner.md`).
 
 `make crossings` runs each block's shortest bench once at the crossings that the specification's ranges allow (`runs/crossings-summary.txt`): ss at -40 °C and 1.89 V, ff at 125 °C and 1.71 V, ss with res and cap low, ff with res and cap high. Bias, buffer, divider, pump, lock window, filter and detector pass at all four. The pump's match at ff, 125 °C and 1.71 V (2.95% at vcp 0.3 V) was mended by cutting the source units to 77.5% of a unit, the buffer's duty there (0.555) by a wider output pull-down, and the divider bench's stop at ss with res and cap low was the bench misreading a start-up edge. The misses left are the oscillator's fine range (4.49 and 4.27 band steps) and gain spread (2.50:1 and 4.00:1) at the two cold crossings with the resistors high. The `model` bench was run once at each of the four crossings, outside CI (`runs/crossings-model-*.txt`, model with block runs on the schematic). The two crossings with the resistors high leave the bandwidth row at mid-window bands, where the varactors' gate bias follows the resistor spread and not their threshold: 0.981 to 3.424 MHz at ss, -40 °C and 1.89 V, and up to 3.555 MHz at ff with res and cap high (N = 25, band 13, setting 3, 403.8 MHz/V), with the phase margin at least 57.2° and 55.9°. The other two crossings give 1.064 to 2.564 MHz and 1.052 to 2.270 MHz with at least 61.5°. The misses are listed as `bandwidth_crossings`. `make drift` (design review case DR-6) locks N = 24 in band 2 at ff, 1.71 V and -40 °C, and lock holds while the die warms to 125 °C, with vctrl inside 0.892 to 0.989 V (`runs/model-drift.txt`, on the cells of the release before the corners release; not run again since).
 
-`.ci/run` in a clean clone of commit 5d22fb6 with an empty HOME and a read-only copy of the shared folder beside it, pinned to two of the machine's eight cores with `taskset`, took 85.6 minutes of wall time and 155.7 CPU minutes (user 9141.8 s, system 198.8 s), and ended with SIGNOFF OPEN and exit status 0: the spec check passed 19 of 22 items in 4031 s, with the three flow rows open on the pending list, and the faults check caught all three faults in 1021 s. That is under the 180 CPU minutes and the 120 minutes of wall time that a 2-core machine has, but over the 140 CPU minutes that leave room for the bank's configuration and the flow (`ci_run_time` in `signoff/pending`). The corners release's clean-clone run took 242 CPU minutes on all eight cores, where every bench ran beside up to seven others; with about six runs beside it, the `loop` bench's unchanged stages took 1.2 to 1.7 times their CPU time run alone (`doc/failures/loop-two-run-form-at-tt.md`), so the two figures are not measured alike. The CPU minutes of each bench, as the benches printed them in that run (`build/signoff/melclk/spec/BENCH/CORNER/command.log` and `build/signoff/melclk/faults/FAULT/run/spec/...`, copied to `runs/ci-5d22fb6.txt`), are:
+`.ci/run` in a clean clone of commit d84fd1d with an empty HOME and a read-only copy of the shared folder beside it, pinned to two of the machine's eight cores with `taskset` to stand for a 2-core CI machine, took 71.3 minutes of wall time and 123.3 CPU minutes (user 7257.7 s, system 142.6 s), and ended with SIGNOFF OPEN and exit status 0: the spec check passed 21 of 24 items in 3779 s, with the three flow rows open on the pending list, and the faults check caught all three faults in 424 s (`runs/ci-d84fd1d.txt`). That is within the 140 CPU minutes that leave room for the bank's configuration and the flow under the 180 minutes and 120 minutes of wall time of a 2-core machine. The run of 5d22fb6 under the same conditions took 155.7 CPU minutes (`runs/ci-5d22fb6.txt`); the landing CI of that commit on eight cores took 41.7 minutes of wall time. The CPU minutes of each bench, as the benches printed them in the run of d84fd1d (`build/signoff/melclk/spec/BENCH/CORNER/command.log` and `build/signoff/melclk/faults/FAULT/run/spec/...`), are:
 
-| Bench | tt | ss | ff | Sum |
-| --- | --- | --- | --- | --- |
-| `osc` | 5.63 | 5.34 | 5.94 | 16.9 |
-| `pfdcp`, 10 samples a corner | 8.01 | 8.26 | 11.38 | 27.6 |
-| `ripple` | 4.31 | 4.25 | 4.93 | 13.5 |
-| `model` | 5.75 | 7.24 | 7.82 | 20.8 |
-| `loop`, two-run form | 14.60 | 13.72 | 13.37 | 41.7 |
-| `logic`, once | 92 s of wall time; it prints no CPU time | | | |
-| fault `bank_msb_unit_size` (`osc`) | 3.85 | 5.29 | 4.35 | 13.5 |
-| fault `model_filter_r1_half` (`model`) | 4.03 | 5.18 | 5.98 | 15.2 |
-| fault `logic_lock_ignores_phase` (`logic`), once | 67 s of wall time | | | |
+| Bench | tt | ss | ff | Sum | Run of 5d22fb6 |
+| --- | --- | --- | --- | --- | --- |
+| `osc` | 4.66 | 5.01 | 6.11 | 15.8 | 16.9 |
+| `pfdcp`, 10 samples a corner | 7.56 | 8.12 | 10.05 | 25.7 | 27.6 |
+| `ripple` | 3.37 | 3.21 | 3.41 | 10.0 | 13.5 |
+| `model` | 6.02 | 6.00 | 6.83 | 18.9 | 20.8 |
+| `loop`, two-run form | 11.91 | 11.58 | 14.66 | 38.2 | 41.7 |
+| `logic`, once | 69 s of wall time; it prints no CPU time | | | | 92 s |
+| fault `bank_msb_unit_size` (`osc`), at tt | 4.53 | | | 4.5 | 13.5 at three corners |
+| fault `model_filter_r1_half` (`model`), at tt | 4.84 | | | 4.8 | 15.2 at three corners |
+| fault `logic_lock_ignores_phase` (`logic`), once | 84 s of wall time | | | | 67 s |
 
-The benches printed 149.2 CPU minutes in all. The rest of the 155.7, about 6.5 minutes, went to the two `logic` runs, the package installs, the build (netlists, Verilog-A models and the Verilator library) and the unit tests (389 passed in 52 s). The `loop` bench is 27% of the total: its ten-cycle hold (about 3.2 CPU minutes alone), the ten cycles (2.7) and the settling run (3) are what is left (`loop_run_time`). The `model` bench and its fault together take 36 minutes, and the `osc` bench and its fault 30.
+The benches printed 117.9 CPU minutes in all. The rest of the 123.3, about 5.4 minutes, went to the two `logic` runs, the package installs, the build (netlists, Verilog-A models and the Verilator library) and the unit tests (413 passed in 47 s). Most of the cut comes from the circuit faults run at one corner (19.3 minutes). The rest is smaller cuts in the benches: the `model` bench reads its band map and tuning curves in one oscillator session and writes its cold starts as binary records, the `ripple` bench's band search takes two checks, the `pfdcp` bench continues a drifting sample in the same run instead of running it again, and the `osc` bench starts its bias at the coarse step. The `loop` bench is unchanged, and its stages moved by up to 20% between the two runs with the load beside them (14.60, 13.72 and 13.37 minutes before). It takes 31% of the total, against the 36 minutes (20 at tt, 8 at ss and ff) that the plan gave it for the whole loop at tt and the two-run form at ss and ff. Its ten-cycle hold (3.3 to 4.6 minutes), ten cycles (2.5 to 3.0) and settling run (2.7 to 3.7) are what is left. A start of the two-run form from the pump run's settled bias saved about 0.3 minutes a corner and was not kept (`doc/failures/loop-two-run-presets.md`).
 
 ![Phase error of the whole transistor loop at tt and the behavioural model around the 0.5 ns step](doc/plots/lock.png)
 
@@ -115,7 +115,7 @@ The row benches of `signoff/melclk.toml` run at tt, ss and ff (`signoff sim sign
 | Bench | What it runs | Rows |
 | --- | --- | --- |
 | `osc` | oscillator over 16 bands and the pump window on transistors at 50 or more points a cycle, started through en; each run keeps its own record, and the smallest swing is printed with its band and level | range_low, range_high, band_overlap, common_mode; also fine range, reach, end bands, gain, start-up of the lowest and highest band, swing, power |
-| `pfdcp` | detector, pump and filter on transistors around a Verilog-A oscillator with the gain and control input measured in each sample, 10 mismatch samples, each read over the last 8 of 20 reference edges after a settled check | ref_spur, static_phase_error |
+| `pfdcp` | detector, pump and filter on transistors around a Verilog-A oscillator with the gain and control input measured in each sample, 10 mismatch samples, each read over the last 8 of 20 reference edges after a settled check; a sample still drifting goes on in the same run to 40 edges | ref_spur, static_phase_error |
 | `ripple` | open-loop oscillator and buffer on transistors with the clkbuf_16 and the first divider cell as loads, 20 mV peak-to-peak of 10 MHz on vdd, vctrl held through the filter, settled at the coarse step and one ripple period recorded at 200 points a cycle | ripple_jitter |
 | `model` | block runs at the corner, then the behavioural loop with melclk_ctrl in Verilator, bandwidth and phase margin at every band that reaches each N and every pump setting, eight cold starts at spread oscillator phases at ss (N = 25) and ff (N = 24), and the jitter estimate term by term | lock_time, bandwidth, phase_margin, jitter |
 | `loop` | the two-run form at every corner: the settling run with behavioural oscillator and dividers, and ten reference cycles of the whole transistor loop from a 300 ps divider offset, which the model is compared with cycle by cycle | lock_tt, lock, model_agreement, power, divider_count, correction_sign |
