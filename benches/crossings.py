@@ -11,12 +11,24 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import melbench  # noqa: E402
 
-CROSSINGS = {
-    "ss_cold_hv": dict(process="ss", vdd=1.89, temp=-40, res="high", cap="high", coil_scale=1.03),
-    "ff_hot_lv": dict(process="ff", vdd=1.71, temp=125, res="low", cap="low", coil_scale=0.97),
+# Process corners at the ends of the temperature and supply ranges, each with its own passives
+SS_PASSIVES = dict(res="high", cap="high", coil_scale=1.03)
+FF_PASSIVES = dict(res="low", cap="low", coil_scale=0.97)
+RANGE_ENDS = {
+    f"{process}_{heat}_{level}": dict(process=process, vdd=vdd, temp=temp,
+                                      **(SS_PASSIVES if process == "ss" else FF_PASSIVES))
+    for process in ("ss", "ff")
+    for heat, temp in (("cold", -40), ("hot", 125))
+    for level, vdd in (("lv", 1.71), ("hv", 1.89))
+}
+
+# Passives at the other end from the process corner
+PASSIVE_ENDS = {
     "ss_rc_low": dict(process="ss", vdd=1.71, temp=125, res="low", cap="low", coil_scale=0.97),
     "ff_rc_high": dict(process="ff", vdd=1.89, temp=-40, res="high", cap="high", coil_scale=1.03),
 }
+
+CROSSINGS = {**RANGE_ENDS, **PASSIVE_ENDS}
 
 # The detector holds no kit resistor or capacitor, so at the passive crossings its transistors see
 # the ss or ff corner, and its offset sweep is left out there
