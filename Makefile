@@ -108,8 +108,15 @@ pfdcp-corners: build
 	  MELCLK_CORNER=$$corner $(PYTHON) benches/pfdcp.py cp servo win lpf 2>&1 | tee runs/pfdcp-block-$$corner.txt && \
 	  MELCLK_CORNER=$$corner $(PYTHON) benches/pfdcp.py win 2>&1 | tee runs/lockwin-$$corner.txt || exit 1; done
 
-# Run each block bench once at the four corner crossings and record them as runs/crossings-*.txt
-.PHONY: crossings
+# Run the osc, divider and model benches once at the eight range ends, outside CI, four at a time
+# (records runs/crossings-*.txt, summary runs/crossings-ranges.txt)
+CROSSINGS_JOBS ?= 4
+.PHONY: crossings crossings-passives
 crossings: build
 	@mkdir -p runs
-	$(PYTHON) benches/crossings.py
+	$(PYTHON) benches/crossings.py -j $(CROSSINGS_JOBS)
+
+# Run every block bench at the two crossings with the passives at the other end
+crossings-passives: build
+	@mkdir -p runs
+	$(PYTHON) benches/crossings.py --set passives -j $(CROSSINGS_JOBS)

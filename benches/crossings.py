@@ -2,9 +2,11 @@
 """Block benches at the corner crossings."""
 import argparse
 import os
-import resource
+import queue
+import re
 import subprocess
 import sys
+import threading
 import time
 from pathlib import Path
 
@@ -35,7 +37,6 @@ CROSSINGS = {**RANGE_ENDS, **PASSIVE_ENDS}
 PASSIVE_CROSSINGS = ("ss_rc_low", "ff_rc_high")
 DETECTOR_PART = "pfd"
 
-# Run the oscillator and the loop model last
 BLOCKS = {
     "bias": ["benches/bias.py"],
     "buffer": ["benches/buffer.py"],
@@ -44,6 +45,27 @@ BLOCKS = {
     "osc": ["benches/osc.py"],
     "model": ["benches/model.py"],
 }
+
+# Sets of runs that --set picks
+SETS = {
+    "ranges": (("osc", "divider", "model"), tuple(RANGE_ENDS)),
+    "passives": (tuple(BLOCKS), tuple(PASSIVE_ENDS)),
+}
+
+# Limits that the summary holds the figures against
+DIVIDER_HEADROOM = 1.05
+BANDWIDTH_MHZ = (1.0, 3.0)
+PHASE_MARGIN_DEG = 55.0
+
+TOP_VARIABLE = "MELCLK_OSC_TOP_GHZ"
+SUMMARY = "crossings-ranges.txt"
+ROW_LINE = re.compile(r"^row range_high, [^:]*: ([-+0-9.eE]+) GHz .* at (\S+)\s*$")
+FIGURE_LINE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
+END_LINE = re.compile(r"^(\w+) at (\w+): exit (-?\d+), (\d+) CPU s")
+
+
+class RecordError(melbench.BenchError):
+    """A record that is missing, or holds a figure that cannot be read."""
 
 
 def header_text(name):
@@ -58,9 +80,11 @@ def environment(name, folder, header):
     values = CROSSINGS[name]
     variables = dict(os.environ)
     variables.pop("SIGNOFF_NETLIST", None)
+    variables.pop(TOP_VARIABLE, None)
     variables.update(SIGNOFF_CORNER=name, SIGNOFF_PROCESS=values["process"], SIGNOFF_VDD=str(values["vdd"]),
                      SIGNOFF_TEMP=str(values["temp"]), SIGNOFF_COIL_SCALE=str(values["coil_scale"]),
-                     SIGNOFF_HEADER=str(header), SIGNOFF_DIR=str(folder), PYTHONUNBUFFERED="1")
+                     SIGNOFF_HEADER=str(header), SIGNOFF_DIR=str(folder), PYTHONUNBUFFERED="1",
+                     OMP_NUM_THREADS="1", OPENBLAS_NUM_THREADS="1")
     return variables
 
 
@@ -84,57 +108,342 @@ def bench_arguments(block, name):
     return arguments
 
 
-def run_block(block, name):
-    """Run one block bench at one crossing, echo its output and keep it under runs/."""
-    folder = melbench.ROOT / "build/runs/crossings" / f"{block}-{name}"
-    folder.mkdir(parents=True, exist_ok=True)
-    header = folder / "header.spice"
-    header.write_text(header_text(name))
-    record = melbench.ROOT / "runs" / f"crossings-{block}-{name}.txt"
-    arguments = bench_arguments(block, name)
-    command = [sys.executable] + arguments
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with record.open("w") as output:
-        values = CROSSINGS[name]
-        lines = [f"$ {' '.join(arguments)}   (crossing {name}: {values['process']}, {values['vdd']} V, "
+def record_path(records, block, name):
+    return Path(records) / f"crossings-{block}-{name}.txt"
+
+
+def figures(text):
+    """Return {key: [values]} of every 'key = value' line, failing on a value that is not a number."""
+    found = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        match = FIGURE_LINE.match(line)
+        if not match:
+            continue
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise RecordError(f"line {number}: {match.group(1)} is {match.group(2)!r}, not a number") from None
+        found.setdefault(match.group(1), []).append(value)
+    return found
+
+
+def single(found, key):
+    """Return the one value of a figure, None where the run did not print it."""
+    values = found.get(key)
+    if not values:
+        return None
+    if len(values) > 1:
+        raise RecordError(f"{key} printed {len(values)} times")
+    return values[0]
+
+
+def run_status(text):
+    """Return the exit status and CPU seconds from a record's closing line, or None if it has none."""
+    for line in reversed(text.splitlines()):
+        match = END_LINE.match(line)
+        if match:
+            return int(match.group(3)), int(match.group(4))
+    return None
+
+
+def osc_top(text, name):
+    """Return the oscillator's top frequency in GHz from an osc record at one crossing."""
+    rows = []
+    for line in text.splitlines():
+        if line.startswith("row range_high"):
+            match = ROW_LINE.match(line)
+            if not match:
+                raise RecordError(f"range_high row not understood: {line.strip()!r}")
+            if match.group(2) != name:
+                raise RecordError(f"range_high row is for {match.group(2)}, not {name}")
+            try:
+                rows.append(float(match.group(1)))
+            except ValueError:
+                raise RecordError(f"range_high row holds {match.group(1)!r}, not a number") from None
+    printed = single(figures(text), "fmax_ghz")
+    if len(rows) > 1:
+        raise RecordError(f"{len(rows)} range_high rows")
+    if rows and printed is not None and abs(rows[0] - printed) > 5e-4:
+        raise RecordError(f"range_high row {rows[0]} GHz and fmax_ghz {printed} GHz differ")
+    top = rows[0] if rows else printed
+    if top is None:
+        raise RecordError("no range_high row and no fmax_ghz figure")
+    if not 0.5 < top < 20:
+        raise RecordError(f"oscillator top {top} GHz is not a plausible frequency")
+    return top
+
+
+def read_osc_top(records, name):
+    """Return the oscillator top at one crossing from its record under records."""
+    path = record_path(records, "osc", name)
+    if not path.exists():
+        raise RecordError(f"no osc record {path}")
+    text = path.read_text()
+    status = run_status(text)
+    if status is None or status[0] != 0:
+        raise RecordError(f"{path.name}: the osc run did not end cleanly")
+    try:
+        return osc_top(text, name)
+    except RecordError as error:
+        raise RecordError(f"{path.name}: {error}") from None
+
+
+class Run:
+    """One block bench at one crossing, run in its own folder and kept as a record."""
+
+    def __init__(self, block, name, records, after=None):
+        self.block, self.name, self.records, self.after = block, name, Path(records), after
+        self.folder = melbench.ROOT / "build/runs/crossings" / f"{block}-{name}"
+        self.record = record_path(records, block, name)
+        self.status = None
+        self.note = ""
+        self.cpu = 0.0
+        self.wall = 0.0
+
+    def label(self):
+        return f"{self.block} at {self.name}"
+
+    def refuse(self, note):
+        """Keep a record that says why the bench was not started, in place of any older one."""
+        self.note, self.status = note, 2
+        self.record.parent.mkdir(parents=True, exist_ok=True)
+        self.record.write_text(f"{self.label()}: {note}\n{self.label()}: exit {self.status}, 0 CPU s\n")
+        return self.status
+
+    def execute(self):
+        """Run the bench to its end and write its record; return the exit status."""
+        self.folder.mkdir(parents=True, exist_ok=True)
+        header = self.folder / "header.spice"
+        header.write_text(header_text(self.name))
+        arguments = bench_arguments(self.block, self.name)
+        variables = environment(self.name, self.folder, header)
+        values = CROSSINGS[self.name]
+        lines = [f"$ {' '.join(arguments)}   (crossing {self.name}: {values['process']}, {values['vdd']} V, "
                  f"{values['temp']} C, res {values['res']}, cap {values['cap']}, coil {values['coil_scale']})",
                  cell_dates()]
-        for line in lines:
-            print(line, flush=True)
-            output.write(line + "\n")
-        process = subprocess.Popen(command, cwd=melbench.ROOT, env=environment(name, folder, header),
-                                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-        for line in process.stdout:
-            sys.stdout.write(line)
-            sys.stdout.flush()
-            output.write(line)
-        status = process.wait()
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
-        line = f"{block} at {name}: exit {status}, {cpu:.0f} CPU s, run folder {folder.relative_to(melbench.ROOT)}"
-        print(line, flush=True)
-        output.write(line + "\n")
-    return status
+
+        # Hand the divider the oscillator's top at the same crossing
+        if self.block == "divider":
+            try:
+                top = read_osc_top(self.records, self.name)
+            except RecordError as error:
+                return self.refuse(f"not run: {error}")
+            variables[TOP_VARIABLE] = f"{top:.4f}"
+            lines.append(f"{TOP_VARIABLE}={top:.4f} (range_high from {self.record.parent.name}/"
+                         f"{record_path(self.records, 'osc', self.name).name})")
+
+        self.record.parent.mkdir(parents=True, exist_ok=True)
+        started = time.time()
+        with self.record.open("w") as output:
+            output.write("\n".join(lines) + "\n")
+            output.flush()
+            process = subprocess.Popen([sys.executable] + arguments, cwd=melbench.ROOT, env=variables,
+                                       stdout=output, stderr=subprocess.STDOUT, text=True)
+
+            # Wait on this child alone, so that its CPU time is its own under -j
+            _, code, usage = os.wait4(process.pid, 0)
+            process.returncode = os.waitstatus_to_exitcode(code)
+            self.status = process.returncode
+            self.cpu = usage.ru_utime + usage.ru_stime
+            self.wall = time.time() - started
+            load = ", ".join(f"{value:.2f}" for value in os.getloadavg())
+            output.write(f"{self.label()}: exit {self.status}, {self.cpu:.0f} CPU s, {self.wall / 60:.1f} min wall, "
+                         f"load {load}, run folder {self.folder.relative_to(melbench.ROOT)}\n")
+        return self.status
+
+
+def plan(blocks, names, records):
+    """Return the runs in starting order, each divider waiting for the osc run at its crossing."""
+    order = ["osc"] + [block for block in BLOCKS if block != "osc"]
+    runs, osc_runs = [], {}
+    for block in order:
+        if block not in blocks:
+            continue
+        for name in names:
+            run = Run(block, name, records, after=osc_runs.get(name) if block == "divider" else None)
+            if block == "osc":
+                osc_runs[name] = run
+            runs.append(run)
+    return runs
+
+
+def execute_all(runs, jobs):
+    """Run up to jobs runs at once, printing each start and end; return the runs that failed."""
+    waiting = list(runs)
+    running = set()
+    finished = queue.Queue()
+    done = 0
+
+    def work(run):
+        try:
+            run.execute()
+        except Exception as error:  # noqa: BLE001
+            run.note = f"runner error: {error}"
+            run.status = 3
+        finished.put(run)
+
+    while waiting or running:
+        # Start every run whose osc run has ended, up to the job count
+        for run in list(waiting):
+            if len(running) >= jobs:
+                break
+            if run.after is not None and run.after.status is None:
+                continue
+            waiting.remove(run)
+            if run.after is not None and run.after.status != 0:
+                run.refuse(f"not run: osc at {run.name} failed")
+                done += 1
+                print(f"skip {run.label()}: {run.note} ({done} of {len(runs)} done)", flush=True)
+                continue
+            running.add(run)
+            print(f"start {run.label()} -> {run.record} ({len(running)} running, {len(waiting)} waiting)", flush=True)
+            threading.Thread(target=work, args=(run,), daemon=True).start()
+        if not running:
+            continue
+
+        run = finished.get()
+        running.discard(run)
+        done += 1
+        outcome = run.note or f"exit {run.status}, {run.cpu / 60:.1f} CPU min, {run.wall / 60:.1f} min wall"
+        print(f"end {run.label()}: {outcome} ({done} of {len(runs)} done)", flush=True)
+    return [run for run in runs if run.status != 0]
+
+
+def judge(value, low=None, high=None):
+    if value is None:
+        return "missing"
+    inside = (low is None or value >= low) and (high is None or value <= high)
+    return "pass" if inside else "miss"
+
+
+def read_record(records, block, name):
+    """Return (text, status line) of a record, or (None, reason) when it cannot be used."""
+    path = record_path(records, block, name)
+    if not path.exists():
+        return None, "not run"
+    text = path.read_text()
+    status = run_status(text)
+    if status is None:
+        return None, "run did not finish"
+    if status[0] != 0:
+        return None, f"run stopped (exit {status[0]})"
+    return text, None
+
+
+def show(value, form):
+    return "missing" if value is None else format(value, form)
+
+
+def osc_summary(records, name):
+    text, reason = read_record(records, "osc", name)
+    if text is None:
+        return dict(top=None), f"osc {reason}"
+    found = figures(text)
+    numbers = dict(top=osc_top(text, name), low=single(found, "fmin_ghz"), overlap=single(found, "band_overlap"),
+                   fine=single(found, "fine_steps"))
+    return numbers, (f"osc: range_high {numbers['top']:.4f} GHz, range_low {show(numbers['low'], '.4f')} GHz, "
+                     f"band overlap {show(numbers['overlap'], '.3f')}, fine range {show(numbers['fine'], '.2f')} steps")
+
+
+def divider_summary(records, name, top):
+    text, reason = read_record(records, "divider", name)
+    if text is None:
+        return f"divider {reason}"
+    if top is None:
+        return "divider: no oscillator top to hold it against"
+    found = figures(text)
+    target = DIVIDER_HEADROOM * top
+    parts = []
+    for n in (24, 25):
+        value = single(found, f"fmax_n{n}_ghz")
+        if value is None:
+            parts.append(f"fmax_n{n}_ghz missing")
+            continue
+        margin = (value / target - 1) * 100
+        parts.append(f"fmax_n{n}_ghz {value:.4g} GHz {judge(value, low=target)} ({margin:+.1f}%)")
+    return f"divider against {target:.4f} GHz: " + ", ".join(parts)
+
+
+def model_summary(records, name):
+    text, reason = read_record(records, "model", name)
+    if text is None:
+        return f"model {reason}"
+    found = figures(text)
+    bandwidths = found.get("bandwidth_mhz", [])
+    margins = found.get("phase_margin_deg", [])
+    if not bandwidths or not margins:
+        return "model: bandwidth_mhz or phase_margin_deg missing"
+    if len(bandwidths) != len(margins):
+        raise RecordError(f"{len(bandwidths)} bandwidth_mhz figures against {len(margins)} phase_margin_deg")
+    low, high, margin = min(bandwidths), max(bandwidths), min(margins)
+    return (f"model over {len(bandwidths)} lock points and settings: bandwidth lowest {low:.3f} MHz "
+            f"{judge(low, low=BANDWIDTH_MHZ[0])}, highest {high:.3f} MHz {judge(high, high=BANDWIDTH_MHZ[1])}, "
+            f"phase margin lowest {margin:.1f} deg {judge(margin, low=PHASE_MARGIN_DEG)}")
+
+
+def summary_text(records, names=tuple(RANGE_ENDS), ran=()):
+    """Return the summary of the osc, divider and model records at the range ends."""
+    lines = [f"Generated by benches/crossings.py from the records {Path(records).name}/crossings-<block>-<end>.txt.",
+             f"Limits: divider fmax_n24_ghz and fmax_n25_ghz at least {DIVIDER_HEADROOM} x range_high; "
+             f"model bandwidth {BANDWIDTH_MHZ[0]} to {BANDWIDTH_MHZ[1]} MHz, phase margin at least "
+             f"{PHASE_MARGIN_DEG:g} deg.", ""]
+    for name in names:
+        values = CROSSINGS[name]
+        lines.append(f"{name} ({values['process']}, {values['temp']} C, {values['vdd']} V, res and cap "
+                     f"{values['res']}, coil {values['coil_scale']})")
+        blocks = []
+        for block in ("osc", "divider", "model"):
+            path = record_path(records, block, name)
+            if (block, name) in ran:
+                blocks.append(f"{block} run now")
+            elif path.exists():
+                stamp = time.strftime("%m-%d %H:%M", time.localtime(path.stat().st_mtime))
+                blocks.append(f"{block} from a record of {stamp}")
+        try:
+            numbers, line = osc_summary(records, name)
+            entries = [line, divider_summary(records, name, numbers["top"]), model_summary(records, name)]
+        except RecordError as error:
+            entries = [f"record not readable: {error}"]
+        lines += [f"  {entry}" for entry in entries]
+        if blocks:
+            lines.append("  records: " + ", ".join(blocks))
+        lines.append("")
+    return "\n".join(lines)
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--block", action="append", choices=list(BLOCKS), help="block to run (default: all)")
-    parser.add_argument("--crossing", action="append", choices=list(CROSSINGS), help="crossing (default: all)")
+    parser.add_argument("--set", choices=list(SETS), default="ranges",
+                        help="ranges: osc, divider and model at the eight range ends (default); "
+                             "passives: every block at the two passive crossings")
+    parser.add_argument("--block", action="append", choices=list(BLOCKS), help="block to run (default: the set's)")
+    parser.add_argument("--crossing", action="append", choices=list(CROSSINGS),
+                        help="crossing (default: the set's)")
+    parser.add_argument("-j", "--jobs", type=int, default=4, help="runs at once (default 4)")
+    parser.add_argument("--records", default=str(melbench.ROOT / "runs"),
+                        help="folder of the records and the summary (default runs)")
     args = parser.parse_args()
-    blocks = args.block or list(BLOCKS)
-    names = args.crossing or list(CROSSINGS)
+    if args.jobs < 1:
+        parser.error("-j needs at least 1")
+    blocks = args.block or list(SETS[args.set][0])
+    names = args.crossing or list(SETS[args.set][1])
+    records = Path(args.records)
 
-    # Run every bench to the end, then report the ones that stopped
-    stopped = []
-    for block in blocks:
-        for name in names:
-            print(f"running {block} at {name}", flush=True)
-            if run_block(block, name) != 0:
-                stopped.append(f"{block} at {name}")
-    for entry in stopped:
-        print(f"FAIL: {entry} stopped with an error")
-    return 1 if stopped else 0
+    # Run every bench to the end, then report the ones that failed
+    runs = plan(blocks, names, records)
+    print(f"crossings: {len(runs)} runs, {args.jobs} at once, records under {records}", flush=True)
+    failed = execute_all(runs, args.jobs)
+
+    # Summarise the range ends
+    status = 1 if failed else 0
+    if any(name in RANGE_ENDS for name in names):
+        ran = {(run.block, run.name) for run in runs if run.status == 0}
+        text = summary_text(records, ran=ran)
+        (records / SUMMARY).write_text(text)
+        print(text, flush=True)
+    for run in failed:
+        print(f"FAIL: {run.label()}: {run.note or f'exit {run.status}'}, record {run.record}")
+    return status
 
 
 if __name__ == "__main__":

@@ -1,5 +1,6 @@
 """Corner crossings: model headers and the corner the benches see."""
 import sys
+import time
 from pathlib import Path
 
 import pytest
@@ -64,3 +65,186 @@ def test_detector_sweep_runs_only_at_the_supply_and_temperature_crossings():
     assert crossings.bench_arguments("model", "ff_rc_high") == ["benches/model.py"]
     with pytest.raises(melbench.BenchError):
         crossings.bench_arguments("pump", "ss_rc_low")
+
+
+OSC_RECORD = """$ benches/osc.py   (crossing ss_cold_lv: ss, 1.71 V, -40 C, res high, cap high, coil 1.03)
+band 15: 3.0570 3.2387 3.3789 GHz
+fmin_ghz = 2.4750
+fmax_ghz = 3.3789
+band_overlap = 0.744
+fine_steps = 4.49
+osc at ss_cold_lv: exit 0, 323 CPU s, 5.4 min wall, load 4.00, 3.90, 3.50, run folder build/runs/crossings/osc-ss_cold_lv
+"""
+
+DIVIDER_RECORD = """$ benches/divider.py   (crossing ss_cold_lv)
+n24 = 24.0002
+fmax_n24_ghz = 3.6
+fail_n24_ghz = 3.7
+fmax_n25_ghz = 3.5
+fmax_first_ghz = 3.5
+divider at ss_cold_lv: exit 0, 351 CPU s, run folder build/runs/crossings/divider-ss_cold_lv
+"""
+
+MODEL_RECORD = """$ benches/model.py   (crossing ss_cold_lv)
+bandwidth_mhz = 2.4983
+phase_margin_deg = 62.49
+bandwidth_mhz = 0.9810
+phase_margin_deg = 65.60
+bandwidth_mhz = 3.4240
+phase_margin_deg = 54.70
+model at ss_cold_lv: exit 0, 381 CPU s, run folder build/runs/crossings/model-ss_cold_lv
+"""
+
+
+def write_records(folder, **texts):
+    for block, text in texts.items():
+        (folder / f"crossings-{block}-ss_cold_lv.txt").write_text(text)
+
+
+def test_range_ends_are_the_eight_combinations():
+    assert len(crossings.RANGE_ENDS) == 8
+    assert {(v["process"], v["temp"], v["vdd"]) for v in crossings.RANGE_ENDS.values()} == {
+        (p, t, v) for p in ("ss", "ff") for t in (-40, 125) for v in (1.71, 1.89)}
+    assert crossings.RANGE_ENDS["ff_hot_hv"]["res"] == "low"
+    assert crossings.RANGE_ENDS["ss_cold_lv"]["coil_scale"] == 1.03
+
+
+def test_osc_top_reads_the_printed_figure_and_the_row():
+    assert crossings.osc_top(OSC_RECORD, "ss_cold_lv") == pytest.approx(3.3789)
+    row = "row range_high, met on the schematic: 3.3791 GHz (at least 3.125) at ss_cold_lv\n"
+    assert crossings.osc_top("fmax_ghz = 3.3789\n" + row, "ss_cold_lv") == pytest.approx(3.3791)
+    assert crossings.osc_top(row, "ss_cold_lv") == pytest.approx(3.3791)
+
+
+@pytest.mark.parametrize("text", [
+    "fmin_ghz = 2.4750\n",
+    "fmax_ghz = 3.3x89\n",
+    "fmax_ghz = 3.3789\nfmax_ghz = 3.5\n",
+    "fmax_ghz = 3378.9\n",
+    "row range_high, met on the schematic: 3.3789 GHz (at least 3.125) at ff_cold_lv\n",
+    "row range_high, met on the schematic: three GHz at ss_cold_lv\n",
+    "fmax_ghz = 3.3789\nrow range_high, met on the schematic: 3.5 GHz (at least 3.125) at ss_cold_lv\n",
+])
+def test_osc_top_fails_on_a_missing_or_garbled_record(text):
+    with pytest.raises(crossings.RecordError):
+        crossings.osc_top(text, "ss_cold_lv")
+
+
+def test_read_osc_top_needs_a_clean_run(tmp_path):
+    with pytest.raises(crossings.RecordError):
+        crossings.read_osc_top(tmp_path, "ss_cold_lv")
+    write_records(tmp_path, osc=OSC_RECORD.replace("exit 0", "exit 1"))
+    with pytest.raises(crossings.RecordError):
+        crossings.read_osc_top(tmp_path, "ss_cold_lv")
+    write_records(tmp_path, osc=OSC_RECORD)
+    assert crossings.read_osc_top(tmp_path, "ss_cold_lv") == pytest.approx(3.3789)
+
+
+def test_divider_is_held_against_five_percent_over_the_top(tmp_path):
+    write_records(tmp_path, divider=DIVIDER_RECORD)
+    line = crossings.divider_summary(tmp_path, "ss_cold_lv", 3.3789)
+    assert "3.5478 GHz" in line
+    assert "fmax_n24_ghz 3.6 GHz pass (+1.5%)" in line
+    assert "fmax_n25_ghz 3.5 GHz miss (-1.3%)" in line
+    write_records(tmp_path, divider=DIVIDER_RECORD.replace("fmax_n25_ghz = 3.5\n", ""))
+    assert "fmax_n25_ghz missing" in crossings.divider_summary(tmp_path, "ss_cold_lv", 3.3789)
+
+
+def test_model_takes_the_lowest_and_highest_in_any_order(tmp_path):
+    write_records(tmp_path, model=MODEL_RECORD)
+    line = crossings.model_summary(tmp_path, "ss_cold_lv")
+    assert "over 3 lock points" in line
+    assert "lowest 0.981 MHz miss" in line
+    assert "highest 3.424 MHz miss" in line
+    assert "phase margin lowest 54.7 deg miss" in line
+    body = MODEL_RECORD.splitlines()
+    write_records(tmp_path, model="\n".join(body[:1] + body[5:7] + body[3:5] + body[1:3] + body[7:]) + "\n")
+    assert crossings.model_summary(tmp_path, "ss_cold_lv") == line
+    passing = MODEL_RECORD.replace("0.9810", "1.2").replace("3.4240", "2.9").replace("54.70", "58.0")
+    write_records(tmp_path, model=passing)
+    assert crossings.model_summary(tmp_path, "ss_cold_lv").count("pass") == 3
+
+
+def test_model_record_that_is_garbled_or_stopped_is_no_pass(tmp_path):
+    write_records(tmp_path, model=MODEL_RECORD.replace("2.4983", "2.49.83x"))
+    with pytest.raises(crossings.RecordError):
+        crossings.model_summary(tmp_path, "ss_cold_lv")
+    write_records(tmp_path, model=MODEL_RECORD.replace("exit 0", "exit 1"))
+    assert crossings.model_summary(tmp_path, "ss_cold_lv") == "model run stopped (exit 1)"
+    write_records(tmp_path, model=MODEL_RECORD.rsplit("model at", 1)[0])
+    assert crossings.model_summary(tmp_path, "ss_cold_lv") == "model run did not finish"
+
+
+def test_summary_says_not_run_and_never_pass_without_records(tmp_path):
+    text = crossings.summary_text(tmp_path)
+    assert text.startswith("Generated by benches/crossings.py")
+    assert "pass" not in text
+    assert text.count("osc not run") == 8
+    write_records(tmp_path, osc=OSC_RECORD, divider=DIVIDER_RECORD)
+    text = crossings.summary_text(tmp_path, names=["ss_cold_lv"], ran={("osc", "ss_cold_lv")})
+    assert "range_high 3.3789 GHz, range_low 2.4750 GHz, band overlap 0.744, fine range 4.49 steps" in text
+    assert "model not run" in text
+    assert "osc run now, divider from a record of" in text
+    write_records(tmp_path, osc=OSC_RECORD.replace("fmax_ghz = 3.3789", "fmax_ghz = x"))
+    assert "record not readable" in crossings.summary_text(tmp_path, names=["ss_cold_lv"])
+
+
+def test_default_set_runs_osc_before_the_divider_it_feeds(tmp_path):
+    blocks, names = crossings.SETS["ranges"]
+    assert set(blocks) == {"osc", "divider", "model"} and set(names) == set(crossings.RANGE_ENDS)
+    assert set(crossings.SETS["passives"][1]) == {"ss_rc_low", "ff_rc_high"}
+    runs = crossings.plan(blocks, names, tmp_path)
+    assert len(runs) == 24
+    assert [run.block for run in runs[:8]] == ["osc"] * 8
+    for run in runs:
+        if run.block == "divider":
+            assert run.after.block == "osc" and run.after.name == run.name
+        else:
+            assert run.after is None
+    alone = crossings.plan(["divider"], ["ss_hot_lv"], tmp_path)
+    assert alone[0].after is None
+
+
+class FakeRun(crossings.Run):
+    active = 0
+    most = 0
+
+    def execute(self):
+        FakeRun.active += 1
+        FakeRun.most = max(FakeRun.most, FakeRun.active)
+        time.sleep(0.02)
+        FakeRun.active -= 1
+        self.status = 1 if (self.block, self.name) == ("osc", "ff_cold_lv") else 0
+        return self.status
+
+
+def test_runner_keeps_the_job_count_and_skips_a_divider_without_its_osc(tmp_path, capsys):
+    runs = crossings.plan(["osc", "divider"], list(crossings.RANGE_ENDS), tmp_path)
+    for run in runs:
+        run.__class__ = FakeRun
+    failed = crossings.execute_all(runs, 3)
+    assert FakeRun.most == 3
+    assert sorted(run.label() for run in failed) == ["divider at ff_cold_lv", "osc at ff_cold_lv"]
+    assert "not run" in (tmp_path / "crossings-divider-ff_cold_lv.txt").read_text()
+    output = capsys.readouterr().out
+    assert output.count("start ") == 15 and output.count("end ") == 15
+    assert "skip divider at ff_cold_lv" in output
+
+
+def test_divider_run_gets_the_oscillator_top(tmp_path, monkeypatch):
+    script = tmp_path / "show.py"
+    script.write_text("import os\nprint('top =', os.environ['MELCLK_OSC_TOP_GHZ'])\n")
+    monkeypatch.setitem(crossings.BLOCKS, "divider", [str(script)])
+    monkeypatch.setattr(crossings, "cell_dates", lambda: "cells: none")
+    monkeypatch.setattr(melbench, "ROOT", tmp_path)
+    run = crossings.Run("divider", "ss_cold_lv", tmp_path)
+    assert run.execute() == 2
+    assert "not run: no osc record" in (tmp_path / "crossings-divider-ss_cold_lv.txt").read_text()
+
+    write_records(tmp_path, osc=OSC_RECORD)
+    run = crossings.Run("divider", "ss_cold_lv", tmp_path)
+    assert run.execute() == 0
+    text = (tmp_path / "crossings-divider-ss_cold_lv.txt").read_text()
+    assert "MELCLK_OSC_TOP_GHZ=3.3789" in text
+    assert "top = 3.3789" in text
+    assert crossings.run_status(text)[0] == 0
