@@ -252,6 +252,11 @@ class Run:
         return self.status
 
 
+def shorten(path):
+    path = Path(path).resolve()
+    return path.relative_to(melbench.ROOT) if path.is_relative_to(melbench.ROOT) else path
+
+
 def plan(blocks, names, records):
     """Return the runs in starting order, each divider waiting for the osc run at its crossing."""
     order = ["osc"] + [block for block in BLOCKS if block != "osc"]
@@ -296,7 +301,8 @@ def execute_all(runs, jobs):
                 print(f"skip {run.label()}: {run.note} ({done} of {len(runs)} done)", flush=True)
                 continue
             running.add(run)
-            print(f"start {run.label()} -> {run.record} ({len(running)} running, {len(waiting)} waiting)", flush=True)
+            print(f"start {run.label()}, record {shorten(run.record)} ({len(running)} running, "
+                  f"{len(waiting)} waiting)", flush=True)
             threading.Thread(target=work, args=(run,), daemon=True).start()
         if not running:
             continue
@@ -431,7 +437,7 @@ def main():
 
     # Run every bench to the end, then report the ones that failed
     runs = plan(blocks, names, records)
-    print(f"crossings: {len(runs)} runs, {args.jobs} at once, records under {records}", flush=True)
+    print(f"crossings: {len(runs)} runs, {args.jobs} at once, records under {shorten(records)}", flush=True)
     failed = execute_all(runs, args.jobs)
 
     # Summarise the range ends
@@ -442,7 +448,7 @@ def main():
         (records / SUMMARY).write_text(text)
         print(text, flush=True)
     for run in failed:
-        print(f"FAIL: {run.label()}: {run.note or f'exit {run.status}'}, record {run.record}")
+        print(f"FAIL: {run.label()}: {run.note or f'exit {run.status}'}, record {shorten(run.record)}")
     return status
 
 
