@@ -68,6 +68,7 @@ def test_detector_sweep_runs_only_at_the_supply_and_temperature_crossings():
 
 
 OSC_RECORD = """$ benches/osc.py   (crossing ss_cold_lv: ss, 1.71 V, -40 C, res high, cap high, coil 1.03)
+cells: bias 12-21 23:59, vco_bank 12-22 01:46, vco_core 12-20 05:03
 band 15: 3.0570 3.2387 3.3789 GHz
 fmin_ghz = 2.4750
 fmax_ghz = 3.3789
@@ -181,10 +182,10 @@ def test_summary_says_not_run_and_never_pass_without_records(tmp_path):
     assert "pass" not in text
     assert text.count("osc not run") == 8
     write_records(tmp_path, osc=OSC_RECORD, divider=DIVIDER_RECORD)
-    text = crossings.summary_text(tmp_path, names=["ss_cold_lv"], ran={("osc", "ss_cold_lv")})
+    text = crossings.summary_text(tmp_path, names=["ss_cold_lv"])
     assert "range_high 3.3789 GHz, range_low 2.4750 GHz, band overlap 0.744, fine range 4.49 steps" in text
     assert "model not run" in text
-    assert "osc run now, divider from a record of" in text
+    assert "cells: osc 12-22 01:46, divider no cells line" in text
     write_records(tmp_path, osc=OSC_RECORD.replace("fmax_ghz = 3.3789", "fmax_ghz = x"))
     assert "record not readable" in crossings.summary_text(tmp_path, names=["ss_cold_lv"])
 
@@ -248,3 +249,9 @@ def test_divider_run_gets_the_oscillator_top(tmp_path, monkeypatch):
     assert "MELCLK_OSC_TOP_GHZ=3.3789" in text
     assert "top = 3.3789" in text
     assert crossings.run_status(text)[0] == 0
+
+
+def test_cells_stamp_is_the_newest_netlist():
+    assert crossings.cells_stamp(OSC_RECORD) == "12-22 01:46"
+    assert crossings.cells_stamp("cells: bias 12-22 01:46, pfd 12-21 09:39\n") == "12-22 01:46"
+    assert crossings.cells_stamp(MODEL_RECORD) is None
