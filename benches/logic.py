@@ -3,6 +3,7 @@
 import json
 import os
 import re
+import resource
 import subprocess
 import sys
 import time
@@ -15,13 +16,17 @@ CORNERS = ("tt", "ss", "ff")
 CASE_LIMIT = 300
 
 # Cases run on the tt map and cold starts on every corner's map. A case@n starts the oscillator
-# (n mod 4) quarters of a feedback cycle late, and rounding@4 to @7 also move the target.
+# (n mod 4) quarters of a feedback cycle late, and rounding@4 to @7 also move the target. The write
+# pairs instead place their first write n pclk cycles after a clk_ctrl edge, with pclk at 100 MHz,
+# which puts it at eight phases 2 ns apart over one clk_ctrl period.
 CASES = [f"rounding@{phase}" for phase in range(8)] + [
          "two_counts_up", "two_counts_down",
          "end_top_near", "end_bottom_near", "end_top_reach", "end_top_far", "end_bottom_far", "beyond_window",
          "pump_dead", "railed", "dead_oscillator", "loss_recal", "registers", "bad_divide"] + [
          f"band_quench@{phase}" for phase in range(4)] + [
-         f"{name}@{phase}" for name in ("reference_lost", "loss_hold") for phase in range(4)]
+         f"{name}@{phase}" for name in ("reference_lost", "loss_hold") for phase in range(4)] + [
+         f"{name}@{phase}" for name in ("write_div_ctrl", "write_ctrl_div") for phase in range(8)] + [
+         "no_reference"]
 COLD = [f"cold{divide}@{phase}" for divide in (24, 25) for phase in range(4)]
 RESULT = re.compile(r"^result (\w+): (\d+) failed of (\d+) checks")
 FIGURE = re.compile(r"^reset_unknowns = (\d+)\s*$")
@@ -56,7 +61,7 @@ def run_tool(command, folder, log, limit=None):
 def build_testbench(folder):
     objects = folder / "verilator"
     command = ["verilator", "--binary", "--timing", "-j", "1", "-Wno-fatal", "-Wno-lint", "-Wno-style",
-               "-Wno-TIMESCALEMOD", "--top-module", "logic_tb", "-Mdir", str(objects)]
+               "-Wno-TIMESCALEMOD", "--x-initial", "unique", "--top-module", "logic_tb", "-Mdir", str(objects)]
     run_tool(command + [str(path) for path in MODEL + RTL], folder, "verilator.log")
     return objects / "Vlogic_tb"
 
@@ -69,7 +74,9 @@ def run_case(binary, folder, name, corner):
     if not bandmap.is_file():
         print(f"case {label}: cannot run, tests/cases/{bandmap.name} is missing", flush=True)
         return 1
-    command = [str(binary), f"+case={case}", f"+map={bandmap}", f"+phase={phase or 0}"]
+    # Start every variable at one, so that rst_n falls at power-up and the domain reset
+    # synchronisers assert their outputs with an edge even where their clock has not started yet
+    command = [str(binary), "+verilator+rand+reset+1", f"+case={case}", f"+map={bandmap}", f"+phase={phase or 0}"]
     try:
         output = run_tool(command, folder, f"case-{name.replace('@', '-')}-{corner}.log", CASE_LIMIT)
     except ToolError as error:
@@ -78,6 +85,8 @@ def run_case(binary, folder, name, corner):
     for line in output.splitlines():
         if "FAILED" in line:
             print(f"case {label}: {line.strip()}", flush=True)
+        elif line.startswith("  report "):
+            print(f"case {label}: {line[len('  report '):].strip()}", flush=True)
     results = [RESULT.match(line) for line in output.splitlines()]
     results = [match for match in results if match]
     if len(results) != 1 or results[0].group(1) != case:
@@ -156,7 +165,9 @@ def main():
     except ToolError as error:
         print(f"logic: {error}", flush=True)
         return 1
-    print(f"logic: done in {time.time() - start:.0f} s", flush=True)
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    cpu = sum(use.ru_utime + use.ru_stime for use in usage)
+    print(f"logic: done in {time.time() - start:.0f} s, cpu {cpu:.0f} s", flush=True)
     return 0
 
 

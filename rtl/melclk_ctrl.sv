@@ -36,17 +36,18 @@ module melclk_ctrl (
 
   logic              ctrl_rst_n, fb_rst_n, apb_rst_n;
   logic [FIELDS-1:0] fields_apb, fields;
-  logic              enable, band_override, auto_recal, restart_toggle;
+  logic              changed, sent, loaded;
+  logic              enable, band_override, auto_recal, restart;
   logic [3:0]        override_band;
   logic [4:0]        divide;
   logic [1:0]        icp_sel;
 
-  logic              restart_last, override_last;
+  logic              override_last;
   logic [3:0]        override_band_last;
   logic [4:0]        divide_q;
   logic [1:0]        icp_sel_q;
-  logic [1:0]        ctrl_count;
-  logic              ctrl_toggle;
+  logic [2:0]        ctrl_count;
+  logic              ctrl_toggle, ctrl_beat;
   logic              lost_synced, lost_event, lost_seen, pending;
   logic              recalibrate;
 
@@ -80,7 +81,9 @@ module melclk_ctrl (
     .override_band (fields_apb[6:3]),
     .divide        (fields_apb[11:7]),
     .icp_sel       (fields_apb[13:12]),
-    .restart_toggle(fields_apb[14]),
+    .restart       (fields_apb[14]),
+    .changed       (changed),
+    .sent          (sent),
     .lock          (lock),
     .cal_done      (cal_done),
     .cal_fail      (cal_fail),
@@ -90,15 +93,20 @@ module melclk_ctrl (
     .active_band   (band)
   );
 
-  // Bring the fields into clk_ctrl
-  melclk_bus_sync #(.WIDTH(FIELDS), .RESET(FIELDS_RESET)) u_fields_sync (
-    .clk  (clk_ctrl),
-    .rst_n(ctrl_rst_n),
-    .d    (fields_apb),
-    .q    (fields)
+  // Hand the fields over to clk_ctrl
+  melclk_handshake #(.WIDTH(FIELDS), .RESET(FIELDS_RESET)) u_fields (
+    .source_clk  (pclk),
+    .source_rst_n(apb_rst_n),
+    .source_data (fields_apb),
+    .source_valid(changed),
+    .source_taken(sent),
+    .dest_clk    (clk_ctrl),
+    .dest_rst_n  (ctrl_rst_n),
+    .dest_data   (fields),
+    .dest_loaded (loaded)
   );
 
-  assign {restart_toggle, icp_sel, divide, override_band, auto_recal, band_override, enable} = fields;
+  assign {restart, icp_sel, divide, override_band, auto_recal, band_override, enable} = fields;
 
   // Watch the reference from the feedback clock
   // The flag changes every second clk_ctrl cycle. At lock fb_div2 can run edge on edge with
@@ -109,24 +117,38 @@ module melclk_ctrl (
   end
 
   assign ctrl_toggle = ctrl_count[1];
+  assign ctrl_beat   = ctrl_count[2];
 
   melclk_watchdog u_watchdog (
-    .fb_div2    (fb_div2),
-    .fb_rst_n   (fb_rst_n),
+    .clk        (fb_div2),
+    .rst_n      (fb_rst_n),
     .ctrl_toggle(ctrl_toggle),
     .locked     (locked),
-    .ref_lost   (ref_lost),
+    .ref_lost   (),
     .lost_toggle(lost_toggle),
     .lost_locked(lost_locked)
   );
 
   melclk_sync u_lost_sync (.clk(clk_ctrl), .rst_n(ctrl_rst_n), .d(lost_toggle), .q(lost_synced));
 
-  // Restart on a write, an override change or the return of the reference
+  // Watch the reference from pclk for STATUS
+  // The beat stands still while clk_ctrl stops and while its domain is held in reset, so ref_lost
+  // is also reported before the first enable. The beat holds each level for four clk_ctrl cycles
+  // (64 ns), which pclk from 20 to 400 MHz samples without aliasing inside 32 of its cycles.
+  melclk_watchdog u_ref_monitor (
+    .clk        (pclk),
+    .rst_n      (apb_rst_n),
+    .ctrl_toggle(ctrl_beat),
+    .locked     (1'b0),
+    .ref_lost   (ref_lost),
+    .lost_toggle(),
+    .lost_locked()
+  );
+
+  // Restart on a restart write, a change of N or of the override, or the return of the reference
   // lost_seen follows one cycle after locked falls, so that lock cannot pulse high between them.
   always_ff @(posedge clk_ctrl or negedge ctrl_rst_n) begin
     if (!ctrl_rst_n) begin
-      restart_last       <= 1'b0;
       override_last      <= 1'b0;
       override_band_last <= '0;
       divide_q           <= 5'd24;
@@ -134,7 +156,6 @@ module melclk_ctrl (
       lost_event         <= 1'b0;
       lost_seen          <= 1'b0;
     end else begin
-      restart_last       <= restart_toggle;
       override_last      <= band_override;
       override_band_last <= override_band;
       divide_q           <= divide;
@@ -144,7 +165,8 @@ module melclk_ctrl (
     end
   end
 
-  assign recalibrate = restart_toggle != restart_last
+  assign recalibrate = (loaded && restart)
+                    || divide != divide_q
                     || band_override != override_last
                     || (band_override && override_band != override_band_last)
                     || lost_synced != lost_event;
@@ -208,8 +230,8 @@ module melclk_ctrl (
 
   // Drive the analog controls
   // While the reference is missing clk_ctrl stands still, so the watchdog parks the loop and drops
-  // lock directly. clk_out then stays near the band's mid-rail frequency instead of running to the
-  // window edge.
+  // lock directly. Until it fires, 32 fb_div2 cycles after the last reference edge, the detector
+  // holds dn and vctrl falls to the bottom of the pump's range.
   assign pending          = lost_toggle != lost_seen;
   assign lock             = locked && !pending;
   assign hold             = hold_q || pending;

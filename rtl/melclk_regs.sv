@@ -15,10 +15,12 @@ module melclk_regs (
   output logic       enable,
   output logic       band_override,
   output logic       auto_recal,
-  output logic       restart_toggle,
   output logic [3:0] override_band,
   output logic [4:0] divide,
   output logic [1:0] icp_sel,
+  output logic       restart,
+  output logic       changed,
+  input  logic       sent,
 
   input  logic       lock,
   input  logic       cal_done,
@@ -31,17 +33,17 @@ module melclk_regs (
 
   localparam logic [2:0] CTRL = 3'h0, DIV = 3'h1, BAND = 3'h2, PUMP = 3'h3, STATUS = 3'h4;
 
-  logic       access, write, divide_ok, refused;
-  logic       lock_synced, done_synced, fail_synced, loss_synced, lost_synced, lost_locked_synced;
+  logic       access, write, divide_ok, refused, field_write, restart_write;
+  logic       lock_synced, done_synced, fail_synced, loss_synced, lost_locked_synced;
   logic       loss_last, lost_locked_last, loss_of_lock;
   logic [3:0] band_synced;
 
   // Bring the status in from clk_ctrl and fb_div2
-  melclk_sync #(.WIDTH(6)) u_status_sync (
+  melclk_sync #(.WIDTH(5)) u_status_sync (
     .clk  (pclk),
     .rst_n(rst_n),
-    .d    ({lock, cal_done, cal_fail, loss_toggle, ref_lost, lost_locked}),
-    .q    ({lock_synced, done_synced, fail_synced, loss_synced, lost_synced, lost_locked_synced})
+    .d    ({lock, cal_done, cal_fail, loss_toggle, lost_locked}),
+    .q    ({lock_synced, done_synced, fail_synced, loss_synced, lost_locked_synced})
   );
 
   melclk_bus_sync #(.WIDTH(4)) u_band_sync (.clk(pclk), .rst_n(rst_n), .d(active_band), .q(band_synced));
@@ -54,32 +56,42 @@ module melclk_regs (
   assign pready    = 1'b1;
   assign pslverr   = access && refused;
 
+  assign field_write   = write && !refused && paddr != STATUS;
+  assign restart_write = write && !refused && (paddr == DIV || (paddr == CTRL && pwdata[3]));
+
   // Write the fields
   always_ff @(posedge pclk or negedge rst_n) begin
     if (!rst_n) begin
-      enable         <= 1'b0;
-      band_override  <= 1'b0;
-      auto_recal     <= 1'b1;
-      restart_toggle <= 1'b0;
-      override_band  <= '0;
-      divide         <= 5'd24;
-      icp_sel        <= 2'd2;
+      enable        <= 1'b0;
+      band_override <= 1'b0;
+      auto_recal    <= 1'b1;
+      override_band <= '0;
+      divide        <= 5'd24;
+      icp_sel       <= 2'd2;
     end else if (write && !refused) begin
       case (paddr)
         CTRL: begin
           enable        <= pwdata[0];
           band_override <= pwdata[1];
           auto_recal    <= pwdata[2];
-          if (pwdata[3]) restart_toggle <= ~restart_toggle;
         end
-        DIV: begin
-          divide         <= pwdata[4:0];
-          restart_toggle <= ~restart_toggle;
-        end
+        DIV:     divide        <= pwdata[4:0];
         BAND:    override_band <= pwdata[3:0];
         PUMP:    icp_sel       <= pwdata[1:0];
         default: ;
       endcase
+    end
+  end
+
+  // Keep a write for the next transfer into clk_ctrl
+  // A write in the cycle that a snapshot is taken misses that snapshot, so it stays pending.
+  always_ff @(posedge pclk or negedge rst_n) begin
+    if (!rst_n) begin
+      changed <= 1'b0;
+      restart <= 1'b0;
+    end else begin
+      changed <= field_write || (changed && !sent);
+      restart <= restart_write || (restart && !sent);
     end
   end
 
@@ -106,7 +118,7 @@ module melclk_regs (
         DIV:     prdata = {3'b0, divide};
         BAND:    prdata = {4'b0, band_synced};
         PUMP:    prdata = {6'b0, icp_sel};
-        STATUS:  prdata = {3'b0, lost_synced, fail_synced, done_synced, loss_of_lock, lock_synced};
+        STATUS:  prdata = {3'b0, ref_lost, fail_synced, done_synced, loss_of_lock, lock_synced};
         default: ;
       endcase
     end

@@ -53,6 +53,9 @@ module melclk_sequencer #(
                  end
         default: ;
       endcase
+      // Start the search again on every request, also before its first decision
+      // The window open at that moment began under the old fields, and a second start costs at
+      // most one 2 us window, which is cheaper than telling which fields the window depends on.
       if (recalibrate && state != IDLE && state != START) calibrate = 1'b1;
       if (calibrate) next = band_override ? ACQUIRE : SEARCH;
     end

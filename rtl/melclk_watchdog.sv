@@ -3,8 +3,8 @@
 module melclk_watchdog #(
   parameter int CYCLES = 32
 ) (
-  input  logic fb_div2,
-  input  logic fb_rst_n,
+  input  logic clk,
+  input  logic rst_n,
   input  logic ctrl_toggle,
   input  logic locked,
   output logic ref_lost,
@@ -15,12 +15,12 @@ module melclk_watchdog #(
   logic       toggle_synced, toggle_last, locked_synced;
   logic [5:0] quiet;
 
-  melclk_sync u_toggle_sync (.clk(fb_div2), .rst_n(fb_rst_n), .d(ctrl_toggle), .q(toggle_synced));
-  melclk_sync u_locked_sync (.clk(fb_div2), .rst_n(fb_rst_n), .d(locked), .q(locked_synced));
+  melclk_sync u_toggle_sync (.clk(clk), .rst_n(rst_n), .d(ctrl_toggle), .q(toggle_synced));
+  melclk_sync u_locked_sync (.clk(clk), .rst_n(rst_n), .d(locked), .q(locked_synced));
 
-  // Count feedback cycles without a clk_ctrl edge
-  always_ff @(posedge fb_div2 or negedge fb_rst_n) begin
-    if (!fb_rst_n) begin
+  // Count cycles without a change of the clk_ctrl flag
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
       toggle_last <= 1'b0;
       quiet       <= '0;
       ref_lost    <= 1'b0;

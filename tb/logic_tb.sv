@@ -44,9 +44,15 @@ module logic_tb;
     .vctrl(vctrl), .vco_freq(vco_freq)
   );
 
-  // pclk at 37 MHz, unrelated to the reference
-  initial pclk = 1'b0;
-  always #13500 pclk = ~pclk;
+  // pclk at 37 MHz, unrelated to the reference, or 100 MHz for the write pairs
+  int pclk_half;
+  bit pclk_chosen = 1'b0;
+
+  initial begin
+    pclk = 1'b0;
+    wait (pclk_chosen);
+    forever #(pclk_half) pclk = ~pclk;
+  end
 
   function automatic real magnitude(input real value);
     return value < 0.0 ? -value : value;
@@ -235,9 +241,10 @@ module logic_tb;
                         dut.u_sequencer.state, band_now(), vctrl, dut.u_lock_detect.sum);
   end
 
-  always @(dut.lost_toggle or dut.restart_toggle or dut.band_override or dut.override_band) begin
-    if (trace) $display("  trace %.3f us: lost_toggle %b, restart_toggle %b, override %b band %0d", now_us(),
-                        dut.lost_toggle, dut.restart_toggle, dut.band_override, dut.override_band);
+  always @(dut.lost_toggle or dut.loaded or dut.band_override or dut.override_band) begin
+    if (trace) $display("  trace %.3f us: lost_toggle %b, loaded %b restart %b N %0d, override %b band %0d",
+                        now_us(), dut.lost_toggle, dut.loaded, dut.restart, dut.divide, dut.band_override,
+                        dut.override_band);
   end
 
   always @(posedge dut.u_lock_detect.lost or posedge dut.u_lock_detect.confirmed) begin
@@ -257,6 +264,76 @@ module logic_tb;
       difference = magnitude(real'(dut.u_search.total) - expected);
       windows++;
       if (difference > worst_count) worst_count = difference;
+    end
+  end
+
+  // Count the searches and their windows after a pair of writes
+  // A window counts at the new N only when every one of its cycles ran at that N.
+  bit  watching;
+  int  new_divide, window_divide, starts, searches, search_windows, good_windows, old_windows;
+  bit  window_mixed;
+
+  always @(posedge clk_ctrl) begin
+    if (watching) begin
+      if (dut.search_start) begin
+        starts++;
+        search_windows = 0;
+        good_windows   = 0;
+      end else if (dut.u_search.step == 2'd2) begin
+        if (dut.u_search.timer == 8'd0) begin
+          window_divide = divide_now();
+          window_mixed  = 1'b0;
+        end
+        if (divide_now() != window_divide) window_mixed = 1'b1;
+        if (dut.u_search.timer == 8'd127 && dut.u_search.edges != 3'd0) begin
+          search_windows++;
+          if (window_divide == new_divide && !window_mixed) good_windows++;
+          else old_windows++;
+        end
+      end
+      if (dut.u_search.done && search_windows > 0 && good_windows == search_windows) searches++;
+    end
+  end
+
+  // Time the first write against the rising edges of clk_ctrl
+  real ctrl_first_rise, first_write_phase;
+
+  always @(posedge clk_ctrl) if (ctrl_first_rise < 0.0) ctrl_first_rise = $realtime;
+
+  function automatic real ctrl_phase_ns(input real at);
+    longint period, offset;
+    period = longint'(2.0 * ref_period * 1e12);
+    offset = longint'(at - ctrl_first_rise) % period;
+    return real'(offset) / 1000.0;
+  endfunction
+
+  always @(posedge pclk) begin
+    if (watching && first_write_phase < 0.0 && psel && penable && pwrite)
+      first_write_phase = ctrl_phase_ns($realtime);
+  end
+
+  // Follow vctrl while the reference is missing
+  // The lowest vctrl and frequency are taken until the watchdog parks the loop, and the return
+  // to within 50 mV of mid-rail after it.
+  bit  tracking;
+  real lowest_vctrl, lowest_freq, below_at, parked_at, settled_at;
+
+  always @(posedge tracking) begin
+    lowest_vctrl = vctrl;
+    lowest_freq  = vco_freq;
+    below_at     = -1.0;
+    parked_at    = -1.0;
+    settled_at   = -1.0;
+    while (tracking && settled_at < 0.0) begin
+      if (parked_at < 0.0) begin
+        if (park) parked_at = now_us();
+        if (vctrl < lowest_vctrl) lowest_vctrl = vctrl;
+        if (vco_freq > 0.0 && vco_freq < lowest_freq) lowest_freq = vco_freq;
+        if (below_at < 0.0 && vctrl < window_low()) below_at = now_us();
+      end else if (magnitude(vctrl - middle()) < 0.05) begin
+        settled_at = now_us();
+      end
+      #50;
     end
   end
 
@@ -434,7 +511,7 @@ module logic_tb;
   endtask
 
   task automatic case_reference_lost();
-    real took, lost_at, returned_at;
+    real took, lost_at, returned_at, vctrl_before;
     logic [7:0] status;
     bit done, error, searched;
     cold_start(24, 20.0, took);
@@ -443,8 +520,10 @@ module logic_tb;
     wait_us(2.0);
     stop_begin = $realtime * 1e-12;
     stop_end   = stop_begin + 2e-6;
-    lost_at    = now_us();
+    lost_at      = now_us();
+    vctrl_before = vctrl;
     $display("  reference stopped at %.3f us for 2 us", lost_at);
+    tracking     = 1'b1;
     wait_unlock(2.0, took);
     check(!lock && took <= 1.0, $sformatf("lock falls %.3f us after the reference stops", took));
     wait_us(1.4 - took);
@@ -453,6 +532,11 @@ module logic_tb;
     check(done && status[4] && status[1] && !status[0],
           $sformatf("STATUS 0x%02h shows ref_lost and loss_of_lock without lock", status));
     check(hold && park, "loop parked while the reference is missing");
+    tracking = 1'b0;
+    $display("  report vctrl %.3f V before the stop, below %.2f V after %.3f us, lowest %.3f V and %.4f GHz (%.1f%%) until parked at %.3f us, within 50 mV of mid-rail at %.3f us",
+             vctrl_before, window_low(), below_at - lost_at, lowest_vctrl, lowest_freq * 1e-9,
+             (lowest_freq / target_hz() - 1.0) * 100.0, parked_at - lost_at, settled_at - lost_at);
+    check(parked_at > 0.0 && settled_at > 0.0, "vctrl parked at mid-rail within 1.4 us of the stop");
     wait_us(lost_at + 2.0 - now_us());
     returned_at = now_us();
     searched    = 1'b0;
@@ -590,6 +674,68 @@ module logic_tb;
     check(kept && dut.cal_done, "lock and cal_done held through the refused writes");
   endtask
 
+  // Write DIV and CTRL with restart 30 ns apart, the first write at one of eight pclk phases
+  // Each write starts the search, so two starts are expected, and only the second completes.
+  task automatic case_write_pair(input bit divide_first);
+    real took;
+    cold_start(24, 20.0, took);
+    check(lock, $sformatf("lock at N = 24 before the writes (%.2f us)", took));
+    if (!lock) return;
+    wait_us(1.0);
+
+    // Start where the first write is sampled in the phase_index-th eighth of a clk_ctrl period
+    // The apb task samples its write two and a half pclk periods after the negedge it starts from.
+    @(negedge pclk);
+    while (int'($floor(ctrl_phase_ns($realtime + 5.0 * pclk_half) * 8.0 / (2e9 * ref_period))) != phase_index)
+      @(negedge pclk);
+    new_divide = 25;
+    watching   = 1'b1;
+    if (divide_first) begin
+      write_ok(DIV, 8'd25);
+      write_ok(CTRL, 8'h0d);
+    end else begin
+      write_ok(CTRL, 8'h0d);
+      write_ok(DIV, 8'd25);
+    end
+    $display("  %s written at %.3f us, first write sampled %.2f ns after a clk_ctrl edge",
+             divide_first ? "DIV = 25, then CTRL = 0x0d," : "CTRL = 0x0d, then DIV = 25,", now_us(),
+             first_write_phase);
+    wait_unlock(1.0, took);
+    check(!lock, $sformatf("lock falls %.3f us after the writes", took));
+    wait_lock(20.0, took);
+    watching = 1'b0;
+    $display("  report first write %.0f ns after a clk_ctrl edge: search starts %0d, searches completed at N = 25 %0d, windows at another N after the writes %0d",
+             first_write_phase, starts, searches, old_windows);
+    check(lock && divide_now() == 25, $sformatf("lock at N = %0d within 20 us (%.2f us)", divide_now(), took));
+    check(starts == 2, $sformatf("one search start for each write (%0d)", starts));
+    check(searches == 1 && old_windows == 0,
+          $sformatf("exactly one search, with every window at N = 25 (%0d searches, %0d windows at another N)",
+                    searches, old_windows));
+    if (lock) check_locked_loop("after the writes");
+  endtask
+
+  // Enable with no reference, then start the reference
+  task automatic case_no_reference();
+    real took, enabled_at, seen_at;
+    logic [7:0] status;
+    write_ok(DIV, 8'd25);
+    write_ok(CTRL, 8'h05);
+    enabled_at = now_us();
+    $display("  enabled at %.3f us with no reference", enabled_at);
+    status = 8'h00;
+    while (!status[4] && now_us() - enabled_at < 2.0) read_register(STATUS, status);
+    seen_at = now_us();
+    check(status[4] && status[3:0] == 4'b0000,
+          $sformatf("STATUS 0x%02h shows ref_lost alone %.3f us after enable", status, seen_at - enabled_at));
+    check(!en && hold && park, "oscillator off, loop held and parked without the reference");
+
+    wait_us(stop_end * 1e6 - now_us());
+    $display("  reference starts at %.3f us", now_us());
+    wait_lock(20.0, took);
+    check(lock && divide_now() == 25, $sformatf("lock at N = %0d %.2f us after the reference starts", divide_now(), took));
+    if (lock) check_locked_loop("after the reference starts");
+  endtask
+
   initial begin
     real took;
     failures    = 0;
@@ -610,6 +756,20 @@ module logic_tb;
     if (!$value$plusargs("map=%s", map_path)) map_path = "tests/cases/bandmap-tt.txt";
     if (!$value$plusargs("phase=%d", phase_index)) phase_index = 0;
     fb_start = (phase_index % 4) / 4.0;
+    watching = 1'b0;
+    tracking = 1'b0;
+    starts   = 0;
+    searches = 0;
+    old_windows = 0;
+    first_write_phase = -1.0;
+    ctrl_first_rise   = -1.0;
+    pclk_half         = 13500;
+    if (case_name == "write_div_ctrl" || case_name == "write_ctrl_div") pclk_half = 5000;
+    pclk_chosen = 1'b1;
+    if (case_name == "no_reference") begin
+      stop_begin = 0.0;
+      stop_end   = 5e-6;
+    end
 
     $display("case %s, band map %s", case_name, map_path);
     if (!load(map_path)) begin
@@ -639,6 +799,9 @@ module logic_tb;
       "loss_hold":       case_loss(1'b0);
       "registers":       case_registers();
       "bad_divide":      case_bad_divide();
+      "write_div_ctrl":  case_write_pair(1'b1);
+      "write_ctrl_div":  case_write_pair(1'b0);
+      "no_reference":    case_no_reference();
       default: begin
         $display("result %s: cannot run, unknown case", case_name);
         $finish;

@@ -119,3 +119,12 @@ def test_case_that_cannot_run_counts_as_failed(tmp_path, lines, status):
 def test_case_without_band_map_counts_as_failed(tmp_path):
     binary = fake_case(tmp_path, ["result cold24: 0 failed of 9 checks"])
     assert logic.run_case(binary, tmp_path, "cold24", "zz") == 1
+
+
+def test_case_reports_are_printed(tmp_path, capsys):
+    binary = fake_case(tmp_path, ["case write_div_ctrl", "  report search starts 2, searches 1",
+                                  "  ok      lock", "result write_div_ctrl: 0 failed of 10 checks"])
+    assert logic.run_case(binary, tmp_path, "write_div_ctrl@3", "tt") == 0
+    printed = capsys.readouterr().out.splitlines()
+    assert "case write_div_ctrl@3 at tt: search starts 2, searches 1" in printed
+    assert not any("lock" in line for line in printed)
