@@ -734,6 +734,8 @@ module logic_tb;
     wait_lock(20.0, took);
     check(lock && divide_now() == 25, $sformatf("lock at N = %0d %.2f us after the reference starts", divide_now(), took));
     if (lock) check_locked_loop("after the reference starts");
+    $display("  report STATUS 0x%02h %.3f us after enable with no reference, lock %0d at N = %0d %.2f us after the reference starts",
+             status, seen_at - enabled_at, lock, divide_now(), took);
   endtask
 
   initial begin
