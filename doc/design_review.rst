@@ -331,8 +331,8 @@ Review of the corners release
 
 The release that held every row at tt, ss and ff on the schematic was reviewed by reading its
 netlists, benches, logic and run records, by running the logic in Icarus and the linear loop model,
-and by a clean-clone CI run. This section holds the findings on run time and on the benches. TR-2,
-TR-4, TR-5 and TR-9 concern the divider and the control logic and are not repaired yet.
+and by a clean-clone CI run. This section holds the findings on run time, on the benches, on the
+first divider cell at the ends of the temperature and supply ranges, and on the control logic.
 
 .. list-table::
    :header-rows: 1
@@ -368,6 +368,26 @@ TR-4, TR-5 and TR-9 concern the divider and the control logic and are not repair
        at least 62.4°, 57.8° and 60.2° (``runs/model-*.txt``). At the crossings
        (``runs/crossings-model-*.txt``) the two with resistors high miss: 0.981 to 3.424 MHz at ss,
        -40 °C, 1.89 V and up to 3.555 MHz at ff. They stay open as ``bandwidth_crossings``.
+   * - TR-4
+     - A DIV write and a CTRL write with restart 30 ns apart cancelled their restart flags in the
+       field synchroniser, so N changed from 24 to 25 with no search in 1 of 8 phases.
+     - moderate
+     - The fields cross into clk_ctrl by a request and acknowledge handshake, and a write that lands
+       while a transfer is open goes with the next one. Any change of N starts calibration, also
+       with auto_recal cleared. A restart that arrives before the search has made its first
+       decision starts it again.
+     - ``logic`` bench, cases ``write_div_ctrl`` and ``write_ctrl_div`` at eight phases 2 ns apart:
+       every pair gives two search starts, one completed search with all five windows at N = 25, no
+       window at N = 24 after the writes, and lock at N = 25 (``runs/logic.txt``; the first logic
+       gave one start at the 2 ns phase, ``runs/logic-first-crossing.txt``).
+   * - TR-5
+     - With no reference the clk_ctrl domain stayed in reset, and STATUS read all zeros for ever.
+     - moderate
+     - A watchdog on pclk watches a flag that clk_ctrl changes every four cycles and sets ref_lost
+       after 32 quiet pclk cycles, also before the first enable. The fb_div2 watchdog still parks
+       the loop.
+     - ``logic`` bench, case ``no_reference``: STATUS 0x10 0.729 µs after enable, lock at N = 25
+       14.11 µs after the reference starts (``runs/logic.txt``).
    * - TR-6
      - At ss and ff model_agreement compared the model with the settling run, whose oscillator and
        dividers are the model's own.
@@ -394,6 +414,16 @@ TR-4, TR-5 and TR-9 concern the divider and the control logic and are not repair
        record, with the smallest swing printed with its band and level.
      - ``tests/test_divider.py``, ``tests/test_osc.py``; ``runs/divider-tt.txt``,
        ``runs/osc-*.txt``.
+   * - TR-9
+     - When the reference stopped at lock, vctrl fell to the rail before the watchdog parked the
+       loop, while the notes said that clk_out stayed near the band's mid-rail frequency.
+     - minor
+     - The pump is not held earlier, because vctrl leaves the window within about two reference
+       periods and a faster watchdog could trip during acquisition. The README states how far vctrl
+       and clk_out fall before the loop is parked.
+     - ``logic`` bench, cases ``reference_lost@0`` to ``@3`` (behavioural loop at tt): vctrl from
+       1.013 V to 0.174 V and clk_out to 2.8467 GHz (-5.1%), parked after 0.551 to 0.559 µs
+       (``runs/logic.txt``).
    * - TR-10
      - The ``model`` bench's eight cold starts differed only in the reference delay, so the
        oscillator met the count windows at the same phase and the same start ran eight times.
