@@ -1,4 +1,8 @@
 """Divider bench: buffer and divider chain from a tank-like source."""
+import argparse
+import math
+import os
+import re
 import resource
 import sys
 from pathlib import Path
@@ -13,7 +17,16 @@ TANK_LEVEL = 1.1
 SWING = 1.0
 SEEDS = (11, 12)
 MODULI = ((24, 3.0e9, 0), (25, 3.125e9, 1))
-SWEEP_GHZ = (3.6, 3.8, 4.0, 4.25, 4.5, 4.75, 5.0)
+
+# First-cell sweep in fractions of the oscillator's top: fine steps through the target, coarse above
+TARGET = 1.05
+SWEEP_START = 0.95
+FINE_STEP = 0.02
+FINE_END = 1.15
+COARSE_STEP = 0.05
+SWEEP_CAP = 1.5
+TOP_VARIABLE = "MELCLK_OSC_TOP_GHZ"
+RANGE_HIGH = re.compile(r"^row range_high, .*?([0-9]+(?:\.[0-9]+)?) GHz .* at (\S+)\s*$")
 
 # Dynamic nodes of the TSPC cells, set at random before each run
 CELL_NODES = ("qx", "yq", "q", "qb", "sx", "ys", "s", "ex", "yeb", "eb")
@@ -111,7 +124,83 @@ def highest_passing(results):
     return best
 
 
-def sweep_first_cell(run_point, frequencies=SWEEP_GHZ, moduli=MODULI):
+def positive_ghz(text, source):
+    """Return a frequency in GHz read from text, failing on anything but a finite positive number."""
+    try:
+        value = float(text)
+    except (TypeError, ValueError):
+        raise MeasureError(f"{source} is not a frequency in GHz: {text!r}") from None
+    if not math.isfinite(value) or value <= 0:
+        raise MeasureError(f"{source} is not a positive frequency in GHz: {text!r}")
+    return value
+
+
+def recorded_top(path, corner_name):
+    """Return the range_high frequency in GHz of a recorded osc run at corner_name."""
+    path = Path(path)
+    if not path.exists():
+        raise MeasureError(f"no recorded osc run {path} to take the oscillator's top from")
+    tops = []
+    for line in path.read_text().splitlines():
+        match = RANGE_HIGH.match(line)
+        if match:
+            if match.group(2) != corner_name:
+                raise MeasureError(f"{path.name} records range_high at {match.group(2)}, not at {corner_name}")
+            tops.append(positive_ghz(match.group(1), f"range_high in {path.name}"))
+    if len(tops) != 1:
+        raise MeasureError(f"{path.name} holds {len(tops)} range_high rows, need exactly one")
+    return tops[0]
+
+
+def oscillator_top(argument, environment, runs_folder, corner_name):
+    """Return the oscillator's top in GHz and where it came from.
+
+    The command line and the environment may both give it only when they agree. Without either,
+    the corner's recorded osc run is read.
+    """
+    given = []
+    if argument is not None:
+        given.append((positive_ghz(argument, "--top-ghz"), "--top-ghz"))
+    if environment.get(TOP_VARIABLE) is not None:
+        given.append((positive_ghz(environment[TOP_VARIABLE], TOP_VARIABLE), TOP_VARIABLE))
+    if len(given) == 2 and given[0][0] != given[1][0]:
+        raise MeasureError(f"--top-ghz {given[0][0]:g} and {TOP_VARIABLE} {given[1][0]:g} disagree")
+    if given:
+        return given[0]
+    path = Path(runs_folder) / f"osc-{corner_name}.txt"
+    return recorded_top(path, corner_name), str(path)
+
+
+def sweep_frequencies(top_ghz):
+    """Return the ascending sweep in GHz: 2% of the top from 0.95 to 1.15 of it, then 5% to 1.5."""
+    if not (math.isfinite(top_ghz) and top_ghz > 0):
+        raise MeasureError(f"oscillator top {top_ghz!r} is not a positive frequency")
+    fine = round((FINE_END - SWEEP_START) / FINE_STEP)
+    coarse = round((SWEEP_CAP - FINE_END) / COARSE_STEP)
+    fractions = [SWEEP_START + k * FINE_STEP for k in range(fine + 1)]
+    fractions += [FINE_END + k * COARSE_STEP for k in range(1, coarse + 1)]
+    return [round(top_ghz * fraction, 4) for fraction in fractions]
+
+
+def target_figures(figures, top_ghz, moduli=MODULI):
+    """Return the top, the target 5% above it and each modulus's margin over the target in %.
+
+    The rule passes only when every modulus has a highest pass at or above the target.
+    """
+    target = round(top_ghz * TARGET, 4)
+    result = {"top_ghz": top_ghz, "target_ghz": target}
+    passed = True
+    for n, _, _ in moduli:
+        highest = figures.get(f"fmax_n{n}_ghz")
+        if highest is None:
+            passed = False
+            continue
+        result[f"margin_n{n}_pct"] = 100 * (highest / target - 1)
+        passed = passed and highest >= target
+    return result, passed
+
+
+def sweep_first_cell(run_point, frequencies, moduli=MODULI):
     """Return {n: [(ghz, passed), ...]} of an upward sweep that stops each modulus at its first failure.
 
     run_point(ghz, n, p0) returns None for a right division and the reason of a wrong one.
@@ -248,12 +337,26 @@ def ratio_check(table, expected, vdd):
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--top-ghz", help=f"oscillator's highest frequency (else ${TOP_VARIABLE}, "
+                        "else the corner's runs/osc-CORNER.txt)")
+    args = parser.parse_args()
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     vdd = melbench.corner()["vdd"]
     figures = {}
 
-    # Run both moduli from random start states
+    # Take the oscillator's top before any run, so that a missing one stops the bench at once
     tag = melbench.corner()["name"]
+    try:
+        top, source = oscillator_top(args.top_ghz, os.environ, melbench.ROOT / "runs", tag)
+    except MeasureError as error:
+        print(f"FAIL: {error}", flush=True)
+        return 1
+    frequencies = sweep_frequencies(top)
+    print(f"oscillator top {top:g} GHz at {tag} from {source}; first-cell sweep {frequencies[0]:g} to "
+          f"{frequencies[-1]:g} GHz", flush=True)
+
+    # Run both moduli from random start states
     jobs = [(f"b-div-{tag}-n{n}-s{seed}", n, frequency, p0, seed)
             for n, frequency, p0 in MODULI for seed in SEEDS]
     tables = [simulate(name, frequency, p0, seed, 11) for name, _, frequency, p0, seed in jobs]
@@ -287,13 +390,20 @@ def main():
             return f"{name}: {error}"
         return None
 
-    figures.update(sweep_figures(sweep_first_cell(sweep_point)))
+    figures.update(sweep_figures(sweep_first_cell(sweep_point, frequencies)))
+    targets, passed = target_figures(figures, top)
+    figures.update(targets)
 
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["cpu_s"] = (after.ru_utime + after.ru_stime) - (usage.ru_utime + usage.ru_stime)
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")
+    highest = ", ".join(f"by {n} {figures[f'fmax_n{n}_ghz']:g} GHz" if f"fmax_n{n}_ghz" in figures
+                        else f"by {n} none" for n, _, _ in MODULI)
+    print(f"{'PASS' if passed else 'FAIL'}: 5% rule at {tag}, target {targets['target_ghz']:g} GHz "
+          f"(1.05 x top {top:g} GHz), highest pass {highest}")
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

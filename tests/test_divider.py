@@ -6,8 +6,9 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-from divider import (duty_cycle, highest_passing, period_ratios, settle_period, settled_counts,  # noqa: E402
-                     sweep_figures, sweep_first_cell, whole_periods)
+from divider import (duty_cycle, highest_passing, oscillator_top, period_ratios, recorded_top,  # noqa: E402
+                     settle_period, settled_counts, sweep_figures, sweep_first_cell, sweep_frequencies,
+                     target_figures, whole_periods)
 from measure import MeasureError  # noqa: E402
 
 
@@ -136,6 +137,9 @@ def test_highest_passing_fails_when_the_lowest_point_fails():
 
 # first-cell sweep
 
+GRID = (3.6, 3.8, 4.0, 4.25, 4.5, 4.75, 5.0)
+
+
 def fake_cell(limits):
     calls = []
 
@@ -148,7 +152,7 @@ def fake_cell(limits):
 def test_a_failure_at_the_first_sweep_point_is_a_figure():
     print("divide by 25 failing at 3.6 GHz gives fail_n25_ghz = 3.6, and divide by 24 sweeps on to 4.0 GHz")
     run_point, calls = fake_cell({24: 4.0, 25: 3.5})
-    results = sweep_first_cell(run_point)
+    results = sweep_first_cell(run_point, GRID)
     figures = sweep_figures(results)
     assert figures == {"fmax_n24_ghz": 4.0, "fail_n24_ghz": 4.25, "fail_n25_ghz": 3.6}
     assert (3.6, 25) in calls and (3.8, 25) not in calls
@@ -159,7 +163,7 @@ def test_sweep_figures_in_both_orders_of_the_moduli():
     print("the lower highest pass sets fmax_first_ghz, whichever modulus fails first")
     for limits in ({24: 4.5, 25: 4.25}, {24: 4.25, 25: 4.5}):
         run_point, _ = fake_cell(limits)
-        figures = sweep_figures(sweep_first_cell(run_point))
+        figures = sweep_figures(sweep_first_cell(run_point, GRID))
         assert figures["fmax_first_ghz"] == 4.25
         assert figures["fmax_n24_ghz"] == limits[24] and figures["fmax_n25_ghz"] == limits[25]
         low = min(limits, key=limits.get)
@@ -169,7 +173,7 @@ def test_sweep_figures_in_both_orders_of_the_moduli():
 def test_a_cell_that_passes_the_whole_sweep_has_no_failure_figure():
     print("both moduli right up to 5 GHz give fmax 5 GHz and no fail figure")
     run_point, calls = fake_cell({24: 9.0, 25: 9.0})
-    figures = sweep_figures(sweep_first_cell(run_point))
+    figures = sweep_figures(sweep_first_cell(run_point, GRID))
     assert figures == {"fmax_n24_ghz": 5.0, "fmax_n25_ghz": 5.0, "fmax_first_ghz": 5.0}
     assert len(calls) == 2 * 7
 
@@ -177,7 +181,7 @@ def test_a_cell_that_passes_the_whole_sweep_has_no_failure_figure():
 def test_sweep_stops_when_both_moduli_fail():
     print("both moduli failing at 3.6 GHz run no further point")
     run_point, calls = fake_cell({24: 3.0, 25: 3.0})
-    figures = sweep_figures(sweep_first_cell(run_point))
+    figures = sweep_figures(sweep_first_cell(run_point, GRID))
     assert figures == {"fail_n24_ghz": 3.6, "fail_n25_ghz": 3.6}
     assert len(calls) == 2
 
@@ -196,4 +200,127 @@ def test_a_simulation_error_in_the_sweep_is_not_a_failed_point():
     def broken(ghz, n, p0):
         raise RuntimeError("ngspice failed")
     with pytest.raises(RuntimeError):
-        sweep_first_cell(broken)
+        sweep_first_cell(broken, GRID)
+
+
+# sweep grid from the oscillator's top
+
+def test_sweep_grid_of_the_cold_low_supply_top():
+    print("a top of 3.362 GHz sweeps from 3.194 GHz in 2% steps through 3.530 GHz, then 5% steps to 5.043 GHz")
+    grid = sweep_frequencies(3.362)
+    assert grid[0] == pytest.approx(3.1939, abs=1e-4)
+    assert grid[-1] == pytest.approx(5.043, abs=1e-4)
+    assert pytest.approx(3.5301, abs=1e-4) in grid
+    steps = np.diff(grid)
+    assert np.all(steps > 0)
+    assert steps[:10] == pytest.approx(0.02 * 3.362, abs=2e-4)
+    assert steps[10:] == pytest.approx(0.05 * 3.362, abs=2e-4)
+    assert len(grid) == 11 + 7
+
+
+def test_sweep_grid_scales_with_the_top():
+    print("twice the top gives twice every sweep frequency")
+    assert sweep_frequencies(6.0) == pytest.approx([2 * f for f in sweep_frequencies(3.0)], abs=2e-4)
+
+
+def test_sweep_grid_rejects_a_top_that_is_not_a_frequency():
+    for top in (0.0, -3.3, float("nan"), float("inf")):
+        with pytest.raises(MeasureError):
+            sweep_frequencies(top)
+
+
+# 5% rule
+
+def test_target_figures_of_a_cell_with_margin():
+    print("fmax 3.7 and 3.6 GHz against a top of 3.362 GHz: target 3.530 GHz, margins 4.81% and 1.98%")
+    figures, passed = target_figures({"fmax_n24_ghz": 3.7, "fmax_n25_ghz": 3.6}, 3.362)
+    assert figures["top_ghz"] == 3.362
+    assert figures["target_ghz"] == pytest.approx(3.5301, abs=1e-4)
+    assert figures["margin_n24_pct"] == pytest.approx(4.814, abs=0.01)
+    assert figures["margin_n25_pct"] == pytest.approx(1.980, abs=0.01)
+    assert passed
+
+
+def test_target_rule_fails_whichever_modulus_misses():
+    print("one modulus below the target fails the rule, in both orders, with a negative margin")
+    for low, high in ((24, 25), (25, 24)):
+        figures, passed = target_figures({f"fmax_n{low}_ghz": 3.43, f"fmax_n{high}_ghz": 3.8}, 3.362)
+        assert not passed
+        assert figures[f"margin_n{low}_pct"] == pytest.approx(-2.836, abs=0.01)
+        assert figures[f"margin_n{high}_pct"] > 7
+
+
+def test_target_rule_fails_when_a_modulus_never_passed():
+    print("a modulus that failed at the lowest sweep point has no fmax, no margin, and fails the rule")
+    figures, passed = target_figures({"fmax_n24_ghz": 4.0, "fail_n25_ghz": 3.19}, 3.362)
+    assert not passed
+    assert "margin_n25_pct" not in figures
+
+
+def test_sweep_and_rule_with_both_moduli_failing_in_either_order():
+    print("a stand-in cell swept from a top of 3.362 GHz, each modulus failing first in turn")
+    grid = sweep_frequencies(3.362)
+    for limits in ({24: 3.75, 25: 3.40}, {24: 3.40, 25: 3.75}):
+        run_point, _ = fake_cell(limits)
+        figures = sweep_figures(sweep_first_cell(run_point, grid))
+        targets, passed = target_figures(figures, 3.362)
+        low = min(limits, key=limits.get)
+        high = max(limits, key=limits.get)
+        assert figures[f"fmax_n{low}_ghz"] == pytest.approx(3.3956, abs=1e-4)
+        assert figures[f"fail_n{low}_ghz"] == pytest.approx(3.4629, abs=1e-4)
+        assert figures[f"fmax_n{high}_ghz"] == pytest.approx(3.7318, abs=1e-4)
+        assert not passed
+        assert targets[f"margin_n{low}_pct"] < 0 < targets[f"margin_n{high}_pct"]
+
+
+# oscillator top
+
+OSC_RECORD = """$ signoff sim signoff/melclk.toml osc --corner ss
+row range_low, met on the schematic: 2.4634 GHz (at most 3.0) at ss
+row range_high, met on the schematic: 3.3188 GHz (at least 3.125) at ss
+"""
+
+
+def test_top_from_the_environment_or_the_command_line():
+    assert oscillator_top(None, {"MELCLK_OSC_TOP_GHZ": "3.362"}, "/nonexistent", "ss_cold_lv") == \
+        (3.362, "MELCLK_OSC_TOP_GHZ")
+    assert oscillator_top("3.38", {}, "/nonexistent", "ss_cold_hv") == (3.38, "--top-ghz")
+    assert oscillator_top("3.38", {"MELCLK_OSC_TOP_GHZ": "3.38"}, "/nonexistent", "ss_cold_hv")[0] == 3.38
+
+
+def test_top_given_twice_must_agree():
+    with pytest.raises(MeasureError):
+        oscillator_top("3.38", {"MELCLK_OSC_TOP_GHZ": "3.362"}, "/nonexistent", "ss_cold_lv")
+
+
+def test_top_from_the_recorded_osc_run(tmp_path):
+    print("with no top given, runs/osc-ss.txt gives 3.3188 GHz")
+    (tmp_path / "osc-ss.txt").write_text(OSC_RECORD)
+    assert oscillator_top(None, {}, tmp_path, "ss") == (3.3188, str(tmp_path / "osc-ss.txt"))
+
+
+def test_a_missing_top_must_fail(tmp_path):
+    print("no variable, no argument and no osc record for the crossing must stop the bench")
+    with pytest.raises(MeasureError):
+        oscillator_top(None, {}, tmp_path, "ss_cold_lv")
+
+
+def test_a_garbled_top_must_fail(tmp_path):
+    for text in ("", "abc", "-3.3", "0", "nan", "3.3 GHz"):
+        with pytest.raises(MeasureError):
+            oscillator_top(None, {"MELCLK_OSC_TOP_GHZ": text}, tmp_path, "ss")
+    with pytest.raises(MeasureError):
+        oscillator_top("inf", {}, tmp_path, "ss")
+
+
+def test_a_record_of_another_corner_or_without_the_row_must_fail(tmp_path):
+    path = tmp_path / "osc-ss.txt"
+    path.write_text(OSC_RECORD.replace("at ss\n", "at tt\n"))
+    with pytest.raises(MeasureError):
+        recorded_top(path, "ss")
+    path.write_text("\n".join(line for line in OSC_RECORD.splitlines() if "range_high" not in line))
+    with pytest.raises(MeasureError):
+        recorded_top(path, "ss")
+    path.write_text(OSC_RECORD + OSC_RECORD.splitlines()[2] + "\n")
+    with pytest.raises(MeasureError):
+        recorded_top(path, "ss")
