@@ -12,9 +12,9 @@ C {devices/opin.sym} -400 -320 0 0 {name=p5 lab=modout}
 C {devices/iopin.sym} -400 -300 0 0 {name=p6 lab=vdd}
 C {devices/iopin.sym} -400 -280 0 0 {name=p7 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1
-W=4.0
+W=6.0
 L=0.15
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -29,11 +29,11 @@ C {devices/lab_pin.sym} 20 30 0 1 {name=l1 lab=qu1}
 C {devices/lab_pin.sym} -20 0 0 1 {name=l2 lab=q}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l3 lab=vdd}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
-T {three-high pull-up in half a cycle} 40 40 0 0 0.2 0.2 {}
+T {three-high pull-up in half a cycle, widened for -40 C at 1.71 V} 40 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=M2
-W=4.0
+W=6.0
 L=0.15
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -48,11 +48,11 @@ C {devices/lab_pin.sym} 320 30 0 1 {name=l5 lab=qu2}
 C {devices/lab_pin.sym} 280 0 0 1 {name=l6 lab=s}
 C {devices/lab_pin.sym} 320 -30 0 1 {name=l7 lab=qu1}
 C {devices/lab_pin.sym} 320 0 0 1 {name=l8 lab=vdd}
-T {swallow term, each path alone} 340 40 0 0 0.2 0.2 {}
+T {swallow term, each path alone, widened for -40 C at 1.71 V} 340 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=M3
-W=4.0
+W=6.0
 L=0.15
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -67,11 +67,11 @@ C {devices/lab_pin.sym} 620 30 0 1 {name=l9 lab=qu2}
 C {devices/lab_pin.sym} 580 0 0 1 {name=l10 lab=p}
 C {devices/lab_pin.sym} 620 -30 0 1 {name=l11 lab=qu1}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l12 lab=vdd}
-T {swallow term, each path alone} 640 40 0 0 0.2 0.2 {}
+T {swallow term, each path alone, widened for -40 C at 1.71 V} 640 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=M4
-W=4.0
+W=6.0
 L=0.15
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -86,11 +86,11 @@ C {devices/lab_pin.sym} 920 30 0 1 {name=l13 lab=qu2}
 C {devices/lab_pin.sym} 880 0 0 1 {name=l14 lab=modin}
 C {devices/lab_pin.sym} 920 -30 0 1 {name=l15 lab=qu1}
 C {devices/lab_pin.sym} 920 0 0 1 {name=l16 lab=vdd}
-T {swallow term, each path alone} 940 40 0 0 0.2 0.2 {}
+T {swallow term, each path alone, widened for -40 C at 1.71 V} 940 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=M5
-W=4.0
+W=6.0
 L=0.15
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -105,7 +105,7 @@ C {devices/lab_pin.sym} 1220 30 0 1 {name=l17 lab=qx}
 C {devices/lab_pin.sym} 1180 0 0 1 {name=l18 lab=clk}
 C {devices/lab_pin.sym} 1220 -30 0 1 {name=l19 lab=qu2}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l20 lab=vdd}
-T {three-high pull-up in half a cycle} 1240 40 0 0 0.2 0.2 {}
+T {three-high pull-up in half a cycle, widened for -40 C at 1.71 V} 1240 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=M6
 W=1.5
 L=0.15
