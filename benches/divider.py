@@ -177,8 +177,9 @@ def sweep_frequencies(top_ghz):
         raise MeasureError(f"oscillator top {top_ghz!r} is not a positive frequency")
     fine = round((FINE_END - SWEEP_START) / FINE_STEP)
     coarse = round((SWEEP_CAP - FINE_END) / COARSE_STEP)
-    fractions = [SWEEP_START + k * FINE_STEP for k in range(fine + 1)]
-    fractions += [FINE_END + k * COARSE_STEP for k in range(1, coarse + 1)]
+    # Round the fractions so that the grid point at the target is the target itself
+    fractions = [round(SWEEP_START + k * FINE_STEP, 6) for k in range(fine + 1)]
+    fractions += [round(FINE_END + k * COARSE_STEP, 6) for k in range(1, coarse + 1)]
     return [round(top_ghz * fraction, 4) for fraction in fractions]
 
 

@@ -223,6 +223,13 @@ def test_sweep_grid_scales_with_the_top():
     assert sweep_frequencies(6.0) == pytest.approx([2 * f for f in sweep_frequencies(3.0)], abs=2e-4)
 
 
+def test_the_target_is_a_point_of_the_grid():
+    print("1.05 of any top from 2.5 to 5.5 GHz is swept exactly, so a pass there meets the rule")
+    for top in np.linspace(2.5, 5.5, 3001):
+        targets, _ = target_figures({}, top)
+        assert targets["target_ghz"] in sweep_frequencies(top)
+
+
 def test_sweep_grid_rejects_a_top_that_is_not_a_frequency():
     for top in (0.0, -3.3, float("nan"), float("inf")):
         with pytest.raises(MeasureError):
