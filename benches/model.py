@@ -40,6 +40,11 @@ PUMP_FINE_AFTER = 10e-9
 # or their swings by more than osc.SETTLE_TOLERANCE. After the osc bench's waits the halves differ by up to
 # about 0.6 MHz at tt, and 30 ns after a change from band 15 to 7 by 10 MHz.
 READING_TOLERANCE = 2e6
+# A refused reading is taken again at the end of the session after its wait and this much more, at most
+# REREADS times with the extra wait growing each time. At 1.89 V the first curve point after the map's
+# last band can still drift by about 2 MHz, or its swing by 4%, after the osc bench's wait.
+REREAD_WAIT = 100e-9
+REREADS = 3
 # Band and level changes of the map session start this long after the stop that ends a reading
 CHANGE_DELAY = 10e-12
 CHANGE_EDGE = 100e-12
@@ -343,11 +348,11 @@ class MapSession:
         self.point = point
         return change
 
-    def sweep(self, points):
+    def sweep(self, points, extra=0.0):
         """Run each point after its wait and over its lead and window at osc.STEP; return (point, stop) pairs."""
         stops = []
         for point in points:
-            settle = settle_after(self.point, point)
+            settle = settle_after(self.point, point) + extra
             stop = self.move(point) + settle + osc.MEASURE
             self.session.run_until(stop - osc.MEASURE - osc.FINE_LEAD)
             self.session.send("alter vfine dc = 1")
@@ -358,14 +363,28 @@ class MapSession:
         return stops
 
     def readings(self, stops):
-        """Return {(band, level): frequency} of the swept points, each after its settled check."""
-        time, differential = self.table()
+        """Return {(band, level): frequency} of the swept points, each after its settled check.
+
+        A point whose reading is refused is swept again with a longer wait, up to REREADS times.
+        """
         values = {}
-        for point, stop in stops:
-            frequency, swing, drift = reading(time, differential, stop)
-            values[point] = frequency
-            self.worst_drift = max(self.worst_drift, abs(drift))
-        return values
+        for attempt in range(REREADS + 1):
+            time, differential = self.table()
+            refused = []
+            for point, stop in stops:
+                try:
+                    frequency, swing, drift = reading(time, differential, stop)
+                except measure.MeasureError as error:
+                    if attempt == REREADS:
+                        raise
+                    print(f"model: band {point[0]} at {point[1]:.3f} V read again, {error}", flush=True)
+                    refused.append(point)
+                    continue
+                values[point] = frequency
+                self.worst_drift = max(self.worst_drift, abs(drift))
+            if not refused:
+                return values
+            stops = self.sweep(refused, extra=REREAD_WAIT * (attempt + 1))
 
     def close(self):
         self.session.close()

@@ -300,7 +300,8 @@ decks were read against each other.
        source units alone gave more than the sink, so the servo's trim sat at the rail.
      - moderate
      - Source units at 77.5% of a unit instead of 85%.
-     - ``make crossings``: -0.81% there; block bench 1.70%, 1.33% and -0.60% at tt, ss and ff.
+     - Four-crossing run (``runs/crossings-summary.txt``): -0.81% there; block bench 1.70%, 1.33%
+       and -0.60% at tt, ss and ff.
    * - CR-11
      - At ff, 125 °C and 1.71 V the buffer's duty was 0.555. Its reference followed vdd by 95%/V and
        added about 1 ps to ripple_jitter at ss.
@@ -308,15 +309,16 @@ decks were read against each other.
      - Output pull-down widened to 14 µm. The mirror gates take the reference through 17 kΩ with
        1.6 pF to vss; a 51 kΩ, 3.2 pF filter started the buffer only 300 to 400 ns after power-up,
        after the loop's hold.
-     - ``make crossings``: duty 0.474 to 0.525 at the four crossings; ``buffer`` bench at tt, ss and
-       ff; the loop bench starts at every corner.
+     - Four-crossing run (``runs/crossings-summary.txt``): duty 0.474 to 0.525 at the four
+       crossings; ``buffer`` bench at tt, ss and ff; the loop bench starts at every corner.
    * - CR-12
      - The divider bench stopped at ss with res and cap low: from a random start state the first
        divider edge came 0.27 of an input period late, and the bench read that as a wrong count.
      - minor
      - The bench takes a period more than a quarter of an input period from a whole number as not yet
        settled, and still needs three settled whole periods.
-     - ``make crossings``: the first cell reaches 3.6 GHz there, as at ss.
+     - Four-crossing run (``runs/crossings-summary.txt``): the first cell reaches 3.6 GHz there, as
+       at ss.
    * - CR-13
      - The ``pfdcp`` loop deck's operating point is marginal: with KLU every stepping method failed for
        one ff mismatch sample, ngspice went on from vctrl at 0.31 V, and the sample stopped unlocked,

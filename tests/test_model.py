@@ -743,3 +743,39 @@ def test_sweep_waits_for_each_change_from_the_point_before():
     assert session.session.stops[0::2] == pytest.approx([stop - osc.MEASURE - osc.FINE_LEAD for stop in expected])
     assert sum("alter @vc[pulse]" in command for command in session.session.commands) == 2
     assert session.session.commands.count("alter vfine dc = 1") == len(points)
+
+
+def test_refused_reading_is_swept_again_with_a_longer_wait():
+    bench = model_bench()
+    time = np.arange(0, 60e-9, osc.STEP)
+    steady = 0.8 * np.sin(2 * np.pi * 3.1e9 * time)
+    growing = steady * np.where(time < 20e-9, 1 + 0.1 * (time - 14e-9) / 4e-9, 1.0)
+
+    class Replay:
+        """Stands in for the session: the first point's swing still grows at 18 ns and has settled by 40 ns."""
+
+        def __init__(self, stops):
+            self.swept, self.stops = [], list(stops)
+
+        def sweep(self, points, extra=0.0):
+            self.swept.append((list(points), extra))
+            return [(point, self.stops.pop(0)) for point in points]
+
+    for later, rereads in ((40e-9, 1), (None, bench.REREADS)):
+        session = bench.MapSession.__new__(bench.MapSession)
+        session.worst_drift = 0.0
+        replay = Replay([later] * bench.REREADS if later else [18e-9] * bench.REREADS)
+        session.sweep = replay.sweep
+        session.table = lambda: (time, growing)
+        stops = [((3, 0.9), 18e-9), ((4, 0.9), 58e-9)]
+        if later is None:
+            with pytest.raises(measure.MeasureError, match="not settled"):
+                session.readings(stops)
+        else:
+            values = session.readings(stops)
+            print(f"read again: {values[(3, 0.9)] / 1e9:.6f} GHz after {replay.swept}")
+            assert values[(3, 0.9)] == pytest.approx(3.1e9, rel=1e-5)
+            assert set(values) == {(3, 0.9), (4, 0.9)}
+        assert len(replay.swept) == rereads
+        assert [points for points, _ in replay.swept] == [[(3, 0.9)]] * rereads
+        assert [extra for _, extra in replay.swept] == pytest.approx([bench.REREAD_WAIT * (n + 1) for n in range(rereads)])
