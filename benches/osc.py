@@ -207,7 +207,7 @@ Xv gp gn vctrl b0 b1 b2 b3 itail vdd 0 vco
 Cseed gp 0 1f
 
 * buffer on transistors, its own loads as their input capacitance
-* Clock input of clkbuf_16 (7.4 fF in its Liberty) with 100 fF of wire, and the 21 um of clock gates of div23_tspc
+* Clock input of clkbuf_16 (7.4 fF in its Liberty) with 100 fF of wire, and the 23 um of clock gates of div23_tspc
 * with 10 fF of wire. Their transistors would double the run time and the tank sees them only through the buffer.
 Xbuf gp gn clk clkd vddl 0 cml2cmos
 Cout clk 0 107f

@@ -360,6 +360,18 @@ first divider cell at the ends of the temperature and supply ranges, and on the 
        of wall time, SIGNOFF OPEN with only the flow rows open (``runs/ci-d84fd1d.txt``), against
        155.7 for 5d22fb6 (``runs/ci-5d22fb6.txt``). The ``loop`` bench takes 38.2 of them, over
        the 36 that the plan gave it.
+   * - TR-2
+     - At ss, -40 °C and 1.71 V the first divider cell counted 26 for 25 from about 3.33 GHz, below
+       the oscillator's top of 3.36 GHz there, and the divider bench's sweep started above it.
+     - serious
+     - The q flop's three-high pull-up (M1 to M5) is 6 µm in two fingers instead of 4 µm in one, so
+       qx charges in time in the cycle that ends a swallow. The divider bench sweeps from 0.95 of
+       the oscillator's top at its corner, which ``make crossings`` hands it from the ``osc`` run at
+       the same range end, and prints each modulus's highest pass against 1.05 of the top.
+     - ``make crossings`` at the eight range ends (``runs/crossings-divider-*.txt``, summary
+       ``runs/crossings-ranges.txt``, schematic): both moduli pass at least 19% above 1.05 of the
+       top, the least at ss, -40 °C, 1.71 V (4.20 GHz by 25 against 3.53 GHz);
+       ``runs/divider-tt.txt``; ``tests/test_divider.py``.
    * - TR-3
      - The ``model`` bench judged bandwidth and phase margin only at the lowest and highest band that
        reach each N, while the oscillator's gain peaks inside the window.
@@ -367,9 +379,10 @@ first divider cell at the ends of the temperature and supply ranges, and on the 
      - Every band that reaches each N is judged at its own lock voltage and every pump setting, and
        the worst points are printed with N, band, setting and gain.
      - ``model`` bench at tt, ss and ff: 1.071 to 2.760, 1.315 to 2.865 and 1.012 to 2.478 MHz,
-       at least 62.4°, 57.8° and 60.2° (``runs/model-*.txt``). At the crossings
-       (``runs/crossings-model-*.txt``) the two with resistors high miss: 0.981 to 3.424 MHz at ss,
-       -40 °C, 1.89 V and up to 3.555 MHz at ff. They stay open as ``bandwidth_crossings``.
+       at least 62.4°, 57.8° and 60.2° (``runs/model-*.txt``). At the eight range ends of
+       ``make crossings`` (``runs/crossings-model-*.txt``) three ss ends miss: up to 3.082 MHz at
+       -40 °C, 1.71 V, 0.477 to 3.520 MHz at -40 °C, 1.89 V and up to 3.075 MHz at 125 °C, 1.89 V.
+       They stay open as ``bandwidth_crossings``.
    * - TR-4
      - A DIV write and a CTRL write with restart 30 ns apart cancelled their restart flags in the
        field synchroniser, so N changed from 24 to 25 with no search in 1 of 8 phases.

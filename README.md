@@ -63,7 +63,7 @@ Block figures from the same runs and from the block benches:
 | Pump settings 0 to 3, up current at the nominal lock voltage | 201 to 239 µA | 164 to 194 µA | 247 to 294 µA | settings 1.19:1 apart | schematic, `runs/pump-settings.txt` |
 | Replica servo settled after en | 201 ns | 248 ns | 154 ns | at most 250 ns | schematic, `runs/pfdcp-block-*.txt` |
 | Lock window threshold | 0.55 ns | 0.90 ns | 0.35 ns | flags 1.5 ns, ignores 200 ps | schematic, `runs/lockwin-*.txt` |
-| First divider cell, highest input passed | 4.25 GHz dividing by 25, 5.0 by 24 (first failure 4.5 GHz by 25) | 3.6 GHz in both moduli | | at least 3.6 GHz at ss | schematic, `runs/divider-tt.txt`, `runs/divider-ss.txt` (the ss sweep starts at 3.6 GHz) |
+| First divider cell, highest input passed, both moduli | 5.29 GHz (end of the sweep) | 4.31 GHz by 25, 4.81 by 24 | 5.64 GHz (end of the sweep) | 1.05 times the oscillator's top in both moduli at every range end, and at least 3.6 GHz at ss | schematic, `runs/divider-tt.txt`, `runs/crossings-divider-ss_hot_lv.txt` and `runs/crossings-divider-ff_cold_hv.txt` (the range ends equal to ss and ff); the sweep runs from 0.95 to 1.5 times the top |
 
 The loop filter is R1 6.26 kΩ, C1 74.3 pF, C2 0.25 pF, R3 1.03 kΩ and C3 0.25 pF. vctrl reaches the varactors through R5 and R6 of `vco_core`, so the oscillator follows a node about 1.0 to 1.4 pF behind 6 to 12 ns, and that pole is part of the loop: the model, the `pfdcp` bench and the settling run of the `loop` bench each measure it at their corner and carry it, and the filter's own C2 and C3 are small because the control input does their shunting. The model's step response agrees with its linear model to 0.17% of the step with the control input and 13.4% without it.
 
@@ -73,7 +73,7 @@ The open rows and items, each with its best figure, are in `signoff/pending`. Th
 
 The three planted faults of `signoff/melclk.toml` are the bank's MSB units drawn too large, the filter's R1 drawn at half its length and lock detection that ignores phase_wide. Each circuit fault is aimed at a project row that holds its figure and limit at tt alone (`band_overlap_tt` in the `osc` bench and `phase_margin_tt` in the `model` bench), so that it reruns its bench at one corner; band_overlap and phase_margin still hold every corner. The logic fault is aimed at logic_bench. In the clean-clone run the bank fault cut band_overlap at tt to 0.170, the filter fault moved 17 of the 50 phase margins at tt below 55°, down to 44.7°, and the logic fault gave failures = 4. The faults check caught all three in 424 s. In the run of 5d22fb6, with each circuit fault run at every corner, the bank fault read 0.167 to 0.194 and the filter fault 37.9° at its lowest (at ff), so both fail their rows at every corner (`doc/failures/fault-runs-every-corner.md`).
 
-`make crossings` runs each block's shortest bench once at the crossings that the specification's ranges allow (`runs/crossings-summary.txt`): ss at -40 °C and 1.89 V, ff at 125 °C and 1.71 V, ss with res and cap low, ff with res and cap high. Bias, buffer, divider, pump, lock window, filter and detector pass at all four. The pump's match at ff, 125 °C and 1.71 V (2.95% at vcp 0.3 V) was mended by cutting the source units to 77.5% of a unit, the buffer's duty there (0.555) by a wider output pull-down, and the divider bench's stop at ss with res and cap low was the bench misreading a start-up edge. The misses left are the oscillator's fine range (4.49 and 4.27 band steps) and gain spread (2.50:1 and 4.00:1) at the two cold crossings with the resistors high. The `model` bench was run once at each of the four crossings, outside CI (`runs/crossings-model-*.txt`, model with block runs on the schematic). The two crossings with the resistors high leave the bandwidth row at mid-window bands, where the varactors' gate bias follows the resistor spread and not their threshold: 0.981 to 3.424 MHz at ss, -40 °C and 1.89 V, and up to 3.555 MHz at ff with res and cap high (N = 25, band 13, setting 3, 403.8 MHz/V), with the phase margin at least 57.2° and 55.9°. The other two crossings give 1.064 to 2.564 MHz and 1.052 to 2.270 MHz with at least 61.5°. The misses are listed as `bandwidth_crossings`. `make drift` (design review case DR-6) locks N = 24 in band 2 at ff, 1.71 V and -40 °C, and lock holds while the die warms to 125 °C, with vctrl inside 0.892 to 0.989 V (`runs/model-drift.txt`, on the cells of the release before the corners release; not run again since).
+`make crossings` runs the `osc`, `divider` and `model` benches once at the eight ends of the specification's temperature and supply ranges at ss and ff (-40 and 125 °C, 1.71 and 1.89 V), each with the passives of its process corner, outside CI. Its summary `runs/crossings-ranges.txt` is generated from the records `runs/crossings-<block>-<end>.txt` (schematic for osc and divider, model with block runs on the schematic). range_low, range_high and band_overlap hold at all eight ends. The first divider cell divides right in both moduli at least 19% above 1.05 times the oscillator's top at every end, after its three-high pull-up was widened (design review TR-2): its smallest margin is at ss, -40 °C and 1.71 V, 4.20 GHz by 25 against a top of 3.36 GHz. The oscillator misses its gain spread of 1.5:1 over the middle 75% of the window at three ss ends (1.91:1 at -40 °C and 1.71 V, 2.50:1 at -40 °C and 1.89 V, 1.61:1 at 125 °C and 1.89 V), and band 0 starts in 350.8 ns at ss, -40 °C and 1.71 V against its 0.3 µs budget. The fine range reads 4.50 band steps at ss, -40 °C and 1.89 V, on its 4.5 limit. The `model` bench leaves the bandwidth row's 1.0 to 3.0 MHz at three ss ends, where the varactors' gate bias follows the resistor spread and not their threshold: up to 3.082 MHz at -40 °C and 1.71 V, 0.477 to 3.520 MHz at -40 °C and 1.89 V, and up to 3.075 MHz at 125 °C and 1.89 V, with the phase margin at least 55.9°. The five other ends give 1.012 to 2.865 MHz with at least 57.8°. These misses are listed as `corner_crossings` and `bandwidth_crossings`. `make crossings-passives` runs every block bench at the two crossings whose passives sit at the other end from the process corner (ss at 125 °C and 1.71 V with res and cap low, ff at -40 °C and 1.89 V with res and cap high). Its last round, with ss at -40 °C, 1.89 V and ff at 125 °C, 1.71 V beside them (`runs/crossings-summary.txt`, on the cells before this release's divider cell), passed bias, buffer, divider, pump, lock window, filter and detector at all four and missed the oscillator's fine range (4.27 band steps) and gain spread (4.00:1) at ff with res and cap high, and the `model` bench read up to 3.555 MHz there. `make drift` (design review case DR-6) locks N = 24 in band 2 at ff, 1.71 V and -40 °C, and lock holds while the die warms to 125 °C, with vctrl inside 0.892 to 0.989 V (`runs/model-drift.txt`, on the cells of the release before the corners release; not run again since).
 
 `.ci/run` in a clean clone of commit d84fd1d with an empty HOME and a read-only copy of the shared folder beside it, pinned to two of the machine's eight cores with `taskset` to stand for a 2-core CI machine, took 71.3 minutes of wall time and 123.3 CPU minutes (user 7257.7 s, system 142.6 s), and ended with SIGNOFF OPEN and exit status 0: the spec check passed 21 of 24 items in 3779 s, with the three flow rows open on the pending list, and the faults check caught all three faults in 424 s (`runs/ci-d84fd1d.txt`). That is within the 140 CPU minutes that leave room for the bank's configuration and the flow under the 180 minutes and 120 minutes of wall time of a 2-core machine. The run of 5d22fb6 under the same conditions took 155.7 CPU minutes (`runs/ci-5d22fb6.txt`); the landing CI of that commit on eight cores took 41.7 minutes of wall time. The CPU minutes of each bench, as the benches printed them in the run of d84fd1d (`build/signoff/melclk/spec/BENCH/CORNER/command.log` and `build/signoff/melclk/faults/FAULT/run/spec/...`), are:
 
@@ -136,7 +136,8 @@ The block benches run one at a time at tt and record their output under `runs/`:
 | `make logic` | the `logic` bench | failures, reset_unknowns |
 | `make bandmaps` | rewrites the logic bench's band maps (`tests/cases/bandmap-*.txt`) from `runs/osc-*.txt` | |
 | `make loop-forms` | the whole transistor loop and the two-run form at tt | both forms' figures and their agreement |
-| `make crossings` | each block bench and the `model` bench once at the four crossings | `runs/crossings-*.txt` and `runs/crossings-summary.txt` |
+| `make crossings` | the `osc`, `divider` and `model` benches once at the eight range ends, four at a time | `runs/crossings-*.txt` and `runs/crossings-ranges.txt` |
+| `make crossings-passives` | every block bench once at the two crossings with the passives at the other end | `runs/crossings-*-ss_rc_low.txt`, `runs/crossings-*-ff_rc_high.txt` |
 | `make drift` | the model warmed from -40 to 125 °C at 1.71 V with the ff map, N = 24 (design review DR-6) | lock through the ramp |
 
 Set `MELCLK_CORNER=ss` or `ff` to run a block bench at another corner.
