@@ -359,7 +359,9 @@ first divider cell at the ends of the temperature and supply ranges, and on the 
      - Clean-clone ``.ci/run`` of d84fd1d pinned to two cores: 123.3 CPU minutes and 71.3 minutes
        of wall time, SIGNOFF OPEN with only the flow rows open (``runs/ci-d84fd1d.txt``), against
        155.7 for 5d22fb6 (``runs/ci-5d22fb6.txt``). The ``loop`` bench takes 38.2 of them, over
-       the 36 that the plan gave it.
+       the 36 that the plan gave it. With the repairs of TR-2, TR-4, TR-5 and TR-9, b0b6892 took
+       126.5 CPU minutes and 72.7 minutes of wall time under the same conditions, the ``loop``
+       bench 36.3 of them (``runs/ci-b0b6892.txt``).
    * - TR-2
      - At ss, -40 °C and 1.71 V the first divider cell counted 26 for 25 from about 3.33 GHz, below
        the oscillator's top of 3.36 GHz there, and the divider bench's sweep started above it.

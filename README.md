@@ -17,7 +17,7 @@ ref_in --> TSPC /2 --> clk_ctrl                     band, div_p, hold, park, icp
 
 ## Results
 
-This release runs every row of the specification at tt, ss and ff on the transistor cells, with the control logic in SystemVerilog and the behavioural loop model. "Schematic" means the transistor netlists of the xschem cells with junction areas and estimated wire loads. Nothing is drawn or extracted yet, so the band bank is still its schematic, with its expected wiring estimated (15 fF a side on the bank buses and 1 fF a unit on each bottom plate). "Model" means the behavioural loop fitted to block runs at that corner. Unless a row says otherwise, the figures come from `signoff run signoff/melclk.toml` as `.ci/run` ran it in a clean clone of commit d84fd1d with an empty HOME, pinned to two cores with `taskset` to stand for a 2-core CI machine (its run folders are `build/signoff/melclk/spec/BENCH/CORNER`), and the worst value at each corner is shown. The commits after d84fd1d change only records, documents, plots and the description of one project row (divider_count). The same benches run one at a time through `signoff sim` are recorded under `runs/`.
+This release runs every row of the specification at tt, ss and ff on the transistor cells, with the control logic in SystemVerilog and the behavioural loop model. "Schematic" means the transistor netlists of the xschem cells with junction areas and estimated wire loads. Nothing is drawn or extracted yet, so the band bank is still its schematic, with its expected wiring estimated (15 fF a side on the bank buses and 1 fF a unit on each bottom plate). "Model" means the behavioural loop fitted to block runs at that corner. Unless a row says otherwise, the figures come from `signoff run signoff/melclk.toml` as `.ci/run` ran it in a clean clone of commit b0b6892 with an empty HOME, pinned to two cores with `taskset` to stand for a 2-core CI machine (its run folders are `build/signoff/melclk/spec/BENCH/CORNER`), and the worst value at each corner is shown. The commits after b0b6892 change only records, documents and one comment in `benches/osc.py`. The same benches run one at a time through `signoff sim` are recorded under `runs/`.
 
 | Row | Limit | tt | ss | ff | Source | Bench |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -25,17 +25,17 @@ This release runs every row of the specification at tt, ss and ff on the transis
 | range_high, highest frequency | at least 3.125 GHz | 3.5263, met | 3.3188, met | 3.7630, met | schematic, bank not extracted | `osc` |
 | band_overlap | at least 0.25 of a band's range | 0.784, met | 0.775, met | 0.798, met | schematic, bank not extracted | `osc` |
 | common_mode (project row), cm to differential ratio | at most 0.15 | 0.0741, met | 0.0723, met | 0.0818, met | schematic | `osc` |
-| lock_time, cold start with band search | at most 20 µs | 14.37, met | 14.62, met | 14.62, met | model; eight oscillator phases at ss (N = 25) and ff (N = 24) | `model` |
+| lock_time, cold start with band search | at most 20 µs | 14.38, met | 14.64, met | 14.64, met | model; eight oscillator phases at ss (N = 25) and ff (N = 24) | `model` |
 | bandwidth, every band that reaches each N, every pump setting | 1.0 to 3.0 MHz | 1.071 to 2.760, met | 1.315 to 2.865, met | 1.012 to 2.478, met | model | `model` |
 | phase_margin, the same points | at least 55° | 62.4, met | 57.8, met | 60.2, met | model | `model` |
 | jitter, 10 kHz to 40 MHz | at most 1.5 ps rms (stretch 1.2) | 0.39, met | 0.61, met | 0.32, met | estimate from simulated sensitivities and device noise | `model` |
 | ref_spur, 10 mismatch samples | at most -40 dBc | -82.5, met | -82.0, met | -82.1, met | schematic, with a Verilog-A oscillator of the measured gain behind the measured control input | `pfdcp` |
 | static_phase_error, 10 mismatch samples | at most 30 ps | 11.0, met | 18.8, met | 7.6, met | schematic, with a Verilog-A oscillator of the measured gain behind the measured control input | `pfdcp` |
-| ripple_jitter, 20 mV of 10 MHz on vdd | at most 5 ps peak-to-peak | 4.17, met | 4.04, met | 3.80, met | schematic, open loop | `ripple` |
-| power in lock, N = 25 | at most 30 mW | 15.83, met | | | schematic, ten-cycle run of the two-run form | `loop` |
+| ripple_jitter, 20 mV of 10 MHz on vdd | at most 5 ps peak-to-peak | 4.17, met | 4.03, met | 3.79, met | schematic, open loop | `ripple` |
+| power in lock, N = 25 | at most 30 mW | 15.91, met | | | schematic, ten-cycle run of the two-run form | `loop` |
 | lock_tt, phase error over the last 20 cycles after a 0.5 ns step | at most 50 ps | 16.05, met | | | settling run of the two-run form (behavioural oscillator and dividers, the rest schematic) | `loop` |
 | lock, the same at every corner | at most 50 ps | 16.05, met | 25.05, met | 16.34, met | settling run of the two-run form | `loop` |
-| model_agreement, response to a 300 ps divider offset | at most 20% | 7.11, met | 1.65, met | 4.92, met | model against the ten-cycle run (schematic) | `loop` |
+| model_agreement, response to a 300 ps divider offset | at most 20% | 7.73, met | 3.81, met | 6.13, met | model against the ten-cycle run (schematic) | `loop` |
 | divider_count (project row), cycles not counting N | 0 | 0, met | 0, met | 0, met | schematic, ten-cycle run | `loop` |
 | correction_sign (project row) | 1 | 1, met | 1, met | 1, met | schematic, ten-cycle run | `loop` |
 | logic_bench, failed checks | 0 | 0, met | | | RTL in Verilator around the logic bench's model | `logic` |
@@ -67,7 +67,7 @@ Block figures from the same runs and from the block benches:
 
 The loop filter is R1 6.26 kΩ, C1 74.3 pF, C2 0.25 pF, R3 1.03 kΩ and C3 0.25 pF. vctrl reaches the varactors through R5 and R6 of `vco_core`, so the oscillator follows a node about 1.0 to 1.4 pF behind 6 to 12 ns, and that pole is part of the loop: the model, the `pfdcp` bench and the settling run of the `loop` bench each measure it at their corner and carry it, and the filter's own C2 and C3 are small because the control input does their shunting. The model's step response agrees with its linear model to 0.17% of the step with the control input and 13.4% without it.
 
-The loop bench finds its band as the control logic does, by four binary decisions from band 8 and one comparison with the neighbour, on its own oscillator run at 50 points a cycle with the top level's wire loads on the tank, and reads the tuning curve and the control input in the same run. In CI it uses the specification's two-run form at every corner, tt included, because the whole transistor loop at tt took 31.8 CPU minutes run alone and 44.5 under CI's load, more than the 30 minutes a corner that the specification allows for it and more than the run-time budget has room for. The settling run holds the behavioural oscillator and dividers fitted at that corner and the bias, detector, pump and filter on transistors. It is one ngspice run, preset at the fitted curve's lock point and trimmed by a 1 ns charge on C1 while the pump is held, and it gives lock_tt and lock. The ten reference cycles of the whole transistor loop run at 50 points a cycle, started with the divider 300 ps late after an in-run trim of vctrl. They give the divider count of every cycle, the sign of the pump's correction and, at tt with N = 25, the power. model_agreement compares the model, started from the same 300 ps offset at its own lock point, with those ten transistor cycles, cycle by cycle, as the largest difference in percent of the offset; the settling run's agreement with the model is printed as `model_step_pct`. The transistor loop decks run with device bypass, which puts a false DC current of 0.5 to 1.5 µA on the oscillator's control input; the oscillator readings run without it (`loop_bypass_current` in `signoff/pending`). `make loop-forms` runs the whole transistor loop at tt (16 points a cycle, preset trimmed while the pump is held) beside the two-run form. Its run on this release's cells (`runs/loop-forms-tt.txt`, schematic) reads a lock residual of 26.25 ps for the whole loop against 13.31 ps for the settling run, power 15.84 mW against 15.87 mW, no count error in 298 and 10 cycles, and the right correction sign in both; the two step responses agree within 5.19% of the step. Most of the 13 ps between the lock figures is the whole loop's static lag of about 20 ps from bypass, which the settling run's behavioural oscillator does not have. The lock plot below is that whole-loop run.
+The loop bench finds its band as the control logic does, by four binary decisions from band 8 and one comparison with the neighbour, on its own oscillator run at 50 points a cycle with the top level's wire loads on the tank, and reads the tuning curve and the control input in the same run. In CI it uses the specification's two-run form at every corner, tt included, because the whole transistor loop at tt took 31.8 CPU minutes run alone and 44.5 under CI's load, more than the 30 minutes a corner that the specification allows for it and more than the run-time budget has room for. The settling run holds the behavioural oscillator and dividers fitted at that corner and the bias, detector, pump and filter on transistors. It is one ngspice run, preset at the fitted curve's lock point and trimmed by a 1 ns charge on C1 while the pump is held, and it gives lock_tt and lock. The ten reference cycles of the whole transistor loop run at 50 points a cycle, started with the divider 300 ps late after an in-run trim of vctrl. They give the divider count of every cycle, the sign of the pump's correction and, at tt with N = 25, the power. model_agreement compares the model, started from the same 300 ps offset at its own lock point, with those ten transistor cycles, cycle by cycle, as the largest difference in percent of the offset; the settling run's agreement with the model is printed as `model_step_pct`. The transistor loop decks run with device bypass, which puts a false DC current of 0.5 to 1.5 µA on the oscillator's control input; the oscillator readings run without it (`loop_bypass_current` in `signoff/pending`). `make loop-forms` runs the whole transistor loop at tt (16 points a cycle, preset trimmed while the pump is held) beside the two-run form. Its run on the cells of d84fd1d, before the first divider cell was widened (`runs/loop-forms-tt.txt`, schematic), reads a lock residual of 26.25 ps for the whole loop against 13.31 ps for the settling run, power 15.84 mW against 15.87 mW, no count error in 298 and 10 cycles, and the right correction sign in both; the two step responses agree within 5.19% of the step. Most of the 13 ps between the lock figures is the whole loop's static lag of about 20 ps from bypass, which the settling run's behavioural oscillator does not have. The lock plot below is that whole-loop run.
 
 The open rows and items, each with its best figure, are in `signoff/pending`. The `model` bench judges bandwidth and phase margin at every band that reaches each N inside the pump window, each at its own lock voltage with the gain from the bench's own tuning curves, and at every pump setting: 52, 40 and 48 lock points and settings at tt, ss and ff. The oscillator's gain is highest near the bottom of the window at tt and ss and peaks between 0.6 and 0.9 V at ff, and it falls to 113 to 126 MHz/V near the top of the window. In the clean-clone run the lowest bandwidth is 1.071 MHz at tt (N = 24, band 5, setting 0, 125.6 MHz/V), 1.315 MHz at ss and 1.012 MHz at ff (N = 25, band 3, setting 0, 112.9 MHz/V), and the highest is 2.760 MHz at tt, 2.865 MHz at ss (N = 24, band 15, setting 3, 336.6 MHz/V) and 2.478 MHz at ff (band 6, inside the window, where the end bands alone gave 1.97 MHz). The bandwidth row therefore rests on the pump's settings, which are drawn 1.19:1 apart (7.72, 8.22, 8.72 and 9.22 units of 25 µA) instead of 1.5:1, so that the gain's spread over the lock points fits the 3:1 of the row, and the margins are narrow at the ends (setting 0 at ff near the 1.0 MHz floor, setting 3 at ss near 3.0 MHz). The first filters tried for the wider settings are in `runs/model-attempts.txt`, and the settings' currents in `runs/pump-settings.txt`.
 
@@ -75,21 +75,21 @@ The three planted faults of `signoff/melclk.toml` are the bank's MSB units drawn
 
 `make crossings` runs the `osc`, `divider` and `model` benches once at the eight ends of the specification's temperature and supply ranges at ss and ff (-40 and 125 °C, 1.71 and 1.89 V), each with the passives of its process corner, outside CI. Its summary `runs/crossings-ranges.txt` is generated from the records `runs/crossings-<block>-<end>.txt` (schematic for osc and divider, model with block runs on the schematic). range_low, range_high and band_overlap hold at all eight ends. The first divider cell divides right in both moduli at least 19% above 1.05 times the oscillator's top at every end, after its three-high pull-up was widened (design review TR-2): its smallest margin is at ss, -40 °C and 1.71 V, 4.20 GHz by 25 against a top of 3.36 GHz. The oscillator misses its gain spread of 1.5:1 over the middle 75% of the window at three ss ends (1.91:1 at -40 °C and 1.71 V, 2.50:1 at -40 °C and 1.89 V, 1.61:1 at 125 °C and 1.89 V), and band 0 starts in 350.8 ns at ss, -40 °C and 1.71 V against its 0.3 µs budget. The fine range reads 4.50 band steps at ss, -40 °C and 1.89 V, on its 4.5 limit. The `model` bench leaves the bandwidth row's 1.0 to 3.0 MHz at three ss ends, where the varactors' gate bias follows the resistor spread and not their threshold: up to 3.082 MHz at -40 °C and 1.71 V, 0.477 to 3.520 MHz at -40 °C and 1.89 V, and up to 3.075 MHz at 125 °C and 1.89 V, with the phase margin at least 55.9°. The five other ends give 1.012 to 2.865 MHz with at least 57.8°. These misses are listed as `corner_crossings` and `bandwidth_crossings`. `make crossings-passives` runs every block bench at the two crossings whose passives sit at the other end from the process corner (ss at 125 °C and 1.71 V with res and cap low, ff at -40 °C and 1.89 V with res and cap high). Its last round, with ss at -40 °C, 1.89 V and ff at 125 °C, 1.71 V beside them (`runs/crossings-summary.txt`, on the cells before this release's divider cell), passed bias, buffer, divider, pump, lock window, filter and detector at all four and missed the oscillator's fine range (4.27 band steps) and gain spread (4.00:1) at ff with res and cap high, and the `model` bench read up to 3.555 MHz there. `make drift` (design review case DR-6) locks N = 24 in band 2 at ff, 1.71 V and -40 °C, and lock holds while the die warms to 125 °C, with vctrl inside 0.892 to 0.989 V (`runs/model-drift.txt`, on the cells of the release before the corners release; not run again since).
 
-`.ci/run` in a clean clone of commit d84fd1d with an empty HOME and a read-only copy of the shared folder beside it, pinned to two of the machine's eight cores with `taskset` to stand for a 2-core CI machine, took 71.3 minutes of wall time and 123.3 CPU minutes (user 7257.7 s, system 142.6 s), and ended with SIGNOFF OPEN and exit status 0: the spec check passed 21 of 24 items in 3779 s, with the three flow rows open on the pending list, and the faults check caught all three faults in 424 s (`runs/ci-d84fd1d.txt`). That is within the 140 CPU minutes that leave room for the bank's configuration and the flow under the 180 minutes and 120 minutes of wall time of a 2-core machine. The run of 5d22fb6 under the same conditions took 155.7 CPU minutes (`runs/ci-5d22fb6.txt`); the landing CI of that commit on eight cores took 41.7 minutes of wall time. The CPU minutes of each bench, as the benches printed them in the run of d84fd1d (`build/signoff/melclk/spec/BENCH/CORNER/command.log` and `build/signoff/melclk/faults/FAULT/run/spec/...`), are:
+`.ci/run` in a clean clone of commit b0b6892 with an empty HOME and a read-only copy of the shared folder beside it, pinned to two of the machine's eight cores with `taskset` to stand for a 2-core CI machine, took 72.7 minutes of wall time and 126.5 CPU minutes (user 7444.5 s, system 148.4 s), and ended with SIGNOFF OPEN and exit status 0: the spec check passed 21 of 24 items in 3848 s, with the three flow rows open on the pending list, and the faults check caught all three faults in 404 s (`runs/ci-b0b6892.txt`). That is within the 140 CPU minutes that leave room for the bank's configuration and the flow under the 180 minutes and 120 minutes of wall time of a 2-core machine. During its first 50 minutes the divider bench of `make crossings` ran at two or three range ends on the other six cores. The run of d84fd1d under the same conditions on a quiet machine took 123.3 CPU minutes (`runs/ci-d84fd1d.txt`), and the run of 5d22fb6 155.7 (`runs/ci-5d22fb6.txt`); the landing CI of 5d22fb6 on eight cores took 41.7 minutes of wall time. The CPU minutes of each bench, as the benches printed them in the run of b0b6892 (`build/signoff/melclk/spec/BENCH/CORNER/command.log` and `build/signoff/melclk/faults/FAULT/run/spec/...`), are:
 
-| Bench | tt | ss | ff | Sum | Run of 5d22fb6 |
+| Bench | tt | ss | ff | Sum | Run of d84fd1d |
 | --- | --- | --- | --- | --- | --- |
-| `osc` | 4.66 | 5.01 | 6.11 | 15.8 | 16.9 |
-| `pfdcp`, 10 samples a corner | 7.56 | 8.12 | 10.05 | 25.7 | 27.6 |
-| `ripple` | 3.37 | 3.21 | 3.41 | 10.0 | 13.5 |
-| `model` | 6.02 | 6.00 | 6.83 | 18.9 | 20.8 |
-| `loop`, two-run form | 11.91 | 11.58 | 14.66 | 38.2 | 41.7 |
-| `logic`, once | 69 s of wall time; it prints no CPU time | | | | 92 s |
-| fault `bank_msb_unit_size` (`osc`), at tt | 4.53 | | | 4.5 | 13.5 at three corners |
-| fault `model_filter_r1_half` (`model`), at tt | 4.84 | | | 4.8 | 15.2 at three corners |
-| fault `logic_lock_ignores_phase` (`logic`), once | 84 s of wall time | | | | 67 s |
+| `osc` | 6.18 | 5.88 | 6.04 | 18.1 | 15.8 |
+| `pfdcp`, 10 samples a corner | 8.88 | 7.64 | 8.23 | 24.7 | 25.7 |
+| `ripple` | 3.90 | 3.93 | 3.50 | 11.3 | 10.0 |
+| `model` | 5.77 | 7.21 | 8.05 | 21.0 | 18.9 |
+| `loop`, two-run form | 12.62 | 11.23 | 12.46 | 36.3 | 38.2 |
+| `logic`, once | 1.52 (93 s of wall time) | | | 1.5 | 69 s of wall time |
+| fault `bank_msb_unit_size` (`osc`), at tt | 4.51 | | | 4.5 | 4.5 |
+| fault `model_filter_r1_half` (`model`), at tt | 4.52 | | | 4.5 | 4.8 |
+| fault `logic_lock_ignores_phase` (`logic`), once | 1.37 (83 s of wall time) | | | 1.4 | 84 s of wall time |
 
-The benches printed 117.9 CPU minutes in all. The rest of the 123.3, about 5.4 minutes, went to the two `logic` runs, the package installs, the build (netlists, Verilog-A models and the Verilator library) and the unit tests (413 passed in 47 s). Most of the cut comes from the circuit faults run at one corner (19.3 minutes). The rest is smaller cuts in the benches: the `model` bench reads its band map and tuning curves in one oscillator session and writes its cold starts as binary records, the `ripple` bench's band search takes two checks, the `pfdcp` bench continues a drifting sample in the same run instead of running it again, and the `osc` bench starts its bias at the coarse step. The `loop` bench is unchanged, and its stages moved by up to 20% between the two runs with the load beside them (14.60, 13.72 and 13.37 minutes before). It takes 31% of the total, against the 36 minutes (20 at tt, 8 at ss and ff) that the plan gave it for the whole loop at tt and the two-run form at ss and ff. Its ten-cycle hold (3.3 to 4.6 minutes), ten cycles (2.5 to 3.0) and settling run (2.7 to 3.7) are what is left. A start of the two-run form from the pump run's settled bias saved about 0.3 minutes a corner and was not kept (`doc/failures/loop-two-run-presets.md`).
+The benches printed 123.4 CPU minutes in all. The rest of the 126.5, about 3.1 minutes, went to the package installs, the build (netlists, Verilog-A models and the Verilator library) and the unit tests (447 passed in 54 s). The `osc` bench ran the code and cells of the run of d84fd1d and took 15% more, which came from the load beside it. The `ripple` and `model` benches (13% and 11% more) also carry the widened first divider cell, and the `model` bench's new second reading of a refused point was not needed in this run. The `logic` bench now holds the 16 write-pair cases and the case with no reference, and its Verilator build takes most of its time. The `loop` bench takes 29% of the total, against the 36 minutes (20 at tt, 8 at ss and ff) that the plan gave it for the whole loop at tt and the two-run form at ss and ff. Its ten-cycle hold (2.5 to 4.3 minutes), ten cycles (2.1 to 2.3) and settling run (2.7 to 3.3) are most of it. A start of the two-run form from the pump run's settled bias saved about 0.3 minutes a corner and was not kept (`doc/failures/loop-two-run-presets.md`).
 
 ![Phase error of the whole transistor loop at tt and the behavioural model around the 0.5 ns step](doc/plots/lock.png)
 
@@ -97,7 +97,7 @@ The benches printed 117.9 CPU minutes in all. The rest of the 123.3, about 5.4 m
 
 ![Phase noise by source at tt, an estimate from simulated sensitivities and device noise](doc/plots/phase_noise.png)
 
-The plots are generated by `benches/plots.py` (`make plots`): the lock plot from the whole transistor loop of the `make loop-forms` run at tt on this release's cells (`runs/loop-forms-tt.txt`, schematic, against the model), the phase noise from the `model` run folder at tt of the clean-clone run above (an estimate), and the tuning curves from `runs/osc-tt.txt` (schematic).
+The plots are generated by `benches/plots.py` (`make plots`): the lock plot from the whole transistor loop of the `make loop-forms` run at tt on the cells of d84fd1d, before the first divider cell was widened (`runs/loop-forms-tt.txt`, schematic, against the model), the phase noise from the `model` run folder at tt of the clean-clone run of d84fd1d (an estimate; the jitter at tt is 0.3866 ps in both runs), and the tuning curves from `runs/osc-tt.txt` (schematic).
 
 ## Using it
 
