@@ -59,7 +59,6 @@ PHASE_MARGIN_DEG = 55.0
 
 TOP_VARIABLE = "MELCLK_OSC_TOP_GHZ"
 SUMMARY = "crossings-ranges.txt"
-ROW_LINE = re.compile(r"^row range_high, [^:]*: ([-+0-9.eE]+) GHz .* at (\S+)\s*$")
 FIGURE_LINE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
 END_LINE = re.compile(r"^(\w+) at (\w+): exit (-?\d+), (\d+) CPU s")
 
@@ -148,18 +147,10 @@ def run_status(text):
 
 def osc_top(text, name):
     """Return the oscillator's top frequency in GHz from an osc record at one crossing."""
-    rows = []
-    for line in text.splitlines():
-        if line.startswith("row range_high"):
-            match = ROW_LINE.match(line)
-            if not match:
-                raise RecordError(f"range_high row not understood: {line.strip()!r}")
-            if match.group(2) != name:
-                raise RecordError(f"range_high row is for {match.group(2)}, not {name}")
-            try:
-                rows.append(float(match.group(1)))
-            except ValueError:
-                raise RecordError(f"range_high row holds {match.group(1)!r}, not a number") from None
+    try:
+        rows = melbench.range_high_rows(text, name)
+    except melbench.BenchError as error:
+        raise RecordError(str(error)) from None
     printed = single(figures(text), "fmax_ghz")
     if len(rows) > 1:
         raise RecordError(f"{len(rows)} range_high rows")

@@ -2,7 +2,6 @@
 import argparse
 import math
 import os
-import re
 import resource
 import sys
 from pathlib import Path
@@ -26,7 +25,6 @@ FINE_END = 1.15
 COARSE_STEP = 0.05
 SWEEP_CAP = 1.5
 TOP_VARIABLE = "MELCLK_OSC_TOP_GHZ"
-RANGE_HIGH = re.compile(r"^row range_high, .*?([0-9]+(?:\.[0-9]+)?) GHz .* at (\S+)\s*$")
 
 # Dynamic nodes of the TSPC cells, set at random before each run
 CELL_NODES = ("qx", "yq", "q", "qb", "sx", "ys", "s", "ex", "yeb", "eb")
@@ -140,13 +138,11 @@ def recorded_top(path, corner_name):
     path = Path(path)
     if not path.exists():
         raise MeasureError(f"no recorded osc run {path} to take the oscillator's top from")
-    tops = []
-    for line in path.read_text().splitlines():
-        match = RANGE_HIGH.match(line)
-        if match:
-            if match.group(2) != corner_name:
-                raise MeasureError(f"{path.name} records range_high at {match.group(2)}, not at {corner_name}")
-            tops.append(positive_ghz(match.group(1), f"range_high in {path.name}"))
+    try:
+        rows = melbench.range_high_rows(path.read_text(), corner_name)
+    except melbench.BenchError as error:
+        raise MeasureError(f"{path.name}: {error}") from None
+    tops = [positive_ghz(row, f"range_high in {path.name}") for row in rows]
     if len(tops) != 1:
         raise MeasureError(f"{path.name} holds {len(tops)} range_high rows, need exactly one")
     return tops[0]

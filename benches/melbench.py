@@ -28,6 +28,30 @@ class BenchError(RuntimeError):
     """A simulation or measurement that could not produce its figure."""
 
 
+RANGE_HIGH_ROW = re.compile(r"^row range_high, [^:]*: ([-+0-9.eE]+) GHz .* at (\S+)\s*$")
+
+
+def range_high_rows(text, corner_name):
+    """Return the frequencies in GHz of the 'row range_high' lines of an osc record at corner_name.
+
+    A row that cannot be read, or that is for another corner, fails.
+    """
+    rows = []
+    for line in text.splitlines():
+        if not line.startswith("row range_high"):
+            continue
+        match = RANGE_HIGH_ROW.match(line)
+        if not match:
+            raise BenchError(f"range_high row not understood: {line.strip()!r}")
+        if match.group(2) != corner_name:
+            raise BenchError(f"range_high row is for {match.group(2)}, not {corner_name}")
+        try:
+            rows.append(float(match.group(1)))
+        except ValueError:
+            raise BenchError(f"range_high row holds {match.group(1)!r}, not a number") from None
+    return rows
+
+
 def corner():
     """Return the corner that this run simulates, from signoff's environment or tt."""
     name = os.environ.get("SIGNOFF_CORNER", os.environ.get("MELCLK_CORNER", "tt"))

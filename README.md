@@ -17,7 +17,7 @@ ref_in --> TSPC /2 --> clk_ctrl                     band, div_p, hold, park, icp
 
 ## Results
 
-This release runs every row of the specification at tt, ss and ff on the transistor cells, with the control logic in SystemVerilog and the behavioural loop model. "Schematic" means the transistor netlists of the xschem cells with junction areas and estimated wire loads. Nothing is drawn or extracted yet, so the band bank is still its schematic, with its expected wiring estimated (15 fF a side on the bank buses and 1 fF a unit on each bottom plate). "Model" means the behavioural loop fitted to block runs at that corner. Unless a row says otherwise, the figures come from `signoff run signoff/melclk.toml` as `.ci/run` ran it in a clean clone of commit b0b6892 with an empty HOME, pinned to two cores with `taskset` to stand for a 2-core CI machine (its run folders are `build/signoff/melclk/spec/BENCH/CORNER`), and the worst value at each corner is shown. The commits after b0b6892 change only records, documents and one comment in `benches/osc.py`. The same benches run one at a time through `signoff sim` are recorded under `runs/`.
+This release runs every row of the specification at tt, ss and ff on the transistor cells, with the control logic in SystemVerilog and the behavioural loop model. "Schematic" means the transistor netlists of the xschem cells with junction areas and estimated wire loads. Nothing is drawn or extracted yet, so the band bank is still its schematic, with its expected wiring estimated (15 fF a side on the bank buses and 1 fF a unit on each bottom plate). "Model" means the behavioural loop fitted to block runs at that corner. Unless a row says otherwise, the figures come from `signoff run signoff/melclk.toml` as `.ci/run` ran it in a clean clone of commit b0b6892 with an empty HOME, pinned to two cores with `taskset` to stand for a 2-core CI machine (its run folders are `build/signoff/melclk/spec/BENCH/CORNER`), and the worst value at each corner is shown. The commits after b0b6892 change only records, documents, one comment in `benches/osc.py`, and the reading of the `osc` record's range_high row, which the divider bench and the crossings runner both did and which now sits once in `benches/melbench.py`; neither of those two runs in CI, and their unit tests passed after the change. The same benches run one at a time through `signoff sim` are recorded under `runs/`.
 
 | Row | Limit | tt | ss | ff | Source | Bench |
 | --- | --- | --- | --- | --- | --- | --- |
