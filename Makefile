@@ -6,7 +6,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 MODELS := $(patsubst model/%.va,build/model/%.osdi,$(wildcard model/*.va))
 
-.PHONY: all build netlist models lock test unit signoff clean osc bias lockwin pfdcp ripple divider buffer plots
+.PHONY: all build netlist models lock test unit signoff clean osc bias lockwin pfdcp ripple divider buffer plots bank
 
 all: build lock
 
@@ -58,6 +58,12 @@ pfdcp: build
 # Run the supply ripple bench at tt through signoff
 ripple: build
 	signoff sim signoff/melclk.toml ripple --corner tt --out build/signoff-ripple -j 1
+
+# Run the bank bench at tt through signoff and record its output
+# (BANK_FLAGS=--schematic measures the schematic while the bank has no layout)
+bank: netlist
+	@mkdir -p runs
+	set -o pipefail; signoff sim signoff/bank.toml bank --corner tt --out build/signoff-bank -j 1 $(BANK_FLAGS) 2>&1 | tee runs/bank-tt.txt
 
 lockwin: build
 	@mkdir -p runs
