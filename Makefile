@@ -6,13 +6,26 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 MODELS := $(patsubst model/%.va,build/model/%.osdi,$(wildcard model/*.va))
 
-.PHONY: all build netlist models lock test unit signoff clean osc bias lockwin pfdcp ripple divider buffer plots bank
+.PHONY: all build netlist models layout lock test unit signoff clean osc bias lockwin pfdcp ripple divider buffer plots bank
 
 all: build lock
 
-build: netlist models
+build: netlist models layout
 
 netlist: $(NETLISTS) build/kitcells.spice
+
+# Draw the band bank in Magic and extract it for the benches run outside signoff
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/layout/vco_bank.gds build/extracted/vco_bank.spice
+
+build/layout/vco_bank.gds: layout/vco_bank.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) </dev/null > vco_bank.log 2>&1 \
+	  || { tail -20 vco_bank.log; exit 1; }
+	@test -s $@ || { echo "magic wrote no $@"; tail -20 build/layout/vco_bank.log; exit 1; }
+
+build/extracted/vco_bank.spice: build/layout/vco_bank.gds build/xschem/vco_bank.spice signoff/bank.toml
+	signoff extract signoff/bank.toml vco_bank
 
 # Copy the kit cells that the benches instantiate
 build/kitcells.spice: benches/kitcells.py
@@ -42,8 +55,12 @@ test: build unit signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# Sign off the drawn bank on its own, then the whole IP, and fail if either fails
 signoff: build
-	signoff run signoff/melclk.toml
+	status=0; \
+	signoff run signoff/bank.toml || status=1; \
+	signoff run signoff/melclk.toml || status=1; \
+	exit $$status
 
 # Run one short bench at tt and record its output
 osc bias divider buffer: build
@@ -69,9 +86,12 @@ lockwin: build
 	@mkdir -p runs
 	set -o pipefail; $(PYTHON) benches/pfdcp.py win 2>&1 | tee runs/lockwin-tt.txt
 
-# Redraw the plots from the recorded osc output, the last make loop-forms and the last signoff run's model bench
-plots:
+# Redraw the plots from the recorded osc output, the last make loop-forms, the last signoff run's model bench
+# and the drawn bank
+PYTHON_EXE ?= /opt/eda/bin/python3
+plots: build/layout/vco_bank.gds
 	$(PYTHON) benches/plots.py --loop build/runs/loop --model build/signoff/melclk/spec/model/tt
+	$(PYTHON_EXE) layout/plot.py build/layout/vco_bank.gds doc/plots/bank_layout.png --pdk-root $(PDK_ROOT)
 
 clean:
 	rm -rf build
