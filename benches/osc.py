@@ -382,7 +382,8 @@ def simulate(folder, name, vdd, start, points, window=START_WINDOW, start_steps=
             raise measure.MeasureError(f"{name}: band {band} at {level:.3g} V does not oscillate")
         results.append(dict(run=name, band=band, level=level,
                             freq=measure.frequency(time[inside], differential[inside], 0.0, minimum_cycles=MEASURE_CYCLES),
-                            swing=swing, cm_ratio=np.ptp(common[inside]) / (2 * swing),
+                            swing=swing, common=float(common[inside].mean()),
+                            cm_ratio=np.ptp(common[inside]) / (2 * swing),
                             power=-vdd * (supply[inside].mean() + supply_bias[inside].mean())))
     if start_steps == "coarse":
         return None, results
@@ -556,6 +557,9 @@ def main():
     high = np.array([table[band, high_level]["freq"] for band in bands])
     for band in bands:
         print(f"band {band:2d}: {low[band] / 1e9:.4f} {middle[band] / 1e9:.4f} {high[band] / 1e9:.4f} GHz", flush=True)
+    top = table[int(np.argmax(high)), high_level]
+    print(f"top of the range: band {top['band']} at {top['level']:.3f} V, {top['freq'] / 1e9:.4f} GHz, swing "
+          f"{top['swing']:.3f} V, common mode {top['common']:.3f} V", flush=True)
 
     # Trace the gain curve of the central band over the middle 75% of the window, upwards
     central = central_band(middle)
@@ -594,6 +598,8 @@ def main():
     print(f"swing_v = {by_level[middle_level]['swing']:.3f}")
     print(f"swing_min_v = {swings.min():.3f}")
     print(f"swing_max_v = {swings.max():.3f}")
+    print(f"top_swing_v = {top['swing']:.3f}")
+    print(f"top_common_v = {top['common']:.3f}")
     print(f"startup_low_ns = {startup_low * 1e9:.1f}")
     print(f"startup_high_ns = {startup_high * 1e9:.1f}")
     print(f"power_mw = {max(result['power'] for result in every) * 1e3:.3f}")
