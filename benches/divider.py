@@ -13,7 +13,6 @@ import melbench  # noqa: E402
 from measure import MeasureError, crossings, mean_power  # noqa: E402
 
 TANK_LEVEL = 1.1
-SWING = 1.0
 SEEDS = (11, 12)
 MODULI = ((24, 3.0e9, 0), (25, 3.125e9, 1))
 
@@ -25,6 +24,11 @@ FINE_END = 1.15
 COARSE_STEP = 0.05
 SWEEP_CAP = 1.5
 TOP_VARIABLE = "MELCLK_OSC_TOP_GHZ"
+
+# Drive at the oscillator's top: the osc bench's swing (peak of the differential) and common mode
+SWING_VARIABLE = "MELCLK_TANK_SWING_V"
+LEVEL_VARIABLE = "MELCLK_TANK_LEVEL_V"
+MIN_SWING = 0.05
 
 # Dynamic nodes of the TSPC cells, set at random before each run
 CELL_NODES = ("qx", "yq", "q", "qb", "sx", "ys", "s", "ex", "yeb", "eb")
@@ -167,6 +171,62 @@ def oscillator_top(argument, environment, runs_folder, corner_name):
     return recorded_top(path, corner_name), str(path)
 
 
+def positive_volts(text, source):
+    """Return a voltage read from text, failing on anything but a finite positive number."""
+    try:
+        value = float(text)
+    except (TypeError, ValueError):
+        raise MeasureError(f"{source} is not a voltage: {text!r}") from None
+    if not math.isfinite(value) or value <= 0:
+        raise MeasureError(f"{source} is not a positive voltage: {text!r}")
+    return value
+
+
+def recorded_drive(path):
+    """Return the swing and common mode in V at the oscillator's top from a recorded osc run."""
+    path = Path(path)
+    if not path.exists():
+        raise MeasureError(f"no recorded osc run {path} to take the tank's drive from")
+    try:
+        return melbench.tank_drive(path.read_text())
+    except melbench.BenchError as error:
+        raise MeasureError(f"{path.name}: {error}; run the osc bench again or give --swing and --level") from None
+
+
+def oscillator_drive(swing_argument, level_argument, environment, runs_folder, corner_name):
+    """Return ((swing, source), (level, source)): the tank's swing and common mode at its top, in V.
+
+    Each may come from the command line or the environment, which must agree when both give it. What
+    neither gives is read from the corner's recorded osc run.
+    """
+    chosen = {}
+    for key, argument, option, variable in (("swing", swing_argument, "--swing", SWING_VARIABLE),
+                                            ("level", level_argument, "--level", LEVEL_VARIABLE)):
+        given = []
+        if argument is not None:
+            given.append((positive_volts(argument, option), option))
+        if environment.get(variable) is not None:
+            given.append((positive_volts(environment[variable], variable), variable))
+        if len(given) == 2 and given[0][0] != given[1][0]:
+            raise MeasureError(f"{option} {given[0][0]:g} and {variable} {given[1][0]:g} disagree")
+        if given:
+            chosen[key] = given[0]
+    if len(chosen) < 2:
+        path = Path(runs_folder) / f"osc-{corner_name}.txt"
+        swing, level = recorded_drive(path)
+        chosen.setdefault("swing", (swing, str(path)))
+        chosen.setdefault("level", (level, str(path)))
+    return chosen["swing"], chosen["level"]
+
+
+def check_drive(swing, level, vdd):
+    """Fail on a swing or common mode that no tank at this supply gives."""
+    if not MIN_SWING <= swing <= vdd:
+        raise MeasureError(f"tank swing {swing:g} V lies outside {MIN_SWING:g} to {vdd:g} V")
+    if not 0 < level < vdd:
+        raise MeasureError(f"tank common mode {level:g} V lies outside the supply of {vdd:g} V")
+
+
 def sweep_frequencies(top_ghz):
     """Return the ascending sweep in GHz: 2% of the top from 0.95 to 1.15 of it, then 5% to 1.5."""
     if not (math.isfinite(top_ghz) and top_ghz > 0):
@@ -182,7 +242,8 @@ def sweep_frequencies(top_ghz):
 def target_figures(figures, top_ghz, moduli=MODULI):
     """Return the top, the target 5% above it and each modulus's margin over the target in %.
 
-    The rule passes only when every modulus has a highest pass at or above the target.
+    The rule passes only when every modulus has a highest pass at or above the target. A modulus
+    that failed at the sweep start gets the margin of that point, which its highest pass lies below.
     """
     target = round(top_ghz * TARGET, 4)
     result = {"top_ghz": top_ghz, "target_ghz": target}
@@ -191,6 +252,9 @@ def target_figures(figures, top_ghz, moduli=MODULI):
         highest = figures.get(f"fmax_n{n}_ghz")
         if highest is None:
             passed = False
+            below = figures.get(f"fmax_n{n}_below_ghz")
+            if below is not None:
+                result[f"margin_n{n}_below_pct"] = 100 * (below / target - 1)
             continue
         result[f"margin_n{n}_pct"] = 100 * (highest / target - 1)
         passed = passed and highest >= target
@@ -219,8 +283,9 @@ def sweep_first_cell(run_point, frequencies, moduli=MODULI):
 def sweep_figures(results):
     """Return the figures of a first-cell sweep: each modulus's highest pass and first failure.
 
-    fmax_first_ghz, the highest frequency at which every modulus divides right, is given only
-    when every modulus passes the lowest point of the sweep.
+    A modulus that fails at the lowest point gets fmax_nN_below_ghz, that point, in place of a
+    highest pass. fmax_first_ghz, the highest frequency at which every modulus divides right, is
+    given only when every modulus passes the lowest point of the sweep.
     """
     if not results or not all(results.values()):
         raise MeasureError("sweep has a modulus with no points")
@@ -231,7 +296,9 @@ def sweep_figures(results):
         if points[0][1]:
             figures[f"fmax_n{n}_ghz"] = highest_passing(points)
         else:
-            print(f"divide by {n} fails at the lowest sweep point, {points[0][0]:g} GHz", flush=True)
+            figures[f"fmax_n{n}_below_ghz"] = points[0][0]
+            print(f"divide by {n} fails at the lowest sweep point, {points[0][0]:g} GHz: no pass in the sweep",
+                  flush=True)
         if failed:
             figures[f"fail_n{n}_ghz"] = failed[0]
     highest = [figures.get(f"fmax_n{n}_ghz") for n in results]
@@ -252,11 +319,11 @@ def random_state(seed, vdd):
     return "\n".join(lines)
 
 
-def buffer_front(swing, frequency, buffer_supply, load_supply):
-    """Return a tank-like differential source driving the buffer, with the clk_out load."""
-    return f"""* tank-like differential source, {swing:g} V peak to peak differential
-vsp sp 0 sin({TANK_LEVEL} {swing / 4:g} {frequency:g} 0 0 0)
-vsn sn 0 sin({TANK_LEVEL} {swing / 4:g} {frequency:g} 0 0 180)
+def buffer_front(swing, frequency, buffer_supply, load_supply, level=TANK_LEVEL):
+    """Return a tank-like differential source of swing V peak to peak driving the buffer, with the clk_out load."""
+    return f"""* tank-like differential source, {swing:g} V peak to peak differential at {level:g} V
+vsp sp 0 sin({level:g} {swing / 4:g} {frequency:g} 0 0 0)
+vsn sn 0 sin({level:g} {swing / 4:g} {frequency:g} 0 0 180)
 rsp sp gp 50
 rsn sn gn 50
 xbuf gp gn clk clkd {buffer_supply} 0 cml2cmos
@@ -268,8 +335,13 @@ cclkd clkd 0 10f
 """
 
 
-def chain_deck(folder, title, frequency, p0, seed, periods):
-    """Return a deck of the divider clocked through the buffer from a tank-like source."""
+def chain_deck(folder, title, frequency, p0, seed, periods, drive):
+    """Return a deck of the divider clocked through the buffer from a tank-like source.
+
+    drive is the tank's swing, the peak of the differential as the osc bench gives it, and its common
+    mode, in V.
+    """
+    swing, level = drive
     vdd = melbench.corner()["vdd"]
     step = 1 / (50 * frequency)
     stop = periods * 25 / frequency
@@ -279,7 +351,7 @@ vbuf vdd_buf 0 {{vdd}}
 vdiv vdd_div 0 {{vdd}}
 vload vdd_load 0 {{vdd}}
 
-{buffer_front(SWING, frequency, "vdd_buf", "vdd_load")}rp0 p0 {'vdd_load' if p0 else '0'} 1k
+{buffer_front(2 * swing, frequency, "vdd_buf", "vdd_load", level)}rp0 p0 {'vdd_load' if p0 else '0'} 1k
 rp1 p1 0 1k
 rp2 p2 0 1k
 rp3 p3 vdd_load 1k
@@ -300,13 +372,13 @@ wrdata chain.txt v(gp,gn) v(fb) v(fb_div2) v(clk) i(vbuf) i(vdiv)
     return deck
 
 
-def simulate(name, frequency, p0, seed, periods):
+def simulate(name, frequency, p0, seed, periods, drive):
     """Run one chain deck and return its waveforms."""
     folder = melbench.work_dir(name)
     (folder / "chain.txt").unlink(missing_ok=True)
     title = f"divider chain at {frequency / 1e9:.3f} GHz, p0 = {p0}, state seed {seed}"
     print(f"running {title}", flush=True)
-    melbench.run(chain_deck(folder, title, frequency, p0, seed, periods), folder, "chain")
+    melbench.run(chain_deck(folder, title, frequency, p0, seed, periods, drive), folder, "chain")
     table = melbench.read_table(folder / "chain.txt", ["input", "fb", "fb_div2", "clk", "i_buf", "i_div"])
 
     # Drop repeated time points, which ngspice writes at some source breakpoints
@@ -333,34 +405,71 @@ def ratio_check(table, expected, vdd):
     return counts, first, fb
 
 
+def report(figures, targets, passed, tag, moduli=MODULI):
+    """Print the figures and the 5% rule's verdict, and return the exit status: 0 for a pass, 1 for a miss."""
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}")
+    highest = []
+    for n, _, _ in moduli:
+        if f"fmax_n{n}_ghz" in figures:
+            highest.append(f"by {n} {figures[f'fmax_n{n}_ghz']:g} GHz")
+        elif f"fmax_n{n}_below_ghz" in figures:
+            highest.append(f"by {n} none, below the sweep start {figures[f'fmax_n{n}_below_ghz']:g} GHz")
+        else:
+            highest.append(f"by {n} none")
+    misses = figures.get("nominal_misses", 0)
+    wrong = f", {misses:g} of {len(moduli) * len(SEEDS)} runs at the target frequencies divide wrong" if misses else ""
+    print(f"{'PASS' if passed else 'FAIL'}: 5% rule at {tag}, target {targets['target_ghz']:g} GHz "
+          f"(1.05 x top {targets['top_ghz']:g} GHz), highest pass {', '.join(highest)}{wrong}", flush=True)
+    return 0 if passed else 1
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--top-ghz", help=f"oscillator's highest frequency (else ${TOP_VARIABLE}, "
                         "else the corner's runs/osc-CORNER.txt)")
+    parser.add_argument("--swing", help=f"tank swing at the top in V, peak of the differential as the osc bench "
+                        f"prints top_swing_v (else ${SWING_VARIABLE}, else the corner's runs/osc-CORNER.txt)")
+    parser.add_argument("--level", help=f"tank common mode at the top in V (else ${LEVEL_VARIABLE}, else the "
+                        "corner's runs/osc-CORNER.txt)")
     args = parser.parse_args()
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     vdd = melbench.corner()["vdd"]
     figures = {}
 
-    # Take the oscillator's top before any run, so that a missing one stops the bench at once
+    # Take the oscillator's top and drive before any run, so that a missing one stops the bench at once
     tag = melbench.corner()["name"]
     try:
         top, source = oscillator_top(args.top_ghz, os.environ, melbench.ROOT / "runs", tag)
+        (swing, swing_source), (level, level_source) = oscillator_drive(args.swing, args.level, os.environ,
+                                                                        melbench.ROOT / "runs", tag)
+        check_drive(swing, level, vdd)
     except MeasureError as error:
         print(f"FAIL: {error}", flush=True)
-        return 1
+        return 2
+    drive = (swing, level)
     frequencies = sweep_frequencies(top)
     print(f"oscillator top {top:g} GHz at {tag} from {source}; first-cell sweep {frequencies[0]:g} to "
           f"{frequencies[-1]:g} GHz", flush=True)
+    print(f"tank drive: swing {swing:g} V ({2 * swing:g} V peak to peak differential) from {swing_source}, "
+          f"common mode {level:g} V from {level_source}", flush=True)
+    figures["drive_swing_v"] = swing
+    figures["drive_level_v"] = level
 
     # Run both moduli from random start states
     jobs = [(f"b-div-{tag}-n{n}-s{seed}", n, frequency, p0, seed)
             for n, frequency, p0 in MODULI for seed in SEEDS]
-    tables = [simulate(name, frequency, p0, seed, 11) for name, _, frequency, p0, seed in jobs]
+    tables = [simulate(name, frequency, p0, seed, 11, drive) for name, _, frequency, p0, seed in jobs]
 
     settle = 0
+    misses = 0
     for (name, n, frequency, p0, seed), table in zip(jobs, tables):
-        counts, first, fb = ratio_check(table, n, vdd)
+        try:
+            counts, first, fb = ratio_check(table, n, vdd)
+        except MeasureError as error:
+            misses += 1
+            print(f"{name}: divide by {n} at {frequency / 1e9:g} GHz fails: {error}", flush=True)
+            continue
         settle = max(settle, first)
         print(f"{name}: first fb edge at {fb[0] * 1e9:.2f} ns, fb periods in input periods {counts.tolist()}, "
               f"settled from period {first}", flush=True)
@@ -376,11 +485,12 @@ def main():
         figures["div_power_mw"] = mean_power(time, table["i_div"], vdd, start, stop)
         figures["buf_power_mw"] = mean_power(time, table["i_buf"], vdd, start, stop)
     figures["settle_periods_max"] = settle
+    figures["nominal_misses"] = misses
 
     # Sweep the first cell upward in each modulus until it fails
     def sweep_point(ghz, n, p0):
         name = f"b-div-{tag}-sweep-{ghz:g}-p{p0}"
-        table = simulate(name, ghz * 1e9, p0, SEEDS[0], 7)
+        table = simulate(name, ghz * 1e9, p0, SEEDS[0], 7, drive)
         try:
             ratio_check(table, n, vdd)
         except MeasureError as error:
@@ -393,14 +503,12 @@ def main():
 
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["cpu_s"] = (after.ru_utime + after.ru_stime) - (usage.ru_utime + usage.ru_stime)
-    for key, value in figures.items():
-        print(f"{key} = {value:.6g}")
-    highest = ", ".join(f"by {n} {figures[f'fmax_n{n}_ghz']:g} GHz" if f"fmax_n{n}_ghz" in figures
-                        else f"by {n} none" for n, _, _ in MODULI)
-    print(f"{'PASS' if passed else 'FAIL'}: 5% rule at {tag}, target {targets['target_ghz']:g} GHz "
-          f"(1.05 x top {top:g} GHz), highest pass {highest}")
-    return 0
+    return report(figures, targets, passed and misses == 0, tag)
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        sys.exit(main())
+    except (MeasureError, melbench.BenchError) as error:
+        print(f"divider bench stopped: {error}", flush=True)
+        sys.exit(2)

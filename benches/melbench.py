@@ -1,4 +1,5 @@
 """Bench helpers shared by the melclk benches."""
+import math
 import os
 import re
 import resource
@@ -50,6 +51,30 @@ def range_high_rows(text, corner_name):
         except ValueError:
             raise BenchError(f"range_high row holds {match.group(1)!r}, not a number") from None
     return rows
+
+
+TANK_DRIVE = ("top_swing_v", "top_common_v")
+
+
+def tank_drive(text):
+    """Return the swing and common mode in V at the oscillator's top, as an osc record prints them.
+
+    The swing is the osc bench's own, the peak of the differential. A figure that is missing, printed
+    twice or not a positive number fails.
+    """
+    values = []
+    for key in TANK_DRIVE:
+        found = re.findall(rf"(?m)^{key} = (.*)$", text)
+        if len(found) != 1:
+            raise BenchError(f"{len(found)} '{key} = ' lines, need exactly one")
+        try:
+            value = float(found[0])
+        except ValueError:
+            raise BenchError(f"{key} is {found[0].strip()!r}, not a voltage") from None
+        if not (math.isfinite(value) and value > 0):
+            raise BenchError(f"{key} is {found[0].strip()!r}, not a positive voltage")
+        values.append(value)
+    return tuple(values)
 
 
 def corner():

@@ -1,4 +1,5 @@
 """Divider measurement tests"""
+import os
 import sys
 from pathlib import Path
 
@@ -6,10 +7,14 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-from divider import (duty_cycle, highest_passing, oscillator_top, period_ratios, recorded_top,  # noqa: E402
-                     settle_period, settled_counts, sweep_figures, sweep_first_cell, sweep_frequencies,
-                     target_figures, whole_periods)
+import divider  # noqa: E402
+import melbench  # noqa: E402
+from divider import (check_drive, duty_cycle, highest_passing, oscillator_drive, oscillator_top,  # noqa: E402
+                     period_ratios, recorded_top, settle_period, settled_counts, sweep_figures, sweep_first_cell,
+                     sweep_frequencies, target_figures, whole_periods)
 from measure import MeasureError  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
 
 
 def clock_edges(frequency, count, start=0.0):
@@ -154,7 +159,7 @@ def test_a_failure_at_the_first_sweep_point_is_a_figure():
     run_point, calls = fake_cell({24: 4.0, 25: 3.5})
     results = sweep_first_cell(run_point, GRID)
     figures = sweep_figures(results)
-    assert figures == {"fmax_n24_ghz": 4.0, "fail_n24_ghz": 4.25, "fail_n25_ghz": 3.6}
+    assert figures == {"fmax_n24_ghz": 4.0, "fail_n24_ghz": 4.25, "fmax_n25_below_ghz": 3.6, "fail_n25_ghz": 3.6}
     assert (3.6, 25) in calls and (3.8, 25) not in calls
     assert calls[-1] == (4.25, 24)
 
@@ -182,7 +187,8 @@ def test_sweep_stops_when_both_moduli_fail():
     print("both moduli failing at 3.6 GHz run no further point")
     run_point, calls = fake_cell({24: 3.0, 25: 3.0})
     figures = sweep_figures(sweep_first_cell(run_point, GRID))
-    assert figures == {"fail_n24_ghz": 3.6, "fail_n25_ghz": 3.6}
+    assert figures == {"fail_n24_ghz": 3.6, "fail_n25_ghz": 3.6, "fmax_n24_below_ghz": 3.6,
+                       "fmax_n25_below_ghz": 3.6}
     assert len(calls) == 2
 
 
@@ -331,3 +337,159 @@ def test_a_record_of_another_corner_or_without_the_row_must_fail(tmp_path):
     path.write_text(OSC_RECORD + OSC_RECORD.splitlines()[2] + "\n")
     with pytest.raises(MeasureError):
         recorded_top(path, "ss")
+
+
+# whole bench on a stand-in cell
+
+def stand_in_bench(monkeypatch, limits, argv):
+    """Run the bench's main with a stand-in cell that divides right up to limits[n] GHz; return status and drives."""
+    drives = []
+
+    def simulate(name, frequency, p0, seed, periods, drive):
+        drives.append(drive)
+        return {"ghz": frequency / 1e9, "time": np.zeros(1), "fb_div2": None, "clk": None, "i_div": None,
+                "i_buf": None}
+
+    def ratio_check(table, expected, vdd):
+        if table["ghz"] > limits[expected]:
+            raise MeasureError(f"division by {expected} not settled")
+        return np.full(10, expected), 0, np.arange(11) * expected / (table["ghz"] * 1e9)
+
+    monkeypatch.setattr(divider, "simulate", simulate)
+    monkeypatch.setattr(divider, "ratio_check", ratio_check)
+    monkeypatch.setattr(divider, "duty_cycle", lambda *args, **kwargs: 0.5)
+    monkeypatch.setattr(divider, "mean_power", lambda *args, **kwargs: 1.0)
+    for key in [key for key in os.environ if key.startswith(("SIGNOFF", "MELCLK"))]:
+        monkeypatch.delenv(key)
+    monkeypatch.setattr(sys, "argv", ["divider.py"] + argv)
+    return divider.main(), drives
+
+
+def figure_lines(text):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in text.splitlines() if " = " in line}
+
+
+def test_a_first_sweep_point_that_fails_is_a_figure_and_a_miss(monkeypatch, capsys):
+    print("divide by 25 failing from 3.194 GHz, the sweep start at a top of 3.362 GHz, exits 1 with its figures")
+    status, _ = stand_in_bench(monkeypatch, {24: 4.0, 25: 3.15},
+                               ["--top-ghz", "3.362", "--swing", "0.586", "--level", "1.067"])
+    output = capsys.readouterr().out
+    figures = figure_lines(output)
+    assert status == 1
+    assert figures["fail_n25_ghz"] == figures["fmax_n25_below_ghz"] == pytest.approx(3.1939, abs=1e-4)
+    assert "fmax_n25_ghz" not in figures and "margin_n25_pct" not in figures
+    assert figures["margin_n25_below_pct"] == pytest.approx(100 * (3.1939 / 3.5301 - 1), abs=1e-3)
+    assert figures["fmax_n24_ghz"] == pytest.approx(3.8663, abs=1e-4)
+    assert figures["nominal_misses"] == 0
+    assert "FAIL: 5% rule at tt" in output
+    assert "by 25 none, below the sweep start 3.1939 GHz" in output
+
+
+def test_a_bench_that_passes_exits_zero_and_one_that_misses_at_the_target_exits_one(monkeypatch, capsys):
+    status, _ = stand_in_bench(monkeypatch, {24: 9.0, 25: 9.0}, ["--top-ghz", "3.362", "--swing", "0.5",
+                                                                 "--level", "1.1"])
+    assert status == 0
+    assert "PASS: 5% rule at tt" in capsys.readouterr().out
+    print("divide by 24 wrong at 3.0 GHz is a miss of both runs there, not a stopped bench")
+    status, _ = stand_in_bench(monkeypatch, {24: 2.9, 25: 9.0}, ["--top-ghz", "3.362", "--swing", "0.5",
+                                                                 "--level", "1.1"])
+    output = capsys.readouterr().out
+    assert status == 1
+    assert figure_lines(output)["nominal_misses"] == 2
+    assert "2 of 4 runs at the target frequencies divide wrong" in output
+
+
+def test_every_run_gets_the_drive_of_the_osc_record(monkeypatch, capsys, tmp_path):
+    print("the osc record at ss_cold_lv gives 0.586 V of swing at 1.067 V, so every deck gets (0.586, 1.067)")
+    (tmp_path / "runs").mkdir()
+    (tmp_path / "runs/osc-tt.txt").write_text((CASES / "crossings-osc-ss_cold_lv.txt").read_text())
+    monkeypatch.setattr(melbench, "ROOT", tmp_path)
+    status, drives = stand_in_bench(monkeypatch, {24: 9.0, 25: 9.0}, ["--top-ghz", "3.3616"])
+    output = capsys.readouterr().out
+    assert status == 0
+    assert drives and set(drives) == {(0.586, 1.067)}
+    assert "tank drive: swing 0.586 V (1.172 V peak to peak differential)" in output
+    assert figure_lines(output)["drive_swing_v"] == 0.586 and figure_lines(output)["drive_level_v"] == 1.067
+
+
+def test_a_bench_without_a_drive_stops_before_any_run(monkeypatch, capsys, tmp_path):
+    (tmp_path / "runs").mkdir()
+    text = (CASES / "crossings-osc-ss_cold_lv.txt").read_text()
+    (tmp_path / "runs/osc-tt.txt").write_text(text.replace("top_common_v = 1.067\n", ""))
+    monkeypatch.setattr(melbench, "ROOT", tmp_path)
+    status, drives = stand_in_bench(monkeypatch, {24: 9.0, 25: 9.0}, ["--top-ghz", "3.3616"])
+    assert status == 2 and drives == []
+    assert "top_common_v" in capsys.readouterr().out
+    print("an explicit --swing and --level run it, and the record says so")
+    status, drives = stand_in_bench(monkeypatch, {24: 9.0, 25: 9.0},
+                                    ["--top-ghz", "3.3616", "--swing", "0.4", "--level", "1.0"])
+    assert status == 0 and set(drives) == {(0.4, 1.0)}
+    assert "from --swing, common mode 1 V from --level" in capsys.readouterr().out
+
+
+def test_deck_drives_the_buffer_at_the_tank_swing_and_common_mode(monkeypatch, tmp_path):
+    print("a swing of 0.586 V is 1.172 V peak to peak, 0.293 V a side around 1.067 V")
+    monkeypatch.setattr(melbench, "preamble", lambda folder, title: f"* {title}\n")
+    for key in [key for key in os.environ if key.startswith(("SIGNOFF", "MELCLK"))]:
+        monkeypatch.delenv(key)
+    deck = divider.chain_deck(tmp_path, "t", 3e9, 0, 11, 7, (0.586, 1.067))
+    assert "vsp sp 0 sin(1.067 0.293 3e+09 0 0 0)" in deck
+    assert "vsn sn 0 sin(1.067 0.293 3e+09 0 0 180)" in deck
+    assert "1.172 V peak to peak differential at 1.067 V" in deck
+    assert "rsp sp gp 50" in deck and "rsn sn gn 50" in deck
+
+
+# tank drive
+
+def test_drive_from_the_recorded_osc_run(tmp_path):
+    print("with no drive given, runs/osc-ss_cold_lv.txt gives 0.586 V and 1.067 V")
+    path = tmp_path / "osc-ss_cold_lv.txt"
+    path.write_text((CASES / "crossings-osc-ss_cold_lv.txt").read_text())
+    assert oscillator_drive(None, None, {}, tmp_path, "ss_cold_lv") == ((0.586, str(path)), (1.067, str(path)))
+
+
+def test_drive_from_the_environment_or_the_command_line(tmp_path):
+    environment = {"MELCLK_TANK_SWING_V": "0.586", "MELCLK_TANK_LEVEL_V": "1.067"}
+    assert oscillator_drive(None, None, environment, tmp_path, "ss_cold_lv") == \
+        ((0.586, "MELCLK_TANK_SWING_V"), (1.067, "MELCLK_TANK_LEVEL_V"))
+    assert oscillator_drive("0.4", "1.0", {}, tmp_path, "ss") == ((0.4, "--swing"), (1.0, "--level"))
+    with pytest.raises(MeasureError):
+        oscillator_drive("0.4", None, environment | {"MELCLK_TANK_SWING_V": "0.5"}, tmp_path, "ss")
+
+
+def test_half_a_drive_given_takes_the_rest_from_the_record(tmp_path):
+    (tmp_path / "osc-ss.txt").write_text((CASES / "crossings-osc-ss_cold_lv.txt").read_text())
+    path = tmp_path / "osc-ss.txt"
+    assert oscillator_drive("0.4", None, {}, tmp_path, "ss") == ((0.4, "--swing"), (1.067, str(path)))
+    with pytest.raises(MeasureError):
+        oscillator_drive("0.4", None, {}, tmp_path, "tt")
+
+
+GARBLED_DRIVES = [
+    ("top_swing_v = 0.586\n", ""),
+    ("top_common_v = 1.067\n", ""),
+    ("top_swing_v = 0.586\n", "top_swing_v = 0.5x6\n"),
+    ("top_common_v = 1.067\n", "top_common_v = \n"),
+    ("top_common_v = 1.067\n", "top_common_v = -1.067\n"),
+    ("top_swing_v = 0.586\n", "top_swing_v = nan\n"),
+    ("top_swing_v = 0.586\n", "top_swing_v = 0.586\ntop_swing_v = 0.586\n"),
+]
+
+
+@pytest.mark.parametrize("old, new", GARBLED_DRIVES)
+def test_a_missing_or_garbled_drive_line_must_fail(tmp_path, old, new):
+    text = (CASES / "crossings-osc-ss_cold_lv.txt").read_text()
+    assert old in text
+    (tmp_path / "osc-ss_cold_lv.txt").write_text(text.replace(old, new))
+    with pytest.raises(MeasureError):
+        oscillator_drive(None, None, {}, tmp_path, "ss_cold_lv")
+
+
+def test_a_drive_that_no_tank_gives_must_fail():
+    check_drive(0.586, 1.067, 1.71)
+    for swing, level in ((0.02, 1.0), (1.9, 1.0), (0.5, 1.71), (0.5, 0.0)):
+        with pytest.raises(MeasureError):
+            check_drive(swing, level, 1.71)
+    for text in ("", "abc", "-0.5", "0", "inf"):
+        with pytest.raises(MeasureError):
+            oscillator_drive(text, "1.0", {}, "/nonexistent", "ss")
