@@ -58,9 +58,15 @@ BANDWIDTH_MHZ = (1.0, 3.0)
 PHASE_MARGIN_DEG = 55.0
 
 TOP_VARIABLE = "MELCLK_OSC_TOP_GHZ"
+SWING_VARIABLE = "MELCLK_TANK_SWING_V"
+LEVEL_VARIABLE = "MELCLK_TANK_LEVEL_V"
 SUMMARY = "crossings-ranges.txt"
 FIGURE_LINE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
 END_LINE = re.compile(r"^(\w+) at (\w+): exit (-?\d+), (\d+) CPU s")
+VERDICT_LINE = re.compile(r"^(PASS|FAIL): 5% rule at ")
+SWEPT_TOP_LINE = re.compile(r"^oscillator top (\S+) GHz at ")
+STOP_LINE = re.compile(r"^(FAIL|divider bench stopped): ")
+CELL_STAMP = re.compile(r"(\w+) (\d\d-\d\d \d\d:\d\d)(?=,|$)")
 
 
 class RecordError(melbench.BenchError):
@@ -79,7 +85,8 @@ def environment(name, folder, header):
     values = CROSSINGS[name]
     variables = dict(os.environ)
     variables.pop("SIGNOFF_NETLIST", None)
-    variables.pop(TOP_VARIABLE, None)
+    for variable in (TOP_VARIABLE, SWING_VARIABLE, LEVEL_VARIABLE):
+        variables.pop(variable, None)
     variables.update(SIGNOFF_CORNER=name, SIGNOFF_PROCESS=values["process"], SIGNOFF_VDD=str(values["vdd"]),
                      SIGNOFF_TEMP=str(values["temp"]), SIGNOFF_COIL_SCALE=str(values["coil_scale"]),
                      SIGNOFF_HEADER=str(header), SIGNOFF_DIR=str(folder), PYTHONUNBUFFERED="1",
@@ -164,8 +171,8 @@ def osc_top(text, name):
     return top
 
 
-def read_osc_top(records, name):
-    """Return the oscillator top at one crossing from its record under records."""
+def clean_osc_record(records, name):
+    """Return the text of the osc record at one crossing, failing unless the run ended cleanly."""
     path = record_path(records, "osc", name)
     if not path.exists():
         raise RecordError(f"no osc record {path}")
@@ -173,10 +180,25 @@ def read_osc_top(records, name):
     status = run_status(text)
     if status is None or status[0] != 0:
         raise RecordError(f"{path.name}: the osc run did not end cleanly")
+    return text
+
+
+def read_osc_top(records, name):
+    """Return the oscillator top at one crossing from its record under records."""
+    text = clean_osc_record(records, name)
     try:
         return osc_top(text, name)
     except RecordError as error:
-        raise RecordError(f"{path.name}: {error}") from None
+        raise RecordError(f"{record_path(records, 'osc', name).name}: {error}") from None
+
+
+def read_osc_drive(records, name):
+    """Return the swing and common mode in V at the oscillator's top from the osc record at one crossing."""
+    text = clean_osc_record(records, name)
+    try:
+        return melbench.tank_drive(text)
+    except melbench.BenchError as error:
+        raise RecordError(f"{record_path(records, 'osc', name).name}: {error}") from None
 
 
 class Run:
@@ -213,15 +235,20 @@ class Run:
                  f"{values['temp']} C, res {values['res']}, cap {values['cap']}, coil {values['coil_scale']})",
                  cell_dates()]
 
-        # Hand the divider the oscillator's top at the same crossing
+        # Hand the divider the oscillator's top and the tank's drive there at the same crossing
         if self.block == "divider":
             try:
                 top = read_osc_top(self.records, self.name)
+                swing, level = read_osc_drive(self.records, self.name)
             except RecordError as error:
                 return self.refuse(f"not run: {error}")
+            source = f"{self.record.parent.name}/{record_path(self.records, 'osc', self.name).name}"
             variables[TOP_VARIABLE] = f"{top:.4f}"
-            lines.append(f"{TOP_VARIABLE}={top:.4f} (range_high from {self.record.parent.name}/"
-                         f"{record_path(self.records, 'osc', self.name).name})")
+            variables[SWING_VARIABLE] = f"{swing:.3f}"
+            variables[LEVEL_VARIABLE] = f"{level:.3f}"
+            lines.append(f"{TOP_VARIABLE}={top:.4f} (range_high from {source})")
+            lines.append(f"{SWING_VARIABLE}={swing:.3f} {LEVEL_VARIABLE}={level:.3f} (top_swing_v and "
+                         f"top_common_v from {source})")
 
         self.record.parent.mkdir(parents=True, exist_ok=True)
         started = time.time()
@@ -241,6 +268,15 @@ class Run:
             output.write(f"{self.label()}: exit {self.status}, {self.cpu:.0f} CPU s, {self.wall / 60:.1f} min wall, "
                          f"load {load}, run folder {self.folder.relative_to(melbench.ROOT)}\n")
         return self.status
+
+
+def failure_line(record):
+    """Return the last FAIL line that a bench printed into its record, in parentheses, or nothing."""
+    path = Path(record)
+    if not path.exists():
+        return ""
+    lines = [line for line in path.read_text().splitlines() if line.startswith("FAIL: ")]
+    return f" ({lines[-1]})" if lines else ""
 
 
 def shorten(path):
@@ -342,23 +378,129 @@ def osc_summary(records, name):
                      f"band overlap {show(numbers['overlap'], '.3f')}, fine range {show(numbers['fine'], '.2f')} steps")
 
 
-def divider_summary(records, name, top):
-    text, reason = read_record(records, "divider", name)
-    if text is None:
-        return f"divider {reason}"
-    if top is None:
-        return "divider: no oscillator top to hold it against"
-    found = figures(text)
-    target = DIVIDER_HEADROOM * top
-    parts = []
+def swept_top(text):
+    """Return the oscillator top in GHz that a divider record swept, from the record's own lines.
+
+    The runner's variable line, the bench's opening line and its top_ghz figure must agree where
+    they are printed, and at least one must be.
+    """
+    stated = re.findall(rf"(?m)^{TOP_VARIABLE}=(\S+) ", text)
+    stated += [match.group(1) for match in map(SWEPT_TOP_LINE.match, text.splitlines()) if match]
+    try:
+        tops = [float(value) for value in stated]
+    except ValueError:
+        raise RecordError(f"oscillator top stated as {', '.join(stated)}, not a number") from None
+    tops += figures(text).get("top_ghz", [])
+    if not tops:
+        raise RecordError("no oscillator top stated")
+    if max(tops) - min(tops) > 5e-4:
+        raise RecordError(f"oscillator tops {', '.join(f'{top:g}' for top in tops)} GHz disagree")
+    return tops[-1]
+
+
+def divider_moduli(found, target):
+    """Return the summary of each modulus against target and whether all of them pass.
+
+    A modulus with a first failure and no highest pass failed at the sweep start, so its highest
+    pass lies below that point. A modulus with neither figure fails the record.
+    """
+    parts, passed = [], True
     for n in (24, 25):
         value = single(found, f"fmax_n{n}_ghz")
-        if value is None:
-            parts.append(f"fmax_n{n}_ghz missing")
+        failure = single(found, f"fail_n{n}_ghz")
+        below = single(found, f"fmax_n{n}_below_ghz")
+        if value is not None:
+            if below is not None:
+                raise RecordError(f"fmax_n{n}_ghz and fmax_n{n}_below_ghz both printed")
+            verdict = judge(value, low=target)
+            parts.append(f"fmax_n{n}_ghz {value:.4g} GHz {verdict} ({(value / target - 1) * 100:+.1f}%)")
+            passed = passed and verdict == "pass"
             continue
-        margin = (value / target - 1) * 100
-        parts.append(f"fmax_n{n}_ghz {value:.4g} GHz {judge(value, low=target)} ({margin:+.1f}%)")
-    return f"divider against {target:.4f} GHz: " + ", ".join(parts)
+        passed = False
+        start = below if below is not None else failure
+        if start is None:
+            raise RecordError(f"fmax_n{n}_ghz missing, and no fail_n{n}_ghz")
+        if failure is not None and failure != start:
+            raise RecordError(f"fmax_n{n}_below_ghz {below:g} and fail_n{n}_ghz {failure:g} differ")
+        parts.append(f"fmax_n{n}_ghz none, fails at the sweep start {start:g} GHz, miss "
+                     f"(below {(start / target - 1) * 100:+.1f}%)")
+    misses = single(found, "nominal_misses")
+    if misses:
+        parts.append(f"{misses:g} runs at the target frequencies divide wrong, miss")
+        passed = False
+    return parts, passed
+
+
+def divider_summary(records, name, osc_text=None):
+    """Return the summary of the divider record at one end, held against the top that it swept."""
+    path = record_path(records, "divider", name)
+    if not path.exists():
+        return "divider not run"
+    text = path.read_text()
+    status = run_status(text)
+    if status is None:
+        return "divider run did not finish"
+    refused = re.search(rf"(?m)^divider at {name}: (not run: .*)$", text)
+    if refused:
+        return f"divider {refused.group(1)}"
+    verdicts = [match.group(1) for match in map(VERDICT_LINE.match, text.splitlines()) if match]
+    if not verdicts:
+        if status[0] != 0:
+            stops = [line for line in text.splitlines() if STOP_LINE.match(line)]
+            return f"divider run stopped (exit {status[0]})" + (f": {stops[-1]}" if stops else "")
+        return "divider record damaged: no 5% rule verdict"
+    try:
+        if len(verdicts) > 1:
+            raise RecordError(f"{len(verdicts)} verdict lines")
+        if verdicts[0] == "PASS" and status[0] != 0:
+            raise RecordError(f"PASS verdict and exit {status[0]}")
+        top = swept_top(text)
+        found = figures(text)
+        target = round(DIVIDER_HEADROOM * top, 4)
+        parts, passed = divider_moduli(found, target)
+        if passed != (verdicts[0] == "PASS"):
+            raise RecordError(f"the record's verdict {verdicts[0]} disagrees with its figures")
+    except RecordError as error:
+        return f"divider record damaged: {error}"
+    swing, level = single(found, "drive_swing_v"), single(found, "drive_level_v")
+    drive = ("drive not stated" if swing is None or level is None
+             else f"drive swing {swing:.3f} V at {level:.3f} V common mode")
+    line = f"divider against {target:.4f} GHz (1.05 x the top it swept, {top:.4f} GHz; {drive}): " + ", ".join(parts)
+    if osc_text is not None:
+        try:
+            now = osc_top(osc_text, name)
+        except RecordError:
+            now = None
+        if now is not None and abs(now - top) > 5e-4:
+            line += f"; the osc record gives range_high {now:.4f} GHz"
+    return line
+
+
+def cell_stamps(text):
+    """Return {cell: time} of a record's cells line, or None where it has none."""
+    for line in text.splitlines():
+        if line.startswith("cells: "):
+            return dict(CELL_STAMP.findall(line[len("cells: "):]))
+    return None
+
+
+def cells_note(osc_text, divider_text):
+    """Return a line that says where the osc and divider records were made on different cells, or None.
+
+    A record without a cells line gives None, and the end's cells line says so.
+    """
+    if osc_text is None or divider_text is None:
+        return None
+    osc_cells, divider_cells = cell_stamps(osc_text), cell_stamps(divider_text)
+    if osc_cells is None or divider_cells is None:
+        return None
+    differ = sorted(cell for cell in osc_cells.keys() | divider_cells.keys()
+                    if osc_cells.get(cell) != divider_cells.get(cell))
+    if not differ:
+        return None
+    named = "every cell" if len(differ) == len(osc_cells.keys() | divider_cells.keys()) else ", ".join(differ)
+    return (f"osc and divider records made on different cells: {named} (newest osc "
+            f"{max(osc_cells.values(), default='none')}, divider {max(divider_cells.values(), default='none')})")
 
 
 def model_summary(records, name):
@@ -390,7 +532,8 @@ def cells_stamp(text):
 def summary_text(records, names=tuple(RANGE_ENDS)):
     """Return the summary of the osc, divider and model records at the range ends."""
     lines = [f"Generated by benches/crossings.py from the records {Path(records).name}/crossings-<block>-<end>.txt.",
-             f"Limits: divider fmax_n24_ghz and fmax_n25_ghz at least {DIVIDER_HEADROOM} x range_high; "
+             f"Limits: divider fmax_n24_ghz and fmax_n25_ghz at least {DIVIDER_HEADROOM} x the oscillator top "
+             f"that the divider record swept; "
              f"model bandwidth {BANDWIDTH_MHZ[0]} to {BANDWIDTH_MHZ[1]} MHz, phase margin at least "
              f"{PHASE_MARGIN_DEG:g} deg.",
              "Each end names the newest leaf netlist time of each record's cells line.", ""]
@@ -398,16 +541,22 @@ def summary_text(records, names=tuple(RANGE_ENDS)):
         values = CROSSINGS[name]
         lines.append(f"{name} ({values['process']}, {values['temp']} C, {values['vdd']} V, res and cap "
                      f"{values['res']}, coil {values['coil_scale']})")
-        blocks = []
+        blocks, texts = [], {}
         for block in ("osc", "divider", "model"):
             path = record_path(records, block, name)
             if path.exists():
-                blocks.append(f"{block} {cells_stamp(path.read_text()) or 'no cells line'}")
-        try:
-            numbers, line = osc_summary(records, name)
-            entries = [line, divider_summary(records, name, numbers["top"]), model_summary(records, name)]
-        except RecordError as error:
-            entries = [f"record not readable: {error}"]
+                texts[block] = path.read_text()
+                blocks.append(f"{block} {cells_stamp(texts[block]) or 'no cells line'}")
+        entries = []
+        for block, summary in (("osc", lambda: osc_summary(records, name)[1]),
+                               ("divider", lambda: divider_summary(records, name, texts.get("osc"))),
+                               ("model", lambda: model_summary(records, name))):
+            try:
+                entries.append(summary())
+            except RecordError as error:
+                entries.append(f"{block} record not readable: {error}")
+        note = cells_note(texts.get("osc"), texts.get("divider"))
+        entries += [note] if note else []
         lines += [f"  {entry}" for entry in entries]
         if blocks:
             lines.append("  cells: " + ", ".join(blocks))
@@ -454,7 +603,8 @@ def main():
         (records / SUMMARY).write_text(text)
         print(text, flush=True)
     for run in failed:
-        print(f"FAIL: {run.label()}: {run.note or f'exit {run.status}'}, record {shorten(run.record)}")
+        print(f"FAIL: {run.label()}: {run.note or f'exit {run.status}'}{failure_line(run.record)}, "
+              f"record {shorten(run.record)}")
     return 1 if failed else 0
 
 

@@ -74,16 +74,22 @@ fmin_ghz = 2.4750
 fmax_ghz = 3.3789
 band_overlap = 0.744
 fine_steps = 4.49
+top_swing_v = 0.601
+top_common_v = 1.052
 osc at ss_cold_lv: exit 0, 323 CPU s, 5.4 min wall, load 4.00, 3.90, 3.50, run folder build/runs/crossings/osc-ss_cold_lv
 """
 
 DIVIDER_RECORD = """$ benches/divider.py   (crossing ss_cold_lv)
+MELCLK_OSC_TOP_GHZ=3.3789 (range_high from runs/crossings-osc-ss_cold_lv.txt)
+oscillator top 3.3789 GHz at ss_cold_lv from MELCLK_OSC_TOP_GHZ; first-cell sweep 3.21 to 5.0684 GHz
 n24 = 24.0002
 fmax_n24_ghz = 3.6
 fail_n24_ghz = 3.7
 fmax_n25_ghz = 3.5
 fmax_first_ghz = 3.5
-divider at ss_cold_lv: exit 0, 351 CPU s, run folder build/runs/crossings/divider-ss_cold_lv
+top_ghz = 3.3789
+FAIL: 5% rule at ss_cold_lv, target 3.5478 GHz (1.05 x top 3.3789 GHz), highest pass by 24 3.6 GHz, by 25 3.5 GHz
+divider at ss_cold_lv: exit 1, 351 CPU s, run folder build/runs/crossings/divider-ss_cold_lv
 """
 
 MODEL_RECORD = """$ benches/model.py   (crossing ss_cold_lv)
@@ -143,12 +149,12 @@ def test_read_osc_top_needs_a_clean_run(tmp_path):
 
 def test_divider_is_held_against_five_percent_over_the_top(tmp_path):
     write_records(tmp_path, divider=DIVIDER_RECORD)
-    line = crossings.divider_summary(tmp_path, "ss_cold_lv", 3.3789)
+    line = crossings.divider_summary(tmp_path, "ss_cold_lv")
     assert "3.5478 GHz" in line
     assert "fmax_n24_ghz 3.6 GHz pass (+1.5%)" in line
     assert "fmax_n25_ghz 3.5 GHz miss (-1.3%)" in line
     write_records(tmp_path, divider=DIVIDER_RECORD.replace("fmax_n25_ghz = 3.5\n", ""))
-    assert "fmax_n25_ghz missing" in crossings.divider_summary(tmp_path, "ss_cold_lv", 3.3789)
+    assert "fmax_n25_ghz missing" in crossings.divider_summary(tmp_path, "ss_cold_lv")
 
 
 def test_model_takes_the_lowest_and_highest_in_any_order(tmp_path):
@@ -234,7 +240,8 @@ def test_runner_keeps_the_job_count_and_skips_a_divider_without_its_osc(tmp_path
 
 def test_divider_run_gets_the_oscillator_top(tmp_path, monkeypatch):
     script = tmp_path / "show.py"
-    script.write_text("import os\nprint('top =', os.environ['MELCLK_OSC_TOP_GHZ'])\n")
+    script.write_text("import os\nprint('top =', os.environ['MELCLK_OSC_TOP_GHZ'])\n"
+                      "print('drive =', os.environ['MELCLK_TANK_SWING_V'], os.environ['MELCLK_TANK_LEVEL_V'])\n")
     monkeypatch.setitem(crossings.BLOCKS, "divider", [str(script)])
     monkeypatch.setattr(crossings, "cell_dates", lambda: "cells: none")
     monkeypatch.setattr(melbench, "ROOT", tmp_path)
@@ -248,10 +255,113 @@ def test_divider_run_gets_the_oscillator_top(tmp_path, monkeypatch):
     text = (tmp_path / "crossings-divider-ss_cold_lv.txt").read_text()
     assert "MELCLK_OSC_TOP_GHZ=3.3789" in text
     assert "top = 3.3789" in text
+    assert "MELCLK_TANK_SWING_V=0.601 MELCLK_TANK_LEVEL_V=1.052 (top_swing_v and top_common_v" in text
+    assert "drive = 0.601 1.052" in text
     assert crossings.run_status(text)[0] == 0
+
+    print("an osc record that prints no drive refuses the divider run")
+    write_records(tmp_path, osc=OSC_RECORD.replace("top_common_v = 1.052\n", ""))
+    run = crossings.Run("divider", "ss_cold_lv", tmp_path)
+    assert run.execute() == 2
+    text = (tmp_path / "crossings-divider-ss_cold_lv.txt").read_text()
+    assert "not run: crossings-osc-ss_cold_lv.txt: 0 'top_common_v = ' lines" in text
+    assert "divider not run: crossings-osc-ss_cold_lv.txt" in crossings.divider_summary(tmp_path, "ss_cold_lv")
 
 
 def test_cells_stamp_is_the_newest_netlist():
     assert crossings.cells_stamp(OSC_RECORD) == "12-22 01:46"
     assert crossings.cells_stamp("cells: bias 12-22 01:46, pfd 12-21 09:39\n") == "12-22 01:46"
     assert crossings.cells_stamp(MODEL_RECORD) is None
+
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def case(name):
+    return (CASES / name).read_text()
+
+
+def test_a_divider_that_fails_at_its_first_point_is_a_miss_with_its_figure(tmp_path):
+    print("divide by 25 failing at 3.1935 GHz, the sweep start, reads as a miss 9.5% below the target")
+    write_records(tmp_path, divider=case("crossings-divider-first-point-miss.txt"))
+    line = crossings.divider_summary(tmp_path, "ss_cold_lv")
+    assert line.startswith("divider against 3.5297 GHz (1.05 x the top it swept, 3.3616 GHz; "
+                           "drive swing 0.586 V at 1.067 V common mode)")
+    assert "fmax_n24_ghz 3.866 GHz pass (+9.5%)" in line
+    assert "fmax_n25_ghz none, fails at the sweep start 3.1935 GHz, miss (below -9.5%)" in line
+    assert "missing" not in line and "damaged" not in line
+    print("a record from before fmax_nN_below_ghz, which exited 0 on a miss, reads the same")
+    old = case("crossings-divider-first-point-miss.txt").replace("fmax_n25_below_ghz = 3.1935\n", "")
+    write_records(tmp_path, divider=old.replace("exit 1,", "exit 0,"))
+    assert "fmax_n25_ghz none, fails at the sweep start 3.1935 GHz, miss" in crossings.divider_summary(
+        tmp_path, "ss_cold_lv")
+
+
+def test_the_runner_lists_the_miss_with_the_bench_verdict(tmp_path):
+    path = tmp_path / "crossings-divider-ss_cold_lv.txt"
+    path.write_text(case("crossings-divider-first-point-miss.txt"))
+    assert crossings.failure_line(path).startswith(" (FAIL: 5% rule at ss_cold_lv, target 3.5297 GHz")
+    assert crossings.failure_line(tmp_path / "none.txt") == ""
+
+
+DAMAGED = [
+    ("fmax_n24_ghz = 3.8658", "fmax_n24_ghz = 3.86x58"),
+    ("FAIL: 5% rule", "PASS: 5% rule"),
+    ("top_ghz = 3.3616", "top_ghz = 3.3789"),
+    ("fmax_n25_below_ghz = 3.1935", "fmax_n25_below_ghz = 3.2607"),
+    ("fmax_n25_below_ghz = 3.1935\nfail_n25_ghz = 3.1935\n", ""),
+]
+
+
+@pytest.mark.parametrize("old, new", DAMAGED)
+def test_a_damaged_divider_record_is_no_miss_and_no_pass(tmp_path, old, new):
+    text = case("crossings-divider-first-point-miss.txt")
+    assert old in text
+    write_records(tmp_path, divider=text.replace(old, new))
+    assert crossings.divider_summary(tmp_path, "ss_cold_lv").startswith("divider record damaged: ")
+
+
+def test_a_divider_record_with_no_top_or_no_verdict_is_damaged(tmp_path):
+    text = case("crossings-divider-first-point-miss.txt")
+    lines = [line for line in text.splitlines(keepends=True)
+             if not line.startswith(("MELCLK_OSC_TOP_GHZ", "oscillator top", "top_ghz"))]
+    write_records(tmp_path, divider="".join(lines))
+    assert crossings.divider_summary(tmp_path, "ss_cold_lv") == "divider record damaged: no oscillator top stated"
+    write_records(tmp_path, divider=text.replace("FAIL: 5% rule", "5% rule").replace("exit 1,", "exit 0,"))
+    assert crossings.divider_summary(tmp_path, "ss_cold_lv") == "divider record damaged: no 5% rule verdict"
+    stopped = text.split("drive_swing_v")[0] + "divider bench stopped: ngspice failed\n" + text.splitlines()[-1]
+    write_records(tmp_path, divider=stopped)
+    assert crossings.divider_summary(tmp_path, "ss_cold_lv") == \
+        "divider run stopped (exit 1): divider bench stopped: ngspice failed"
+
+
+def test_the_summary_holds_the_divider_against_the_top_it_swept(tmp_path):
+    print("a divider that swept a top of 3.3616 GHz is held against 3.5297 GHz, whatever the osc record says now")
+    write_records(tmp_path, osc=OSC_RECORD, divider=case("crossings-divider-first-point-miss.txt"))
+    line = crossings.divider_summary(tmp_path, "ss_cold_lv", OSC_RECORD)
+    assert line.startswith("divider against 3.5297 GHz")
+    assert line.endswith("; the osc record gives range_high 3.3789 GHz")
+    same = case("crossings-osc-ss_cold_lv.txt")
+    assert "range_high" not in crossings.divider_summary(tmp_path, "ss_cold_lv", same)
+
+
+def test_the_summary_says_when_osc_and_divider_were_made_on_different_cells(tmp_path):
+    osc = case("crossings-osc-ss_cold_lv.txt")
+    divider = case("crossings-divider-first-point-miss.txt")
+    write_records(tmp_path, osc=osc, divider=divider)
+    text = crossings.summary_text(tmp_path, names=["ss_cold_lv"])
+    assert "different cells" not in text
+    print("div23_tspc netlisted again after the osc run")
+    write_records(tmp_path, divider=divider.replace("div23_tspc 12-22 06:17", "div23_tspc 12-22 07:40"))
+    text = crossings.summary_text(tmp_path, names=["ss_cold_lv"])
+    assert ("osc and divider records made on different cells: div23_tspc (newest osc 12-22 06:17, divider "
+            "12-22 07:40)") in text
+    write_records(tmp_path, divider=divider.replace("12-22 06:17", "12-22 07:40"))
+    assert "different cells: every cell" in crossings.summary_text(tmp_path, names=["ss_cold_lv"])
+    assert crossings.cells_note(osc, "no cells line\n") is None
+
+
+def test_the_runner_and_the_bench_name_the_same_variables():
+    import divider
+    assert (crossings.TOP_VARIABLE, crossings.SWING_VARIABLE, crossings.LEVEL_VARIABLE) == \
+        (divider.TOP_VARIABLE, divider.SWING_VARIABLE, divider.LEVEL_VARIABLE)
