@@ -451,3 +451,63 @@ first divider cell at the ends of the temperature and supply ranges, and on the 
        6 and 7 different count sequences of 8; at ff five starts end in band 1 and three in band 2
        (``runs/model-starts-*.txt``); ``tests/test_model.py``.
 
+
+Review of the range-ends release
+--------------------------------
+
+The release that brought CI within 140 CPU minutes and made the divider and the logic safe at the
+ends of the temperature and supply ranges was reviewed by reading its changes, by a clean-clone CI
+run, and by running the ``osc`` and ``divider`` benches at two further range ends and the logic at
+two further sequences.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - TR-12
+     - The divider bench printed a missed 5% rule and still exited 0, so ``make crossings`` listed no
+       failed run. A modulus that failed at the first sweep point left no ``fmax_nN_ghz``, and the
+       summary printed "missing", as for a damaged record. The summary held each divider record
+       against whichever ``osc`` record was present when it ran.
+     - moderate
+     - The bench exits 1 on a miss and 2 when it cannot run or stops. A modulus that fails at the
+       sweep start prints that frequency as ``fmax_nN_below_ghz`` beside ``fail_nN_ghz``, and a wrong
+       division at 3.0 or 3.125 GHz is counted in ``nominal_misses`` instead of stopping the bench.
+       The summary holds each record against the top that the record states (the runner's
+       ``MELCLK_OSC_TOP_GHZ`` line, the bench's opening line and ``top_ghz``, which must agree). It
+       reads a failed first point as a miss with its figure and a record that cannot be read as
+       damaged, and it lists the cells whose netlist times differ between the ``osc`` and
+       ``divider`` records of an end. Note that a rebuild of unchanged schematics also changes those
+       times.
+     - ``tests/test_divider.py`` (a stand-in cell that fails at the first point exits 1 and prints
+       ``fmax_n25_below_ghz``) and ``tests/test_crossings.py`` (a failed first point, damaged
+       records, the swept top, records on different cells). ``runs/crossings-ranges.txt`` flags
+       different cells at the seven ends that were not run again, ``div23_tspc`` at ss, -40 °C,
+       1.89 V and at ss, 125 °C, 1.71 V, and every netlist at the five others. The exit status of a
+       miss is shown by the unit tests alone, because the one bench run passed.
+   * - TR-14
+     - The divider bench drove the buffer with 1.0 V peak to peak differential at 1.1 V common mode
+       at every range end, whatever the tank gives there.
+     - moderate
+     - The ``osc`` bench prints ``top_swing_v`` and ``top_common_v``, the swing and the mean common
+       mode of its band map reading at the highest frequency (band 15 at the top of the window). Its
+       swing, like ``swing_v``, is half the differential peak to peak. ``make crossings`` hands both
+       to the divider bench with the top, and at tt, ss and ff the bench reads them from
+       ``runs/osc-CORNER.txt``. A record without them stops the bench unless ``--swing`` and
+       ``--level`` are given. The source is still two antiphase sines through 50 Ω each, now at
+       twice the swing peak to peak and at the tank's common mode, and the record states the drive.
+     - The ``osc`` and ``divider`` benches of ``make crossings`` run once at ss, -40 °C, 1.71 V
+       (``runs/crossings-osc-ss_cold_lv.txt`` and ``runs/crossings-divider-ss_cold_lv.txt``,
+       schematic). The tank gives 0.586 V at 1.067 V
+       there (1.172 V peak to peak), and the first cell passes up to 4.538 GHz by 24 and 4.202 GHz
+       by 25 against the target of 3.5297 GHz (+28.6% and +19.0%), as with the fixed drive. In the
+       ``osc`` bench's terms the fixed drive was 0.5 V, below the top band's 0.586 V. The 0.158 V
+       that the finding quotes is band 0 at 0.3 V. The other seven ends keep their records with the
+       fixed drive, and the records of tt, ss and ff lack the two figures, so ``make divider`` stops
+       until the ``osc`` bench runs again there. ``tests/test_divider.py`` reads the drive from an
+       ``osc`` record and fails on a missing or garbled line.
