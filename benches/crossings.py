@@ -95,10 +95,8 @@ def environment(name, folder, header):
 
 
 def cell_dates():
-    """Return one line with the time of every leaf netlist that the benches read."""
-    sources = sorted((melbench.ROOT / "build/xschem").glob("*.spice"))
-    if not sources:
-        raise melbench.BenchError("no leaf netlists under build/xschem: run make netlist")
+    """Return one line with the time of every leaf netlist that the benches read, drawn cells extracted."""
+    sources = melbench.leaf_sources()
     stamps = [f"{path.stem} {time.strftime('%m-%d %H:%M', time.localtime(path.stat().st_mtime))}"
               for path in sources]
     return "cells: " + ", ".join(stamps)
