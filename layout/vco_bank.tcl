@@ -94,7 +94,7 @@ proc track_x {column slot} {
     return [expr {[column_x $column] + $plate_half_width + 0.75 + 0.9 * $slot}]
 }
 
-# Bit buses below the array, 0.8 um of met3 on a 1.6 um pitch
+# Bit buses below the array, 0.8 um of met3 for the eight units of bit 3, on a 1.6 um pitch
 proc bus_y {bit} {return [expr {-1.6 - 1.6 * $bit}]}
 # Risers from the buses to the switches, under the second column's plates where no track runs
 proc riser_x {bit} {return [expr {-15.6 - 1.0 * $bit}]}
@@ -132,7 +132,7 @@ foreach side {0 1} tank {gp gn} {
             dict lappend track_rows $bit $y
         }
 
-        # Tank strap over the top plates, 3.7 um of met4
+        # Tank strap, 3.7 um of met4 over every top-plate contact of the column
         rect m4 [mx $side [expr {$x - 2.6}]] [expr {[row_y 0] - 2.0}] [mx $side [expr {$x + 1.1}]] [expr {$tank_bus_y + 1.0}]
 
         # Tracks down to the bit buses, 0.5 um of met2 (about 6 ohm over the array)
@@ -144,7 +144,7 @@ foreach side {0 1} tank {gp gn} {
         }
     }
 
-    # Tank bus over the columns
+    # Tank bus over the columns, 2 um of met4
     rect m4 [mx $side [expr {[column_x 3] - 2.6}]] [expr {$tank_bus_y - 1.0}] [mx $side [expr {[column_x 0] + 1.1}]] [expr {$tank_bus_y + 1.0}]
     port_label $tank m4 [mx $side [expr {[column_x 0] - 0.75}]] $tank_bus_y
 
@@ -161,7 +161,6 @@ foreach side {0 1} tank {gp gn} {
 # One 16 um finger a unit, so that each bit's on-resistance scales with its capacitance
 set switch_x {0 7.42 1 4.56 2 -5.04 3 0.0}
 set switch_bottom 0
-set switch_left 0
 foreach bit {0 1 2 3} {
     set fingers [expr {1 << $bit}]
     set x [dict get $switch_x $bit]
