@@ -12,7 +12,15 @@ all: build lock
 
 build: netlist models layout
 
-netlist: $(NETLISTS) build/kitcells.spice
+netlist: $(NETLISTS) build/kitcells.spice build/estimated/vco_bank.spice
+
+# Add the estimated wiring to the bank's schematic netlist for the loop's benches
+build/estimated/vco_bank.spice: build/xschem/vco_bank.spice spice/vco_bank_wiring.spice
+	@mkdir -p build/estimated
+	grep -v '^\.ends' $< > $@.tmp
+	grep -v '^\*' spice/vco_bank_wiring.spice >> $@.tmp
+	echo '.ends' >> $@.tmp
+	mv $@.tmp $@
 
 # Draw the band bank in Magic and extract it for the benches run outside signoff
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

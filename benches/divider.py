@@ -220,9 +220,14 @@ def oscillator_drive(swing_argument, level_argument, environment, runs_folder, c
 
 
 def check_drive(swing, level, vdd):
-    """Fail on a swing or common mode that no tank at this supply gives."""
-    if not MIN_SWING <= swing <= vdd:
-        raise MeasureError(f"tank swing {swing:g} V lies outside {MIN_SWING:g} to {vdd:g} V")
+    """Fail on a swing or common mode that no tank at this supply gives.
+
+    The swing is half the differential peak to peak, so each gate moves by half of it about the common
+    mode. The gates sit on the coil's centre tap, above the followers, and swing past the rail at the
+    hot ff ends, so the bound is twice the supply.
+    """
+    if not MIN_SWING <= swing <= 2 * vdd:
+        raise MeasureError(f"tank swing {swing:g} V lies outside {MIN_SWING:g} to {2 * vdd:g} V")
     if not 0 < level < vdd:
         raise MeasureError(f"tank common mode {level:g} V lies outside the supply of {vdd:g} V")
 

@@ -487,7 +487,8 @@ def test_a_missing_or_garbled_drive_line_must_fail(tmp_path, old, new):
 
 def test_a_drive_that_no_tank_gives_must_fail():
     check_drive(0.586, 1.067, 1.71)
-    for swing, level in ((0.02, 1.0), (1.9, 1.0), (0.5, 1.71), (0.5, 0.0)):
+    check_drive(2.008, 1.324, 1.71)
+    for swing, level in ((0.02, 1.0), (3.5, 1.0), (0.5, 1.71), (0.5, 0.0)):
         with pytest.raises(MeasureError):
             check_drive(swing, level, 1.71)
     for text in ("", "abc", "-0.5", "0", "inf"):
