@@ -13,3 +13,5 @@ Fix: the band span and the map were moved back over the targets.
 | Tail current | 18 × itail, 1.8 mA a side | 22 × itail, 2.2 mA a side | the smaller coil and the larger bank lowered the tank's parallel resistance at band 0 |
 
 The first try (4.725 nH, 1.8 mA) met the placement but band 0 took 342.9 ns to start at ss against the 0.3 µs budget. It also put the lowest band that reaches 3.125 GHz at ff at 1.557 V, where the gain has fallen to 80 MHz/V, so the `model` bench read 0.762 MHz and 54.8°. The coil was cut by a further 1.4%, so that this band locks lower in the window, and the tail current was raised. The runs of both tries are kept in `runs/bank-placement-attempts.txt`.
+
+The fifth try (4.65 µm, 4.657 nH, 2.2 mA) met range, overlap, placement, start-up and bandwidth at tt, ss and ff and the divider's 5% at the six range ends that ran, but the `loop` bench at tt failed: the ten-cycle transistor run answered the 300 ps offset about half as fast as the model (model_agreement 25.9%), and the settling run failed its settled check. The same bench read 27.6% with a 1.8 mA tail and 22.5% with the bank's schematic in place of its extraction, so the coil and unit change is implicated, and the cause is not diagnosed. The landed design (4.45 µm, 5.0 nH, 1.8 mA) on the extraction also failed the settling run's check at tt and read 0.815 MHz at ff. The loop's benches therefore still simulate the bank's schematic with its estimated wiring (`bank_extraction_in_loop` in `signoff/pending`).
