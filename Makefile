@@ -15,10 +15,10 @@ build: netlist models layout
 netlist: $(NETLISTS) build/kitcells.spice build/estimated/vco_bank.spice
 
 # Add the estimated wiring to the bank's schematic netlist for the loop's benches
-build/estimated/vco_bank.spice: build/xschem/vco_bank.spice spice/vco_bank_wiring.spice
+build/estimated/vco_bank.spice: build/xschem/vco_bank.spice layout/vco_bank_wiring.spice
 	@mkdir -p build/estimated
 	grep -v '^\.ends' $< > $@.tmp
-	grep -v '^\*' spice/vco_bank_wiring.spice >> $@.tmp
+	grep -v '^\*' layout/vco_bank_wiring.spice >> $@.tmp
 	echo '.ends' >> $@.tmp
 	mv $@.tmp $@
 

@@ -170,10 +170,30 @@ def netlist(folder):
     return path
 
 
+def levels_above(root=None):
+    """Return the netlists of the levels above the leaf cells, which every deck includes at its top.
+
+    Each must hold subcircuits only: an element outside a .subckt would join every bench's top level,
+    where its nodes float. Such a file fails the bench.
+    """
+    paths = sorted((Path(root or ROOT) / "spice").glob("*.spice"))
+    for path in paths:
+        depth = 0
+        for number, line in enumerate(path.read_text().splitlines(), 1):
+            word = line.split()[0].lower() if line.split() else ""
+            if word == ".subckt":
+                depth += 1
+            elif word == ".ends":
+                depth -= 1
+            elif depth == 0 and word and not word.startswith(("*", "+")):
+                raise BenchError(f"{path.name} line {number} lies outside a subcircuit: {line.strip()[:60]}")
+    return paths
+
+
 def preamble(folder, title):
     """Return a deck's first lines: title, corner header, leaf cells and the levels above."""
     lines = [f"* {title}", f".include {header(folder)}", f".include {netlist(folder)}"]
-    lines += [f".include {path}" for path in sorted((ROOT / "spice").glob("*.spice"))]
+    lines += [f".include {path}" for path in levels_above()]
     lines += [f".include {ROOT / 'models/coil.spice'}", f".include {kit_cells()}"]
     return "\n".join(lines) + "\n"
 

@@ -1,4 +1,4 @@
-"""Leaf netlists with the bank's estimated wiring"""
+"""Leaf netlists with the bank's estimated wiring, and the levels above them"""
 import sys
 from pathlib import Path
 
@@ -35,3 +35,21 @@ def test_no_schematics_fails(tmp_path):
     (tmp_path / "build/xschem").mkdir(parents=True)
     with pytest.raises(melbench.BenchError, match="make netlist"):
         melbench.leaf_sources(tmp_path)
+
+
+def test_levels_above_hold_subcircuits_only(tmp_path):
+    (tmp_path / "spice").mkdir()
+    (tmp_path / "spice/vco.spice").write_text("* vco\n.subckt vco a b\nC1 a b 1f\n.ends vco\n")
+    assert [path.name for path in melbench.levels_above(tmp_path)] == ["vco.spice"]
+
+
+def test_element_outside_a_subcircuit_fails(tmp_path):
+    # A bare wire load in the levels above joined every deck's top level, where its node floated
+    (tmp_path / "spice").mkdir()
+    (tmp_path / "spice/wiring.spice").write_text("* wiring\nCxp0 xp0 vss 1f\n")
+    with pytest.raises(melbench.BenchError, match="wiring.spice line 2 lies outside a subcircuit"):
+        melbench.levels_above(tmp_path)
+
+
+def test_project_levels_above_hold_subcircuits_only():
+    assert melbench.levels_above()

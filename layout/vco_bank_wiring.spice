@@ -1,6 +1,8 @@
 * melclk band bank: estimated wiring
 * Added before the .ends of the bank's schematic netlist for the benches of signoff/melclk.toml,
 * which simulate the bank's schematic until its extraction is adopted in the loop.
+* It lies here, not under spice/: every bench includes spice/ at its top level, where these
+* elements would stand outside the bank with their nodes floating.
 Cxp0 xp0 vss 1f
 Cxn0 xn0 vss 1f
 Cxp1 xp1 vss 2f
