@@ -142,6 +142,24 @@ pfdcp-corners: build
 	  MELCLK_CORNER=$$corner $(PYTHON) benches/pfdcp.py cp servo win lpf 2>&1 | tee runs/pfdcp-block-$$corner.txt && \
 	  MELCLK_CORNER=$$corner $(PYTHON) benches/pfdcp.py win 2>&1 | tee runs/lockwin-$$corner.txt || exit 1; done
 
+# Run the osc bench on the bank's extraction at tt, ss and ff, from a copy of signoff/melclk.toml
+# that gives the bank its layout (records runs/osc-extracted-*.txt)
+.PHONY: osc-extracted
+osc-extracted: build
+	@mkdir -p runs
+	sed 's#^schematic = "build/estimated/vco_bank.spice"#layout = "build/layout/vco_bank.gds"\nparasitics = "c"#' \
+	  signoff/melclk.toml > build/melclk-extracted.toml
+	grep -q '^layout = "build/layout/vco_bank.gds"' build/melclk-extracted.toml
+	pids=; for corner in tt ss ff; do \
+	  { echo "$$ signoff sim build/melclk-extracted.toml osc --corner $$corner --out build/signoff-osc-extracted-$$corner -j 1"; \
+	    signoff sim build/melclk-extracted.toml osc --corner $$corner --out build/signoff-osc-extracted-$$corner -j 1 2>&1; } \
+	  > build/osc-extracted-$$corner.log & pids="$$pids $$!"; done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for corner in tt ss ff; do \
+	  { head -1 build/osc-extracted-$$corner.log; cat build/signoff-osc-extracted-$$corner/spec/osc/$$corner/command.log; \
+	    tail -n +2 build/osc-extracted-$$corner.log; } > runs/osc-extracted-$$corner.txt || status=1; done; \
+	exit $$status
+
 # Run the osc, divider and model benches once at the eight range ends, outside CI, four at a time
 # (records runs/crossings-*.txt, summary runs/crossings-ranges.txt)
 CROSSINGS_JOBS ?= 4

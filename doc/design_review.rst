@@ -175,7 +175,10 @@ and by running its benches at ss and ff.
        210 MHz/V, because 4.5 band steps of 42 MHz at ss need it, and the filter follows it.
      - ``osc`` bench at tt, ss and ff: range 2.46 to 3.77 GHz over the corners, overlap at least
        0.768, fine range 5.02 to 5.91 band steps, band 15 at 3.1597 GHz at ss and band 0 at
-       2.9737 GHz at ff. The gain curve is 1.86:1 at ff, over its budget (pending).
+       2.9737 GHz at ff. The gain curve is 1.86:1 at ff, over its budget (pending). On the drawn
+       bank's extraction (``make osc-extracted``, ``runs/osc-extracted-*.txt``) band 15 falls to
+       3.0783 GHz at mid-rail at ss, below 3.125 GHz, and band 0 to 2.9200 GHz at ff, so the
+       placement over the extraction is open (``bank_extraction_in_loop`` in the pending list).
    * - LR-5
      - At ss bands 0 to 8 were still starting after 160 ns, the slowest after 399 ns.
      - moderate

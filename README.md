@@ -17,7 +17,7 @@ ref_in --> TSPC /2 --> clk_ctrl                     band, div_p, hold, park, icp
 
 ## Results
 
-This release runs every row of the specification at tt, ss and ff on the transistor cells, with the control logic in SystemVerilog and the behavioural loop model. "Schematic" means the transistor netlists of the xschem cells with junction areas and estimated wire loads. Nothing is drawn or extracted yet, so the band bank is still its schematic, with its expected wiring estimated (15 fF a side on the bank buses and 1 fF a unit on each bottom plate). "Model" means the behavioural loop fitted to block runs at that corner. Unless a row says otherwise, the figures come from `signoff run signoff/melclk.toml` as `.ci/run` ran it in a clean clone of commit b0b6892 with an empty HOME, pinned to two cores with `taskset` to stand for a 2-core CI machine (its run folders are `build/signoff/melclk/spec/BENCH/CORNER`), and the worst value at each corner is shown. The commits after b0b6892 change only records, documents, one comment in `benches/osc.py`, and the reading of the `osc` record's range_high row, which the divider bench and the crossings runner both did and which now sits once in `benches/melbench.py`; neither of those two runs in CI, and their unit tests passed after the change. The same benches run one at a time through `signoff sim` are recorded under `runs/`.
+This release runs every row of the specification at tt, ss and ff on the transistor cells, with the control logic in SystemVerilog and the behavioural loop model. "Schematic" means the transistor netlists of the xschem cells with junction areas and estimated wire loads. The band bank is drawn and signed off on its own (see the band bank layout below), but the loop's benches still simulate its schematic with its expected wiring estimated (15 fF a side on the bank buses and 1 fF a unit on each bottom plate, `layout/vco_bank_wiring.spice`), because its extraction has not yet passed the `loop` bench (`bank_extraction_in_loop` in `signoff/pending`). Every other cell is its schematic, nothing else is drawn. "Model" means the behavioural loop fitted to block runs at that corner. Unless a row says otherwise, the figures come from `signoff run signoff/melclk.toml` as `.ci/run` ran it in a clean clone of commit b0b6892 with an empty HOME, pinned to two cores with `taskset` to stand for a 2-core CI machine (its run folders are `build/signoff/melclk/spec/BENCH/CORNER`), and the worst value at each corner is shown. The commits after b0b6892 change only records, documents, one comment in `benches/osc.py`, and the reading of the `osc` record's range_high row, which the divider bench and the crossings runner both did and which now sits once in `benches/melbench.py`; neither of those two runs in CI, and their unit tests passed after the change. The same benches run one at a time through `signoff sim` are recorded under `runs/`.
 
 | Row | Limit | tt | ss | ff | Source | Bench |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -65,13 +65,40 @@ Block figures from the same runs and from the block benches:
 | Lock window threshold | 0.55 ns | 0.90 ns | 0.35 ns | flags 1.5 ns, ignores 200 ps | schematic, `runs/lockwin-*.txt` |
 | First divider cell, highest input passed, both moduli | 5.29 GHz (end of the sweep) | 4.31 GHz by 25, 4.81 by 24 | 5.64 GHz (end of the sweep) | 1.05 times the oscillator's top in both moduli at every range end, and at least 3.6 GHz at ss | schematic, `runs/divider-tt.txt`, `runs/crossings-divider-ss_hot_lv.txt` and `runs/crossings-divider-ff_cold_hv.txt` (the range ends equal to ss and ff); the sweep runs from 0.95 to 1.5 times the top |
 
+### Band bank layout
+
+`layout/vco_bank.tcl` draws the band bank in Magic from the kit's own devices, with hand-placed wires (`make layout` writes `build/layout/vco_bank.gds` and its extraction). Each side holds a 4 × 4 array of 4.45 µm cap_mim_m3_1 units in common-centroid order (bit 3 on the edge centres, bit 2 on the corners, bit 1 on one inner diagonal, bit 0 and a dummy on the tank node on the other), and the two sides mirror each other about the axis between gp and gn, so both tank nodes see the same wiring. The switches with their pull devices and the drivers sit in a row below the arrays. The script gives the reason for each size beside it. `signoff run signoff/bank.toml` passes DRC in Magic and KLayout, LVS and capacitance extraction, and its `bank` bench measures the differential capacitance between gp and gn at 3.06 GHz at every code:
+
+| Figure | tt | ss | ff | Limit | Source, run |
+| --- | --- | --- | --- | --- | --- |
+| bank_dnl, largest step error | 0.283 LSB, met | 0.269, met | 0.297, met | at most 0.5 LSB | extracted, `runs/bank-signoff.txt` |
+| Capacitance at code 0 and code 15 | 340.3, 101.7 fF | 391.1, 108.4 fF | 294.0, 95.1 fF | | extracted, `runs/bank-signoff.txt` |
+| The same, schematic without the wiring estimate | 324.7, 69.9 fF | | | | schematic, the bank bench before the layout |
+| Area (`vco_bank.area_um2`), wiring capacitance (`vco_bank.wiring_fF`) | 5320.5 µm², 372.3 fF | | | | extracted, `runs/bank-signoff.txt` |
+
+The extraction holds more capacitance than the estimate where the switches are open. Each switch's interleaved source and drain strips couple its two bottom plates, each bottom plate with its track adds about 2.5 fF a unit to vss, and the tracks of neighbouring bits couple (`doc/failures/bank-extraction-band-map.md`). The `osc` bench on the extracted bank (`make osc-extracted`, with the rest of the oscillator on its schematic) therefore puts the bands lower and closer together:
+
+| Figure | tt | ss | ff | Source, run |
+| --- | --- | --- | --- | --- |
+| Band 0 and band 15 at mid-rail, schematic with the wiring estimate | 2.7384, 3.3769 GHz | 2.5535, 3.1776 GHz | 2.9528, 3.5959 GHz | schematic, `runs/osc-*.txt` |
+| The same, bank extracted | 2.7111, 3.2664 GHz | 2.5309, 3.0783 GHz | 2.9200, 3.4737 GHz | extracted, `runs/osc-extracted-*.txt` |
+| Shift of band 0 and band 15 | -27.3, -110.5 MHz | -22.6, -99.3 MHz | -32.8, -122.2 MHz | |
+| The same in band steps of the schematic | -0.64, -2.60 | -0.54, -2.39 | -0.77, -2.85 | |
+| Band step, schematic and extracted | 42.6, 37.0 MHz | 41.6, 36.5 MHz | 42.9, 36.9 MHz | |
+| range_low, range_high, band_overlap, bank extracted | 2.6166 GHz, 3.4012 GHz, 0.772 | 2.4441, 3.2061, 0.766 | 2.8139, 3.6234, 0.784 | extracted, `runs/osc-extracted-*.txt` |
+| Fine range, bank extracted | 5.52 band steps | 5.36 | 5.77 | extracted, `runs/osc-extracted-*.txt` |
+
+range_low, range_high, band_overlap and the fine range hold on the extraction at every corner, but band 15 sits 47 MHz below 3.125 GHz at mid-rail at ss, where the placement asks for half a band above it. Re-placed tries with larger units, a smaller coil and more tail current met the placement, range, bandwidth and the divider's 5% (`runs/bank-placement-attempts.txt`, `runs/bank-extraction-try5/`), but failed the `loop` bench at tt. This release's design on the extraction reads 0.815 MHz of bandwidth at ff, at N = 24 in band 0 near the top of the window where the gain has fallen to 83.5 MHz/V (`runs/model-extracted-ff.txt`, model with block runs on the extracted bank), and at tt its `loop` bench stops on the settling run's settled check, with model_step_pct 10.8% and a ten-cycle step error of 13.8% (`runs/loop-extracted-tt.txt`, extracted bank). So the loop's benches keep the schematic with its estimated wiring until the extraction passes them.
+
+![Band bank layout, drawn by layout/vco_bank.tcl](doc/plots/bank_layout.png)
+
 The loop filter is R1 6.26 kΩ, C1 74.3 pF, C2 0.25 pF, R3 1.03 kΩ and C3 0.25 pF. vctrl reaches the varactors through R5 and R6 of `vco_core`, so the oscillator follows a node about 1.0 to 1.4 pF behind 6 to 12 ns, and that pole is part of the loop: the model, the `pfdcp` bench and the settling run of the `loop` bench each measure it at their corner and carry it, and the filter's own C2 and C3 are small because the control input does their shunting. The model's step response agrees with its linear model to 0.17% of the step with the control input and 13.4% without it.
 
 The loop bench finds its band as the control logic does, by four binary decisions from band 8 and one comparison with the neighbour, on its own oscillator run at 50 points a cycle with the top level's wire loads on the tank, and reads the tuning curve and the control input in the same run. In CI it uses the specification's two-run form at every corner, tt included, because the whole transistor loop at tt took 31.8 CPU minutes run alone and 44.5 under CI's load, more than the 30 minutes a corner that the specification allows for it and more than the run-time budget has room for. The settling run holds the behavioural oscillator and dividers fitted at that corner and the bias, detector, pump and filter on transistors. It is one ngspice run, preset at the fitted curve's lock point and trimmed by a 1 ns charge on C1 while the pump is held, and it gives lock_tt and lock. The ten reference cycles of the whole transistor loop run at 50 points a cycle, started with the divider 300 ps late after an in-run trim of vctrl. They give the divider count of every cycle, the sign of the pump's correction and, at tt with N = 25, the power. model_agreement compares the model, started from the same 300 ps offset at its own lock point, with those ten transistor cycles, cycle by cycle, as the largest difference in percent of the offset; the settling run's agreement with the model is printed as `model_step_pct`. The transistor loop decks run with device bypass, which puts a false DC current of 0.5 to 1.5 µA on the oscillator's control input; the oscillator readings run without it (`loop_bypass_current` in `signoff/pending`). `make loop-forms` runs the whole transistor loop at tt (16 points a cycle, preset trimmed while the pump is held) beside the two-run form. Its run on the cells of d84fd1d, before the first divider cell was widened (`runs/loop-forms-tt.txt`, schematic), reads a lock residual of 26.25 ps for the whole loop against 13.31 ps for the settling run, power 15.84 mW against 15.87 mW, no count error in 298 and 10 cycles, and the right correction sign in both; the two step responses agree within 5.19% of the step. Most of the 13 ps between the lock figures is the whole loop's static lag of about 20 ps from bypass, which the settling run's behavioural oscillator does not have. The lock plot below is that whole-loop run.
 
 The open rows and items, each with its best figure, are in `signoff/pending`. The `model` bench judges bandwidth and phase margin at every band that reaches each N inside the pump window, each at its own lock voltage with the gain from the bench's own tuning curves, and at every pump setting: 52, 40 and 48 lock points and settings at tt, ss and ff. The oscillator's gain is highest near the bottom of the window at tt and ss and peaks between 0.6 and 0.9 V at ff, and it falls to 113 to 126 MHz/V near the top of the window. In the clean-clone run the lowest bandwidth is 1.071 MHz at tt (N = 24, band 5, setting 0, 125.6 MHz/V), 1.315 MHz at ss and 1.012 MHz at ff (N = 25, band 3, setting 0, 112.9 MHz/V), and the highest is 2.760 MHz at tt, 2.865 MHz at ss (N = 24, band 15, setting 3, 336.6 MHz/V) and 2.478 MHz at ff (band 6, inside the window, where the end bands alone gave 1.97 MHz). The bandwidth row therefore rests on the pump's settings, which are drawn 1.19:1 apart (7.72, 8.22, 8.72 and 9.22 units of 25 µA) instead of 1.5:1, so that the gain's spread over the lock points fits the 3:1 of the row, and the margins are narrow at the ends (setting 0 at ff near the 1.0 MHz floor, setting 3 at ss near 3.0 MHz). The first filters tried for the wider settings are in `runs/model-attempts.txt`, and the settings' currents in `runs/pump-settings.txt`.
 
-The three planted faults of `signoff/melclk.toml` are the bank's MSB units drawn too large, the filter's R1 drawn at half its length and lock detection that ignores phase_wide. Each circuit fault is aimed at a project row that holds its figure and limit at tt alone (`band_overlap_tt` in the `osc` bench and `phase_margin_tt` in the `model` bench), so that it reruns its bench at one corner; band_overlap and phase_margin still hold every corner. The logic fault is aimed at logic_bench. In the clean-clone run the bank fault cut band_overlap at tt to 0.170, the filter fault moved 17 of the 50 phase margins at tt below 55°, down to 44.7°, and the logic fault gave failures = 4. The faults check caught all three in 424 s. In the run of 5d22fb6, with each circuit fault run at every corner, the bank fault read 0.167 to 0.194 and the filter fault 37.9° at its lowest (at ff), so both fail their rows at every corner (`doc/failures/fault-runs-every-corner.md`).
+The three planted faults of `signoff/melclk.toml` are the oscillator core's S/D coupling capacitors drawn to swapped tank nodes, the filter's R1 drawn at half its length and lock detection that ignores phase_wide. Each circuit fault is aimed at a project row that holds its figure and limit at tt alone (`band_overlap_tt` in the `osc` bench and `phase_margin_tt` in the `model` bench), so that it reruns its bench at one corner; band_overlap and phase_margin still hold every corner. The logic fault is aimed at logic_bench. The core fault replaces the bank's MSB units drawn too large, which no simulation reaches once the bank is drawn. Run alone at tt, it left each varactor coupled to one side of the tank, so the fine range fell to 0.37 band steps and band_overlap to -1.839 (`runs/osc-fault-varactor-coupling-tt.txt`, schematic; the slips screened for it are in `runs/osc-fault-attempts.txt`). `signoff/bank.toml` plants a layout fault, a plan row of `layout/vco_bank.tcl` that marks one MSB unit a dummy, so bit 3 keeps seven units a side, and its LVS check catches it. In the clean-clone run of b0b6892 the bank fault of that release cut band_overlap at tt to 0.170, the filter fault moved 17 of the 50 phase margins at tt below 55°, down to 44.7°, and the logic fault gave failures = 4. In the run of 5d22fb6, with each circuit fault run at every corner, the filter fault read 37.9° at its lowest (at ff), so it fails its row at every corner (`doc/failures/fault-runs-every-corner.md`).
 
 `make crossings` runs the `osc`, `divider` and `model` benches once at the eight ends of the specification's temperature and supply ranges at ss and ff (-40 and 125 °C, 1.71 and 1.89 V), each with the passives of its process corner, outside CI. Its summary `runs/crossings-ranges.txt` is generated from the records `runs/crossings-<block>-<end>.txt` (schematic for osc and divider, model with block runs on the schematic). range_low, range_high and band_overlap hold at all eight ends. The first divider cell divides right in both moduli at least 19% above 1.05 times the oscillator's top at every end, after its three-high pull-up was widened (design review TR-2): its smallest margin is at ss, -40 °C and 1.71 V, 4.20 GHz by 25 against a top of 3.36 GHz. The oscillator misses its gain spread of 1.5:1 over the middle 75% of the window at three ss ends (1.91:1 at -40 °C and 1.71 V, 2.50:1 at -40 °C and 1.89 V, 1.61:1 at 125 °C and 1.89 V), and band 0 starts in 350.8 ns at ss, -40 °C and 1.71 V against its 0.3 µs budget. The fine range reads 4.50 band steps at ss, -40 °C and 1.89 V, on its 4.5 limit. The `model` bench leaves the bandwidth row's 1.0 to 3.0 MHz at three ss ends, where the varactors' gate bias follows the resistor spread and not their threshold: up to 3.082 MHz at -40 °C and 1.71 V, 0.477 to 3.520 MHz at -40 °C and 1.89 V, and up to 3.075 MHz at 125 °C and 1.89 V, with the phase margin at least 55.9°. The five other ends give 1.012 to 2.865 MHz with at least 57.8°. These misses are listed as `corner_crossings` and `bandwidth_crossings`. `make crossings-passives` runs every block bench at the two crossings whose passives sit at the other end from the process corner (ss at 125 °C and 1.71 V with res and cap low, ff at -40 °C and 1.89 V with res and cap high). Its last round, with ss at -40 °C, 1.89 V and ff at 125 °C, 1.71 V beside them (`runs/crossings-summary.txt`, on the cells before this release's divider cell), passed bias, buffer, divider, pump, lock window, filter and detector at all four and missed the oscillator's fine range (4.27 band steps) and gain spread (4.00:1) at ff with res and cap high, and the `model` bench read up to 3.555 MHz there. `make drift` (design review case DR-6) locks N = 24 in band 2 at ff, 1.71 V and -40 °C, and lock holds while the die warms to 125 °C, with vctrl inside 0.892 to 0.989 V (`runs/model-drift.txt`, on the cells of the release before the corners release; not run again since).
 
@@ -97,7 +124,7 @@ The benches printed 123.4 CPU minutes in all. The rest of the 126.5, about 3.1 m
 
 ![Phase noise by source at tt, an estimate from simulated sensitivities and device noise](doc/plots/phase_noise.png)
 
-The plots are generated by `benches/plots.py` (`make plots`): the lock plot from the whole transistor loop of the `make loop-forms` run at tt on the cells of d84fd1d, before the first divider cell was widened (`runs/loop-forms-tt.txt`, schematic, against the model), the phase noise from the `model` run folder at tt of the clean-clone run of d84fd1d (an estimate; the jitter at tt is 0.3866 ps in both runs), and the tuning curves from `runs/osc-tt.txt` (schematic).
+The plots are generated by `benches/plots.py` (`make plots`): the lock plot from the whole transistor loop of the `make loop-forms` run at tt on the cells of d84fd1d, before the first divider cell was widened (`runs/loop-forms-tt.txt`, schematic, against the model), the phase noise from the `model` run folder at tt of the clean-clone run of d84fd1d (an estimate; the jitter at tt is 0.3866 ps in both runs), and the tuning curves from `runs/osc-tt.txt` (schematic). `make plots` also draws the bank layout plot from `build/layout/vco_bank.gds` with `layout/plot.py` in the klayout module of `$PYTHON_EXE`.
 
 ## Using it
 
@@ -108,7 +135,7 @@ make        # netlist every leaf cell, compile the models, run the typical lock 
 make test   # unit tests, then signoff run on every configuration in signoff/
 ```
 
-`make` ends with the `loop` bench at tt through `signoff sim`, which prints the lock figures of the two-run form. The whole transistor loop at tt is `make loop-forms`. `make test` runs the unit tests under `tests/` and `signoff run signoff/melclk.toml`. `.ci/run` installs the packages that these need and calls `make test`.
+`make` ends with the `loop` bench at tt through `signoff sim`, which prints the lock figures of the two-run form. The whole transistor loop at tt is `make loop-forms`. `make test` runs the unit tests under `tests/`, then `signoff run signoff/bank.toml` and `signoff run signoff/melclk.toml`, and fails if either fails. `make` and `make test` also draw the bank in Magic and extract it (`make layout`). `.ci/run` installs the packages that these need and calls `make test`.
 
 The row benches of `signoff/melclk.toml` run at tt, ss and ff (`signoff sim signoff/melclk.toml BENCH --corner X` runs one):
 
@@ -137,6 +164,9 @@ The block benches run one at a time at tt and record their output under `runs/`:
 | `make bandmaps` | rewrites the logic bench's band maps (`tests/cases/bandmap-*.txt`) from `runs/osc-*.txt` | |
 | `make loop-forms` | the whole transistor loop and the two-run form at tt | both forms' figures and their agreement |
 | `make crossings` | the `osc`, `divider` and `model` benches once at the eight range ends, four at a time | `runs/crossings-*.txt` and `runs/crossings-ranges.txt` |
+| `make bank` | the `bank` bench at tt on the extracted bank | `runs/bank-tt.txt` |
+| `make osc-extracted` | the `osc` bench at tt, ss and ff on the extracted bank | `runs/osc-extracted-*.txt` |
+| `make layout` | draws the bank and extracts it | `build/layout/vco_bank.gds`, `build/extracted/vco_bank.spice` |
 | `make crossings-passives` | every block bench once at the two crossings with the passives at the other end | `runs/crossings-*-ss_rc_low.txt`, `runs/crossings-*-ff_rc_high.txt` |
 | `make drift` | the model warmed from -40 to 125 °C at 1.71 V with the ff map, N = 24 (design review DR-6) | lock through the ramp |
 
@@ -178,7 +208,7 @@ The register port is APB3 on pclk with an 8-bit data bus and the register index 
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off tool installed on these machines, and ngspice, xschem, OpenVAF, Verilator, Icarus Verilog and Yosys. Its configuration is `signoff/melclk.toml`, which includes the locked limits in `signoff/melclk.limits.toml`. Of its verdicts only the last line SIGNOFF PASS is signed off. While rows are open the run ends SIGNOFF OPEN, and `signoff/pending` says why each is open.
+The project needs `signoff`, the sign-off tool installed on these machines, and ngspice, xschem, OpenVAF, Verilator, Icarus Verilog and Yosys. Its configurations are `signoff/melclk.toml`, which includes the locked limits in `signoff/melclk.limits.toml`, and `signoff/bank.toml` for the drawn band bank, which includes `signoff/bank.limits.toml`. Of its verdicts only the last line SIGNOFF PASS is signed off. While rows are open the run ends SIGNOFF OPEN, and `signoff/pending` says why each is open.
 
 ## Layout of the tree
 
