@@ -797,19 +797,18 @@ def ten_cycles(folder, vdd, band, levels, curve, capacitance, stages):
     return figures, errors, held
 
 
-def model_offset(folder, vdd, levels, curve, vlock, start, pump, elements, control):
+def model_offset(folder, vdd, levels, curve, vlock, pump, elements, control):
     """Run the behavioural loop from the ten-cycle run's start and return its first TEN_CYCLES errors.
 
-    The model's curve is expanded about vlock, and its filter starts at start with the divider
-    TEN_OFFSET behind the reference. Its pump is released before the first divider edge, so that
-    no edge is latched while it is held.
+    The model starts at vlock with the divider TEN_OFFSET behind the reference, and its pump is
+    released before the first divider edge, so that no edge is latched while it is held.
     """
     icp_up, icp_dn = pump
     first = 2e-9
     stop = first + (TEN_CYCLES + 0.5) * PERIOD
     model_ref, errors = model_loop.run_loop(dict(
         fref=FREF, n=N, icp_up=icp_up, icp_dn=icp_dn, vdd=vdd, tuning=(list(levels), list(curve)), v0=vlock,
-        preset=start, hold_until=first / 2, reference_delay=first, initial_error=TEN_OFFSET, step=0.0, step_at=stop,
+        hold_until=first / 2, reference_delay=first, initial_error=TEN_OFFSET, step=0.0, step_at=stop,
         stop=stop, control_cap=control["c"], control_tau=control["tau"], control_leak=control["leak"],
         **elements), folder / "model")
     np.savetxt(folder / "model_errors.txt", np.column_stack([model_ref, errors]), header="t_ref error")
@@ -937,11 +936,10 @@ def main(forms):
     # Start the model where its curve gives the held loop's frequency, because the held loop is
     # trimmed at the coarse step and can be released some MHz off the target, and each MHz moves
     # the divider about 2.6 ps a reference cycle
-    lock = model_loop.settings(dict(fref=FREF, n=N, tuning=(list(levels), list(curve)), v0=vlock, vdd=vdd))["preset"]
-    start = lock + float(np.interp(held, curve, levels)) - vlock
+    start = float(np.interp(held, curve, levels))
     print(f"loop: model starts at {start:.4f} V, where its curve gives the held loop's {held / 1e9:.5f} GHz "
-          f"({(held - TARGET) / 1e6:+.2f} MHz from the target, lock point {lock:.4f} V)", flush=True)
-    offset_errors = model_offset(folder / "ten", vdd, levels, curve, vlock, start, pump, elements, control)
+          f"({(held - TARGET) / 1e6:+.2f} MHz from the target, lock point {vlock:.4f} V)", flush=True)
+    offset_errors = model_offset(folder / "ten", vdd, levels, curve, start, pump, elements, control)
     stages.end("model offset")
     for cycle, (transistor, behavioural) in enumerate(zip(ten_errors, offset_errors), start=1):
         print(f"loop: reference cycle {cycle:2d} after the {TEN_OFFSET * 1e12:.0f} ps offset: transistors "
