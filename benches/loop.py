@@ -745,8 +745,8 @@ def settling_run(folder, vdd, levels, curve, vlock, control, capacitance, stages
 
 def ten_cycles(folder, vdd, band, levels, curve, capacitance, stages):
     """Run ten reference cycles of the whole transistor loop at 50 points a cycle, started in lock
-    with the divider TEN_OFFSET behind the reference. Return the count, sign and power figures, the
-    error of each reference cycle and the held loop's frequency at the release.
+    with the divider TEN_OFFSET behind the reference. Return the count, sign and power figures and
+    the error of each reference cycle.
 
     The hold starts at START_STEP, runs at the coarse step from START_UNTIL and is trimmed there to
     the frequency that the fine step turns into the target, and the last FINE_LEAD of it runs at
@@ -794,14 +794,14 @@ def ten_cycles(folder, vdd, band, levels, curve, capacitance, stages):
     power = measure.mean_power(table["time"], -table["ivdd"], vdd, ref_seen[0], ref_seen[TEN_CYCLES])
     np.savetxt(folder / "errors.txt", np.column_stack([ref_seen[:TEN_CYCLES], errors]), header="t_ref error")
     figures = dict(count_errors=int(np.sum(counts != N)), correction_sign_ok=int(sign_ok), power_mw=power)
-    return figures, errors, held
+    return figures, errors
 
 
 def model_offset(folder, vdd, levels, curve, vlock, pump, elements, control):
     """Run the behavioural loop from the ten-cycle run's start and return its first TEN_CYCLES errors.
 
-    The model starts at vlock with the divider TEN_OFFSET behind the reference, and its pump is
-    released before the first divider edge, so that no edge is latched while it is held.
+    The model starts at its own lock point with the divider TEN_OFFSET behind the reference, and its
+    pump is released before the first divider edge, so that no edge is latched while it is held.
     """
     icp_up, icp_dn = pump
     first = 2e-9
@@ -929,17 +929,10 @@ def main(forms):
     settling_figures = figures
 
     # Ten cycles on transistors, and the model from the same start
-    ten, ten_errors, held = ten_cycles(folder / "ten", vdd, band, levels, curve,
-                                       filter_capacitance(elements, control), stages)
+    ten, ten_errors = ten_cycles(folder / "ten", vdd, band, levels, curve, filter_capacitance(elements, control),
+                                 stages)
     stages.end("ten cycles")
-
-    # Start the model where its curve gives the held loop's frequency, because the held loop is
-    # trimmed at the coarse step and can be released some MHz off the target, and each MHz moves
-    # the divider about 2.6 ps a reference cycle
-    start = float(np.interp(held, curve, levels))
-    print(f"loop: model starts at {start:.4f} V, where its curve gives the held loop's {held / 1e9:.5f} GHz "
-          f"({(held - TARGET) / 1e6:+.2f} MHz from the target, lock point {vlock:.4f} V)", flush=True)
-    offset_errors = model_offset(folder / "ten", vdd, levels, curve, start, pump, elements, control)
+    offset_errors = model_offset(folder / "ten", vdd, levels, curve, vlock, pump, elements, control)
     stages.end("model offset")
     for cycle, (transistor, behavioural) in enumerate(zip(ten_errors, offset_errors), start=1):
         print(f"loop: reference cycle {cycle:2d} after the {TEN_OFFSET * 1e12:.0f} ps offset: transistors "
