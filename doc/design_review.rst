@@ -489,10 +489,10 @@ two further sequences.
        times.
      - ``tests/test_divider.py`` (a stand-in cell that fails at the first point exits 1 and prints
        ``fmax_n25_below_ghz``) and ``tests/test_crossings.py`` (a failed first point, damaged
-       records, the swept top, records on different cells). ``runs/crossings-ranges.txt`` flags
-       different cells at the seven ends that were not run again, ``div23_tspc`` at ss, -40 °C,
-       1.89 V and at ss, 125 °C, 1.71 V, and every netlist at the five others. The exit status of a
-       miss is shown by the unit tests alone, because the one bench run passed.
+       records, the swept top, records on different cells). ``make crossings`` ran whole once more
+       on one set of cells, and ``runs/crossings-ranges.txt`` judges each divider record against
+       its own top and flags no end with different cells. The exit status of a miss is shown by the
+       unit tests alone, because every divider run passed.
    * - TR-14
      - The divider bench drove the buffer with 1.0 V peak to peak differential at 1.1 V common mode
        at every range end, whatever the tank gives there.
@@ -504,13 +504,11 @@ two further sequences.
        ``runs/osc-CORNER.txt``. A record without them stops the bench unless ``--swing`` and
        ``--level`` are given. The source is still two antiphase sines through 50 Ω each, now at
        twice the swing peak to peak and at the tank's common mode, and the record states the drive.
-     - The ``osc`` and ``divider`` benches of ``make crossings`` run once at ss, -40 °C, 1.71 V
-       (``runs/crossings-osc-ss_cold_lv.txt`` and ``runs/crossings-divider-ss_cold_lv.txt``,
-       schematic). The tank gives 0.586 V at 1.067 V
-       there (1.172 V peak to peak), and the first cell passes up to 4.538 GHz by 24 and 4.202 GHz
-       by 25 against the target of 3.5297 GHz (+28.6% and +19.0%), as with the fixed drive. In the
-       ``osc`` bench's terms the fixed drive was 0.5 V, below the top band's 0.586 V. The 0.158 V
-       that the finding quotes is band 0 at 0.3 V. The other seven ends keep their records with the
-       fixed drive, and the records of tt, ss and ff lack the two figures, so ``make divider`` stops
-       until the ``osc`` bench runs again there. ``tests/test_divider.py`` reads the drive from an
-       ``osc`` record and fails on a missing or garbled line.
+     - ``make crossings`` at all eight range ends (``runs/crossings-osc-*.txt``,
+       ``runs/crossings-divider-*.txt``, schematic with the bank's estimated wiring). Each divider
+       record states the drive it used, from 0.586 V at 1.067 V at ss, -40 °C, 1.71 V to 1.881 V at
+       1.391 V at ff, 125 °C, 1.89 V. Both moduli pass 1.05 times the top at every end, by at least
+       +19.0% (4.202 GHz by 25 against 3.5297 GHz at ss, -40 °C, 1.71 V). The records of tt, ss and
+       ff (``runs/osc-*.txt``) now hold the two figures. ``tests/test_divider.py`` reads the drive
+       from an ``osc`` record and fails on a missing or garbled line. The divider was not run on
+       the extracted bank's band map, because the loop does not use it yet.

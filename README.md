@@ -100,7 +100,7 @@ The open rows and items, each with its best figure, are in `signoff/pending`. Th
 
 The three planted faults of `signoff/melclk.toml` are the oscillator core's S/D coupling capacitors drawn to swapped tank nodes, the filter's R1 drawn at half its length and lock detection that ignores phase_wide. Each circuit fault is aimed at a project row that holds its figure and limit at tt alone (`band_overlap_tt` in the `osc` bench and `phase_margin_tt` in the `model` bench), so that it reruns its bench at one corner; band_overlap and phase_margin still hold every corner. The logic fault is aimed at logic_bench. The core fault replaces the bank's MSB units drawn too large, which no simulation reaches once the bank is drawn. Run alone at tt, it left each varactor coupled to one side of the tank, so the fine range fell to 0.37 band steps and band_overlap to -1.839 (`runs/osc-fault-varactor-coupling-tt.txt`, schematic; the slips screened for it are in `runs/osc-fault-attempts.txt`). `signoff/bank.toml` plants a layout fault, a plan row of `layout/vco_bank.tcl` that marks one MSB unit a dummy, so bit 3 keeps seven units a side, and its LVS check catches it. In the clean-clone run of b0b6892 the bank fault of that release cut band_overlap at tt to 0.170, the filter fault moved 17 of the 50 phase margins at tt below 55°, down to 44.7°, and the logic fault gave failures = 4. In the run of 5d22fb6, with each circuit fault run at every corner, the filter fault read 37.9° at its lowest (at ff), so it fails its row at every corner (`doc/failures/fault-runs-every-corner.md`).
 
-`make crossings` runs the `osc`, `divider` and `model` benches once at the eight ends of the specification's temperature and supply ranges at ss and ff (-40 and 125 °C, 1.71 and 1.89 V), each with the passives of its process corner, outside CI. Its summary `runs/crossings-ranges.txt` is generated from the records `runs/crossings-<block>-<end>.txt` (schematic for osc and divider, model with block runs on the schematic). range_low, range_high and band_overlap hold at all eight ends. The first divider cell divides right in both moduli at least 19% above 1.05 times the oscillator's top at every end, after its three-high pull-up was widened (design review TR-2): its smallest margin is at ss, -40 °C and 1.71 V, 4.20 GHz by 25 against a top of 3.36 GHz. The oscillator misses its gain spread of 1.5:1 over the middle 75% of the window at three ss ends (1.91:1 at -40 °C and 1.71 V, 2.50:1 at -40 °C and 1.89 V, 1.61:1 at 125 °C and 1.89 V), and band 0 starts in 350.8 ns at ss, -40 °C and 1.71 V against its 0.3 µs budget. The fine range reads 4.50 band steps at ss, -40 °C and 1.89 V, on its 4.5 limit. The `model` bench leaves the bandwidth row's 1.0 to 3.0 MHz at three ss ends, where the varactors' gate bias follows the resistor spread and not their threshold: up to 3.082 MHz at -40 °C and 1.71 V, 0.477 to 3.520 MHz at -40 °C and 1.89 V, and up to 3.075 MHz at 125 °C and 1.89 V, with the phase margin at least 55.9°. The five other ends give 1.012 to 2.865 MHz with at least 57.8°. These misses are listed as `corner_crossings` and `bandwidth_crossings`. `make crossings-passives` runs every block bench at the two crossings whose passives sit at the other end from the process corner (ss at 125 °C and 1.71 V with res and cap low, ff at -40 °C and 1.89 V with res and cap high). Its last round, with ss at -40 °C, 1.89 V and ff at 125 °C, 1.71 V beside them (`runs/crossings-summary.txt`, on the cells before this release's divider cell), passed bias, buffer, divider, pump, lock window, filter and detector at all four and missed the oscillator's fine range (4.27 band steps) and gain spread (4.00:1) at ff with res and cap high, and the `model` bench read up to 3.555 MHz there. `make drift` (design review case DR-6) locks N = 24 in band 2 at ff, 1.71 V and -40 °C, and lock holds while the die warms to 125 °C, with vctrl inside 0.892 to 0.989 V (`runs/model-drift.txt`, on the cells of the release before the corners release; not run again since).
+`make crossings` runs the `osc`, `divider` and `model` benches once at the eight ends of the specification's temperature and supply ranges at ss and ff (-40 and 125 °C, 1.71 and 1.89 V), each with the passives of its process corner, outside CI. Its summary `runs/crossings-ranges.txt` is generated from the records `runs/crossings-<block>-<end>.txt` (schematic for osc and divider, model with block runs on the schematic). range_low, range_high and band_overlap hold at all eight ends. The divider bench drives the buffer at each end with the tank's swing and common mode at the top of the range, read from that end's `osc` record, and its record states the drive (from 0.586 V at 1.067 V at ss, -40 °C and 1.71 V to 1.881 V at 1.391 V at ff, 125 °C and 1.89 V). The first divider cell divides right in both moduli at least 19% above 1.05 times the oscillator's top at every end, after its three-high pull-up was widened (design review TR-2): its smallest margin is at ss, -40 °C and 1.71 V, 4.20 GHz by 25 against a top of 3.36 GHz. The records of this release's `make crossings` were made on one set of cells, with the bank's schematic and its estimated wiring, and the summary flags no end whose `osc` and `divider` records differ in their cells. The oscillator misses its gain spread of 1.5:1 over the middle 75% of the window at three ss ends (1.91:1 at -40 °C and 1.71 V, 2.50:1 at -40 °C and 1.89 V, 1.61:1 at 125 °C and 1.89 V), and band 0 starts in 350.8 ns at ss, -40 °C and 1.71 V against its 0.3 µs budget. The fine range reads 4.50 band steps at ss, -40 °C and 1.89 V, on its 4.5 limit. The `model` bench leaves the bandwidth row's 1.0 to 3.0 MHz at three ss ends, where the varactors' gate bias follows the resistor spread and not their threshold: up to 3.082 MHz at -40 °C and 1.71 V, 0.477 to 3.520 MHz at -40 °C and 1.89 V, and up to 3.075 MHz at 125 °C and 1.89 V, with the phase margin at least 55.9°. The five other ends give 1.012 to 2.865 MHz with at least 57.8°. These misses are listed as `corner_crossings` and `bandwidth_crossings`. `make crossings-passives` runs every block bench at the two crossings whose passives sit at the other end from the process corner (ss at 125 °C and 1.71 V with res and cap low, ff at -40 °C and 1.89 V with res and cap high). Its last round, with ss at -40 °C, 1.89 V and ff at 125 °C, 1.71 V beside them (`runs/crossings-summary.txt`, on the cells before this release's divider cell), passed bias, buffer, divider, pump, lock window, filter and detector at all four and missed the oscillator's fine range (4.27 band steps) and gain spread (4.00:1) at ff with res and cap high, and the `model` bench read up to 3.555 MHz there. `make drift` (design review case DR-6) locks N = 24 in band 2 at ff, 1.71 V and -40 °C, and lock holds while the die warms to 125 °C, with vctrl inside 0.892 to 0.989 V (`runs/model-drift.txt`, on the cells of the release before the corners release; not run again since).
 
 `.ci/run` in a clean clone of commit b0b6892 with an empty HOME and a read-only copy of the shared folder beside it, pinned to two of the machine's eight cores with `taskset` to stand for a 2-core CI machine, took 72.7 minutes of wall time and 126.5 CPU minutes (user 7444.5 s, system 148.4 s), and ended with SIGNOFF OPEN and exit status 0: the spec check passed 21 of 24 items in 3848 s, with the three flow rows open on the pending list, and the faults check caught all three faults in 404 s (`runs/ci-b0b6892.txt`). That is within the 140 CPU minutes that leave room for the bank's configuration and the flow under the 180 minutes and 120 minutes of wall time of a 2-core machine. During its first 50 minutes the divider bench of `make crossings` ran at two or three range ends on the other six cores. The run of d84fd1d under the same conditions on a quiet machine took 123.3 CPU minutes (`runs/ci-d84fd1d.txt`), and the run of 5d22fb6 155.7 (`runs/ci-5d22fb6.txt`); the landing CI of 5d22fb6 on eight cores took 41.7 minutes of wall time. The CPU minutes of each bench, as the benches printed them in the run of b0b6892 (`build/signoff/melclk/spec/BENCH/CORNER/command.log` and `build/signoff/melclk/faults/FAULT/run/spec/...`), are:
 
