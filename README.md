@@ -208,7 +208,7 @@ The register port is APB3 on pclk with an 8-bit data bus and the register index 
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off tool installed on these machines, and ngspice, xschem, OpenVAF, Verilator, Icarus Verilog and Yosys. Its configurations are `signoff/melclk.toml`, which includes the locked limits in `signoff/melclk.limits.toml`, and `signoff/bank.toml` for the drawn band bank, which includes `signoff/bank.limits.toml`. Of its verdicts only the last line SIGNOFF PASS is signed off. While rows are open the run ends SIGNOFF OPEN, and `signoff/pending` says why each is open.
+The project needs `signoff`, the sign-off tool installed on these machines, and ngspice, xschem, OpenVAF, Verilator, Icarus Verilog, Yosys and Magic, with the klayout module of `$PYTHON_EXE` for the layout plot. Its configurations are `signoff/melclk.toml`, which includes the locked limits in `signoff/melclk.limits.toml`, and `signoff/bank.toml` for the drawn band bank, which includes `signoff/bank.limits.toml`. Of its verdicts only the last line SIGNOFF PASS is signed off. While rows are open the run ends SIGNOFF OPEN, and `signoff/pending` says why each is open.
 
 ## Layout of the tree
 
@@ -217,11 +217,12 @@ The project needs `signoff`, the sign-off tool installed on these machines, and 
 | `xschem/` | leaf cells |
 | `spice/` | the levels above: `vco`, `divider`, `melclk_analog` |
 | `models/` | the coil |
+| `layout/` | the band bank's Magic script, its estimated wiring for the loop's benches and the layout plot script |
 | `rtl/` | the control logic, one module a file |
 | `tb/` | the logic testbenches and the band-map generator |
 | `model/` | the behavioural loop (Verilog-A oscillator and filter, XSPICE detector and pump, the logic through d_cosim), its linear model and the jitter estimate |
 | `benches/` | benches and their measurements |
-| `signoff/` | sign-off configuration, locked limits and the pending list |
+| `signoff/` | sign-off configurations, locked limits and the pending list |
 | `tests/` | unit tests, their cases and the planted faults |
 | `doc/` | design review and the notes on design failures |
 | `runs/` | recorded bench output |
