@@ -364,7 +364,10 @@ first divider cell at the ends of the temperature and supply ranges, and on the 
        155.7 for 5d22fb6 (``runs/ci-5d22fb6.txt``). The ``loop`` bench takes 38.2 of them, over
        the 36 that the plan gave it. With the repairs of TR-2, TR-4, TR-5 and TR-9, b0b6892 took
        126.5 CPU minutes and 72.7 minutes of wall time under the same conditions, the ``loop``
-       bench 36.3 of them (``runs/ci-b0b6892.txt``).
+       bench 36.3 of them (``runs/ci-b0b6892.txt``). With the drawn bank's own configuration added,
+       the clean-clone run of ca221e5 on a faster machine, eight cores and not pinned, took 63.6 CPU
+       minutes and 16.2 minutes of wall time, the ``loop`` bench 16.8 of them
+       (``runs/ci-ca221e5.txt``).
    * - TR-2
      - At ss, -40 °C and 1.71 V the first divider cell counted 26 for 25 from about 3.33 GHz, below
        the oscillator's top of 3.36 GHz there, and the divider bench's sweep started above it.

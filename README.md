@@ -17,7 +17,7 @@ ref_in --> TSPC /2 --> clk_ctrl                     band, div_p, hold, park, icp
 
 ## Results
 
-This release runs every row of the specification at tt, ss and ff on the transistor cells, with the control logic in SystemVerilog and the behavioural loop model. "Schematic" means the transistor netlists of the xschem cells with junction areas and estimated wire loads. The band bank is drawn and signed off on its own (see the band bank layout below), but the loop's benches still simulate its schematic with its expected wiring estimated (15 fF a side on the bank buses and 1 fF a unit on each bottom plate, `layout/vco_bank_wiring.spice`), because its extraction has not yet passed the `loop` bench (`bank_extraction_in_loop` in `signoff/pending`). Every other cell is its schematic, nothing else is drawn. "Model" means the behavioural loop fitted to block runs at that corner. Unless a row says otherwise, the figures come from `signoff run signoff/melclk.toml` as `.ci/run` ran it in a clean clone of commit b0b6892 with an empty HOME, pinned to two cores with `taskset` to stand for a 2-core CI machine (its run folders are `build/signoff/melclk/spec/BENCH/CORNER`), and the worst value at each corner is shown. The commits after b0b6892 change only records, documents, one comment in `benches/osc.py`, and the reading of the `osc` record's range_high row, which the divider bench and the crossings runner both did and which now sits once in `benches/melbench.py`; neither of those two runs in CI, and their unit tests passed after the change. The same benches run one at a time through `signoff sim` are recorded under `runs/`.
+This release runs every row of the specification at tt, ss and ff on the transistor cells, with the control logic in SystemVerilog and the behavioural loop model. "Schematic" means the transistor netlists of the xschem cells with junction areas and estimated wire loads. The band bank is drawn and signed off on its own (see the band bank layout below), but the loop's benches still simulate its schematic with its expected wiring estimated (15 fF a side on the bank buses and 1 fF a unit on each bottom plate, `layout/vco_bank_wiring.spice`), because its extraction has not yet passed the `loop` bench (`bank_extraction_in_loop` in `signoff/pending`). Every other cell is its schematic, nothing else is drawn. "Model" means the behavioural loop fitted to block runs at that corner. Unless a row says otherwise, the figures come from `signoff run signoff/melclk.toml` as `.ci/run` ran it in a clean clone of commit ca221e5 with an empty HOME on the machine as it is, eight cores and not pinned (`runs/ci-ca221e5.txt`; its run folders are `build/signoff/melclk/spec/BENCH/CORNER`), and the worst value at each corner is shown. The commits after ca221e5 change only records and documents. Against the run of b0b6892 on another machine, lock_tt moved from 16.05 to 21.29 ps and model_agreement by up to 1.3 points. The `loop` bench's record at tt from that machine (`runs/loop-tt.txt`) has the same band, tuning fit and settling presets to four digits as this run, and its settling run's errors already differ in the first cycles (-3.7 against -3.8 ps, -6.7 against -7.2 ps), so the move is numerical, and it shows how sensitive the settling run's residual is (`ripple_settling` in `signoff/pending` shows the same for the ripple bench). The same benches run one at a time through `signoff sim` are recorded under `runs/`.
 
 | Row | Limit | tt | ss | ff | Source | Bench |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -32,10 +32,10 @@ This release runs every row of the specification at tt, ss and ff on the transis
 | ref_spur, 10 mismatch samples | at most -40 dBc | -82.5, met | -82.0, met | -82.1, met | schematic, with a Verilog-A oscillator of the measured gain behind the measured control input | `pfdcp` |
 | static_phase_error, 10 mismatch samples | at most 30 ps | 11.0, met | 18.8, met | 7.6, met | schematic, with a Verilog-A oscillator of the measured gain behind the measured control input | `pfdcp` |
 | ripple_jitter, 20 mV of 10 MHz on vdd | at most 5 ps peak-to-peak | 4.17, met | 4.03, met | 3.79, met | schematic, open loop | `ripple` |
-| power in lock, N = 25 | at most 30 mW | 15.91, met | | | schematic, ten-cycle run of the two-run form | `loop` |
-| lock_tt, phase error over the last 20 cycles after a 0.5 ns step | at most 50 ps | 16.05, met | | | settling run of the two-run form (behavioural oscillator and dividers, the rest schematic) | `loop` |
-| lock, the same at every corner | at most 50 ps | 16.05, met | 25.05, met | 16.34, met | settling run of the two-run form | `loop` |
-| model_agreement, response to a 300 ps divider offset | at most 20% | 7.73, met | 3.81, met | 6.13, met | model against the ten-cycle run (schematic) | `loop` |
+| power in lock, N = 25 | at most 30 mW | 15.90, met | | | schematic, ten-cycle run of the two-run form | `loop` |
+| lock_tt, phase error over the last 20 cycles after a 0.5 ns step | at most 50 ps | 21.29, met | | | settling run of the two-run form (behavioural oscillator and dividers, the rest schematic) | `loop` |
+| lock, the same at every corner | at most 50 ps | 21.29, met | 25.05, met | 16.54, met | settling run of the two-run form | `loop` |
+| model_agreement, response to a 300 ps divider offset | at most 20% | 7.96, met | 2.48, met | 5.54, met | model against the ten-cycle run (schematic) | `loop` |
 | divider_count (project row), cycles not counting N | 0 | 0, met | 0, met | 0, met | schematic, ten-cycle run | `loop` |
 | correction_sign (project row) | 1 | 1, met | 1, met | 1, met | schematic, ten-cycle run | `loop` |
 | logic_bench, failed checks | 0 | 0, met | | | RTL in Verilator around the logic bench's model | `logic` |
@@ -102,21 +102,22 @@ The three planted faults of `signoff/melclk.toml` are the oscillator core's S/D 
 
 `make crossings` runs the `osc`, `divider` and `model` benches once at the eight ends of the specification's temperature and supply ranges at ss and ff (-40 and 125 °C, 1.71 and 1.89 V), each with the passives of its process corner, outside CI. Its summary `runs/crossings-ranges.txt` is generated from the records `runs/crossings-<block>-<end>.txt` (schematic for osc and divider, model with block runs on the schematic). range_low, range_high and band_overlap hold at all eight ends. The divider bench drives the buffer at each end with the tank's swing and common mode at the top of the range, read from that end's `osc` record, and its record states the drive (from 0.586 V at 1.067 V at ss, -40 °C and 1.71 V to 1.881 V at 1.391 V at ff, 125 °C and 1.89 V). The first divider cell divides right in both moduli at least 19% above 1.05 times the oscillator's top at every end, after its three-high pull-up was widened (design review TR-2): its smallest margin is at ss, -40 °C and 1.71 V, 4.20 GHz by 25 against a top of 3.36 GHz. The records of this release's `make crossings` were made on one set of cells, with the bank's schematic and its estimated wiring, and the summary flags no end whose `osc` and `divider` records differ in their cells. The oscillator misses its gain spread of 1.5:1 over the middle 75% of the window at three ss ends (1.91:1 at -40 °C and 1.71 V, 2.50:1 at -40 °C and 1.89 V, 1.61:1 at 125 °C and 1.89 V), and band 0 starts in 350.8 ns at ss, -40 °C and 1.71 V against its 0.3 µs budget. The fine range reads 4.50 band steps at ss, -40 °C and 1.89 V, on its 4.5 limit. The `model` bench leaves the bandwidth row's 1.0 to 3.0 MHz at three ss ends, where the varactors' gate bias follows the resistor spread and not their threshold: up to 3.082 MHz at -40 °C and 1.71 V, 0.477 to 3.520 MHz at -40 °C and 1.89 V, and up to 3.075 MHz at 125 °C and 1.89 V, with the phase margin at least 55.9°. The five other ends give 1.012 to 2.865 MHz with at least 57.8°. These misses are listed as `corner_crossings` and `bandwidth_crossings`. `make crossings-passives` runs every block bench at the two crossings whose passives sit at the other end from the process corner (ss at 125 °C and 1.71 V with res and cap low, ff at -40 °C and 1.89 V with res and cap high). Its last round, with ss at -40 °C, 1.89 V and ff at 125 °C, 1.71 V beside them (`runs/crossings-summary.txt`, on the cells before this release's divider cell), passed bias, buffer, divider, pump, lock window, filter and detector at all four and missed the oscillator's fine range (4.27 band steps) and gain spread (4.00:1) at ff with res and cap high, and the `model` bench read up to 3.555 MHz there. `make drift` (design review case DR-6) locks N = 24 in band 2 at ff, 1.71 V and -40 °C, and lock holds while the die warms to 125 °C, with vctrl inside 0.892 to 0.989 V (`runs/model-drift.txt`, on the cells of the release before the corners release; not run again since).
 
-`.ci/run` in a clean clone of commit b0b6892 with an empty HOME and a read-only copy of the shared folder beside it, pinned to two of the machine's eight cores with `taskset` to stand for a 2-core CI machine, took 72.7 minutes of wall time and 126.5 CPU minutes (user 7444.5 s, system 148.4 s), and ended with SIGNOFF OPEN and exit status 0: the spec check passed 21 of 24 items in 3848 s, with the three flow rows open on the pending list, and the faults check caught all three faults in 404 s (`runs/ci-b0b6892.txt`). That is within the 140 CPU minutes that leave room for the bank's configuration and the flow under the 180 minutes and 120 minutes of wall time of a 2-core machine. During its first 50 minutes the divider bench of `make crossings` ran at two or three range ends on the other six cores. The run of d84fd1d under the same conditions on a quiet machine took 123.3 CPU minutes (`runs/ci-d84fd1d.txt`), and the run of 5d22fb6 155.7 (`runs/ci-5d22fb6.txt`); the landing CI of 5d22fb6 on eight cores took 41.7 minutes of wall time. The CPU minutes of each bench, as the benches printed them in the run of b0b6892 (`build/signoff/melclk/spec/BENCH/CORNER/command.log` and `build/signoff/melclk/faults/FAULT/run/spec/...`), are:
+`.ci/run` in a clean clone of commit ca221e5 with an empty HOME and a read-only copy of the shared folder beside it, on the machine as it is (eight cores, not pinned), took 16.2 minutes of wall time and 63.6 CPU minutes (user 3727.7 s, system 90.8 s), and ended with exit status 0 (`runs/ci-ca221e5.txt`). `signoff run signoff/bank.toml` ended SIGNOFF PASS in about 11 s of its checks, and `signoff run signoff/melclk.toml` ended SIGNOFF OPEN: the spec check passed 21 of 24 items in 719 s, with the three flow rows open on the pending list, and the faults check caught all three faults in 204 s. That is within the 30 minutes of wall time on eight cores and the 180 CPU minutes of the whole run (140 for `signoff/melclk.toml` with its faults), so a 2-core machine needs about 32 minutes of its 120. A diagnosis of the `loop` bench ran beside it on at most two of the other cores. This machine runs the benches about twice as fast as the one of the earlier runs: the run of b0b6892 pinned to two cores took 126.5 CPU minutes (`runs/ci-b0b6892.txt`). The CPU minutes of each bench, as the benches printed them (`build/signoff/melclk/spec/BENCH/CORNER/command.log` and `build/signoff/melclk/faults/FAULT/run/spec/...`), are:
 
-| Bench | tt | ss | ff | Sum | Run of d84fd1d |
+| Bench | tt | ss | ff | Sum | Run of b0b6892 |
 | --- | --- | --- | --- | --- | --- |
-| `osc` | 6.18 | 5.88 | 6.04 | 18.1 | 15.8 |
-| `pfdcp`, 10 samples a corner | 8.88 | 7.64 | 8.23 | 24.7 | 25.7 |
-| `ripple` | 3.90 | 3.93 | 3.50 | 11.3 | 10.0 |
-| `model` | 5.77 | 7.21 | 8.05 | 21.0 | 18.9 |
-| `loop`, two-run form | 12.62 | 11.23 | 12.46 | 36.3 | 38.2 |
-| `logic`, once | 1.52 (93 s of wall time) | | | 1.5 | 69 s of wall time |
-| fault `bank_msb_unit_size` (`osc`), at tt | 4.51 | | | 4.5 | 4.5 |
-| fault `model_filter_r1_half` (`model`), at tt | 4.52 | | | 4.5 | 4.8 |
-| fault `logic_lock_ignores_phase` (`logic`), once | 1.37 (83 s of wall time) | | | 1.4 | 84 s of wall time |
+| `osc` | 2.82 | 2.75 | 3.18 | 8.8 | 18.1 |
+| `pfdcp`, 10 samples a corner | 4.98 | 4.06 | 4.55 | 13.6 | 24.7 |
+| `ripple` | 1.64 | 1.60 | 1.74 | 5.0 | 11.3 |
+| `model` | 3.11 | 3.68 | 3.98 | 10.8 | 21.0 |
+| `loop`, two-run form | 5.47 | 5.07 | 6.24 | 16.8 | 36.3 |
+| `logic`, once | 0.87 (55 s of wall time) | | | 0.9 | 1.5 |
+| fault `osc_varactor_coupling_swapped` (`osc`), at tt | 2.40 | | | 2.4 | 4.5 (the bank fault of that release) |
+| fault `model_filter_r1_half` (`model`), at tt | 2.59 | | | 2.6 | 4.5 |
+| fault `logic_lock_ignores_phase` (`logic`), once | 0.98 (59 s of wall time) | | | 1.0 | 1.4 |
+| `signoff/bank.toml`: DRC, LVS, extraction, the `bank` bench at tt, ss and ff and its layout fault | about 11 s of wall time | | | 0.2 | |
 
-The benches printed 123.4 CPU minutes in all. The rest of the 126.5, about 3.1 minutes, went to the package installs, the build (netlists, Verilog-A models and the Verilator library) and the unit tests (447 passed in 54 s). The `osc` bench ran the code and cells of the run of d84fd1d and took 15% more, which came from the load beside it. The `ripple` and `model` benches (13% and 11% more) also carry the widened first divider cell, and the `model` bench's new second reading of a refused point was not needed in this run. The `logic` bench now holds the 16 write-pair cases and the case with no reference, and its Verilator build takes most of its time. The `loop` bench takes 29% of the total, against the 36 minutes (20 at tt, 8 at ss and ff) that the plan gave it for the whole loop at tt and the two-run form at ss and ff. Its ten-cycle hold (2.5 to 4.3 minutes), ten cycles (2.1 to 2.3) and settling run (2.7 to 3.3) are most of it. A start of the two-run form from the pump run's settled bias saved about 0.3 minutes a corner and was not kept (`doc/failures/loop-two-run-presets.md`).
+The benches printed 61.7 CPU minutes in all. The rest of the 63.6, about 1.9 minutes, went to the package installs, the build (netlists, Verilog-A models, the Verilator library and the bank's layout and extraction), the bank's sign-off and the unit tests (501 passed in 24 s). The `loop` bench takes 27% of the total. Its ten-cycle hold, ten cycles and settling run are most of it.
 
 ![Phase error of the whole transistor loop at tt and the behavioural model around the 0.5 ns step](doc/plots/lock.png)
 
