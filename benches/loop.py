@@ -43,7 +43,9 @@ OSCILLATOR_OPTIONS = ".option klu method=trap\n"
 COARSE_STEP = 20e-12
 FINE_STEP = 1 / (50 * TARGET)
 MAP_STEP = osc.STEP
-SETTLING_STEP = 50e-12
+# The settling run's pump charge per reference cycle is not monotonic in the phase error at a 50 ps
+# step, which let the loop rest anywhere within about 10 ps, so the settling run takes 10 ps
+SETTLING_STEP = 10e-12
 TRIMS = 4
 FREQUENCY_TOLERANCE = 0.5e6
 AVERAGE_SPAN = 20e-9
@@ -55,6 +57,13 @@ PREDICTION_TOLERANCE = 20e-12
 # reference's placement is read from the last four divider cycles, at the fine step from FINE_LEAD on.
 TRIM_AT = HOLD_OFF - 110e-9
 TRIM_PULSE = 1e-9
+# The ten-cycle run reads its held loop again at the fine step and retrims it there with a charge
+# on C1, because the first trim's pulse into vcp knocks vcp by a few hundred mV and the held loop
+# then lands a few MHz off. The control input follows vctrl with a time constant of about 8 ns, so
+# the two windows that are read after a retrim start RETRIM_SETTLE after it.
+RETRIMS = 2
+RETRIM_SETTLE = 30e-9
+RETRIM_SPAN = TRIM_PULSE + RETRIM_SETTLE + 2 * AVERAGE_SPAN
 FINE_LEAD = 50e-9
 WIRES = 30e-15
 TEN_CYCLES = 10
@@ -357,6 +366,18 @@ def pump_kicks(time_axis, vcp, ref_edges, before=0.1e-9, after=1.0e-9):
     return float(np.sum(np.interp(ref_edges + after, time_axis, vcp) - np.interp(ref_edges - before, time_axis, vcp)))
 
 
+def window_frequencies(clock, at, span=AVERAGE_SPAN, count=2):
+    """Return the mean frequency of the rising clock edges in each of count spans that end at at, earliest first."""
+    frequencies = []
+    for index in range(count - 1, -1, -1):
+        end = at - index * span
+        edges = clock[(clock > end - span) & (clock <= end)]
+        if edges.size < 2:
+            raise measure.MeasureError(f"{edges.size} clock edges in the {span * 1e9:.0f} ns before {end * 1e9:.1f} ns")
+        frequencies.append((edges.size - 1) / (edges[-1] - edges[0]))
+    return frequencies
+
+
 def predict_edges(fb_edges, after, count=2, span=4):
     """Return the next count divider edges later than after, extrapolated from the last span periods.
 
@@ -416,6 +437,7 @@ def loop_deck(folder, vdd, band, vlock, stop, max_step, fine_step=None):
     if fine_step is None:
         return deck + OPTIONS + f".tran 10p {stop:.6e} 0 {max_step:.4e} uic\n.end\n"
     deck += OPTIONS + f".tran 10p {stop:.6e} 0 {START_STEP:.4e} uic\n"
+    deck += f"iretrim vss xana.xlpf.vc1 pulse({pulse(vdd, PARKED, TRIM_PULSE, 2 * PARKED, high=0.0)[2:-2]})\n"
     deck += "vstarted started vss 0\nnstarted started vss start_step\n"
     deck += f".model start_step step_window coarse={START_STEP:.4e} fine={max_step:.4e}\n"
     deck += "vfine fine vss 0\nnstep fine vss loop_step\n"
@@ -480,17 +502,18 @@ def held_start(folder, vdd, band, vlock, stop, max_step, vectors, name, fine_ste
     return session, measure.crossings(table["time"], table["fb"], vdd / 2), readings
 
 
-def join_reference(session, vdd, fb_edges, offset, stop, step_at=None, step=0.0, vectors=HELD_VECTORS[:2]):
+def join_reference(session, vdd, fb_edges, offset, stop, step_at=None, step=0.0, vectors=HELD_VECTORS[:2],
+                   held_until=HOLD_OFF):
     """Release the held loop onto the reference and run it to stop.
 
     The detector holds a dn state from the divider edges that came while the reference was
     withheld, so the first reference edge comes PRIME after the next divider edge to clear it with
     the pump still held; its passage through the reference buffer gives the buffer's delay. The
     train that follows reaches the detector offset before the divider's edges, and its edges from
-    step_at on come step later. vectors are the detector's reference and divider inputs. Return the
-    reference source's edges and the release time.
+    step_at on come step later. vectors are the detector's reference and divider inputs, and
+    held_until is the end of the hold. Return the reference source's edges and the release time.
     """
-    predicted = predict_edges(fb_edges, HOLD_OFF + 1e-9)
+    predicted = predict_edges(fb_edges, held_until + 1e-9)
     first = predicted[0] + PRIME
     release = first + 2e-9
     session.send(f"alter @vprime[pulse] = {pulse(vdd, first, PERIOD / 2, 2 * PARKED)}",
@@ -499,7 +522,7 @@ def join_reference(session, vdd, fb_edges, offset, stop, step_at=None, step=0.0,
     table = session.table("joined.txt", vectors, ["ref", "fb"])
     delay = buffer_delay([first], measure.crossings(table["time"], table["ref"], vdd / 2))
     seen = measure.crossings(table["time"], table["fb"], vdd / 2)
-    seen = seen[seen > HOLD_OFF + 1e-9]
+    seen = seen[seen > held_until + 1e-9]
     if seen.size < 1 or abs(seen[0] - predicted[0]) > PREDICTION_TOLERANCE:
         session.close()
         raise melbench.BenchError("the divider left its predicted edge after the hold by "
@@ -743,6 +766,45 @@ def settling_run(folder, vdd, levels, curve, vlock, control, capacitance, stages
 
 # Two-run form: ten reference cycles on transistors
 
+def fine_trim(session, vdd, capacitance, gain, name):
+    """Trim the held loop at the fine step until it runs within FREQUENCY_TOLERANCE of the target.
+
+    The run stands at HOLD_OFF at the fine step. Each retrim puts a charge on C1 and holds the
+    pump for RETRIM_SPAN more. Return the end of the hold, the divider edges and the readings, one
+    (end of the hold, vctrl shift, earlier window, later window) per reading.
+    """
+    at = HOLD_OFF
+    shift = 0.0
+    readings = []
+    for attempt in range(RETRIMS + 1):
+        table = session.table("held.txt", HELD_VECTORS, ["ref", "fb", "clkd"])
+        clock = measure.crossings(table["time"], table["clkd"], vdd / 2)
+        earlier, later = window_frequencies(clock, at)
+        readings.append((at, shift, earlier, later))
+        print(f"loop: {name} at {at * 1e9:.0f} ns runs at {later / 1e9:.5f} GHz at the fine step, "
+              f"{(later - TARGET) / 1e6:+.3f} MHz from the target, {(later - earlier) / 1e6:+.3f} MHz from the "
+              f"{AVERAGE_SPAN * 1e9:.0f} ns before", flush=True)
+        if abs(later - TARGET) <= FREQUENCY_TOLERANCE or attempt == RETRIMS:
+            break
+
+        # Take the gain from the last retrim's own answer once it moved vctrl far enough
+        if len(readings) > 1 and abs(readings[-1][1] - readings[-2][1]) > 2e-3:
+            gain = float(np.clip((readings[-1][3] - readings[-2][3]) / (readings[-1][1] - readings[-2][1]),
+                                 0.5 * gain, 2 * gain))
+        step = (TARGET - later) / gain
+        current = step * capacitance / TRIM_PULSE
+        session.send(f"alter @iretrim[pulse] = {pulse(vdd, at + 1e-9, TRIM_PULSE, 2 * PARKED, high=current)}")
+        shift += step
+        print(f"loop: {name} retrimmed at {(at + 1e-9) * 1e9:.0f} ns by {step * 1e3:+.2f} mV on C1", flush=True)
+        at += RETRIM_SPAN
+        session.run_until(at)
+    if abs(readings[-1][3] - TARGET) > FREQUENCY_TOLERANCE:
+        print(f"loop: {name} is released {(readings[-1][3] - TARGET) / 1e6:+.3f} MHz from the target after "
+              f"{RETRIMS} retrims", flush=True)
+    table = session.table("held.txt", HELD_VECTORS, ["ref", "fb", "clkd"])
+    return at, measure.crossings(table["time"], table["fb"], vdd / 2), readings
+
+
 def ten_cycles(folder, vdd, band, levels, curve, capacitance, stages):
     """Run ten reference cycles of the whole transistor loop at 50 points a cycle, started in lock
     with the divider TEN_OFFSET behind the reference. Return the count, sign and power figures and
@@ -750,27 +812,38 @@ def ten_cycles(folder, vdd, band, levels, curve, capacitance, stages):
 
     The hold starts at START_STEP, runs at the coarse step from START_UNTIL and is trimmed there to
     the frequency that the fine step turns into the target, and the last FINE_LEAD of it runs at
-    the fine step.
+    the fine step. There the held loop is read again and retrimmed on C1 while it is more than
+    FREQUENCY_TOLERANCE from the target.
     """
     folder.mkdir(parents=True, exist_ok=True)
     vectors = ["v(xana.refb)", "v(xana.fb)", "v(xana.clkd)", "v(xana.vcp)", "i(vdd)"]
-    stop = HOLD_OFF + (TEN_CYCLES + 4) * PERIOD
+    stop = HOLD_OFF + RETRIMS * RETRIM_SPAN + (TEN_CYCLES + 4) * PERIOD
     vlock = stepped_preset(levels, curve, FINE_STEP)
     factor = trap_factor(COARSE_STEP) / trap_factor(MAP_STEP)
     trim = dict(capacitance=capacitance, gain=float(np.interp(vlock, levels, np.gradient(curve, levels))) * factor,
                 target=TARGET * trap_factor(COARSE_STEP) / trap_factor(FINE_STEP))
     session, fb_edges, readings = held_start(folder, vdd, band, vlock, stop, COARSE_STEP, vectors, "ten",
                                              fine_step=FINE_STEP, trim=trim)
-    shift, held = readings[-1]
+    shift = readings[-1][0]
+    fine_gain = float(np.interp(vlock + shift, levels, np.gradient(curve, levels))) * (
+        trap_factor(FINE_STEP) / trap_factor(MAP_STEP))
+    try:
+        held_until, fb_edges, fine = fine_trim(session, vdd, capacitance, fine_gain, "ten")
+    except measure.MeasureError:
+        session.close()
+        raise
+    held = fine[-1][3]
     stages.end("ten-cycle hold", session.process)
-    print(f"loop: ten-cycle run preset {vlock:.4f} V, trimmed by {shift * 1e3:+.2f} mV, held at "
-          f"{held / 1e9:.5f} GHz at {FINE_STEP * 1e12:.2f} ps", flush=True)
+    print(f"loop: ten-cycle run preset {vlock:.4f} V, trimmed by {shift * 1e3:+.2f} mV at the coarse step and "
+          f"{fine[-1][1] * 1e3:+.2f} mV at the fine step, held to {held_until * 1e9:.0f} ns at "
+          f"{held / 1e9:.5f} GHz at {FINE_STEP * 1e12:.2f} ps ({(held - fine[-1][2]) / 1e6:+.3f} MHz from the "
+          f"{AVERAGE_SPAN * 1e9:.0f} ns before)", flush=True)
 
     # Release the pump after the first reference edge and record ten cycles
     try:
-        predicted = predict_edges(fb_edges, HOLD_OFF + 1e-9)
+        predicted = predict_edges(fb_edges, held_until + 1e-9)
         end = predicted[1] + TEN_CYCLES * PERIOD + 2e-9
-        edges, release = join_reference(session, vdd, fb_edges, TEN_OFFSET, end)
+        edges, release = join_reference(session, vdd, fb_edges, TEN_OFFSET, end, held_until=held_until)
         table = session.table("loop.txt", vectors, ["ref", "fb", "clkd", "vcp", "ivdd"])
     finally:
         session.close()

@@ -54,6 +54,25 @@ def test_pump_kicks_add_the_steps_and_ignore_a_slow_drift(sign):
     assert kicks == pytest.approx(sign * 0.1 - 10 * 2e5 * 1.1e-9, abs=1e-6)
 
 
+# Held frequency at the fine step
+
+def test_window_frequencies_read_two_spans_and_show_a_drift():
+    clock = np.cumsum(np.full(1000, 1 / 3.121e9))
+    clock[clock > 200e-9] += np.cumsum(np.full(np.sum(clock > 200e-9), 1 / 3.125e9 - 1 / 3.121e9))
+    earlier, later = loop.window_frequencies(clock, 300e-9, span=20e-9)
+    print(f"earlier {earlier / 1e9:.5f} GHz, later {later / 1e9:.5f} GHz")
+    assert later == pytest.approx(3.125e9, rel=1e-7)
+    assert earlier == pytest.approx(3.125e9, rel=1e-7)
+    earlier, later = loop.window_frequencies(clock, 215e-9, span=20e-9)
+    assert earlier == pytest.approx(3.121e9, rel=1e-7)
+    assert later < 3.125e9
+
+
+def test_window_frequencies_refuse_an_empty_span():
+    with pytest.raises(loop.measure.MeasureError):
+        loop.window_frequencies(np.arange(10) * 1e-9, 100e-9, span=20e-9)
+
+
 # Divider edges after the hold
 
 def test_predicted_edges_follow_the_held_period():
