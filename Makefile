@@ -12,15 +12,7 @@ all: build lock
 
 build: netlist models layout
 
-netlist: $(NETLISTS) build/kitcells.spice build/estimated/vco_bank.spice
-
-# Add the estimated wiring to the bank's schematic netlist for the loop's benches
-build/estimated/vco_bank.spice: build/xschem/vco_bank.spice layout/vco_bank_wiring.spice
-	@mkdir -p build/estimated
-	grep -v '^\.ends' $< > $@.tmp
-	grep -v '^\*' layout/vco_bank_wiring.spice >> $@.tmp
-	echo '.ends' >> $@.tmp
-	mv $@.tmp $@
+netlist: $(NETLISTS) build/kitcells.spice
 
 # Draw the band bank in Magic and extract it for the benches run outside signoff
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -142,22 +134,19 @@ pfdcp-corners: build
 	  MELCLK_CORNER=$$corner $(PYTHON) benches/pfdcp.py cp servo win lpf 2>&1 | tee runs/pfdcp-block-$$corner.txt && \
 	  MELCLK_CORNER=$$corner $(PYTHON) benches/pfdcp.py win 2>&1 | tee runs/lockwin-$$corner.txt || exit 1; done
 
-# Run the osc bench on the bank's extraction at tt, ss and ff, from a copy of signoff/melclk.toml
-# that gives the bank its layout (records runs/osc-extracted-*.txt)
-.PHONY: osc-extracted
-osc-extracted: build
+# Run the osc bench with the bank's schematic in place of its extraction at tt, ss and ff, to show
+# what the drawn wiring moves (records runs/osc-schematic-*.txt)
+.PHONY: osc-schematic
+osc-schematic: build
 	@mkdir -p runs
-	sed 's#^schematic = "build/estimated/vco_bank.spice"#layout = "build/layout/vco_bank.gds"\nparasitics = "c"#' \
-	  signoff/melclk.toml > build/melclk-extracted.toml
-	grep -q '^layout = "build/layout/vco_bank.gds"' build/melclk-extracted.toml
 	pids=; for corner in tt ss ff; do \
-	  { echo "$$ signoff sim build/melclk-extracted.toml osc --corner $$corner --out build/signoff-osc-extracted-$$corner -j 1"; \
-	    signoff sim build/melclk-extracted.toml osc --corner $$corner --out build/signoff-osc-extracted-$$corner -j 1 2>&1; } \
-	  > build/osc-extracted-$$corner.log & pids="$$pids $$!"; done; \
+	  { echo "$$ signoff sim signoff/melclk.toml osc --corner $$corner --schematic --out build/signoff-osc-schematic-$$corner -j 1"; \
+	    signoff sim signoff/melclk.toml osc --corner $$corner --schematic --out build/signoff-osc-schematic-$$corner -j 1 2>&1; } \
+	  > build/osc-schematic-$$corner.log & pids="$$pids $$!"; done; \
 	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
 	for corner in tt ss ff; do \
-	  { head -1 build/osc-extracted-$$corner.log; cat build/signoff-osc-extracted-$$corner/spec/osc/$$corner/command.log; \
-	    tail -n +2 build/osc-extracted-$$corner.log; } > runs/osc-extracted-$$corner.txt || status=1; done; \
+	  { head -1 build/osc-schematic-$$corner.log; cat build/signoff-osc-schematic-$$corner/spec/osc/$$corner/command.log; \
+	    tail -n +2 build/osc-schematic-$$corner.log; } > runs/osc-schematic-$$corner.txt || status=1; done; \
 	exit $$status
 
 # Run the osc, divider and model benches once at the eight range ends, outside CI, four at a time

@@ -140,28 +140,28 @@ def compile_va(folder, source):
     return library
 
 
-# Cells that the loop's benches read from another folder than build/xschem, as signoff/melclk.toml does
-NETLIST_FOLDERS = {"vco_bank": "build/estimated"}
+# Cells that are drawn: outside signoff the benches read their extraction, as signoff does
+DRAWN = ("vco_bank",)
 
 
 def leaf_sources(root=None):
-    """Return the leaf netlists that a bench reads: the schematics, with the bank's estimated wiring."""
+    """Return the leaf netlists that a bench reads: the schematics, with each drawn cell's extraction."""
     root = Path(root or ROOT)
     sources = sorted((root / "build/xschem").glob("*.spice"))
     if not sources:
         raise BenchError("no leaf netlists under build/xschem: run make netlist")
     chosen = []
     for source in sources:
-        if source.stem in NETLIST_FOLDERS:
-            source = root / NETLIST_FOLDERS[source.stem] / source.name
+        if source.stem in DRAWN:
+            source = root / "build/extracted" / source.name
             if not source.exists():
-                raise BenchError(f"no {source} for {source.stem}: run make netlist")
+                raise BenchError(f"no extraction of the drawn cell {source.stem}: run make layout")
         chosen.append(source)
     return chosen
 
 
 def netlist(folder):
-    """Return the leaf-cell netlist: signoff's own, or the leaf netlists as signoff/melclk.toml reads them."""
+    """Return the leaf-cell netlist: signoff's own, or the leaf netlists with the drawn cells extracted."""
     if "SIGNOFF_NETLIST" in os.environ:
         return Path(os.environ["SIGNOFF_NETLIST"])
     sources = leaf_sources()

@@ -61,7 +61,7 @@ proc place {device x y flip args} {
 proc mx {side x} {return [expr {$side ? -$x : $x}]}
 
 # Array plan
-# The 4.45 um units of the schematic (about 43 fF) sit in a 4 x 4 array a side. Bit 3 takes the
+# The 4.65 um units of the schematic (about 47 fF) sit in a 4 x 4 array a side. Bit 3 takes the
 # edge centres, bit 2 the corners, bit 1 a diagonal pair and bit 0 an inner place, with a dummy on
 # the tank node at the other, so every bit's centroid is the array's centre.
 set plan {
@@ -74,7 +74,7 @@ set plan {
 set slots {{3 0 2 1} {3 0 0 1 1 2} {3 0 1 1} {3 0 2 1}}
 
 # The generated unit's bottom plate is the MIM plus 1.86 um for its contact strip and 0.4 um
-set unit 4.45
+set unit 4.65
 set plate_half_width [expr {($unit + 1.86) / 2.0}]
 set plate_half_height [expr {($unit + 0.4) / 2.0}]
 

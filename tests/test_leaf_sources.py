@@ -1,4 +1,4 @@
-"""Leaf netlists with the bank's estimated wiring, and the levels above them"""
+"""Leaf netlists with the drawn cells extracted, and the levels above them"""
 import sys
 from pathlib import Path
 
@@ -8,24 +8,24 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import melbench  # noqa: E402
 
 
-def make_tree(root, cells, estimated):
+def make_tree(root, cells, extracted):
     (root / "build/xschem").mkdir(parents=True)
-    (root / "build/estimated").mkdir(parents=True)
+    (root / "build/extracted").mkdir(parents=True)
     for cell in cells:
         (root / "build/xschem" / f"{cell}.spice").write_text(f".subckt {cell} a\n.ends\n")
-    for cell in estimated:
-        (root / "build/estimated" / f"{cell}.spice").write_text(f".subckt {cell} a\nC1 a 0 1f\n.ends\n")
+    for cell in extracted:
+        (root / "build/extracted" / f"{cell}.spice").write_text(f"* {cell}, extracted\n.subckt {cell} a\n.ends\n")
 
 
-def test_bank_reads_its_estimated_wiring(tmp_path):
+def test_drawn_cell_reads_its_extraction(tmp_path):
     make_tree(tmp_path, ["bias", "vco_bank", "vco_core"], ["vco_bank"])
     sources = melbench.leaf_sources(tmp_path)
     names = [str(path.relative_to(tmp_path)) for path in sources]
     print(names)
-    assert names == ["build/xschem/bias.spice", "build/estimated/vco_bank.spice", "build/xschem/vco_core.spice"]
+    assert names == ["build/xschem/bias.spice", "build/extracted/vco_bank.spice", "build/xschem/vco_core.spice"]
 
 
-def test_missing_estimated_netlist_fails(tmp_path):
+def test_missing_extraction_fails(tmp_path):
     make_tree(tmp_path, ["bias", "vco_bank"], [])
     with pytest.raises(melbench.BenchError, match="vco_bank"):
         melbench.leaf_sources(tmp_path)

@@ -81,9 +81,9 @@ C {devices/lab_pin.sym} 1520 30 0 1 {name=l17 lab=vss}
 C {devices/lab_pin.sym} 1520 0 0 1 {name=l18 lab=vss}
 T {diode for 100 uA, L 0.5 for matching} 1540 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1760 0 0 0 {name=M4
-W=144
+W=176
 L=0.5
-nf=36
+nf=44
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -98,11 +98,11 @@ C {devices/lab_pin.sym} 1780 -30 0 1 {name=l19 lab=sp}
 C {devices/lab_pin.sym} 1740 0 0 0 {name=l20 lab=itail}
 C {devices/lab_pin.sym} 1780 30 0 1 {name=l21 lab=vss}
 C {devices/lab_pin.sym} 1780 0 0 1 {name=l22 lab=vss}
-T {tail 18x itail, 1.8 mA, Vdsat near 0.2 V} 1800 40 0 0 0.2 0.2 {}
+T {tail 22x itail, 2.2 mA for band 0 start-up at ss with the drawn bank, Vdsat near 0.2 V} 1800 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2020 0 0 0 {name=M5
-W=144
+W=176
 L=0.5
-nf=36
+nf=44
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -117,7 +117,7 @@ C {devices/lab_pin.sym} 2040 -30 0 1 {name=l23 lab=sn}
 C {devices/lab_pin.sym} 2000 0 0 0 {name=l24 lab=itail}
 C {devices/lab_pin.sym} 2040 30 0 1 {name=l25 lab=vss}
 C {devices/lab_pin.sym} 2040 0 0 1 {name=l26 lab=vss}
-T {tail 18x itail, 1.8 mA, Vdsat near 0.2 V} 2060 40 0 0 0.2 0.2 {}
+T {tail 22x itail, 2.2 mA for band 0 start-up at ss with the drawn bank, Vdsat near 0.2 V} 2060 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 260 0 0 {name=M6
 W=4
 L=0.5
