@@ -125,7 +125,7 @@ def plot_tuning(osc, out):
 
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("frequency (GHz)")
-    axes.set_title(f"osc bench, {corner}, schematic: tuning of bands 0 to {len(frequencies) - 1}", fontsize=10)
+    axes.set_title(f"osc bench, {corner}: tuning of bands 0 to {len(frequencies) - 1}", fontsize=10)
     axes.grid(alpha=0.3)
     finish(pyplot, fig, out / "tuning.png")
 

@@ -195,7 +195,7 @@ The band search holds the pump off and parks the filter at mid-rail together. Th
 
 ## Control logic
 
-`rtl/melclk_ctrl.sv` runs on clk_ctrl (62.5 MHz) and connects by name to the pins of melclk_analog. After reset en is low and the loop is held and parked. Write CTRL with enable set to start: the sequencer waits 1 µs for the bias and oscillator, runs the band search with vctrl parked at mid-rail, then acquires and confirms lock. The search counts both edges of fb_div2 over 256 reference cycles for each of four binary decisions and one comparison with the neighbouring band. Lock needs the running count error within ±1 and no phase_wide for 256 reference cycles. A watchdog on fb_div2 drops lock, sets loss_of_lock and parks the loop after 32 fb_div2 cycles without clk_ctrl, about 0.55 µs after the reference stops at lock, and the search runs again when the reference returns. Until the watchdog acts, the detector holds dn, so vctrl falls below the pump window within about 20 ns and clk_out slows by about 5%. In the logic bench's behavioural loop at tt (`make logic`, `runs/logic.txt`, model) vctrl falls from 1.013 V to 0.174 V and clk_out from 3.0 to 2.847 GHz, and once the loop is parked vctrl is back within 50 mV of mid-rail in about 7 ns. From then on clk_out runs at the band's mid-rail frequency until the reference returns.
+`rtl/melclk_ctrl.sv` runs on clk_ctrl (62.5 MHz) and connects by name to the pins of melclk_analog. After reset en is low and the loop is held and parked. Write CTRL with enable set to start: the sequencer waits 1 µs for the bias and oscillator, runs the band search with vctrl parked at mid-rail, then acquires and confirms lock. The search counts both edges of fb_div2 over 256 reference cycles for each of four binary decisions and one comparison with the neighbouring band. Lock needs the running count error within ±1 and no phase_wide for 256 reference cycles. A watchdog on fb_div2 drops lock, sets loss_of_lock and parks the loop after 32 fb_div2 cycles without clk_ctrl, about 0.55 µs after the reference stops at lock, and the search runs again when the reference returns. Until the watchdog acts, the detector holds dn, so vctrl falls below the pump window within about 20 ns and clk_out slows by about 5%. In the logic bench's behavioural loop at tt (`make logic`, `runs/logic.txt`, model) vctrl falls from 1.038 V to 0.174 V and clk_out from 3.0 to 2.855 GHz, and once the loop is parked vctrl is back within 50 mV of mid-rail in about 6 ns. From then on clk_out runs at the band's mid-rail frequency until the reference returns.
 
 | Address | Register | Fields (reset) |
 | --- | --- | --- |

@@ -4,9 +4,9 @@ The schematic bank carried 15 fF a side of bus wiring and 1 fF a unit on each bo
 
 With 4.45 µm units and the 5.0 nH coil, the `osc` bench on the extraction (schematic core, extracted bank, `make osc-extracted`, `runs/osc-extracted-*.txt`) put bands 0 and 15 at 2.711 and 3.266 GHz at mid-rail at tt, against 2.738 and 3.377 GHz on the schematic. At ss band 15 sat at 3.078 GHz, 47 MHz below 3.125 GHz and far from the half band above it that the placement needs. range_high still passed at the top of the pump window.
 
-Fix tried: the band span and the map were moved back over the targets. It is not adopted yet, for the reasons below.
+Fix: the band span and the map were moved back over the targets.
 
-| Part | Landed design | Try 5 | Why |
+| Part | Before | Now (try 5) | Why |
 | --- | --- | --- | --- |
 | Bank unit | 4.45 µm, about 43 fF | 4.65 µm, about 47 fF | wider span for the larger off-state capacitance |
 | Coil | 5.0 nH | 4.657 nH | lifts the map by about 3.6% |
@@ -14,6 +14,4 @@ Fix tried: the band span and the map were moved back over the targets. It is not
 
 The first try (4.725 nH, 1.8 mA) met the placement but band 0 took 342.9 ns to start at ss against the 0.3 µs budget. It also put the lowest band that reaches 3.125 GHz at ff at 1.557 V, where the gain has fallen to 80 MHz/V, so the `model` bench read 0.762 MHz and 54.8°. The coil was cut by a further 1.4%, so that this band locks lower in the window, and the tail current was raised. The runs of both tries are kept in `runs/bank-placement-attempts.txt`.
 
-The fifth try (4.65 µm, 4.657 nH, 2.2 mA) met range, overlap, placement, start-up and bandwidth at tt, ss and ff and the divider's 5% at the six range ends that ran, but the `loop` bench at tt failed: the ten-cycle transistor run answered the 300 ps offset about half as fast as the model (model_agreement 25.9%), and the settling run failed its settled check. The same bench read 27.6% with a 1.8 mA tail and 22.5% with the bank's schematic in place of its extraction, so the coil and unit change is implicated, and the cause is not diagnosed. The landed design (4.45 µm, 5.0 nH, 1.8 mA) on the extraction also failed the settling run's check at tt (`runs/loop-extracted-tt.txt`) and read 0.815 MHz at ff (`runs/model-extracted-ff.txt`). The loop's benches therefore still simulate the bank's schematic with its estimated wiring (`bank_extraction_in_loop` in `signoff/pending`).
-
-A later diagnosis at tt on try 5 (`runs/loop-extraction-diagnosis.txt`) found the band, the gain and the model's inputs right, and the ten-cycle run released 3.58 MHz below the target. Its hold trims vctrl once at the 20 ps step against a target scaled by the trap rule's factor, and nothing checks the frequency at the 6.4 ps step before the release. Starting the model at that held frequency read 6.4% on try 5 but 20.35% at ff on the landed cells, where the divider moved as if the loop started on the target, so it was reverted (`runs/loop-held-start-attempt.txt`). The ten-cycle run's release and the settling run's settled check on the extraction remain open.
+The fifth try (4.65 µm, 4.657 nH, 2.2 mA) met range, overlap, placement, start-up and bandwidth at tt, ss and ff, but the `loop` bench at tt failed: model_agreement read 25.9% and the settling run failed its settled check. The landed design on the extraction also failed the settling run's check at tt (`runs/loop-extracted-tt.txt`) and read 0.815 MHz of bandwidth at ff (`runs/model-extracted-ff.txt`). Both loop failures came from the bench, not the loop. The ten-cycle run was released 3.58 MHz off the target (`doc/failures/loop-ten-cycle-release.md`), and the settling run's 50 ps step made the pump's charge per cycle uneven (`doc/failures/loop-settling-step.md`). With both repaired the fifth try passes the `loop` bench at tt, ss and ff, and it is the design that every bench of `signoff/melclk.toml` now simulates with the bank extracted. The tries are recorded in `runs/bank-placement-attempts.txt`, and the schematic and extracted band maps of the fifth try in `runs/osc-schematic-*.txt` and `runs/osc-*.txt`.
