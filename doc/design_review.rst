@@ -176,9 +176,11 @@ and by running its benches at ss and ff.
      - ``osc`` bench at tt, ss and ff: range 2.46 to 3.77 GHz over the corners, overlap at least
        0.768, fine range 5.02 to 5.91 band steps, band 15 at 3.1597 GHz at ss and band 0 at
        2.9737 GHz at ff. The gain curve is 1.86:1 at ff, over its budget (pending). On the drawn
-       bank's extraction (``make osc-extracted``, ``runs/osc-extracted-*.txt``) band 15 falls to
-       3.0783 GHz at mid-rail at ss, below 3.125 GHz, and band 0 to 2.9200 GHz at ff, so the
-       placement over the extraction is open (``bank_extraction_in_loop`` in the pending list).
+       bank's extraction that placement put band 15 at 3.0783 GHz at mid-rail at ss, below
+       3.125 GHz (``runs/osc-extracted-*.txt``), so the map was placed again over the extraction
+       with 4.65 µm units, a 4.657 nH coil and a 2.2 mA tail: band 15 at 3.1706 GHz at ss, band 0
+       at 2.9713 GHz at ff and a fine range of 4.97, 4.79 and 5.21 band steps at tt, ss and ff
+       (``osc`` bench, bank extracted, ``runs/osc-*.txt``).
    * - LR-5
      - At ss bands 0 to 8 were still starting after 160 ns, the slowest after 399 ns.
      - moderate

@@ -17,7 +17,7 @@ ref_in --> TSPC /2 --> clk_ctrl                     band, div_p, hold, park, icp
 
 ## Results
 
-This release runs every row of the specification at tt, ss and ff on the transistor cells, with the control logic in SystemVerilog and the behavioural loop model. "Schematic" means the transistor netlists of the xschem cells with junction areas and estimated wire loads. The band bank is drawn and signed off on its own (see the band bank layout below), but the loop's benches still simulate its schematic with its expected wiring estimated (15 fF a side on the bank buses and 1 fF a unit on each bottom plate, `layout/vco_bank_wiring.spice`), because its extraction has not yet passed the `loop` bench (`bank_extraction_in_loop` in `signoff/pending`). Every other cell is its schematic, nothing else is drawn. "Model" means the behavioural loop fitted to block runs at that corner. Unless a row says otherwise, the figures come from `signoff run signoff/melclk.toml` as `.ci/run` ran it in a clean clone of commit ca221e5 with an empty HOME on the machine as it is, eight cores and not pinned (`runs/ci-ca221e5.txt`; its run folders are `build/signoff/melclk/spec/BENCH/CORNER`), and the worst value at each corner is shown. The commits after ca221e5 change only records and documents. Against the run of b0b6892 on another machine, lock_tt moved from 16.05 to 21.29 ps and model_agreement by up to 1.3 points. The `loop` bench's record at tt from that machine (`runs/loop-tt.txt`) has the same band, tuning fit and settling presets to four digits as this run, and its settling run's errors already differ in the first cycles (-3.7 against -3.8 ps, -6.7 against -7.2 ps), so the move is numerical, and it shows how sensitive the settling run's residual is (`ripple_settling` in `signoff/pending` shows the same for the ripple bench). The same benches run one at a time through `signoff sim` are recorded under `runs/`.
+This release runs every row of the specification at tt, ss and ff on the transistor cells, with the control logic in SystemVerilog and the behavioural loop model. "Schematic" means the transistor netlists of the xschem cells with junction areas and estimated wire loads. The band bank is drawn in Magic, signed off on its own and extracted (see the band bank layout below), and every bench that holds it simulates its extraction. Every other cell is its schematic, and nothing else is drawn yet. "Extracted" in a row means the schematic cells with the bank's extraction. "Model" means the behavioural loop fitted to block runs at that corner. Unless a row says otherwise, the figures come from `signoff run signoff/melclk.toml` as `.ci/run` ran it in a clean clone of commit ca221e5 with an empty HOME on the machine as it is, eight cores and not pinned (`runs/ci-ca221e5.txt`; its run folders are `build/signoff/melclk/spec/BENCH/CORNER`), and the worst value at each corner is shown. The commits after ca221e5 change only records and documents. Against the run of b0b6892 on another machine, lock_tt moved from 16.05 to 21.29 ps and model_agreement by up to 1.3 points. The `loop` bench's record at tt from that machine (`runs/loop-tt.txt`) has the same band, tuning fit and settling presets to four digits as this run, and its settling run's errors already differ in the first cycles (-3.7 against -3.8 ps, -6.7 against -7.2 ps), so the move is numerical, and it shows how sensitive the settling run's residual is (`ripple_settling` in `signoff/pending` shows the same for the ripple bench). The same benches run one at a time through `signoff sim` are recorded under `runs/`.
 
 | Row | Limit | tt | ss | ff | Source | Bench |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -46,15 +46,15 @@ Block figures from the same runs and from the block benches:
 
 | Figure | tt | ss | ff | Budget | Source, run |
 | --- | --- | --- | --- | --- | --- |
-| Band 0 and band 15 at mid-rail | 2.7384, 3.3769 GHz | 2.5535, 3.1776 GHz | 2.9529, 3.5959 GHz | half a band beyond 3.0 and 3.125 GHz at ss and ff | schematic, `runs/osc-*.txt` |
-| Band step | 42.6 MHz | 41.6 MHz | 42.9 MHz | | schematic, `runs/osc-*.txt` |
-| Fine range | 5.49 band steps | 5.21 | 5.83 | at least 4.5 | schematic, `runs/osc-*.txt` |
-| Reach below and above mid-rail | 3.05, 2.42 steps | 2.89, 2.31 | 3.24, 2.58 | | schematic, `runs/osc-*.txt` |
-| Gain at mid-rail, and its spread over five levels in the middle 75% of the window | 249.6 MHz/V, 1.34:1 | 292.2, 1.41:1 | 231.6, 1.50:1 | within 1.5:1 | schematic, `runs/osc-*.txt` |
+| Band 0 and band 15 at mid-rail | 2.7595, 3.3673 GHz | 2.5782, 3.1706 GHz | 2.9713, 3.5828 GHz | half a band beyond 3.0 and 3.125 GHz at ss and ff | bank extracted, `runs/osc-*.txt` |
+| Band step | 40.5 MHz | 39.5 MHz | 40.8 MHz | | bank extracted, `runs/osc-*.txt` |
+| Fine range | 4.97 band steps | 4.79 | 5.21 | at least 4.5 | bank extracted, `runs/osc-*.txt` |
+| Reach below and above mid-rail | 2.83, 2.10 steps | 2.69, 2.10 | 2.93, 2.28 | | bank extracted, `runs/osc-*.txt` |
+| Gain at mid-rail, and its spread over five levels in the middle 75% of the window | 213.1 MHz/V, 1.43:1 | 256.9, 1.40:1 | 197.2, 1.39:1 | within 1.5:1 | bank extracted, `runs/osc-*.txt` |
 | Control input of the oscillator seen from vctrl, at the nominal lock point | 1.10 pF behind 8.2 ns | 1.26 pF, 10.4 ns | 1.02 pF, 6.5 ns | | schematic, `model` bench of the clean-clone run, `runs/model-*.txt` |
-| Supply pushing at mid-rail (core, bank, bias) | +19 MHz/V | -6 MHz/V | +19 MHz/V | 25 MHz/V | schematic, `runs/pushing-attempts.txt` |
-| Start-up of band 0 and band 15 | 141, 93 ns | 232, 105 ns | 104, 78 ns | at most 0.3 µs at ss | schematic, `runs/osc-*.txt` |
-| Smallest swing (band 0 at 0.3 V at every corner), core and bias power | 0.528 V, 7.26 mW | 0.358 V, 7.43 mW | 0.617 V, 7.32 mW | | schematic, `runs/osc-*.txt` |
+| Supply pushing at mid-rail (core, bank, bias) | +19 MHz/V | -6 MHz/V | +19 MHz/V | 25 MHz/V | schematic, `runs/pushing-attempts.txt`, on the cells before the bank was drawn and re-placed; not run again |
+| Start-up of band 0 and band 15 | 151, 95 ns | 243, 107 ns | 113, 81 ns | at most 0.3 µs at ss | bank extracted, `runs/osc-*.txt` |
+| Smallest swing (band 0 at 0.3 V at every corner), core and bias power | 0.573 V, 8.65 mW | 0.397 V, 8.87 mW | 0.663 V, 8.76 mW | | bank extracted, `runs/osc-*.txt` |
 | Icp·R1 against tt | 0.1880 V | -4.0% | +4.4% | within ±10% | schematic, `runs/bias-*.txt` |
 | Buffer delay supply sensitivity, rise and fall | -59.9, -23.2 ps/V | -69.6, -21.7 | -52.3, -24.6 | at most 100 ps/V | schematic, `runs/buffer-*.txt` |
 | Buffer duty from 0.5 to 2.4 V of input, supply within 50 mV | 0.491 to 0.506 | 0.470 to 0.491 | 0.491 to 0.501 | 45 to 55% | schematic, `runs/buffer-*.txt` |
@@ -67,34 +67,34 @@ Block figures from the same runs and from the block benches:
 
 ### Band bank layout
 
-`layout/vco_bank.tcl` draws the band bank in Magic from the kit's own devices, with hand-placed wires (`make layout` writes `build/layout/vco_bank.gds` and its extraction). Each side holds a 4 × 4 array of 4.45 µm cap_mim_m3_1 units in common-centroid order (bit 3 on the edge centres, bit 2 on the corners, bit 1 on one inner diagonal, bit 0 and a dummy on the tank node on the other), and the two sides mirror each other about the axis between gp and gn, so both tank nodes see the same wiring. The switches with their pull devices and the drivers sit in a row below the arrays. The script gives the reason for each size beside it. `signoff run signoff/bank.toml` passes DRC in Magic and KLayout, LVS and capacitance extraction, and its `bank` bench measures the differential capacitance between gp and gn at 3.06 GHz at every code:
+`layout/vco_bank.tcl` draws the band bank in Magic from the kit's own devices, with hand-placed wires (`make layout` writes `build/layout/vco_bank.gds` and its extraction). Each side holds a 4 × 4 array of 4.65 µm cap_mim_m3_1 units in common-centroid order (bit 3 on the edge centres, bit 2 on the corners, bit 1 on one inner diagonal, bit 0 and a dummy on the tank node on the other), and the two sides mirror each other about the axis between gp and gn, so both tank nodes see the same wiring. The switches with their pull devices and the drivers sit in a row below the arrays. The script gives the reason for each size beside it. `signoff run signoff/bank.toml` passes DRC in Magic and KLayout, LVS and capacitance extraction, and its `bank` bench measures the differential capacitance between gp and gn at 3.06 GHz at every code:
 
 | Figure | tt | ss | ff | Limit | Source, run |
 | --- | --- | --- | --- | --- | --- |
-| bank_dnl, largest step error | 0.283 LSB, met | 0.269, met | 0.297, met | at most 0.5 LSB | extracted, `runs/bank-signoff.txt` |
-| Capacitance at code 0 and code 15 | 340.3, 101.7 fF | 391.1, 108.4 fF | 294.0, 95.1 fF | | extracted, `runs/bank-signoff.txt` |
-| The same, schematic without the wiring estimate | 324.7, 69.9 fF | | | | schematic, the bank bench before the layout |
-| Area (`vco_bank.area_um2`), wiring capacitance (`vco_bank.wiring_fF`) | 5320.5 µm², 372.3 fF | | | | extracted, `runs/bank-signoff.txt` |
+| bank_dnl, largest step error | 0.268 LSB, met | 0.255, met | 0.282, met | at most 0.5 LSB | extracted, `runs/bank-signoff.txt` |
+| Capacitance at code 0 and code 15 | 369.9, 104.5 fF | 424.5, 111.2 fF | 320.0, 97.9 fF | | extracted, `runs/bank-signoff.txt` |
+| The same, schematic | 345.4, 58.3 fF | | | | schematic, `runs/bank-schematic-tt.txt` |
+| Area (`vco_bank.area_um2`), wiring capacitance (`vco_bank.wiring_fF`) | 5491.7 µm², 381.5 fF | | | | extracted, `runs/bank-signoff.txt` |
 
-The extraction holds more capacitance than the estimate where the switches are open. Each switch's interleaved source and drain strips couple its two bottom plates, each bottom plate with its track adds about 2.5 fF a unit to vss, and the tracks of neighbouring bits couple (`doc/failures/bank-extraction-band-map.md`). The `osc` bench on the extracted bank (`make osc-extracted`, with the rest of the oscillator on its schematic) therefore puts the bands lower and closer together:
+The extraction holds much more capacitance than the schematic where the switches are open. Each switch's interleaved source and drain strips couple its two bottom plates, each bottom plate with its track adds about 2.5 fF a unit to vss, and the tracks of neighbouring bits couple (`doc/failures/bank-extraction-band-map.md`). Every bench of `signoff/melclk.toml` that holds the bank simulates its extraction, with the other cells on their schematics, and the band map was placed over it: the units grew from 4.45 to 4.65 µm, the coil fell from 5.0 to 4.657 nH and the oscillator's tail rose from 1.8 to 2.2 mA a side. `make osc-schematic` runs the `osc` bench with the bank's schematic in its place, which shows what the drawn wiring moves:
 
 | Figure | tt | ss | ff | Source, run |
 | --- | --- | --- | --- | --- |
-| Band 0 and band 15 at mid-rail, schematic with the wiring estimate | 2.7384, 3.3769 GHz | 2.5535, 3.1776 GHz | 2.9528, 3.5959 GHz | schematic, `runs/osc-*.txt` |
-| The same, bank extracted | 2.7111, 3.2664 GHz | 2.5309, 3.0783 GHz | 2.9200, 3.4737 GHz | extracted, `runs/osc-extracted-*.txt` |
-| Shift of band 0 and band 15 | -27.3, -110.5 MHz | -22.6, -99.3 MHz | -32.8, -122.2 MHz | |
-| The same in band steps of the schematic | -0.64, -2.60 | -0.54, -2.39 | -0.77, -2.85 | |
-| Band step, schematic and extracted | 42.6, 37.0 MHz | 41.6, 36.5 MHz | 42.9, 36.9 MHz | |
-| range_low, range_high, band_overlap, bank extracted | 2.6166 GHz, 3.4012 GHz, 0.772 | 2.4441, 3.2061, 0.766 | 2.8139, 3.6234, 0.784 | extracted, `runs/osc-extracted-*.txt` |
-| Fine range, bank extracted | 5.52 band steps | 5.36 | 5.77 | extracted, `runs/osc-extracted-*.txt` |
+| Band 0 and band 15 at mid-rail, bank schematic | 2.8014, 3.5317 GHz | 2.6127, 3.3159 GHz | 3.0217, 3.7678 GHz | schematic, `runs/osc-schematic-*.txt` |
+| The same, bank extracted | 2.7595, 3.3673 GHz | 2.5782, 3.1706 GHz | 2.9713, 3.5828 GHz | extracted, `runs/osc-*.txt` |
+| Shift of band 0 and band 15 | -41.9, -164.4 MHz | -34.5, -145.3 MHz | -50.4, -185.0 MHz | |
+| The same in band steps of the schematic | -0.86, -3.38 | -0.74, -3.10 | -1.01, -3.72 | |
+| Band step, schematic and extracted | 48.7, 40.5 MHz | 46.9, 39.5 MHz | 49.7, 40.8 MHz | |
+| range_low, range_high, band_overlap, bank schematic | 2.7039 GHz, 3.6820 GHz, 0.758 | 2.5240, 3.4611, 0.746 | 2.9127, 3.9362, 0.773 | schematic, `runs/osc-schematic-*.txt` |
+| Fine range, bank schematic | 4.84 band steps | 4.60 | 5.15 | schematic, `runs/osc-schematic-*.txt` |
 
-range_low, range_high, band_overlap and the fine range hold on the extraction at every corner, but band 15 sits 47 MHz below 3.125 GHz at mid-rail at ss, where the placement asks for half a band above it. Re-placed tries with larger units, a smaller coil and more tail current met the placement, range, bandwidth and the divider's 5% (`runs/bank-placement-attempts.txt`, `runs/bank-extraction-try5/`), but failed the `loop` bench at tt. This release's design on the extraction reads 0.815 MHz of bandwidth at ff, at N = 24 in band 0 near the top of the window where the gain has fallen to 83.5 MHz/V (`runs/model-extracted-ff.txt`, model with block runs on the extracted bank), and at tt its `loop` bench stops on the settling run's settled check, with model_step_pct 10.8% and a ten-cycle step error of 13.8% (`runs/loop-extracted-tt.txt`, extracted bank). So the loop's benches keep the schematic with its estimated wiring until the extraction passes them.
+On the extraction band 15 sits 45.6 MHz above 3.125 GHz at mid-rail at ss and band 0 28.7 MHz below 3.0 GHz at ff, both more than half a band step, and the fine range is at least 4.79 band steps (the rows in the results table). The schematic records of the bank come from the fifth placement try, on the same cells. The design of the previous release (4.45 µm units, 5.0 nH, 1.8 mA) on the extraction put band 15 at 3.0783 GHz at mid-rail at ss, read 0.815 MHz of bandwidth at ff and failed the `loop` bench's settling check at tt (`runs/osc-extracted-*.txt`, `runs/model-extracted-ff.txt`, `runs/loop-extracted-tt.txt`); the tries of the placement are in `runs/bank-placement-attempts.txt`.
 
 ![Band bank layout, drawn by layout/vco_bank.tcl](doc/plots/bank_layout.png)
 
 The loop filter is R1 6.26 kΩ, C1 74.3 pF, C2 0.25 pF, R3 1.03 kΩ and C3 0.25 pF. vctrl reaches the varactors through R5 and R6 of `vco_core`, so the oscillator follows a node about 1.0 to 1.4 pF behind 6 to 12 ns, and that pole is part of the loop: the model, the `pfdcp` bench and the settling run of the `loop` bench each measure it at their corner and carry it, and the filter's own C2 and C3 are small because the control input does their shunting. The model's step response agrees with its linear model to 0.17% of the step with the control input and 13.4% without it.
 
-The loop bench finds its band as the control logic does, by four binary decisions from band 8 and one comparison with the neighbour, on its own oscillator run at 50 points a cycle with the top level's wire loads on the tank, and reads the tuning curve and the control input in the same run. In CI it uses the specification's two-run form at every corner, tt included, because the whole transistor loop at tt took 31.8 CPU minutes run alone and 44.5 under CI's load, more than the 30 minutes a corner that the specification allows for it and more than the run-time budget has room for. The settling run holds the behavioural oscillator and dividers fitted at that corner and the bias, detector, pump and filter on transistors. It is one ngspice run, preset at the fitted curve's lock point and trimmed by a 1 ns charge on C1 while the pump is held, and it gives lock_tt and lock. The ten reference cycles of the whole transistor loop run at 50 points a cycle, started with the divider 300 ps late after an in-run trim of vctrl. They give the divider count of every cycle, the sign of the pump's correction and, at tt with N = 25, the power. model_agreement compares the model, started from the same 300 ps offset at its own lock point, with those ten transistor cycles, cycle by cycle, as the largest difference in percent of the offset; the settling run's agreement with the model is printed as `model_step_pct`. The transistor loop decks run with device bypass, which puts a false DC current of 0.5 to 1.5 µA on the oscillator's control input; the oscillator readings run without it (`loop_bypass_current` in `signoff/pending`). `make loop-forms` runs the whole transistor loop at tt (16 points a cycle, preset trimmed while the pump is held) beside the two-run form. Its run on the cells of d84fd1d, before the first divider cell was widened (`runs/loop-forms-tt.txt`, schematic), reads a lock residual of 26.25 ps for the whole loop against 13.31 ps for the settling run, power 15.84 mW against 15.87 mW, no count error in 298 and 10 cycles, and the right correction sign in both; the two step responses agree within 5.19% of the step. Most of the 13 ps between the lock figures is the whole loop's static lag of about 20 ps from bypass, which the settling run's behavioural oscillator does not have. The lock plot below is that whole-loop run.
+The loop bench finds its band as the control logic does, by four binary decisions from band 8 and one comparison with the neighbour, on its own oscillator run at 50 points a cycle with the top level's wire loads on the tank, and reads the tuning curve and the control input in the same run. In CI it uses the specification's two-run form at every corner, tt included, because the whole transistor loop at tt took 31.8 CPU minutes run alone and 44.5 under CI's load, more than the 30 minutes a corner that the specification allows for it and more than the run-time budget has room for. The settling run holds the behavioural oscillator and dividers fitted at that corner and the bias, detector, pump and filter on transistors. It is one ngspice run at a 10 ps step, preset at the fitted curve's lock point and trimmed by a 1 ns charge on C1 while the pump is held, and it gives lock_tt and lock. At the 50 ps step of earlier releases the pump's charge per cycle was not monotonic in the phase error, so the loop could rest anywhere within about 10 ps (`doc/failures/loop-settling-step.md`). The ten reference cycles of the whole transistor loop run at 50 points a cycle, started with the divider 300 ps late after an in-run trim of vctrl at the 20 ps step. The held loop is read again at the fine step, and while it runs more than 0.5 MHz from the target a charge on C1 retrims it and holds it 71 ns longer, at most twice (`doc/failures/loop-ten-cycle-release.md`). They give the divider count of every cycle, the sign of the pump's correction and, at tt with N = 25, the power. model_agreement compares the model, started from the same 300 ps offset at its own lock point, with those ten transistor cycles, cycle by cycle, as the largest difference in percent of the offset; the settling run's agreement with the model is printed as `model_step_pct`. The transistor loop decks run with device bypass, which puts a false DC current of 0.5 to 1.5 µA on the oscillator's control input; the oscillator readings run without it (`loop_bypass_current` in `signoff/pending`). `make loop-forms` runs the whole transistor loop at tt (16 points a cycle, preset trimmed while the pump is held) beside the two-run form. Its run on the cells of d84fd1d, before the first divider cell was widened (`runs/loop-forms-tt.txt`, schematic), reads a lock residual of 26.25 ps for the whole loop against 13.31 ps for the settling run, power 15.84 mW against 15.87 mW, no count error in 298 and 10 cycles, and the right correction sign in both; the two step responses agree within 5.19% of the step. Most of the 13 ps between the lock figures is the whole loop's static lag of about 20 ps from bypass, which the settling run's behavioural oscillator does not have. The lock plot below is that whole-loop run.
 
 The open rows and items, each with its best figure, are in `signoff/pending`. The `model` bench judges bandwidth and phase margin at every band that reaches each N inside the pump window, each at its own lock voltage with the gain from the bench's own tuning curves, and at every pump setting: 52, 40 and 48 lock points and settings at tt, ss and ff. The oscillator's gain is highest near the bottom of the window at tt and ss and peaks between 0.6 and 0.9 V at ff, and it falls to 113 to 126 MHz/V near the top of the window. In the clean-clone run the lowest bandwidth is 1.071 MHz at tt (N = 24, band 5, setting 0, 125.6 MHz/V), 1.315 MHz at ss and 1.012 MHz at ff (N = 25, band 3, setting 0, 112.9 MHz/V), and the highest is 2.760 MHz at tt, 2.865 MHz at ss (N = 24, band 15, setting 3, 336.6 MHz/V) and 2.478 MHz at ff (band 6, inside the window, where the end bands alone gave 1.97 MHz). The bandwidth row therefore rests on the pump's settings, which are drawn 1.19:1 apart (7.72, 8.22, 8.72 and 9.22 units of 25 µA) instead of 1.5:1, so that the gain's spread over the lock points fits the 3:1 of the row, and the margins are narrow at the ends (setting 0 at ff near the 1.0 MHz floor, setting 3 at ss near 3.0 MHz). The first filters tried for the wider settings are in `runs/model-attempts.txt`, and the settings' currents in `runs/pump-settings.txt`.
 
@@ -166,7 +166,7 @@ The block benches run one at a time at tt and record their output under `runs/`:
 | `make loop-forms` | the whole transistor loop and the two-run form at tt | both forms' figures and their agreement |
 | `make crossings` | the `osc`, `divider` and `model` benches once at the eight range ends, four at a time | `runs/crossings-*.txt` and `runs/crossings-ranges.txt` |
 | `make bank` | the `bank` bench at tt on the extracted bank | `runs/bank-tt.txt` |
-| `make osc-extracted` | the `osc` bench at tt, ss and ff on the extracted bank | `runs/osc-extracted-*.txt` |
+| `make osc-schematic` | the `osc` bench at tt, ss and ff with the bank's schematic in place of its extraction | `runs/osc-schematic-*.txt` |
 | `make layout` | draws the bank and extracts it | `build/layout/vco_bank.gds`, `build/extracted/vco_bank.spice` |
 | `make crossings-passives` | every block bench once at the two crossings with the passives at the other end | `runs/crossings-*-ss_rc_low.txt`, `runs/crossings-*-ff_rc_high.txt` |
 | `make drift` | the model warmed from -40 to 125 °C at 1.71 V with the ff map, N = 24 (design review DR-6) | lock through the ramp |
