@@ -369,7 +369,10 @@ first divider cell at the ends of the temperature and supply ranges, and on the 
        bench 36.3 of them (``runs/ci-b0b6892.txt``). With the drawn bank's own configuration added,
        the clean-clone run of ca221e5 on a faster machine, eight cores and not pinned, took 63.6 CPU
        minutes and 16.2 minutes of wall time, the ``loop`` bench 16.8 of them
-       (``runs/ci-ca221e5.txt``).
+       (``runs/ci-ca221e5.txt``). With the bank's extraction in every bench and the loop bench's
+       finer settling run, bc6efe8 took 86.3 CPU minutes and 25.1 minutes of wall time beside
+       ``make crossings`` on four other cores, the ``loop`` bench 35.7 of them
+       (``runs/ci-bc6efe8.txt``).
    * - TR-2
      - At ss, -40 °C and 1.71 V the first divider cell counted 26 for 25 from about 3.33 GHz, below
        the oscillator's top of 3.36 GHz there, and the divider bench's sweep started above it.
@@ -390,9 +393,12 @@ first divider cell at the ends of the temperature and supply ranges, and on the 
        the worst points are printed with N, band, setting and gain.
      - ``model`` bench at tt, ss and ff: 1.071 to 2.760, 1.315 to 2.865 and 1.012 to 2.478 MHz,
        at least 62.4°, 57.8° and 60.2° (``runs/model-*.txt``). At the eight range ends of
-       ``make crossings`` (``runs/crossings-model-*.txt``) three ss ends miss: up to 3.082 MHz at
+       ``make crossings`` (``runs/crossings-model-*.txt``) three ss ends missed: up to 3.082 MHz at
        -40 °C, 1.71 V, 0.477 to 3.520 MHz at -40 °C, 1.89 V and up to 3.075 MHz at 125 °C, 1.89 V.
-       They stay open as ``bandwidth_crossings``.
+       On the extracted bank the clean-clone run of bc6efe8 reads 1.078 to 2.698, 1.116 to 2.506
+       and 1.094 to 2.276 MHz at tt, ss and ff, and ``make crossings`` misses at two ends, up to
+       3.027 MHz at ss, -40 °C, 1.89 V and down to 0.955 MHz at ff, -40 °C, 1.71 V. They stay open
+       as ``bandwidth_crossings``.
    * - TR-4
      - A DIV write and a CTRL write with restart 30 ns apart cancelled their restart flags in the
        field synchroniser, so N changed from 24 to 25 with no search in 1 of 8 phases.
@@ -509,11 +515,10 @@ two further sequences.
        ``runs/osc-CORNER.txt``. A record without them stops the bench unless ``--swing`` and
        ``--level`` are given. The source is still two antiphase sines through 50 Ω each, now at
        twice the swing peak to peak and at the tank's common mode, and the record states the drive.
-     - ``make crossings`` at all eight range ends (``runs/crossings-osc-*.txt``,
-       ``runs/crossings-divider-*.txt``, schematic with the bank's estimated wiring). Each divider
-       record states the drive it used, from 0.586 V at 1.067 V at ss, -40 °C, 1.71 V to 1.881 V at
-       1.391 V at ff, 125 °C, 1.89 V. Both moduli pass 1.05 times the top at every end, by at least
-       +19.0% (4.202 GHz by 25 against 3.5297 GHz at ss, -40 °C, 1.71 V). The records of tt, ss and
-       ff (``runs/osc-*.txt``) now hold the two figures. ``tests/test_divider.py`` reads the drive
-       from an ``osc`` record and fails on a missing or garbled line. The divider was not run on
-       the extracted bank's band map, because the loop does not use it yet.
+     - ``make crossings`` at all eight range ends on the extracted bank
+       (``runs/crossings-osc-*.txt``, ``runs/crossings-divider-*.txt``). Each divider record states
+       the drive it used, from 0.701 V at 1.079 V at ss, -40 °C, 1.71 V to 2.156 V at 1.398 V at ff,
+       125 °C, 1.89 V. Both moduli pass 1.05 times the top at every end, by at least +19.0%
+       (4.18 GHz by 25 against 3.5109 GHz at ss, -40 °C, 1.71 V). The records of tt, ss and ff
+       (``runs/osc-*.txt``) hold the two figures. ``tests/test_divider.py`` reads the drive from an
+       ``osc`` record and fails on a missing or garbled line.

@@ -17,27 +17,27 @@ ref_in --> TSPC /2 --> clk_ctrl                     band, div_p, hold, park, icp
 
 ## Results
 
-This release runs every row of the specification at tt, ss and ff on the transistor cells, with the control logic in SystemVerilog and the behavioural loop model. "Schematic" means the transistor netlists of the xschem cells with junction areas and estimated wire loads. The band bank is drawn in Magic, signed off on its own and extracted (see the band bank layout below), and every bench that holds it simulates its extraction. Every other cell is its schematic, and nothing else is drawn yet. "Extracted" in a row means the schematic cells with the bank's extraction. "Model" means the behavioural loop fitted to block runs at that corner. Unless a row says otherwise, the figures come from `signoff run signoff/melclk.toml` as `.ci/run` ran it in a clean clone of commit ca221e5 with an empty HOME on the machine as it is, eight cores and not pinned (`runs/ci-ca221e5.txt`; its run folders are `build/signoff/melclk/spec/BENCH/CORNER`), and the worst value at each corner is shown. The commits after ca221e5 change only records and documents. Against the run of b0b6892 on another machine, lock_tt moved from 16.05 to 21.29 ps and model_agreement by up to 1.3 points. The `loop` bench's record at tt from that machine (`runs/loop-tt.txt`) has the same band, tuning fit and settling presets to four digits as this run, and its settling run's errors already differ in the first cycles (-3.7 against -3.8 ps, -6.7 against -7.2 ps), so the move is numerical, and it shows how sensitive the settling run's residual is (`ripple_settling` in `signoff/pending` shows the same for the ripple bench). The same benches run one at a time through `signoff sim` are recorded under `runs/`.
+This release runs every row of the specification at tt, ss and ff on the transistor cells, with the control logic in SystemVerilog and the behavioural loop model. "Schematic" means the transistor netlists of the xschem cells with junction areas and estimated wire loads. The band bank is drawn in Magic, signed off on its own and extracted (see the band bank layout below), and every bench that holds it simulates its extraction. Every other cell is its schematic, and nothing else is drawn yet. "Extracted" in a row means the schematic cells with the bank's extraction. "Model" means the behavioural loop fitted to block runs at that corner. Unless a row says otherwise, the figures come from `signoff run signoff/melclk.toml` as `.ci/run` ran it in a clean clone of commit bc6efe8 with an empty HOME on the machine as it is, eight cores and not pinned (`runs/ci-bc6efe8.txt`; its run folders are `build/signoff/melclk/spec/BENCH/CORNER`), and the worst value at each corner is shown. The commits after bc6efe8 change only records and documents. The `loop` bench's figures are not comparable with those of earlier releases: its settling run now takes a 10 ps step and its ten-cycle run is retrimmed at the fine step, and the figures of the same cells also moved by about 5 ps between two machines (16.05 and 21.29 ps at tt, `runs/ci-b0b6892.txt` and `runs/ci-ca221e5.txt`). The same benches run one at a time through `signoff sim` are recorded under `runs/`.
 
 | Row | Limit | tt | ss | ff | Source | Bench |
 | --- | --- | --- | --- | --- | --- | --- |
-| range_low, lowest frequency | at most 3.0 GHz | 2.6401, met | 2.4634, met | 2.8424, met | schematic, bank not extracted | `osc` |
-| range_high, highest frequency | at least 3.125 GHz | 3.5263, met | 3.3188, met | 3.7630, met | schematic, bank not extracted | `osc` |
-| band_overlap | at least 0.25 of a band's range | 0.784, met | 0.775, met | 0.798, met | schematic, bank not extracted | `osc` |
-| common_mode (project row), cm to differential ratio | at most 0.15 | 0.0741, met | 0.0723, met | 0.0818, met | schematic | `osc` |
-| lock_time, cold start with band search | at most 20 µs | 14.38, met | 14.64, met | 14.64, met | model; eight oscillator phases at ss (N = 25) and ff (N = 24) | `model` |
-| bandwidth, every band that reaches each N, every pump setting | 1.0 to 3.0 MHz | 1.071 to 2.760, met | 1.315 to 2.865, met | 1.012 to 2.478, met | model | `model` |
-| phase_margin, the same points | at least 55° | 62.4, met | 57.8, met | 60.2, met | model | `model` |
-| jitter, 10 kHz to 40 MHz | at most 1.5 ps rms (stretch 1.2) | 0.39, met | 0.61, met | 0.32, met | estimate from simulated sensitivities and device noise | `model` |
-| ref_spur, 10 mismatch samples | at most -40 dBc | -82.5, met | -82.0, met | -82.1, met | schematic, with a Verilog-A oscillator of the measured gain behind the measured control input | `pfdcp` |
-| static_phase_error, 10 mismatch samples | at most 30 ps | 11.0, met | 18.8, met | 7.6, met | schematic, with a Verilog-A oscillator of the measured gain behind the measured control input | `pfdcp` |
-| ripple_jitter, 20 mV of 10 MHz on vdd | at most 5 ps peak-to-peak | 4.17, met | 4.03, met | 3.79, met | schematic, open loop | `ripple` |
-| power in lock, N = 25 | at most 30 mW | 15.90, met | | | schematic, ten-cycle run of the two-run form | `loop` |
-| lock_tt, phase error over the last 20 cycles after a 0.5 ns step | at most 50 ps | 21.29, met | | | settling run of the two-run form (behavioural oscillator and dividers, the rest schematic) | `loop` |
-| lock, the same at every corner | at most 50 ps | 21.29, met | 25.05, met | 16.54, met | settling run of the two-run form | `loop` |
-| model_agreement, response to a 300 ps divider offset | at most 20% | 7.96, met | 2.48, met | 5.54, met | model against the ten-cycle run (schematic) | `loop` |
-| divider_count (project row), cycles not counting N | 0 | 0, met | 0, met | 0, met | schematic, ten-cycle run | `loop` |
-| correction_sign (project row) | 1 | 1, met | 1, met | 1, met | schematic, ten-cycle run | `loop` |
+| range_low, lowest frequency | at most 3.0 GHz | 2.6678, met | 2.4944, met | 2.8690, met | extracted | `osc` |
+| range_high, highest frequency | at least 3.125 GHz | 3.4971, met | 3.2968, met | 3.7269, met | extracted | `osc` |
+| band_overlap | at least 0.25 of a band's range | 0.750, met | 0.742, met | 0.762, met | extracted | `osc` |
+| common_mode (project row), cm to differential ratio | at most 0.15 | 0.0762, met | 0.0753, met | 0.0824, met | extracted | `osc` |
+| lock_time, cold start with band search | at most 20 µs | 14.77, met | 14.51, met | 14.77, met | model with block runs on the extracted bank; eight oscillator phases at ss (N = 25) and ff (N = 24) | `model` |
+| bandwidth, every band that reaches each N, every pump setting | 1.0 to 3.0 MHz | 1.078 to 2.698, met | 1.116 to 2.506, met | 1.094 to 2.276, met | model with block runs on the extracted bank | `model` |
+| phase_margin, the same points | at least 55° | 63.2, met | 60.4, met | 61.4, met | model with block runs on the extracted bank | `model` |
+| jitter, 10 kHz to 40 MHz | at most 1.5 ps rms (stretch 1.2) | 0.35, met | 0.52, met | 0.30, met | estimate from simulated sensitivities and device noise, extracted bank | `model` |
+| ref_spur, 10 mismatch samples | at most -40 dBc | -83.9, met | -82.9, met | -83.6, met | extracted, with a Verilog-A oscillator of the measured gain behind the measured control input | `pfdcp` |
+| static_phase_error, 10 mismatch samples | at most 30 ps | 10.8, met | 18.6, met | 7.4, met | extracted, with a Verilog-A oscillator of the measured gain behind the measured control input | `pfdcp` |
+| ripple_jitter, 20 mV of 10 MHz on vdd | at most 5 ps peak-to-peak | 3.70, met | 3.32, met | 3.71, met | extracted, open loop | `ripple` |
+| power in lock, N = 25 | at most 30 mW | 17.29, met | | | extracted, ten-cycle run of the two-run form | `loop` |
+| lock_tt, phase error over the last 20 cycles after a 0.5 ns step | at most 50 ps | 9.06, met | | | settling run of the two-run form (behavioural oscillator and dividers fitted on the extracted bank, the rest schematic) | `loop` |
+| lock, the same at every corner | at most 50 ps | 9.06, met | 8.06, met | 4.70, met | settling run of the two-run form | `loop` |
+| model_agreement, response to a 300 ps divider offset | at most 20% | 6.83, met | 6.49, met | 16.62, met | model against the ten-cycle run (extracted) | `loop` |
+| divider_count (project row), cycles not counting N | 0 | 0, met | 0, met | 0, met | extracted, ten-cycle run | `loop` |
+| correction_sign (project row) | 1 | 1, met | 1, met | 1, met | extracted, ten-cycle run | `loop` |
 | logic_bench, failed checks | 0 | 0, met | | | RTL in Verilator around the logic bench's model | `logic` |
 | logic_reset, unknown outputs after reset | 0 | 0, met | | | RTL in Icarus | `logic` |
 | logic_setup_slack, logic_hold_slack, logic_route | no negative slack, no violation | not run | | | the OpenROAD flow is not built | |
@@ -51,7 +51,7 @@ Block figures from the same runs and from the block benches:
 | Fine range | 4.97 band steps | 4.79 | 5.21 | at least 4.5 | bank extracted, `runs/osc-*.txt` |
 | Reach below and above mid-rail | 2.83, 2.10 steps | 2.69, 2.10 | 2.93, 2.28 | | bank extracted, `runs/osc-*.txt` |
 | Gain at mid-rail, and its spread over five levels in the middle 75% of the window | 213.1 MHz/V, 1.43:1 | 256.9, 1.40:1 | 197.2, 1.39:1 | within 1.5:1 | bank extracted, `runs/osc-*.txt` |
-| Control input of the oscillator seen from vctrl, at the nominal lock point | 1.10 pF behind 8.2 ns | 1.26 pF, 10.4 ns | 1.02 pF, 6.5 ns | | schematic, `model` bench of the clean-clone run, `runs/model-*.txt` |
+| Control input of the oscillator seen from vctrl, at the `model` bench's two lock points | 1.13 to 1.26 pF behind 8.1 to 9.1 ns | 1.24 to 1.38 pF, 10.2 to 11.7 ns | 1.00 to 1.12 pF, 6.5 to 7.3 ns | | extracted, `model` bench of the clean-clone run of bc6efe8 |
 | Supply pushing at mid-rail (core, bank, bias) | +19 MHz/V | -6 MHz/V | +19 MHz/V | 25 MHz/V | schematic, `runs/pushing-attempts.txt`, on the cells before the bank was drawn and re-placed; not run again |
 | Start-up of band 0 and band 15 | 151, 95 ns | 243, 107 ns | 113, 81 ns | at most 0.3 µs at ss | bank extracted, `runs/osc-*.txt` |
 | Smallest swing (band 0 at 0.3 V at every corner), core and bias power | 0.573 V, 8.65 mW | 0.397 V, 8.87 mW | 0.663 V, 8.76 mW | | bank extracted, `runs/osc-*.txt` |
@@ -63,7 +63,7 @@ Block figures from the same runs and from the block benches:
 | Pump settings 0 to 3, up current at the nominal lock voltage | 201 to 239 µA | 164 to 194 µA | 247 to 294 µA | settings 1.19:1 apart | schematic, `runs/pump-settings.txt` |
 | Replica servo settled after en | 201 ns | 248 ns | 154 ns | at most 250 ns | schematic, `runs/pfdcp-block-*.txt` |
 | Lock window threshold | 0.55 ns | 0.90 ns | 0.35 ns | flags 1.5 ns, ignores 200 ps | schematic, `runs/lockwin-*.txt` |
-| First divider cell, highest input passed, both moduli | 5.29 GHz (end of the sweep) | 4.31 GHz by 25, 4.81 by 24 | 5.64 GHz (end of the sweep) | 1.05 times the oscillator's top in both moduli at every range end, and at least 3.6 GHz at ss | schematic, `runs/divider-tt.txt`, `runs/crossings-divider-ss_hot_lv.txt` and `runs/crossings-divider-ff_cold_hv.txt` (the range ends equal to ss and ff); the sweep runs from 0.95 to 1.5 times the top |
+| First divider cell, highest input passed, both moduli | 5.29 GHz (end of the sweep) | 4.29 GHz by 25, 4.95 by 24 | 5.59 GHz (end of the sweep) | 1.05 times the oscillator's top in both moduli at every range end, and at least 3.6 GHz at ss | schematic, `runs/divider-tt.txt` (the previous release's map and fixed drive); extracted map and drive, `runs/crossings-divider-ss_hot_lv.txt` and `runs/crossings-divider-ff_cold_hv.txt` (the range ends equal to ss and ff); the sweep runs from 0.95 to 1.5 times the top |
 
 ### Band bank layout
 
@@ -96,28 +96,28 @@ The loop filter is R1 6.26 kΩ, C1 74.3 pF, C2 0.25 pF, R3 1.03 kΩ and C3 0.25 
 
 The loop bench finds its band as the control logic does, by four binary decisions from band 8 and one comparison with the neighbour, on its own oscillator run at 50 points a cycle with the top level's wire loads on the tank, and reads the tuning curve and the control input in the same run. In CI it uses the specification's two-run form at every corner, tt included, because the whole transistor loop at tt took 31.8 CPU minutes run alone and 44.5 under CI's load, more than the 30 minutes a corner that the specification allows for it and more than the run-time budget has room for. The settling run holds the behavioural oscillator and dividers fitted at that corner and the bias, detector, pump and filter on transistors. It is one ngspice run at a 10 ps step, preset at the fitted curve's lock point and trimmed by a 1 ns charge on C1 while the pump is held, and it gives lock_tt and lock. At the 50 ps step of earlier releases the pump's charge per cycle was not monotonic in the phase error, so the loop could rest anywhere within about 10 ps (`doc/failures/loop-settling-step.md`). The ten reference cycles of the whole transistor loop run at 50 points a cycle, started with the divider 300 ps late after an in-run trim of vctrl at the 20 ps step. The held loop is read again at the fine step, and while it runs more than 0.5 MHz from the target a charge on C1 retrims it and holds it 71 ns longer, at most twice (`doc/failures/loop-ten-cycle-release.md`). They give the divider count of every cycle, the sign of the pump's correction and, at tt with N = 25, the power. model_agreement compares the model, started from the same 300 ps offset at its own lock point, with those ten transistor cycles, cycle by cycle, as the largest difference in percent of the offset; the settling run's agreement with the model is printed as `model_step_pct`. The transistor loop decks run with device bypass, which puts a false DC current of 0.5 to 1.5 µA on the oscillator's control input; the oscillator readings run without it (`loop_bypass_current` in `signoff/pending`). `make loop-forms` runs the whole transistor loop at tt (16 points a cycle, preset trimmed while the pump is held) beside the two-run form. Its run on the cells of d84fd1d, before the first divider cell was widened (`runs/loop-forms-tt.txt`, schematic), reads a lock residual of 26.25 ps for the whole loop against 13.31 ps for the settling run, power 15.84 mW against 15.87 mW, no count error in 298 and 10 cycles, and the right correction sign in both; the two step responses agree within 5.19% of the step. Most of the 13 ps between the lock figures is the whole loop's static lag of about 20 ps from bypass, which the settling run's behavioural oscillator does not have. The lock plot below is that whole-loop run.
 
-The open rows and items, each with its best figure, are in `signoff/pending`. The `model` bench judges bandwidth and phase margin at every band that reaches each N inside the pump window, each at its own lock voltage with the gain from the bench's own tuning curves, and at every pump setting: 52, 40 and 48 lock points and settings at tt, ss and ff. The oscillator's gain is highest near the bottom of the window at tt and ss and peaks between 0.6 and 0.9 V at ff, and it falls to 113 to 126 MHz/V near the top of the window. In the clean-clone run the lowest bandwidth is 1.071 MHz at tt (N = 24, band 5, setting 0, 125.6 MHz/V), 1.315 MHz at ss and 1.012 MHz at ff (N = 25, band 3, setting 0, 112.9 MHz/V), and the highest is 2.760 MHz at tt, 2.865 MHz at ss (N = 24, band 15, setting 3, 336.6 MHz/V) and 2.478 MHz at ff (band 6, inside the window, where the end bands alone gave 1.97 MHz). The bandwidth row therefore rests on the pump's settings, which are drawn 1.19:1 apart (7.72, 8.22, 8.72 and 9.22 units of 25 µA) instead of 1.5:1, so that the gain's spread over the lock points fits the 3:1 of the row, and the margins are narrow at the ends (setting 0 at ff near the 1.0 MHz floor, setting 3 at ss near 3.0 MHz). The first filters tried for the wider settings are in `runs/model-attempts.txt`, and the settings' currents in `runs/pump-settings.txt`.
+The open rows and items, each with its best figure, are in `signoff/pending`. The `model` bench judges bandwidth and phase margin at every band that reaches each N inside the pump window, each at its own lock voltage with the gain from the bench's own tuning curves, and at every pump setting: 48, 36 and 48 lock points and settings at tt, ss and ff on the extracted bank. In the clean-clone run of bc6efe8 the lowest bandwidth is 1.078 MHz at tt (N = 25, band 8, setting 0, 130.9 MHz/V), 1.116 MHz at ss (N = 24, band 10, setting 0, 139.7 MHz/V) and 1.094 MHz at ff (N = 25, band 3, setting 0, 123.4 MHz/V), and the highest is 2.698 MHz at tt (N = 25, band 13, setting 3, 301.2 MHz/V), 2.506 MHz at ss (N = 24, band 14, setting 3, 286.1 MHz/V) and 2.276 MHz at ff (N = 25, band 8, setting 3, 234.1 MHz/V). The bandwidth row therefore rests on the pump's settings, which are drawn 1.19:1 apart (7.72, 8.22, 8.72 and 9.22 units of 25 µA) instead of 1.5:1, so that the gain's spread over the lock points fits the 3:1 of the row, and the smallest margin is setting 0 at tt, 7.8% above the 1.0 MHz floor. The first filters tried for the wider settings are in `runs/model-attempts.txt`, and the settings' currents in `runs/pump-settings.txt`.
 
-The three planted faults of `signoff/melclk.toml` are the oscillator core's S/D coupling capacitors drawn to swapped tank nodes, the filter's R1 drawn at half its length and lock detection that ignores phase_wide. Each circuit fault is aimed at a project row that holds its figure and limit at tt alone (`band_overlap_tt` in the `osc` bench and `phase_margin_tt` in the `model` bench), so that it reruns its bench at one corner; band_overlap and phase_margin still hold every corner. The logic fault is aimed at logic_bench. The core fault replaces the bank's MSB units drawn too large, which no simulation reaches once the bank is drawn. Run alone at tt, it left each varactor coupled to one side of the tank, so the fine range fell to 0.37 band steps and band_overlap to -1.839 (`runs/osc-fault-varactor-coupling-tt.txt`, schematic; the slips screened for it are in `runs/osc-fault-attempts.txt`). `signoff/bank.toml` plants a layout fault, a plan row of `layout/vco_bank.tcl` that marks one MSB unit a dummy, so bit 3 keeps seven units a side, and its LVS check catches it. In the clean-clone run of b0b6892 the bank fault of that release cut band_overlap at tt to 0.170, the filter fault moved 17 of the 50 phase margins at tt below 55°, down to 44.7°, and the logic fault gave failures = 4. In the run of 5d22fb6, with each circuit fault run at every corner, the filter fault read 37.9° at its lowest (at ff), so it fails its row at every corner (`doc/failures/fault-runs-every-corner.md`).
+The three planted faults of `signoff/melclk.toml` are the oscillator core's S/D coupling capacitors drawn to swapped tank nodes, the filter's R1 drawn at half its length and lock detection that ignores phase_wide. Each circuit fault is aimed at a project row that holds its figure and limit at tt alone (`band_overlap_tt` in the `osc` bench and `phase_margin_tt` in the `model` bench), so that it reruns its bench at one corner; band_overlap and phase_margin still hold every corner. The logic fault is aimed at logic_bench. The core fault replaces the bank's MSB units drawn too large, which no simulation reaches once the bank is drawn. It leaves each varactor coupled to one side of the tank. `signoff/bank.toml` plants a layout fault, a plan row of `layout/vco_bank.tcl` that marks one MSB unit a dummy, so bit 3 keeps seven units a side, and its LVS check catches it. In the clean-clone run of bc6efe8 the core fault cut band_overlap at tt to -2.288 (extracted bank), the filter fault moved 23 of the 46 phase margins at tt below 55°, down to 44.78° (model), and the logic fault gave failures = 5. The faults check caught all three in 218 s. Before the bank was drawn, the core fault run alone at tt read a fine range of 0.37 band steps and band_overlap -1.839 (`runs/osc-fault-varactor-coupling-tt.txt`, schematic; the slips screened for it are in `runs/osc-fault-attempts.txt`). In the run of 5d22fb6, with each circuit fault run at every corner, the filter fault read 37.9° at its lowest (at ff), so it fails its row at every corner (`doc/failures/fault-runs-every-corner.md`).
 
-`make crossings` runs the `osc`, `divider` and `model` benches once at the eight ends of the specification's temperature and supply ranges at ss and ff (-40 and 125 °C, 1.71 and 1.89 V), each with the passives of its process corner, outside CI. Its summary `runs/crossings-ranges.txt` is generated from the records `runs/crossings-<block>-<end>.txt` (schematic for osc and divider, model with block runs on the schematic). range_low, range_high and band_overlap hold at all eight ends. The divider bench drives the buffer at each end with the tank's swing and common mode at the top of the range, read from that end's `osc` record, and its record states the drive (from 0.586 V at 1.067 V at ss, -40 °C and 1.71 V to 1.881 V at 1.391 V at ff, 125 °C and 1.89 V). The first divider cell divides right in both moduli at least 19% above 1.05 times the oscillator's top at every end, after its three-high pull-up was widened (design review TR-2): its smallest margin is at ss, -40 °C and 1.71 V, 4.20 GHz by 25 against a top of 3.36 GHz. The records of this release's `make crossings` were made on one set of cells, with the bank's schematic and its estimated wiring, and the summary flags no end whose `osc` and `divider` records differ in their cells. The oscillator misses its gain spread of 1.5:1 over the middle 75% of the window at three ss ends (1.91:1 at -40 °C and 1.71 V, 2.50:1 at -40 °C and 1.89 V, 1.61:1 at 125 °C and 1.89 V), and band 0 starts in 350.8 ns at ss, -40 °C and 1.71 V against its 0.3 µs budget. The fine range reads 4.50 band steps at ss, -40 °C and 1.89 V, on its 4.5 limit. The `model` bench leaves the bandwidth row's 1.0 to 3.0 MHz at three ss ends, where the varactors' gate bias follows the resistor spread and not their threshold: up to 3.082 MHz at -40 °C and 1.71 V, 0.477 to 3.520 MHz at -40 °C and 1.89 V, and up to 3.075 MHz at 125 °C and 1.89 V, with the phase margin at least 55.9°. The five other ends give 1.012 to 2.865 MHz with at least 57.8°. These misses are listed as `corner_crossings` and `bandwidth_crossings`. `make crossings-passives` runs every block bench at the two crossings whose passives sit at the other end from the process corner (ss at 125 °C and 1.71 V with res and cap low, ff at -40 °C and 1.89 V with res and cap high). Its last round, with ss at -40 °C, 1.89 V and ff at 125 °C, 1.71 V beside them (`runs/crossings-summary.txt`, on the cells before this release's divider cell), passed bias, buffer, divider, pump, lock window, filter and detector at all four and missed the oscillator's fine range (4.27 band steps) and gain spread (4.00:1) at ff with res and cap high, and the `model` bench read up to 3.555 MHz there. `make drift` (design review case DR-6) locks N = 24 in band 2 at ff, 1.71 V and -40 °C, and lock holds while the die warms to 125 °C, with vctrl inside 0.892 to 0.989 V (`runs/model-drift.txt`, on the cells of the release before the corners release; not run again since).
+`make crossings` runs the `osc`, `divider` and `model` benches once at the eight ends of the specification's temperature and supply ranges at ss and ff (-40 and 125 °C, 1.71 and 1.89 V), each with the passives of its process corner, outside CI. Its summary `runs/crossings-ranges.txt` is generated from the records `runs/crossings-<block>-<end>.txt` (osc and divider extracted, model with block runs on the extracted bank), all made on one set of cells, and it flags no end whose records differ in their cells. range_low, range_high and band_overlap hold at all eight ends. The divider bench drives the buffer at each end with the tank's swing and common mode at the top of the range, read from that end's `osc` record, and its record states the drive (from 0.701 V at 1.079 V at ss, -40 °C and 1.71 V to 2.156 V at 1.398 V at ff, 125 °C and 1.89 V). The first divider cell divides right in both moduli at least 19% above 1.05 times the oscillator's top at every end (design review TR-2): its smallest margin is at ss, -40 °C and 1.71 V, 4.18 GHz by 25 against a top of 3.34 GHz. The oscillator misses its fine range of 4.5 band steps at two cold ss ends (4.34 at 1.71 V and 4.21 at 1.89 V, where the schematic bank of the previous release read 4.50), its gain spread of 1.5:1 over the middle 75% of the window at three ss ends (1.557:1 at -40 °C and 1.71 V, 1.940:1 at -40 °C and 1.89 V, 1.535:1 at 125 °C and 1.89 V), and band 0 starts in 339.4 ns at ss, -40 °C and 1.71 V against its 0.3 µs budget. The `model` bench leaves the bandwidth row's 1.0 to 3.0 MHz at two ends, up to 3.027 MHz at ss, -40 °C and 1.89 V and down to 0.955 MHz at ff, -40 °C and 1.71 V, with the phase margin at least 59.0° at every end, and the six other ends give 1.032 to 2.668 MHz. These misses are listed as `corner_crossings` and `bandwidth_crossings`; the band placement over the extraction was not redone for the cold ss ends. `make crossings-passives` runs every block bench at the two crossings whose passives sit at the other end from the process corner (ss at 125 °C and 1.71 V with res and cap low, ff at -40 °C and 1.89 V with res and cap high). Its last round, with ss at -40 °C, 1.89 V and ff at 125 °C, 1.71 V beside them (`runs/crossings-summary.txt`, on the cells before this release's divider cell), passed bias, buffer, divider, pump, lock window, filter and detector at all four and missed the oscillator's fine range (4.27 band steps) and gain spread (4.00:1) at ff with res and cap high, and the `model` bench read up to 3.555 MHz there. `make drift` (design review case DR-6) locks N = 24 in band 2 at ff, 1.71 V and -40 °C, and lock holds while the die warms to 125 °C, with vctrl inside 0.892 to 0.989 V (`runs/model-drift.txt`, on the cells of the release before the corners release; not run again since).
 
-`.ci/run` in a clean clone of commit ca221e5 with an empty HOME and a read-only copy of the shared folder beside it, on the machine as it is (eight cores, not pinned), took 16.2 minutes of wall time and 63.6 CPU minutes (user 3727.7 s, system 90.8 s), and ended with exit status 0 (`runs/ci-ca221e5.txt`). `signoff run signoff/bank.toml` ended SIGNOFF PASS in about 11 s of its checks, and `signoff run signoff/melclk.toml` ended SIGNOFF OPEN: the spec check passed 21 of 24 items in 719 s, with the three flow rows open on the pending list, and the faults check caught all three faults in 204 s. That is within the 30 minutes of wall time on eight cores and the 180 CPU minutes of the whole run (140 for `signoff/melclk.toml` with its faults), so a 2-core machine needs about 32 minutes of its 120. A diagnosis of the `loop` bench ran beside it on at most two of the other cores. This machine runs the benches about twice as fast as the one of the earlier runs: the run of b0b6892 pinned to two cores took 126.5 CPU minutes (`runs/ci-b0b6892.txt`). The CPU minutes of each bench, as the benches printed them (`build/signoff/melclk/spec/BENCH/CORNER/command.log` and `build/signoff/melclk/faults/FAULT/run/spec/...`), are:
+`.ci/run` in a clean clone of commit bc6efe8 with an empty HOME and a read-only copy of the shared folder beside it, on the machine as it is (eight cores, not pinned), took 25.1 minutes of wall time and 86.3 CPU minutes (user 5074.7 s, system 105.2 s), and ended with exit status 0 (`runs/ci-bc6efe8.txt`). `signoff run signoff/bank.toml` ended SIGNOFF PASS, and `signoff run signoff/melclk.toml` ended SIGNOFF OPEN: the spec check passed 21 of 24 items in 1225 s, with the three flow rows open on the pending list, and the faults check caught all three faults in 218 s. `make crossings` ran on four of the other cores for the whole run, so the wall time is longer than on a quiet machine. That is within the 30 minutes of wall time on eight cores and the 180 CPU minutes of the whole run (140 for `signoff/melclk.toml` with its faults), so a 2-core machine needs about 45 minutes of its 120. The same benches before the bank's extraction took 63.6 CPU minutes and 16.2 minutes of wall time in the clean-clone run of ca221e5 on this machine (`runs/ci-ca221e5.txt`), and 126.5 CPU minutes pinned to two cores on the slower machine of b0b6892 (`runs/ci-b0b6892.txt`). The CPU minutes of each bench, as the benches printed them (`build/signoff/melclk/spec/BENCH/CORNER/command.log` and `build/signoff/melclk/faults/FAULT/run/spec/...`), are:
 
-| Bench | tt | ss | ff | Sum | Run of b0b6892 |
+| Bench | tt | ss | ff | Sum | Run of ca221e5 |
 | --- | --- | --- | --- | --- | --- |
-| `osc` | 2.82 | 2.75 | 3.18 | 8.8 | 18.1 |
-| `pfdcp`, 10 samples a corner | 4.98 | 4.06 | 4.55 | 13.6 | 24.7 |
-| `ripple` | 1.64 | 1.60 | 1.74 | 5.0 | 11.3 |
-| `model` | 3.11 | 3.68 | 3.98 | 10.8 | 21.0 |
-| `loop`, two-run form | 5.47 | 5.07 | 6.24 | 16.8 | 36.3 |
-| `logic`, once | 0.87 (55 s of wall time) | | | 0.9 | 1.5 |
-| fault `osc_varactor_coupling_swapped` (`osc`), at tt | 2.40 | | | 2.4 | 4.5 (the bank fault of that release) |
-| fault `model_filter_r1_half` (`model`), at tt | 2.59 | | | 2.6 | 4.5 |
-| fault `logic_lock_ignores_phase` (`logic`), once | 0.98 (59 s of wall time) | | | 1.0 | 1.4 |
-| `signoff/bank.toml`: DRC, LVS, extraction, the `bank` bench at tt, ss and ff and its layout fault | about 11 s of wall time | | | 0.2 | |
+| `osc` | 3.09 | 3.03 | 3.36 | 9.5 | 8.8 |
+| `pfdcp`, 10 samples a corner | 5.16 | 4.84 | 4.92 | 14.9 | 13.6 |
+| `ripple` | 1.71 | 1.71 | 1.76 | 5.2 | 5.0 |
+| `model` | 3.31 | 3.80 | 4.52 | 11.6 | 10.8 |
+| `loop`, two-run form | 11.63 | 11.83 | 12.25 | 35.7 | 16.8 |
+| `logic`, once | 0.82 (64 s of wall time) | | | 0.8 | 0.9 |
+| fault `osc_varactor_coupling_swapped` (`osc`), at tt | 2.68 | | | 2.7 | 2.4 |
+| fault `model_filter_r1_half` (`model`), at tt | 2.82 | | | 2.8 | 2.6 |
+| fault `logic_lock_ignores_phase` (`logic`), once | 0.98 (59 s of wall time) | | | 1.0 | 1.0 |
+| `signoff/bank.toml`: DRC, LVS, extraction, the `bank` bench at tt, ss and ff and its layout fault | about 13 s of wall time | | | 0.2 | 0.2 |
 
-The benches printed 61.7 CPU minutes in all. The rest of the 63.6, about 1.9 minutes, went to the package installs, the build (netlists, Verilog-A models, the Verilator library and the bank's layout and extraction), the bank's sign-off and the unit tests (501 passed in 24 s). The `loop` bench takes 27% of the total. Its ten-cycle hold, ten cycles and settling run are most of it.
+The benches printed 84.2 CPU minutes in all. The rest of the 86.3, about 2.1 minutes, went to the package installs, the build (netlists, Verilog-A models, the Verilator library and the bank's layout and extraction), the bank's sign-off and the unit tests (503 passed in 31 s). The `loop` bench takes 41% of the total: its settling run at the 10 ps step costs about 6 CPU minutes a corner instead of 1.4, and the ten-cycle hold's retrim about 0.6 more. The other benches carry the extracted bank, and their share rose by 4 to 10%, part of it from the load beside them.
 
 ![Phase error of the whole transistor loop at tt and the behavioural model around the 0.5 ns step](doc/plots/lock.png)
 
@@ -125,7 +125,7 @@ The benches printed 61.7 CPU minutes in all. The rest of the 63.6, about 1.9 min
 
 ![Phase noise by source at tt, an estimate from simulated sensitivities and device noise](doc/plots/phase_noise.png)
 
-The plots are generated by `benches/plots.py` (`make plots`): the lock plot from the whole transistor loop of the `make loop-forms` run at tt on the cells of d84fd1d, before the first divider cell was widened (`runs/loop-forms-tt.txt`, schematic, against the model), the phase noise from the `model` run folder at tt of the clean-clone run of d84fd1d (an estimate; the jitter at tt is 0.3866 ps in both runs), and the tuning curves from `runs/osc-tt.txt` (schematic). `make plots` also draws the bank layout plot from `build/layout/vco_bank.gds` with `layout/plot.py` in the klayout module of `$PYTHON_EXE`.
+The plots are generated by `benches/plots.py` (`make plots`): the lock plot from the whole transistor loop of the `make loop-forms` run at tt on the cells of d84fd1d, before the first divider cell was widened (`runs/loop-forms-tt.txt`, schematic, against the model), the phase noise from the `model` run folder at tt of the clean-clone run of d84fd1d (an estimate; the jitter at tt is 0.3866 ps in both runs), and the tuning curves from `runs/osc-tt.txt` (bank extracted). The lock and phase noise plots come from cells before the bank was drawn and were not redrawn. `make plots` also draws the bank layout plot from `build/layout/vco_bank.gds` with `layout/plot.py` in the klayout module of `$PYTHON_EXE`.
 
 ## Using it
 
