@@ -218,7 +218,7 @@ The project needs `signoff`, the sign-off tool installed on these machines, and 
 | `xschem/` | leaf cells |
 | `spice/` | the levels above: `vco`, `divider`, `melclk_analog` |
 | `models/` | the coil |
-| `layout/` | the band bank's Magic script, its estimated wiring for the loop's benches and the layout plot script |
+| `layout/` | the band bank's Magic script and the layout plot script |
 | `rtl/` | the control logic, one module a file |
 | `tb/` | the logic testbenches and the band-map generator |
 | `model/` | the behavioural loop (Verilog-A oscillator and filter, XSPICE detector and pump, the logic through d_cosim), its linear model and the jitter estimate |

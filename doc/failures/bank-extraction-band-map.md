@@ -2,7 +2,7 @@
 
 The schematic bank carried 15 fF a side of bus wiring and 1 fF a unit on each bottom plate as estimates. The drawn bank's extraction (`signoff extract signoff/bank.toml vco_bank`) holds much more where the switches are open. Each switch's interleaved source and drain strips couple xp to xn by about 2.6 fF a unit (20.5 fF for bit 3), each bottom plate with its track and bus adds about 2.5 fF a unit to vss, and neighbouring bits' tracks and buses couple by up to 12 fF. The bank bench read 102 fF between gp and gn at code 15 against 70 fF on the schematic, and 340 fF at code 0 against 325 fF.
 
-With 4.45 µm units and the 5.0 nH coil, the `osc` bench on the extraction (schematic core, extracted bank, `make osc-extracted`, `runs/osc-extracted-*.txt`) put bands 0 and 15 at 2.711 and 3.266 GHz at mid-rail at tt, against 2.738 and 3.377 GHz on the schematic. At ss band 15 sat at 3.078 GHz, 47 MHz below 3.125 GHz and far from the half band above it that the placement needs. range_high still passed at the top of the pump window.
+With 4.45 µm units and the 5.0 nH coil, the `osc` bench on the extraction (schematic core, extracted bank, `runs/osc-extracted-*.txt`, made with a copy of `signoff/melclk.toml` that gave the bank its layout) put bands 0 and 15 at 2.711 and 3.266 GHz at mid-rail at tt, against 2.738 and 3.377 GHz on the schematic. At ss band 15 sat at 3.078 GHz, 47 MHz below 3.125 GHz and far from the half band above it that the placement needs. range_high still passed at the top of the pump window.
 
 Fix: the band span and the map were moved back over the targets.
 

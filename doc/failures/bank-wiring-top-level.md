@@ -11,3 +11,5 @@ When the bank's estimated wire loads left its schematic, they went into `spice/v
 ## Fix
 
 The estimate now lies in `layout/vco_bank_wiring.spice`, beside the layout whose wiring it stands for, and only the Makefile adds it to `build/estimated/vco_bank.spice`. `melbench.levels_above()` refuses a file under `spice/` with an element outside a subcircuit, so such a file fails the bench at once (unit tests in `tests/test_leaf_sources.py`). After the move the `model` bench at tt (`signoff sim signoff/melclk.toml model --corner tt -j 1`) read the landed figures again: bandwidth 1.0713 to 2.7597 MHz, phase margin at least 62.36° and jitter 0.3866 ps, and the `osc` bench read the landed band maps at tt, ss and ff (`runs/osc-*.txt`).
+
+Once the extraction was adopted in every bench, the estimate and `build/estimated/vco_bank.spice` were removed. The check in `melbench.levels_above()` stays.
