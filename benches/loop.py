@@ -58,9 +58,10 @@ PREDICTION_TOLERANCE = 20e-12
 TRIM_AT = HOLD_OFF - 110e-9
 TRIM_PULSE = 1e-9
 # The ten-cycle run reads its held loop again at the fine step and retrims it there with a charge
-# on C1, because the first trim's pulse into vcp knocks vcp by a few hundred mV and the held loop
-# then lands a few MHz off. The control input follows vctrl with a time constant of about 8 ns, so
-# the two windows that are read after a retrim start RETRIM_SETTLE after it.
+# on C1, because after the first trim the held loop can land a few MHz off (that trim's pulse knocks
+# vcp by a few hundred mV, and part of the offset is not explained). The control input follows
+# vctrl with a time constant of about 8 ns, so the two windows that are read after a retrim start
+# RETRIM_SETTLE after it.
 RETRIMS = 2
 RETRIM_SETTLE = 30e-9
 RETRIM_SPAN = TRIM_PULSE + RETRIM_SETTLE + 2 * AVERAGE_SPAN
