@@ -17,7 +17,7 @@ ref_in --> TSPC /2 --> clk_ctrl                     band, div_p, hold, park, icp
 
 ## Results
 
-This release runs every row of the specification at tt, ss and ff on the transistor cells, with the control logic in SystemVerilog and the behavioural loop model. "Schematic" means the transistor netlists of the xschem cells with junction areas and estimated wire loads. The band bank is drawn in Magic, signed off on its own and extracted (see the band bank layout below), and every bench that holds it simulates its extraction. Every other cell is its schematic, and nothing else is drawn yet. "Extracted" in a row means the schematic cells with the bank's extraction. "Model" means the behavioural loop fitted to block runs at that corner. Unless a row says otherwise, the figures come from `signoff run signoff/melclk.toml` as `.ci/run` ran it in a clean clone of commit bc6efe8 with an empty HOME on the machine as it is, eight cores and not pinned (`runs/ci-bc6efe8.txt`; its run folders are `build/signoff/melclk/spec/BENCH/CORNER`), and the worst value at each corner is shown. The commits after bc6efe8 change only records and documents. The `loop` bench's figures are not comparable with those of earlier releases: its settling run now takes a 10 ps step and its ten-cycle run is retrimmed at the fine step, and the figures of the same cells also moved by about 5 ps between two machines (16.05 and 21.29 ps at tt, `runs/ci-b0b6892.txt` and `runs/ci-ca221e5.txt`). The same benches run one at a time through `signoff sim` are recorded under `runs/`.
+This release runs every row of the specification at tt, ss and ff on the transistor cells, with the control logic in SystemVerilog and the behavioural loop model. "Schematic" means the transistor netlists of the xschem cells with junction areas and estimated wire loads. The band bank is drawn in Magic, signed off on its own and extracted (see the band bank layout below), and every bench that holds it simulates its extraction. Every other cell is its schematic, and nothing else is drawn yet. "Extracted" in a row means the schematic cells with the bank's extraction. "Model" means the behavioural loop fitted to block runs at that corner. Unless a row says otherwise, the figures come from `signoff run signoff/melclk.toml` as `.ci/run` ran it in a clean clone of commit bc6efe8 with an empty HOME on the machine as it is, eight cores and not pinned (`runs/ci-bc6efe8.txt`; its run folders are `build/signoff/melclk/spec/BENCH/CORNER`), and the worst value at each corner is shown. The commits after bc6efe8 change only records, documents and one comment in `benches/loop.py`. The `loop` bench's figures are not comparable with those of earlier releases: its settling run now takes a 10 ps step and its ten-cycle run is retrimmed at the fine step, and the figures of the same cells also moved by about 5 ps between two machines (16.05 and 21.29 ps at tt, `runs/ci-b0b6892.txt` and `runs/ci-ca221e5.txt`). The same benches run one at a time through `signoff sim` are recorded under `runs/`.
 
 | Row | Limit | tt | ss | ff | Source | Bench |
 | --- | --- | --- | --- | --- | --- | --- |
