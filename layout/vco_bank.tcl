@@ -61,7 +61,7 @@ proc place {device x y flip args} {
 proc mx {side x} {return [expr {$side ? -$x : $x}]}
 
 # Array plan
-# The 4.65 um units of the schematic (about 47 fF) sit in a 4 x 4 array a side. Bit 3 takes the
+# The units of the schematic (about 45 fF) sit in a 4 x 4 array a side. Bit 3 takes the
 # edge centres, bit 2 the corners, bit 1 a diagonal pair and bit 0 an inner place, with a dummy on
 # the tank node at the other, so every bit's centroid is the array's centre.
 set plan {
@@ -73,8 +73,15 @@ set plan {
 # Track slot of each bit in the channel beside each column
 set slots {{3 0 2 1} {3 0 0 1 1 2} {3 0 1 1} {3 0 2 1}}
 
+# Unit side of each bit. The 4.56 um units of bit 3 (about 45 fF) set the band step, small enough
+# for 4.5 steps of fine range at ss, -40 C. The bus, riser, bar and jog that every bit has load a
+# small bit's plates with more wiring a unit, which took 14% off bit 0's step a unit against bit 3's
+# on the extraction (0.28 LSB at the code 7 to 8 step); the three small bits' units are enlarged to
+# make up for it (0.076 to 0.091 LSB at tt, ss and ff on the extraction).
+set unit_side {0 4.76 1 4.66 2 4.61 3 4.56 D 4.56}
+# The grid is laid out for the largest unit.
 # The generated unit's bottom plate is the MIM plus 1.86 um for its contact strip and 0.4 um
-set unit 4.65
+set unit 4.76
 set plate_half_width [expr {($unit + 1.86) / 2.0}]
 set plate_half_height [expr {($unit + 0.4) / 2.0}]
 
@@ -94,18 +101,21 @@ proc track_x {column slot} {
     return [expr {[column_x $column] + $plate_half_width + 0.75 + 0.9 * $slot}]
 }
 
-# Bit buses below the array, 0.8 um of met3 for the eight units of bit 3, on a 1.6 um pitch
-proc bus_y {bit} {return [expr {-1.6 - 1.6 * $bit}]}
-# Risers from the buses to the switches, under the second column's plates where no track runs
-proc riser_x {bit} {return [expr {-15.6 - 1.0 * $bit}]}
+# Bit buses below the array, 0.8 um of met3 for the eight units of bit 3, on a 2.4 um pitch so that
+# neighbouring bits couple little: a bus's coupling to another bit loads it only while that bit is on
+proc bus_y {bit} {return [expr {-1.6 - 2.4 * $bit}]}
+# Risers from the buses to the switches, under the second column's plates where no track runs, on a
+# 2 um pitch for the same reason
+proc riser_x {bit} {return [expr {-15.6 - 2.0 * $bit}]}
 
 # Switch row
 set switch_y -17.0
-# Drain bars: the gp side above the row's centre, the gn side below, outer risers to lower bars
+# Drain bars: the gp side above the row's centre, the gn side below, outer risers to lower bars, on a
+# 1.8 um pitch (1.3 um apart) for the same reason
 proc bar_y {side bit} {
     global switch_y
-    if {$side} {return [expr {$switch_y - 0.5 - 0.9 * $bit}]}
-    return [expr {$switch_y + 6.5 - 0.9 * $bit}]
+    if {$side} {return [expr {$switch_y - 0.5 - 1.8 * $bit}]}
+    return [expr {$switch_y + 6.5 - 1.8 * $bit}]
 }
 
 set array_top [expr {[row_y 3] + $plate_half_height}]
@@ -119,7 +129,8 @@ foreach side {0 1} tank {gp gn} {
         for {set row 0} {$row < 4} {incr row} {
             set bit [lindex $plan $row $column]
             set y [row_y $row]
-            place sky130_fd_pr__cap_mim_m3_1 [mx $side $x] $y $side w $unit l $unit nx 1 ny 1
+            set side_um [dict get $unit_side $bit]
+            place sky130_fd_pr__cap_mim_m3_1 [mx $side $x] $y $side w $side_um l $side_um nx 1 ny 1
             if {$bit eq "D"} {
                 # Dummy: bottom plate tied to the tank node, dropped by LVS
                 rect m4 [mx $side [expr {$x + 1.0}]] [expr {$y - 0.5}] [mx $side [expr {$x + 2.9}]] [expr {$y + 0.5}]
@@ -197,7 +208,8 @@ foreach bit {0 1 2 3} {
 # that holds the switched plates at vss when the switch is on and at vdd when it is off.
 set driver_y -32.4
 set select_y {0 -26.8 1 -27.5 2 -28.2 3 -28.9}
-set jog_y {0 -28.7 1 -28.0 2 -27.3 3 -26.6}
+# Plate jogs between the drain bars and the select lines, so that no plate runs along a select line
+set jog_y {0 -23.8 1 -26.2 2 -25.0 3 -23.8}
 set input_y -30.3
 set vdd_y -37.0
 set vss_y -38.6

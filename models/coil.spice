@@ -1,9 +1,9 @@
 * melclk centre-tapped coil
-* Differential L of 4.657 nH and Q of 10 at 3.06 GHz, both halves scaled by coil_scale.
-* 4.657 nH centres the band map on 3.0 to 3.125 GHz with the drawn bank's wiring.
+* Differential L of 4.676 nH and Q of 10 at 3.06 GHz, both halves scaled by coil_scale.
+* 4.676 nH centres the band map on 3.0 to 3.125 GHz with the drawn bank's wiring.
 * The coil has no vss port, so the substrate resistances return to node 0.
 .subckt coil gp gn ct
-.param lhalf={1.5525n*coil_scale} rhalf={3.950*coil_scale} kcoil=0.5 cox=40f rsub=300
+.param lhalf={1.5587n*coil_scale} rhalf={3.966*coil_scale} kcoil=0.5 cox=40f rsub=300
 
 * halves
 Lp gp xp {lhalf}

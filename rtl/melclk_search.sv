@@ -44,8 +44,11 @@ module melclk_search #(
 
   // Judge the window that ends this cycle
   // An end band fails only beyond two band steps, taken from the last two windows, so the limit
-  // follows the band map at every corner. One count is added to the step because each window can
-  // read one count short, and refusing a band that could lock is worse than a timed-out acquisition.
+  // follows the band map at every corner. One count is added once, because a window can read one
+  // count short, and refusing a band that could lock is worse than a timed-out acquisition. It is not
+  // added to each step: at the top of the map a step is only about four counts, and two counts more
+  // let a target 5% (3.1 steps) beyond band 15 pass as a band that could lock. The specified targets
+  // lie at least half a band inside the end bands, and a target 1.5 steps beyond still passes.
   always_comb begin
     total        = count + 10'(edges);
     error        = $signed({1'b0, total}) - 11'(TARGET);
@@ -55,7 +58,7 @@ module melclk_search #(
     keep_band    = (error_size < trial_size) ? band : trial_band;
     keep_error   = (error_size < trial_size) ? error : trial_error;
     band_step    = (error > trial_error) ? error - trial_error : trial_error - error;
-    reach        = 14'(REACH_STEPS) * (14'(band_step) + 14'sd1);
+    reach        = 14'(REACH_STEPS) * 14'(band_step) + 14'sd1;
     out_of_reach = (keep_band == 4'd15 && 14'(keep_error) < -reach)
                 || (keep_band == 4'd0 && 14'(keep_error) > reach);
   end

@@ -50,14 +50,14 @@ C {devices/lab_pin.sym} 440 0 0 0 {name=l6 lab=b0}
 C {devices/lab_pin.sym} 480 30 0 1 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 480 0 0 1 {name=l8 lab=vss}
 T {switch driver} 500 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 720 0 0 0 {name=C1 model=cap_mim_m3_1 W=4.65 L=4.65 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 720 0 0 0 {name=C1 model=cap_mim_m3_1 W=4.76 L=4.76 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 720 -30 0 1 {name=l9 lab=gp}
 C {devices/lab_pin.sym} 720 30 0 1 {name=l10 lab=xp0}
-T {unit 47 fF, binary by repetition; 4.65 um spans the bands over the drawn wiring} 760 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 980 0 0 0 {name=C2 model=cap_mim_m3_1 W=4.65 L=4.65 MF=1 spiceprefix=X}
+T {unit 4.76 um, 9.0% over bit 3's unit in area for the wiring of a one-unit bit} 760 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 980 0 0 0 {name=C2 model=cap_mim_m3_1 W=4.76 L=4.76 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 980 -30 0 1 {name=l11 lab=gn}
 C {devices/lab_pin.sym} 980 30 0 1 {name=l12 lab=xn0}
-T {unit 47 fF, binary by repetition; 4.65 um spans the bands over the drawn wiring} 1020 40 0 0 0.2 0.2 {}
+T {unit 4.76 um, 9.0% over bit 3's unit in area for the wiring of a one-unit bit} 1020 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1240 0 0 0 {name=M03
 W=16
 L=0.15
@@ -191,22 +191,22 @@ C {devices/lab_pin.sym} 1220 260 0 0 {name=l42 lab=b1}
 C {devices/lab_pin.sym} 1260 290 0 1 {name=l43 lab=vss}
 C {devices/lab_pin.sym} 1260 260 0 1 {name=l44 lab=vss}
 T {switch driver} 1280 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 260 0 0 {name=C3 model=cap_mim_m3_1 W=4.65 L=4.65 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 260 0 0 {name=C3 model=cap_mim_m3_1 W=4.66 L=4.66 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 230 0 1 {name=l45 lab=gp}
 C {devices/lab_pin.sym} 1500 290 0 1 {name=l46 lab=xp1}
-T {unit 47 fF, binary by repetition; 4.65 um spans the bands over the drawn wiring} 1540 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1760 260 0 0 {name=C4 model=cap_mim_m3_1 W=4.65 L=4.65 MF=1 spiceprefix=X}
+T {unit 4.66 um, 4.4% over bit 3's unit in area for the wiring of a two-unit bit} 1540 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1760 260 0 0 {name=C4 model=cap_mim_m3_1 W=4.66 L=4.66 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1760 230 0 1 {name=l47 lab=gn}
 C {devices/lab_pin.sym} 1760 290 0 1 {name=l48 lab=xn1}
-T {unit 47 fF, binary by repetition; 4.65 um spans the bands over the drawn wiring} 1800 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2020 260 0 0 {name=C5 model=cap_mim_m3_1 W=4.65 L=4.65 MF=1 spiceprefix=X}
+T {unit 4.66 um, 4.4% over bit 3's unit in area for the wiring of a two-unit bit} 1800 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2020 260 0 0 {name=C5 model=cap_mim_m3_1 W=4.66 L=4.66 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 230 0 1 {name=l49 lab=gp}
 C {devices/lab_pin.sym} 2020 290 0 1 {name=l50 lab=xp1}
-T {unit 47 fF, binary by repetition; 4.65 um spans the bands over the drawn wiring} 2060 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 520 0 0 {name=C6 model=cap_mim_m3_1 W=4.65 L=4.65 MF=1 spiceprefix=X}
+T {unit 4.66 um, 4.4% over bit 3's unit in area for the wiring of a two-unit bit} 2060 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 520 0 0 {name=C6 model=cap_mim_m3_1 W=4.66 L=4.66 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 490 0 1 {name=l51 lab=gn}
 C {devices/lab_pin.sym} 200 550 0 1 {name=l52 lab=xn1}
-T {unit 47 fF, binary by repetition; 4.65 um spans the bands over the drawn wiring} 240 560 0 0 0.2 0.2 {}
+T {unit 4.66 um, 4.4% over bit 3's unit in area for the wiring of a two-unit bit} 240 560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 460 520 0 0 {name=M13
 W=32
 L=0.15
@@ -340,38 +340,38 @@ C {devices/lab_pin.sym} 440 780 0 0 {name=l82 lab=b2}
 C {devices/lab_pin.sym} 480 810 0 1 {name=l83 lab=vss}
 C {devices/lab_pin.sym} 480 780 0 1 {name=l84 lab=vss}
 T {switch driver} 500 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 720 780 0 0 {name=C7 model=cap_mim_m3_1 W=4.65 L=4.65 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 720 780 0 0 {name=C7 model=cap_mim_m3_1 W=4.61 L=4.61 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 720 750 0 1 {name=l85 lab=gp}
 C {devices/lab_pin.sym} 720 810 0 1 {name=l86 lab=xp2}
-T {unit 47 fF, binary by repetition; 4.65 um spans the bands over the drawn wiring} 760 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 980 780 0 0 {name=C8 model=cap_mim_m3_1 W=4.65 L=4.65 MF=1 spiceprefix=X}
+T {unit 4.61 um, 2.2% over bit 3's unit in area for the wiring of a four-unit bit} 760 820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 980 780 0 0 {name=C8 model=cap_mim_m3_1 W=4.61 L=4.61 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 980 750 0 1 {name=l87 lab=gn}
 C {devices/lab_pin.sym} 980 810 0 1 {name=l88 lab=xn2}
-T {unit 47 fF, binary by repetition; 4.65 um spans the bands over the drawn wiring} 1020 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 780 0 0 {name=C9 model=cap_mim_m3_1 W=4.65 L=4.65 MF=1 spiceprefix=X}
+T {unit 4.61 um, 2.2% over bit 3's unit in area for the wiring of a four-unit bit} 1020 820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 780 0 0 {name=C9 model=cap_mim_m3_1 W=4.61 L=4.61 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1240 750 0 1 {name=l89 lab=gp}
 C {devices/lab_pin.sym} 1240 810 0 1 {name=l90 lab=xp2}
-T {unit 47 fF, binary by repetition; 4.65 um spans the bands over the drawn wiring} 1280 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 780 0 0 {name=C10 model=cap_mim_m3_1 W=4.65 L=4.65 MF=1 spiceprefix=X}
+T {unit 4.61 um, 2.2% over bit 3's unit in area for the wiring of a four-unit bit} 1280 820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 780 0 0 {name=C10 model=cap_mim_m3_1 W=4.61 L=4.61 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 750 0 1 {name=l91 lab=gn}
 C {devices/lab_pin.sym} 1500 810 0 1 {name=l92 lab=xn2}
-T {unit 47 fF, binary by repetition; 4.65 um spans the bands over the drawn wiring} 1540 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1760 780 0 0 {name=C11 model=cap_mim_m3_1 W=4.65 L=4.65 MF=1 spiceprefix=X}
+T {unit 4.61 um, 2.2% over bit 3's unit in area for the wiring of a four-unit bit} 1540 820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1760 780 0 0 {name=C11 model=cap_mim_m3_1 W=4.61 L=4.61 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1760 750 0 1 {name=l93 lab=gp}
 C {devices/lab_pin.sym} 1760 810 0 1 {name=l94 lab=xp2}
-T {unit 47 fF, binary by repetition; 4.65 um spans the bands over the drawn wiring} 1800 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2020 780 0 0 {name=C12 model=cap_mim_m3_1 W=4.65 L=4.65 MF=1 spiceprefix=X}
+T {unit 4.61 um, 2.2% over bit 3's unit in area for the wiring of a four-unit bit} 1800 820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2020 780 0 0 {name=C12 model=cap_mim_m3_1 W=4.61 L=4.61 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 750 0 1 {name=l95 lab=gn}
 C {devices/lab_pin.sym} 2020 810 0 1 {name=l96 lab=xn2}
-T {unit 47 fF, binary by repetition; 4.65 um spans the bands over the drawn wiring} 2060 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1040 0 0 {name=C13 model=cap_mim_m3_1 W=4.65 L=4.65 MF=1 spiceprefix=X}
+T {unit 4.61 um, 2.2% over bit 3's unit in area for the wiring of a four-unit bit} 2060 820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1040 0 0 {name=C13 model=cap_mim_m3_1 W=4.61 L=4.61 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 1010 0 1 {name=l97 lab=gp}
 C {devices/lab_pin.sym} 200 1070 0 1 {name=l98 lab=xp2}
-T {unit 47 fF, binary by repetition; 4.65 um spans the bands over the drawn wiring} 240 1080 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 460 1040 0 0 {name=C14 model=cap_mim_m3_1 W=4.65 L=4.65 MF=1 spiceprefix=X}
+T {unit 4.61 um, 2.2% over bit 3's unit in area for the wiring of a four-unit bit} 240 1080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 460 1040 0 0 {name=C14 model=cap_mim_m3_1 W=4.61 L=4.61 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 460 1010 0 1 {name=l99 lab=gn}
 C {devices/lab_pin.sym} 460 1070 0 1 {name=l100 lab=xn2}
-T {unit 47 fF, binary by repetition; 4.65 um spans the bands over the drawn wiring} 500 1080 0 0 0.2 0.2 {}
+T {unit 4.61 um, 2.2% over bit 3's unit in area for the wiring of a four-unit bit} 500 1080 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 1040 0 0 {name=M23
 W=64
 L=0.15
@@ -505,70 +505,70 @@ C {devices/lab_pin.sym} 700 1300 0 0 {name=l130 lab=b3}
 C {devices/lab_pin.sym} 740 1330 0 1 {name=l131 lab=vss}
 C {devices/lab_pin.sym} 740 1300 0 1 {name=l132 lab=vss}
 T {switch driver} 760 1340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 980 1300 0 0 {name=C15 model=cap_mim_m3_1 W=4.65 L=4.65 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 980 1300 0 0 {name=C15 model=cap_mim_m3_1 W=4.56 L=4.56 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 980 1270 0 1 {name=l133 lab=gp}
 C {devices/lab_pin.sym} 980 1330 0 1 {name=l134 lab=xp3}
-T {unit 47 fF, binary by repetition; 4.65 um spans the bands over the drawn wiring} 1020 1340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 1300 0 0 {name=C16 model=cap_mim_m3_1 W=4.65 L=4.65 MF=1 spiceprefix=X}
+T {unit 45 fF, binary by repetition; 4.56 um keeps 4.5 fine steps at ss, -40 C on the drawn wiring} 1020 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 1300 0 0 {name=C16 model=cap_mim_m3_1 W=4.56 L=4.56 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1240 1270 0 1 {name=l135 lab=gn}
 C {devices/lab_pin.sym} 1240 1330 0 1 {name=l136 lab=xn3}
-T {unit 47 fF, binary by repetition; 4.65 um spans the bands over the drawn wiring} 1280 1340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 1300 0 0 {name=C17 model=cap_mim_m3_1 W=4.65 L=4.65 MF=1 spiceprefix=X}
+T {unit 45 fF, binary by repetition; 4.56 um keeps 4.5 fine steps at ss, -40 C on the drawn wiring} 1280 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 1300 0 0 {name=C17 model=cap_mim_m3_1 W=4.56 L=4.56 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 1270 0 1 {name=l137 lab=gp}
 C {devices/lab_pin.sym} 1500 1330 0 1 {name=l138 lab=xp3}
-T {unit 47 fF, binary by repetition; 4.65 um spans the bands over the drawn wiring} 1540 1340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1760 1300 0 0 {name=C18 model=cap_mim_m3_1 W=4.65 L=4.65 MF=1 spiceprefix=X}
+T {unit 45 fF, binary by repetition; 4.56 um keeps 4.5 fine steps at ss, -40 C on the drawn wiring} 1540 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1760 1300 0 0 {name=C18 model=cap_mim_m3_1 W=4.56 L=4.56 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1760 1270 0 1 {name=l139 lab=gn}
 C {devices/lab_pin.sym} 1760 1330 0 1 {name=l140 lab=xn3}
-T {unit 47 fF, binary by repetition; 4.65 um spans the bands over the drawn wiring} 1800 1340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2020 1300 0 0 {name=C19 model=cap_mim_m3_1 W=4.65 L=4.65 MF=1 spiceprefix=X}
+T {unit 45 fF, binary by repetition; 4.56 um keeps 4.5 fine steps at ss, -40 C on the drawn wiring} 1800 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2020 1300 0 0 {name=C19 model=cap_mim_m3_1 W=4.56 L=4.56 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 1270 0 1 {name=l141 lab=gp}
 C {devices/lab_pin.sym} 2020 1330 0 1 {name=l142 lab=xp3}
-T {unit 47 fF, binary by repetition; 4.65 um spans the bands over the drawn wiring} 2060 1340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1560 0 0 {name=C20 model=cap_mim_m3_1 W=4.65 L=4.65 MF=1 spiceprefix=X}
+T {unit 45 fF, binary by repetition; 4.56 um keeps 4.5 fine steps at ss, -40 C on the drawn wiring} 2060 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1560 0 0 {name=C20 model=cap_mim_m3_1 W=4.56 L=4.56 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 1530 0 1 {name=l143 lab=gn}
 C {devices/lab_pin.sym} 200 1590 0 1 {name=l144 lab=xn3}
-T {unit 47 fF, binary by repetition; 4.65 um spans the bands over the drawn wiring} 240 1600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 460 1560 0 0 {name=C21 model=cap_mim_m3_1 W=4.65 L=4.65 MF=1 spiceprefix=X}
+T {unit 45 fF, binary by repetition; 4.56 um keeps 4.5 fine steps at ss, -40 C on the drawn wiring} 240 1600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 460 1560 0 0 {name=C21 model=cap_mim_m3_1 W=4.56 L=4.56 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 460 1530 0 1 {name=l145 lab=gp}
 C {devices/lab_pin.sym} 460 1590 0 1 {name=l146 lab=xp3}
-T {unit 47 fF, binary by repetition; 4.65 um spans the bands over the drawn wiring} 500 1600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 720 1560 0 0 {name=C22 model=cap_mim_m3_1 W=4.65 L=4.65 MF=1 spiceprefix=X}
+T {unit 45 fF, binary by repetition; 4.56 um keeps 4.5 fine steps at ss, -40 C on the drawn wiring} 500 1600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 720 1560 0 0 {name=C22 model=cap_mim_m3_1 W=4.56 L=4.56 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 720 1530 0 1 {name=l147 lab=gn}
 C {devices/lab_pin.sym} 720 1590 0 1 {name=l148 lab=xn3}
-T {unit 47 fF, binary by repetition; 4.65 um spans the bands over the drawn wiring} 760 1600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 980 1560 0 0 {name=C23 model=cap_mim_m3_1 W=4.65 L=4.65 MF=1 spiceprefix=X}
+T {unit 45 fF, binary by repetition; 4.56 um keeps 4.5 fine steps at ss, -40 C on the drawn wiring} 760 1600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 980 1560 0 0 {name=C23 model=cap_mim_m3_1 W=4.56 L=4.56 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 980 1530 0 1 {name=l149 lab=gp}
 C {devices/lab_pin.sym} 980 1590 0 1 {name=l150 lab=xp3}
-T {unit 47 fF, binary by repetition; 4.65 um spans the bands over the drawn wiring} 1020 1600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 1560 0 0 {name=C24 model=cap_mim_m3_1 W=4.65 L=4.65 MF=1 spiceprefix=X}
+T {unit 45 fF, binary by repetition; 4.56 um keeps 4.5 fine steps at ss, -40 C on the drawn wiring} 1020 1600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 1560 0 0 {name=C24 model=cap_mim_m3_1 W=4.56 L=4.56 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1240 1530 0 1 {name=l151 lab=gn}
 C {devices/lab_pin.sym} 1240 1590 0 1 {name=l152 lab=xn3}
-T {unit 47 fF, binary by repetition; 4.65 um spans the bands over the drawn wiring} 1280 1600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 1560 0 0 {name=C25 model=cap_mim_m3_1 W=4.65 L=4.65 MF=1 spiceprefix=X}
+T {unit 45 fF, binary by repetition; 4.56 um keeps 4.5 fine steps at ss, -40 C on the drawn wiring} 1280 1600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 1560 0 0 {name=C25 model=cap_mim_m3_1 W=4.56 L=4.56 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 1530 0 1 {name=l153 lab=gp}
 C {devices/lab_pin.sym} 1500 1590 0 1 {name=l154 lab=xp3}
-T {unit 47 fF, binary by repetition; 4.65 um spans the bands over the drawn wiring} 1540 1600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1760 1560 0 0 {name=C26 model=cap_mim_m3_1 W=4.65 L=4.65 MF=1 spiceprefix=X}
+T {unit 45 fF, binary by repetition; 4.56 um keeps 4.5 fine steps at ss, -40 C on the drawn wiring} 1540 1600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1760 1560 0 0 {name=C26 model=cap_mim_m3_1 W=4.56 L=4.56 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1760 1530 0 1 {name=l155 lab=gn}
 C {devices/lab_pin.sym} 1760 1590 0 1 {name=l156 lab=xn3}
-T {unit 47 fF, binary by repetition; 4.65 um spans the bands over the drawn wiring} 1800 1600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2020 1560 0 0 {name=C27 model=cap_mim_m3_1 W=4.65 L=4.65 MF=1 spiceprefix=X}
+T {unit 45 fF, binary by repetition; 4.56 um keeps 4.5 fine steps at ss, -40 C on the drawn wiring} 1800 1600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2020 1560 0 0 {name=C27 model=cap_mim_m3_1 W=4.56 L=4.56 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 1530 0 1 {name=l157 lab=gp}
 C {devices/lab_pin.sym} 2020 1590 0 1 {name=l158 lab=xp3}
-T {unit 47 fF, binary by repetition; 4.65 um spans the bands over the drawn wiring} 2060 1600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1820 0 0 {name=C28 model=cap_mim_m3_1 W=4.65 L=4.65 MF=1 spiceprefix=X}
+T {unit 45 fF, binary by repetition; 4.56 um keeps 4.5 fine steps at ss, -40 C on the drawn wiring} 2060 1600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1820 0 0 {name=C28 model=cap_mim_m3_1 W=4.56 L=4.56 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 1790 0 1 {name=l159 lab=gn}
 C {devices/lab_pin.sym} 200 1850 0 1 {name=l160 lab=xn3}
-T {unit 47 fF, binary by repetition; 4.65 um spans the bands over the drawn wiring} 240 1860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 460 1820 0 0 {name=C29 model=cap_mim_m3_1 W=4.65 L=4.65 MF=1 spiceprefix=X}
+T {unit 45 fF, binary by repetition; 4.56 um keeps 4.5 fine steps at ss, -40 C on the drawn wiring} 240 1860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 460 1820 0 0 {name=C29 model=cap_mim_m3_1 W=4.56 L=4.56 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 460 1790 0 1 {name=l161 lab=gp}
 C {devices/lab_pin.sym} 460 1850 0 1 {name=l162 lab=xp3}
-T {unit 47 fF, binary by repetition; 4.65 um spans the bands over the drawn wiring} 500 1860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 720 1820 0 0 {name=C30 model=cap_mim_m3_1 W=4.65 L=4.65 MF=1 spiceprefix=X}
+T {unit 45 fF, binary by repetition; 4.56 um keeps 4.5 fine steps at ss, -40 C on the drawn wiring} 500 1860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 720 1820 0 0 {name=C30 model=cap_mim_m3_1 W=4.56 L=4.56 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 720 1790 0 1 {name=l163 lab=gn}
 C {devices/lab_pin.sym} 720 1850 0 1 {name=l164 lab=xn3}
-T {unit 47 fF, binary by repetition; 4.65 um spans the bands over the drawn wiring} 760 1860 0 0 0.2 0.2 {}
+T {unit 45 fF, binary by repetition; 4.56 um keeps 4.5 fine steps at ss, -40 C on the drawn wiring} 760 1860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 980 1820 0 0 {name=M33
 W=128
 L=0.15
