@@ -52,7 +52,10 @@ First review
      - ``osc`` bench at ss and ff: band 15 at 3.1597 GHz at ss and band 0 at 2.9737 GHz at ff, 8
        and 12 MHz beyond the half-band margin. ``model`` bench: cold starts from eight oscillator
        phases at ss (N = 25) and ff (N = 24) all lock (see TR-10). ``logic`` bench: 0.3% beyond an end band
-       locks, 5% beyond sets cal_fail and parks.
+       locks, 5% beyond sets cal_fail and parks. The reach allows one count once, 2 x step + 1
+       counts, since a step at the top of the map is only about four counts and one count added to
+       each step let 5% beyond band 15 pass (``doc/failures/logic-end-band-reach.md``,
+       ``runs/logic.txt``).
    * - DR-5
      - A 0.3 µs settle and 1.2 µs after the step leave 36 to 40 ps of residual, and the step lands on
        a loop still acquiring.
@@ -178,9 +181,14 @@ and by running its benches at ss and ff.
        2.9737 GHz at ff. The gain curve is 1.86:1 at ff, over its budget (pending). On the drawn
        bank's extraction that placement put band 15 at 3.0783 GHz at mid-rail at ss, below
        3.125 GHz (``runs/osc-extracted-*.txt``), so the map was placed again over the extraction
-       with 4.65 µm units, a 4.657 nH coil and a 2.2 mA tail: band 15 at 3.1706 GHz at ss, band 0
-       at 2.9713 GHz at ff and a fine range of 4.97, 4.79 and 5.21 band steps at tt, ss and ff
-       (``osc`` bench, bank extracted, ``runs/osc-*.txt``).
+       with 4.65 µm units, a 4.657 nH coil and a 2.2 mA tail. The small bits' wiring then made
+       the code 7 to 8 step about 1.45 times its neighbours in frequency, and ``make crossings``
+       read a fine range of 4.21 band steps at ss, -40 °C, 1.89 V. The units of bits 0 to 3 are now
+       4.76, 4.66, 4.61 and 4.56 µm (bank_dnl 0.083, 0.076 and 0.091 LSB at tt, ss and ff) and the
+       coil 4.676 nH: band 15 at 3.1624 GHz at ss, band 0 at 2.9781 GHz at ff, a fine range of
+       5.37, 5.10 and 5.77 band steps at tt, ss and ff (``osc`` bench, bank extracted,
+       ``runs/osc-*.txt``) and at least 4.59 at the eight range ends (``runs/crossings-ranges.txt``;
+       ``doc/failures/bank-small-bit-wiring.md``, ``runs/bank-dnl-attempts.txt``).
    * - LR-5
      - At ss bands 0 to 8 were still starting after 160 ns, the slowest after 399 ns.
      - moderate
@@ -372,7 +380,9 @@ first divider cell at the ends of the temperature and supply ranges, and on the 
        (``runs/ci-ca221e5.txt``). With the bank's extraction in every bench and the loop bench's
        finer settling run, bc6efe8 took 86.3 CPU minutes and 25.1 minutes of wall time beside
        ``make crossings`` on four other cores, the ``loop`` bench 35.7 of them
-       (``runs/ci-bc6efe8.txt``).
+       (``runs/ci-bc6efe8.txt``). With the trimmed bank, d6d2bdf took 94.9 CPU minutes and 25.7
+       minutes of wall time, the ``loop`` bench 42.4 of them, its ten-cycle hold retrimming twice
+       at tt and ss (``runs/ci-d6d2bdf.txt``).
    * - TR-2
      - At ss, -40 °C and 1.71 V the first divider cell counted 26 for 25 from about 3.33 GHz, below
        the oscillator's top of 3.36 GHz there, and the divider bench's sweep started above it.
@@ -397,8 +407,10 @@ first divider cell at the ends of the temperature and supply ranges, and on the 
        -40 °C, 1.71 V, 0.477 to 3.520 MHz at -40 °C, 1.89 V and up to 3.075 MHz at 125 °C, 1.89 V.
        On the extracted bank the clean-clone run of bc6efe8 reads 1.078 to 2.698, 1.116 to 2.506
        and 1.094 to 2.276 MHz at tt, ss and ff, and ``make crossings`` misses at two ends, up to
-       3.027 MHz at ss, -40 °C, 1.89 V and down to 0.955 MHz at ff, -40 °C, 1.71 V. They stay open
-       as ``bandwidth_crossings``.
+       3.027 MHz at ss, -40 °C, 1.89 V and down to 0.955 MHz at ff, -40 °C, 1.71 V. With the
+       trimmed bank the clean-clone run of d6d2bdf reads 1.011 to 2.801, 1.125 to 2.608 and 1.328
+       to 2.291 MHz, and ``make crossings`` misses at one end, 0.968 MHz at ff, -40 °C, 1.71 V
+       (band 3 locked at 1.299 V, 122.3 MHz/V). It stays open as ``bandwidth_crossings``.
    * - TR-4
      - A DIV write and a CTRL write with restart 30 ns apart cancelled their restart flags in the
        field synchroniser, so N changed from 24 to 25 with no search in 1 of 8 phases.
@@ -517,8 +529,8 @@ two further sequences.
        twice the swing peak to peak and at the tank's common mode, and the record states the drive.
      - ``make crossings`` at all eight range ends on the extracted bank
        (``runs/crossings-osc-*.txt``, ``runs/crossings-divider-*.txt``). Each divider record states
-       the drive it used, from 0.701 V at 1.079 V at ss, -40 °C, 1.71 V to 2.156 V at 1.398 V at ff,
-       125 °C, 1.89 V. Both moduli pass 1.05 times the top at every end, by at least +19.0%
-       (4.18 GHz by 25 against 3.5109 GHz at ss, -40 °C, 1.71 V). The records of tt, ss and ff
+       the drive it used, from 0.702 V at 1.080 V at ss, -40 °C, 1.71 V to 2.160 V at 1.399 V at ff,
+       125 °C, 1.89 V (trimmed bank). Both moduli pass 1.05 times the top at every end, by at least
+       +19.0% (4.168 GHz by 25 against 3.5014 GHz at ss, -40 °C, 1.71 V). The records of tt, ss and ff
        (``runs/osc-*.txt``) hold the two figures. ``tests/test_divider.py`` reads the drive from an
        ``osc`` record and fails on a missing or garbled line.
