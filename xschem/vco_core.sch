@@ -193,7 +193,7 @@ C {devices/lab_pin.sym} 1000 230 0 1 {name=l200 lab=vbb}
 C {devices/lab_pin.sym} 960 260 0 0 {name=l201 lab=vbb}
 C {devices/lab_pin.sym} 1000 290 0 1 {name=l202 lab=x21}
 C {devices/lab_pin.sym} 1000 260 0 1 {name=l203 lab=vss}
-T {upper diode of the varactor B gate, 0.8 V at 25 uA} 1020 300 0 0 0.2 0.2 {}
+T {upper diode of the varactor B gate, fed 37.5 uA by M16} 1020 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1240 260 0 0 {name=R2
 W=0.5
 L=55
@@ -492,7 +492,7 @@ C {devices/lab_pin.sym} 480 1590 0 1 {name=l222 lab=pbb}
 C {devices/lab_pin.sym} 480 1560 0 1 {name=l223 lab=vdd}
 T {pfet diode of the varactor B branch} 500 1600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 720 1560 0 0 {name=M16
-W=40
+W=60
 L=0.5
 nf=8
 mult=1
@@ -509,7 +509,7 @@ C {devices/lab_pin.sym} 740 1530 0 1 {name=l230 lab=vdd}
 C {devices/lab_pin.sym} 700 1560 0 0 {name=l231 lab=pbb}
 C {devices/lab_pin.sym} 740 1590 0 1 {name=l232 lab=vbb}
 C {devices/lab_pin.sym} 740 1560 0 1 {name=l233 lab=vdd}
-T {25 uA into the diode stack, 0.25 V of headroom at ss} 760 1600 0 0 0.2 0.2 {}
+T {37.5 uA into the diode stack, 1.5x the branch: lifts the varactor B gate so the gain holds at the top of the window at ff, -40 C} 760 1600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 980 1560 0 0 {name=M22
 W=10
 L=0.5
