@@ -185,10 +185,11 @@ and by running its benches at ss and ff.
        the code 7 to 8 step about 1.45 times its neighbours in frequency, and ``make crossings``
        read a fine range of 4.21 band steps at ss, -40 °C, 1.89 V. The units of bits 0 to 3 are now
        4.76, 4.66, 4.61 and 4.56 µm (bank_dnl 0.083, 0.076 and 0.091 LSB at tt, ss and ff) and the
-       coil 4.676 nH: band 15 at 3.1624 GHz at ss, band 0 at 2.9781 GHz at ff, a fine range of
-       5.37, 5.10 and 5.77 band steps at tt, ss and ff (``osc`` bench, bank extracted,
-       ``runs/osc-*.txt``) and at least 4.59 at the eight range ends (``runs/crossings-ranges.txt``;
-       ``doc/failures/bank-small-bit-wiring.md``, ``runs/bank-dnl-attempts.txt``).
+       coil 4.676 nH. With the varactor B gate's current raised (TR-3) band 15 sits at 3.1551 GHz
+       at ss and band 0 at 2.9729 GHz at ff, and the fine range is 5.34, 5.05 and 5.76 band steps
+       at tt, ss and ff (``osc`` bench, bank extracted, ``runs/osc-*.txt``) and at least 4.62 at
+       the eight range ends (``runs/crossings-ranges.txt``; ``doc/failures/bank-small-bit-wiring.md``,
+       ``runs/bank-dnl-attempts.txt``).
    * - LR-5
      - At ss bands 0 to 8 were still starting after 160 ns, the slowest after 399 ns.
      - moderate
@@ -382,7 +383,9 @@ first divider cell at the ends of the temperature and supply ranges, and on the 
        ``make crossings`` on four other cores, the ``loop`` bench 35.7 of them
        (``runs/ci-bc6efe8.txt``). With the trimmed bank, d6d2bdf took 94.9 CPU minutes and 25.7
        minutes of wall time, the ``loop`` bench 42.4 of them, its ten-cycle hold retrimming twice
-       at tt and ss (``runs/ci-d6d2bdf.txt``).
+       at tt and ss (``runs/ci-d6d2bdf.txt``). With the varactor B gate's current raised, 08082c4
+       took 77.0 CPU minutes and 21.6 minutes of wall time, the ``loop`` bench 32.3 of them
+       (``runs/ci-08082c4.txt``).
    * - TR-2
      - At ss, -40 °C and 1.71 V the first divider cell counted 26 for 25 from about 3.33 GHz, below
        the oscillator's top of 3.36 GHz there, and the divider bench's sweep started above it.
@@ -410,7 +413,12 @@ first divider cell at the ends of the temperature and supply ranges, and on the 
        3.027 MHz at ss, -40 °C, 1.89 V and down to 0.955 MHz at ff, -40 °C, 1.71 V. With the
        trimmed bank the clean-clone run of d6d2bdf reads 1.011 to 2.801, 1.125 to 2.608 and 1.328
        to 2.291 MHz, and ``make crossings`` misses at one end, 0.968 MHz at ff, -40 °C, 1.71 V
-       (band 3 locked at 1.299 V, 122.3 MHz/V). It stays open as ``bandwidth_crossings``.
+       (band 3 locked at 1.299 V, 122.3 MHz/V). With the varactor B gate's diode stack fed 37.5 µA
+       instead of 25 µA the gain holds better at the top of the window, and ``make crossings``
+       passes at all eight ends, 1.008 to 2.940 MHz with at least 58.6°
+       (``doc/failures/bandwidth-cold-ff-window-top.md``, ``runs/crossings-ranges.txt``); the
+       clean-clone run of 08082c4 reads 1.237 to 2.413, 1.144 to 2.524 and 1.316 to 2.157 MHz at
+       tt, ss and ff, with at least 64.6°, 60.4° and 63.7°.
    * - TR-4
      - A DIV write and a CTRL write with restart 30 ns apart cancelled their restart flags in the
        field synchroniser, so N changed from 24 to 25 with no search in 1 of 8 phases.

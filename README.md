@@ -17,25 +17,25 @@ ref_in --> TSPC /2 --> clk_ctrl                     band, div_p, hold, park, icp
 
 ## Results
 
-This release runs every row of the specification at tt, ss and ff on the transistor cells, with the control logic in SystemVerilog and the behavioural loop model. "Schematic" means the transistor netlists of the xschem cells with junction areas and estimated wire loads. The band bank is drawn in Magic, signed off on its own and extracted (see the band bank layout below), and every bench that holds it simulates its extraction. Every other cell is its schematic, and nothing else is drawn yet. "Extracted" in a row means the schematic cells with the bank's extraction. "Model" means the behavioural loop fitted to block runs at that corner. Unless a row says otherwise, the figures come from `signoff run signoff/melclk.toml` as `.ci/run` ran it in a clean clone of commit d6d2bdf with an empty HOME on the machine as it is, eight cores and not pinned (`runs/ci-d6d2bdf.txt`; its run folders are `build/signoff/melclk/spec/BENCH/CORNER`), and the worst value at each corner is shown. The commits after d6d2bdf change only records and documents. The `loop` bench's figures are not comparable with those of earlier releases: its settling run now takes a 10 ps step and its ten-cycle run is retrimmed at the fine step, and the figures of the same cells also moved by about 5 ps between two machines (16.05 and 21.29 ps at tt, `runs/ci-b0b6892.txt` and `runs/ci-ca221e5.txt`). The same benches run one at a time through `signoff sim` are recorded under `runs/`.
+This release runs every row of the specification at tt, ss and ff on the transistor cells, with the control logic in SystemVerilog and the behavioural loop model. "Schematic" means the transistor netlists of the xschem cells with junction areas and estimated wire loads. The band bank is drawn in Magic, signed off on its own and extracted (see the band bank layout below), and every bench that holds it simulates its extraction. Every other cell is its schematic, and nothing else is drawn yet. "Extracted" in a row means the schematic cells with the bank's extraction. "Model" means the behavioural loop fitted to block runs at that corner. Unless a row says otherwise, the figures come from `signoff run signoff/melclk.toml` as `.ci/run` ran it in a clean clone of commit 08082c4 with an empty HOME on the machine as it is, eight cores and not pinned (`runs/ci-08082c4.txt`; its run folders are `build/signoff/melclk/spec/BENCH/CORNER`), and the worst value at each corner is shown. The commits after 08082c4 change only records and documents. The `loop` bench's figures are not comparable with those of earlier releases: its settling run now takes a 10 ps step and its ten-cycle run is retrimmed at the fine step, and the figures of the same cells also moved by about 5 ps between two machines (16.05 and 21.29 ps at tt, `runs/ci-b0b6892.txt` and `runs/ci-ca221e5.txt`). The same benches run one at a time through `signoff sim` are recorded under `runs/`.
 
 | Row | Limit | tt | ss | ff | Source | Bench |
 | --- | --- | --- | --- | --- | --- | --- |
-| range_low, lowest frequency | at most 3.0 GHz | 2.6728, met | 2.4987, met | 2.8744, met | extracted | `osc` |
-| range_high, highest frequency | at least 3.125 GHz | 3.4877, met | 3.2881, met | 3.7168, met | extracted | `osc` |
-| band_overlap | at least 0.25 of a band's range | 0.797, met | 0.783, met | 0.812, met | extracted | `osc` |
-| common_mode (project row), cm to differential ratio | at most 0.15 | 0.0759, met | 0.0750, met | 0.0820, met | extracted | `osc` |
-| lock_time, cold start with band search | at most 20 µs | 14.51, met | 14.64, met | 14.77, met | model with block runs on the extracted bank; eight oscillator phases at ss (N = 25) and ff (N = 24) | `model` |
-| bandwidth, every band that reaches each N, every pump setting | 1.0 to 3.0 MHz | 1.011 to 2.801, met | 1.125 to 2.608, met | 1.328 to 2.291, met | model with block runs on the extracted bank | `model` |
-| phase_margin, the same points | at least 55° | 62.5, met | 59.9, met | 63.8, met | model with block runs on the extracted bank | `model` |
-| jitter, 10 kHz to 40 MHz | at most 1.5 ps rms (stretch 1.2) | 0.35, met | 0.52, met | 0.30, met | estimate from simulated sensitivities and device noise, extracted bank | `model` |
-| ref_spur, 10 mismatch samples | at most -40 dBc | -83.9, met | -82.9, met | -83.8, met | extracted, with a Verilog-A oscillator of the measured gain behind the measured control input | `pfdcp` |
+| range_low, lowest frequency | at most 3.0 GHz | 2.6721, met | 2.4979, met | 2.8739, met | extracted | `osc` |
+| range_high, highest frequency | at least 3.125 GHz | 3.4825, met | 3.2818, met | 3.7130, met | extracted | `osc` |
+| band_overlap | at least 0.25 of a band's range | 0.797, met | 0.782, met | 0.812, met | extracted | `osc` |
+| common_mode (project row), cm to differential ratio | at most 0.15 | 0.0760, met | 0.0753, met | 0.0822, met | extracted | `osc` |
+| lock_time, cold start with band search | at most 20 µs | 14.51, met | 14.51, met | 14.77, met | model with block runs on the extracted bank; eight oscillator phases at ss (N = 25) and ff (N = 24) | `model` |
+| bandwidth, every band that reaches each N, every pump setting | 1.0 to 3.0 MHz | 1.237 to 2.413, met | 1.144 to 2.524, met | 1.316 to 2.157, met | model with block runs on the extracted bank | `model` |
+| phase_margin, the same points | at least 55° | 64.6, met | 60.4, met | 63.7, met | model with block runs on the extracted bank | `model` |
+| jitter, 10 kHz to 40 MHz | at most 1.5 ps rms (stretch 1.2) | 0.36, met | 0.51, met | 0.30, met | estimate from simulated sensitivities and device noise, extracted bank | `model` |
+| ref_spur, 10 mismatch samples | at most -40 dBc | -83.75, met | -82.9, met | -83.74, met | extracted, with a Verilog-A oscillator of the measured gain behind the measured control input | `pfdcp` |
 | static_phase_error, 10 mismatch samples | at most 30 ps | 10.7, met | 18.6, met | 7.4, met | extracted, with a Verilog-A oscillator of the measured gain behind the measured control input | `pfdcp` |
-| ripple_jitter, 20 mV of 10 MHz on vdd | at most 5 ps peak-to-peak | 3.69, met | 3.33, met | 3.71, met | extracted, open loop | `ripple` |
+| ripple_jitter, 20 mV of 10 MHz on vdd | at most 5 ps peak-to-peak | 3.89, met | 3.48, met | 3.84, met | extracted, open loop | `ripple` |
 | power in lock, N = 25 | at most 30 mW | 17.31, met | | | extracted, ten-cycle run of the two-run form | `loop` |
-| lock_tt, phase error over the last 20 cycles after a 0.5 ns step | at most 50 ps | 8.88, met | | | settling run of the two-run form (behavioural oscillator and dividers fitted on the extracted bank, the rest schematic) | `loop` |
-| lock, the same at every corner | at most 50 ps | 8.88, met | 4.33, met | 2.57, met | settling run of the two-run form | `loop` |
-| model_agreement, response to a 300 ps divider offset | at most 20% | 2.91, met | 4.03, met | 11.78, met | model against the ten-cycle run (extracted) | `loop` |
+| lock_tt, phase error over the last 20 cycles after a 0.5 ns step | at most 50 ps | 6.11, met | | | settling run of the two-run form (behavioural oscillator and dividers fitted on the extracted bank, the rest schematic) | `loop` |
+| lock, the same at every corner | at most 50 ps | 6.11, met | 22.67, met | 3.20, met | settling run of the two-run form | `loop` |
+| model_agreement, response to a 300 ps divider offset | at most 20% | 4.63, met | 6.28, met | 11.14, met | model against the ten-cycle run (extracted) | `loop` |
 | divider_count (project row), cycles not counting N | 0 | 0, met | 0, met | 0, met | extracted, ten-cycle run | `loop` |
 | correction_sign (project row) | 1 | 1, met | 1, met | 1, met | extracted, ten-cycle run | `loop` |
 | logic_bench, failed checks | 0 | 0, met | | | RTL in Verilator around the logic bench's model | `logic` |
@@ -46,15 +46,15 @@ Block figures from the same runs and from the block benches:
 
 | Figure | tt | ss | ff | Budget | Source, run |
 | --- | --- | --- | --- | --- | --- |
-| Band 0 and band 15 at mid-rail | 2.7658, 3.3586 GHz | 2.5839, 3.1624 GHz | 2.9781, 3.5734 GHz | half a band beyond 3.0 and 3.125 GHz at ss and ff | bank extracted, `runs/osc-*.txt` |
-| Band step | 39.5 MHz | 38.6 MHz | 39.7 MHz | | bank extracted, `runs/osc-*.txt` |
-| Fine range | 5.37 band steps | 5.10 | 5.77 | at least 4.5 | bank extracted, `runs/osc-*.txt` |
-| Reach below and above mid-rail | 3.10, 2.26 steps | 2.86, 2.24 | 3.27, 2.50 | | bank extracted, `runs/osc-*.txt` |
-| Gain at mid-rail, and its spread over five levels in the middle 75% of the window | 213.1 MHz/V, 1.43:1 | 256.3, 1.41:1 | 197.7, 1.38:1 | within 1.5:1 | bank extracted, `runs/osc-*.txt` |
-| Control input of the oscillator seen from vctrl, at the `model` bench's two lock points | 1.13 to 1.24 pF behind 8.2 to 9.1 ns | 1.24 to 1.38 pF, 10.2 to 11.5 ns | 1.02 to 1.15 pF, 6.6 to 7.4 ns | | extracted, `model` bench of the clean-clone run of d6d2bdf |
+| Band 0 and band 15 at mid-rail | 2.7599, 3.3513 GHz | 2.5771, 3.1551 GHz | 2.9729, 3.5664 GHz | half a band beyond 3.0 and 3.125 GHz at ss and ff | bank extracted, `runs/osc-*.txt` |
+| Band step | 39.4 MHz | 38.5 MHz | 39.6 MHz | | bank extracted, `runs/osc-*.txt` |
+| Fine range | 5.34 band steps | 5.05 | 5.76 | at least 4.5 | bank extracted, `runs/osc-*.txt` |
+| Reach below and above mid-rail | 3.01, 2.31 steps | 2.79, 2.26 | 3.18, 2.58 | | bank extracted, `runs/osc-*.txt` |
+| Gain at mid-rail, and its spread over five levels in the middle 75% of the window | 213.3 MHz/V, 1.34:1 | 254.8, 1.35:1 | 199.2, 1.32:1 | within 1.5:1 | bank extracted, `runs/osc-*.txt` |
+| Control input of the oscillator seen from vctrl, at the `model` bench's two lock points | 1.13 to 1.19 pF behind 8.4 to 8.8 ns | 1.23 to 1.39 pF, 10.2 to 11.5 ns | 1.00 to 1.15 pF, 6.6 to 7.4 ns | | extracted, `model` bench of the clean-clone run of 08082c4 |
 | Supply pushing at mid-rail (core, bank, bias) | +19 MHz/V | -6 MHz/V | +19 MHz/V | 25 MHz/V | schematic, `runs/pushing-attempts.txt`, on the cells before the bank was drawn and re-placed; not run again |
-| Start-up of band 0 and band 15 | 149, 95 ns | 231, 106 ns | 111, 81 ns | at most 0.3 µs at ss | bank extracted, `runs/osc-*.txt` |
-| Smallest swing (band 0 at 0.3 V at every corner), core and bias power | 0.588 V, 8.66 mW | 0.423 V, 8.87 mW | 0.675 V, 8.77 mW | | bank extracted, `runs/osc-*.txt` |
+| Start-up of band 0 and band 15 | 155, 96 ns | 239, 110 ns | 115, 80 ns | at most 0.3 µs at ss | bank extracted, `runs/osc-*.txt` |
+| Smallest swing (band 0 at 0.3 V at every corner), core and bias power | 0.587 V, 8.69 mW | 0.421 V, 8.91 mW | 0.674 V, 8.77 mW | | bank extracted, `runs/osc-*.txt` |
 | Icp·R1 against tt | 0.1880 V | -4.0% | +4.4% | within ±10% | schematic, `runs/bias-*.txt` |
 | Buffer delay supply sensitivity, rise and fall | -59.9, -23.2 ps/V | -69.6, -21.7 | -52.3, -24.6 | at most 100 ps/V | schematic, `runs/buffer-*.txt` |
 | Buffer duty from 0.5 to 2.4 V of input, supply within 50 mV | 0.491 to 0.506 | 0.470 to 0.491 | 0.491 to 0.501 | 45 to 55% | schematic, `runs/buffer-*.txt` |
@@ -80,15 +80,15 @@ The extraction holds much more capacitance than the schematic where the switches
 
 | Figure | tt | ss | ff | Source, run |
 | --- | --- | --- | --- | --- |
-| Band 0 and band 15 at mid-rail, bank schematic | 2.8079, 3.5251 GHz | 2.6186, 3.3097 GHz | 3.0286, 3.7609 GHz | schematic, `runs/osc-schematic-*.txt` |
-| The same, bank extracted | 2.7658, 3.3586 GHz | 2.5839, 3.1624 GHz | 2.9781, 3.5734 GHz | extracted, `runs/osc-*.txt` |
-| Shift of band 0 and band 15 | -42.1, -166.5 MHz | -34.7, -147.3 MHz | -50.5, -187.5 MHz | |
-| The same in band steps of the schematic | -0.88, -3.48 | -0.75, -3.20 | -1.03, -3.84 | |
-| Band step, schematic and extracted | 47.8, 39.5 MHz | 46.1, 38.6 MHz | 48.8, 39.7 MHz | |
-| range_low, range_high, band_overlap, bank schematic | 2.7089 GHz, 3.6753 GHz, 0.783 | 2.5284, 3.4547, 0.767 | 2.9182, 3.9289, 0.799 | schematic, `runs/osc-schematic-*.txt` |
-| Fine range, bank schematic | 5.11 band steps | 4.76 | 5.49 | schematic, `runs/osc-schematic-*.txt` |
+| Band 0 and band 15 at mid-rail, bank schematic | 2.8018, 3.5169 GHz | 2.6117, 3.3017 GHz | 3.0233, 3.7527 GHz | schematic, `runs/osc-schematic-*.txt` |
+| The same, bank extracted | 2.7599, 3.3513 GHz | 2.5771, 3.1551 GHz | 2.9729, 3.5664 GHz | extracted, `runs/osc-*.txt` |
+| Shift of band 0 and band 15 | -41.9, -165.6 MHz | -34.6, -146.6 MHz | -50.4, -186.3 MHz | |
+| The same in band steps of the schematic | -0.88, -3.47 | -0.75, -3.19 | -1.04, -3.83 | |
+| Band step, schematic and extracted | 47.7, 39.4 MHz | 46.0, 38.5 MHz | 48.6, 39.6 MHz | |
+| range_low, range_high, band_overlap, bank schematic | 2.7081 GHz, 3.6691 GHz, 0.783 | 2.5275, 3.4475, 0.766 | 2.9176, 3.9243, 0.799 | schematic, `runs/osc-schematic-*.txt` |
+| Fine range, bank schematic | 5.09 band steps | 4.72 | 5.49 | schematic, `runs/osc-schematic-*.txt` |
 
-On the extraction band 15 sits 37.4 MHz above 3.125 GHz at mid-rail at ss and band 0 21.9 MHz below 3.0 GHz at ff, both more than half their band step (26.7 and 12.7 MHz), and the fine range is at least 5.10 band steps (the rows in the results table). The schematic records of the bank come from the same cells; on its schematic the trimmed small bits are too large for want of their wiring, so the schematic bank reads 0.190 LSB at tt (`runs/bank-schematic-tt.txt`). Before the trim the drawn bank had 4.65 µm units and a 4.657 nH coil, and its code 7 to 8 step read 0.27 LSB (`runs/bank-dnl-attempts.txt`). The design of the previous release (4.45 µm units, 5.0 nH, 1.8 mA) on the extraction put band 15 at 3.0783 GHz at mid-rail at ss, read 0.815 MHz of bandwidth at ff and failed the `loop` bench's settling check at tt (`runs/osc-extracted-*.txt`, `runs/model-extracted-ff.txt`, `runs/loop-extracted-tt.txt`); the tries of the placement are in `runs/bank-placement-attempts.txt`.
+On the extraction band 15 sits 30.1 MHz above 3.125 GHz at mid-rail at ss and band 0 27.1 MHz below 3.0 GHz at ff, both more than half their band step (26.7 and 12.6 MHz), and the fine range is at least 5.05 band steps (the rows in the results table). The schematic records of the bank come from the same cells; on its schematic the trimmed small bits are too large for want of their wiring, so the schematic bank reads 0.190 LSB at tt (`runs/bank-schematic-tt.txt`). Before the trim the drawn bank had 4.65 µm units and a 4.657 nH coil, and its code 7 to 8 step read 0.27 LSB (`runs/bank-dnl-attempts.txt`). The design of the previous release (4.45 µm units, 5.0 nH, 1.8 mA) on the extraction put band 15 at 3.0783 GHz at mid-rail at ss, read 0.815 MHz of bandwidth at ff and failed the `loop` bench's settling check at tt (`runs/osc-extracted-*.txt`, `runs/model-extracted-ff.txt`, `runs/loop-extracted-tt.txt`); the tries of the placement are in `runs/bank-placement-attempts.txt`.
 
 ![Band bank layout, drawn by layout/vco_bank.tcl](doc/plots/bank_layout.png)
 
@@ -96,28 +96,28 @@ The loop filter is R1 6.26 kΩ, C1 74.3 pF, C2 0.25 pF, R3 1.03 kΩ and C3 0.25 
 
 The loop bench finds its band as the control logic does, by four binary decisions from band 8 and one comparison with the neighbour, on its own oscillator run at 50 points a cycle with the top level's wire loads on the tank, and reads the tuning curve and the control input in the same run. In CI it uses the specification's two-run form at every corner, tt included, because the whole transistor loop at tt took 31.8 CPU minutes run alone and 44.5 under CI's load, more than the 30 minutes a corner that the specification allows for it and more than the run-time budget has room for. The settling run holds the behavioural oscillator and dividers fitted at that corner and the bias, detector, pump and filter on transistors. It is one ngspice run at a 10 ps step, preset at the fitted curve's lock point and trimmed by a 1 ns charge on C1 while the pump is held, and it gives lock_tt and lock. At the 50 ps step of earlier releases the pump's charge per cycle was not monotonic in the phase error, so the loop could rest anywhere within about 10 ps (`doc/failures/loop-settling-step.md`). The ten reference cycles of the whole transistor loop run at 50 points a cycle, started with the divider 300 ps late after an in-run trim of vctrl at the 20 ps step. The held loop is read again at the fine step, and while it runs more than 0.5 MHz from the target a charge on C1 retrims it and holds it 71 ns longer, at most twice (`doc/failures/loop-ten-cycle-release.md`). They give the divider count of every cycle, the sign of the pump's correction and, at tt with N = 25, the power. model_agreement compares the model, started from the same 300 ps offset at its own lock point, with those ten transistor cycles, cycle by cycle, as the largest difference in percent of the offset; the settling run's agreement with the model is printed as `model_step_pct`. The transistor loop decks run with device bypass, which puts a false DC current of 0.5 to 1.5 µA on the oscillator's control input; the oscillator readings run without it (`loop_bypass_current` in `signoff/pending`). `make loop-forms` runs the whole transistor loop at tt (16 points a cycle, preset trimmed while the pump is held) beside the two-run form. Its run on the cells of d84fd1d, before the first divider cell was widened (`runs/loop-forms-tt.txt`, schematic), reads a lock residual of 26.25 ps for the whole loop against 13.31 ps for the settling run, power 15.84 mW against 15.87 mW, no count error in 298 and 10 cycles, and the right correction sign in both; the two step responses agree within 5.19% of the step. Most of the 13 ps between the lock figures is the whole loop's static lag of about 20 ps from bypass, which the settling run's behavioural oscillator does not have. The lock plot below is that whole-loop run.
 
-The open rows and items, each with its best figure, are in `signoff/pending`. The `model` bench judges bandwidth and phase margin at every band that reaches each N inside the pump window, each at its own lock voltage with the gain from the bench's own tuning curves, and at every pump setting: 52, 36 and 48 lock points and settings at tt, ss and ff on the extracted bank. In the clean-clone run of d6d2bdf the lowest bandwidth is 1.011 MHz at tt (N = 24, band 5, setting 0, 117.3 MHz/V), 1.125 MHz at ss (N = 24, band 10, setting 0, 139.7 MHz/V) and 1.328 MHz at ff (N = 25, band 3, setting 0, 155.1 MHz/V), and the highest is 2.801 MHz at tt (N = 25, band 14, setting 3, 314.1 MHz/V), 2.608 MHz at ss (N = 24, band 15, setting 3, 299.8 MHz/V) and 2.291 MHz at ff (N = 25, band 8, setting 3, 237.0 MHz/V). The bandwidth row therefore rests on the pump's settings, which are drawn 1.19:1 apart (7.72, 8.22, 8.72 and 9.22 units of 25 µA) instead of 1.5:1, so that the gain's spread over the lock points fits the 3:1 of the row. The smallest margin is setting 0 at tt, 1.1% above the 1.0 MHz floor, at a band that locks N = 24 near the top of the window where the gain has fallen; with the trimmed bank more bands reach each N at tt (52 points against 48) and this is one of them, and the previous release's 7.8% there is not kept. The first filters tried for the wider settings are in `runs/model-attempts.txt`, and the settings' currents in `runs/pump-settings.txt`.
+The open rows and items, each with its best figure, are in `signoff/pending`. The `model` bench judges bandwidth and phase margin at every band that reaches each N inside the pump window, each at its own lock voltage with the gain from the bench's own tuning curves, and at every pump setting: 40, 36 and 48 lock points and settings at tt, ss and ff on the extracted bank. In the clean-clone run of 08082c4 the lowest bandwidth is 1.237 MHz at tt (N = 24, band 6, setting 0, 147.9 MHz/V), 1.144 MHz at ss (N = 24, band 10, setting 0, 143.4 MHz/V) and 1.316 MHz at ff (N = 25, band 3, setting 0, 153.0 MHz/V), and the highest is 2.413 MHz at tt (N = 25, band 13, setting 3, 267.6 MHz/V), 2.524 MHz at ss (N = 24, band 15, setting 3, 288.3 MHz/V) and 2.157 MHz at ff (N = 25, band 8, setting 3, 221.5 MHz/V). The bandwidth row therefore rests on the pump's settings, which are drawn 1.19:1 apart (7.72, 8.22, 8.72 and 9.22 units of 25 µA) instead of 1.5:1, so that the gain's spread over the lock points fits the 3:1 of the row, and the smallest margin is setting 0 at ss, 14.4% above the 1.0 MHz floor. In the run of d6d2bdf, before the varactor B gate's current was raised, a band that locked N = 24 at 1.480 V at tt read 1.011 MHz. The first filters tried for the wider settings are in `runs/model-attempts.txt`, and the settings' currents in `runs/pump-settings.txt`.
 
-The three planted faults of `signoff/melclk.toml` are the oscillator core's S/D coupling capacitors drawn to swapped tank nodes, the filter's R1 drawn at half its length and lock detection that ignores phase_wide. Each circuit fault is aimed at a project row that holds its figure and limit at tt alone (`band_overlap_tt` in the `osc` bench and `phase_margin_tt` in the `model` bench), so that it reruns its bench at one corner; band_overlap and phase_margin still hold every corner. The logic fault is aimed at logic_bench. The core fault replaces the bank's MSB units drawn too large, which no simulation reaches once the bank is drawn. It leaves each varactor coupled to one side of the tank. `signoff/bank.toml` plants a layout fault, a plan row of `layout/vco_bank.tcl` that marks one MSB unit a dummy, so bit 3 keeps seven units a side, and its LVS check catches it. In the clean-clone run of d6d2bdf the core fault cut band_overlap at tt to -1.589 (extracted bank), the filter fault moved 23 of the 51 phase margins at tt below 55°, down to 43.56° (model), and the logic fault gave failures = 4. The faults check caught all three in 242 s. Before the bank was drawn, the core fault run alone at tt read a fine range of 0.37 band steps and band_overlap -1.839 (`runs/osc-fault-varactor-coupling-tt.txt`, schematic; the slips screened for it are in `runs/osc-fault-attempts.txt`). In the run of 5d22fb6, with each circuit fault run at every corner, the filter fault read 37.9° at its lowest (at ff), so it fails its row at every corner (`doc/failures/fault-runs-every-corner.md`).
+The three planted faults of `signoff/melclk.toml` are the oscillator core's S/D coupling capacitors drawn to swapped tank nodes, the filter's R1 drawn at half its length and lock detection that ignores phase_wide. Each circuit fault is aimed at a project row that holds its figure and limit at tt alone (`band_overlap_tt` in the `osc` bench and `phase_margin_tt` in the `model` bench), so that it reruns its bench at one corner; band_overlap and phase_margin still hold every corner. The logic fault is aimed at logic_bench. The core fault replaces the bank's MSB units drawn too large, which no simulation reaches once the bank is drawn. It leaves each varactor coupled to one side of the tank. `signoff/bank.toml` plants a layout fault, a plan row of `layout/vco_bank.tcl` that marks one MSB unit a dummy, so bit 3 keeps seven units a side, and its LVS check catches it. In the clean-clone run of 08082c4 the core fault cut band_overlap at tt to -1.574 (extracted bank), the filter fault moved 23 of the 40 phase margins at tt below 55°, down to 47.3° (model), and the logic fault gave failures = 4. The faults check caught all three in 263 s. Before the bank was drawn, the core fault run alone at tt read a fine range of 0.37 band steps and band_overlap -1.839 (`runs/osc-fault-varactor-coupling-tt.txt`, schematic; the slips screened for it are in `runs/osc-fault-attempts.txt`). In the run of 5d22fb6, with each circuit fault run at every corner, the filter fault read 37.9° at its lowest (at ff), so it fails its row at every corner (`doc/failures/fault-runs-every-corner.md`).
 
-`make crossings` runs the `osc`, `divider` and `model` benches once at the eight ends of the specification's temperature and supply ranges at ss and ff (-40 and 125 °C, 1.71 and 1.89 V), each with the passives of its process corner, outside CI. Its summary `runs/crossings-ranges.txt` is generated from the records `runs/crossings-<block>-<end>.txt` (osc and divider extracted, model with block runs on the extracted bank), all made on one set of cells, and it flags no end whose records differ in their cells. range_low, range_high and band_overlap hold at all eight ends, and the fine range is at least 4.59 band steps (at ss, -40 °C, 1.89 V), above the 4.5 that the band placement keeps; before the small bits' units were trimmed it was 4.34 and 4.21 at the two cold ss ends (`doc/failures/bank-small-bit-wiring.md`). The divider bench drives the buffer at each end with the tank's swing and common mode at the top of the range, read from that end's `osc` record, and its record states the drive (from 0.702 V at 1.080 V at ss, -40 °C and 1.71 V to 2.160 V at 1.399 V at ff, 125 °C and 1.89 V). The first divider cell divides right in both moduli at least 19% above 1.05 times the oscillator's top at every end (design review TR-2): its smallest margin is at ss, -40 °C and 1.71 V, 4.168 GHz by 25 against a top of 3.335 GHz. The oscillator misses its gain spread of 1.5:1 over the middle 75% of the window at three ss ends (1.552:1 at -40 °C and 1.71 V, 1.940:1 at -40 °C and 1.89 V, 1.533:1 at 125 °C and 1.89 V), and band 0 starts in 324.8 ns at ss, -40 °C and 1.71 V against its 0.3 µs budget; a larger tail current starts it sooner but spreads the gain at tt past 1.5:1 (`runs/osc-tail-attempts.txt`). The `model` bench leaves the bandwidth row's 1.0 to 3.0 MHz at one end, 0.968 MHz at ff, -40 °C and 1.71 V (N = 25, band 3 locked at 1.299 V where the gain has fallen to 122.3 MHz/V), with the phase margin at least 59.4° at every end, and the seven other ends give 1.002 to 2.973 MHz. These misses are listed as `corner_crossings` and `bandwidth_crossings`. `make crossings-passives` runs every block bench at the two crossings whose passives sit at the other end from the process corner (ss at 125 °C and 1.71 V with res and cap low, ff at -40 °C and 1.89 V with res and cap high). Its last round, with ss at -40 °C, 1.89 V and ff at 125 °C, 1.71 V beside them (`runs/crossings-summary.txt`, on the cells before this release's divider cell), passed bias, buffer, divider, pump, lock window, filter and detector at all four and missed the oscillator's fine range (4.27 band steps) and gain spread (4.00:1) at ff with res and cap high, and the `model` bench read up to 3.555 MHz there. `make drift` (design review case DR-6) locks N = 24 in band 2 at ff, 1.71 V and -40 °C, and lock holds while the die warms to 125 °C, with vctrl inside 0.892 to 0.989 V (`runs/model-drift.txt`, on the cells of the release before the corners release; not run again since).
+`make crossings` runs the `osc`, `divider` and `model` benches once at the eight ends of the specification's temperature and supply ranges at ss and ff (-40 and 125 °C, 1.71 and 1.89 V), each with the passives of its process corner, outside CI. Its summary `runs/crossings-ranges.txt` is generated from the records `runs/crossings-<block>-<end>.txt` (osc and divider extracted, model with block runs on the extracted bank), all made on one set of cells, and it flags no end whose records differ in their cells. range_low, range_high and band_overlap hold at all eight ends, and the fine range is at least 4.62 band steps (at ss, -40 °C, both supplies), above the 4.5 that the band placement keeps; before the small bits' units were trimmed it was 4.34 and 4.21 at the two cold ss ends (`doc/failures/bank-small-bit-wiring.md`). The divider bench drives the buffer at each end with the tank's swing and common mode at the top of the range, read from that end's `osc` record, and its record states the drive (from 0.700 V at 1.079 V at ss, -40 °C and 1.71 V to 2.156 V at 1.400 V at ff, 125 °C and 1.89 V). The first divider cell divides right in both moduli at least 19% above 1.05 times the oscillator's top at every end (design review TR-2): its smallest margin is at ss, -40 °C and 1.71 V, 4.165 GHz by 25 against a top of 3.332 GHz. The `model` bench holds the bandwidth row's 1.0 to 3.0 MHz at every end, 1.008 MHz at ff, -40 °C and 1.71 V to 2.940 MHz at ss, -40 °C and 1.89 V, with the phase margin at least 58.6°; before the varactor B gate's current was raised, ff at -40 °C and 1.71 V read 0.968 MHz (`doc/failures/bandwidth-cold-ff-window-top.md`). The oscillator misses its gain spread of 1.5:1 over the middle 75% of the window at the two cold ss ends (1.689:1 at 1.71 V and 1.779:1 at 1.89 V), and band 0 starts in 334.2 ns at ss, -40 °C and 1.71 V against its 0.3 µs budget; a larger tail current starts it sooner but spreads the gain at tt past 1.5:1 (`runs/osc-tail-attempts.txt`, on the cells before the varactor change). These misses are listed as `corner_crossings`. `make crossings-passives` runs every block bench at the two crossings whose passives sit at the other end from the process corner (ss at 125 °C and 1.71 V with res and cap low, ff at -40 °C and 1.89 V with res and cap high). Its last round, with ss at -40 °C, 1.89 V and ff at 125 °C, 1.71 V beside them (`runs/crossings-summary.txt`, on the cells before this release's divider cell), passed bias, buffer, divider, pump, lock window, filter and detector at all four and missed the oscillator's fine range (4.27 band steps) and gain spread (4.00:1) at ff with res and cap high, and the `model` bench read up to 3.555 MHz there. `make drift` (design review case DR-6) locks N = 24 in band 2 at ff, 1.71 V and -40 °C, and lock holds while the die warms to 125 °C, with vctrl inside 0.892 to 0.989 V (`runs/model-drift.txt`, on the cells of the release before the corners release; not run again since).
 
-`.ci/run` in a clean clone of commit d6d2bdf with an empty HOME and a read-only copy of the shared folder beside it, on the machine as it is (eight cores, not pinned), took 25.7 minutes of wall time and 94.9 CPU minutes (user 5584.1 s, system 108.6 s), and ended with exit status 0 (`runs/ci-d6d2bdf.txt`). `signoff run signoff/bank.toml` ended SIGNOFF PASS, and `signoff run signoff/melclk.toml` ended SIGNOFF OPEN: the spec check passed 21 of 24 items in 1244 s, with the three flow rows open on the pending list, and the faults check caught all three faults in 242 s. `make osc-schematic` ran on three of the other cores for the first 8 minutes. That is within the 30 minutes of wall time on eight cores and the 180 CPU minutes of the whole run (140 for `signoff/melclk.toml` with its faults), so a 2-core machine needs about 50 minutes of its 120. The previous release took 86.3 CPU minutes and 25.1 minutes of wall time in the clean-clone run of bc6efe8 (`runs/ci-bc6efe8.txt`, with `make crossings` on four other cores), the benches before the bank's extraction 63.6 CPU minutes and 16.2 minutes in the run of ca221e5 (`runs/ci-ca221e5.txt`), and 126.5 CPU minutes pinned to two cores on the slower machine of b0b6892 (`runs/ci-b0b6892.txt`). The CPU minutes of each bench, as the benches printed them (`build/signoff/melclk/spec/BENCH/CORNER/command.log` and `build/signoff/melclk/faults/FAULT/run/spec/...`), are:
+`.ci/run` in a clean clone of commit 08082c4 with an empty HOME and a read-only copy of the shared folder beside it, on the machine as it is (eight cores, not pinned), took 21.6 minutes of wall time and 77.0 CPU minutes (user 4531.8 s, system 89.6 s), and ended with exit status 0 (`runs/ci-08082c4.txt`). `signoff run signoff/bank.toml` ended SIGNOFF PASS, and `signoff run signoff/melclk.toml` ended SIGNOFF OPEN: the spec check passed 21 of 24 items in 980 s, with the three flow rows open on the pending list, and the faults check caught all three faults in 263 s. `make osc-schematic` ran on three of the other cores for about 8 of its minutes. That is within the 30 minutes of wall time on eight cores and the 180 CPU minutes of the whole run (140 for `signoff/melclk.toml` with its faults), so a 2-core machine needs about 40 minutes of its 120. The run of d6d2bdf, before the varactor B gate's current was raised, took 94.9 CPU minutes and 25.7 minutes (`runs/ci-d6d2bdf.txt`), the previous release 86.3 CPU minutes and 25.1 minutes in the run of bc6efe8 (`runs/ci-bc6efe8.txt`, with `make crossings` on four other cores), and the benches before the bank's extraction 126.5 CPU minutes pinned to two cores on the slower machine of b0b6892 (`runs/ci-b0b6892.txt`). Most benches read 10 to 24% less CPU time in the run of 08082c4 than in that of d6d2bdf (the filter fault's `model` run 6% more), with the same number of retrims in the loop bench; the cause of this spread between two runs on the same machine was not looked into. The CPU minutes of each bench, as the benches printed them (`build/signoff/melclk/spec/BENCH/CORNER/command.log` and `build/signoff/melclk/faults/FAULT/run/spec/...`), are:
 
-| Bench | tt | ss | ff | Sum | Run of bc6efe8 |
+| Bench | tt | ss | ff | Sum | Run of d6d2bdf |
 | --- | --- | --- | --- | --- | --- |
-| `osc` | 2.97 | 2.84 | 3.14 | 9.0 | 9.5 |
-| `pfdcp`, 10 samples a corner | 4.89 | 5.01 | 5.69 | 15.6 | 14.9 |
-| `ripple` | 1.98 | 1.89 | 2.02 | 5.9 | 5.2 |
-| `model` | 3.26 | 4.08 | 4.31 | 11.7 | 11.6 |
-| `loop`, two-run form | 14.11 | 13.79 | 14.46 | 42.4 | 35.7 |
-| `logic`, once | 1.12 (67 s of wall time) | | | 1.1 | 0.8 |
-| fault `osc_varactor_coupling_swapped` (`osc`), at tt | 2.84 | | | 2.8 | 2.7 |
-| fault `model_filter_r1_half` (`model`), at tt | 3.18 | | | 3.2 | 2.8 |
-| fault `logic_lock_ignores_phase` (`logic`), once | 1.08 (65 s of wall time) | | | 1.1 | 1.0 |
+| `osc` | 2.51 | 2.41 | 2.70 | 7.6 | 9.0 |
+| `pfdcp`, 10 samples a corner | 4.08 | 3.95 | 4.39 | 12.4 | 15.6 |
+| `ripple` | 1.63 | 1.55 | 1.69 | 4.9 | 5.9 |
+| `model` | 3.57 | 3.22 | 3.69 | 10.5 | 11.7 |
+| `loop`, two-run form | 10.91 | 10.63 | 10.75 | 32.3 | 42.4 |
+| `logic`, once | 0.78 (48 s of wall time) | | | 0.8 | 1.1 |
+| fault `osc_varactor_coupling_swapped` (`osc`), at tt | 2.41 | | | 2.4 | 2.8 |
+| fault `model_filter_r1_half` (`model`), at tt | 3.40 | | | 3.4 | 3.2 |
+| fault `logic_lock_ignores_phase` (`logic`), once | 0.82 (49 s of wall time) | | | 0.8 | 1.1 |
 | `signoff/bank.toml`: DRC, LVS, extraction, the `bank` bench at tt, ss and ff and its layout fault | about 13 s of wall time | | | 0.2 | 0.2 |
 
-The benches printed 92.8 CPU minutes in all. The rest of the 94.9, about 2.1 minutes, went to the package installs, the build (netlists, Verilog-A models, the Verilator library and the bank's layout and extraction), the bank's sign-off and the unit tests (503 passed in 25 s). The `loop` bench takes 45% of the total: its settling run at the 10 ps step costs about 6.5 CPU minutes a corner, and at tt and ss the ten-cycle hold now retrims twice (3.6 CPU minutes against 2.2 with one retrim in the run of bc6efe8).
+The benches printed 75.1 CPU minutes in all. The rest of the 77.0, about 1.9 minutes, went to the package installs, the build (netlists, Verilog-A models, the Verilator library and the bank's layout and extraction), the bank's sign-off and the unit tests (503 passed in 24 s). The `loop` bench takes 42% of the total: its settling run at the 10 ps step costs about 5 to 6 CPU minutes a corner, and its ten-cycle hold retrims twice at tt and ss and once at ff.
 
 ![Phase error of the whole transistor loop at tt and the behavioural model around the 0.5 ns step](doc/plots/lock.png)
 
