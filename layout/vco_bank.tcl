@@ -81,7 +81,7 @@ set slots {{3 0 2 1} {3 0 0 1 1 2} {3 0 1 1} {3 0 2 1}}
 set unit_side {0 4.76 1 4.66 2 4.61 3 4.56 D 4.56}
 # The grid is laid out for the largest unit.
 # The generated unit's bottom plate is the MIM plus 1.86 um for its contact strip and 0.4 um
-set unit 4.76
+set unit [tcl::mathfunc::max {*}[dict values $unit_side]]
 set plate_half_width [expr {($unit + 1.86) / 2.0}]
 set plate_half_height [expr {($unit + 0.4) / 2.0}]
 
