@@ -36,7 +36,7 @@ module melclk_ctrl (
 
   logic              ctrl_rst_n, fb_rst_n, apb_rst_n;
   logic [FIELDS-1:0] fields_apb, fields;
-  logic              changed, sent, loaded;
+  logic              changed, sent, sending, loaded;
   logic              enable, band_override, auto_recal, restart;
   logic [3:0]        override_band;
   logic [4:0]        divide;
@@ -84,6 +84,7 @@ module melclk_ctrl (
     .restart       (fields_apb[14]),
     .changed       (changed),
     .sent          (sent),
+    .sending       (sending),
     .lock          (lock),
     .cal_done      (cal_done),
     .cal_fail      (cal_fail),
@@ -100,6 +101,7 @@ module melclk_ctrl (
     .source_data (fields_apb),
     .source_valid(changed),
     .source_taken(sent),
+    .source_busy (sending),
     .dest_clk    (clk_ctrl),
     .dest_rst_n  (ctrl_rst_n),
     .dest_data   (fields),

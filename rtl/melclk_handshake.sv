@@ -9,6 +9,7 @@ module melclk_handshake #(
   input  logic [WIDTH-1:0] source_data,
   input  logic             source_valid,
   output logic             source_taken,
+  output logic             source_busy,
 
   input  logic             dest_clk,
   input  logic             dest_rst_n,
@@ -21,6 +22,7 @@ module melclk_handshake #(
 
   // Take a snapshot only while no transfer is open
   assign source_taken = source_valid && request == acknowledge_synced;
+  assign source_busy  = request != acknowledge_synced;
 
   always_ff @(posedge source_clk or negedge source_rst_n) begin
     if (!source_rst_n) begin

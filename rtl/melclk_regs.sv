@@ -21,6 +21,7 @@ module melclk_regs (
   output logic       restart,
   output logic       changed,
   input  logic       sent,
+  input  logic       sending,
 
   input  logic       lock,
   input  logic       cal_done,
@@ -33,7 +34,7 @@ module melclk_regs (
 
   localparam logic [2:0] CTRL = 3'h0, DIV = 3'h1, BAND = 3'h2, PUMP = 3'h3, STATUS = 3'h4;
 
-  logic       access, write, divide_ok, refused, field_write, restart_write;
+  logic       access, write, divide_ok, refused, field_write, restart_write, write_pending;
   logic       lock_synced, done_synced, fail_synced, loss_synced, lost_locked_synced;
   logic       loss_last, lost_locked_last, loss_of_lock;
   logic [3:0] band_synced;
@@ -95,6 +96,11 @@ module melclk_regs (
     end
   end
 
+  // Report a write that clk_ctrl has not loaded yet
+  // The load needs clk_ctrl edges and its acknowledge pclk edges, so a write stays pending while
+  // either clock is stopped, also while the reference is missing.
+  assign write_pending = changed || sending;
+
   // Hold loss of lock until written with a one
   always_ff @(posedge pclk or negedge rst_n) begin
     if (!rst_n) begin
@@ -118,7 +124,7 @@ module melclk_regs (
         DIV:     prdata = {3'b0, divide};
         BAND:    prdata = {4'b0, band_synced};
         PUMP:    prdata = {6'b0, icp_sel};
-        STATUS:  prdata = {3'b0, ref_lost, fail_synced, done_synced, loss_of_lock, lock_synced};
+        STATUS:  prdata = {2'b0, write_pending, ref_lost, fail_synced, done_synced, loss_of_lock, lock_synced};
         default: ;
       endcase
     end
