@@ -17,8 +17,8 @@ CASE_LIMIT = 300
 
 # Cases run on the tt map and cold starts on every corner's map. A case@n starts the oscillator
 # (n mod 4) quarters of a feedback cycle late, and rounding@4 to @7 also move the target. The write
-# pairs instead place their first write n pclk cycles after a clk_ctrl edge, with pclk at 100 MHz,
-# which puts it at eight phases 2 ns apart over one clk_ctrl period.
+# pairs and write_pending instead place their first write n pclk cycles after a clk_ctrl edge, with
+# pclk at 100 MHz, which puts it at eight phases 2 ns apart over one clk_ctrl period.
 CASES = [f"rounding@{phase}" for phase in range(8)] + [
          "two_counts_up", "two_counts_down",
          "end_top_near", "end_bottom_near", "end_top_reach", "end_top_far", "end_bottom_far", "beyond_window",
@@ -26,7 +26,8 @@ CASES = [f"rounding@{phase}" for phase in range(8)] + [
          f"band_quench@{phase}" for phase in range(4)] + [
          f"{name}@{phase}" for name in ("reference_lost", "loss_hold") for phase in range(4)] + [
          f"{name}@{phase}" for name in ("write_div_ctrl", "write_ctrl_div") for phase in range(8)] + [
-         "no_reference"]
+         "no_reference"] + [
+         f"write_pending@{phase}" for phase in range(8)]
 COLD = [f"cold{divide}@{phase}" for divide in (24, 25) for phase in range(4)]
 RESULT = re.compile(r"^result (\w+): (\d+) failed of (\d+) checks")
 FIGURE = re.compile(r"^reset_unknowns = (\d+)\s*$")

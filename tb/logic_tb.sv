@@ -44,14 +44,19 @@ module logic_tb;
     .vctrl(vctrl), .vco_freq(vco_freq)
   );
 
-  // pclk at 37 MHz, unrelated to the reference, or 100 MHz for the write pairs
+  // pclk at 37 MHz, unrelated to the reference, or 100 MHz for the write pairs and write_pending
+  // A stopped pclk stays low and starts again on its own grid.
   int pclk_half;
   bit pclk_chosen = 1'b0;
+  bit pclk_stopped = 1'b0;
 
   initial begin
     pclk = 1'b0;
     wait (pclk_chosen);
-    forever #(pclk_half) pclk = ~pclk;
+    forever begin
+      #(pclk_half);
+      if (pclk || !pclk_stopped) pclk = ~pclk;
+    end
   end
 
   function automatic real magnitude(input real value);
@@ -221,7 +226,7 @@ module logic_tb;
           $sformatf("%s: vctrl %.3f V inside the window", what, vctrl));
     check(!hold && !park && en, $sformatf("%s: pump on, filter free, oscillator enabled", what));
     read_register(STATUS, status);
-    check(status[0] && status[2] && !status[3] && !status[4],
+    check(status[0] && status[2] && !status[3] && !status[4] && !status[5],
           $sformatf("%s: STATUS 0x%02h shows lock and cal_done only", what, status));
   endtask
 
@@ -714,6 +719,126 @@ module logic_tb;
     if (lock) check_locked_loop("after the writes");
   endtask
 
+  // Time write_pending from the last write, counting both clocks
+  bit  pending_timing;
+  real pending_cleared_at;
+  int  pending_ctrl_edges, pending_pclk_edges;
+
+  always @(posedge clk_ctrl) if (pending_timing) pending_ctrl_edges++;
+  always @(posedge pclk) if (pending_timing) pending_pclk_edges++;
+
+  always @(negedge dut.u_regs.write_pending) begin
+    if (pending_timing) begin
+      pending_cleared_at = $realtime;
+      pending_timing     = 1'b0;
+    end
+  end
+
+  // Write CTRL and DIV back to back, read STATUS at once, then stop pclk once no write is pending
+  // Each transfer takes the two pclk cycles of APB, so the writes are sampled 20 ns apart. The
+  // bound on write_pending counts from the last write: the transfer open at that moment must be
+  // acknowledged before the next one can carry it, and each crossing can take one more cycle in
+  // silicon than here, where nothing goes metastable.
+  localparam int PENDING_CTRL_CYCLES = 8, PENDING_PCLK_CYCLES = 7;
+
+  task automatic case_write_pending();
+    logic [2:0] addresses [3] = '{CTRL, DIV, STATUS};
+    logic [7:0] values [3]    = '{8'h05, 8'd25, 8'h00};
+    logic [7:0] status, first_status, value;
+    real written_at, cleared_read_at, bound, took, error;
+    string cleared;
+    int  reads;
+    bit  kept;
+
+    // Start where the CTRL write is sampled in the phase_index-th eighth of a clk_ctrl period
+    @(negedge pclk);
+    while (int'($floor(ctrl_phase_ns($realtime + 3.0 * pclk_half) * 8.0 / (2e9 * ref_period))) != phase_index)
+      @(negedge pclk);
+    new_divide = 25;
+    watching   = 1'b1;
+    foreach (addresses[i]) begin
+      psel    = 1'b1;
+      penable = 1'b0;
+      pwrite  = addresses[i] != STATUS;
+      paddr   = addresses[i];
+      pwdata  = values[i];
+      @(negedge pclk);
+      penable = 1'b1;
+      if (addresses[i] == DIV) begin
+        @(posedge pclk);
+        written_at = $realtime;
+        #1;
+        pending_ctrl_edges = 0;
+        pending_pclk_edges = 0;
+        pending_cleared_at = -1.0;
+        pending_timing     = 1'b1;
+      end
+      #1000;
+      first_status = prdata;
+      @(negedge pclk);
+    end
+    psel    = 1'b0;
+    penable = 1'b0;
+    pwrite  = 1'b0;
+    $display("  CTRL = 0x05 sampled %.2f ns after a clk_ctrl edge, DIV = 25 20 ns later at %.3f us",
+             first_write_phase, written_at * 1e-6);
+    check(first_status[5], $sformatf("STATUS 0x%02h shows write_pending in the read after the DIV write",
+                                     first_status));
+
+    // Poll STATUS until write_pending clears
+    // A read takes three pclk cycles and is judged after its last one, so the read allows four more.
+    bound = PENDING_CTRL_CYCLES * 2.0 * ref_period * 1e12 + PENDING_PCLK_CYCLES * 2.0 * pclk_half;
+    status = first_status;
+    reads  = 0;
+    while (status[5] && reads < 50) begin
+      read_register(STATUS, status);
+      reads++;
+    end
+    cleared_read_at = $realtime;
+    if (pending_cleared_at > 0.0)
+      cleared = $sformatf("clears %.0f ns after the DIV write, while %0d clk_ctrl and %0d pclk edges pass",
+                          (pending_cleared_at - written_at) / 1000.0, pending_ctrl_edges, pending_pclk_edges);
+    else
+      cleared = $sformatf("still set %.0f ns after the DIV write", ($realtime - written_at) / 1000.0);
+    check(pending_cleared_at > 0.0 && pending_cleared_at - written_at <= bound,
+          $sformatf("write_pending %s, at most %.0f ns (%0d clk_ctrl and %0d pclk periods)", cleared,
+                    bound / 1000.0, PENDING_CTRL_CYCLES, PENDING_PCLK_CYCLES));
+    check(!status[5] && cleared_read_at - written_at <= bound + 8.0 * pclk_half,
+          $sformatf("STATUS read %0d after the writes shows write_pending 0 %.0f ns after the DIV write (STATUS 0x%02h)",
+                    reads, (cleared_read_at - written_at) / 1000.0, status));
+    check(dut.enable && dut.auto_recal && dut.divide == 5'd25,
+          $sformatf("clk_ctrl holds enable %0d, auto_recal %0d and N = %0d once write_pending reads 0",
+                    dut.enable, dut.auto_recal, dut.divide));
+
+    // Stop pclk and lock without it
+    pclk_stopped = 1'b1;
+    $display("  pclk stopped at %.3f us", now_us());
+    wait_lock(20.0, took);
+    watching = 1'b0;
+    $display("  report first write %.0f ns after a clk_ctrl edge: write_pending read %0d after the writes and %s; with pclk stopped: search starts %0d, searches completed at N = 25 %0d, windows at another N %0d, lock %0d at N = %0d",
+             first_write_phase, first_status[5], cleared, starts, searches, old_windows, lock, divide_now());
+    check(lock && divide_now() == 25,
+          $sformatf("lock at N = %0d within 20 us with pclk stopped (%.2f us)", divide_now(), took));
+    check(starts == 1 && searches == 1 && old_windows == 0,
+          $sformatf("one search, with every window at N = 25 (%0d starts, %0d searches, %0d windows at another N)",
+                    starts, searches, old_windows));
+    if (!lock) return;
+    frequency_error(1.0, error);
+    check(magnitude(error) < 1e-4 && vctrl > window_low() && vctrl < window_high(),
+          $sformatf("frequency error %.2e against N = %0d over 1 us, vctrl %.3f V inside the window", error,
+                    divide_now(), vctrl));
+    stays_locked(3.0, kept);
+    check(kept && !hold && !park && en, "lock held for 3 us with pclk stopped, pump on, filter free");
+
+    // Start pclk again and read the state back
+    pclk_stopped = 1'b0;
+    read_register(DIV, value);
+    read_register(STATUS, status);
+    check(value == 8'd25 && status[0] && status[2] && !status[5],
+          $sformatf("with pclk running again DIV reads %0d and STATUS 0x%02h shows lock and no pending write",
+                    value, status));
+  endtask
+
   // Enable with no reference, then start the reference
   task automatic case_no_reference();
     real took, enabled_at, seen_at;
@@ -728,6 +853,7 @@ module logic_tb;
     check(status[4] && status[3:0] == 4'b0000,
           $sformatf("STATUS 0x%02h shows ref_lost alone %.3f us after enable", status, seen_at - enabled_at));
     check(!en && hold && park, "oscillator off, loop held and parked without the reference");
+    check(status[5], $sformatf("STATUS 0x%02h shows write_pending, since clk_ctrl cannot load the writes", status));
 
     wait_us(stop_end * 1e6 - now_us());
     $display("  reference starts at %.3f us", now_us());
@@ -764,9 +890,11 @@ module logic_tb;
     searches = 0;
     old_windows = 0;
     first_write_phase = -1.0;
+    pending_timing    = 1'b0;
     ctrl_first_rise   = -1.0;
     pclk_half         = 13500;
-    if (case_name == "write_div_ctrl" || case_name == "write_ctrl_div") pclk_half = 5000;
+    if (case_name == "write_div_ctrl" || case_name == "write_ctrl_div" || case_name == "write_pending")
+      pclk_half = 5000;
     pclk_chosen = 1'b1;
     if (case_name == "no_reference") begin
       stop_begin = 0.0;
@@ -804,6 +932,7 @@ module logic_tb;
       "write_div_ctrl":  case_write_pair(1'b1);
       "write_ctrl_div":  case_write_pair(1'b0);
       "no_reference":    case_no_reference();
+      "write_pending":   case_write_pending();
       default: begin
         $display("result %s: cannot run, unknown case", case_name);
         $finish;
