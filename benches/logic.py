@@ -29,6 +29,10 @@ CASES = [f"rounding@{phase}" for phase in range(8)] + [
          "no_reference"] + [
          f"write_pending@{phase}" for phase in range(8)]
 COLD = [f"cold{divide}@{phase}" for divide in (24, 25) for phase in range(4)]
+
+# Cases that run once more from a random start state, each with its fixed seed
+RANDOM_STARTS = [("cold24@0", 11), ("registers", 12), ("no_reference", 13), ("write_pending@3", 14)]
+
 RESULT = re.compile(r"^result (\w+): (\d+) failed of (\d+) checks")
 FIGURE = re.compile(r"^reset_unknowns = (\d+)\s*$")
 
@@ -60,26 +64,35 @@ def run_tool(command, folder, log, limit=None):
 
 
 def build_testbench(folder):
+    """Build the testbench, with an edge at time 0 on every signal's start value.
+
+    An asynchronous reset acts on its edge in simulation and on its level in silicon. A domain reset
+    that starts low, with its clock stopped, would otherwise leave its flops in their start state.
+    """
     objects = folder / "verilator"
     command = ["verilator", "--binary", "--timing", "-j", "1", "-Wno-fatal", "-Wno-lint", "-Wno-style",
-               "-Wno-TIMESCALEMOD", "--x-initial", "unique", "--top-module", "logic_tb", "-Mdir", str(objects)]
+               "-Wno-TIMESCALEMOD", "--x-initial", "unique", "--x-initial-edge", "--top-module", "logic_tb",
+               "-Mdir", str(objects)]
     run_tool(command + [str(path) for path in MODEL + RTL], folder, "verilator.log")
     return objects / "Vlogic_tb"
 
 
-def run_case(binary, folder, name, corner):
-    """Run one case and return its failed checks, counting a case that cannot run as one."""
+def run_case(binary, folder, name, corner, seed=None):
+    """Run one case and return its failed checks, counting a case that cannot run as one.
+
+    Without a seed every variable starts at one, with a seed from a random state drawn from it.
+    """
     case, _, phase = name.partition("@")
-    label = f"{name} at {corner}"
+    label = f"{name} at {corner}" if seed is None else f"{name} at {corner} from random state {seed}"
+    log = f"case-{name.replace('@', '-')}-{corner}" + ("" if seed is None else f"-seed{seed}") + ".log"
     bandmap = ROOT / f"tests/cases/bandmap-{corner}.txt"
     if not bandmap.is_file():
         print(f"case {label}: cannot run, tests/cases/{bandmap.name} is missing", flush=True)
         return 1
-    # Start every variable at one, so that rst_n falls at power-up and the domain reset
-    # synchronisers assert their outputs with an edge even where their clock has not started yet
-    command = [str(binary), "+verilator+rand+reset+1", f"+case={case}", f"+map={bandmap}", f"+phase={phase or 0}"]
+    start = ["+verilator+rand+reset+1"] if seed is None else ["+verilator+rand+reset+2", f"+verilator+seed+{seed}"]
+    command = [str(binary)] + start + [f"+case={case}", f"+map={bandmap}", f"+phase={phase or 0}"]
     try:
-        output = run_tool(command, folder, f"case-{name.replace('@', '-')}-{corner}.log", CASE_LIMIT)
+        output = run_tool(command, folder, log, CASE_LIMIT)
     except ToolError as error:
         print(f"case {label}: cannot run, {error}", flush=True)
         return 1
@@ -158,6 +171,8 @@ def main():
                 failures += run_case(binary, folder, name, corner)
         for name in CASES:
             failures += run_case(binary, folder, name, "tt")
+        for name, seed in RANDOM_STARTS:
+            failures += run_case(binary, folder, name, "tt", seed)
         print(f"failures = {failures}", flush=True)
 
         print("logic: reset test in Icarus", flush=True)

@@ -303,7 +303,8 @@ module logic_tb;
   // Time the first write against the rising edges of clk_ctrl
   real ctrl_first_rise, first_write_phase;
 
-  always @(posedge clk_ctrl) if (ctrl_first_rise < 0.0) ctrl_first_rise = $realtime;
+  // Skip the edge that the start value makes at time 0
+  always @(posedge clk_ctrl) if (ctrl_first_rise < 0.0 && $realtime > 0) ctrl_first_rise = $realtime;
 
   function automatic real ctrl_phase_ns(input real at);
     longint period, offset;

@@ -128,3 +128,35 @@ def test_case_reports_are_printed(tmp_path, capsys):
     printed = capsys.readouterr().out.splitlines()
     assert "case write_div_ctrl@3 at tt: search starts 2, searches 1" in printed
     assert not any("lock" in line for line in printed)
+
+
+def test_random_start_passes_its_seed(tmp_path, capsys):
+    script = tmp_path / "fake_tb"
+    script.write_text("#!/bin/sh\necho \"  report arguments $*\"\necho 'result registers: 1 failed of 22 checks'\n")
+    script.chmod(0o755)
+    assert logic.run_case(script, tmp_path, "registers", "tt", 13) == 1
+    printed = capsys.readouterr().out.splitlines()
+    arguments = next(line for line in printed if "arguments" in line)
+    assert arguments.startswith("case registers at tt from random state 13: ")
+    assert "+verilator+rand+reset+2 +verilator+seed+13 " in arguments
+    assert "+verilator+rand+reset+1" not in arguments
+    assert (tmp_path / "case-registers-tt-seed13.log").is_file()
+
+
+def test_start_from_ones_without_seed(tmp_path, capsys):
+    script = tmp_path / "fake_tb"
+    script.write_text("#!/bin/sh\necho \"  report arguments $*\"\necho 'result cold24: 0 failed of 9 checks'\n")
+    script.chmod(0o755)
+    assert logic.run_case(script, tmp_path, "cold24@2", "ss") == 0
+    printed = capsys.readouterr().out.splitlines()
+    assert "case cold24@2 at ss: arguments +verilator+rand+reset+1 +case=cold24 " in " ".join(printed)
+    assert "seed" not in " ".join(printed)
+
+
+def test_random_starts_rerun_listed_cases_with_fixed_seeds():
+    # a seed of 0 would let the simulator pick one
+    assert logic.RANDOM_STARTS
+    for name, seed in logic.RANDOM_STARTS:
+        assert name in logic.CASES or name in logic.COLD
+        assert isinstance(seed, int) and seed > 0
+    assert len({seed for _, seed in logic.RANDOM_STARTS}) == len(logic.RANDOM_STARTS)
