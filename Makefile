@@ -161,3 +161,13 @@ crossings: build
 crossings-passives: build
 	@mkdir -p runs
 	$(PYTHON) benches/crossings.py --set passives -j $(CROSSINGS_JOBS)
+
+# Generate doc/datasheet.md from a sign-off run; RECORD=runs/ci-COMMIT.txt names the run's commit,
+# otherwise the checkout's own commit is named
+DATASHEET_RUN ?= build/signoff/melclk
+DATASHEET_BANK ?= build/signoff/bank
+DATASHEET_FLAGS ?=
+.PHONY: datasheet
+datasheet: netlist
+	$(PYTHON) doc/datasheet.py $(DATASHEET_RUN) --bank $(DATASHEET_BANK) $(DATASHEET_FLAGS) \
+	  $(if $(RECORD),--record $(RECORD),--commit "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with uncommitted changes')")

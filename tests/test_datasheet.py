@@ -1,0 +1,130 @@
+"""Datasheet generator: rows, loop figures and the inputs it refuses."""
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests/cases"
+sys.path.insert(0, str(ROOT / "doc"))
+import datasheet  # noqa: E402
+
+SPECS = [
+    dict(name="range_low", max=3.0, unit="GHz", specification=True),
+    dict(name="bandwidth", min=1.0, max=3.0, unit="MHz", specification=True),
+    dict(name="static_phase_error", max=30, unit="ps", specification=True),
+    dict(name="power", max=30, unit="mW", corners=["tt"], reason="it is set at tt", specification=True),
+    dict(name="logic_bench", max=0, corners=["tt"], reason="no analog corner", specification=True),
+]
+
+KNOWN = [
+    "| range_low | at most 3 GHz | 2.6721 (0.3279) | 2.4979 (0.5021) | 2.8739 (0.1261) | met "
+    "| extracted bank, schematic cells | `osc` | run of test |",
+    "| bandwidth | at least 1 and at most 3 MHz | 1.2374 to 2.4128 (0.2374) | 1.1444 to 2.524 (0.1444) "
+    "| **1.3159 to 3.157 (-0.157)** | **missed** | model, fitted to block runs on the extracted bank | `model` "
+    "| run of test |",
+    "| static_phase_error | at most 30 ps | 10.729 (19.27) | 18.637 (11.36) | **31.5 (-1.5)** | **missed** "
+    "| extracted bank, schematic cells, with a Verilog-A oscillator of the measured gain behind the measured "
+    "control input | `pfdcp` | run of test |",
+    "| power | at most 30 mW | 17.313 (12.69) | not judged | not judged | met "
+    "| extracted bank, schematic cells, ten-cycle run | `loop` | run of test |",
+    "| logic_bench | at most 0 | 0.0 (0) | not judged | not judged | met "
+    "| RTL in Verilator around the logic bench's model | `logic` | run of test |",
+]
+
+
+def table(path, specs=SPECS, pending=None):
+    print(f"datasheet test: table from {path.name}")
+    return datasheet.row_table(specs, datasheet.read_values(path), pending or {}, "run of test")
+
+
+def test_known_values_give_the_known_table():
+    lines, notes, missed = table(CASES / "datasheet-values.csv")
+    assert lines[2:] == KNOWN
+    assert missed == ["bandwidth", "static_phase_error"]
+    assert notes == ["power is judged at tt only, because it is set at tt.",
+                     "logic_bench is judged at tt only, because no analog corner."]
+
+
+def test_worst_does_not_depend_on_the_order(tmp_path):
+    text = (CASES / "datasheet-values.csv").read_text().splitlines()
+    reordered = tmp_path / "values.csv"
+    reordered.write_text("\n".join([text[0]] + text[:0:-1]) + "\n")
+    assert table(reordered)[0][2:] == KNOWN
+
+
+def test_a_missing_row_fails():
+    specs = SPECS + [dict(name="ripple_jitter", max=5, unit="ps", specification=True)]
+    with pytest.raises(datasheet.DatasheetError, match="ripple_jitter has no value"):
+        table(CASES / "datasheet-values.csv", specs)
+
+
+def test_a_pending_row_is_printed_as_open():
+    specs = SPECS + [dict(name="logic_route", max=0, corners=["tt"], specification=True)]
+    lines, _, _ = table(CASES / "datasheet-values.csv", specs, {"melclk:spec:logic_route": "not routed yet"})
+    assert lines[-1].startswith("| logic_route | at most 0 | not measured |  |  | open: not routed yet |")
+
+
+def test_a_missing_corner_fails():
+    with pytest.raises(datasheet.DatasheetError, match="range_low has no value at ss"):
+        table(CASES / "datasheet-values-no-corner.csv")
+
+
+def test_a_garbled_line_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match=r"values-garbled.csv:8: cannot read"):
+        datasheet.read_values(CASES / "datasheet-values-garbled.csv")
+    for value in ("abc", "nan", ""):
+        values = tmp_path / "values.csv"
+        values.write_text(f"row,where,value,unit,netlist\nrange_low,tt,{value},GHz,schematic\n")
+        with pytest.raises(datasheet.DatasheetError):
+            datasheet.read_values(values)
+
+
+def test_a_row_without_a_source_fails(tmp_path):
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value,unit,netlist\nnew_row,tt,1.0,,schematic\n")
+    with pytest.raises(datasheet.DatasheetError, match="no source"):
+        table(values, [dict(name="new_row", max=2, specification=True)])
+
+
+def test_closed_loop_recomputes_the_benchs_figures():
+    results = datasheet.loop_dynamics(CASES / "datasheet-model.log")
+    assert [entry["setting"] for entry in results] == [0, 1, 2, 3]
+    first = results[0]
+    print(f"datasheet test: {first['unity'] / 1e6:.3f} MHz unity gain, {first['corner'] / 1e6:.3f} MHz at -3 dB, "
+          f"{first['peaking']:.2f} dB peaking")
+    assert first["unity"] == pytest.approx(1.237e6, rel=0.01)
+    assert 1.2 * first["unity"] < first["corner"] < 2 * first["unity"]
+    assert 0.5 < first["peaking"] < 3
+    assert all(later["unity"] > earlier["unity"] for earlier, later in zip(results, results[1:]))
+
+
+def test_a_bandwidth_that_does_not_recompute_fails():
+    with pytest.raises(datasheet.DatasheetError, match="setting 2 recomputes"):
+        datasheet.loop_dynamics(CASES / "datasheet-model-off.log")
+
+
+def test_flow_figures_come_from_the_flow_log(tmp_path):
+    assert datasheet.flow_figures(CASES / "flow-stand-in.log") == (4321.0, 123)
+    cut = tmp_path / "command.log"
+    cut.write_text("area_um2 = 4321.0\n")
+    with pytest.raises(datasheet.DatasheetError, match="cell_count"):
+        datasheet.flow_figures(cut)
+    with pytest.raises(datasheet.DatasheetError, match="flow bench output is missing"):
+        datasheet.flow_figures(tmp_path / "absent.log")
+
+
+def test_a_run_without_values_fails(tmp_path, capsys):
+    (tmp_path / "spec").mkdir()
+    assert datasheet.main([str(tmp_path), "--commit", "0000000", "--output", str(tmp_path / "out.md")]) == 1
+    assert "values.csv" in capsys.readouterr().err
+    assert not (tmp_path / "out.md").exists()
+
+
+def test_a_record_names_its_commit(tmp_path):
+    record = tmp_path / "ci.txt"
+    record.write_text("Clean-clone .ci/run of commit 08082c4 on the machine as it is\n")
+    assert datasheet.read_record(record)[0] == "08082c4"
+    record.write_text("a run\n")
+    with pytest.raises(datasheet.DatasheetError, match="names no commit"):
+        datasheet.read_record(record)
