@@ -119,6 +119,14 @@ REGISTERS = [
      "clk_ctrl has not moved for 32 pclk cycles (also before the first enable); clears when it runs again"),
 ]
 
+# Slips that the planted faults make
+FAULTS = {
+    "osc_varactor_coupling_swapped": "the oscillator core's S/D coupling capacitors drawn to swapped tank nodes",
+    "model_filter_r1_half": "the filter's R1 drawn at half its length",
+    "logic_lock_ignores_phase": "lock detection that ignores phase_wide",
+    "bank_msb_unit_dummy": "one MSB unit of the bank marked a dummy in the layout script",
+}
+
 # Block budgets that the range-end account holds the oscillator to
 FINE_RANGE_STEPS = 4.5
 GAIN_SPREAD = 1.5
@@ -602,6 +610,24 @@ def flow_figures(path):
     return figure(figures, "area_um2", path), int(figure(figures, "cell_count", path))
 
 
+def read_faults(path):
+    """Return the verdict and (fault, status, text) of each planted fault in a sign-off report."""
+    report = json.loads(need(path, "the sign-off report").read_text())
+    try:
+        items = report["checks"]["faults"]["items"]
+        verdict = report["verdict"]
+    except (KeyError, TypeError):
+        fail(f"{path}: no verdict or faults check")
+    faults = []
+    for item in items:
+        if item.get("name") not in FAULTS:
+            fail(f"{path}: fault {item.get('name')} has no description in the datasheet script")
+        faults.append((item["name"], item.get("status", ""), item.get("text", "")))
+    if not faults:
+        fail(f"{path}: the faults check lists no fault")
+    return verdict, faults
+
+
 def bank_figures(source):
     """Return the bank's drawn area, its bank_dnl values and the run that made them.
 
@@ -711,6 +737,7 @@ def gather(args):
         entry["run"] = bank_source
     values["bank_dnl"] = bank_values
     pending = read_pending(ROOT / "signoff/pending")
+    verdict, faults = read_faults(run / "report.json")
     rows, notes, missed = row_table(specs + bank_specs, values, pending, run_name)
 
     # Bench outputs
@@ -745,7 +772,8 @@ def gather(args):
     return SimpleNamespace(args=args, run_text=run_text, run_name=run_name, values=values, rows=rows, notes=notes,
                            missed=missed, bank_source=bank_source, bank_area=bank_area, residual=residual,
                            dynamics=dynamics, maps=maps, osc=osc, ends=ends, passives=passives, runs=runs,
-                           schematic_bank=schematic_bank, area_rows=area_rows, total_power=total_power)
+                           schematic_bank=schematic_bank, area_rows=area_rows, total_power=total_power,
+                           verdict=verdict, faults=faults)
 
 
 def opening_section(data):
@@ -825,9 +853,9 @@ def results_section(data):
                           + (f", resistors and capacitors {entry['res']}" if "res" in entry else "") + ")"
                           for entry in corners)
     yield (f"The corners are {described}. Every figure in the table comes from {run_text}, except the "
-           f"bank_dnl row, which comes from {bank_source}. Each cell gives the worst value at that corner over every lock point, "
-           "setting, start or mismatch sample that the bench reports, with the margin to the limit in brackets in "
-           "the row's unit (the bandwidth row gives its range and the smaller margin of its two ends). A figure "
+           f"bank_dnl row, which comes from {bank_source}. Each cell gives the worst value at that corner over "
+           "every lock point, setting, start or mismatch sample that the bench reports, with the margin to the "
+           "limit in brackets in the row's unit (the bandwidth row gives its range and the smaller margin of its two ends). A figure "
            "in bold misses its limit.")
     yield (f"\"{EXTRACTED}\" means that the band bank is simulated from its Magic extraction and every other cell "
            "from its xschem schematic with junction areas and estimated wire loads. The sign-off tool's own table "
@@ -842,6 +870,16 @@ def results_section(data):
            "machine, repeated exactly there, because rounding differences between hosts are amplified by the "
            "adaptive time step (design review, TR-16). Expect the lock figures to move by about 5 ps between "
            "machines.")
+
+
+def faults_section(data):
+    yield "## Planted faults"
+    yield (f"`signoff run signoff/melclk.toml` ended SIGNOFF {data.verdict} in the {data.run_name}, with the open "
+           "rows of the results table. Its faults check applies "
+           "each planted fault, a slip that a designer could make, to a copy of the project and runs the bench "
+           "that should catch it:")
+    yield table(["Fault", "Slip", "Result"], [(f"`{name}`", FAULTS[name], f"{status}, {text}")
+                                             for name, status, text in data.faults])
 
 
 def loop_bandwidth_section(data):
@@ -989,7 +1027,7 @@ def write(args):
     data = gather(args)
     blocks = []
     for section in (opening_section, ports_section, registers_section, bring_up_section,
-                    results_section, loop_bandwidth_section, band_map_section, range_ends_section,
+                    results_section, faults_section, loop_bandwidth_section, band_map_section, range_ends_section,
                     area_section, power_section, plots_section):
         blocks += section(data)
     output = Path(args.output)

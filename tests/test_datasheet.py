@@ -128,3 +128,17 @@ def test_a_record_names_its_commit(tmp_path):
     record.write_text("a run\n")
     with pytest.raises(datasheet.DatasheetError, match="names no commit"):
         datasheet.read_record(record)
+
+
+def test_faults_come_from_the_report(tmp_path):
+    report = tmp_path / "report.json"
+    report.write_text('{"verdict": "PASS", "checks": {"faults": {"items": [{"name": "model_filter_r1_half", '
+                      '"status": "pass", "text": "caught by spec:phase_margin_tt"}]}}}')
+    caught = ("model_filter_r1_half", "pass", "caught by spec:phase_margin_tt")
+    assert datasheet.read_faults(report) == ("PASS", [caught])
+    report.write_text('{"verdict": "PASS", "checks": {}}')
+    with pytest.raises(datasheet.DatasheetError, match="no verdict or faults check"):
+        datasheet.read_faults(report)
+    report.write_text('{"verdict": "PASS", "checks": {"faults": {"items": [{"name": "new_fault"}]}}}')
+    with pytest.raises(datasheet.DatasheetError, match="no description"):
+        datasheet.read_faults(report)

@@ -113,6 +113,16 @@ The corners are tt (tt, 1.8 V, 27 °C), ss (ss, 1.71 V, 125 °C, resistors and c
 
 The `loop` bench's figures move between machines. In this run its residual_error_ps reads 6.1079, 22.6667 and 3.2031 ps at tt, ss and ff. The same cells and bench code gave 16.05 ps at tt in the recorded run of b0b6892 (`runs/ci-b0b6892.txt`) and 21.29 ps on another machine, repeated exactly there, because rounding differences between hosts are amplified by the adaptive time step (design review, TR-16). Expect the lock figures to move by about 5 ps between machines.
 
+## Planted faults
+
+`signoff run signoff/melclk.toml` ended SIGNOFF OPEN in the run of 08082c4, with the open rows of the results table. Its faults check applies each planted fault, a slip that a designer could make, to a copy of the project and runs the bench that should catch it:
+
+| Fault | Slip | Result |
+| --- | --- | --- |
+| `logic_lock_ignores_phase` | lock detection that ignores phase_wide | pass, caught by spec:logic_bench: 4 (at most 0) at tt |
+| `osc_varactor_coupling_swapped` | the oscillator core's S/D coupling capacitors drawn to swapped tank nodes | pass, caught by spec:band_overlap_tt: -1.574 of a band's range (at least 0.25) at tt |
+| `model_filter_r1_half` | the filter's R1 drawn at half its length | pass, caught by spec:phase_margin_tt: 47.3 deg (at least 55) at tt; 40 values from 47.3 to 57.83, 23 outside |
+
 ## Loop bandwidth
 
 The bandwidth row uses the open loop's unity-gain frequency. Beside it the table gives the closed loop's -3 dB frequency and its jitter-transfer peaking, the largest gain from reference phase to output phase. `doc/datasheet.py` computes all three with the project's linear loop model (`model/linear.py`) from the parameters that the `model` bench printed in this run at each lock point and pump setting (the gain, the pump's up and dn currents, the filter and the oscillator's control input), and it checks that the unity-gain frequency and phase margin agree with the bench's own figures within 1% and 0.5°. Source: model.
