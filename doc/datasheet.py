@@ -855,8 +855,8 @@ def results_section(data):
     yield (f"The corners are {described}. Every figure in the table comes from {run_text}, except the "
            f"bank_dnl row, which comes from {bank_source}. Each cell gives the worst value at that corner over "
            "every lock point, setting, start or mismatch sample that the bench reports, with the margin to the "
-           "limit in brackets in the row's unit (the bandwidth row gives its range and the smaller margin of its two ends). A figure "
-           "in bold misses its limit.")
+           "limit in brackets in the row's unit (the bandwidth row gives its range and the smaller margin of its "
+           "two ends). A figure in bold misses its limit.")
     yield (f"\"{EXTRACTED}\" means that the band bank is simulated from its Magic extraction and every other cell "
            "from its xschem schematic with junction areas and estimated wire loads. The sign-off tool's own table "
            "labels these rows \"schematic\", because it names the netlist of the cells. \"Model\" means the "
