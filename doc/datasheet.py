@@ -117,7 +117,19 @@ REGISTERS = [
      "no band reaches the target, or acquisition timed out; the loop is parked"),
     ("0x4", "STATUS", "4", "ref_lost", "0", "read",
      "clk_ctrl has not moved for 32 pclk cycles (also before the first enable); clears when it runs again"),
+    ("0x4", "STATUS", "5", "write_pending", "0", "read",
+     "a written field has not yet been loaded into clk_ctrl and acknowledged back; keep pclk running until it "
+     "reads 0"),
 ]
+
+# Load of a written field into clk_ctrl, bounded in clk_ctrl and pclk cycles after the last write
+PENDING_CTRL_CYCLES = 8
+PENDING_PCLK_CYCLES = 7
+CLK_CTRL_NS = 16.0
+PCLK_MHZ = (20.0, 400.0)
+
+# pclk of the logic bench's write_pending case
+LOGIC_BENCH_PCLK_MHZ = 100.0
 
 # Slips that the planted faults make
 FAULTS = {
@@ -234,6 +246,48 @@ def read_record(path):
     if not match:
         fail(f"{path}: its first line names no commit: {first!r}")
     return match[1], first
+
+
+# Write-pending cases of the logic bench
+PENDING_CASE = re.compile(r"^case (write_pending@\d+ at tt(?: from random state \d+)?): first write .*: write_pending "
+                          r"read 1 after the writes and clears (\d+) ns after the DIV write, while \d+ clk_ctrl and "
+                          r"\d+ pclk edges pass")
+NO_REFERENCE = re.compile(r"^case (no_reference at tt(?: from random state \d+)?): STATUS (0x[0-9a-f]{2}) [0-9.]+ us "
+                          r"after enable with no reference")
+CASE_RESULT = re.compile(r"^case (.+): (\d+) failed of \d+ checks$")
+
+
+def pending_bound(pclk_mhz):
+    """Return the longest time (ns) from the last write until write_pending falls."""
+    return PENDING_CTRL_CYCLES * CLK_CTRL_NS + PENDING_PCLK_CYCLES * 1e3 / pclk_mhz
+
+
+def write_pending_record(path):
+    """Return the shortest and longest clear time (ns) of the write_pending cases and STATUS with no reference."""
+    path = need(path, "the logic bench record")
+    cleared, failed, status = {}, {}, {}
+    for line in path.read_text().splitlines():
+        if match := PENDING_CASE.match(line):
+            cleared[match[1]] = float(match[2])
+        elif match := NO_REFERENCE.match(line):
+            status[match[1]] = match[2]
+        elif match := CASE_RESULT.match(line):
+            failed[match[1]] = int(match[2])
+        elif line.startswith(("case write_pending@", "case no_reference at tt")):
+            fail(f"{path}: cannot read {line!r}")
+    if not cleared:
+        fail(f"{path}: no write_pending case that saw write_pending clear")
+    if not status:
+        fail(f"{path}: no no_reference case with its STATUS")
+    for case in list(cleared) + list(status):
+        if failed.get(case) != 0:
+            fail(f"{path}: case {case} has no line '0 failed of ... checks'")
+    bound = pending_bound(LOGIC_BENCH_PCLK_MHZ)
+    if max(cleared.values()) > bound:
+        fail(f"{path}: write_pending cleared {max(cleared.values()):g} ns after the write, beyond {bound:g} ns")
+    if set(status.values()) != {"0x30"}:
+        fail(f"{path}: STATUS with no reference reads {sorted(set(status.values()))}, not 0x30")
+    return min(cleared.values()), max(cleared.values())
 
 
 def shown(path):
@@ -759,6 +813,9 @@ def gather(args):
     print("datasheet: recomputing the loop's closed-loop response with model/linear.py", flush=True)
     dynamics = {corner: loop_dynamics(spec / "model" / corner / "command.log") for corner in CORNERS}
 
+    print("datasheet: reading the logic bench record", flush=True)
+    pending_clear = write_pending_record(runs / "logic.txt")
+
     print("datasheet: reading the range-end records and the netlists", flush=True)
     ends = range_ends(runs)
     passives = passive_misses(runs)
@@ -773,7 +830,7 @@ def gather(args):
                            missed=missed, bank_source=bank_source, bank_area=bank_area, residual=residual,
                            dynamics=dynamics, maps=maps, osc=osc, ends=ends, passives=passives, runs=runs,
                            schematic_bank=schematic_bank, area_rows=area_rows, total_power=total_power,
-                           verdict=verdict, faults=faults)
+                           verdict=verdict, faults=faults, pending_clear=pending_clear)
 
 
 def opening_section(data):
@@ -811,6 +868,14 @@ def registers_section(data):
            "next transfer, so writes close together neither cancel nor mix. Every DIV write and every change of N "
            "starts calibration, also with auto_recal cleared, and a restart that arrives during a search starts it "
            "again.")
+    fastest, slowest = data.pending_clear
+    yield (f"The write_pending bit reads 1 in every read after a write and falls within {PENDING_CTRL_CYCLES} "
+           f"clk_ctrl and {PENDING_PCLK_CYCLES} pclk cycles of the last write, however many writes came before it. That is "
+           f"{pending_bound(PCLK_MHZ[0]):.0f} ns at {PCLK_MHZ[0]:g} MHz pclk and {pending_bound(PCLK_MHZ[1]):.0f} ns "
+           f"at {PCLK_MHZ[1]:g} MHz. In the logic bench it fell {fastest:g} to {slowest:g} ns after the DIV write at "
+           f"{LOGIC_BENCH_PCLK_MHZ:g} MHz pclk (`runs/logic.txt`, recorded in "
+           f"{recorded_in(data.runs / 'logic.txt')}, RTL in Verilator). The load needs edges of both "
+           "clocks, so write_pending stays set while pclk or the reference is stopped.")
 
 
 def bring_up_section(data):
@@ -827,15 +892,15 @@ def bring_up_section(data):
         "needs the running count error within ±1 and no phase_wide for 256 reference cycles. Poll STATUS until "
         f"lock and cal_done read 1. In the model, lock came at most {lock_worst:g} µs after the enable write at "
         "every corner (lock_time row).",
+        "Keep pclk running after your last write until write_pending reads 0. Without a reference it stays set "
+        "until ref_in runs, so poll it together with ref_lost. With no reference, STATUS reads 0x30 (ref_lost and "
+        "write_pending) after the enable write.",
         "If cal_fail reads 1, no band reached the target or the acquisition timed out, and the loop is parked. "
         "Write CTRL with restart set to try again.",
         "To skip the search, write BAND with the band, then CTRL with band_override and enable set. The loop "
         "acquires in that band, and cal_done is set at once. A change of the override band starts acquisition "
         "again.",
     ]
-    if any(field == "write_pending" for _, _, _, field, _, _, _ in REGISTERS):
-        steps.append("After a write, keep pclk running until write_pending reads 0, so that the field reaches "
-                     "clk_ctrl.")
     yield "\n".join(f"{index}. {step}" for index, step in enumerate(steps, start=1))
     yield ("If the reference stops at lock, the detector holds dn, so vctrl falls below the pump window within "
            "about 20 ns and clk_out slows by about 5%. A watchdog on fb_div2 drops lock, sets loss_of_lock and "

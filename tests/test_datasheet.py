@@ -142,3 +142,29 @@ def test_faults_come_from_the_report(tmp_path):
     report.write_text('{"verdict": "PASS", "checks": {"faults": {"items": [{"name": "new_fault"}]}}}')
     with pytest.raises(datasheet.DatasheetError, match="no description"):
         datasheet.read_faults(report)
+
+
+def test_write_pending_comes_from_the_logic_record(tmp_path):
+    print("datasheet test: write_pending cases of tests/cases/datasheet-logic.txt")
+    assert datasheet.write_pending_record(CASES / "datasheet-logic.txt") == (110.0, 120.0)
+    assert round(datasheet.pending_bound(20.0)) == 478
+    assert datasheet.pending_bound(400.0) == pytest.approx(145.5)
+    lines = (CASES / "datasheet-logic.txt").read_text().splitlines()
+
+    # Refuse a record that is cut, garbled, failed or slower than the bound
+    edits = {
+        "no_reference case": ([line for line in lines if "no_reference" not in line], "no no_reference case"),
+        "write_pending cases": ([line for line in lines if "write_pending@" not in line], "no write_pending case"),
+        "garbled line": ([line.replace("clears 110 ns", "clears soon") for line in lines], "cannot read"),
+        "failed check": ([line.replace("0 failed of 10", "1 failed of 10") for line in lines], "no line '0 failed"),
+        "slow clear": ([line.replace("clears 120 ns", "clears 250 ns") for line in lines], "beyond"),
+        "other status": ([line.replace("STATUS 0x30", "STATUS 0x10") for line in lines], "not 0x30"),
+    }
+    for name, (edited, message) in edits.items():
+        print(f"datasheet test: logic record with its {name}")
+        record = tmp_path / "logic.txt"
+        record.write_text("\n".join(edited) + "\n")
+        with pytest.raises(datasheet.DatasheetError, match=message):
+            datasheet.write_pending_record(record)
+    with pytest.raises(datasheet.DatasheetError, match="logic bench record is missing"):
+        datasheet.write_pending_record(tmp_path / "absent.txt")

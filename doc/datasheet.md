@@ -56,16 +56,20 @@ The register port is APB3 on pclk with an 8-bit data bus and the register index 
 | 0x4 | STATUS | 2 | cal_done | 0 | read | the band search has finished, or the override band is loaded |
 | 0x4 | STATUS | 3 | cal_fail | 0 | read | no band reaches the target, or acquisition timed out; the loop is parked |
 | 0x4 | STATUS | 4 | ref_lost | 0 | read | clk_ctrl has not moved for 32 pclk cycles (also before the first enable); clears when it runs again |
+| 0x4 | STATUS | 5 | write_pending | 0 | read | a written field has not yet been loaded into clk_ctrl and acknowledged back; keep pclk running until it reads 0 |
 
 Written fields cross into clk_ctrl by a request and acknowledge handshake: pclk sends a snapshot of every field and holds it until clk_ctrl acknowledges, and a write that arrives meanwhile goes with the next transfer, so writes close together neither cancel nor mix. Every DIV write and every change of N starts calibration, also with auto_recal cleared, and a restart that arrives during a search starts it again.
+
+The write_pending bit reads 1 in every read after a write and falls within 8 clk_ctrl and 7 pclk cycles of the last write, however many writes came before it. That is 478 ns at 20 MHz pclk and 146 ns at 400 MHz. In the logic bench it fell 100 to 120 ns after the DIV write at 100 MHz pclk (`runs/logic.txt`, recorded in commit a4414b2, RTL in Verilator). The load needs edges of both clocks, so write_pending stays set while pclk or the reference is stopped.
 
 ## Bringing it up
 
 1. Hold rst_n low until vdd is up and pclk runs, then release it. Reset is asynchronous, and its release is synchronised in each clock domain. After reset en is low and the loop is held and parked. STATUS reads ref_lost until ref_in runs.
 2. Write PUMP if you want a pump setting other than 2, and DIV with 24 (3.000 GHz) or 25 (3.125 GHz).
 3. Write CTRL with enable set (0x05 keeps auto_recal). The sequencer waits 1 µs for the bias and the oscillator, runs the band search with vctrl parked at mid-rail, then acquires and confirms lock. Lock needs the running count error within ±1 and no phase_wide for 256 reference cycles. Poll STATUS until lock and cal_done read 1. In the model, lock came at most 14.767 µs after the enable write at every corner (lock_time row).
-4. If cal_fail reads 1, no band reached the target or the acquisition timed out, and the loop is parked. Write CTRL with restart set to try again.
-5. To skip the search, write BAND with the band, then CTRL with band_override and enable set. The loop acquires in that band, and cal_done is set at once. A change of the override band starts acquisition again.
+4. Keep pclk running after your last write until write_pending reads 0. Without a reference it stays set until ref_in runs, so poll it together with ref_lost. With no reference, STATUS reads 0x30 (ref_lost and write_pending) after the enable write.
+5. If cal_fail reads 1, no band reached the target or the acquisition timed out, and the loop is parked. Write CTRL with restart set to try again.
+6. To skip the search, write BAND with the band, then CTRL with band_override and enable set. The loop acquires in that band, and cal_done is set at once. A change of the override band starts acquisition again.
 
 If the reference stops at lock, the detector holds dn, so vctrl falls below the pump window within about 20 ns and clk_out slows by about 5%. A watchdog on fb_div2 drops lock, sets loss_of_lock and parks the loop after 32 fb_div2 cycles without clk_ctrl, about 0.55 µs after the reference stops. From then on clk_out runs at the band's mid-rail frequency, and the search runs again when the reference returns (logic bench, `runs/logic.txt`, model).
 
