@@ -227,7 +227,7 @@ def read_figures(path, what):
     figures = {}
     for line in path.read_text().splitlines():
         match = FIGURE.match(line)
-        if match:
+        if match and match[1] != "corner":
             figures.setdefault(match[1], []).append(number(match[2], f"{path}: {line.strip()}"))
     return figures
 
@@ -298,12 +298,39 @@ def shown(path):
 
 def recorded_in(path):
     """Return 'commit X', the commit that last changed a record, or say that it is not committed."""
-    result = subprocess.run(["git", "-C", str(ROOT), "log", "-1", "--format=%h", "--", str(path)],
+    result = subprocess.run(["git", "-C", str(ROOT), "log", "-1", "--format=%h", "--", str(Path(path).resolve())],
                             capture_output=True, text=True)
     if result.returncode != 0:
         fail(f"git cannot read the history of {path}: {result.stderr.strip()}")
     commit = result.stdout.strip()
     return f"commit {commit}" if commit else "a change not yet committed"
+
+
+def git_commit(path):
+    """Return the full commit that last changed a file, or None where git holds none."""
+    result = subprocess.run(["git", "-C", str(ROOT), "log", "-1", "--format=%H", "--", str(Path(path).resolve())],
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        fail(f"git cannot read the history of {path}: {result.stderr.strip()}")
+    return result.stdout.strip() or None
+
+
+def changed_after(record, cells):
+    """Return (cell, commit) for each cell schematic that was changed after the record was committed."""
+    recorded = git_commit(record)
+    if recorded is None:
+        return []
+    changed = []
+    for cell in cells:
+        commit = git_commit(ROOT / "xschem" / f"{cell}.sch")
+        if commit is None:
+            fail(f"git holds no history of xschem/{cell}.sch")
+        ancestor = subprocess.run(["git", "-C", str(ROOT), "merge-base", "--is-ancestor", commit, recorded])
+        if ancestor.returncode not in (0, 1):
+            fail(f"git cannot compare {commit} with {recorded}")
+        if ancestor.returncode == 1:
+            changed.append((cell, commit[:7]))
+    return changed
 
 
 def format_number(value):
@@ -422,7 +449,7 @@ def band_map(path):
 LOCK_POINT = re.compile(r"^model: lock point N = (\d+), band (\d+), vctrl ([0-9.]+) V, gain ([0-9.]+) MHz/V$")
 PUMP = re.compile(r"^model: pump setting (\d): up ([0-9.]+) uA, dn ([0-9.]+) uA$")
 FILTER = re.compile(r"^model: filter r1 (\S+), c1 (\S+), c2 (\S+), r3 (\S+), c3 (\S+)$")
-CONTROL = re.compile(r"^model: oscillator control input at band \d+, ([0-9.]+) V: ([0-9.]+) pF behind "
+CONTROL = re.compile(r"^model: oscillator control input at band (\d+), ([0-9.]+) V: ([0-9.]+) pF behind "
                      r"([0-9.]+) ns, \S+ uA DC$")
 POINT = re.compile(r"^model: N = (\d+), band (\d+), ([0-9.]+) MHz/V, setting (\d): ([0-9.]+) MHz, ([0-9.]+) deg$")
 
@@ -441,7 +468,7 @@ def model_parameters(path):
         elif match := FILTER.match(line):
             elements = dict(zip(("r1", "c1", "c2", "r3", "c3"), (number(part, str(path)) for part in match.groups())))
         elif match := CONTROL.match(line):
-            controls.append((float(match[1]), float(match[2]) * 1e-12, float(match[3]) * 1e-9))
+            controls.append((float(match[2]), float(match[3]) * 1e-12, float(match[4]) * 1e-9))
         elif match := POINT.match(line):
             printed.append(dict(n=int(match[1]), band=int(match[2]), setting=int(match[4]),
                                 bandwidth=float(match[5]) * 1e6, margin=float(match[6])))
@@ -580,6 +607,135 @@ def passive_misses(runs):
     if header is None:
         fail(f"{path}: no table")
     return misses
+
+
+# Block benches run by hand outside CI, with the cell schematics that each simulates
+BLOCK_CELLS = {
+    "bias": ("bias",),
+    "buffer": ("cml2cmos",),
+    "lockwin": ("lock_win",),
+    "pfdcp-block": ("cp", "lpf", "bias"),
+    "divider": ("div23_tspc", "div23", "div2_tspc", "cml2cmos"),
+}
+
+SWING = re.compile(r"^(?:small|nominal|large) swing ([0-9.]+) V(?: at [0-9.]+ V)?: duty ([0-9.]+),")
+WINDOW_FLAGS = {"win_short_flag": 0, "win_long_flag": 1, "win_short_flag_dn": 0, "win_long_flag_dn": 1}
+
+
+def block_record(runs, bench, corner):
+    """Return the path and figures of one block bench record."""
+    path = Path(runs) / f"{bench}-{corner}.txt"
+    figures = read_figures(path, f"the {bench} bench record at {corner}")
+    first = (path.read_text().splitlines() or [""])[0]
+    if not re.search(rf"\b{corner}\b", first):
+        fail(f"{path}: its first line does not name {corner}: {first!r}")
+    return path, figures
+
+
+def record_text(runs, bench, corners):
+    """Return how the source column names a bench's records, their commits and the cells changed since."""
+    paths = [Path(runs) / f"{bench}-{corner}.txt" for corner in corners]
+    named = shown(paths[0])
+    if len(paths) > 1:
+        named = named.replace(f"-{corners[0]}.txt", "-{" + ",".join(corners) + "}.txt")
+    groups = {}
+    for corner, path in zip(corners, paths):
+        text = need(path, f"the {bench} bench record at {corner}").read_text()
+        match = re.search(r"\bcommit ([0-9a-f]{7,40})\b", text.splitlines()[0] if text else "")
+        when = (f"run of commit {match[1]}, " if match else "") + "recorded in " + recorded_in(path)
+        changes = changed_after(path, BLOCK_CELLS[bench])
+        if changes:
+            when += ", before " + " and ".join(f"{cell} changed in {commit}" for cell, commit in changes)
+        groups.setdefault(when, []).append(corner)
+    parts = [when if len(groups) == 1 else f"{', '.join(at)} {when}" for when, at in groups.items()]
+    return f"schematic, block bench outside CI, `{named}`, " + "; ".join(parts)
+
+
+def bias_figures(runs):
+    """Return Icp·R1 at each corner of the bias records (V)."""
+    records = {corner: block_record(runs, "bias", corner) for corner in CORNERS}
+    return {corner: figure(printed, "icp_r1_v", path) for corner, (path, printed) in records.items()}
+
+
+def buffer_figures(runs):
+    """Return the buffer's worse rise and fall supply sensitivity (ps/V) and duty range at each corner."""
+    figures = {}
+    for corner in CORNERS:
+        path, printed = block_record(runs, "buffer", corner)
+        duties = {}
+        for line in path.read_text().splitlines():
+            if match := SWING.match(line):
+                duties.setdefault(float(match[1]), []).append(number(match[2], f"{path}: {line}"))
+        if not {0.5, 2.4} <= set(duties):
+            fail(f"{path}: no duty line at 0.5 V and at 2.4 V of input (found {sorted(duties)})")
+        every = [duty for values in duties.values() for duty in values]
+        figures[corner] = dict(rise=figure(printed, "delay_sens_ps_v", path),
+                               fall=figure(printed, "delay_sens_fall_ps_v", path),
+                               duty=(min(every), max(every)), swings=(min(duties), max(duties)))
+    return figures
+
+
+def lock_window_figures(runs):
+    """Return the lock window threshold (ns) at each corner, checking that short pulses pass and long ones flag."""
+    figures = {}
+    for corner in CORNERS:
+        path, printed = block_record(runs, "lockwin", corner)
+        for name, expected in WINDOW_FLAGS.items():
+            if figure(printed, name, path) != expected:
+                fail(f"{path}: {name} is {figure(printed, name, path):g}, not {expected}")
+        figures[corner] = figure(printed, "win_threshold_ns", path)
+    return figures
+
+
+def pump_figures(runs):
+    """Return the pump's match, servo shift and servo settling at each corner of the pfdcp block records."""
+    names = {"match": "mismatch_pct", "shift": "servo_shift_pct", "settle": "servo_startup_ns"}
+    figures = {}
+    for corner in CORNERS:
+        path, printed = block_record(runs, "pfdcp-block", corner)
+        figures[corner] = {key: figure(printed, name, path) for key, name in names.items()}
+    return figures
+
+
+def control_inputs(path):
+    """Return (band, vctrl in V, capacitance in pF, time constant in ns) of each control input line of a model run."""
+    path = need(path, "the model bench output")
+    points = [(int(match[1]), float(match[2]), float(match[3]), float(match[4]))
+              for match in map(CONTROL.match, path.read_text().splitlines()) if match]
+    if len(points) != 2:
+        fail(f"{path}: {len(points)} oscillator control input lines, not 2")
+    return sorted(points, key=lambda point: point[1])
+
+
+PUSH_ROW = re.compile(r"^U4: .*?\s([-+][0-9.]+)\s+([-+][0-9.]+)\s+([-+][0-9.]+)\s+([-+][0-9.]+)\s")
+PUSH_SS = re.compile(r"^\s+at ss, band (\d+)\s+([-+][0-9.]+)\s+([-+][0-9.]+)\s+([-+][0-9.]+)\s+([-+][0-9.]+)\s*$")
+PUSH_FF = re.compile(r"^U4 at ff, band (\d+) \(\S+\): core ([-+][0-9.]+), bank ([-+][0-9.]+), bias ([-+][0-9.]+), "
+                     r"sum ([-+][0-9.]+) MHz/V\.$")
+PUSH_TT = re.compile(r"Band (\d+) at mid-rail at tt, band \d+ at ss\.")
+
+
+def pushing_figures(runs):
+    """Return {corner: (band, core, bank, bias, sum)} in MHz/V for the kept attempt of the pushing record."""
+    path = need(Path(runs) / "pushing-attempts.txt", "the supply pushing record")
+    lines = path.read_text().splitlines()
+    if not any(line.startswith("U4 landed in xschem/vco_core.sch") for line in lines):
+        fail(f"{path}: no line saying that attempt U4 landed")
+    figures = {}
+    for index, line in enumerate(lines):
+        if match := PUSH_ROW.match(line):
+            band = next((found for found in map(PUSH_TT.search, lines[:index]) if found), None)
+            if band is None:
+                fail(f"{path}: no line naming the band at tt")
+            figures["tt"] = (int(band[1]),) + tuple(float(part) for part in match.groups())
+            follow = next((found for found in map(PUSH_SS.match, lines[index + 1:index + 8]) if found), None)
+            if follow is None:
+                fail(f"{path}: no 'at ss, band' row under attempt U4")
+            figures["ss"] = (int(follow[1]),) + tuple(float(part) for part in follow.groups()[1:])
+        elif match := PUSH_FF.match(line):
+            figures["ff"] = (int(match[1]),) + tuple(float(part) for part in match.groups()[1:])
+    if sorted(figures) != sorted(CORNERS):
+        fail(f"{path}: pushing of attempt U4 at {sorted(figures)}, not at tt, ss and ff")
+    return {corner: figures[corner] for corner in CORNERS}
 
 
 # Area
@@ -819,6 +975,12 @@ def gather(args):
     print("datasheet: reading the range-end records and the netlists", flush=True)
     ends = range_ends(runs)
     passives = passive_misses(runs)
+
+    print("datasheet: reading the block bench records", flush=True)
+    blocks = SimpleNamespace(bias=bias_figures(runs), buffer=buffer_figures(runs), window=lock_window_figures(runs),
+                             pump=pump_figures(runs), pushing=pushing_figures(runs),
+                             control={corner: control_inputs(spec / "model" / corner / "command.log")
+                                      for corner in CORNERS})
     if args.flow_stand_in:
         area, count = flow_figures(args.flow_stand_in)
         flow = (area, count, f"**STAND-IN: made-up test log `{args.flow_stand_in}`, not a flow run**")
@@ -830,7 +992,8 @@ def gather(args):
                            missed=missed, bank_source=bank_source, bank_area=bank_area, residual=residual,
                            dynamics=dynamics, maps=maps, osc=osc, ends=ends, passives=passives, runs=runs,
                            schematic_bank=schematic_bank, area_rows=area_rows, total_power=total_power,
-                           verdict=verdict, faults=faults, pending_clear=pending_clear)
+                           verdict=verdict, faults=faults, pending_clear=pending_clear,
+                           blocks=blocks)
 
 
 def opening_section(data):
@@ -870,12 +1033,12 @@ def registers_section(data):
            "again.")
     fastest, slowest = data.pending_clear
     yield (f"The write_pending bit reads 1 in every read after a write and falls within {PENDING_CTRL_CYCLES} "
-           f"clk_ctrl and {PENDING_PCLK_CYCLES} pclk cycles of the last write, however many writes came before it. That is "
-           f"{pending_bound(PCLK_MHZ[0]):.0f} ns at {PCLK_MHZ[0]:g} MHz pclk and {pending_bound(PCLK_MHZ[1]):.0f} ns "
-           f"at {PCLK_MHZ[1]:g} MHz. In the logic bench it fell {fastest:g} to {slowest:g} ns after the DIV write at "
-           f"{LOGIC_BENCH_PCLK_MHZ:g} MHz pclk (`runs/logic.txt`, recorded in "
-           f"{recorded_in(data.runs / 'logic.txt')}, RTL in Verilator). The load needs edges of both "
-           "clocks, so write_pending stays set while pclk or the reference is stopped.")
+           f"clk_ctrl and {PENDING_PCLK_CYCLES} pclk cycles of the last write, however many writes came before "
+           f"it. That is {pending_bound(PCLK_MHZ[0]):.0f} ns at {PCLK_MHZ[0]:g} MHz pclk and "
+           f"{pending_bound(PCLK_MHZ[1]):.0f} ns at {PCLK_MHZ[1]:g} MHz. In the logic bench it fell {fastest:g} to "
+           f"{slowest:g} ns after the DIV write at {LOGIC_BENCH_PCLK_MHZ:g} MHz pclk (`runs/logic.txt`, recorded "
+           f"in {recorded_in(data.runs / 'logic.txt')}, RTL in Verilator). The load needs edges of both clocks, so "
+           "write_pending stays set while pclk or the reference is stopped.")
 
 
 def bring_up_section(data):
@@ -1000,6 +1163,49 @@ def band_map_section(data):
                                               for label, key, pattern in osc_rows])
 
 
+def block_figures_section(data):
+    blocks, runs, run_name = data.blocks, data.runs, data.run_name
+    yield "## Block figures"
+    yield ("Most of the figures below come from block benches that were run by hand outside CI, each on its cell's "
+           "xschem schematic. The source of each row names its records and the commit that last changed them. "
+           "Where a cell's schematic changed after that commit, the source names the change, and the figure belongs "
+           "to the cell as it was before. The oscillator's control input comes from the `model` bench of this run.")
+    bias, buffer, pump, window = blocks.bias, blocks.buffer, blocks.pump, blocks.window
+    swings = buffer["tt"]["swings"]
+    rows = [
+        ["Icp·R1, against tt at ss and ff", f"{bias['tt']:.4f} V"]
+        + [f"{(bias[corner] / bias['tt'] - 1) * 100:+.1f}%" for corner in CORNERS[1:]]
+        + [record_text(runs, "bias", CORNERS)],
+        ["Buffer delay supply sensitivity, rise and fall, the worse of 0.5 V and 1.4 V of input (ps/V)"]
+        + [f"{buffer[corner]['rise']:.1f}, {buffer[corner]['fall']:.1f}" for corner in CORNERS]
+        + [record_text(runs, "buffer", CORNERS)],
+        [f"Buffer duty over {swings[0]:g} to {swings[1]:g} V of input and the supply 50 mV either side"]
+        + [f"{buffer[corner]['duty'][0]:.3f} to {buffer[corner]['duty'][1]:.3f}" for corner in CORNERS]
+        + [record_text(runs, "buffer", CORNERS)],
+        ["Pump up and dn match with both on, worst over 0.3 V to vdd - 0.3 V and the four settings (%)"]
+        + [f"{pump[corner]['match']:.2f}" for corner in CORNERS] + [record_text(runs, "pfdcp-block", CORNERS)],
+        ["Pump up current moved by one 0.5 ns dn pulse, largest over the 2 µs after it (%)"]
+        + [f"{pump[corner]['shift']:.4f}" for corner in CORNERS] + [record_text(runs, "pfdcp-block", CORNERS)],
+        ["Replica servo settled within 0.5% after en (ns)"]
+        + [f"{pump[corner]['settle']:.1f}" for corner in CORNERS] + [record_text(runs, "pfdcp-block", CORNERS)],
+        ["Lock window threshold, with 0.2 ns pulses ignored and 1.5 ns pulses flagged on up and dn (ns)"]
+        + [f"{window[corner]:.2f}" for corner in CORNERS] + [record_text(runs, "lockwin", CORNERS)],
+        ["Oscillator control input seen from vctrl, at the two levels that the `model` bench measures"]
+        + [", ".join(f"{cap:.3f} pF behind {tau:.2f} ns at {level:.3f} V" for _, level, cap, tau in
+                     blocks.control[corner]) + f" (band {blocks.control[corner][0][0]})" for corner in CORNERS]
+        + [f"{EXTRACTED}, `model` bench, {run_name}"],
+        ["Supply pushing at mid-rail, core, bank and bias together (MHz/V)"]
+        + [f"{blocks.pushing[corner][4]:+.1f} (band {blocks.pushing[corner][0]})" for corner in CORNERS]
+        + [f"schematic, hand runs outside CI, `{shown(runs / 'pushing-attempts.txt')}` (attempt U4, the one kept), "
+           f"recorded in {recorded_in(runs / 'pushing-attempts.txt')}, on the cells before the bank was drawn and "
+           "re-placed; not run again"],
+    ]
+    yield table(["Figure"] + list(CORNERS) + ["Source"], rows)
+    shares = [f"{core:+.1f}, {bank:+.1f} and {bias:+.1f} MHz/V at {corner}"
+              for corner, (_, core, bank, bias, _) in blocks.pushing.items()]
+    yield f"The pushing splits into core, bank and bias as {', '.join(shares[:-1])}, and {shares[-1]}."
+
+
 def range_ends_section(data):
     ends, passives, runs = data.ends, data.passives, data.runs
     yield "## Range ends"
@@ -1092,7 +1298,8 @@ def write(args):
     data = gather(args)
     blocks = []
     for section in (opening_section, ports_section, registers_section, bring_up_section,
-                    results_section, faults_section, loop_bandwidth_section, band_map_section, range_ends_section,
+                    results_section, faults_section, loop_bandwidth_section, band_map_section,
+                    block_figures_section, range_ends_section,
                     area_section, power_section, plots_section):
         blocks += section(data)
     output = Path(args.output)

@@ -168,3 +168,69 @@ def test_write_pending_comes_from_the_logic_record(tmp_path):
             datasheet.write_pending_record(record)
     with pytest.raises(datasheet.DatasheetError, match="logic bench record is missing"):
         datasheet.write_pending_record(tmp_path / "absent.txt")
+
+
+def block_runs(tmp_path, benches):
+    """Write each bench's case record at every corner into a runs folder, named as the records are."""
+    runs = tmp_path / "runs"
+    runs.mkdir(exist_ok=True)
+    for bench in benches:
+        first, *rest = (CASES / f"datasheet-{bench}.txt").read_text().splitlines()
+        for corner in datasheet.CORNERS:
+            (runs / f"{bench}-{corner}.txt").write_text("\n".join([first.replace("tt", corner)] + rest) + "\n")
+    return runs
+
+
+def test_block_figures_come_from_the_records(tmp_path):
+    print("datasheet test: block figures of the case records")
+    runs = block_runs(tmp_path, ["bias", "buffer", "lockwin", "pfdcp-block"])
+    assert datasheet.bias_figures(runs) == {"tt": 0.1880, "ss": 0.1880, "ff": 0.1880}
+    buffer = datasheet.buffer_figures(runs)["ss"]
+    assert (buffer["rise"], buffer["fall"], buffer["duty"]) == (-59.8968, -23.2114, (0.4913, 0.5057))
+    assert datasheet.lock_window_figures(runs)["ff"] == 0.55
+    assert datasheet.pump_figures(runs)["tt"] == dict(match=1.701, shift=-0.0122, settle=200.6)
+    assert datasheet.control_inputs(CASES / "datasheet-model.log") == [(11, 0.459, 1.193, 8.80),
+                                                                        (11, 0.810, 1.125, 8.39)]
+    (runs / "pushing-attempts.txt").write_text((CASES / "datasheet-pushing.txt").read_text())
+    pushing = datasheet.pushing_figures(runs)
+    assert pushing == {"tt": (11, -3.2, 23.0, -0.7, 19.1), "ss": (14, -11.5, 30.9, -25.2, -5.8),
+                       "ff": (5, 3.6, 11.9, 3.7, 19.2)}
+
+
+def test_a_missing_or_garbled_block_record_fails(tmp_path):
+    runs = block_runs(tmp_path, ["bias", "buffer", "lockwin"])
+    cases = [
+        ("bias-ss.txt", None, datasheet.bias_figures, "bias bench record at ss is missing"),
+        ("bias-ss.txt", ("icp_r1_v = 0.1880", "icp_r1_v = 0.18.80"), datasheet.bias_figures, "not a number"),
+        ("bias-ss.txt", ("icp_r1_v", "icp_r2_v"), datasheet.bias_figures, "no line 'icp_r1_v"),
+        ("bias-ss.txt", ("at ss", "at ff"), datasheet.bias_figures, "does not name ss"),
+        ("buffer-ff.txt", ("large swing", "wide swing"), datasheet.buffer_figures, "no duty line"),
+        ("lockwin-tt.txt", ("win_short_flag = 0", "win_short_flag = 1"), datasheet.lock_window_figures,
+         "win_short_flag is 1"),
+    ]
+    for name, edit, reader, message in cases:
+        print(f"datasheet test: {name} edited by {edit}")
+        path = runs / name
+        kept = path.read_text()
+        if edit is None:
+            path.unlink()
+        else:
+            path.write_text(kept.replace(*edit))
+        with pytest.raises(datasheet.DatasheetError, match=message):
+            reader(runs)
+        path.write_text(kept)
+
+
+def test_a_cut_pushing_or_control_record_fails(tmp_path):
+    text = (CASES / "datasheet-pushing.txt").read_text()
+    for edit, message in ((("U4 landed", "U4 dropped"), "landed"), (("U4 at ff", "U5 at ff"), "not at tt, ss and ff"),
+                          (("    at ss, band 14", "    at sf, band 14"), "no 'at ss, band' row")):
+        print(f"datasheet test: pushing record edited by {edit}")
+        (tmp_path / "pushing-attempts.txt").write_text(text.replace(*edit))
+        with pytest.raises(datasheet.DatasheetError, match=message):
+            datasheet.pushing_figures(tmp_path)
+    model = tmp_path / "model.log"
+    model.write_text("".join(line + "\n" for line in (CASES / "datasheet-model.log").read_text().splitlines()
+                             if "0.810 V" not in line))
+    with pytest.raises(datasheet.DatasheetError, match="1 oscillator control input lines, not 2"):
+        datasheet.control_inputs(model)

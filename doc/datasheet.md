@@ -181,6 +181,24 @@ The `osc` bench measures every band at the bottom, middle and top of the pump wi
 | Start-up of band 15 (ns) | 96.4 | 110.3 | 80.4 |
 | Smallest swing (V) | 0.587 | 0.421 | 0.674 |
 
+## Block figures
+
+Most of the figures below come from block benches that were run by hand outside CI, each on its cell's xschem schematic. The source of each row names its records and the commit that last changed them. Where a cell's schematic changed after that commit, the source names the change, and the figure belongs to the cell as it was before. The oscillator's control input comes from the `model` bench of this run.
+
+| Figure | tt | ss | ff | Source |
+| --- | --- | --- | --- | --- |
+| Icp·R1, against tt at ss and ff | 0.1880 V | -4.0% | +4.4% | schematic, block bench outside CI, `runs/bias-{tt,ss,ff}.txt`, recorded in commit 48e8bf8 |
+| Buffer delay supply sensitivity, rise and fall, the worse of 0.5 V and 1.4 V of input (ps/V) | -59.9, -23.2 | -69.6, -21.7 | -52.3, -24.6 | schematic, block bench outside CI, `runs/buffer-{tt,ss,ff}.txt`, recorded in commit 6d760de |
+| Buffer duty over 0.5 to 2.4 V of input and the supply 50 mV either side | 0.491 to 0.506 | 0.470 to 0.491 | 0.491 to 0.501 | schematic, block bench outside CI, `runs/buffer-{tt,ss,ff}.txt`, recorded in commit 6d760de |
+| Pump up and dn match with both on, worst over 0.3 V to vdd - 0.3 V and the four settings (%) | 1.70 | 1.33 | -0.60 | schematic, block bench outside CI, `runs/pfdcp-block-{tt,ss,ff}.txt`, recorded in commit 5fdde5e |
+| Pump up current moved by one 0.5 ns dn pulse, largest over the 2 µs after it (%) | -0.0122 | -0.0104 | -0.0135 | schematic, block bench outside CI, `runs/pfdcp-block-{tt,ss,ff}.txt`, recorded in commit 5fdde5e |
+| Replica servo settled within 0.5% after en (ns) | 200.6 | 247.7 | 153.5 | schematic, block bench outside CI, `runs/pfdcp-block-{tt,ss,ff}.txt`, recorded in commit 5fdde5e |
+| Lock window threshold, with 0.2 ns pulses ignored and 1.5 ns pulses flagged on up and dn (ns) | 0.55 | 0.90 | 0.35 | schematic, block bench outside CI, `runs/lockwin-{tt,ss,ff}.txt`, tt recorded in commit 0f6c33f; ss, ff recorded in commit 2c593af |
+| Oscillator control input seen from vctrl, at the two levels that the `model` bench measures | 1.193 pF behind 8.80 ns at 0.459 V, 1.125 pF behind 8.39 ns at 0.810 V (band 11) | 1.390 pF behind 11.46 ns at 0.312 V, 1.228 pF behind 10.16 ns at 0.946 V (band 14) | 1.152 pF behind 7.44 ns at 0.305 V, 1.003 pF behind 6.60 ns at 0.952 V (band 5) | extracted bank, schematic cells, `model` bench, run of 08082c4 |
+| Supply pushing at mid-rail, core, bank and bias together (MHz/V) | +19.1 (band 11) | -5.8 (band 14) | +19.2 (band 5) | schematic, hand runs outside CI, `runs/pushing-attempts.txt` (attempt U4, the one kept), recorded in commit 48e8bf8, on the cells before the bank was drawn and re-placed; not run again |
+
+The pushing splits into core, bank and bias as -3.2, +23.0 and -0.7 MHz/V at tt, -11.5, +30.9 and -25.2 MHz/V at ss, and +3.6, +11.9 and +3.7 MHz/V at ff.
+
 ## Range ends
 
 `make crossings` runs the `osc`, `divider` and `model` benches once at the eight ends of the temperature and supply ranges at ss and ff, each with the passives of its process corner, outside CI (`runs/crossings-ranges.txt` and the records `runs/crossings-<block>-<end>.txt`, recorded in commit 08082c4, osc and divider extracted bank, schematic cells, model fitted to them). The oscillator is held to the block budgets of at least 4.5 band steps of fine range, a gain spread within 1.5:1 and start-up within 0.3 µs; the divider's first cell must divide right at 1.05 times the oscillator's top in both moduli. Its sweep ends at 1.5 times the top, so a margin of +42.9% means that the cell passed the whole sweep.
