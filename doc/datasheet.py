@@ -616,8 +616,11 @@ BLOCK_CELLS = {
     "lockwin": ("lock_win",),
     "pfdcp-block": ("cp", "lpf", "bias"),
     "divider": ("div23_tspc", "div23", "div2_tspc", "cml2cmos"),
+    "osc": ("vco_core", "vco_bank", "bias", "cml2cmos"),
 }
 
+# Crossings of make crossings-passives, where the bias and buffer benches ran
+PASSIVE_CROSSINGS = ("ss_cold_hv", "ff_hot_lv", "ss_rc_low", "ff_rc_high")
 SWING = re.compile(r"^(?:small|nominal|large) swing ([0-9.]+) V(?: at [0-9.]+ V)?: duty ([0-9.]+),")
 WINDOW_FLAGS = {"win_short_flag": 0, "win_long_flag": 1, "win_short_flag_dn": 0, "win_long_flag_dn": 1}
 
@@ -632,23 +635,25 @@ def block_record(runs, bench, corner):
     return path, figures
 
 
-def record_text(runs, bench, corners):
+def record_text(runs, bench, corners, netlist="schematic"):
     """Return how the source column names a bench's records, their commits and the cells changed since."""
     paths = [Path(runs) / f"{bench}-{corner}.txt" for corner in corners]
     named = shown(paths[0])
-    if len(paths) > 1:
+    if len(paths) > 3:
+        named = named.replace(f"-{corners[0]}.txt", "-<end>.txt")
+    elif len(paths) > 1:
         named = named.replace(f"-{corners[0]}.txt", "-{" + ",".join(corners) + "}.txt")
     groups = {}
     for corner, path in zip(corners, paths):
         text = need(path, f"the {bench} bench record at {corner}").read_text()
         match = re.search(r"\bcommit ([0-9a-f]{7,40})\b", text.splitlines()[0] if text else "")
         when = (f"run of commit {match[1]}, " if match else "") + "recorded in " + recorded_in(path)
-        changes = changed_after(path, BLOCK_CELLS[bench])
+        changes = changed_after(path, BLOCK_CELLS[bench.removeprefix("crossings-")])
         if changes:
             when += ", before " + " and ".join(f"{cell} changed in {commit}" for cell, commit in changes)
         groups.setdefault(when, []).append(corner)
     parts = [when if len(groups) == 1 else f"{', '.join(at)} {when}" for when, at in groups.items()]
-    return f"schematic, block bench outside CI, `{named}`, " + "; ".join(parts)
+    return f"{netlist}, block bench outside CI, `{named}`, " + "; ".join(parts)
 
 
 def bias_figures(runs):
@@ -695,6 +700,33 @@ def pump_figures(runs):
         path, printed = block_record(runs, "pfdcp-block", corner)
         figures[corner] = {key: figure(printed, name, path) for key, name in names.items()}
     return figures
+
+
+def crossing_conditions(runs, end):
+    """Return the process, temperature, supply and passives of a crossing, from its osc record's first line."""
+    path = Path(runs) / f"crossings-osc-{end}.txt"
+    first = (need(path, f"the osc record of {end}").read_text().splitlines() or [""])[0]
+    match = re.search(rf"\(crossing {end}: ([^)]+?), coil [0-9.]+\)", first)
+    if not match:
+        fail(f"{path}: its first line gives no conditions: {first!r}")
+    process, supply, temperature, *passives = match[1].split(", ")
+    return ", ".join([process, temperature, supply] + passives)
+
+
+def block_powers(runs, ends):
+    """Return {block: {corner or end: mW}} from the block records that print a power figure."""
+    names = {"bias": "power_mw", "buffer": "buf_power_mw", "divider": "div_power_mw", "osc": "power_mw"}
+    corners = {"bias": CORNERS, "buffer": CORNERS, "divider": ("tt", "ss")}
+    powers = {}
+    for block, name in names.items():
+        entry = powers.setdefault(block, {})
+        for corner in corners.get(block, ()):
+            path, printed = block_record(runs, block, corner)
+            entry[corner] = figure(printed, name, path)
+        for end in PASSIVE_CROSSINGS if block in ("bias", "buffer") else ends:
+            path = Path(runs) / f"crossings-{block}-{end}.txt"
+            entry[end] = figure(read_figures(path, f"the {block} record at {end}"), name, path)
+    return powers
 
 
 def control_inputs(path):
@@ -977,10 +1009,14 @@ def gather(args):
     passives = passive_misses(runs)
 
     print("datasheet: reading the block bench records", flush=True)
+    power_ends = list(ends) + [crossing for crossing in PASSIVE_CROSSINGS if crossing not in ends]
     blocks = SimpleNamespace(bias=bias_figures(runs), buffer=buffer_figures(runs), window=lock_window_figures(runs),
                              pump=pump_figures(runs), pushing=pushing_figures(runs),
                              control={corner: control_inputs(spec / "model" / corner / "command.log")
-                                      for corner in CORNERS})
+                                      for corner in CORNERS},
+                             powers=block_powers(runs, power_ends), power_ends=power_ends,
+                             conditions={end: ends[end]["conditions"].split(", res")[0] if end in ends
+                                         else crossing_conditions(runs, end) for end in power_ends})
     if args.flow_stand_in:
         area, count = flow_figures(args.flow_stand_in)
         flow = (area, count, f"**STAND-IN: made-up test log `{args.flow_stand_in}`, not a flow run**")
@@ -1266,11 +1302,43 @@ def power_section(data):
     yield (f"The benches of this run print the oscillator's core and bias power at each corner (`osc` bench, "
            f"{EXTRACTED}) and the supply power of the whole IP in lock at N = 25 at tt (`loop` bench, ten-cycle "
            "run). No bench of the run prints the power of the other blocks on their own.")
+    powers, runs = data.blocks.powers, data.runs
     yield table(["Figure"] + list(CORNERS) + ["Source"],
                  [["Oscillator core and bias, largest over every band and level (mW)"]
                   + [f"{osc[corner]['power_mw']:.2f}" for corner in CORNERS]
-                  + [f"`osc` bench, {run_name}"],
-                  ["Whole IP in lock, N = 25 (mW)", f"{total_power:.2f}", "", "", f"`loop` bench, {run_name}"]])
+                  + [f"{EXTRACTED}, `osc` bench, {run_name}"],
+                  ["Whole IP in lock, N = 25 (mW)", f"{total_power:.2f}", "", "",
+                   f"{SOURCES['power'][0]}, `loop` bench, {run_name}"]])
+    yield ("The block benches that were run by hand outside CI print the power of the bias, the buffer and the "
+           "divider on their own, at the corners and at the range ends that their records hold.")
+    yield table(["Block"] + list(CORNERS) + ["Source"], [
+        ["Bias cell (mW)"] + [f"{powers['bias'][corner]:.3f}" for corner in CORNERS]
+        + [record_text(runs, "bias", CORNERS)],
+        ["Buffer at 1.4 V of input and 3.125 GHz (mW)"] + [f"{powers['buffer'][corner]:.2f}" for corner in CORNERS]
+        + [record_text(runs, "buffer", CORNERS)],
+        ["Divider chain dividing 3.000 GHz by 24 (mW)"]
+        + [f"{powers['divider'][corner]:.2f}" if corner in powers["divider"] else "no record" for corner in CORNERS]
+        + [record_text(runs, "divider", [corner for corner in CORNERS if corner in powers["divider"]])],
+    ])
+    ends, conditions = data.blocks.power_ends, data.blocks.conditions
+    others = [end for end in ends if end not in data.ends]
+    yield ("The crossing records of the same benches hold these powers at the eight range ends and at "
+           f"{' and '.join(others)}, where the passives sit at the other end from the process corner. The bias and "
+           "buffer benches ran only at four of them.")
+    yield table(["End", "Oscillator core and bias (mW)", "Bias cell (mW)", "Buffer (mW)", "Divider chain (mW)"],
+                [[f"{end} ({conditions[end]})"]
+                 + [f"{powers[block][end]:.2f}" if end in powers[block] else "no record"
+                    for block in ("osc", "bias", "buffer", "divider")] for end in ends])
+    yield "\n".join([
+        "- Oscillator core and bias: " + record_text(
+            runs, "crossings-osc", ends, f"{EXTRACTED} at the range ends, the bank's schematic at "
+            f"{' and '.join(others)}") + ".",
+        "- Bias cell: " + record_text(runs, "crossings-bias", PASSIVE_CROSSINGS) + ".",
+        "- Buffer: " + record_text(runs, "crossings-buffer", PASSIVE_CROSSINGS) + ".",
+        "- Divider chain: " + record_text(runs, "crossings-divider", ends) + ".",
+    ])
+    yield ("No record gives the power of the pump, the detector, the lock window, the filter, the reference divider, "
+           "the reference buffer or the control logic on its own.")
 
 
 def plots_section(data):

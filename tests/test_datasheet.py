@@ -234,3 +234,45 @@ def test_a_cut_pushing_or_control_record_fails(tmp_path):
                              if "0.810 V" not in line))
     with pytest.raises(datasheet.DatasheetError, match="1 oscillator control input lines, not 2"):
         datasheet.control_inputs(model)
+
+
+def power_runs(tmp_path, ends):
+    """Write short power records of every block at its corners and ends into a runs folder."""
+    runs = block_runs(tmp_path, ["bias", "buffer"])
+    for corner in ("tt", "ss"):
+        (runs / f"divider-{corner}.txt").write_text(f"$ MELCLK_CORNER={corner} python3 benches/divider.py\n"
+                                                    "div_power_mw = 1.25\n")
+    for block, name in (("osc", "power_mw"), ("bias", "power_mw"), ("buffer", "buf_power_mw"),
+                        ("divider", "div_power_mw")):
+        for end in datasheet.PASSIVE_CROSSINGS if block in ("bias", "buffer") else ends:
+            (runs / f"crossings-{block}-{end}.txt").write_text(f"$ benches/{block}.py   (crossing {end})\n"
+                                                               f"{name} = 2.5\n")
+    return runs
+
+
+def test_block_powers_come_from_the_records(tmp_path):
+    ends = ["ss_cold_hv", "ff_rc_high"]
+    runs = power_runs(tmp_path, ends)
+    print("datasheet test: block powers of short records")
+    powers = datasheet.block_powers(runs, ends)
+    assert powers["bias"] == {"tt": 0.540, "ss": 0.540, "ff": 0.540} | dict.fromkeys(datasheet.PASSIVE_CROSSINGS, 2.5)
+    assert powers["buffer"]["ff"] == pytest.approx(5.84784)
+    assert powers["divider"] == {"tt": 1.25, "ss": 1.25, "ss_cold_hv": 2.5, "ff_rc_high": 2.5}
+    assert powers["osc"] == {"ss_cold_hv": 2.5, "ff_rc_high": 2.5}
+
+    # Refuse a missing record and a record without its power line
+    (runs / "crossings-divider-ff_rc_high.txt").unlink()
+    with pytest.raises(datasheet.DatasheetError, match="divider record at ff_rc_high is missing"):
+        datasheet.block_powers(runs, ends)
+    (runs / "crossings-divider-ff_rc_high.txt").write_text("$ benches/divider.py\nbuf_power_mw = 4.0\n")
+    with pytest.raises(datasheet.DatasheetError, match="no line 'div_power_mw"):
+        datasheet.block_powers(runs, ends)
+
+
+def test_crossing_conditions_come_from_the_osc_record(tmp_path):
+    record = tmp_path / "crossings-osc-ss_rc_low.txt"
+    record.write_text("$ benches/osc.py   (crossing ss_rc_low: ss, 1.71 V, 125 C, res low, cap low, coil 0.97)\n")
+    assert datasheet.crossing_conditions(tmp_path, "ss_rc_low") == "ss, 125 C, 1.71 V, res low, cap low"
+    record.write_text("$ benches/osc.py\n")
+    with pytest.raises(datasheet.DatasheetError, match="gives no conditions"):
+        datasheet.crossing_conditions(tmp_path, "ss_rc_low")

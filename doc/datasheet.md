@@ -254,8 +254,38 @@ The benches of this run print the oscillator's core and bias power at each corne
 
 | Figure | tt | ss | ff | Source |
 | --- | --- | --- | --- | --- |
-| Oscillator core and bias, largest over every band and level (mW) | 8.69 | 8.91 | 8.77 | `osc` bench, run of 08082c4 |
-| Whole IP in lock, N = 25 (mW) | 17.31 |  |  | `loop` bench, run of 08082c4 |
+| Oscillator core and bias, largest over every band and level (mW) | 8.69 | 8.91 | 8.77 | extracted bank, schematic cells, `osc` bench, run of 08082c4 |
+| Whole IP in lock, N = 25 (mW) | 17.31 |  |  | extracted bank, schematic cells, ten-cycle run, `loop` bench, run of 08082c4 |
+
+The block benches that were run by hand outside CI print the power of the bias, the buffer and the divider on their own, at the corners and at the range ends that their records hold.
+
+| Block | tt | ss | ff | Source |
+| --- | --- | --- | --- | --- |
+| Bias cell (mW) | 0.540 | 0.510 | 0.592 | schematic, block bench outside CI, `runs/bias-{tt,ss,ff}.txt`, recorded in commit 48e8bf8 |
+| Buffer at 1.4 V of input and 3.125 GHz (mW) | 5.85 | 4.89 | 7.03 | schematic, block bench outside CI, `runs/buffer-{tt,ss,ff}.txt`, recorded in commit 6d760de |
+| Divider chain dividing 3.000 GHz by 24 (mW) | 1.28 | 1.16 | no record | schematic, block bench outside CI, `runs/divider-{tt,ss}.txt`, tt recorded in commit f4cbad7; ss recorded in commit 2c593af, before div23_tspc changed in fd6960d and cml2cmos changed in 6d760de |
+
+The crossing records of the same benches hold these powers at the eight range ends and at ss_rc_low and ff_rc_high, where the passives sit at the other end from the process corner. The bias and buffer benches ran only at four of them.
+
+| End | Oscillator core and bias (mW) | Bias cell (mW) | Buffer (mW) | Divider chain (mW) |
+| --- | --- | --- | --- | --- |
+| ss_cold_lv (ss, -40 C, 1.71 V) | 4.97 | no record | no record | 1.09 |
+| ss_cold_hv (ss, -40 C, 1.89 V) | 5.86 | 0.41 | 6.13 | 1.37 |
+| ss_hot_lv (ss, 125 C, 1.71 V) | 8.91 | no record | no record | 1.19 |
+| ss_hot_hv (ss, 125 C, 1.89 V) | 10.51 | no record | no record | 1.49 |
+| ff_cold_lv (ff, -40 C, 1.71 V) | 7.32 | no record | no record | 1.10 |
+| ff_cold_hv (ff, -40 C, 1.89 V) | 8.77 | no record | no record | 1.38 |
+| ff_hot_lv (ff, 125 C, 1.71 V) | 14.10 | 0.78 | 5.81 | 1.23 |
+| ff_hot_hv (ff, 125 C, 1.89 V) | 16.96 | no record | no record | 1.53 |
+| ss_rc_low (ss, 125 C, 1.71 V, res low, cap low) | 12.77 | 0.83 | 5.58 | 1.16 |
+| ff_rc_high (ff, -40 C, 1.89 V, res high, cap high) | 4.43 | 0.39 | 6.19 | 1.34 |
+
+- Oscillator core and bias: extracted bank, schematic cells at the range ends, the bank's schematic at ss_rc_low and ff_rc_high, block bench outside CI, `runs/crossings-osc-<end>.txt`, ss_cold_lv, ss_cold_hv, ss_hot_lv, ss_hot_hv, ff_cold_lv, ff_cold_hv, ff_hot_lv, ff_hot_hv recorded in commit 08082c4; ss_rc_low, ff_rc_high recorded in commit 48e8bf8, before vco_core changed in 1adcd3b and vco_bank changed in da90241 and cml2cmos changed in 6d760de.
+- Bias cell: schematic, block bench outside CI, `runs/crossings-bias-<end>.txt`, recorded in commit 48e8bf8.
+- Buffer: schematic, block bench outside CI, `runs/crossings-buffer-<end>.txt`, recorded in commit 6d760de.
+- Divider chain: schematic, block bench outside CI, `runs/crossings-divider-<end>.txt`, ss_cold_lv, ss_cold_hv, ss_hot_lv, ss_hot_hv, ff_cold_lv, ff_cold_hv, ff_hot_lv, ff_hot_hv recorded in commit 08082c4; ss_rc_low recorded in commit 6d760de, before div23_tspc changed in fd6960d; ff_rc_high recorded in commit 48e8bf8, before div23_tspc changed in fd6960d and cml2cmos changed in 6d760de.
+
+No record gives the power of the pump, the detector, the lock window, the filter, the reference divider, the reference buffer or the control logic on its own.
 
 ## Plots
 
