@@ -56,16 +56,20 @@ The register port is APB3 on pclk with an 8-bit data bus and the register index 
 | 0x4 | STATUS | 2 | cal_done | 0 | read | the band search has finished, or the override band is loaded |
 | 0x4 | STATUS | 3 | cal_fail | 0 | read | no band reaches the target, or acquisition timed out; the loop is parked |
 | 0x4 | STATUS | 4 | ref_lost | 0 | read | clk_ctrl has not moved for 32 pclk cycles (also before the first enable); clears when it runs again |
+| 0x4 | STATUS | 5 | write_pending | 0 | read | a written field has not yet been loaded into clk_ctrl and acknowledged back; keep pclk running until it reads 0 |
 
 Written fields cross into clk_ctrl by a request and acknowledge handshake: pclk sends a snapshot of every field and holds it until clk_ctrl acknowledges, and a write that arrives meanwhile goes with the next transfer, so writes close together neither cancel nor mix. Every DIV write and every change of N starts calibration, also with auto_recal cleared, and a restart that arrives during a search starts it again.
+
+The write_pending bit reads 1 in every read after a write and falls within 8 clk_ctrl and 7 pclk cycles of the last write, however many writes came before it. That is 478 ns at 20 MHz pclk and 146 ns at 400 MHz. In the logic bench it fell 100 to 120 ns after the DIV write at 100 MHz pclk (`runs/logic.txt`, recorded in commit a4414b2, RTL in Verilator). The load needs edges of both clocks, so write_pending stays set while pclk or the reference is stopped.
 
 ## Bringing it up
 
 1. Hold rst_n low until vdd is up and pclk runs, then release it. Reset is asynchronous, and its release is synchronised in each clock domain. After reset en is low and the loop is held and parked. STATUS reads ref_lost until ref_in runs.
 2. Write PUMP if you want a pump setting other than 2, and DIV with 24 (3.000 GHz) or 25 (3.125 GHz).
 3. Write CTRL with enable set (0x05 keeps auto_recal). The sequencer waits 1 µs for the bias and the oscillator, runs the band search with vctrl parked at mid-rail, then acquires and confirms lock. Lock needs the running count error within ±1 and no phase_wide for 256 reference cycles. Poll STATUS until lock and cal_done read 1. In the model, lock came at most 14.767 µs after the enable write at every corner (lock_time row).
-4. If cal_fail reads 1, no band reached the target or the acquisition timed out, and the loop is parked. Write CTRL with restart set to try again.
-5. To skip the search, write BAND with the band, then CTRL with band_override and enable set. The loop acquires in that band, and cal_done is set at once. A change of the override band starts acquisition again.
+4. Keep pclk running after your last write until write_pending reads 0. Without a reference it stays set until ref_in runs, so poll it together with ref_lost. With no reference, STATUS reads 0x30 (ref_lost and write_pending) after the enable write.
+5. If cal_fail reads 1, no band reached the target or the acquisition timed out, and the loop is parked. Write CTRL with restart set to try again.
+6. To skip the search, write BAND with the band, then CTRL with band_override and enable set. The loop acquires in that band, and cal_done is set at once. A change of the override band starts acquisition again.
 
 If the reference stops at lock, the detector holds dn, so vctrl falls below the pump window within about 20 ns and clk_out slows by about 5%. A watchdog on fb_div2 drops lock, sets loss_of_lock and parks the loop after 32 fb_div2 cycles without clk_ctrl, about 0.55 µs after the reference stops. From then on clk_out runs at the band's mid-rail frequency, and the search runs again when the reference returns (logic bench, `runs/logic.txt`, model).
 
@@ -177,6 +181,24 @@ The `osc` bench measures every band at the bottom, middle and top of the pump wi
 | Start-up of band 15 (ns) | 96.4 | 110.3 | 80.4 |
 | Smallest swing (V) | 0.587 | 0.421 | 0.674 |
 
+## Block figures
+
+Most of the figures below come from block benches that were run by hand outside CI, each on its cell's xschem schematic. The source of each row names its records and the commit that last changed them. Where a cell's schematic changed after that commit, the source names the change, and the figure belongs to the cell as it was before. The oscillator's control input comes from the `model` bench of this run.
+
+| Figure | tt | ss | ff | Source |
+| --- | --- | --- | --- | --- |
+| Icp·R1, against tt at ss and ff | 0.1880 V | -4.0% | +4.4% | schematic, block bench outside CI, `runs/bias-{tt,ss,ff}.txt`, recorded in commit 48e8bf8 |
+| Buffer delay supply sensitivity, rise and fall, the worse of 0.5 V and 1.4 V of input (ps/V) | -59.9, -23.2 | -69.6, -21.7 | -52.3, -24.6 | schematic, block bench outside CI, `runs/buffer-{tt,ss,ff}.txt`, recorded in commit 6d760de |
+| Buffer duty over 0.5 to 2.4 V of input and the supply 50 mV either side | 0.491 to 0.506 | 0.470 to 0.491 | 0.491 to 0.501 | schematic, block bench outside CI, `runs/buffer-{tt,ss,ff}.txt`, recorded in commit 6d760de |
+| Pump up and dn match with both on, worst over 0.3 V to vdd - 0.3 V and the four settings (%) | 1.70 | 1.33 | -0.60 | schematic, block bench outside CI, `runs/pfdcp-block-{tt,ss,ff}.txt`, recorded in commit 5fdde5e |
+| Pump up current moved by one 0.5 ns dn pulse, largest over the 2 µs after it (%) | -0.0122 | -0.0104 | -0.0135 | schematic, block bench outside CI, `runs/pfdcp-block-{tt,ss,ff}.txt`, recorded in commit 5fdde5e |
+| Replica servo settled within 0.5% after en (ns) | 200.6 | 247.7 | 153.5 | schematic, block bench outside CI, `runs/pfdcp-block-{tt,ss,ff}.txt`, recorded in commit 5fdde5e |
+| Lock window threshold, with 0.2 ns pulses ignored and 1.5 ns pulses flagged on up and dn (ns) | 0.55 | 0.90 | 0.35 | schematic, block bench outside CI, `runs/lockwin-{tt,ss,ff}.txt`, tt recorded in commit 0f6c33f; ss, ff recorded in commit 2c593af |
+| Oscillator control input seen from vctrl, at the two levels that the `model` bench measures | 1.193 pF behind 8.80 ns at 0.459 V, 1.125 pF behind 8.39 ns at 0.810 V (band 11) | 1.390 pF behind 11.46 ns at 0.312 V, 1.228 pF behind 10.16 ns at 0.946 V (band 14) | 1.152 pF behind 7.44 ns at 0.305 V, 1.003 pF behind 6.60 ns at 0.952 V (band 5) | extracted bank, schematic cells, `model` bench, run of 08082c4 |
+| Supply pushing at mid-rail, core, bank and bias together (MHz/V) | +19.1 (band 11) | -5.8 (band 14) | +19.2 (band 5) | schematic, hand runs outside CI, `runs/pushing-attempts.txt` (attempt U4, the one kept), recorded in commit 48e8bf8, on the cells before the bank was drawn and re-placed; not run again |
+
+The pushing splits into core, bank and bias as -3.2, +23.0 and -0.7 MHz/V at tt, -11.5, +30.9 and -25.2 MHz/V at ss, and +3.6, +11.9 and +3.7 MHz/V at ff.
+
 ## Range ends
 
 `make crossings` runs the `osc`, `divider` and `model` benches once at the eight ends of the temperature and supply ranges at ss and ff, each with the passives of its process corner, outside CI (`runs/crossings-ranges.txt` and the records `runs/crossings-<block>-<end>.txt`, recorded in commit 08082c4, osc and divider extracted bank, schematic cells, model fitted to them). The oscillator is held to the block budgets of at least 4.5 band steps of fine range, a gain spread within 1.5:1 and start-up within 0.3 µs; the divider's first cell must divide right at 1.05 times the oscillator's top in both moduli. Its sweep ends at 1.5 times the top, so a margin of +42.9% means that the cell passed the whole sweep.
@@ -232,8 +254,38 @@ The benches of this run print the oscillator's core and bias power at each corne
 
 | Figure | tt | ss | ff | Source |
 | --- | --- | --- | --- | --- |
-| Oscillator core and bias, largest over every band and level (mW) | 8.69 | 8.91 | 8.77 | `osc` bench, run of 08082c4 |
-| Whole IP in lock, N = 25 (mW) | 17.31 |  |  | `loop` bench, run of 08082c4 |
+| Oscillator core and bias, largest over every band and level (mW) | 8.69 | 8.91 | 8.77 | extracted bank, schematic cells, `osc` bench, run of 08082c4 |
+| Whole IP in lock, N = 25 (mW) | 17.31 |  |  | extracted bank, schematic cells, ten-cycle run, `loop` bench, run of 08082c4 |
+
+The block benches that were run by hand outside CI print the power of the bias, the buffer and the divider on their own, at the corners and at the range ends that their records hold.
+
+| Block | tt | ss | ff | Source |
+| --- | --- | --- | --- | --- |
+| Bias cell (mW) | 0.540 | 0.510 | 0.592 | schematic, block bench outside CI, `runs/bias-{tt,ss,ff}.txt`, recorded in commit 48e8bf8 |
+| Buffer at 1.4 V of input and 3.125 GHz (mW) | 5.85 | 4.89 | 7.03 | schematic, block bench outside CI, `runs/buffer-{tt,ss,ff}.txt`, recorded in commit 6d760de |
+| Divider chain dividing 3.000 GHz by 24 (mW) | 1.28 | 1.16 | no record | schematic, block bench outside CI, `runs/divider-{tt,ss}.txt`, tt recorded in commit f4cbad7; ss recorded in commit 2c593af, before div23_tspc changed in fd6960d and cml2cmos changed in 6d760de |
+
+The crossing records of the same benches hold these powers at the eight range ends and at ss_rc_low and ff_rc_high, where the passives sit at the other end from the process corner. The bias and buffer benches ran only at four of them.
+
+| End | Oscillator core and bias (mW) | Bias cell (mW) | Buffer (mW) | Divider chain (mW) |
+| --- | --- | --- | --- | --- |
+| ss_cold_lv (ss, -40 C, 1.71 V) | 4.97 | no record | no record | 1.09 |
+| ss_cold_hv (ss, -40 C, 1.89 V) | 5.86 | 0.41 | 6.13 | 1.37 |
+| ss_hot_lv (ss, 125 C, 1.71 V) | 8.91 | no record | no record | 1.19 |
+| ss_hot_hv (ss, 125 C, 1.89 V) | 10.51 | no record | no record | 1.49 |
+| ff_cold_lv (ff, -40 C, 1.71 V) | 7.32 | no record | no record | 1.10 |
+| ff_cold_hv (ff, -40 C, 1.89 V) | 8.77 | no record | no record | 1.38 |
+| ff_hot_lv (ff, 125 C, 1.71 V) | 14.10 | 0.78 | 5.81 | 1.23 |
+| ff_hot_hv (ff, 125 C, 1.89 V) | 16.96 | no record | no record | 1.53 |
+| ss_rc_low (ss, 125 C, 1.71 V, res low, cap low) | 12.77 | 0.83 | 5.58 | 1.16 |
+| ff_rc_high (ff, -40 C, 1.89 V, res high, cap high) | 4.43 | 0.39 | 6.19 | 1.34 |
+
+- Oscillator core and bias: extracted bank, schematic cells at the range ends, the bank's schematic at ss_rc_low and ff_rc_high, block bench outside CI, `runs/crossings-osc-<end>.txt`, ss_cold_lv, ss_cold_hv, ss_hot_lv, ss_hot_hv, ff_cold_lv, ff_cold_hv, ff_hot_lv, ff_hot_hv recorded in commit 08082c4; ss_rc_low, ff_rc_high recorded in commit 48e8bf8, before vco_core changed in 1adcd3b and vco_bank changed in da90241 and cml2cmos changed in 6d760de.
+- Bias cell: schematic, block bench outside CI, `runs/crossings-bias-<end>.txt`, recorded in commit 48e8bf8.
+- Buffer: schematic, block bench outside CI, `runs/crossings-buffer-<end>.txt`, recorded in commit 6d760de.
+- Divider chain: schematic, block bench outside CI, `runs/crossings-divider-<end>.txt`, ss_cold_lv, ss_cold_hv, ss_hot_lv, ss_hot_hv, ff_cold_lv, ff_cold_hv, ff_hot_lv, ff_hot_hv recorded in commit 08082c4; ss_rc_low recorded in commit 6d760de, before div23_tspc changed in fd6960d; ff_rc_high recorded in commit 48e8bf8, before div23_tspc changed in fd6960d and cml2cmos changed in 6d760de.
+
+No record gives the power of the pump, the detector, the lock window, the filter, the reference divider, the reference buffer or the control logic on its own.
 
 ## Plots
 
