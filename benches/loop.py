@@ -38,8 +38,9 @@ SETTLING_TRIM_AT = 240e-9
 # preset is trimmed on the loop deck itself. The ten-cycle run gets 50 points a cycle.
 OPTIONS = ".option klu method=trap reltol=2e-3 bypass=1\n"
 # Device bypass makes the oscillator's control input draw 0.5 to 0.9 uA of DC current that it does
-# not draw without it, so the oscillator alone runs with the osc and model benches' options.
+# not draw without it, so every deck with the transistor oscillator runs without it.
 OSCILLATOR_OPTIONS = ".option klu method=trap\n"
+LOOP_OPTIONS = ".option klu method=trap reltol=2e-3\n"
 COARSE_STEP = 20e-12
 FINE_STEP = 1 / (50 * TARGET)
 MAP_STEP = osc.STEP
@@ -436,8 +437,8 @@ def loop_deck(folder, vdd, band, vlock, stop, max_step, fine_step=None):
     levels.update({"hold": vdd, "en": 0.0, "xana.vctrl": vlock, "xana.vcp": vlock, "xana.xlpf.vc1": vlock})
     deck += "".join(f".ic v({node})={value:.6f}\n" for node, value in levels.items())
     if fine_step is None:
-        return deck + OPTIONS + f".tran 10p {stop:.6e} 0 {max_step:.4e} uic\n.end\n"
-    deck += OPTIONS + f".tran 10p {stop:.6e} 0 {START_STEP:.4e} uic\n"
+        return deck + LOOP_OPTIONS + f".tran 10p {stop:.6e} 0 {max_step:.4e} uic\n.end\n"
+    deck += LOOP_OPTIONS + f".tran 10p {stop:.6e} 0 {START_STEP:.4e} uic\n"
     deck += f"iretrim vss xana.xlpf.vc1 pulse({pulse(vdd, PARKED, TRIM_PULSE, 2 * PARKED, high=0.0)[2:-2]})\n"
     deck += "vstarted started vss 0\nnstarted started vss start_step\n"
     deck += f".model start_step step_window coarse={START_STEP:.4e} fine={max_step:.4e}\n"

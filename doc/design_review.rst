@@ -305,10 +305,14 @@ decks were read against each other.
      - Device bypass (``.option bypass=1``) in the loop bench's decks made the oscillator's control
        input draw a false 0.5 to 0.9 µA from vctrl, against under 0.05 µA without it.
      - moderate
-     - The loop bench reads the oscillator (band, curve and control input) without bypass. The
-       transistor loop decks keep it for about 30% of their CPU time, so about 20 ps of false static
-       lag stays in the whole loop at tt.
-     - ``loop_bypass_current`` in ``signoff/pending``.
+     - The loop bench reads the oscillator (band, curve and control input) without bypass, and the
+       transistor loop decks (the ten-cycle run and the whole loop) now run without it too, at about
+       the same CPU time on the present cells.
+     - ``loop`` bench at tt and ff without bypass: model_agreement 3.07 and 3.26% against 4.63 and
+       11.14% with it (``runs/loop-nobypass-tt.txt``, ``runs/loop-nobypass-ff.txt``); ``make
+       loop-forms`` at tt, whole loop 18.60 ps against 6.26 ps for the settling run
+       (``runs/loop-forms-tt.txt``). The remaining 12 ps between the forms is not from bypass and
+       was not diagnosed.
    * - CR-10
      - At ff, 125 °C and 1.71 V the pump's up and dn currents matched only to 2.95% at vcp 0.3 V: the
        source units alone gave more than the sink, so the servo's trim sat at the rail.

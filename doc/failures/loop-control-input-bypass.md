@@ -6,6 +6,8 @@ The current comes from `.option bypass=1` in the loop bench's decks, not from th
 
 The bench now reads the oscillator's band, tuning curve and control input in one run without bypass (`.option klu method=trap`, as in the osc and model benches), and fits the control input with `measure.control_input_fit`, as the model and pfdcp benches do. At ss it reads 1.263 pF behind 10.41 ns and 0.007 µA at 0.886 V, against 1.261 pF, 10.79 ns and 0.001 µA from the model bench at 0.857 V.
 
-The transistor loop decks keep `bypass=1`, because it saves about 30% of their CPU time: a held start of 0.3 µs at tt (band 10, 1.1355 V, 20 ps step) took 3.80 CPU minutes with it and 5.43 without. The fake current is therefore still inside the whole loop at tt and the ten-cycle run. In that held start it pulls vctrl 6 mV lower by the end of the hold (1.1310 against 1.1373 V) and the oscillator 2 MHz slower (3.12483 against 3.12679 GHz), and the whole loop's static lag of about 20 ps at tt is mostly this current. It is not in the model or in the settling run.
+The transistor loop decks (the ten-cycle run and the whole loop of `make loop-forms`) kept `bypass=1` at first, because a held start of 0.3 µs at tt had taken 3.80 CPU minutes with it and 5.43 without on the cells of that time. The false current was therefore still inside both runs: in that held start it pulled vctrl 6 mV lower by the end of the hold and the oscillator 2 MHz slower.
 
-Runs: `build/runs/loopspeed/ci-nobypass-ss` (0.005 µA), `build/signoff-loop-ss-0` (0.657 µA, the old deck), `build/runs/loopspeed/held-bypass-tt-20.0` and `held-nobypass-tt-20.0` (CPU of the held start). The figures come from the schematic.
+They now run without bypass too (`.option klu method=trap reltol=2e-3`). On the present cells this costs almost nothing: the whole `loop` bench took 10.96 CPU minutes at tt and 11.97 at ff, against 10.91 and 10.75 with bypass in the clean-clone run of 08082c4. The ten-cycle run now agrees better with the model: model_agreement reads 3.07% at tt and 3.26% at ff, against 4.63% and 11.14% with bypass, and power reads 17.29 and 19.05 mW against 17.31 and 19.09 mW (`runs/loop-nobypass-tt.txt`, `runs/loop-nobypass-ff.txt`, extracted bank, schematic cells). `make loop-forms` at tt took 28.3 CPU minutes against 48.5 before (`runs/loop-forms-tt.txt`). Its whole loop reads 18.60 ps against 6.26 ps for the settling run, so about 12 ps of the gap between the two forms remains without bypass (12.9 ps with it on the older cells). That remainder does not come from bypass, and its cause has not been found.
+
+Runs of the first diagnosis: `build/runs/loopspeed/ci-nobypass-ss` (0.005 µA), `build/signoff-loop-ss-0` (0.657 µA, the old deck), `build/runs/loopspeed/held-bypass-tt-20.0` and `held-nobypass-tt-20.0` (CPU of the held start). The figures come from the schematic.
