@@ -28,6 +28,8 @@ class DatasheetError(RuntimeError):
 
 # Source of each row, as the benches build them
 EXTRACTED = "extracted bank, schematic cells"
+# The clean-clone run whose model bench the phase noise plot was drawn from
+PHASE_NOISE_RUN = "08082c4"
 SOURCES = {
     "range_low": (EXTRACTED, "osc"),
     "range_high": (EXTRACTED, "osc"),
@@ -1353,13 +1355,14 @@ def plots_section(data):
            f"{recorded_in(ROOT / 'doc/plots/bank_layout.png')}.")
     yield ("![Phase error of the whole transistor loop at tt and the behavioural model around the 0.5 ns step]"
            "(plots/lock.png)")
-    yield ("The lock plot is the whole transistor loop of `make loop-forms` at tt on the cells of d84fd1d, before the "
-           "first divider cell was widened and before the bank was drawn (`runs/loop-forms-tt.txt`, schematic, "
-           "against the model). It was not drawn again.")
+    yield (f"The lock plot is the whole transistor loop of `make loop-forms` at tt (`runs/loop-forms-tt.txt`, recorded "
+           f"in {recorded_in(runs / 'loop-forms-tt.txt')}, {EXTRACTED}, against the model), drawn in "
+           f"{recorded_in(ROOT / 'doc/plots/lock.png')}. Its whole loop settles about 12 ps above the settling run of "
+           "the same record, and the cause of that gap has not been found (design review, CR-9).")
     yield ("![Phase noise by source at tt, an estimate from simulated sensitivities and device noise]"
            "(plots/phase_noise.png)")
-    yield ("The phase noise plot comes from the `model` bench at tt of the clean-clone run of d84fd1d, on cells "
-           "before the bank was drawn (an estimate). It was not drawn again.")
+    yield (f"The phase noise plot comes from the `model` bench at tt of the clean-clone run of {PHASE_NOISE_RUN} "
+           f"({EXTRACTED}, an estimate), drawn in {recorded_in(ROOT / 'doc/plots/phase_noise.png')}.")
 
 
 def write(args):

@@ -65,7 +65,6 @@ These items stay on the pending list, each with its best figure there:
 
 - `corner_crossings`: at the two cold ss range ends the oscillator misses its gain spread budget of 1.5:1 (1.689:1 and 1.779:1), and band 0 starts in 334.2 ns at ss, -40 °C and 1.71 V against 0.3 µs (`make crossings`, `runs/crossings-osc-ss_cold_lv.txt` and `runs/crossings-osc-ss_cold_hv.txt`, recorded in 08082c4, extracted).
 - `gain_flatness`: the gain spread holds 1.5:1 at tt, ss and ff (1.34, 1.35 and 1.32:1 in the run of 08082c4, extracted), and the bandwidth row rests on the pump settings' 1.19:1 spread rather than on a flatter varactor curve.
-- `loop_bypass_current`: the transistor loop decks run with device bypass, which puts a false DC current of 0.5 to 1.5 µA on the oscillator's control input and about 20 ps of static lag in the whole loop at tt (design review CR-9, and `runs/loop-forms-tt.txt` on the cells of d84fd1d, schematic).
 - `ripple_settling`: ripple_jitter moves with how the ripple run settles (3.48 to 4.22 ps at tt over the variants tried in `runs/ripple-attempts.txt`, on the schematic cells before the bank was drawn), and the bench has no settled check on that drift.
 
 ## Run time

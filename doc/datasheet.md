@@ -299,8 +299,8 @@ The bank layout plot is drawn by `make plots` from `build/layout/vco_bank.gds`, 
 
 ![Phase error of the whole transistor loop at tt and the behavioural model around the 0.5 ns step](plots/lock.png)
 
-The lock plot is the whole transistor loop of `make loop-forms` at tt on the cells of d84fd1d, before the first divider cell was widened and before the bank was drawn (`runs/loop-forms-tt.txt`, schematic, against the model). It was not drawn again.
+The lock plot is the whole transistor loop of `make loop-forms` at tt (`runs/loop-forms-tt.txt`, recorded in commit c5a3736, extracted bank, schematic cells, against the model), drawn in commit c5a3736. Its whole loop settles about 12 ps above the settling run of the same record, and the cause of that gap has not been found (design review, CR-9).
 
 ![Phase noise by source at tt, an estimate from simulated sensitivities and device noise](plots/phase_noise.png)
 
-The phase noise plot comes from the `model` bench at tt of the clean-clone run of d84fd1d, on cells before the bank was drawn (an estimate). It was not drawn again.
+The phase noise plot comes from the `model` bench at tt of the clean-clone run of 08082c4 (extracted bank, schematic cells, an estimate), drawn in commit c5a3736.
