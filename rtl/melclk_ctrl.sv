@@ -232,10 +232,13 @@ module melclk_ctrl (
   // While the reference is missing clk_ctrl stands still, so the watchdog parks the loop and drops
   // lock directly. Until it fires, 32 fb_div2 cycles after the last reference edge, the detector
   // holds dn and vctrl falls to the bottom of the pump's range.
-  assign pending          = lost_toggle != lost_seen;
-  assign lock             = locked && !pending;
-  assign hold             = hold_q || pending;
-  assign park             = hold_q || pending;
+  // pending mixes the fb_div2 toggle with its clk_ctrl copy, so these outputs stay glitch-free only
+  // while no two inputs of a gate switch together. Each is therefore one kept gate fed by the flops.
+  melclk_keep_xor     u_pending_gate (.a(lost_toggle), .b(lost_seen), .y(pending));
+  melclk_keep_and_not u_lock_gate    (.a(locked),      .b(pending),   .y(lock));
+  melclk_keep_or      u_hold_gate    (.a(hold_q),      .b(pending),   .y(hold));
+  melclk_keep_or      u_park_gate    (.a(hold_q),      .b(pending),   .y(park));
+
   assign {b3, b2, b1, b0} = band;
   assign {p3, p2, p1, p0} = 4'(divide_q - 5'd16);
   assign {sel1, sel0}     = icp_sel_q;
