@@ -161,3 +161,8 @@ crossings: build
 crossings-passives: build
 	@mkdir -p runs
 	$(PYTHON) benches/crossings.py --set passives -j $(CROSSINGS_JOBS)
+
+# Run the control logic through the OpenROAD flow (build/flow)
+.PHONY: flow
+flow:
+	flow/run.sh
