@@ -163,6 +163,11 @@ crossings-passives: build
 	$(PYTHON) benches/crossings.py --set passives -j $(CROSSINGS_JOBS)
 
 # Run the control logic through the OpenROAD flow (build/flow)
-.PHONY: flow
+.PHONY: flow flow-record
 flow:
 	flow/run.sh
+
+# Run the flow bench and record its output
+flow-record:
+	@mkdir -p runs
+	set -o pipefail; { echo '$$ python3 benches/flow.py'; $(PYTHON) benches/flow.py 2>&1; } | tee runs/flow.txt
