@@ -171,3 +171,13 @@ DATASHEET_FLAGS ?=
 datasheet: netlist
 	$(PYTHON) doc/datasheet.py $(DATASHEET_RUN) --bank $(DATASHEET_BANK) $(DATASHEET_FLAGS) \
 	  $(if $(RECORD),--record $(RECORD),--commit "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with uncommitted changes')")
+
+# Run the control logic through the OpenROAD flow (build/flow)
+.PHONY: flow flow-record
+flow:
+	flow/run.sh
+
+# Run the flow bench and record its output
+flow-record:
+	@mkdir -p runs
+	set -o pipefail; { echo '$$ python3 benches/flow.py'; $(PYTHON) benches/flow.py 2>&1; } | tee runs/flow.txt
