@@ -32,9 +32,17 @@ DRIFT_LIMIT = 0.5e-3
 # the sine. No reading is taken before it, so the run settles at the oscillator bench's coarse step.
 # Going back to POINTS_PER_CYCLE lifts the swing by 0.3% and pulls vctrl down by about 0.15 mV, which
 # recovers in about 5 ns, so the fine step starts FINE_LEAD before the window.
-START = 1 / RIPPLE_FREQUENCY
+SETTLE_PERIODS = 3
+START = SETTLE_PERIODS / RIPPLE_FREQUENCY
 FINE_LEAD = 5e-9
 TAIL = 20e-12
+
+# The start leaves a slow drift of the oscillator's frequency that bends the TIE, and a bend moves
+# dj_pp by about its own size. A window counts only when its bend is within 1% of the row's 5 ps
+# limit. Otherwise the run goes on at the fine step and the next whole ripple period is judged, and
+# the bench fails when none of WINDOWS periods has settled.
+BEND_LIMIT = 0.01 * 5e-12
+WINDOWS = 3
 
 # Band check: flat supply, frequency read at the oscillator bench's step after the kick has settled.
 # The swing is full within 5 ns of the kick, and the frequency read over 6 to 11 ns lies 2 to 4 MHz
@@ -286,9 +294,14 @@ def operating_point(folder, vdd, band, name):
     return {"gp": figures["gp0"] + KICK, "gn": figures["gn0"] - KICK}
 
 
+def window_start(index):
+    """Return the start of a window: whole ripple periods after START."""
+    return START + index * PERIODS / RIPPLE_FREQUENCY
+
+
 def record_stop():
-    """Return the end of the ripple run: whole ripple periods from START, and TAIL."""
-    return START + PERIODS / RIPPLE_FREQUENCY + TAIL
+    """Return the end of the ripple run: the last window that may be judged, and TAIL."""
+    return window_start(WINDOWS - 1) + PERIODS / RIPPLE_FREQUENCY + TAIL
 
 
 def step_limit(library, fine_from, step):
@@ -305,9 +318,10 @@ def ripple_deck(folder, vdd, band, kick, ripple=RIPPLE_PP, step=None, fine_from=
 
     The deck starts enabled from its operating point, with the kick given as tank voltages. A run
     settles at the coarse step and goes to the given step at fine_from, through the step limit library.
+    A session deck has no run of its own, because melbench.Session runs it period by period.
     """
     limit, control = "", ""
-    if analysis == "tran":
+    if analysis in ("tran", "session"):
         if step is None or fine_from is None or stop is None or library is None:
             raise melbench.BenchError("a ripple run needs its step, fine_from, stop and step limit library")
         limit, control = step_limit(library, fine_from, step)
@@ -317,6 +331,8 @@ def ripple_deck(folder, vdd, band, kick, ripple=RIPPLE_PP, step=None, fine_from=
     start_state = "" if kick is None else f".ic v(gp)={kick['gp']:.9g} v(gn)={kick['gn']:.9g}"
     if analysis == "op":
         analysis_lines = ".control\nset num_threads=1\nop\nlet gp0 = v(gp)\nlet gn0 = v(gn)\nprint gp0 gn0\n.endc"
+    elif analysis == "session":
+        analysis_lines = f".tran {step:.4g} {stop:.6g} 0 {osc.COARSE_STEP:.4g}\n.control\n{control}.endc"
     else:
         analysis_lines = (f".tran {step:.4g} {stop:.6g} 0 {osc.COARSE_STEP:.4g}\n.control\n{control}set num_threads=1\n"
                           f"set numdgt=15\nrun\nwrdata {output} v(clk) v(gp,gn) v(vdd) v(vctrl)\n.endc")
@@ -359,6 +375,10 @@ Xdiv clkd 0 0 div_out div_mod vdd 0 div23_tspc
 """
 
 
+VECTORS = ["v(clk)", "v(gp)", "v(gn)", "v(vdd)", "v(vctrl)"]
+RECORD = ["v(clk)", "v(gp,gn)", "v(vdd)", "v(vctrl)"]
+
+
 def read_record(path):
     """Return the ripple run's table with the repeated time points dropped."""
     table = melbench.read_table(path, ["clk", "differential", "vdd", "vctrl"])
@@ -377,29 +397,29 @@ def fine_window(time, start, stop, step):
         raise MeasureError(f"step of {largest * 1e12:.2f} ps in the window, limit {step * 1e12:.3f} ps")
 
 
-def measure_record(table, vdd, step):
-    """Return the figures of a ripple run over whole ripple periods from START."""
+def measure_record(table, vdd, step, start=START):
+    """Return the figures of a ripple run over whole ripple periods from start."""
     time = table["time"]
     span = PERIODS / RIPPLE_FREQUENCY
-    fine_window(time, START, START + span, step)
+    fine_window(time, start, start + span, step)
 
     # Measure over whole ripple periods after start-up
-    early, late = settled_swing(time, table["differential"], START, START + span)
+    early, late = settled_swing(time, table["differential"], start, start + span)
     print(f"differential swing {early:.3f} V at the start of the window, {late:.3f} V at its end", flush=True)
-    ripple_pp = tone_pp(time, table["vdd"], RIPPLE_FREQUENCY, START, START + span)
-    edges = window_edges(crossings(time, table["clk"], vdd / 2), START, span)
+    ripple_pp = tone_pp(time, table["vdd"], RIPPLE_FREQUENCY, start, start + span)
+    edges = window_edges(crossings(time, table["clk"], vdd / 2), start, span)
     errors = tie(edges)
     print(f"{edges.size} clk_out edges, TIE from {errors.min() * 1e12:+.2f} to {errors.max() * 1e12:+.2f} ps",
           flush=True)
 
     # Split the ripple's tone from the bend of a slow drift
-    tone, bend = tie_parts(edges, RIPPLE_FREQUENCY, START, span)
+    tone, bend = tie_parts(edges, RIPPLE_FREQUENCY, start, span)
     print(f"TIE tone {tone * 1e12:.2f} ps peak to peak, bend {bend * 1e12:+.2f} ps from a slow frequency drift",
           flush=True)
 
     # Split the tank's share from the buffer's
-    tank = window_edges(crossings(time, table["differential"], 0.0, rising=False), START, span)
-    vctrl_pp, vctrl_drift = tone_fit(time, table["vctrl"], RIPPLE_FREQUENCY, START, START + span)
+    tank = window_edges(crossings(time, table["differential"], 0.0, rising=False), start, span)
+    vctrl_pp, vctrl_drift = tone_fit(time, table["vctrl"], RIPPLE_FREQUENCY, start, start + span)
     print(f"tank TIE {dj_pp(tank) * 1e12:.2f} ps peak to peak, vctrl ripple {vctrl_pp * 1e6:.1f} uV, "
           f"drift {vctrl_drift * 1e6:+.1f} uV across the window", flush=True)
 
@@ -409,6 +429,7 @@ def measure_record(table, vdd, step):
                            f"(limit {DRIFT_LIMIT * 1e3:g} mV)")
 
     return dict(
+        window_ns=start * 1e9,
         f_run_ghz=(edges.size - 1) / (edges[-1] - edges[0]) / 1e9,
         ripple_pp_mv=ripple_pp * 1e3,
         swing_v=late,
@@ -419,6 +440,29 @@ def measure_record(table, vdd, step):
         tie_bend_ps=bend * 1e12,
         dj_pp_ps=dj_pp(edges) * 1e12,
     )
+
+
+def settled_figures(record, vdd, step):
+    """Return the figures of the first window whose bend is within BEND_LIMIT.
+
+    record(stop) must return the run's table up to stop. The windows follow each other by whole
+    ripple periods from START, and the bench fails when none of WINDOWS has settled.
+    """
+    span = PERIODS / RIPPLE_FREQUENCY
+    bends = []
+    for index in range(WINDOWS):
+        start = window_start(index)
+        figures = measure_record(record(start + span + TAIL), vdd, step, start)
+        bends.append(figures["tie_bend_ps"])
+        if abs(figures["tie_bend_ps"]) <= BEND_LIMIT * 1e12:
+            print(f"window at {start * 1e9:g} ns settled: bend {figures['tie_bend_ps']:+.3f} ps, "
+                  f"limit {BEND_LIMIT * 1e12:g} ps", flush=True)
+            return figures
+        print(f"window at {start * 1e9:g} ns not settled: bend {figures['tie_bend_ps']:+.3f} ps, "
+              f"limit {BEND_LIMIT * 1e12:g} ps", flush=True)
+    readings = ", ".join(f"{bend:+.3f}" for bend in bends)
+    raise MeasureError(f"the TIE still bends after {WINDOWS} ripple periods ({readings} ps, "
+                       f"limit {BEND_LIMIT * 1e12:g} ps)")
 
 
 def main():
@@ -441,16 +485,26 @@ def main():
     (folder / "ripple.txt").unlink(missing_ok=True)
     step = 1 / (POINTS_PER_CYCLE * frequency)
     print(f"running {(START - FINE_LEAD) * 1e9:g} ns at {osc.COARSE_STEP * 1e12:g} ps, then {PERIODS} ripple "
-          f"periods at {POINTS_PER_CYCLE} points a cycle from {FINE_LEAD * 1e9:g} ns before the window", flush=True)
+          f"period at {POINTS_PER_CYCLE} points a cycle from {FINE_LEAD * 1e9:g} ns before the window, "
+          f"and up to {WINDOWS - 1} more until the bend has settled", flush=True)
     deck = ripple_deck(folder, vdd, band, kick, step=step, fine_from=START - FINE_LEAD, stop=record_stop(),
-                       library=osc.compile_step_limit(folder))
-    melbench.run(deck, folder, "ripple", timeout=7200)
-    osc.check_log(folder, "ripple")
-    clock.stage("ripple run")
-    table = read_record(folder / "ripple.txt")
-    figures = dict(band=band, f_mid_ghz=frequency / 1e9)
-    figures.update(measure_record(table, vdd, step))
-    clock.stage("measurement")
+                       analysis="session", library=osc.compile_step_limit(folder))
+    session = melbench.Session(deck, folder, "ripple")
+    session.save(VECTORS)
+
+    def record(stop):
+        session.run_until(stop, first=session.stop is None)
+        session.send(f"wrdata ripple.txt {' '.join(RECORD)}")
+        osc.check_log(folder, "ripple")
+        return read_record(folder / "ripple.txt")
+
+    # Judge whole ripple periods until the bend has settled
+    try:
+        figures = dict(band=band, f_mid_ghz=frequency / 1e9)
+        figures.update(settled_figures(record, vdd, step))
+    finally:
+        session.close()
+    clock.stage("ripple run and measurement")
     figures["cpu_s"] = clock.last - started
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")
