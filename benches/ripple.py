@@ -32,7 +32,7 @@ DRIFT_LIMIT = 0.5e-3
 # the sine. No reading is taken before it, so the run settles at the oscillator bench's coarse step.
 # Going back to POINTS_PER_CYCLE lifts the swing by 0.3% and pulls vctrl down by about 0.15 mV, which
 # recovers in about 5 ns, so the fine step starts FINE_LEAD before the window.
-SETTLE_PERIODS = 3
+SETTLE_PERIODS = 4
 START = SETTLE_PERIODS / RIPPLE_FREQUENCY
 FINE_LEAD = 5e-9
 TAIL = 20e-12
@@ -43,6 +43,11 @@ TAIL = 20e-12
 # the bench fails when none of WINDOWS periods has settled.
 BEND_LIMIT = 0.01 * 5e-12
 WINDOWS = 3
+
+# Over one ripple period the TIE's second harmonic in cosine phase looks much like a bend, so the
+# bend is fitted beside the tone and its second harmonic. With the tone alone, windows that had
+# settled read -0.01 to -0.03 ps at tt and ss.
+TIE_HARMONICS = 2
 
 # Band check: flat supply, frequency read at the oscillator bench's step after the kick has settled.
 # The swing is full within 5 ns of the kick, and the frequency read over 6 to 11 ns lies 2 to 4 MHz
@@ -91,21 +96,25 @@ def tie_parts(edges, frequency, start, span):
     at the end of the window, the peak-to-peak that remains after that fit.
     """
     edges = edge_times(edges, "edges")
-    tone, polynomial = fit_tone(edges, tie(edges), frequency, start, span, degree=2)
+    tone, polynomial = fit_tone(edges, tie(edges), frequency, start, span, degree=2, harmonics=TIE_HARMONICS)
     return tone, float(polynomial[2] / 4)
 
 
-def fit_tone(time, value, frequency, start, span, degree, weights=None):
+def fit_tone(time, value, frequency, start, span, degree, weights=None, harmonics=1):
     """Return the peak-to-peak of one tone and the coefficients of a polynomial in (time - start) / span.
 
-    Both are fitted together by least squares, with the given weights a point.
+    Both are fitted together by least squares, with the tone's harmonics up to the given order and
+    the given weights a point.
     """
     x = (time - start) / span
-    phase = 2 * np.pi * frequency * time
-    basis = np.column_stack([np.cos(phase), np.sin(phase)] + [x ** power for power in range(degree + 1)])
+    waves = []
+    for order in range(1, harmonics + 1):
+        phase = 2 * np.pi * order * frequency * time
+        waves += [np.cos(phase), np.sin(phase)]
+    basis = np.column_stack(waves + [x ** power for power in range(degree + 1)])
     scale = np.ones_like(time) if weights is None else np.sqrt(weights)
     solution = np.linalg.lstsq(basis * scale[:, None], value * scale, rcond=None)[0]
-    return float(2 * np.hypot(solution[0], solution[1])), solution[2:]
+    return float(2 * np.hypot(solution[0], solution[1])), solution[2 * harmonics:]
 
 
 def window_edges(edges, start, span):
@@ -454,12 +463,12 @@ def settled_figures(record, vdd, step):
         start = window_start(index)
         figures = measure_record(record(start + span + TAIL), vdd, step, start)
         bends.append(figures["tie_bend_ps"])
-        if abs(figures["tie_bend_ps"]) <= BEND_LIMIT * 1e12:
-            print(f"window at {start * 1e9:g} ns settled: bend {figures['tie_bend_ps']:+.3f} ps, "
-                  f"limit {BEND_LIMIT * 1e12:g} ps", flush=True)
+        settled = abs(figures["tie_bend_ps"]) <= BEND_LIMIT * 1e12
+        print(f"window at {start * 1e9:g} ns {'settled' if settled else 'not settled'}: "
+              f"bend {figures['tie_bend_ps']:+.3f} ps (limit {BEND_LIMIT * 1e12:g} ps), "
+              f"dj_pp {figures['dj_pp_ps']:.3f} ps", flush=True)
+        if settled:
             return figures
-        print(f"window at {start * 1e9:g} ns not settled: bend {figures['tie_bend_ps']:+.3f} ps, "
-              f"limit {BEND_LIMIT * 1e12:g} ps", flush=True)
     readings = ", ".join(f"{bend:+.3f}" for bend in bends)
     raise MeasureError(f"the TIE still bends after {WINDOWS} ripple periods ({readings} ps, "
                        f"limit {BEND_LIMIT * 1e12:g} ps)")

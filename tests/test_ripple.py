@@ -281,13 +281,14 @@ def test_next_band_goes_beyond_the_checked_bands():
 
 # record checks
 
-def synthetic_record(amplitude=2e-12, step=1.6e-12, drift=0.0, coarse_until=None):
+def synthetic_record(amplitude=2e-12, step=1.6e-12, drift=0.0, coarse_until=None, delay=None):
     stop = ripple.record_stop()
     if coarse_until is None:
         time = np.arange(0, stop, step)
     else:
         time = np.concatenate((np.arange(0, coarse_until, 20e-12), np.arange(coarse_until, stop, step)))
-    phase = 2 * np.pi * 3.12e9 * (time + amplitude * np.cos(2 * np.pi * 10e6 * time))
+    late = 0.0 if delay is None else delay(time)
+    phase = 2 * np.pi * 3.12e9 * (time + amplitude * np.cos(2 * np.pi * 10e6 * time) + late)
     return dict(
         time=time,
         clk=0.9 + 0.9 * np.sin(phase),
@@ -350,6 +351,20 @@ def test_deck_settles_coarse_and_records_fine(monkeypatch, tmp_path):
     assert f".tran 1.6e-12 {ripple.record_stop():.6g} 0 {ripple.osc.COARSE_STEP:.4g}" in deck
     assert deck.index("pre_osdi") < deck.index("\nrun\n")
     assert ripple.record_stop() - ripple.START >= ripple.PERIODS / ripple.RIPPLE_FREQUENCY
+
+
+def test_session_deck_leaves_the_run_to_the_session(monkeypatch, tmp_path):
+    print("the session deck loads the step limit but neither runs nor writes, and reaches the last window")
+    monkeypatch.setattr(ripple.melbench, "preamble", lambda folder, title: f"* {title}\n")
+    deck = ripple.ripple_deck(tmp_path, 1.8, 10, {"gp": 1.2, "gn": 1.1}, step=1 / (200 * 3.125e9),
+                              fine_from=ripple.START - ripple.FINE_LEAD, stop=ripple.record_stop(),
+                              analysis="session", library=tmp_path / "step_window.osdi")
+    assert "pre_osdi" in deck and "\nrun\n" not in deck and "wrdata" not in deck
+    assert f".tran 1.6e-12 {ripple.record_stop():.6g} 0 {ripple.osc.COARSE_STEP:.4g}" in deck
+    last = ripple.window_start(ripple.WINDOWS - 1)
+    assert last == pytest.approx(ripple.START + (ripple.WINDOWS - 1) / ripple.RIPPLE_FREQUENCY)
+    assert ripple.record_stop() >= last + ripple.PERIODS / ripple.RIPPLE_FREQUENCY
+    assert ripple.START * ripple.RIPPLE_FREQUENCY == pytest.approx(round(ripple.START * ripple.RIPPLE_FREQUENCY))
 
 
 def test_band_check_deck_reads_at_the_oscillator_step(monkeypatch, tmp_path):
@@ -416,6 +431,17 @@ def test_tie_parts_of_a_pure_tone_has_no_bend():
     assert tone == pytest.approx(4e-12, rel=0.02) and abs(bend) < 0.01e-12
 
 
+def test_tie_parts_keep_the_second_harmonic_out_of_the_bend():
+    print("0.4 ps of second harmonic in cosine phase reads no bend, where a fit of the tone alone reads one")
+    ideal = 100e-9 + np.arange(313) * PERIOD
+    harmonic = 0.2e-12 * np.cos(2 * np.pi * 20e6 * (ideal - 100e-9))
+    edges = ideal + 1.5e-12 * np.cos(2 * np.pi * 10e6 * ideal + 0.7) + harmonic
+    tone, bend = ripple.tie_parts(edges, 10e6, 100e-9, 100e-9)
+    assert tone == pytest.approx(3e-12, rel=0.02) and abs(bend) < 0.005e-12
+    _, alone = ripple.fit_tone(edges, ripple.tie(edges), 10e6, 100e-9, 100e-9, degree=2)
+    assert abs(alone[2] / 4) > 0.05e-12
+
+
 def test_tie_parts_fail_on_a_garbled_record():
     print("unsorted edges or a missing edge must fail")
     ideal = 100e-9 + np.arange(313) * PERIOD
@@ -423,3 +449,77 @@ def test_tie_parts_fail_on_a_garbled_record():
         ripple.tie_parts(ideal[::-1], 10e6, 100e-9, 100e-9)
     with pytest.raises(MeasureError):
         ripple.tie_parts(np.delete(ideal, 100), 10e6, 100e-9, 100e-9)
+
+
+# settled_figures
+
+SPAN = 1 / ripple.RIPPLE_FREQUENCY
+
+
+def bent_delay(size, settles):
+    """Return a delay that bends the TIE by -size / 4 in the first window, and after it if not settles."""
+    def delay(time):
+        x = np.clip((time - ripple.START) / SPAN, 0, None)
+        if settles:
+            return size * np.where(x < 1, x * x, 2 * x - 1)
+        return size * x * x
+    return delay
+
+
+def recorder(table):
+    stops = []
+
+    def record(stop):
+        stops.append(stop)
+        return {key: values[table["time"] <= stop] for key, values in table.items()}
+    return record, stops
+
+
+def test_known_bend_reads_back_with_its_sign():
+    print("a delay bending as q x^2 over the window reads a bend of -q/4, for either sign of q")
+    step = 1 / (200 * 3.12e9)
+    for size in (0.4e-12, -0.4e-12):
+        table = synthetic_record(step=step, delay=bent_delay(size, settles=False))
+        figures = ripple.measure_record(table, 1.8, step)
+        assert figures["tie_bend_ps"] == pytest.approx(-size / 4 * 1e12, rel=0.05)
+        assert figures["tie_tone_pp_ps"] == pytest.approx(4.0, rel=0.03)
+
+
+def test_a_bend_that_settles_moves_the_window_one_period_on():
+    print("0.2 ps of bend in the first window and none after it: the second window is taken")
+    step = 1 / (200 * 3.12e9)
+    record, stops = recorder(synthetic_record(step=step, delay=bent_delay(0.8e-12, settles=True)))
+    figures = ripple.settled_figures(record, 1.8, step)
+    assert figures["window_ns"] == pytest.approx((ripple.START + SPAN) * 1e9)
+    assert abs(figures["tie_bend_ps"]) < 0.01
+    assert figures["dj_pp_ps"] == pytest.approx(4.0, rel=0.03)
+    assert len(stops) == 2 and stops[1] - stops[0] == pytest.approx(SPAN)
+
+
+def test_a_settled_run_is_judged_on_its_first_window():
+    print("a bend of half the limit is taken at once, and one of twice the limit is not, in either sign")
+    step = 1 / (200 * 3.12e9)
+    half = 4 * 0.5 * ripple.BEND_LIMIT
+    record, stops = recorder(synthetic_record(step=step, delay=bent_delay(half, settles=False)))
+    figures = ripple.settled_figures(record, 1.8, step)
+    assert figures["window_ns"] == pytest.approx(ripple.START * 1e9) and len(stops) == 1
+    for size in (4 * half, -4 * half):
+        record, stops = recorder(synthetic_record(step=step, delay=bent_delay(size, settles=False)))
+        with pytest.raises(MeasureError, match="still bends"):
+            ripple.settled_figures(record, 1.8, step)
+        assert len(stops) == ripple.WINDOWS
+
+
+def test_settled_figures_fail_on_a_short_or_garbled_record():
+    print("a record that stops before the window ends, or one with a NaN in it, must fail")
+    step = 1 / (200 * 3.12e9)
+    table = synthetic_record(step=step)
+    record, _ = recorder({key: values[table["time"] < ripple.START + 50e-9] for key, values in table.items()})
+    with pytest.raises(MeasureError):
+        ripple.settled_figures(record, 1.8, step)
+    garbled = dict(table)
+    garbled["clk"] = table["clk"].copy()
+    garbled["clk"][np.searchsorted(table["time"], ripple.START + 40e-9)] = np.nan
+    record, _ = recorder(garbled)
+    with pytest.raises(MeasureError):
+        ripple.settled_figures(record, 1.8, step)
