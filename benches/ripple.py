@@ -30,11 +30,12 @@ DRIFT_LIMIT = 0.5e-3
 # The window opens a whole number of ripple periods after the start, because dj_pp over one period
 # moves by about 0.6 ps with the ripple's phase at the window: the straight-line fit takes up part of
 # the sine. No reading is taken before it, so the run settles at the oscillator bench's coarse step.
-# Going back to POINTS_PER_CYCLE lifts the swing by 0.3% and pulls vctrl down by about 0.15 mV, which
-# recovers in about 5 ns, so the fine step starts FINE_LEAD before the window.
-SETTLE_PERIODS = 4
+# Going back to POINTS_PER_CYCLE lifts the swing by 0.3% and pulls vctrl down by about 0.15 mV. The
+# TIE still bends for about 10 ns after that, which read -0.05 ps at ss over a window opened 5 ns
+# after the step change, so the fine step starts FINE_LEAD before the window.
+SETTLE_PERIODS = 3
 START = SETTLE_PERIODS / RIPPLE_FREQUENCY
-FINE_LEAD = 5e-9
+FINE_LEAD = 15e-9
 TAIL = 20e-12
 
 # The start leaves a slow drift of the oscillator's frequency that bends the TIE, and a bend moves
