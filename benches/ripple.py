@@ -322,6 +322,10 @@ def step_limit(library, fine_from, step):
     return lines, f"pre_osdi {library}\n"
 
 
+VECTORS = ["v(clk)", "v(gp)", "v(gn)", "v(vdd)", "v(vctrl)"]
+RECORD = ["v(clk)", "v(gp,gn)", "v(vdd)", "v(vctrl)"]
+
+
 def ripple_deck(folder, vdd, band, kick, ripple=RIPPLE_PP, step=None, fine_from=None, stop=None,
                 output="ripple.txt", analysis="tran", library=None):
     """Return the open-loop deck: bias, oscillator and buffer on a rippled supply, with the buffer's loads.
@@ -345,7 +349,7 @@ def ripple_deck(folder, vdd, band, kick, ripple=RIPPLE_PP, step=None, fine_from=
         analysis_lines = f".tran {step:.4g} {stop:.6g} 0 {osc.COARSE_STEP:.4g}\n.control\n{control}.endc"
     else:
         analysis_lines = (f".tran {step:.4g} {stop:.6g} 0 {osc.COARSE_STEP:.4g}\n.control\n{control}set num_threads=1\n"
-                          f"set numdgt=15\nrun\nwrdata {output} v(clk) v(gp,gn) v(vdd) v(vctrl)\n.endc")
+                          f"set numdgt=15\nrun\nwrdata {output} {' '.join(RECORD)}\n.endc")
     return melbench.preamble(folder, f"ripple bench, band {band}") + f"""
 * supply with 10 MHz ripple through a real source impedance
 Vsup vsup 0 sin({vdd:g} {ripple / 2:g} {RIPPLE_FREQUENCY:g} 0 0 0)
@@ -383,10 +387,6 @@ Xdiv clkd 0 0 div_out div_mod vdd 0 div23_tspc
 {analysis_lines}
 .end
 """
-
-
-VECTORS = ["v(clk)", "v(gp)", "v(gn)", "v(vdd)", "v(vctrl)"]
-RECORD = ["v(clk)", "v(gp,gn)", "v(vdd)", "v(vctrl)"]
 
 
 def read_record(path):
