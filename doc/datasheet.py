@@ -75,7 +75,7 @@ PORTS = [
     ("melclk_analog", "clk_out", "out", "3.0 or 3.125 GHz CMOS clock"),
     ("melclk_ctrl", "rst_n", "in", "asynchronous reset, active low, released through a synchroniser "
                                    "in each clock domain"),
-    ("melclk_ctrl", "pclk", "in", "register clock, 20 to 400 MHz"),
+    ("melclk_ctrl", "pclk", "in", "register clock, 20 to 300 MHz"),
     ("melclk_ctrl", "psel, penable, pwrite", "in", "APB3 control"),
     ("melclk_ctrl", "paddr[2:0]", "in", "register index"),
     ("melclk_ctrl", "pwdata[7:0]", "in", "write data"),
@@ -128,7 +128,7 @@ REGISTERS = [
 PENDING_CTRL_CYCLES = 8
 PENDING_PCLK_CYCLES = 7
 CLK_CTRL_NS = 16.0
-PCLK_MHZ = (20.0, 400.0)
+PCLK_MHZ = (20.0, 300.0)
 
 # pclk of the logic bench's write_pending case
 LOGIC_BENCH_PCLK_MHZ = 100.0
@@ -1062,7 +1062,9 @@ def ports_section(data):
 def registers_section(data):
     yield "## Registers"
     yield ("The register port is APB3 on pclk with an 8-bit data bus and the register index in paddr[2:0], so a "
-           "status read completes without a reference. pclk must run between 20 and 400 MHz. Unlisted bits read 0.")
+           f"status read completes without a reference. pclk must run between {PCLK_MHZ[0]:g} and "
+           f"{PCLK_MHZ[1]:g} MHz. The block decodes each transfer and takes its read data in the setup phase, and "
+           "it never inserts wait states. Unlisted bits read 0.")
     yield table(["Address", "Register", "Bits", "Field", "Reset", "Access", "Function"], REGISTERS)
     yield ("Written fields cross into clk_ctrl by a request and acknowledge handshake: pclk sends a snapshot of "
            "every field and holds it until clk_ctrl acknowledges, and a write that arrives meanwhile goes with the "

@@ -515,7 +515,7 @@ two further sequences.
      - moderate
      - STATUS bit 5, write_pending, is set from a field write until clk_ctrl has loaded it and the
        acknowledge has returned to pclk. It falls within 8 clk_ctrl and 7 pclk cycles of the last
-       write (478 ns at 20 MHz pclk, 146 ns at 400 MHz), and the README and the datasheet say that
+       write (478 ns at 20 MHz pclk, 151 ns at 300 MHz), and the README and the datasheet say that
        pclk must run until it reads 0.
      - ``logic`` bench, case ``write_pending`` at eight phases 2 ns apart: write_pending reads 1
        right after the writes and falls 100 to 120 ns after the DIV write at 100 MHz pclk; with

@@ -55,7 +55,7 @@ make test   # unit tests, then signoff run on every configuration in signoff/
 
 `make` ends with the `loop` bench at tt through `signoff sim`, which prints the lock figures of the two-run form. `make test` runs the unit tests (`python3 -m pytest tests -q`), then `signoff run signoff/bank.toml` and `signoff run signoff/melclk.toml`, and fails if either fails. `.ci/run` installs the packages that these need and calls `make test`. One bench runs alone with `signoff sim signoff/melclk.toml BENCH --corner X`. The longer sweeps are make targets outside CI that record their output under `runs/`, among them `make crossings` (the range ends), `make loop-forms` (the whole transistor loop at tt), `make osc-schematic` (the band map with the bank's schematic) and `make plots`.
 
-melclk_ctrl connects by name to the pins of melclk_analog. Its register port is APB3 on pclk, which must run between 20 and 400 MHz, so a status read completes without a reference. Write CTRL with enable set to start, and DIV with 24 or 25 only (any other value answers pslverr and changes nothing). Written fields cross into clk_ctrl by a request and acknowledge handshake, so writes close together neither cancel nor mix. STATUS bit 5, write_pending, reads 1 from a write until clk_ctrl has loaded it, at most 8 clk_ctrl and 7 pclk cycles after the last write (478 ns at 20 MHz pclk). You must keep pclk running until write_pending reads 0, because a write still pending when pclk stops reaches the loop only when pclk runs again. Every DIV write and every change of N starts calibration, also with auto_recal cleared. If the reference stops at lock, vctrl falls below the pump window within about 20 ns and clk_out slows by about 5% until a watchdog on fb_div2 drops lock, sets loss_of_lock and parks the loop, about 0.55 µs after the reference stops. clk_out then runs at the band's mid-rail frequency, and the search runs again when the reference returns (logic bench, `runs/logic.txt`, model). The ports, the registers and the bring-up are in the datasheet.
+melclk_ctrl connects by name to the pins of melclk_analog. Its register port is APB3 on pclk, which must run between 20 and 300 MHz, so a status read completes without a reference. The control logic closes timing with pclk at 300 MHz at the slow corner. Write CTRL with enable set to start, and DIV with 24 or 25 only (any other value answers pslverr and changes nothing). Written fields cross into clk_ctrl by a request and acknowledge handshake, so writes close together neither cancel nor mix. STATUS bit 5, write_pending, reads 1 from a write until clk_ctrl has loaded it, at most 8 clk_ctrl and 7 pclk cycles after the last write (478 ns at 20 MHz pclk). You must keep pclk running until write_pending reads 0, because a write still pending when pclk stops reaches the loop only when pclk runs again. Every DIV write and every change of N starts calibration, also with auto_recal cleared. If the reference stops at lock, vctrl falls below the pump window within about 20 ns and clk_out slows by about 5% until a watchdog on fb_div2 drops lock, sets loss_of_lock and parks the loop, about 0.55 µs after the reference stops. clk_out then runs at the band's mid-rail frequency, and the search runs again when the reference returns (logic bench, `runs/logic.txt`, model). The ports, the registers and the bring-up are in the datasheet.
 
 ## Sign-off
 
