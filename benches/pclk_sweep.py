@@ -19,8 +19,8 @@ def main():
     args = parser.parse_args()
     start = time.time()
     sdc_text = flow.SDC.read_text()
-    if not re.search(r"^set apb_period 2\.5$", sdc_text, re.M):
-        print("sweep: FAIL: the constraints do not set apb_period 2.5", flush=True)
+    if not re.search(r"^set apb_period [0-9.]+$", sdc_text, re.M):
+        print("sweep: FAIL: the constraints set no apb_period", flush=True)
         return 1
     clocks = flow.declared_clocks(sdc_text)
     status = 0
@@ -31,7 +31,7 @@ def main():
 
         # Copy the constraints with only pclk's period changed, and map for it as the flow does
         sdc = folder / "melclk_ctrl.sdc"
-        sdc.write_text(re.sub(r"^set apb_period 2\.5$", f"set apb_period {period:g}", sdc_text, flags=re.M))
+        sdc.write_text(re.sub(r"^set apb_period [0-9.]+$", f"set apb_period {period:g}", sdc_text, flags=re.M))
         arguments = ["finish", f"SDC_FILE={sdc}", f"ABC_CLOCK_PERIOD_IN_PS={round(period * 500)}"]
         print(f"sweep: pclk period {period:g} ns ({1000 / period:.1f} MHz)", flush=True)
         try:

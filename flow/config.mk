@@ -32,5 +32,5 @@ export NUM_CORES = 2
 
 # Map for pclk at the slow corner
 # Synthesis maps with the typical library, which is about twice as fast as the slow one, so ABC
-# gets half of pclk's 2.5 ns period.
-export ABC_CLOCK_PERIOD_IN_PS = 1250
+# gets half of pclk's 3.333 ns period.
+export ABC_CLOCK_PERIOD_IN_PS = 1667

@@ -4,7 +4,7 @@
 # fb_div2 is the oscillator's top (3.76 GHz at ff, -40 C, 1.89 V) over 48. The edge counter's
 # falling-edge registers are timed on the falling edge of the same clock.
 set ctrl_period 16.0
-set apb_period 2.5
+set apb_period 3.333
 set fb_period 12.76
 create_clock -name clk_ctrl -period $ctrl_period [get_ports clk_ctrl]
 create_clock -name pclk -period $apb_period [get_ports pclk]

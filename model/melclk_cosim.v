@@ -19,6 +19,7 @@ module melclk_cosim (
   reg        pwrite;
   reg  [2:0] paddr;
   reg  [7:0] pwdata;
+  reg  [1:0] settle;
   reg  [2:0] step;
   reg        started;
   wire [7:0] prdata;
@@ -36,6 +37,8 @@ module melclk_cosim (
   );
 
   // Write DIV, then CTRL with enable and auto_recal, once after reset
+  // The register block leaves reset two pclk edges after rst_n through its synchroniser, and it
+  // decodes a transfer in its setup phase, so the first transfer waits four edges.
   always @(posedge pclk or negedge rst_n) begin
     if (!rst_n) begin
       psel <= 1'b0;
@@ -43,8 +46,11 @@ module melclk_cosim (
       pwrite <= 1'b0;
       paddr <= 3'd0;
       pwdata <= 8'd0;
+      settle <= 2'd0;
       step <= 3'd0;
       started <= 1'b0;
+    end else if (settle != 2'd3) begin
+      settle <= settle + 2'd1;
     end else begin
       case (step)
         3'd0: begin

@@ -136,7 +136,7 @@ module melclk_ctrl (
   // Watch the reference from pclk for STATUS
   // The beat stands still while clk_ctrl stops and while its domain is held in reset, so ref_lost
   // is also reported before the first enable. The beat holds each level for four clk_ctrl cycles
-  // (64 ns), which pclk from 20 to 400 MHz samples without aliasing inside 32 of its cycles.
+  // (64 ns), which pclk from 20 to 300 MHz samples without aliasing inside 32 of its cycles.
   melclk_watchdog u_ref_monitor (
     .clk        (pclk),
     .rst_n      (apb_rst_n),

@@ -34,7 +34,10 @@ module melclk_regs (
 
   localparam logic [2:0] CTRL = 3'h0, DIV = 3'h1, BAND = 3'h2, PUMP = 3'h3, STATUS = 3'h4;
 
-  logic       access, write, divide_ok, refused, field_write, restart_write, write_pending;
+  logic       setup, access, address_bad_q, divide_bad_q, restart_q, divide_write;
+  logic       field_write, restart_write, write_pending;
+  logic [4:0] select_q;
+  logic [7:0] read_data;
   logic       lock_synced, done_synced, fail_synced, loss_synced, lost_locked_synced;
   logic       loss_last, lost_locked_last, loss_of_lock;
   logic [3:0] band_synced;
@@ -49,16 +52,36 @@ module melclk_regs (
 
   melclk_bus_sync #(.WIDTH(4)) u_band_sync (.clk(pclk), .rst_n(rst_n), .d(active_band), .q(band_synced));
 
-  // Decode the access phase
-  assign access    = psel && penable;
-  assign write     = access && pwrite;
-  assign divide_ok = pwdata == 8'd24 || pwdata == 8'd25;
-  assign refused   = paddr > STATUS || (pwrite && paddr == DIV && !divide_ok);
-  assign pready    = 1'b1;
-  assign pslverr   = access && refused;
+  // Decode the transfer in its setup phase
+  // paddr, pwrite and pwdata hold from the setup phase to the end of the access phase, so the
+  // register select, pslverr and the read data are registered on the edge that opens the access
+  // phase. The access phase's pclk period then carries only psel, penable and the write data.
+  assign setup  = psel && !penable;
+  assign access = psel && penable;
 
-  assign field_write   = write && !refused && paddr != STATUS;
-  assign restart_write = write && !refused && (paddr == DIV || (paddr == CTRL && pwdata[3]));
+  always_ff @(posedge pclk or negedge rst_n) begin
+    if (!rst_n) begin
+      select_q      <= '0;
+      address_bad_q <= 1'b0;
+      divide_bad_q  <= 1'b0;
+      restart_q     <= 1'b0;
+      prdata        <= '0;
+    end else if (setup) begin
+      for (int i = 0; i <= int'(STATUS); i++) select_q[i] <= pwrite && paddr == 3'(i);
+      address_bad_q <= paddr > STATUS;
+      divide_bad_q  <= pwdata != 8'd24 && pwdata != 8'd25;
+      restart_q     <= pwrite && paddr == CTRL && pwdata[3];
+      prdata        <= pwrite ? '0 : read_data;
+    end
+  end
+
+  // Refuse an unknown register and a DIV write other than 24 or 25
+  assign divide_write = select_q[DIV] && !divide_bad_q;
+  assign pready       = 1'b1;
+  assign pslverr      = access && (address_bad_q || (select_q[DIV] && divide_bad_q));
+
+  assign field_write   = access && (select_q[CTRL] || divide_write || select_q[BAND] || select_q[PUMP]);
+  assign restart_write = access && (restart_q || divide_write);
 
   // Write the fields
   always_ff @(posedge pclk or negedge rst_n) begin
@@ -69,18 +92,15 @@ module melclk_regs (
       override_band <= '0;
       divide        <= 5'd24;
       icp_sel       <= 2'd2;
-    end else if (write && !refused) begin
-      case (paddr)
-        CTRL: begin
-          enable        <= pwdata[0];
-          band_override <= pwdata[1];
-          auto_recal    <= pwdata[2];
-        end
-        DIV:     divide        <= pwdata[4:0];
-        BAND:    override_band <= pwdata[3:0];
-        PUMP:    icp_sel       <= pwdata[1:0];
-        default: ;
-      endcase
+    end else if (access) begin
+      if (select_q[CTRL]) begin
+        enable        <= pwdata[0];
+        band_override <= pwdata[1];
+        auto_recal    <= pwdata[2];
+      end
+      if (divide_write)   divide        <= pwdata[4:0];
+      if (select_q[BAND]) override_band <= pwdata[3:0];
+      if (select_q[PUMP]) icp_sel       <= pwdata[1:0];
     end
   end
 
@@ -111,23 +131,20 @@ module melclk_regs (
       loss_last        <= loss_synced;
       lost_locked_last <= lost_locked_synced;
       if ((loss_synced != loss_last) || (lost_locked_synced && !lost_locked_last)) loss_of_lock <= 1'b1;
-      else if (write && paddr == STATUS && pwdata[1]) loss_of_lock <= 1'b0;
+      else if (access && select_q[STATUS] && pwdata[1]) loss_of_lock <= 1'b0;
     end
   end
 
-  // Read back
+  // Select the read data
   always_comb begin
-    prdata = '0;
-    if (psel && !pwrite) begin
-      case (paddr)
-        CTRL:    prdata = {5'b0, auto_recal, band_override, enable};
-        DIV:     prdata = {3'b0, divide};
-        BAND:    prdata = {4'b0, band_synced};
-        PUMP:    prdata = {6'b0, icp_sel};
-        STATUS:  prdata = {2'b0, write_pending, ref_lost, fail_synced, done_synced, loss_of_lock, lock_synced};
-        default: ;
-      endcase
-    end
+    case (paddr)
+      CTRL:    read_data = {5'b0, auto_recal, band_override, enable};
+      DIV:     read_data = {3'b0, divide};
+      BAND:    read_data = {4'b0, band_synced};
+      PUMP:    read_data = {6'b0, icp_sel};
+      STATUS:  read_data = {2'b0, write_pending, ref_lost, fail_synced, done_synced, loss_of_lock, lock_synced};
+      default: read_data = '0;
+    endcase
   end
 
 endmodule
