@@ -148,6 +148,9 @@ STARTUP_NS = 300.0
 
 # Kit libraries of the logic flow's corners
 FLOW_LIBRARIES = {"slow": "ss_100C_1v60", "fast": "ff_n40C_1v95"}
+# The flow bench names the falling-edge counters' clock fb_div2_fall
+FLOW_CLOCKS = {"clk_ctrl": "62.5 MHz", "pclk": "300 MHz", "fb_div2": "78.3 MHz",
+               "fb_div2_fall": "78.3 MHz, falling edge"}
 
 # Source and drain strip beside each gate, as the netlists' junction areas assume (um)
 DIFFUSION = 0.29
@@ -849,9 +852,18 @@ def kit_cell_area(lef, name):
 
 
 def flow_figures(path):
-    """Return the routed area (um2) and cell count of the control logic from the flow bench's output."""
+    """Return the routed control logic's areas, cell counts and each clock's worst slack at each corner
+    from the flow bench's output."""
     figures = read_figures(path, "the flow bench output")
-    return figure(figures, "area_um2", path), int(figure(figures, "cell_count", path))
+    slack = {}
+    for corner in FLOW_LIBRARIES:
+        for clock in FLOW_CLOCKS:
+            for check in ("setup", "hold"):
+                slack[corner, clock, check] = figure(figures, f"{corner}_{clock}_{check}_ns", path)
+    return SimpleNamespace(area=figure(figures, "area_um2", path), cell_area=figure(figures, "cell_area_um2", path),
+                           cells=int(figure(figures, "cells", path)), taps=int(figure(figures, "tap_cells", path)),
+                           slack=slack, route=int(figure(figures, "route_violations", path)),
+                           run_time=figure(figures, "cpu_s", path) if "cpu_s" in figures else None)
 
 
 def read_faults(path):
@@ -939,7 +951,8 @@ def areas(netlists, lef, bank_area, flow):
                 add(name, part, cell_area(device_area(Path(netlists) / f"{part}.spice")), estimate)
     rows = [(block, ", ".join(f"{count} × {cell}" if count > 1 else cell for cell, count in entry["cells"].items()),
              entry["area"], entry["source"]) for block, entry in blocks.items()]
-    rows.append(("control logic", f"{flow[1]} standard cells", flow[0], flow[2]))
+    rows.append(("control logic", f"{flow.cells} standard cells ({flow.taps} of them taps), "
+                 f"{flow.cell_area:.1f} µm² of cells", flow.area, flow.source))
     return rows, cell_area(device_area(Path(netlists) / "vco_bank.spice"))
 
 
@@ -1020,18 +1033,18 @@ def gather(args):
                              conditions={end: ends[end]["conditions"].split(", res")[0] if end in ends
                                          else crossing_conditions(runs, end) for end in power_ends})
     if args.flow_stand_in:
-        area, count = flow_figures(args.flow_stand_in)
-        flow = (area, count, f"**STAND-IN: made-up test log `{args.flow_stand_in}`, not a flow run**")
+        flow = flow_figures(args.flow_stand_in)
+        flow.source = f"**STAND-IN: made-up test log `{args.flow_stand_in}`, not a flow run**"
     else:
-        area, count = flow_figures(spec / "flow" / "tt" / "command.log")
-        flow = (area, count, f"routed, OpenROAD flow, {run_name}")
+        flow = flow_figures(spec / "flow" / "tt" / "command.log")
+        flow.source = f"routed, OpenROAD flow, {run_name}"
     area_rows, schematic_bank = areas(args.netlists, args.lef, (bank_area, bank_source), flow)
     return SimpleNamespace(args=args, run_text=run_text, run_name=run_name, values=values, rows=rows, notes=notes,
                            missed=missed, bank_source=bank_source, bank_area=bank_area, residual=residual,
                            dynamics=dynamics, maps=maps, osc=osc, ends=ends, passives=passives, runs=runs,
                            schematic_bank=schematic_bank, area_rows=area_rows, total_power=total_power,
                            verdict=verdict, faults=faults, pending_clear=pending_clear,
-                           blocks=blocks)
+                           blocks=blocks, flow=flow)
 
 
 def opening_section(data):
@@ -1087,8 +1100,9 @@ def bring_up_section(data):
     lock_worst = max(entry[2] for entry in values["lock_time"])
     steps = [
         "Hold rst_n low until vdd is up and pclk runs, then release it. Reset is asynchronous, and its release is "
-        "synchronised in each clock domain. After reset en is low and the loop is held and parked. STATUS reads "
-        "ref_lost until ref_in runs.",
+        "synchronised in each clock domain. The register block leaves reset two pclk edges after rst_n rises, so "
+        "the setup phase of the first transfer must be sampled at the third pclk edge or later. After reset en is "
+        "low and the loop is held and parked. STATUS reads ref_lost until ref_in runs.",
         "Write PUMP if you want a pump setting other than 2, and DIV with 24 (3.000 GHz) or 25 (3.125 GHz).",
         "Write CTRL with enable set (0x05 keeps auto_recal). The sequencer waits 1 µs for the bias and the "
         "oscillator, runs the band search with vctrl parked at mid-rail, then acquires and confirms lock. Lock "
@@ -1279,6 +1293,22 @@ def range_ends_section(data):
     yield "\n".join(f"- {block} at {crossing}: {text}" for block, crossing, text in passives)
 
 
+def logic_timing_section(data):
+    flow = data.flow
+    yield "## Control logic timing"
+    yield (f"The `flow` bench runs melclk_ctrl through the kit's stock OpenROAD flow on sky130hd and times the routed "
+           f"block one corner at a time. The slow corner is the kit's {FLOW_LIBRARIES['slow']} library and the fast "
+           f"corner {FLOW_LIBRARIES['fast']}, because the kit has no library at the specification's slow corner "
+           "(1.71 V, 125 °C), and a 5% derate applies at both. Every clock is declared at its fastest, and the "
+           "clocks are asynchronous to each other, with each crossing bounded to one period of the receiving clock. "
+           f"The routed block has {flow.route} routing, DRC and antenna violations ({flow.source}).")
+    rows = []
+    for clock, rate in FLOW_CLOCKS.items():
+        rows.append((f"{clock} ({rate})",) + tuple(f"{flow.slack[corner, clock, check]:+.3f}"
+                                                   for corner in FLOW_LIBRARIES for check in ("setup", "hold")))
+    yield table(["Clock", "Slow setup (ns)", "Slow hold (ns)", "Fast setup (ns)", "Fast hold (ns)"], rows)
+
+
 def area_section(data):
     bank_area, schematic_bank, area_rows = data.bank_area, data.schematic_bank, data.area_rows
     yield "## Area"
@@ -1291,9 +1321,6 @@ def area_section(data):
            f"drawn blocks will be larger. For comparison, the same estimate gives {schematic_bank:.1f} µm² for the "
            f"band bank's schematic against its drawn {bank_area:.1f} µm². The coil is outside the block and not "
            "counted.")
-    yield (f"The logic flow times the slow corner with the kit's {FLOW_LIBRARIES['slow']} library and the fast corner "
-           f"with {FLOW_LIBRARIES['fast']}, because the kit has no library at the specification's slow corner "
-           "(1.71 V, 125 °C).")
     yield table(["Block", "Cell", "Area (µm²)", "Source"],
                  [(block, cell, f"{value:.1f}", source) for block, cell, value, source in area_rows])
     yield (f"The blocks add up to {sum(row[2] for row in area_rows):.1f} µm². Because the estimates leave out "
@@ -1371,8 +1398,8 @@ def write(args):
     data = gather(args)
     blocks = []
     for section in (opening_section, ports_section, registers_section, bring_up_section,
-                    results_section, faults_section, loop_bandwidth_section, band_map_section,
-                    block_figures_section, range_ends_section,
+                    results_section, logic_timing_section, faults_section, loop_bandwidth_section,
+                    band_map_section, block_figures_section, range_ends_section,
                     area_section, power_section, plots_section):
         blocks += section(data)
     output = Path(args.output)

@@ -544,6 +544,25 @@ two further sequences.
        on one set of cells, and ``runs/crossings-ranges.txt`` judges each divider record against
        its own top and flags no end with different cells. The exit status of a miss is shown by the
        unit tests alone, because every divider run passed.
+   * - TR-13
+     - The stock flow loaded only the typical library and the constraints declared one clock, so
+       pclk, fb_div2 and every crossing went untimed and "no negative slack" held because nothing
+       was checked. The kit has no library at the slow corner of 1.71 V and 125 °C.
+     - serious
+     - ``flow/run.sh`` runs the stock flow with CORNERS = slow fast on the kit's ss_100C_1v60 and
+       ff_n40C_1v95 libraries (lower supply and milder heat than the slow corner, the fastest
+       library for the fast one) and a 5% derate. The constraints declare clk_ctrl at 62.5 MHz,
+       pclk at its top, fb_div2 at 78.3 MHz with its falling edge, in asynchronous groups with
+       ``-allow_paths``, because OpenSTA drops bounds between groups without it. Each crossing
+       has a bound of one destination period with clock latency ignored and no hold check. At
+       400 MHz pclk missed setup by 1.83 ns at the slow corner. The APB decode is now registered
+       in the setup phase and the watchdog count is a shift register, and the top pclk is 300 MHz
+       (``doc/failures/logic-pclk-timing.md``).
+     - ``flow`` bench (``runs/flow.txt``): worst setup +0.083 ns (pclk at the slow corner), worst
+       hold +0.093 ns, 0 route and antenna violations, with each clock's slack at both corners.
+       It fails on a missing clock, a clock with no timed path, an unconstrained endpoint or an
+       unreadable line (``tests/test_flow.py``). ``runs/pclk-sweep.txt``: -0.062 ns at 3.0 ns,
+       +0.083 ns at 3.333 ns.
    * - TR-14
      - The divider bench drove the buffer with 1.0 V peak to peak differential at 1.1 V common mode
        at every range end, whatever the tank gives there.
@@ -562,6 +581,18 @@ two further sequences.
        +19.0% (4.168 GHz by 25 against 3.5014 GHz at ss, -40 °C, 1.71 V). The records of tt, ss and ff
        (``runs/osc-*.txt``) hold the two figures. ``tests/test_divider.py`` reads the drive from an
        ``osc`` record and fails on a missing or garbled line.
+   * - TR-15
+     - hold, park and lock were plain expressions of a clk_ctrl flop and the XOR of an fb_div2
+       toggle with its clk_ctrl copy. Synthesis could merge hold and park and rebuild the XOR and
+       OR into a network whose inputs switch together.
+     - minor
+     - Each of pending, lock, hold and park is a gate module of its own
+       (``rtl/melclk_keep_gates.sv``) that synthesis keeps as one cell (XOR2, NOR2B, OR2, OR2),
+       with dont_touch through the flow. The fb_div2 toggle's path through them has a bound of one
+       clk_ctrl period and no hold check, with the reason in the constraints.
+     - ``flow`` bench: it reads the routed netlist and fails unless each output is driven by its
+       kept cell, fed by the hold_q or locked flop and by the kept XOR of the lost_toggle and
+       lost_seen flops (``runs/flow.txt``).
    * - TR-16
      - The ``loop`` bench at tt gave residual_error_ps 16.05 and step_error_pct 7.11 in the recorded
        run of b0b6892, and 21.29 and 7.96 on another machine for the same cells and bench code, each

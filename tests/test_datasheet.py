@@ -105,11 +105,23 @@ def test_a_bandwidth_that_does_not_recompute_fails():
 
 
 def test_flow_figures_come_from_the_flow_log(tmp_path):
-    assert datasheet.flow_figures(CASES / "flow-stand-in.log") == (4321.0, 123)
+    flow = datasheet.flow_figures(CASES / "flow-stand-in.log")
+    assert (flow.area, flow.cell_area, flow.cells, flow.taps, flow.route) == (4321.0, 2345.6, 123, 45, 0)
+    assert flow.slack["slow", "pclk", "setup"] == 0.08
+    assert flow.slack["fast", "fb_div2_fall", "hold"] == 0.13
+    assert flow.slack["fast", "pclk", "setup"] == 0.9
+    lines = (CASES / "flow-stand-in.log").read_text().splitlines()
     cut = tmp_path / "command.log"
-    cut.write_text("area_um2 = 4321.0\n")
-    with pytest.raises(datasheet.DatasheetError, match="cell_count"):
+    cut.write_text("\n".join(line for line in lines if not line.startswith("slow_fb_div2_fall_hold")) + "\n")
+    with pytest.raises(datasheet.DatasheetError, match="slow_fb_div2_fall_hold_ns"):
         datasheet.flow_figures(cut)
+    cut.write_text("\n".join(line for line in lines if not line.startswith("cells")) + "\n")
+    with pytest.raises(datasheet.DatasheetError, match="cells"):
+        datasheet.flow_figures(cut)
+    garbled = tmp_path / "garbled.log"
+    garbled.write_text("\n".join(line.replace("0.0800", "0.08x") for line in lines) + "\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.flow_figures(garbled)
     with pytest.raises(datasheet.DatasheetError, match="flow bench output is missing"):
         datasheet.flow_figures(tmp_path / "absent.log")
 
