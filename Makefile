@@ -8,7 +8,7 @@ MODELS := $(patsubst model/%.va,build/model/%.osdi,$(wildcard model/*.va))
 
 .PHONY: all build netlist models layout lock test unit signoff clean osc bias lockwin pfdcp ripple divider buffer plots bank
 
-all: build lock
+all: build flow lock
 
 build: netlist models layout
 
@@ -56,10 +56,13 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 # Sign off the drawn bank on its own, then the whole IP, and fail if either fails
+# The open items are printed last, because signoff prints the project's own rows only while they
+# hold a check open.
 signoff: build
 	status=0; \
 	signoff run signoff/bank.toml || status=1; \
 	signoff run signoff/melclk.toml || status=1; \
+	echo "open items (signoff/pending):"; cat signoff/pending || status=1; \
 	exit $$status
 
 # Run one short bench at tt and record its output

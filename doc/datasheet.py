@@ -65,7 +65,7 @@ SOURCES = {
 }
 
 # Netlist labels that values.csv may give each kind of source
-NETLIST_LABELS = {"logic": {"configured"}, "flow": {"configured", "routed"}}
+NETLIST_LABELS = {"logic": {"configured"}, "flow": {"configured", "routed"}, "bank": {"layout"}}
 CIRCUIT_LABELS = {"schematic", "extracted"}
 
 # Ports of the IP
@@ -884,11 +884,11 @@ def read_faults(path):
     return verdict, faults
 
 
-def bank_figures(source):
+def bank_figures(source, run_name):
     """Return the bank's drawn area, its bank_dnl values and the run that made them.
 
-    source is a bank sign-off folder (report.json, spec/values.csv) or a run record that holds the
-    folder's figures line and a line per corner.
+    source is the bank sign-off folder of the same run (report.json, spec/values.csv) or a run record
+    that holds the folder's figures line and a line per corner.
     """
     source = need(source, "the bank sign-off output")
     if source.is_dir():
@@ -899,7 +899,7 @@ def bank_figures(source):
         values = read_values(source / "spec/values.csv").get("bank_dnl")
         if not values:
             fail(f"{source}/spec/values.csv: no bank_dnl row")
-        return float(area), values, f"`{shown(source)}`"
+        return float(area), values, f"`signoff/bank.toml` in the {run_name}"
     text = source.read_text()
     match = re.search(r"vco_bank\.area_um2 = ([0-9.]+)", text)
     if not match:
@@ -988,13 +988,18 @@ def gather(args):
     strays = sorted(set(values) - known)
     if strays:
         fail(f"values.csv holds rows that no configuration defines: {strays}")
-    bank_area, bank_values, bank_source = bank_figures(args.bank)
+    bank_area, bank_values, bank_source = bank_figures(args.bank, run_name)
     bank_specs = read_rows((ROOT / "signoff/bank.limits.toml", False))
     for entry in bank_specs:
         entry["run"] = bank_source
     values["bank_dnl"] = bank_values
     pending = read_pending(ROOT / "signoff/pending")
     verdict, faults = read_faults(run / "report.json")
+    faults = [("melclk",) + fault for fault in faults]
+    bank_verdict = None
+    if Path(args.bank).is_dir():
+        bank_verdict, bank_faults = read_faults(Path(args.bank) / "report.json")
+        faults += [("bank",) + fault for fault in bank_faults]
     rows, notes, missed = row_table(specs + bank_specs, values, pending, run_name)
 
     # Bench outputs
@@ -1043,7 +1048,7 @@ def gather(args):
                            missed=missed, bank_source=bank_source, bank_area=bank_area, residual=residual,
                            dynamics=dynamics, maps=maps, osc=osc, ends=ends, passives=passives, runs=runs,
                            schematic_bank=schematic_bank, area_rows=area_rows, total_power=total_power,
-                           verdict=verdict, faults=faults, pending_clear=pending_clear,
+                           verdict=verdict, bank_verdict=bank_verdict, faults=faults, pending_clear=pending_clear,
                            blocks=blocks, flow=flow)
 
 
@@ -1156,12 +1161,15 @@ def results_section(data):
 
 def faults_section(data):
     yield "## Planted faults"
-    yield (f"`signoff run signoff/melclk.toml` ended SIGNOFF {data.verdict} in the {data.run_name}, with the open "
-           "rows of the results table. Its faults check applies "
-           "each planted fault, a slip that a designer could make, to a copy of the project and runs the bench "
-           "that should catch it:")
-    yield table(["Fault", "Slip", "Result"], [(f"`{name}`", FAULTS[name], f"{status}, {text}")
-                                             for name, status, text in data.faults])
+    opening = (f"`signoff run signoff/melclk.toml` ended SIGNOFF {data.verdict} in the {data.run_name}"
+               + (", with the open rows of the results table." if data.verdict != "PASS" else "."))
+    if data.bank_verdict:
+        opening += f" `signoff run signoff/bank.toml` ended SIGNOFF {data.bank_verdict}."
+    yield (opening + " The faults check of each configuration applies each planted fault, a slip that a designer "
+           "could make, to a copy of the project and runs the bench or check that should catch it:")
+    yield table(["Fault", "Configuration", "Slip", "Result"],
+                [(f"`{name}`", f"`signoff/{config}.toml`", FAULTS[name], f"{status}, {text}")
+                 for config, name, status, text in data.faults])
 
 
 def loop_bandwidth_section(data):

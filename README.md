@@ -51,7 +51,7 @@ The datasheet (`doc/datasheet.md`) gives every row at each corner with its margi
 Two commands do all the set-up on a fresh machine:
 
 ```
-make        # netlist every leaf cell, compile the models, draw and extract the bank, run the typical lock transient
+make        # netlist every leaf cell, compile the models, draw and extract the bank, route the control logic, run the typical lock transient
 make test   # unit tests, then signoff run on every configuration in signoff/
 ```
 
