@@ -29,7 +29,7 @@ class DatasheetError(RuntimeError):
 # Source of each row, as the benches build them
 EXTRACTED = "extracted bank, schematic cells"
 # The clean-clone run whose model bench the phase noise plot was drawn from
-PHASE_NOISE_RUN = "08082c4"
+PHASE_NOISE_RUN = "bb37652"
 SOURCES = {
     "range_low": (EXTRACTED, "osc"),
     "range_high": (EXTRACTED, "osc"),
@@ -1399,7 +1399,8 @@ def plots_section(data):
     yield ("![Phase noise by source at tt, an estimate from simulated sensitivities and device noise]"
            "(plots/phase_noise.png)")
     yield (f"The phase noise plot comes from the `model` bench at tt of the clean-clone run of {PHASE_NOISE_RUN} "
-           f"({EXTRACTED}, an estimate), drawn in {recorded_in(ROOT / 'doc/plots/phase_noise.png')}.")
+           f"({EXTRACTED}, an estimate). Drawn from it, the file is the same byte for byte as the one last committed in "
+           f"{recorded_in(ROOT / 'doc/plots/phase_noise.png')}.")
 
 
 def write(args):

@@ -17,7 +17,7 @@ ref_in --> TSPC /2 --> clk_ctrl                     band, div_p, hold, park, icp
 
 ## Results
 
-This release runs every row of the specification at tt, ss and ff. "Extracted" in a row means that the band bank is simulated from its Magic extraction and every other cell from its xschem schematic, with junction areas and estimated wire loads. The bank is the only drawn block so far. "Model" means the behavioural loop in ngspice, fitted to block runs at that corner. The figures come from `signoff run signoff/melclk.toml` as `.ci/run` ran it in a clean clone of commit 08082c4 (`runs/ci-08082c4.txt`), and each is the worst value at its corner. The commits after 08082c4 change only records, documents and the datasheet generator.
+This release runs every row of the specification at tt, ss and ff. "Extracted" in a row means that the band bank is simulated from its Magic extraction and every other cell from its xschem schematic, with junction areas and estimated wire loads. The bank is the only drawn block so far. "Model" means the behavioural loop in ngspice, fitted to block runs at that corner. The figures come from `signoff run signoff/melclk.toml` as `.ci/run` ran it in a clean clone of commit bb37652 (`runs/ci-bb37652.txt`), which ended SIGNOFF PASS for both configurations, and each is the worst value at its corner. The clean-clone run of 4fde157 (`runs/ci-4fde157.txt`) gave the same values. The commits after bb37652 change only records, documents and the datasheet generator.
 
 | Row | Limit | tt | ss | ff | Source | Bench |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -25,26 +25,26 @@ This release runs every row of the specification at tt, ss and ff. "Extracted" i
 | range_high, highest frequency | at least 3.125 GHz | 3.4825, met | 3.2818, met | 3.7130, met | extracted | `osc` |
 | band_overlap | at least 0.25 of a band's range | 0.797, met | 0.782, met | 0.812, met | extracted | `osc` |
 | common_mode (project row), cm to differential ratio | at most 0.15 | 0.0760, met | 0.0753, met | 0.0822, met | extracted | `osc` |
-| lock_time, cold start with band search | at most 20 µs | 14.51, met | 14.51, met | 14.77, met | model with block runs on the extracted bank; eight oscillator phases at ss (N = 25) and ff (N = 24) | `model` |
+| lock_time, cold start with band search | at most 20 µs | 14.53, met | 14.53, met | 14.79, met | model with block runs on the extracted bank; eight oscillator phases at ss (N = 25) and ff (N = 24) | `model` |
 | bandwidth, every band that reaches each N, every pump setting | 1.0 to 3.0 MHz | 1.237 to 2.413, met | 1.144 to 2.524, met | 1.316 to 2.157, met | model with block runs on the extracted bank | `model` |
 | phase_margin, the same points | at least 55° | 64.6, met | 60.4, met | 63.7, met | model with block runs on the extracted bank | `model` |
 | jitter, 10 kHz to 40 MHz | at most 1.5 ps rms (stretch 1.2) | 0.36, met | 0.51, met | 0.30, met | estimate from simulated sensitivities and device noise, extracted bank | `model` |
 | ref_spur, 10 mismatch samples | at most -40 dBc | -83.75, met | -82.9, met | -83.74, met | extracted, with a Verilog-A oscillator of the measured gain behind the measured control input | `pfdcp` |
 | static_phase_error, 10 mismatch samples | at most 30 ps | 10.7, met | 18.6, met | 7.4, met | extracted, with a Verilog-A oscillator of the measured gain behind the measured control input | `pfdcp` |
-| ripple_jitter, 20 mV of 10 MHz on vdd | at most 5 ps peak-to-peak | 3.89, met | 3.48, met | 3.84, met | extracted, open loop | `ripple` |
-| power in lock, N = 25 | at most 30 mW | 17.31, met | | | extracted, ten-cycle run of the two-run form | `loop` |
+| ripple_jitter, 20 mV of 10 MHz on vdd | at most 5 ps peak-to-peak | 3.56, met | 3.19, met | 3.66, met | extracted, open loop, after the TIE's bend has settled | `ripple` |
+| power in lock, N = 25 | at most 30 mW | 17.29, met | | | extracted, ten-cycle run of the two-run form | `loop` |
 | lock_tt, phase error over the last 20 cycles after a 0.5 ns step | at most 50 ps | 6.11, met | | | settling run of the two-run form (behavioural oscillator and dividers fitted on the extracted bank, the rest schematic) | `loop` |
 | lock, the same at every corner | at most 50 ps | 6.11, met | 22.67, met | 3.20, met | settling run of the two-run form | `loop` |
-| model_agreement, response to a 300 ps divider offset | at most 20% | 4.63, met | 6.28, met | 11.14, met | model against the ten-cycle run (extracted) | `loop` |
+| model_agreement, response to a 300 ps divider offset | at most 20% | 3.07, met | 3.02, met | 3.26, met | model against the ten-cycle run (extracted), both without device bypass | `loop` |
 | divider_count (project row), cycles not counting N | 0 | 0, met | 0, met | 0, met | extracted, ten-cycle run | `loop` |
 | correction_sign (project row) | 1 | 1, met | 1, met | 1, met | extracted, ten-cycle run | `loop` |
 | logic_bench, failed checks | 0 | 0, met | | | RTL in Verilator around the logic bench's model | `logic` |
 | logic_reset, unknown outputs after reset | 0 | 0, met | | | RTL in Icarus | `logic` |
-| logic_setup_slack, logic_hold_slack, logic_route | no negative slack at slow and fast, no violation | +0.083 ns, +0.093 ns, 0, met | | | routed logic, OpenROAD flow, `runs/flow.txt` | `flow` |
+| logic_setup_slack, logic_hold_slack, logic_route | no negative slack at slow and fast, no violation | +0.083 ns, +0.093 ns, 0, met | | | routed logic, OpenROAD flow, worst over every clock at the slow and fast corners | `flow` |
 
 The control logic goes through the kit's stock OpenROAD flow on sky130hd (`flow/run.sh`, `make flow`). The kit has no cell library at the slow corner of 1.71 V and 125 °C, so the flow times its slow corner with the kit's ss_100C_1v60 library (lower supply, milder heat) and its fast corner with ff_n40C_1v95, each with a 5% derate, and every clock is declared at its fastest, pclk at 300 MHz.
 
-The datasheet (`doc/datasheet.md`) gives every row at each corner with its margin, the band map, the range ends, the loop's closed-loop response, the area and the power, and the ports, registers and bring-up in full. It is generated by `make datasheet` from a sign-off run and names that run at its top. The copy in this commit was generated from the run of 08082c4 with a made-up log in place of the flow bench's output, because the flow is not built yet, and it says so at its top. The `loop` bench's lock figures move by about 5 ps between machines, and the datasheet gives both readings.
+The datasheet (`doc/datasheet.md`) gives every row at each corner with its margin, the band map, the range ends, the loop's closed-loop response, the area and the power, and the ports, registers and bring-up in full. It is generated by `make datasheet` from a sign-off run and names that run at its top. The copy in this commit was generated from the clean-clone run of bb37652. The `loop` bench's lock figures move by about 5 ps between machines, and the datasheet gives both readings.
 
 ## Using it
 
@@ -61,7 +61,7 @@ melclk_ctrl connects by name to the pins of melclk_analog. Its register port is 
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off tool installed on these machines, and ngspice, xschem, OpenVAF, Verilator, Icarus Verilog, Yosys, Magic and the OpenROAD flow in `$FLOW_HOME`, with the klayout module of `$PYTHON_EXE` for the layout plot. Its configurations are `signoff/melclk.toml`, which includes the locked limits in `signoff/melclk.limits.toml`, and `signoff/bank.toml` for the drawn band bank, which includes `signoff/bank.limits.toml`. Of its verdicts only the last line, SIGNOFF PASS, is signed off. `signoff/pending` lists what is not met, and `signoff run` prints each open row with its reason. While a row is open the run ends SIGNOFF OPEN.
+The project needs `signoff`, the sign-off tool installed on these machines, and ngspice, xschem, OpenVAF, Verilator, Icarus Verilog, Yosys, Magic and the OpenROAD flow in `$FLOW_HOME`, with the klayout module of `$PYTHON_EXE` for the layout plot. Its configurations are `signoff/melclk.toml`, which includes the locked limits in `signoff/melclk.limits.toml`, and `signoff/bank.toml` for the drawn band bank, which includes `signoff/bank.limits.toml`. Of its verdicts only the last line, SIGNOFF PASS, is signed off. `signoff/pending` lists what is not met, and `signoff run` prints each open row with its reason. While a row is open the run ends SIGNOFF OPEN. `make test` prints the list after both runs. Its rows below are the project's own block budgets and bench findings, which no configuration judges, so both configurations end SIGNOFF PASS while they stay open.
 
 These items stay on the pending list, each with its best figure there:
 
@@ -71,22 +71,23 @@ These items stay on the pending list, each with its best figure there:
 
 ## Run time
 
-CI aims at 30 minutes of wall time on 8 cores and must stay under 180 CPU minutes in all, 140 of them for `signoff/melclk.toml` with its faults. CI may run on 2 cores, where 120 minutes is the limit. The clean-clone run of 08082c4 on eight cores, not pinned, took 21.6 minutes and 77.0 CPU minutes and ended with exit status 0 (`runs/ci-08082c4.txt`), so a 2-core machine needs about 40 minutes of its 120. The CPU minutes of each bench, as the benches printed them, are:
+CI aims at 30 minutes of wall time on 8 cores and must stay under 180 CPU minutes in all, 140 of them for `signoff/melclk.toml` with its faults. CI may run on 2 cores, where 120 minutes is the limit. The clean-clone run of bb37652 on eight cores, not pinned, took 22.0 minutes and 88.3 CPU minutes (user 5194.7 s, system 105.3 s) and ended with exit status 0 (`runs/ci-bb37652.txt`). CPU time grows when the run is pinned to fewer cores: the last pinned run, of d84fd1d on two cores, read 123.3 CPU minutes and 71.3 minutes of wall time (`runs/ci-d84fd1d.txt`), so this release was not measured on two cores. The CPU minutes of each bench, as the benches printed them, are:
 
-| Bench | tt | ss | ff | Sum | Run of d6d2bdf |
+| Bench | tt | ss | ff | Sum | Run of 08082c4 |
 | --- | --- | --- | --- | --- | --- |
-| `osc` | 2.51 | 2.41 | 2.70 | 7.6 | 9.0 |
-| `pfdcp`, 10 samples a corner | 4.08 | 3.95 | 4.39 | 12.4 | 15.6 |
-| `ripple` | 1.63 | 1.55 | 1.69 | 4.9 | 5.9 |
-| `model` | 3.57 | 3.22 | 3.69 | 10.5 | 11.7 |
-| `loop`, two-run form | 10.91 | 10.63 | 10.75 | 32.3 | 42.4 |
-| `logic`, once | 0.78 (48 s of wall time) | | | 0.8 | 1.1 |
-| fault `osc_varactor_coupling_swapped` (`osc`), at tt | 2.41 | | | 2.4 | 2.8 |
-| fault `model_filter_r1_half` (`model`), at tt | 3.40 | | | 3.4 | 3.2 |
-| fault `logic_lock_ignores_phase` (`logic`), once | 0.82 (49 s of wall time) | | | 0.8 | 1.1 |
+| `osc` | 2.72 | 2.64 | 2.88 | 8.2 | 7.6 |
+| `pfdcp`, 10 samples a corner | 4.43 | 4.69 | 4.33 | 13.4 | 12.4 |
+| `ripple` | 2.14 | 1.89 | 2.21 | 6.2 | 4.9 |
+| `model` | 3.95 | 3.47 | 3.92 | 11.3 | 10.5 |
+| `loop`, two-run form | 10.87 | 11.30 | 11.88 | 34.0 | 32.3 |
+| `logic`, once | 0.78 (49 s of wall time) | | | 0.8 | 0.8 |
+| `flow`, once (OpenROAD flow on two threads and timing at both corners) | 6.17 (233 s of wall time) | | | 6.2 | not run |
+| fault `osc_varactor_coupling_swapped` (`osc`), at tt | 2.26 | | | 2.3 | 2.4 |
+| fault `model_filter_r1_half` (`model`), at tt | 3.22 | | | 3.2 | 3.4 |
+| fault `logic_lock_ignores_phase` (`logic`), once | 0.77 (46 s of wall time) | | | 0.8 | 0.8 |
 | `signoff/bank.toml`: DRC, LVS, extraction, the `bank` bench at tt, ss and ff and its layout fault | about 13 s of wall time | | | 0.2 | 0.2 |
 
-The benches printed 75.1 CPU minutes in all. The rest, about 1.9 minutes, went to the package installs, the build, the bank's sign-off and the unit tests.
+The benches printed 86.5 CPU minutes in all, of which the three fault runs of `signoff/melclk.toml` took 6.2 and the bank's layout fault a few seconds. The rest, about 1.8 minutes, went to the package installs, the build, the bank's sign-off and the unit tests. The `ripple` bench grew by its settled check (about 0.45 CPU minutes a corner), and the `loop` bench at ff by about 1.1 minutes without device bypass.
 
 ## Documents
 
