@@ -3,11 +3,12 @@
 import json
 import os
 import re
-import resource
 import subprocess
 import sys
 import time
 from pathlib import Path
+
+import melbench
 
 ROOT = Path(__file__).resolve().parents[1]
 SDC = ROOT / "flow/melclk_ctrl.sdc"
@@ -297,8 +298,7 @@ def main():
     print(f"cell_area_um2 = {final['finish__design__instance__area__stdcell']:.1f}")
     print(f"cells = {final['finish__design__instance__count__stdcell']}")
     print(f"tap_cells = {final['finish__design__instance__count__class:tap_cell']}")
-    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
-    cpu = sum(use.ru_utime + use.ru_stime for use in usage)
+    cpu = melbench.CpuClock.now()
     print(f"flow: done in {time.time() - start:.0f} s, cpu {cpu:.0f} s", flush=True)
     return 0
 

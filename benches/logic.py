@@ -3,11 +3,12 @@
 import json
 import os
 import re
-import resource
 import subprocess
 import sys
 import time
 from pathlib import Path
+
+import melbench
 
 ROOT = Path(__file__).resolve().parents[1]
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
@@ -181,8 +182,7 @@ def main():
     except ToolError as error:
         print(f"logic: {error}", flush=True)
         return 1
-    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
-    cpu = sum(use.ru_utime + use.ru_stime for use in usage)
+    cpu = melbench.CpuClock.now()
     print(f"logic: done in {time.time() - start:.0f} s, cpu {cpu:.0f} s", flush=True)
     return 0
 

@@ -2,13 +2,13 @@
 """pclk sweep: the flow at longer pclk periods, to find the fastest pclk that closes at the slow corner."""
 import argparse
 import re
-import resource
 import shutil
 import sys
 import time
 from pathlib import Path
 
 import flow
+import melbench
 
 SWEEP = flow.ROOT / "build/pclk-sweep"
 
@@ -51,8 +51,7 @@ def main():
         except flow.FlowError as error:
             print(f"sweep: FAIL at {period:g} ns: {error}", flush=True)
             status = 1
-    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
-    cpu = sum(use.ru_utime + use.ru_stime for use in usage)
+    cpu = melbench.CpuClock.now()
     print(f"sweep: done in {time.time() - start:.0f} s, cpu {cpu:.0f} s", flush=True)
     return status
 
