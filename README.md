@@ -17,7 +17,7 @@ ref_in --> TSPC /2 --> clk_ctrl                     band, div_p, hold, park, icp
 
 ## Results
 
-This release runs every row of the specification at tt, ss and ff. "Extracted" in a row means that the band bank is simulated from its Magic extraction and every other cell from its xschem schematic, with junction areas and estimated wire loads. The bank is the only drawn block so far. "Model" means the behavioural loop in ngspice, fitted to block runs at that corner. The figures come from `signoff run signoff/melclk.toml` as `.ci/run` ran it in a clean clone of commit bb37652 (`runs/ci-bb37652.txt`), which ended SIGNOFF PASS for both configurations, and each is the worst value at its corner. The clean-clone run of 4fde157 (`runs/ci-4fde157.txt`) gave the same values. The commits after bb37652 change only records, documents and the datasheet generator.
+This release runs every row of the specification at tt, ss and ff. "Extracted" in a row means that the band bank is simulated from its Magic extraction and every other cell from its xschem schematic, with junction areas and estimated wire loads. The bank is the only drawn block so far. "Model" means the behavioural loop in ngspice, fitted to block runs at that corner. The figures come from `signoff run signoff/melclk.toml` as `.ci/run` ran it in a clean clone of commit bb37652 (`runs/ci-bb37652.txt`), which ended SIGNOFF PASS for both configurations, and each is the worst value at its corner. The clean-clone run of 4fde157 (`runs/ci-4fde157.txt`) gave the same values. The commits after bb37652 change only records, documents and the datasheet generator, except f80490f, which takes three benches' CPU time from the shared `melbench.CpuClock`; the `flow` and `logic` benches gave the same figures after it, and it was not run through CI again.
 
 | Row | Limit | tt | ss | ff | Source | Bench |
 | --- | --- | --- | --- | --- | --- | --- |
