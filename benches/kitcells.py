@@ -1,4 +1,4 @@
-"""Kit standard cells used by the benches and the reference input."""
+"""Kit standard cells used by the benches."""
 import sys
 from pathlib import Path
 
@@ -6,7 +6,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import melbench  # noqa: E402
 
 CELLS = ("sky130_fd_sc_hd__clkbuf_2", "sky130_fd_sc_hd__clkbuf_16", "sky130_fd_sc_hd__buf_2",
-         "sky130_fd_sc_hd__inv_2")
+         "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_2")
 
 
 def extract(source, names):

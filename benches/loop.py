@@ -654,6 +654,7 @@ def whole_loop(folder, vdd, band, levels, curve, capacitance, stages):
 def settling_deck(folder, vdd, oscillator, vlock, control):
     """Return the settling-run deck: behavioural oscillator and dividers, bias, detector, pump and
     filter on transistors with the wire loads of the top level, started through en from presets.
+    refb and fb are driven and loaded on transistors as in melclk_analog.
 
     The behavioural oscillator carries the control input that control_input measured on the
     transistor oscillator: its capacitance behind a resistor, the oscillator tuned from the
@@ -666,31 +667,20 @@ def settling_deck(folder, vdd, oscillator, vlock, control):
     deck += static_inputs(pins, vdd)
     deck += enable_input(vdd)
     deck += parked_sources(vdd, "xlpf.vc1")
-    deck += """xrefbuf ref_in vss vss vdd vdd refb sky130_fd_sc_hd__clkbuf_2
-xbias en itail icp vdd vss bias
+    deck += """xbias en itail icp vdd vss bias
 xpfd refb fb up upb dn dnb vdd vss pfd
 xwin up dn win_clr phase_wide vdd vss lock_win
 xcp up upb dn dnb vcp hold sel0 sel1 icp vdd vss cp
 xlpf vcp vctrl park vdd vss lpf
-cw_refb refb vss 15f
-cw_fb fb vss 15f
-cw_up up vss 5f
-cw_dn dn vss 5f
-cw_upb upb vss 5f
-cw_dnb dnb vss 5f
-cw_vcp vcp vss 10f
-cw_vctrl vctrl vss 20f
-cw_itail itail vss 20f
-cw_icp icp vss 20f
 ritail itail vss 5k
 """
-    # Drive the detector from the behavioural divider through a kit buffer, as the reference is
-    # driven, so that both detector inputs see gate edges
+    # Drive and load refb and fb as the top level does, with the behavioural divider in place of q
     k1, k2, k3, k4, k5 = oscillator["tuning"]
     lines, node = model_loop.control_input(dict(control_cap=control["c"], control_tau=control["tau"],
                                                 control_leak=control["leak"]))
     deck += "".join(line + "\n" for line in lines)
-    deck += f"noscillator {node} div phase vss oscillator\nxfbbuf div vss vss vdd vdd fb sky130_fd_sc_hd__clkbuf_2\n"
+    deck += f"noscillator {node} div phase vss oscillator\nvq div fb_q 0\n"
+    deck += melbench.detector_inputs(melbench.netlist(folder).read_text())
     deck += (f".model oscillator vco f0={oscillator['f0']:.9e} v0={oscillator['v0']:.9f} k1={k1:.9e}"
              f" k2={k2:.9e} k3={k3:.9e} k4={k4:.9e} k5={k5:.9e}\n"
              f"+ vmin={oscillator['vmin']:.6f} vmax={oscillator['vmax']:.6f} n={N}"

@@ -198,6 +198,87 @@ def preamble(folder, title):
     return "\n".join(lines) + "\n"
 
 
+TOP_LEVEL = ROOT / "spice/melclk_analog.spice"
+DIVIDER = ROOT / "spice/divider.spice"
+
+# Nodes that a bench holds under their names in melclk_analog, with the top level's wire loads on them
+DETECTOR_NODES = ("refb", "fb", "up", "upb", "dn", "dnb", "vcp", "vctrl", "itail", "icp")
+
+
+def elements(text, name):
+    """Return the element lines of one subcircuit of a netlist, each with its continuation lines joined."""
+    found, inside, header = [], False, False
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            inside, header = words[1] == name, True
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0].startswith("+"):
+            if not header:
+                found[-1] += " " + line.strip().lstrip("+").strip()
+        elif inside:
+            found.append(line.strip())
+            header = False
+    if not found:
+        raise BenchError(f"no subcircuit {name}, or it holds no elements")
+    return found
+
+
+def instance_nodes(line):
+    """Return an X line's nodes, the words between its name and its cell."""
+    words = [word for word in line.split() if "=" not in word]
+    return words[1:-1], words[-1]
+
+
+def detector_inputs(cells, top=None, divider=None):
+    """Return the lines that drive and load refb and fb as melclk_analog does.
+
+    The reference side is copied from melclk_analog. The feedback side is the divider's last 2/3 cell
+    reduced to its output stage, the devices and wire loads on its qb and out nodes, driven from the
+    oscillator model's divider output. The logic's clock inputs on clk_ctrl and fb_div2 are kit inv_1
+    cells.
+    """
+    top = elements(top if top is not None else TOP_LEVEL.read_text(), "melclk_analog")
+    divider = elements(divider if divider is not None else DIVIDER.read_text(), "divider")
+    lines = []
+
+    # reference buffer, reference divider and wire loads, as at the top level
+    for line in top:
+        if line.split()[0].lower() in ("xpfd", "xdiv"):
+            continue
+        if line[0] in "cC" and line.split()[1] in DETECTOR_NODES:
+            lines.append(line)
+        elif line[0] in "xX" and "refb" in instance_nodes(line)[0]:
+            lines.append(line)
+
+    # feedback divider, and the output stage of the cell that drives fb
+    drivers = [line for line in divider if line[0] in "xX" and instance_nodes(line)[0][3:4] == ["fb"]
+               and instance_nodes(line)[1] == "div23"]
+    if len(drivers) != 1:
+        raise BenchError(f"{len(drivers)} div23 cells drive fb in the divider, need exactly one")
+    lines += [f"xdiv_{line}" for line in divider if line[0] in "xX" and "fb" in instance_nodes(line)[0]
+              and line not in drivers]
+    stage = []
+    for line in elements(cells, "div23"):
+        words = line.split()
+        if line[0] in "xX" and words[1] in ("qb", "out") and words[2] in ("q", "qb") or \
+                line[0] in "cC" and words[1] in ("qb", "out"):
+            rename = {"q": "fb_q", "qb": "fb_qb", "out": "fb"}
+            words = [f"{words[0]}_fb"] + [rename.get(word, word) for word in words[1:]]
+            stage.append(" ".join(words))
+    if sum(1 for line in stage if line[0] in "xX") != 4:
+        raise BenchError("the divider's last cell has no two-inverter output stage on qb and out")
+    lines += stage
+
+    # clock inputs of the control logic
+    lines.append("Xctrl_load clk_ctrl vss vss vdd vdd clk_ctrl_load sky130_fd_sc_hd__inv_1")
+    lines.append("Xfb_div2_load fb_div2 vss vss vdd vdd fb_div2_load sky130_fd_sc_hd__inv_1")
+    return "".join(line + "\n" for line in lines)
+
+
 def kit_cells():
     """Return the file of the few kit standard cells that the benches use."""
     kit = ROOT / "build/kitcells.spice"

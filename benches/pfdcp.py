@@ -193,6 +193,22 @@ def static_error(ref_edges, fb_edges):
     return float(np.mean(errors))
 
 
+def rise_time(time, value, vdd, start, stop, low=0.1, high=0.9):
+    """Return the mean 10 to 90% rise time of the rising edges that start inside a window."""
+    lows = crossings(time, value, low * vdd, rising=True)
+    highs = crossings(time, value, high * vdd, rising=True)
+    lows = lows[(lows >= start) & (lows <= stop)]
+    if lows.size == 0:
+        raise MeasureError(f"no rising edge between {start:g} and {stop:g} s")
+    rises = []
+    for edge in lows:
+        later = highs[highs > edge]
+        if later.size == 0:
+            raise MeasureError(f"the edge at {edge:g} s never reaches {high:.0%} of vdd")
+        rises.append(later[0] - edge)
+    return float(np.mean(rises))
+
+
 def control_input_fit(time, voltage, current, step_at, span, quiet, taus=np.geomspace(0.3e-9, 60e-9, 300)):
     """Fit the oscillator's control input as a capacitance behind a resistor: c, tau and its DC current."""
     return measure.control_input_fit(time, voltage, current, step_at, span, quiet, taus)
@@ -473,6 +489,10 @@ OSC_SETTLE = 0.01
 ROW_FIRST_EDGE = 2e-9
 ROW_FB_DELAY = 25e-12
 
+# The reference comes from a 50 ohm source with 100 ps edges, as into the macro's ref_in
+ROW_SOURCE_OHMS = 50
+ROW_SOURCE_EDGE = 100e-12
+
 # Release the pump before the first reference edge, so that the loop works from the first cycle
 ROW_RELEASE = 1e-9
 
@@ -482,16 +502,17 @@ ROW_RELEASE = 1e-9
 ROW_SOLVERS = (("KLU", "klu"), ("KLU with 100 source steps", "klu srcsteps=100"), ("sparse", ""))
 
 ROW_OP_FAILED = "source stepping failed"
-ROW_PROBES = ("v(ref)", "v(fb)", "v(vctrl)", "v(tune)")
+ROW_PROBES = ("v(refb)", "v(fb)", "v(vctrl)", "v(tune)")
 ROW_COLUMNS = ["ref", "fb", "vctrl", "tune"]
 
 # From its preset the loop moves the phase error by up to about 19 ps (ss sample 3). Where it moves
 # by 15 ps or less, the last 8 of 20 reference edges read within about 0.4 ps of its lock point.
-# The figures are read there, or over the last 8 of 40 edges when the two halves of that window
-# still differ by more than the former bound of 0.2 ps a cycle. The same run then goes on to 40
-# edges, so the first 20 are not simulated twice.
+# The figures are read there, or over the last 8 of 40 or then 80 edges while the two halves of the
+# window still differ by more than the former bound of 0.2 ps a cycle. The same run goes on, so
+# the first edges are not simulated twice. A loop that locks 40 ps or more from its preset needs
+# the 80.
 ROW_CYCLES = 8
-ROW_EDGES = (20, 40)
+ROW_EDGES = (20, 40, 80)
 ROW_DRIFT = 0.8e-12
 ROW_QUIET = 6e-9
 ROW_MAX_STEP = 500e-12
@@ -598,7 +619,10 @@ def row_window(edges):
 
 
 def row_loop_deck(folder, vdd, gain, control, osdi, stop, options=""):
-    """PFD, pump, window and filter on transistors around the oscillator model, locked at mid-rail."""
+    """PFD, pump, window and filter on transistors around the oscillator model, locked at mid-rail.
+
+    refb and fb are driven and loaded as in melclk_analog.
+    """
     middle = vdd / 2
     period = 1 / FREF
     text = deck_head(folder, "detector, pump and filter around the oscillator model")
@@ -606,14 +630,15 @@ def row_loop_deck(folder, vdd, gain, control, osdi, stop, options=""):
     text += f"Ven en_src 0 {vdd}\n" + buffered("en", "en_src", "en")
     text += "Xbias en itail icp vdd vss bias\n"
     text += "Xtail itail itail vss vss sky130_fd_pr__nfet_01v8 W=40 L=0.5 nf=1\n"
-    text += (f"Vref ref_src 0 pulse(0 {vdd} {ROW_FIRST_EDGE:g} 50p 50p {period / 2 - 50e-12:.6g} {period:.6g})\n"
-             + buffered("ref", "ref_src", "ref"))
+    edge = ROW_SOURCE_EDGE
+    text += (f"Vref ref_src 0 pulse(0 {vdd} {ROW_FIRST_EDGE - edge / 2:g} {edge:g} {edge:g} "
+             f"{period / 2 - edge:.6g} {period:.6g})\nRref ref_src ref_in {ROW_SOURCE_OHMS}\n")
     # Start the feedback edge 25 ps late. Started aligned, the first cycles swung to about -15 ps and
     # the error was still moving 0.27 us later.
     text += "Noscillator tune div phase vss oscillator\n"
     text += (f".model oscillator vco f0={ROW_N * FREF:.9e} v0={middle:.6f} k1={gain:.6e} n={ROW_N}"
              f" phase0={-(ROW_FIRST_EDGE + ROW_FB_DELAY) * FREF:.6f} vhigh={vdd} sharpness={ROW_SHARPNESS}\n")
-    text += buffered("fb", "div", "fb")
+    text += "Vq div fb_q 0\n" + melbench.detector_inputs(melbench.netlist(folder).read_text())
 
     # Add breakpoints just ahead of each reference edge, where the locked feedback edge falls.
     # The model's divider output is sampled only at time points, so a coarse step there would move
@@ -626,11 +651,10 @@ def row_loop_deck(folder, vdd, gain, control, osdi, stop, options=""):
     text += buffered("hold", "hold_src", "hold")
     text += f"Vstatic low 0 0\nVhigh high 0 {vdd}\n"
     text += "Rclr low clr 1k\nRpark low park 1k\nRsel0 low sel0 1k\nRsel1 high sel1 1k\n"
-    text += "Xpfd ref fb up upb dn dnb vdd vss pfd\n"
+    text += "Xpfd refb fb up upb dn dnb vdd vss pfd\n"
     text += "Xwin up dn clr phase_wide vdd vss lock_win\n"
     text += "Xcp up upb dn dnb vcp hold sel0 sel1 icp vdd vss cp\n"
     text += "Xlpf vcp vctrl park vdd vss lpf\n"
-    text += "Cvctrl vctrl vss 20f\n"
 
     # Load vctrl with the oscillator's control input as measured, and tune from its capacitor node
     capacitance, tau = control[:2]
@@ -688,8 +712,11 @@ def row_loop_figures(table, vdd, gain, window):
     drift = static_error(ref[ref >= middle], fb) - static_error(ref[ref < middle], fb)
     amplitude = tone_amplitude(table["time"], table["vctrl"], FREF, start, stop)
     tune = tone_amplitude(table["time"], table["tune"], FREF, start, stop)
+    rise_ref = rise_time(table["time"], table["ref"], vdd, start, stop)
+    rise_fb = rise_time(table["time"], table["fb"], vdd, start, stop)
     return dict(error=error, drift=drift, amplitude=amplitude, tune=tune, spur=spur_dbc(gain, tune, FREF),
-                vctrl=window_mean(table["time"], table["vctrl"], start, stop), cycles=ref.size)
+                vctrl=window_mean(table["time"], table["vctrl"], start, stop), cycles=ref.size,
+                rise_ref=rise_ref, rise_fb=rise_fb)
 
 
 def row_main():
@@ -721,6 +748,9 @@ def row_main():
     print(f"static_error_signed_ps = {figures['error'] * 1e12:.3f}")
     print(f"static_error_ps = {abs(figures['error']) * 1e12:.3f}")
     print(f"static_drift_ps = {figures['drift'] * 1e12:.3f}")
+    print(f"refb_rise_ps = {figures['rise_ref'] * 1e12:.1f}")
+    print(f"fb_rise_ps = {figures['rise_fb'] * 1e12:.1f}")
+    print(f"edge_gap_ps = {abs(figures['rise_ref'] - figures['rise_fb']) * 1e12:.2f}")
     print(f"vctrl_ripple_uv = {figures['amplitude'] * 1e6:.3f}")
     print(f"tune_ripple_uv = {figures['tune'] * 1e6:.3f}")
     print("spur from the reference tone behind the control input and the measured gain, narrowband FM")

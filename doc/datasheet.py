@@ -44,15 +44,15 @@ SOURCES = {
     "jitter": ("estimate from simulated sensitivities and device noise, extracted bank", "model"),
     "jitter_stretch": ("estimate from simulated sensitivities and device noise, extracted bank", "model"),
     "ref_spur": (EXTRACTED + ", with a Verilog-A oscillator of the measured gain behind the measured "
-                 "control input", "pfdcp"),
+                 "control input, refb and fb driven and loaded as in melclk_analog", "pfdcp"),
     "static_phase_error": (EXTRACTED + ", with a Verilog-A oscillator of the measured gain behind the "
-                           "measured control input", "pfdcp"),
+                           "measured control input, refb and fb driven and loaded as in melclk_analog", "pfdcp"),
     "ripple_jitter": (EXTRACTED + ", open loop", "ripple"),
     "power": (EXTRACTED + ", ten-cycle run", "loop"),
-    "lock_tt": ("settling run: behavioural oscillator and dividers fitted on the extracted bank, the rest "
-                "schematic", "loop"),
-    "lock": ("settling run: behavioural oscillator and dividers fitted on the extracted bank, the rest "
-             "schematic", "loop"),
+    "lock_tt": ("settling run: behavioural oscillator and dividers fitted on the extracted bank, the last "
+                "divider cell's output stage, the reference path and the rest schematic", "loop"),
+    "lock": ("settling run: behavioural oscillator and dividers fitted on the extracted bank, the last "
+             "divider cell's output stage, the reference path and the rest schematic", "loop"),
     "model_agreement": ("model against the ten-cycle run (" + EXTRACTED + ")", "loop"),
     "divider_count": (EXTRACTED + ", ten-cycle run", "loop"),
     "correction_sign": (EXTRACTED + ", ten-cycle run", "loop"),
@@ -71,7 +71,7 @@ CIRCUIT_LABELS = {"schematic", "extracted"}
 # Ports of the IP
 PORTS = [
     ("melclk_analog", "vdd, vss", "supply", "1.8 V ±5% and ground"),
-    ("melclk_analog", "ref_in", "in", "125 MHz reference, through a kit clock buffer"),
+    ("melclk_analog", "ref_in", "in", "125 MHz reference, through a buffer sized as the divider's output"),
     ("melclk_analog", "clk_out", "out", "3.0 or 3.125 GHz CMOS clock"),
     ("melclk_ctrl", "rst_n", "in", "asynchronous reset, active low, released through a synchroniser "
                                    "in each clock domain"),
@@ -916,7 +916,7 @@ def bank_figures(source, run_name):
 
 
 BLOCK_NAMES = {
-    "div2_tspc@xrefdiv": "reference divider", "bias": "bias", "vco_core": "oscillator core", "cml2cmos": "buffer",
+    "div2_tspc@xrefdiv": "reference divider", "refbuf": "reference buffer", "bias": "bias", "vco_core": "oscillator core", "cml2cmos": "buffer",
     "div23_tspc": "divider, first 2/3 cell", "div23": "divider, 2/3 cells", "div2_tspc@xdiv": "divider, last /2",
     "pfd": "detector", "lock_win": "lock window", "cp": "pump", "lpf": "filter",
 }

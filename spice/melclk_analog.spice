@@ -4,7 +4,7 @@
 + hold park sel0 sel1 en win_clr
 
 * reference input
-xrefbuf ref_in vss vss vdd vdd refb sky130_fd_sc_hd__clkbuf_2
+xrefbuf ref_in refb vdd vss refbuf
 xrefdiv refb clk_ctrl vdd vss div2_tspc
 
 * bias

@@ -25,7 +25,7 @@ KNOWN = [
     "| run of test |",
     "| static_phase_error | at most 30 ps | 10.729 (19.27) | 18.637 (11.36) | **31.5 (-1.5)** | **missed** "
     "| extracted bank, schematic cells, with a Verilog-A oscillator of the measured gain behind the measured "
-    "control input | `pfdcp` | run of test |",
+    "control input, refb and fb driven and loaded as in melclk_analog | `pfdcp` | run of test |",
     "| power | at most 30 mW | 17.313 (12.69) | not judged | not judged | met "
     "| extracted bank, schematic cells, ten-cycle run | `loop` | run of test |",
     "| logic_bench | at most 0 | 0.0 (0) | not judged | not judged | met "

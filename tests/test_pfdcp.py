@@ -273,8 +273,55 @@ def test_row_window_holds_the_last_edges_between_idle_times():
         assert np.count_nonzero(inside < middle) == np.count_nonzero(inside > middle)
 
 
-def test_row_loop_deck_pumps_from_the_first_edge_and_keeps_the_probes(monkeypatch):
+LAST_CELL = """.subckt div23 clk p modin out modout vdd vss
+XM1 q clk x vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5
+XM16 qb q vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.2 nf=1
++ m=1
+XM17 qb q vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.4 nf=1
+XM18 out qb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.8 nf=1
+XM19 out qb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3.6 nf=1
+XM20 su qb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.2 nf=1
+CW2 qb vss 1f m=1
+CW4 out vss 2f m=1
+.ends
+"""
+
+
+def test_detector_inputs_copy_the_top_level_and_the_last_cell_output_stage():
+    text = pfdcp.melbench.detector_inputs(LAST_CELL)
+    lines = text.splitlines()
+    top = pfdcp.melbench.elements(pfdcp.melbench.TOP_LEVEL.read_text(), "melclk_analog")
+    reference = [line for line in top if "refb" in line.split()[1:] and not line.lower().startswith("xpfd")]
+    assert reference and all(line in lines for line in reference)
+    assert not any(line.lower().startswith(("xpfd", "xdiv ", "xbias", "xvco")) for line in lines)
+    assert "xdiv_x5 fb fb_div2 vdd vss div2_tspc" in lines
+    stage = [line.split()[:5] for line in lines if line.startswith("XM")]
+    assert stage == [["XM16_fb", "fb_qb", "fb_q", "vss", "vss"], ["XM17_fb", "fb_qb", "fb_q", "vdd", "vdd"],
+                     ["XM18_fb", "fb", "fb_qb", "vss", "vss"], ["XM19_fb", "fb", "fb_qb", "vdd", "vdd"]]
+    assert "XM16_fb fb_qb fb_q vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.2 nf=1 m=1" in lines
+    assert "CW4_fb fb vss 2f m=1" in lines and "CW2_fb fb_qb vss 1f m=1" in lines
+    loads = {line.split()[1] for line in lines if line.lower().startswith("cw_")}
+    assert {"refb", "fb", "up", "dn", "vcp", "vctrl"} <= loads
+
+
+def test_detector_inputs_refuse_a_divider_without_one_driver_of_fb():
+    divider = ".subckt divider clk fb vdd vss\nx5 fb fb_div2 vdd vss div2_tspc\n.ends\n"
+    with pytest.raises(pfdcp.melbench.BenchError):
+        pfdcp.melbench.detector_inputs(LAST_CELL, divider=divider)
+
+
+def test_detector_inputs_refuse_a_last_cell_without_its_output_stage():
+    cell = "\n".join(line for line in LAST_CELL.splitlines() if not line.startswith("XM18"))
+    with pytest.raises(pfdcp.melbench.BenchError):
+        pfdcp.melbench.detector_inputs(cell)
+    with pytest.raises(pfdcp.melbench.BenchError):
+        pfdcp.melbench.detector_inputs(LAST_CELL.replace("div23", "div2"))
+
+
+def test_row_loop_deck_pumps_from_the_first_edge_and_keeps_the_probes(monkeypatch, tmp_path):
     monkeypatch.setattr(pfdcp, "deck_head", lambda folder, title: "")
+    (tmp_path / "cells.spice").write_text(LAST_CELL)
+    monkeypatch.setattr(pfdcp.melbench, "netlist", lambda folder: tmp_path / "cells.spice")
     _, stop = pfdcp.row_window(pfdcp.ROW_EDGES[0])
     text = pfdcp.row_loop_deck(Path("."), 1.8, 240e6, (1.1e-12, 8e-9, 0.0), "vco.osdi", stop, "klu")
     hold = [line for line in text.splitlines() if line.startswith("Vhold")][0]
@@ -285,6 +332,7 @@ def test_row_loop_deck_pumps_from_the_first_edge_and_keeps_the_probes(monkeypatc
     assert max(grid) == pytest.approx(last_edge + max(pfdcp.ROW_GRID))
     assert ".control\npre_osdi vco.osdi\n.endc\n" in text and "\nrun\n" not in text
     assert f".tran 10p {stop:g} " in text and "klu" in text
+    assert "Xpfd refb fb " in text and "Vq div fb_q 0\n" in text and "XM19_fb fb fb_qb" in text
 
 
 def locked_table(errors, vdd=1.8, step=2e-12):
@@ -308,6 +356,30 @@ def test_row_loop_figures_known_error_and_drift_sign():
         assert figures["error"] == pytest.approx(sign * 25.5e-12, abs=0.2e-12)
         assert figures["drift"] == pytest.approx(sign * 4e-12, abs=0.2e-12)
         assert figures["tune"] == pytest.approx(1e-3, rel=0.01)
+
+
+def ramps(rise, vdd=1.8, step=1e-12):
+    """Return a record of 125 MHz pulses with linear edges of a given 0 to 100% rise time."""
+    time = np.arange(0, 40e-9, step)
+    phase = (time * pfdcp.FREF) % 1
+    value = np.clip(phase / pfdcp.FREF / rise, 0, 1) * vdd
+    value[phase > 0.5] = 0.0
+    return time, value
+
+
+def test_rise_time_of_linear_edges():
+    time, value = ramps(100e-12)
+    assert pfdcp.rise_time(time, value, 1.8, 5e-9, 35e-9) == pytest.approx(80e-12, abs=1e-12)
+    time, value = ramps(200e-12)
+    assert pfdcp.rise_time(time, value, 1.8, 5e-9, 35e-9) == pytest.approx(160e-12, abs=1e-12)
+
+
+def test_rise_time_needs_an_edge_in_the_window_that_completes():
+    time, value = ramps(100e-12)
+    with pytest.raises(MeasureError):
+        pfdcp.rise_time(time, value, 1.8, 8.5e-9, 15.5e-9)
+    with pytest.raises(MeasureError):
+        pfdcp.rise_time(time, np.minimum(value, 1.5), 1.8, 5e-9, 35e-9)
 
 
 def test_row_loop_figures_refuse_a_record_that_ends_early():
@@ -382,7 +454,7 @@ def test_row_loop_resumes_a_drifting_run_to_40_edges(monkeypatch, tmp_path):
 
 def test_row_loop_keeps_the_drift_that_never_settles(monkeypatch, tmp_path):
     figures = run_fake_loop(monkeypatch, tmp_path, lambda edges: np.linspace(10e-12, 10e-12 + edges * 1e-12, edges))
-    assert len(FakeLoopSession.runs[0].stops) == 2
+    assert len(FakeLoopSession.runs[0].stops) == len(pfdcp.ROW_EDGES)
     assert figures["drift"] == pytest.approx(4e-12, abs=0.2e-12)
 
 
