@@ -1392,10 +1392,17 @@ def plots_section(data):
            f"{recorded_in(ROOT / 'doc/plots/bank_layout.png')}.")
     yield ("![Phase error of the whole transistor loop at tt and the behavioural model around the 0.5 ns step]"
            "(plots/lock.png)")
+    forms = (runs / "loop-forms-tt.txt").read_text()
+    residuals = []
+    for form in ("whole", "settling"):
+        found = re.findall(rf"^{form}_residual_error_ps = (\S+)$", forms, re.M)
+        if len(found) != 1:
+            fail(f"runs/loop-forms-tt.txt: {len(found)} '{form}_residual_error_ps' lines, need exactly one")
+        residuals.append(number(found[0], "runs/loop-forms-tt.txt"))
     yield (f"The lock plot is the whole transistor loop of `make loop-forms` at tt (`runs/loop-forms-tt.txt`, recorded "
            f"in {recorded_in(runs / 'loop-forms-tt.txt')}, {EXTRACTED}, against the model), drawn in "
-           f"{recorded_in(ROOT / 'doc/plots/lock.png')}. Its whole loop settles about 12 ps above the settling run of "
-           "the same record, and the cause of that gap has not been found (design review, CR-9).")
+           f"{recorded_in(ROOT / 'doc/plots/lock.png')}. Over the last 20 cycles its largest phase error is "
+           f"{residuals[0]:.2f} ps, against {residuals[1]:.2f} ps for the settling run of the same record.")
     yield ("![Phase noise by source at tt, an estimate from simulated sensitivities and device noise]"
            "(plots/phase_noise.png)")
     yield (f"The phase noise plot comes from the `model` bench at tt of the clean-clone run of {PHASE_NOISE_RUN} "

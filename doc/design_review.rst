@@ -309,10 +309,9 @@ decks were read against each other.
        transistor loop decks (the ten-cycle run and the whole loop) now run without it too, at about
        the same CPU time on the present cells.
      - ``loop`` bench at tt and ff without bypass: model_agreement 3.07 and 3.26% against 4.63 and
-       11.14% with it (``runs/loop-nobypass-tt.txt``, ``runs/loop-nobypass-ff.txt``); ``make
-       loop-forms`` at tt, whole loop 18.60 ps against 6.26 ps for the settling run
-       (``runs/loop-forms-tt.txt``). The remaining 12 ps between the forms is not from bypass and
-       was not diagnosed.
+       11.14% with it (``runs/loop-nobypass-tt.txt``, ``runs/loop-nobypass-ff.txt``). The 12 ps
+       that then remained between the whole loop and the settling run of ``make loop-forms`` came
+       from the reference buffer (TR-17).
    * - CR-10
      - At ff, 125 °C and 1.71 V the pump's up and dn currents matched only to 2.95% at vcp 0.3 V: the
        source units alone gave more than the sink, so the servo's trim sat at the rail.

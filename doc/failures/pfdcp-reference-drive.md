@@ -13,3 +13,5 @@ Both benches now take the reference path and its wire loads from melclk_analog, 
 | ff | 13.5 to 31.5 ps, 1 over 30 ps | 160 to 168 ps | 83 to 86 ps |
 
 Fix: the reference buffer is now a leaf cell (`refbuf`) with the 2/3 cell's output stage, a 1.2/2.4 µm inverter into a 1.8/3.6 µm inverter with the same wire loads, so refb and fb have the same driver into the same load at every corner. The row bench then reads 0.3 to 13.3 ps at tt, 0.1 to 11.6 ps at ss and 0.4 to 10.6 ps at ff, with the rise times within 2.2 ps of each other. The project row `detector_edge_match` holds the gap under 15 ps. The runs are in `runs/pfdcp-reference-drive.txt`.
+
+The whole transistor loop of `make loop-forms` at tt showed the same offset. Its largest phase error over the last 20 cycles was 18.60 ps against 6.26 ps for the settling run, and it is now 3.23 ps against 6.54 ps (`runs/loop-forms-tt.txt`). The loop bench's rows moved little (`runs/loop-reference-drive.txt`): lock reads 6.64, 22.67 and 3.22 ps at tt, ss and ff. model_agreement rose from about 3% to 6.0 to 7.2%. Over its ten cycles the transistor loop now falls below the model by up to 18 ps at tt, which the offset of about 20 ps had covered before. This reading comes from the ten-cycle record and was not tested further.
