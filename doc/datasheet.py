@@ -47,6 +47,8 @@ SOURCES = {
                  "control input, refb and fb driven and loaded as in melclk_analog", "pfdcp"),
     "static_phase_error": (EXTRACTED + ", with a Verilog-A oscillator of the measured gain behind the "
                            "measured control input, refb and fb driven and loaded as in melclk_analog", "pfdcp"),
+    "detector_edge_match": (EXTRACTED + ", refb and fb driven and loaded as in melclk_analog, the runs of "
+                            "static_phase_error", "pfdcp"),
     "ripple_jitter": (EXTRACTED + ", open loop", "ripple"),
     "power": (EXTRACTED + ", ten-cycle run", "loop"),
     "lock_tt": ("settling run: behavioural oscillator and dividers fitted on the extracted bank, the last "
