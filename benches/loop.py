@@ -679,8 +679,8 @@ ritail itail vss 5k
     lines, node = model_loop.control_input(dict(control_cap=control["c"], control_tau=control["tau"],
                                                 control_leak=control["leak"]))
     deck += "".join(line + "\n" for line in lines)
-    deck += f"noscillator {node} div phase vss oscillator\nvq div fb_q 0\n"
-    deck += melbench.detector_inputs(melbench.netlist(folder).read_text())
+    deck += f"noscillator {node} div phase vss oscillator\n"
+    deck += melbench.detector_inputs(melbench.netlist(folder).read_text(), "div")
     deck += (f".model oscillator vco f0={oscillator['f0']:.9e} v0={oscillator['v0']:.9f} k1={k1:.9e}"
              f" k2={k2:.9e} k3={k3:.9e} k4={k4:.9e} k5={k5:.9e}\n"
              f"+ vmin={oscillator['vmin']:.6f} vmax={oscillator['vmax']:.6f} n={N}"

@@ -227,23 +227,39 @@ def elements(text, name):
     return found
 
 
+def ports(text, name):
+    """Return the ports of one subcircuit of a netlist, from its .subckt line and continuations."""
+    found = None
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] == [".subckt"] and words[1:2] == [name]:
+            found = words[2:]
+        elif found is not None and words[:1] and words[0].startswith("+"):
+            found += line.strip().lstrip("+").split()
+        elif found is not None:
+            break
+    if not found:
+        raise BenchError(f"no subcircuit {name}, or it has no ports")
+    return [word for word in found if "=" not in word]
+
+
 def instance_nodes(line):
     """Return an X line's nodes, the words between its name and its cell."""
     words = [word for word in line.split() if "=" not in word]
     return words[1:-1], words[-1]
 
 
-def detector_inputs(cells, top=None, divider=None):
+def detector_inputs(cells, source, top=None, divider=None):
     """Return the lines that drive and load refb and fb as melclk_analog does.
 
     The reference side is copied from melclk_analog. The feedback side is the divider's last 2/3 cell
-    reduced to its output stage, the devices and wire loads on its qb and out nodes, driven from the
-    oscillator model's divider output. The logic's clock inputs on clk_ctrl and fb_div2 are kit inv_1
+    reduced to its output stage, the devices and wire loads on its qb and out nodes, with the node
+    source in place of the cell's q. The logic's clock inputs on clk_ctrl and fb_div2 are kit inv_1
     cells.
     """
     top = elements(top if top is not None else TOP_LEVEL.read_text(), "melclk_analog")
     divider = elements(divider if divider is not None else DIVIDER.read_text(), "divider")
-    lines = []
+    lines = [f"Vq {source} fb_q 0"]
 
     # reference buffer, reference divider and wire loads, as at the top level
     for line in top:
@@ -255,12 +271,15 @@ def detector_inputs(cells, top=None, divider=None):
             lines.append(line)
 
     # feedback divider, and the output stage of the cell that drives fb
-    drivers = [line for line in divider if line[0] in "xX" and instance_nodes(line)[0][3:4] == ["fb"]
-               and instance_nodes(line)[1] == "div23"]
+    cell_ports = ports(cells, "div23")
+    if "out" not in cell_ports:
+        raise BenchError("the divider's 2/3 cell has no port out")
+    out = cell_ports.index("out")
+    users = [(line, *instance_nodes(line)) for line in divider if line[0] in "xX"]
+    drivers = [line for line, nodes, cell in users if cell == "div23" and nodes[out] == "fb"]
     if len(drivers) != 1:
         raise BenchError(f"{len(drivers)} div23 cells drive fb in the divider, need exactly one")
-    lines += [f"xdiv_{line}" for line in divider if line[0] in "xX" and "fb" in instance_nodes(line)[0]
-              and line not in drivers]
+    lines += [f"xdiv_{line}" for line, nodes, _ in users if "fb" in nodes and line not in drivers]
     stage = []
     for line in elements(cells, "div23"):
         words = line.split()

@@ -638,7 +638,7 @@ def row_loop_deck(folder, vdd, gain, control, osdi, stop, options=""):
     text += "Noscillator tune div phase vss oscillator\n"
     text += (f".model oscillator vco f0={ROW_N * FREF:.9e} v0={middle:.6f} k1={gain:.6e} n={ROW_N}"
              f" phase0={-(ROW_FIRST_EDGE + ROW_FB_DELAY) * FREF:.6f} vhigh={vdd} sharpness={ROW_SHARPNESS}\n")
-    text += "Vq div fb_q 0\n" + melbench.detector_inputs(melbench.netlist(folder).read_text())
+    text += melbench.detector_inputs(melbench.netlist(folder).read_text(), "div")
 
     # Add breakpoints just ahead of each reference edge, where the locked feedback edge falls.
     # The model's divider output is sampled only at time points, so a coarse step there would move

@@ -288,7 +288,7 @@ CW4 out vss 2f m=1
 
 
 def test_detector_inputs_copy_the_top_level_and_the_last_cell_output_stage():
-    text = pfdcp.melbench.detector_inputs(LAST_CELL)
+    text = pfdcp.melbench.detector_inputs(LAST_CELL, "div")
     lines = text.splitlines()
     top = pfdcp.melbench.elements(pfdcp.melbench.TOP_LEVEL.read_text(), "melclk_analog")
     reference = [line for line in top if "refb" in line.split()[1:] and not line.lower().startswith("xpfd")]
@@ -307,15 +307,26 @@ def test_detector_inputs_copy_the_top_level_and_the_last_cell_output_stage():
 def test_detector_inputs_refuse_a_divider_without_one_driver_of_fb():
     divider = ".subckt divider clk fb vdd vss\nx5 fb fb_div2 vdd vss div2_tspc\n.ends\n"
     with pytest.raises(pfdcp.melbench.BenchError):
-        pfdcp.melbench.detector_inputs(LAST_CELL, divider=divider)
+        pfdcp.melbench.detector_inputs(LAST_CELL, "div", divider=divider)
+
+
+def test_detector_inputs_find_the_driver_of_fb_by_the_cell_port_out():
+    cell = LAST_CELL.replace(".subckt div23 clk p modin out modout vdd vss", ".subckt div23 out clk p modin modout vdd vss")
+    divider = (".subckt divider clk fb fb_div2 vdd vss\nx4 fb out3 p3 vdd mod4 vdd vss div23\n"
+               "x5 fb fb_div2 vdd vss div2_tspc\n.ends\n")
+    lines = pfdcp.melbench.detector_inputs(cell, "div", divider=divider).splitlines()
+    assert lines[0] == "Vq div fb_q 0"
+    assert "xdiv_x5 fb fb_div2 vdd vss div2_tspc" in lines and not any("x4" in line for line in lines)
+    with pytest.raises(pfdcp.melbench.BenchError):
+        pfdcp.melbench.detector_inputs(LAST_CELL, "div", divider=divider)
 
 
 def test_detector_inputs_refuse_a_last_cell_without_its_output_stage():
     cell = "\n".join(line for line in LAST_CELL.splitlines() if not line.startswith("XM18"))
     with pytest.raises(pfdcp.melbench.BenchError):
-        pfdcp.melbench.detector_inputs(cell)
+        pfdcp.melbench.detector_inputs(cell, "div")
     with pytest.raises(pfdcp.melbench.BenchError):
-        pfdcp.melbench.detector_inputs(LAST_CELL.replace("div23", "div2"))
+        pfdcp.melbench.detector_inputs(LAST_CELL.replace("div23", "div2"), "div")
 
 
 def test_row_loop_deck_pumps_from_the_first_edge_and_keeps_the_probes(monkeypatch, tmp_path):
