@@ -17,7 +17,7 @@ ref_in --> TSPC /2 --> clk_ctrl                     band, div_p, hold, park, icp
 
 ## Results
 
-This release runs every row of the specification at tt, ss and ff. "Extracted" in a row means that the band bank is simulated from its Magic extraction and every other cell from its xschem schematic, with junction areas and estimated wire loads. The bank is the only drawn block so far. "Model" means the behavioural loop in ngspice, fitted to block runs at that corner. The figures come from `signoff run signoff/melclk.toml` as `.ci/run` ran it in a clean clone of commit 7044464 (`runs/ci-7044464.txt`), which ended SIGNOFF PASS for both configurations, and each is the worst value at its corner. The clean-clone run of 414a6ff (`runs/ci-414a6ff.txt`) gave the same values, with detector_edge_match judged at tt only. The commits after 7044464 change only records, documents and the datasheet generator, which gained the source text of detector_edge_match; the unit tests pass after it.
+This release runs every row of the specification at tt, ss and ff. "Extracted" in a row means that the band bank is simulated from its Magic extraction and every other cell from its xschem schematic, with junction areas and estimated wire loads. The bank is the only drawn block so far. "Model" means the behavioural loop in ngspice, fitted to block runs at that corner. The figures come from `signoff run signoff/melclk.toml` as `.ci/run` ran it in a clean clone of commit 7044464 (`runs/ci-7044464.txt`), which ended SIGNOFF PASS for both configurations, and each is the worst value at its corner. The clean-clone run of 414a6ff (`runs/ci-414a6ff.txt`) gave the same values, with detector_edge_match judged at tt only. The commits after 7044464 change records, documents and the datasheet generator, which gained the source text of detector_edge_match, and one tidies the bench helper that builds the detector's inputs. After that one, the `pfdcp` row bench at tt (nominal devices) and the `loop` bench at tt gave the same figures and the unit tests pass, and CI was not run again.
 
 | Row | Limit | tt | ss | ff | Source | Bench |
 | --- | --- | --- | --- | --- | --- | --- |
